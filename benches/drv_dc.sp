@@ -1,0 +1,103 @@
+drv_dc: pull-down resistance of drv_array over the 64 codes
+* ------------------------------------------------------------------------------
+* drv_dc.sp     drv_array pull-down sweep at 0.5 VDDQ
+* ------------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- supplies
+Vvdd      vdd      0      {vdd}
+Vvddq     vddq     0      {vddq}
+
+* ---------------------------------------------------------------- inputs
+* din low turns on every enabled leg; code bits are set by the loop below
+Vdin      din_src  0      0
+Rdin      din_src  din    50
+Vcode0    code0    0      0
+Vcode1    code1    0      0
+Vcode2    code2    0      0
+Vcode3    code3    0      0
+Vcode4    code4    0      0
+Vcode5    code5    0      0
+Rcode0    code0    c0     50
+Rcode1    code1    c1     50
+Rcode2    code2    c2     50
+Rcode3    code3    c3     50
+Rcode4    code4    c4     50
+Rcode5    code5    c5     50
+
+* ---------------------------------------------------------------- pad force
+Vpad      pad      0      {vddq/2}
+
+* ---------------------------------------------------------------- device
+Xdriver   din c0 c1 c2 c3 c4 c5 pad vddq vdd vss drv_array
+Vvss      vss      0      0
+.csparam supply = {vdd}
+
+.control
+set num_threads=1
+
+* Loop vectors live in the constant plot, so every op below must come after them.
+let conductance = vector(64)
+let resistance = vector(64)
+
+let code = 0
+let rest = 0
+let bit = 0
+let value = 0
+let best = 0
+let found = -1
+
+* ---------------------------------------------------------------- code sweep
+while code < 64
+  let rest = code
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode0 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode1 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode2 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode3 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode4 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode5 dc = $&bit * $&supply
+  op
+  let current = -i(Vpad)
+  let conductance[code] = current / v(pad)
+  let resistance[code] = v(pad) / current
+  let value = resistance[code]
+  echo "drv.ron_code$&code = $&value"
+  let code = code + 1
+end
+
+* ---------------------------------------------------------------- summary
+let value = resistance[32]
+echo "drv.ron_code32 = $&value"
+let error = abs(resistance - 40)
+let best = vecmin(error)
+let code = 0
+while code < 64
+  if error[code] = best
+    if found < 0
+      let found = code
+    end
+  end
+  let code = code + 1
+end
+echo "drv.code_40ohm = $&found"
+
+* DNL after removing offset and gain: step over the end-point LSB, less one
+let lsb = (conductance[63] - conductance[0]) / 63
+let steps = conductance[1,63] - conductance[0,62]
+let dnl = steps / lsb - 1
+let dnl_max = vecmax(abs(dnl))
+echo "drv.dnl_max_lsb = $&dnl_max"
+let monotonic = vecmin(steps) gt 0
+echo "drv.monotonic = $&monotonic"
+.endc
+.end

@@ -1,0 +1,103 @@
+odt_dc: termination resistance of odt_array over the 64 codes
+* ------------------------------------------------------------------------------
+* odt_dc.sp     odt_array termination sweep at 0.5 VDDQ
+* ------------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- supplies
+Vvddq     vddq     0      {vddq}
+
+* ---------------------------------------------------------------- inputs
+* en high turns on every enabled leg; code bits are set by the loop below
+Ven       en_src   0      {vddq}
+Ren       en_src   en     50
+Vcode0    code0    0      0
+Vcode1    code1    0      0
+Vcode2    code2    0      0
+Vcode3    code3    0      0
+Vcode4    code4    0      0
+Vcode5    code5    0      0
+Rcode0    code0    c0     50
+Rcode1    code1    c1     50
+Rcode2    code2    c2     50
+Rcode3    code3    c3     50
+Rcode4    code4    c4     50
+Rcode5    code5    c5     50
+
+* ---------------------------------------------------------------- pad force
+Vpad      pad      0      {vddq/2}
+
+* ---------------------------------------------------------------- device
+Xtermination en c0 c1 c2 c3 c4 c5 pad vddq vss odt_array
+Vvss      vss      0      0
+.csparam supply = {vddq}
+.csparam rail = {vddq}
+
+.control
+set num_threads=1
+
+* Loop vectors live in the constant plot, so every op below must come after them.
+let conductance = vector(64)
+let resistance = vector(64)
+
+let code = 0
+let rest = 0
+let bit = 0
+let value = 0
+let best = 0
+let found = -1
+
+* ---------------------------------------------------------------- code sweep
+while code < 64
+  let rest = code
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode0 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode1 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode2 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode3 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode4 dc = $&bit * $&supply
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alter Vcode5 dc = $&bit * $&supply
+  op
+  let current = i(Vpad)
+  let conductance[code] = current / (rail - v(pad))
+  let resistance[code] = (rail - v(pad)) / current
+  let value = resistance[code]
+  echo "odt.rtt_code$&code = $&value"
+  let code = code + 1
+end
+
+* ---------------------------------------------------------------- summary
+let value = resistance[32]
+echo "odt.rtt_code32 = $&value"
+let error = abs(resistance - 60)
+let best = vecmin(error)
+let code = 0
+while code < 64
+  if error[code] = best
+    if found < 0
+      let found = code
+    end
+  end
+  let code = code + 1
+end
+echo "odt.code_60ohm = $&found"
+
+* DNL after removing offset and gain: step over the end-point LSB, less one
+let lsb = (conductance[63] - conductance[0]) / 63
+let steps = conductance[1,63] - conductance[0,62]
+let dnl = steps / lsb - 1
+let dnl_max = vecmax(abs(dnl))
+echo "odt.dnl_max_lsb = $&dnl_max"
+let monotonic = vecmin(steps) gt 0
+echo "odt.monotonic = $&monotonic"
+.endc
+.end
