@@ -79,7 +79,8 @@ XCL8   rx_clk250  vss  cparasitic c=10f
 
 .control
 set num_threads=1
-tran 2p 59n
+save v(vdd) v(rx_clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) vclk_meter#branch vclkb_meter#branch
+tran 5p 59n
 
 * ---------------------------------------------------------------- clock pin loads
 * Rising edges at the sources: clk at 11.0 ns, clkb at 11.5 ns
@@ -91,9 +92,16 @@ let clkb_load_ff   = clkb_charge / supply * 1e15
 echo "des8.clk_load_ff = $&clk_load_ff"
 echo "des8.clkb_load_ff = $&clkb_load_ff"
 
+* ---------------------------------------------------------------- clear under a running clock
+* Highest output while rst_n is low and the strobe already toggles
+let outputs = v(rx_clk250) + v(q0) + v(q1) + v(q2) + v(q3) + v(q4) + v(q5) + v(q6) + v(q7)
+meas tran reset_peak   max outputs  from=1.5n  to=3.2n
+let reset_peak_mv  = reset_peak * 1000
+echo "des8.reset_peak_mv = $&reset_peak_mv"
+
 * ---------------------------------------------------------------- waveforms for the word check
-* Column order is fixed; rotdq.des_check reads it by position.
 set wr_singlescale
+set wr_vecnames
 wrdata des8_wave.txt v(vdd) v(rx_clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc
 

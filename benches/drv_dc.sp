@@ -75,9 +75,17 @@ while code < 64
   let code = code + 1
 end
 
+* ---------------------------------------------------------------- body share
+* Share of the leg drop across the rppd body at code 63, for the legs nearest
+* the tap, in the middle and outermost
+let shares = vector(3)
+let shares[0] = (v(xdriver.rail_b0_west) - v(xdriver.drain_b0_west)) / (v(xdriver.rail_b0_west))
+let shares[1] = (v(xdriver.rail_u5a_east) - v(xdriver.drain_u5a_east)) / (v(xdriver.rail_u5a_east))
+let shares[2] = (v(xdriver.rail_base_west) - v(xdriver.drain_base_west)) / (v(xdriver.rail_base_west))
+let share_min = vecmin(shares)
+echo "drv.body_share_min = $&share_min"
+
 * ---------------------------------------------------------------- summary
-let value = resistance[32]
-echo "drv.ron_code32 = $&value"
 let error = abs(resistance - 40)
 let best = vecmin(error)
 let code = 0

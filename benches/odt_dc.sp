@@ -75,9 +75,17 @@ while code < 64
   let code = code + 1
 end
 
+* ---------------------------------------------------------------- body share
+* Share of the leg drop across the rppd body at code 63, for the legs nearest
+* the tap, in the middle and outermost
+let shares = vector(3)
+let shares[0] = (v(xtermination.drain_b0_west) - v(xtermination.rail_b0_west)) / (rail - v(xtermination.rail_b0_west))
+let shares[1] = (v(xtermination.drain_u5a_east) - v(xtermination.rail_u5a_east)) / (rail - v(xtermination.rail_u5a_east))
+let shares[2] = (v(xtermination.drain_base_west) - v(xtermination.rail_base_west)) / (rail - v(xtermination.rail_base_west))
+let share_min = vecmin(shares)
+echo "odt.body_share_min = $&share_min"
+
 * ---------------------------------------------------------------- summary
-let value = resistance[32]
-echo "odt.rtt_code32 = $&value"
 let error = abs(resistance - 60)
 let best = vecmin(error)
 let code = 0

@@ -94,18 +94,18 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
     alterparam bit6 = $&b6
     alterparam bit7 = $&b7
     reset
-    tran 1p 6.5n
+    tran 5p 5.2n
 
-    * third edge of each kind, so the line has settled
+    * second edge of each kind, after the line has run one cycle
     let half = v(vdd)[0] / 2
     let rise_delay = -1
     let fall_delay = -1
     let skew_rise = -1e9
     let skew_fall = -1e9
-    meas tran rise_delay trig v(in) val=$&half rise=3 targ v(out)  val=$&half rise=3
-    meas tran fall_delay trig v(in) val=$&half fall=3 targ v(out)  val=$&half fall=3
-    meas tran skew_rise  trig v(out) val=$&half rise=3 targ v(outb) val=$&half fall=3
-    meas tran skew_fall  trig v(out) val=$&half fall=3 targ v(outb) val=$&half rise=3
+    meas tran rise_delay trig v(in) val=$&half rise=2 targ v(out)  val=$&half rise=2
+    meas tran fall_delay trig v(in) val=$&half fall=2 targ v(out)  val=$&half fall=2
+    meas tran skew_rise  trig v(out) val=$&half rise=2 targ v(outb) val=$&half fall=2
+    meas tran skew_fall  trig v(out) val=$&half fall=2 targ v(outb) val=$&half rise=2
     let runs = runs + 1
     if (rise_delay <= 0) | (fall_delay <= 0) | (skew_rise < -1e8) | (skew_fall < -1e8)
       let failures = failures + 1

@@ -49,8 +49,10 @@ set num_threads=1
 * Vectors made before the first analysis live in the constant plot.
 let vdd_value = 0
 let supply = 0
+let supply_current = 0
 op
 let vdd_value = v(vdd)
+setplot const
 
 * ---------------------------------------------------------------- DC sweep
 * The operating point takes each bit source's DC value, set here by alter.
@@ -68,12 +70,14 @@ while code < 64
   op
   let levels[code] = v(vref)
   let supply = v(vddq)
+  if -i(Vvddq) gt supply_current
+    let supply_current = -i(Vvddq)
+  end
   let level = levels[code]
   echo "vref.code$&code = $&level"
   let code = code + 1
 end
 
-* Results live in the constant plot so the transient can read them.
 setplot const
 
 * ---------------------------------------------------------------- levels and steps
@@ -99,6 +103,8 @@ echo "vref.levels = $&rising"
 echo "vref.step_max_mv = $&step_max_mv"
 echo "vref.low_frac = $&low_frac"
 echo "vref.high_frac = $&high_frac"
+let supply_ua = 1e6*supply_current
+echo "vref.supply_ua = $&supply_ua"
 
 * ---------------------------------------------------------------- nearest 0.76 VDDQ
 let best = 0
@@ -122,10 +128,15 @@ let outside_full = (abs(wave - final_full) gt tolerance) * (time gt 10n) * (time
 let outside_step = (abs(wave - final_step) gt tolerance) * (time gt 500n) * (time lt 700n)
 let settle_full_ns = 1e9*(vecmax(outside_full*time) - 10n)
 let settle_step_ns = 1e9*(vecmax(outside_step*time) - 500n)
+* Still outside at the end of a window means never settled: print a failure.
+if settle_full_ns gt 235
+  let settle_full_ns = 1e6
+end
+if settle_step_ns gt 195
+  let settle_step_ns = 1e6
+end
 echo "vref.settle_full_ns = $&settle_full_ns"
 echo "vref.settle_step_ns = $&settle_step_ns"
-let current_ua = -1e6*i(Vvddq)[length(time) - 1]
-echo "vref.supply_ua = $&current_ua"
 .endc
 
 .end

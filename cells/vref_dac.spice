@@ -45,6 +45,7 @@ XRB26  bot25  bot26  vss rppd w=2u l=4u b=0 m=1
 XRB27  bot26  t0     vss rppd w=2u l=4u b=0 m=1
 
 * ---------------------------------------------------------------- tap segments
+* Four units in parallel per segment, one step of VDDQ/187.
 XRS1   t0     t1     vss rppd w=2u l=4u b=0 m=4
 XRS2   t1     t2     vss rppd w=2u l=4u b=0 m=4
 XRS3   t2     t3     vss rppd w=2u l=4u b=0 m=4
@@ -278,7 +279,8 @@ XME7IN   g7      g7b   vss    vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p ad
 XME7IP   g7      g7b   vddq   vddq sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * ---------------------------------------------------------------- tap switches
-* Tap 8G+i reaches group node mG when sI is high.
+* Tap 8G+i reaches group node mG when sI is high. No DC current flows
+* through the tree, so 0.5u pairs only set the settling time.
 XMS0N    t0      s0    m0     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS0P    t0      s0b   m0     vddq sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS1N    t1      s1    m0     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -409,6 +411,7 @@ XMS63N   t63     s7    m7     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad
 XMS63P   t63     s7b   m7     vddq sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---------------------------------------------------------------- group switches
+* 1u pairs: these also carry the charge of the 2 pF output cap.
 XMG0N    m0      g0    vref   vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMG0P    m0      g0b   vref   vddq sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMG1N    m1      g1    vref   vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -435,13 +438,13 @@ XC4   vref vss  cap_cmim w=18.25u l=18.25u
 
 * ---------------------------------------------------------------- wire loads
 XCW1  vref vss  cparasitic c=5f
-XCW2 m0   vss  cparasitic c=2f
-XCW3 m1   vss  cparasitic c=2f
-XCW4 m2   vss  cparasitic c=2f
-XCW5 m3   vss  cparasitic c=2f
-XCW6 m4   vss  cparasitic c=2f
-XCW7 m5   vss  cparasitic c=2f
-XCW8 m6   vss  cparasitic c=2f
-XCW9 m7   vss  cparasitic c=2f
+XCW2  m0   vss  cparasitic c=2f
+XCW3  m1   vss  cparasitic c=2f
+XCW4  m2   vss  cparasitic c=2f
+XCW5  m3   vss  cparasitic c=2f
+XCW6  m4   vss  cparasitic c=2f
+XCW7  m5   vss  cparasitic c=2f
+XCW8  m6   vss  cparasitic c=2f
+XCW9  m7   vss  cparasitic c=2f
 
 .ends vref_dac

@@ -38,7 +38,10 @@ CODES = {
 LEAD_WORDS   = 3       # start-up words before the marker
 MARKER_WORDS = 4       # 0x00FF words for word alignment
 DATA_WORDS   = 14      # PRBS7 words compared after the marker
-RESET_RELEASE = 4.3e-9 # tx and rx reset release
+CLOCK_DELAY   = 0.2e-9             # first rising edge of the bench clock
+RESET_RELEASE = 4.7e-9             # half a cycle from any clock edge
+LAUNCH_AFTER  = 1.65e-9            # word change after the launching clock edge
+LAUNCH_WINDOW = (0.25e-9, 1.75e-9) # safe word change after a tx_clk250 rise
 TAIL = 24e-9           # bits still inside ser8, des8 and rx_gear at the end
 AGGRESSOR_SEEDS = (0x1ACE, 0x2B0B)
 WORD_SEED = 0x7F
@@ -94,17 +97,31 @@ def prbs15(count, seed):
     return bits
 
 
-def first_word_edge(release):
-    """Time of the tx_clk250 rising edge that launches byte 0."""
-    return ser8_timing.first_edge(release)
+def first_clock_edge(release):
+    """Bench clock edge after the reset release; tx_clk250 rises just after."""
+    cycles = np.ceil((release + 100e-12 - CLOCK_DELAY) / CLOCK_PERIOD)
+    return CLOCK_DELAY + cycles * CLOCK_PERIOD
+
+
+def check_launch(time, waves, vdd, byte_times):
+    """Every word change must fall in ser8's safe window after tx_clk250."""
+    edges, directions = measure.crossings(time, waves["v(tx_clk250)"], vdd / 2)
+    rising = edges[directions > 0]
+    if rising.size == 0:
+        raise LaneError("tx_clk250 never rose")
+    for change in byte_times:
+        before = rising[rising <= change]
+        if before.size == 0:
+            raise LaneError(f"word change at {change * 1e9:.2f} ns precedes tx_clk250")
+        after = change - before[-1]
+        if not LAUNCH_WINDOW[0] <= after <= LAUNCH_WINDOW[1]:
+            raise LaneError(f"word change {after * 1e12:.0f} ps after tx_clk250, "
+                            f"outside the safe window")
 
 
 # ---------------------------------------------------------------- deck
 
-def write_deck(folder, corner, header, netlist, byte_words, tstop, vdd, vddq):
-    first_edge = first_word_edge(RESET_RELEASE)
-    byte_times = [first_edge + k * BYTE_PERIOD + ser8_timing.LAUNCH_DELAY
-                  for k in range(len(byte_words))]
+def write_deck(folder, corner, header, netlist, byte_words, byte_times, tstop, vdd, vddq):
     lines = [f"rotdq lane, corner {corner}",
              f".include {header}",
              f".include {netlist}"]
@@ -139,6 +156,8 @@ def write_deck(folder, corner, header, netlist, byte_words, tstop, vdd, vddq):
         for bit, level in enumerate(code_bits(value, width)):
             lines.append(f"v{prefix}{bit}      {prefix}{bit} 0 {vdd if level else 0}")
 
+    # The aggressors end in plain 60 ohm bench resistors on the bench supply,
+    # because two more odt_array copies would add a tenth to the run time.
     lines.append("* ---------------------------------------------------------------- aggressors")
     bits = int(tstop / UI) + 2
     times = [k * UI for k in range(bits)]
@@ -149,8 +168,7 @@ def write_deck(folder, corner, header, netlist, byte_words, tstop, vdd, vddq):
             f"raggr_{name}   aggressor_{name}_source aggressor_{name}_near 40",
             f"xpadn_{name}   aggressor_{name}_near vddq_bench 0 pad_esd",
             f"xpadf_{name}   aggressor_{name}_far vddq_bench 0 pad_esd",
-            f"xodt_{name}    vddq_bench tc0 tc1 tc2 tc3 tc4 tc5 aggressor_{name}_far"
-            f" vddq_bench 0 odt_array",
+            f"rterm_{name}   aggressor_{name}_far vddq_bench 60",
         ]
     lines += [
         "rspare_n  spare_near vddq_bench 60",
@@ -189,7 +207,7 @@ def write_deck(folder, corner, header, netlist, byte_words, tstop, vdd, vddq):
     ]
     deck = folder / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
-    return deck, byte_times
+    return deck
 
 
 # ---------------------------------------------------------------- simulation
@@ -243,16 +261,6 @@ def serial_stream(byte_words):
     return [(word >> bit) & 1 for word in byte_words for bit in range(8)]
 
 
-def received_bits(time, signal, vref, t0, count):
-    """Slicer-input bits by Vref at each UI centre, from the eye centre phase."""
-    width = measure.eye_width(time, signal, vref, UI, t0)
-    centre = t0 + width.centre + UI / 2
-    instants = centre + UI * np.arange(count)
-    instants = instants[instants < time[-1]]
-    levels = np.interp(instants, time, signal) - np.interp(instants, time, vref)
-    return (levels > 0).astype(int), centre
-
-
 def align_stream(sent, seen):
     """Offset of the received bits within the sent stream, by best match."""
     best = None
@@ -265,3 +273,150 @@ def align_stream(sent, seen):
     if best is None or best[0] > 0.2:
         raise LaneError("the slicer-input bits match no offset of the sent stream")
     return best[1]
+
+
+# ---------------------------------------------------------------- eye picture
+
+def plot_eye(path, time, signal, vref, t0, start, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
+    span = 2 * UI
+    first = int(np.ceil((start - t0) / UI))
+    last = int((time[-1] - t0 - span) / UI)
+    for k in range(first, last):
+        begin = t0 + k * UI - UI / 2
+        mask = (time >= begin) & (time <= begin + span)
+        axes.plot((time[mask] - begin) * 1e12, signal[mask], color="tab:blue",
+                  linewidth=0.5, alpha=0.4)
+    axes.axhline(float(np.mean(vref)), color="tab:red", linewidth=0.8, label="Vref")
+    axes.set_xlabel("time in two UI (ps)")
+    axes.set_ylabel("slicer input (V)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+# ---------------------------------------------------------------- bench
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_VDDQ")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LaneError("run by signoff (missing " + ", ".join(missing) + ")")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddq = float(os.environ["SIGNOFF_VDDQ"])
+    except ValueError as error:
+        raise LaneError(f"garbled supply setting: {error}") from None
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], vdd, vddq)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder, header, netlist, corner, vdd, vddq = environment()
+    spiceinit(folder)
+
+    # Words through tx_gear
+    tx = rtl_words.tx_words(DATA_WORDS, MARKER_WORDS, WORD_SEED)
+    first_edge = first_clock_edge(RESET_RELEASE)
+    byte_times = [first_edge + cycle * BYTE_PERIOD + LAUNCH_AFTER
+                  for cycle in tx.byte_cycles]
+    tstop = byte_times[-1] + BYTE_PERIOD + TAIL
+
+    # Transistor lane
+    deck = write_deck(folder, corner, header, netlist, tx.bytes8, byte_times,
+                      tstop, vdd, vddq)
+    waves = measure.read_wrdata(run_ngspice(folder, deck))
+    time = waves["time"]
+
+    # Launch timing against the simulated tx_clk250
+    check_launch(time, waves, vdd, byte_times)
+
+    # Words through rx_gear and comparison
+    bytes_out, _ = sample_bytes(time, waves, vdd, RESET_RELEASE)
+    rx = rtl_words.rx_words(bytes_out)
+    if not rx.aligned:
+        raise LaneError("rx_gear found no word alignment")
+    errors, bits, latency = rtl_words.compare(tx.words16, rx.words16)
+    report("errors", errors)
+    report("bits", bits)
+    report("latency_words", latency)
+    report("slip", rx.slip)
+
+    # Slicer-input eye
+    start = byte_times[0] + 4 * BYTE_PERIOD
+    window = time >= start
+    t = time[window]
+    data = waves["v(dq_far)"][window]
+    vref = waves["v(vref)"][window]
+    t0 = first_edge
+    width = measure.eye_width(t, data, vref, UI, t0)
+    boundary = t0 + width.centre
+    count = int((t[-1] - boundary) / UI)
+    centres = boundary + UI / 2 + UI * np.arange(count)
+    seen = list((np.interp(centres, t, data) > np.interp(centres, t, vref)).astype(int))
+    sent = serial_stream(tx.bytes8)
+    offset = align_stream(sent, seen)
+    sent_bits = sent[offset:offset + count]
+    height = measure.eye_height(t, data, vref, UI, boundary, bits=sent_bits)
+    skew = measure.edge_timing(t, data, vref, UI, t0)
+    levels = measure.swing(t, data, vref, UI, boundary, bits=sent_bits)
+    report("eye_height_mv", height.height * 1e3)
+    report("eye_width_ui", width.width_ui)
+    report("vref_v", float(np.mean(vref)))
+    report("swing_mv", levels.swing * 1e3)
+    report("high_v", levels.high)
+    report("low_v", levels.low)
+    report("rise_cross_ps", skew.rising * 1e12)
+    report("fall_cross_ps", skew.falling * 1e12)
+    report("cross_skew_ps", skew.skew * 1e12)
+
+    # Sampling instant of each slicer against the eye centre
+    centre = boundary + UI / 2
+    for name, node in (("rise", "v(dqs_d)"), ("fall", "v(dqs_d_b)")):
+        edges, directions = measure.crossings(t, waves[node][window], vdd / 2)
+        edges = edges[directions > 0]
+        offset_ps = float(np.mean((edges - centre + UI / 2) % UI - UI / 2)) * 1e12
+        report(f"sample_{name}_offset_ps", offset_ps)
+
+    # TX eye at the driver pad
+    pad = waves["v(dq_near)"][window]
+    middle = measure.mid_level(t, pad, UI, t0)
+    report("tx_eye_width_ui", measure.eye_width(t, pad, middle, UI, t0).width_ui)
+
+    # Energy by supply group
+    supplies = {source: (group_of(source), waves[f"v({node})"] if f"v({node})" in waves
+                         else np.full(time.shape, vdd if rail == "vdd" else vddq),
+                         waves[f"i({source})"])
+                for source, node, rail, _ in SUPPLIES}
+    weights = {group_of(source): weight for source, _, _, weight in SUPPLIES}
+    energy = measure.energy_per_bit(time, supplies, weights, start, time[-1], UI)
+    report("energy_pj_per_bit", energy.total * 1e12)
+    for source, value in energy.sources.items():
+        report(f"energy_{source}_pj", value * 1e12)
+
+    plot_eye(folder / "eye.png", t, data, vref, boundary, start,
+             f"rotdq lane, slicer input, {corner}, schematic, {bits} bits compared")
+    return 0
+
+
+def group_of(source):
+    return source
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, measure.MeasureError, ValueError, RuntimeError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -252,11 +252,14 @@ def rx_words(bytes_in, burst=False):
     Words that would need bits past the end of bytes_in are not returned.
     """
     bytes_in = list(bytes_in)
-    if not bytes_in:
-        raise ValueError("rx_words: no bytes")
-    for byte in bytes_in:
-        if isinstance(byte, bool) or not isinstance(byte, int) or not 0 <= byte < 256:
-            raise ValueError(f"rx_words: {byte!r} is not a byte")
+    try:
+        if any(isinstance(byte, bool) for byte in bytes_in):
+            raise TypeError
+        bytes_in = [operator.index(byte) for byte in bytes_in]
+    except TypeError:
+        raise ValueError("rx_words: bytes_in holds a value that is not an integer") from None
+    if not bytes_in or not all(0 <= byte < 256 for byte in bytes_in):
+        raise ValueError("rx_words: bytes_in must be a non-empty list of bytes")
     sources = [RTL / "rx_gear.sv", RTL / "bench" / "rx_words_top.sv"]
     with _workspace("rx_words_") as name:
         folder = pathlib.Path(name)

@@ -129,9 +129,11 @@ module rx_gear #(
   logic [DATA_BITS-1:0] data_count;
   logic [IDLE_BITS-1:0] idle_count;
   logic [15:0]          word;
+  logic                 locking;
 
   assign word     = bits[{1'b0, slip_q} +: 16];
   assign run_next = (found_slip == candidate && run != '0) ? run + 1'b1 : RUN_BITS'(1);
+  assign locking  = (state == SEARCH) && found && (run_next == RUN_LOCK);
 
   always_ff @(posedge rx_clk250 or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
@@ -151,7 +153,7 @@ module rx_gear #(
         SEARCH: begin
           if (!found) begin
             run <= '0;
-          end else if (run_next == RUN_LOCK) begin
+          end else if (locking) begin
             state     <= MARKER_RUN;
             slip_q    <= found_slip;
             aligned_q <= 1'b1;
@@ -220,7 +222,9 @@ module rx_gear #(
     return bin;
   endfunction
 
-  assign entry.word     = word;
+  // The word that completes the lock is the marker at the new slip, so the
+  // last marker of a two-word run still reaches the core.
+  assign entry.word     = locking ? MARKER : word;
   assign entry.valid    = (state == DATA);
   assign entry.idle     = (state == BURST);
   assign entry.aligned  = aligned_q;

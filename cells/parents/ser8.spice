@@ -2,10 +2,37 @@
 * ser8.spice     8:1 transmit serialiser with clock dividers
 * ------------------------------------------------------------------------------
 
+* Timing, at the ser8 pins and 0.6 V
+*
+* Reset. rst_n low clears the three dividers. After rst_n rises, the first
+* clk rising edge launches the first rising edges of tx_clk250 (D250 later)
+* and core_clk (D125 later). The reset aperture lies within 10 ps of the clk
+* edge, so the release must keep 50 ps away from any clk rising edge.
+*
+* Words. Word n is launched by a tx_clk250 rising edge and must change 0.25
+* to 1.75 ns after it. d0 to d3 pass the 8:4 muxes while tx_clk250 is low and
+* d4 to d7 are latched on the next rising edge, so no mux input then moves
+* inside its select window.
+*
+* Stream. The word leaves as d0, d1, ... d7, 500 ps per bit. Bit d0 starts
+* Tout after the clk falling edge that comes 4.5 cycles after the clk edge
+* behind the word's tx_clk250 edge, 4.5 ns - D250 + Tout after tx_clk250.
+* Even bits fill the clk-low halves, odd bits the clk-high halves.
+*
+* The table holds schematic figures from benches ser8.sp and clk_div2.sp.
+*
+*   corner   D250   D125   Tout   tx_clk250 to d0 at y   (ps)
+*   tt        640    862    246          4106
+*   slow      897   1208    342          3945
+*   fast      475    639    176          4201
+
 .subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n y tx_clk250 core_clk vdd vss
 
 * dividers
-Xdiv500 clk rst_n ck500 ck500b vdd vss clk_div2
+* The buffer delays the first divider's clock so that its reset aperture
+* sits near the clk pin edge rather than about 100 ps before it (slow).
+Xclkdiv clkdiv clk vdd vss sg13g2_buf_2
+Xdiv500 clkdiv rst_n ck500 ck500b vdd vss clk_div2
 Xdiv250 ck500 rst_n ck250 ck250b vdd vss clk_div2
 Xdiv125 ck250 rst_n ck125 ck125b vdd vss clk_div2
 Xbuf250 tx_clk250 ck250 vdd vss sg13g2_buf_4

@@ -1,0 +1,81 @@
+clk_div2 chain release at eight clk phases
+* ------------------------------------------------------------------------------
+* clk_div2.sp     divider chain: first edges after reset release
+* ------------------------------------------------------------------------------
+
+* timing
+* The reset source rises tph after a clk source edge, at eight phases 125 ps
+* apart that stay at least 50 ps clear of the clk edge at the pins.
+.param tclk=1n tedge=50p tph=0
+
+* supply
+Vdd vdd 0 {vdd}
+
+* clock, 1 GHz through a kit buffer
+Vclk clks 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+Xclkbuf clk clks vdd 0 sg13g2_buf_4
+
+* reset
+Vrst rsts 0 pwl(0 0 {4n+tph} 0 {4n+tph+tedge} {vdd})
+Xrstbuf rst_n rsts vdd 0 sg13g2_buf_2
+
+* serialiser, words held low
+Xs 0 0 0 0 0 0 0 0 clk rst_n y tx_clk250 core_clk vdd 0 ser8
+Xdqst vdd 0 clk dqs_t vdd 0 ser_hrmux
+Xdqsc 0 vdd clk dqs_c vdd 0 ser_hrmux
+
+* loads
+Cy y 0 20f
+Cdqst dqs_t 0 20f
+Cdqsc dqs_c 0 20f
+Ctx tx_clk250 0 10f
+Ccore core_clk 0 10f
+
+.control
+set num_threads=1
+option klu
+save v(vdd) v(clk) v(rst_n) v(xs.ck500) v(tx_clk250) v(core_clk)
+let ps = 1e12
+let tclk = 1n
+let errors = 0
+let worst250 = 0
+let worstcore = 0
+let k = 0
+foreach tph 62.5p 187.5p 312.5p 437.5p 562.5p 687.5p 812.5p 937.5p
+  alterparam tph = $tph
+  reset
+  tran 2p 9.5n 0 10p
+  let vth = v(vdd)[0]/2
+  meas tran rel when v(rst_n)=vth rise=1
+  meas tran r0 when v(clk)=vth rise=1
+  meas tran t500 when v(xs.ck500)=vth rise=1
+  meas tran t250 when v(tx_clk250)=vth rise=1
+  meas tran t125 when v(core_clk)=vth rise=1
+
+  * clk edge before the release and clk edge that launched ck500
+  let before = r0 + tclk*floor((rel - r0)/tclk)
+  let launch = r0 + tclk*floor((t500 - r0)/tclk)
+  let cycles = floor((launch - before)/tclk + 0.5)
+  let phase = (rel - before)*ps
+  let d250 = (t250 - launch)*ps
+  let d125 = (t125 - launch)*ps
+  echo "clk_div2.phase$&k = $&phase ps, edge $&cycles after release, tx_clk250 +$&d250 ps, core_clk +$&d125 ps"
+
+  * A divider that misses its first input edge adds 2 ns (ck250) or 4 ns
+  * (ck125) to these delays.
+  if cycles ne 1 or d250 gt 1500 or d125 - d250 gt 1500
+    let errors = errors + 1
+  end
+  if d250 gt worst250
+    let worst250 = d250
+  end
+  if d125 gt worstcore
+    let worstcore = d125
+  end
+  let k = k + 1
+end
+echo "clk_div2.phase_errors = $&errors"
+echo "clk_div2.tx250_delay_ps = $&worst250"
+echo "clk_div2.core_delay_ps = $&worstcore"
+.endc
+.end

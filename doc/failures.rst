@@ -1,0 +1,107 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst     design failures met while building rotdq
+.. ------------------------------------------------------------------------------
+
+rotdq design failures
+=====================
+
+1 Circuits
+----------
+
+Each failure below was met in a block deck or the lane run, on the schematic
+at the typical corner unless the entry names another. The entry gives the
+cause and the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Cause
+     - Fix
+   * - drv_array
+     - The base leg came out 5 % light, because a wire estimate of 0.5 ohm a
+       leg pitch starved the outermost halves.
+     - The trunk estimate was moved to TopMetal1 (0.005 ohm/um at 4 um).
+   * - drv_array
+     - A NAND and inverter pre-driver took 128 to 148 ps to charge the trunk.
+     - Four buffer stages drive the trunk and each leg half has its own NOR
+       of the trunk and its code bit.
+   * - drv_array
+     - The pad falls in 47 ps and rises in 134 ps (20 to 80 %, stand-in
+       load), against about 30 and 85 ps in the eye budget. The array adds
+       about 390 fF at the pad, mostly rppd body capacitance of the 0.15 mS
+       half-LSB cells at the kit's least rppd width.
+     - Open. The eye is measured on the lane with these edges.
+   * - slicer
+     - A NAND latch loaded the comparator outputs unequally by its stored
+       state, so 5 mV inputs repeated the last decision.
+     - Inverters isolate the comparator outputs from the latch.
+   * - slicer
+     - A 1 um precharge left a few mV of the last decision on the
+       integrating nodes.
+     - Precharge devices of 2 um.
+   * - slicer
+     - The input pair draws about 25 fC as the tail falls, and the data input
+       (50 ohm source) and Vref (2 pF) dip differently, an offset above 5 mV.
+     - 25 ohm of rppd in series with the Vref input. The value must be
+       checked again against the lane's real data input network.
+   * - slicer
+     - At l = 0.13 um the kit's length spread gave about 2 mV of offset.
+     - l = 0.2 um for the input pair and the cross-coupled NMOS.
+   * - slicer
+     - 5 mV is resolved in 227 ps at typical and not within 500 ps at slow,
+       against 150 ps at slow. Offset sigma is about 5.1 mV against 4 mV,
+       set mostly by the cross-coupled NMOS.
+     - Open. A preamplifier or another latch is needed; the lane's overdrive
+       is far above 5 mV.
+   * - ser8
+     - The kit clock buffer of the bench shortens the clock's high phase by
+       10 to 16 ps, and a single 1 in a clock-high slot is 19 to 32 ps
+       narrow. On a 1010 pattern the slower rise of y hides this.
+     - Open. Equal rise and fall at y and a clean or corrected clock are
+       needed.
+   * - ser8
+     - At slow the reset aperture of the first divider sat about 100 ps
+       before the clock edge.
+     - A kit buffer delays the first divider's clock.
+   * - des8
+     - The first flop sizing gave 295 ps clock to q at slow, about 90 ps of
+       slack on the half-cycle retime path.
+     - Larger clock inverters, transfer gate, slave NAND and output inverter
+       (262 ps).
+
+2 Benches and measurements
+--------------------------
+
+The failures below were in benches, not in circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Bench
+     - Cause
+     - Fix
+   * - drv_dc
+     - Loop vectors made after the first operating point were lost when the
+       plot changed.
+     - The vectors are made before any analysis.
+   * - drv_dc
+     - A '>' in a control line redirects output, so the monotonic flag was
+       wrong.
+     - The comparison uses 'gt'.
+   * - slicer
+     - ngspice's compose read "0.05 -0.05" as a subtraction.
+     - Negative values are written in parentheses.
+   * - vref
+     - Reading the deck again for each of the 64 codes took 3.5 minutes.
+     - Each code bit's DC value is set directly (1.3 minutes).
+   * - channel
+     - A driven port's voltage holds the incident and the reflected wave.
+     - One is subtracted to get S11.
+   * - channel
+     - A complex least-squares fit of the dielectric branches ignored the
+       small loss term.
+     - The branches are fitted to the loss alone and the real part is
+       restored at 1 GHz.

@@ -1,0 +1,193 @@
+# ------------------------------------------------------------------------------
+# des_check.py     word check and word timing of the des8 bench
+# ------------------------------------------------------------------------------
+"""Check the words of the des8 bench against the PRBS7 stream it sent.
+
+The bench writes des8_wave.txt with wrdata, wr_singlescale and wr_vecnames:
+time, v(vdd), v(rx_clk250) and v(q0) .. v(q7), read by name.  On every
+rising edge of rx_clk250 the eight outputs are read as one word, q0 the
+earliest bit.  The
+first words after reset hold cleared register contents and are skipped.  The
+rest must equal eight consecutive stream bits each, the word boundary being
+one fixed offset for all words (rx_gear slips it later).
+
+Printed figures:
+    des8.errors       wrong bits at the best fixed word boundary
+    des8.words        words compared
+    des8.q_setup_ps   least time from a q0..q7 change to the next rx_clk250 rise
+    des8.q_hold_ps    least time from an rx_clk250 rise to the next q0..q7 change
+
+Run as `python -m rotdq.des_check [WAVE_FILE]`; without an argument the file
+is read from $SIGNOFF_DIR.  Any missing or malformed input exits non-zero.
+"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from rotdq import measure
+
+# ---------------------------------------------------------------- bench constants
+STREAM_BITS = 112          # bits in the bench's PWL sources
+WORD_BITS   = 8
+SKIP_WORDS  = 2            # rx_clk250 edges whose words still hold reset zeros
+MIN_WORDS   = 6
+WAVE_FILE   = "des8_wave.txt"
+SUPPLY      = "v(vdd)"
+WORD_CLOCK  = "v(rx_clk250)"
+OUTPUTS     = [f"v(q{bit})" for bit in range(WORD_BITS)]
+
+
+class CheckError(Exception):
+    """Input the check cannot judge."""
+
+
+# ---------------------------------------------------------------- stimulus
+def prbs7(count, state=0x7F):
+    """PRBS7, x^7 + x^6 + 1, oldest bit first, from a 7-bit register."""
+    if not 0 < state < 0x80:
+        raise CheckError("PRBS7 register must be nonzero and 7 bits")
+    bits = []
+    for _ in range(count):
+        bits.append((state >> 6) & 1)
+        feedback = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
+# ---------------------------------------------------------------- waveform input
+def load_wave(path):
+    """Read the bench's wrdata file into (time, vdd, rx_clk250, q[8][n])."""
+    try:
+        waves = measure.read_wrdata(path, [SUPPLY, WORD_CLOCK] + OUTPUTS)
+    except measure.MeasureError as error:
+        raise CheckError(str(error)) from error
+    if waves["time"].size < 100:
+        raise CheckError(f"{path} has only {waves['time'].size} rows")
+    bits = np.array([waves[name] for name in OUTPUTS])
+    return waves["time"], waves[SUPPLY], waves[WORD_CLOCK], bits
+
+
+def crossings(time, value, level, rising=None):
+    """Times at which value crosses level, linearly interpolated.
+
+    rising=True keeps upward crossings, False downward ones, None both.
+    """
+    try:
+        times, directions = measure.crossings(time, value, level)
+    except measure.MeasureError as error:
+        raise CheckError(str(error)) from error
+    if rising is None:
+        return times
+    return times[directions > 0] if rising else times[directions < 0]
+
+
+# ---------------------------------------------------------------- words
+def sample_words(time, level, edges, bits):
+    """Word read at each edge, q0 first, as lists of 0 and 1."""
+    words = []
+    for edge in edges:
+        words.append([int(np.interp(edge, time, bit) > level) for bit in bits])
+    return words
+
+
+def compare(words, stream, skip=SKIP_WORDS):
+    """Least bit errors over fixed word boundaries, and words compared.
+
+    Word k (k >= skip) is matched with stream[offset + 8 k : offset + 8 k + 8]
+    for one offset; only words lying wholly inside the stream count, and an
+    offset must cover at least MIN_WORDS of them.
+    """
+    best = None
+    checked = words[skip:]
+    for offset in range(-WORD_BITS * len(checked), len(stream)):
+        errors = compared = 0
+        for k, word in enumerate(checked):
+            start = offset + WORD_BITS * k
+            if start < 0 or start + WORD_BITS > len(stream):
+                continue
+            expected = stream[start:start + WORD_BITS]
+            errors += sum(a != b for a, b in zip(word, expected))
+            compared += 1
+        if compared < MIN_WORDS:
+            continue
+        if best is None or (errors, -compared) < (best[0], -best[1]):
+            best = (errors, compared, offset)
+    if best is None:
+        raise CheckError(f"fewer than {MIN_WORDS} words to compare")
+    return best
+
+
+# ---------------------------------------------------------------- word timing
+def margins(edges, changes, period):
+    """Least setup and hold of the q changes about the given edges.
+
+    Setup at an edge is measured back to the last change since the previous
+    edge, hold forward to the first change before the next; an edge without
+    such a change gives no figure for that side.
+    """
+    changes = np.sort(np.asarray(changes))
+    setups, holds = [], []
+    for k, edge in enumerate(edges):
+        before = edges[k - 1] if k > 0 else edge - period
+        after = edges[k + 1] if k + 1 < len(edges) else edge + period
+        earlier = changes[(changes > before) & (changes <= edge)]
+        later = changes[(changes > edge) & (changes < after)]
+        if earlier.size:
+            setups.append(edge - earlier.max())
+        if later.size:
+            holds.append(later.min() - edge)
+    if not setups or not holds:
+        raise CheckError("no q change found around the rx_clk250 edges")
+    return min(setups), min(holds)
+
+
+def check(path):
+    """Figures of one bench run, as a dict."""
+    time, vdd, word_clock, bits = load_wave(path)
+    supply = float(np.median(vdd))
+    if not 0.9 < supply < 1.5:
+        raise CheckError(f"supply column reads {supply:.3f} V")
+    level = supply / 2
+    edges = crossings(time, word_clock, level, rising=True)
+    if len(edges) < SKIP_WORDS + MIN_WORDS:
+        raise CheckError(f"only {len(edges)} rx_clk250 rising edges")
+    period = float(np.median(np.diff(edges)))
+    words = sample_words(time, level, edges, bits)
+    errors, compared, offset = compare(words, prbs7(STREAM_BITS))
+    checked = edges[SKIP_WORDS:]
+    changes = np.concatenate([crossings(time, bit, level) for bit in bits])
+    setup, hold = margins(checked, changes, period)
+    return {
+        "des8.errors": errors,
+        "des8.words": compared,
+        "des8.q_setup_ps": setup * 1e12,
+        "des8.q_hold_ps": hold * 1e12,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = pathlib.Path(argv[0])
+    elif "SIGNOFF_DIR" in os.environ:
+        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / WAVE_FILE
+    else:
+        print("des_check: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = check(path)
+    except CheckError as error:
+        print(f"des_check: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
