@@ -28,41 +28,50 @@ BYTE_PERIOD = 8 * UI
 # Set by hand from the block runs at the typical corner and used at every
 # corner until the trainer finds them on the model.
 CODES = {
-    "driver":      32,
-    "termination": 32,
+    "driver":      33,
+    "termination": 33,
     "vref":        32,
-    "strobe":      64,
+    "strobe":      42,
 }
 
 # ---------------------------------------------------------------- run plan
-LEAD_WORDS   = 3       # start-up words before the marker
-MARKER_WORDS = 4       # 0x00FF words for word alignment
-DATA_WORDS   = 14      # PRBS7 words compared after the marker
+MARKER_WORDS = 3       # 0x00FF words; rx_gear locks on two
+DATA_WORDS   = 9       # PRBS7 words, 144 bits to compare
 CLOCK_DELAY   = 0.2e-9             # first rising edge of the bench clock
-RESET_RELEASE = 4.7e-9             # half a cycle from any clock edge
+RESET_RELEASE = 1.7e-9             # half a cycle from any clock edge
 LAUNCH_AFTER  = 1.65e-9            # word change after the launching clock edge
 LAUNCH_WINDOW = (0.25e-9, 1.75e-9) # safe word change after a tx_clk250 rise
-TAIL = 24e-9           # bits still inside ser8, des8 and rx_gear at the end
+TAIL         = 16e-9   # last bits still inside ser8, channel and des8
 AGGRESSOR_SEEDS = (0x1ACE, 0x2B0B)
 WORD_SEED = 0x7F
 
-# Energy groups: supply source, node, weight.  The strobe path counts at 1/16
-# and the bench supplies are not counted.
+# Energy groups: supply source, node, rail, group.  The strobe path counts at
+# 1/16 and the bench supplies are not counted.
 SUPPLIES = [
-    ("vser",      "vdd_ser",      "vdd",  1.0),
-    ("vdrv",      "vdd_drv",      "vdd",  1.0),
-    ("vdrvq",     "vddq_drv",     "vddq", 1.0),
-    ("vodt",      "vddq_odt",     "vddq", 1.0),
-    ("vvref",     "vddq_vref",    "vddq", 1.0),
-    ("vslicer",   "vdd_slicer",   "vdd",  1.0),
-    ("vdes",      "vdd_des",      "vdd",  1.0),
-    ("vdqstx",    "vdd_dqs_tx",   "vdd",  1 / 16),
-    ("vdqstxq",   "vddq_dqs_tx",  "vddq", 1 / 16),
-    ("vdqsrx",    "vdd_dqs_rx",   "vdd",  1 / 16),
-    ("vdqsrxq",   "vddq_dqs_rx",  "vddq", 1 / 16),
-    ("vbench",    "vdd_bench",    "vdd",  0.0),
-    ("vbenchq",   "vddq_bench",   "vddq", 0.0),
+    ("vser",      "vdd_ser",      "vdd",  "serialiser"),
+    ("vdrv",      "vdd_drv",      "vdd",  "driver"),
+    ("vdrvq",     "vddq_drv",     "vddq", "driver"),
+    ("vodt",      "vddq_odt",     "vddq", "termination"),
+    ("vvref",     "vddq_vref",    "vddq", "vref"),
+    ("vslicer",   "vdd_slicer",   "vdd",  "slicers"),
+    ("vdes",      "vdd_des",      "vdd",  "deserialiser"),
+    ("vdqstx",    "vdd_dqs_tx",   "vdd",  "strobe"),
+    ("vdqstxq",   "vddq_dqs_tx",  "vddq", "strobe"),
+    ("vdqsrx",    "vdd_dqs_rx",   "vdd",  "strobe"),
+    ("vdqsrxq",   "vddq_dqs_rx",  "vddq", "strobe"),
+    ("vbench",    "vdd_bench",    "vdd",  "bench"),
+    ("vbenchq",   "vddq_bench",   "vddq", "bench"),
 ]
+WEIGHTS = {
+    "serialiser":   1.0,
+    "driver":       1.0,
+    "termination":  1.0,
+    "vref":         1.0,
+    "slicers":      1.0,
+    "deserialiser": 1.0,
+    "strobe":       1 / 16,
+    "bench":        0.0,
+}
 
 
 class LaneError(RuntimeError):
@@ -189,7 +198,7 @@ def write_deck(folder, corner, header, netlist, byte_words, byte_times, tstop, v
 
     nodes = ["dq_far", "dq_near", "vref", "dqs_d", "dqs_d_b", "rx_clk250",
              "tx_clk250", "clk_tx"] + [f"q{bit}" for bit in range(8)] + \
-            [f"d{bit}" for bit in range(8)]
+            [f"d{bit}" for bit in range(8)] + [node for _, node, _, _ in SUPPLIES]
     currents = [source for source, *_ in SUPPLIES]
     vectors = " ".join([f"v({node})" for node in nodes] + [f"i({source})" for source in currents])
     lines += [
@@ -261,16 +270,23 @@ def serial_stream(byte_words):
     return [(word >> bit) & 1 for word in byte_words for bit in range(8)]
 
 
-def align_stream(sent, seen):
-    """Offset of the received bits within the sent stream, by best match."""
+def align_stream(sent, seen, least=64):
+    """Index in seen of the first sent bit, by the fewest mismatches.
+
+    The index may be negative when the window opens after the stream began.
+    At least `least` bits must overlap, and the best match must hold no more
+    than 5 % mismatches, or the slicer input does not carry the sent stream.
+    """
     best = None
-    for offset in range(0, len(sent) - len(seen) // 2):
-        span = min(len(seen), len(sent) - offset)
-        mismatches = sum(a != b for a, b in zip(sent[offset:offset + span], seen[:span]))
-        score = mismatches / span
-        if best is None or score < best[0]:
-            best = (score, offset)
-    if best is None or best[0] > 0.2:
+    for offset in range(least - len(sent), len(seen) - least + 1):
+        first = max(offset, 0)
+        last = min(len(seen), offset + len(sent))
+        pairs = zip(seen[first:last], sent[first - offset:last - offset])
+        mismatches = sum(a != b for a, b in pairs)
+        rate = mismatches / (last - first)
+        if best is None or rate < best[0]:
+            best = (rate, offset)
+    if best is None or best[0] > 0.05:
         raise LaneError("the slicer-input bits match no offset of the sent stream")
     return best[1]
 
@@ -322,22 +338,24 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main():
-    folder, header, netlist, corner, vdd, vddq = environment()
+def simulate(folder, header, netlist, corner, vdd, vddq):
+    """Words through tx_gear, then the transistor lane; returns words and waves."""
     spiceinit(folder)
-
-    # Words through tx_gear
     tx = rtl_words.tx_words(DATA_WORDS, MARKER_WORDS, WORD_SEED)
     first_edge = first_clock_edge(RESET_RELEASE)
     byte_times = [first_edge + cycle * BYTE_PERIOD + LAUNCH_AFTER
                   for cycle in tx.byte_cycles]
     tstop = byte_times[-1] + BYTE_PERIOD + TAIL
-
-    # Transistor lane
     deck = write_deck(folder, corner, header, netlist, tx.bytes8, byte_times,
                       tstop, vdd, vddq)
     waves = measure.read_wrdata(run_ngspice(folder, deck))
+    return tx, byte_times, waves
+
+
+def analyse(folder, corner, vdd, tx, byte_times, waves):
+    """Print every figure of one lane run and draw its eye."""
     time = waves["time"]
+    first_edge = first_clock_edge(RESET_RELEASE)
 
     # Launch timing against the simulated tx_clk250
     check_launch(time, waves, vdd, byte_times)
@@ -359,18 +377,22 @@ def main():
     t = time[window]
     data = waves["v(dq_far)"][window]
     vref = waves["v(vref)"][window]
-    t0 = first_edge
-    width = measure.eye_width(t, data, vref, UI, t0)
-    boundary = t0 + width.centre
-    count = int((t[-1] - boundary) / UI)
+    width = measure.eye_width(t, data, vref, UI, first_edge)
+    boundary = first_edge + width.centre
+    count = int((t[-1] - boundary) / UI) - 1
     centres = boundary + UI / 2 + UI * np.arange(count)
     seen = list((np.interp(centres, t, data) > np.interp(centres, t, vref)).astype(int))
     sent = serial_stream(tx.bytes8)
     offset = align_stream(sent, seen)
-    sent_bits = sent[offset:offset + count]
-    height = measure.eye_height(t, data, vref, UI, boundary, bits=sent_bits)
-    skew = measure.edge_timing(t, data, vref, UI, t0)
-    levels = measure.swing(t, data, vref, UI, boundary, bits=sent_bits)
+
+    # Eye height over the UIs whose sent bit is known
+    first = max(offset, 0)
+    last = min(count, offset + len(sent))
+    sent_bits = sent[first - offset:last - offset]
+    bit_start = boundary + first * UI
+    height = measure.eye_height(t, data, vref, UI, bit_start, bits=sent_bits)
+    levels = measure.swing(t, data, vref, UI, bit_start, bits=sent_bits)
+    skew = measure.edge_timing(t, data, vref, UI, first_edge)
     report("eye_height_mv", height.height * 1e3)
     report("eye_width_ui", width.width_ui)
     report("vref_v", float(np.mean(vref)))
@@ -386,32 +408,35 @@ def main():
     for name, node in (("rise", "v(dqs_d)"), ("fall", "v(dqs_d_b)")):
         edges, directions = measure.crossings(t, waves[node][window], vdd / 2)
         edges = edges[directions > 0]
+        if edges.size == 0:
+            raise LaneError(f"{node} never rose in the eye window")
         offset_ps = float(np.mean((edges - centre + UI / 2) % UI - UI / 2)) * 1e12
         report(f"sample_{name}_offset_ps", offset_ps)
 
     # TX eye at the driver pad
     pad = waves["v(dq_near)"][window]
-    middle = measure.mid_level(t, pad, UI, t0)
-    report("tx_eye_width_ui", measure.eye_width(t, pad, middle, UI, t0).width_ui)
+    middle = measure.mid_level(t, pad, UI, first_edge)
+    report("tx_eye_width_ui", measure.eye_width(t, pad, middle, UI, first_edge).width_ui)
 
     # Energy by supply group
-    supplies = {source: (group_of(source), waves[f"v({node})"] if f"v({node})" in waves
-                         else np.full(time.shape, vdd if rail == "vdd" else vddq),
-                         waves[f"i({source})"])
-                for source, node, rail, _ in SUPPLIES}
-    weights = {group_of(source): weight for source, _, _, weight in SUPPLIES}
-    energy = measure.energy_per_bit(time, supplies, weights, start, time[-1], UI)
+    supplies = {source: (group, waves[f"v({node})"], waves[f"i({source})"])
+                for source, node, _, group in SUPPLIES}
+    energy = measure.energy_per_bit(time, supplies, WEIGHTS, start, time[-1], UI)
     report("energy_pj_per_bit", energy.total * 1e12)
+    for group, value in energy.groups.items():
+        report(f"energy_{group}_pj", value * 1e12)
     for source, value in energy.sources.items():
         report(f"energy_{source}_pj", value * 1e12)
 
     plot_eye(folder / "eye.png", t, data, vref, boundary, start,
              f"rotdq lane, slicer input, {corner}, schematic, {bits} bits compared")
+
+
+def main():
+    folder, header, netlist, corner, vdd, vddq = environment()
+    tx, byte_times, waves = simulate(folder, header, netlist, corner, vdd, vddq)
+    analyse(folder, corner, vdd, tx, byte_times, waves)
     return 0
-
-
-def group_of(source):
-    return source
 
 
 if __name__ == "__main__":
