@@ -67,15 +67,15 @@ Xdut d_rise d_fall clk clkb rst_n q0 q1 q2 q3 q4 q5 q6 q7 rx_clk250 vdd vss des8
 
 * ---------------------------------------------------------------- loads
 * 5 fF per bit for the rx_gear sampling register, 10 fF on the word clock
-XCL0   q0         vss  cparasitic c=5f
-XCL1   q1         vss  cparasitic c=5f
-XCL2   q2         vss  cparasitic c=5f
-XCL3   q3         vss  cparasitic c=5f
-XCL4   q4         vss  cparasitic c=5f
-XCL5   q5         vss  cparasitic c=5f
-XCL6   q6         vss  cparasitic c=5f
-XCL7   q7         vss  cparasitic c=5f
-XCL8   rx_clk250  vss  cparasitic c=10f
+CL0    q0         vss  5f
+CL1    q1         vss  5f
+CL2    q2         vss  5f
+CL3    q3         vss  5f
+CL4    q4         vss  5f
+CL5    q5         vss  5f
+CL6    q6         vss  5f
+CL7    q7         vss  5f
+CL8    rx_clk250  vss  10f
 
 .control
 set num_threads=1

@@ -23,9 +23,9 @@ Vcode     code      0         0
 Rcode     code      code_pin  50
 Xline     out code_pin code_pin code_pin code_pin code_pin code_pin code_pin code_pin
 +         line_out line_outb vdd vss dly_line
-XCWroute  out       vss       cparasitic c=5f
-XCLout    line_out  vss       cparasitic c=40f
-XCLoutb   line_outb vss       cparasitic c=40f
+CWroute   out       vss       5f
+CLout     line_out  vss       40f
+CLoutb    line_outb vss       40f
 
 .control
 set num_threads=1

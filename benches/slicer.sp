@@ -26,8 +26,8 @@ Vpulse  clk_in  0  PULSE(0 {vdd} 0.5n 30p 30p 470p 1n)
 Vpulseb clkb_in 0  PULSE({vdd} 0 0.5n 30p 30p 470p 1n)
 Xclk    clk_drv  clk_in  vclk 0 sg13g2_buf_4
 Xclkb   clkb     clkb_in vclk 0 sg13g2_buf_4
-XCW1    clk_drv  0  cparasitic c=5f
-XCW2    clkb     0  cparasitic c=5f
+CW1     clk_drv  0  5f
+CW2     clkb     0  5f
 Vprobe  clk_drv  clk  0
 
 * ---------------------------------------------------------------- Vref
@@ -40,7 +40,7 @@ Vc3     c3  0  0
 Vc4     c4  0  0
 Vc5     c5  0  {vdd}
 Xref    c0 c1 c2 c3 c4 c5 inn  vddq 0 vref_dac
-XCW3    inn  0  cparasitic c=10f
+CW3     inn  0  10f
 
 * ---------------------------------------------------------------- data input
 * Vcopy is set to the Vref level of the operating point by alter.
@@ -52,7 +52,7 @@ Vovd    ovd  0  PWL(0 0.05
 Vcopy   data ovd  0.9
 Rdata   data inp_probe  50
 Vinp    inp_probe inp  0
-XCW4    inp  0  cparasitic c=5f
+CW4     inp  0  5f
 
 * ---------------------------------------------------------------- slicers
 Xdut    inp inn clk  q  qb  vdd  0 slicer
@@ -64,10 +64,10 @@ Xloadq  q_load   q   vaux 0 sg13g2_inv_1
 Xloadqb qb_load  qb  vaux 0 sg13g2_inv_1
 Xload2  q2_load  q2  vaux 0 sg13g2_inv_1
 Xload2b qb2_load qb2 vaux 0 sg13g2_inv_1
-XCW5    q    0  cparasitic c=5f
-XCW6    qb   0  cparasitic c=5f
-XCW7    q2   0  cparasitic c=5f
-XCW8    qb2  0  cparasitic c=5f
+CW5     q    0  5f
+CW6     qb   0  5f
+CW7     q2   0  5f
+CW8     qb2  0  5f
 
 .control
 set num_threads=1

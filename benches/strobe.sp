@@ -46,8 +46,8 @@ Xbit7     c7        bit7_pad  vdd vss sg13g2_buf_1
 Xline     in c0 c1 c2 c3 c4 c5 c6 c7 out outb vdd vss dly_line
 
 * ---------------------------------------------------------------- slicer and des8 clock loads
-XCLout    out       vss       cparasitic c=40f
-XCLoutb   outb      vss       cparasitic c=40f
+CLout     out       vss       40f
+CLoutb    outb      vss       40f
 
 .control
 set num_threads=1

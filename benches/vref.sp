@@ -28,21 +28,21 @@ Xbuf2  c2  d2  vdd  0  sg13g2_buf_1
 Xbuf3  c3  d3  vdd  0  sg13g2_buf_1
 Xbuf4  c4  d4  vdd  0  sg13g2_buf_1
 Xbuf5  c5  d5  vdd  0  sg13g2_buf_1
-XCW0   c0  0   cparasitic c=5f
-XCW1   c1  0   cparasitic c=5f
-XCW2   c2  0   cparasitic c=5f
-XCW3   c3  0   cparasitic c=5f
-XCW4   c4  0   cparasitic c=5f
-XCW5   c5  0   cparasitic c=5f
+CW0    c0  0   5f
+CW1    c1  0   5f
+CW2    c2  0   5f
+CW3    c3  0   5f
+CW4    c4  0   5f
+CW5    c5  0   5f
 
 * ---------------------------------------------------------------- block
 Xdac   c0 c1 c2 c3 c4 c5 vref vddq 0 vref_dac
 
 * ---------------------------------------------------------------- load
 * Gates of the two slicers' inn transistors and the line to them.
-XCW6   vref  0  cparasitic c=40f
-XRW1   vref  vref_far  Rparasitic r=2
-XCW7   vref_far  0  cparasitic c=10f
+CW6    vref  0  40f
+RW1    vref  vref_far  2
+CW7    vref_far  0  10f
 
 .control
 set num_threads=1

@@ -71,12 +71,12 @@ XMN14 q           slave_b     vss         vss sg13_lv_nmos w=0.84u l=0.13u ng=1 
 XMP14 q           slave_b     vdd         vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 as=0.428p ad=0.428p ps=3.20u pd=3.20u
 
 * ---------------------------------------------------------------- wire estimate
-XCW1  clk_n       vss  cparasitic c=0.3f
-XCW2  clk_p       vss  cparasitic c=0.3f
-XCW3  master      vss  cparasitic c=0.2f
-XCW4  master_b    vss  cparasitic c=0.2f
-XCW5  slave       vss  cparasitic c=0.2f
-XCW6  slave_b     vss  cparasitic c=0.2f
-XCW7  q           vss  cparasitic c=0.3f
+CW1   clk_n       vss  0.3f
+CW2   clk_p       vss  0.3f
+CW3   master      vss  0.2f
+CW4   master_b    vss  0.2f
+CW5   slave       vss  0.2f
+CW6   slave_b     vss  0.2f
+CW7   q           vss  0.3f
 
 .ends des_ff

@@ -55,6 +55,6 @@ XMP_drive        out        full_b     vdd        vdd  sg13_lv_pmos w=6u     l=0
 XMN_drive        out        full_b     vss        vss  sg13_lv_nmos w=3u     l=0.13u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMP_match        match      full_a     vdd        vdd  sg13_lv_pmos w=6u     l=0.13u  ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMN_match        match      full_a     vss        vss  sg13_lv_nmos w=3u     l=0.13u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCW_out          out        vss        cparasitic c=3f
+CW_out           out        vss        3f
 
 .ends dqs_rx

@@ -41,10 +41,10 @@ XMn_din4            trunk           din_3           vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- trunk wire
 * Estimate: Metal2 1 um wide, 150 um a side, 0.1 ohm/um and 0.1 fF/um
-XRW_trunk_west      trunk           trunk_west      Rparasitic r=15
-XCW_trunk_west      trunk_west      vss             cparasitic c=15f
-XRW_trunk_east      trunk           trunk_east      Rparasitic r=15
-XCW_trunk_east      trunk_east      vss             cparasitic c=15f
+RW_trunk_west       trunk           trunk_west      15
+CW_trunk_west       trunk_west      vss             15f
+RW_trunk_east       trunk           trunk_east      15
+CW_trunk_east       trunk_east      vss             15f
 
 * ---------------------------------------------------------------- leg b0
 * weight 1, 1 cell a half, enabled by c0, pitch 1
@@ -54,16 +54,16 @@ XCW_trunk_east      trunk_east      vss             cparasitic c=15f
 * Unit cell: body w=0.5u l=10u and the 0.6u switch make 6.67 kohm at 0.5 VDDQ
 * (typical) with 78 % across the body. The NOR pull-up pair (head 1.5u, up
 * 0.6u) lifts the switch gate; down 0.2u and hold 0.15u pull it low.
-XRW_b0_west         pad             rail_b0_west    Rparasitic r=0.05
-XCW_b0_west         rail_b0_west    vss             cparasitic c=1f
+RW_b0_west          pad             rail_b0_west    0.05
+CW_b0_west          rail_b0_west    vss             1f
 XR_b0_west          rail_b0_west    drain_b0_west   vss             rppd w=0.5u l=10u b=0 m=1
 XM_b0_west          drain_b0_west   gate_b0_west    vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=1
 XMhead_b0_west      head_b0_west    c0_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=1
 XMup_b0_west        gate_b0_west    trunk_west      head_b0_west    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=1
 XMdown_b0_west      gate_b0_west    trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=1
 XMhold_b0_west      gate_b0_west    c0_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=1
-XRW_b0_east         pad             rail_b0_east    Rparasitic r=0.05
-XCW_b0_east         rail_b0_east    vss             cparasitic c=1f
+RW_b0_east          pad             rail_b0_east    0.05
+CW_b0_east          rail_b0_east    vss             1f
 XR_b0_east          rail_b0_east    drain_b0_east   vss             rppd w=0.5u l=10u b=0 m=1
 XM_b0_east          drain_b0_east   gate_b0_east    vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=1
 XMhead_b0_east      head_b0_east    c0_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=1
@@ -73,16 +73,16 @@ XMhold_b0_east      gate_b0_east    c0_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg b1
 * weight 2, 2 cells a half, enabled by c1, pitch 2
-XRW_b1_west         pad             rail_b1_west    Rparasitic r=0.1
-XCW_b1_west         rail_b1_west    vss             cparasitic c=1f
+RW_b1_west          pad             rail_b1_west    0.1
+CW_b1_west          rail_b1_west    vss             1f
 XR_b1_west          rail_b1_west    drain_b1_west   vss             rppd w=0.5u l=10u b=0 m=2
 XM_b1_west          drain_b1_west   gate_b1_west    vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=2
 XMhead_b1_west      head_b1_west    c1_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=2
 XMup_b1_west        gate_b1_west    trunk_west      head_b1_west    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=2
 XMdown_b1_west      gate_b1_west    trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=2
 XMhold_b1_west      gate_b1_west    c1_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=2
-XRW_b1_east         pad             rail_b1_east    Rparasitic r=0.1
-XCW_b1_east         rail_b1_east    vss             cparasitic c=1f
+RW_b1_east          pad             rail_b1_east    0.1
+CW_b1_east          rail_b1_east    vss             1f
 XR_b1_east          rail_b1_east    drain_b1_east   vss             rppd w=0.5u l=10u b=0 m=2
 XM_b1_east          drain_b1_east   gate_b1_east    vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=2
 XMhead_b1_east      head_b1_east    c1_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=2
@@ -92,16 +92,16 @@ XMhold_b1_east      gate_b1_east    c1_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg b2
 * weight 4, 4 cells a half, enabled by c2, pitch 3
-XRW_b2_west         pad             rail_b2_west    Rparasitic r=0.15
-XCW_b2_west         rail_b2_west    vss             cparasitic c=1f
+RW_b2_west          pad             rail_b2_west    0.15
+CW_b2_west          rail_b2_west    vss             1f
 XR_b2_west          rail_b2_west    drain_b2_west   vss             rppd w=0.5u l=10u b=0 m=4
 XM_b2_west          drain_b2_west   gate_b2_west    vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=4
 XMhead_b2_west      head_b2_west    c2_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=4
 XMup_b2_west        gate_b2_west    trunk_west      head_b2_west    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=4
 XMdown_b2_west      gate_b2_west    trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=4
 XMhold_b2_west      gate_b2_west    c2_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=4
-XRW_b2_east         pad             rail_b2_east    Rparasitic r=0.15
-XCW_b2_east         rail_b2_east    vss             cparasitic c=1f
+RW_b2_east          pad             rail_b2_east    0.15
+CW_b2_east          rail_b2_east    vss             1f
 XR_b2_east          rail_b2_east    drain_b2_east   vss             rppd w=0.5u l=10u b=0 m=4
 XM_b2_east          drain_b2_east   gate_b2_east    vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=4
 XMhead_b2_east      head_b2_east    c2_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=4
@@ -111,16 +111,16 @@ XMhold_b2_east      gate_b2_east    c2_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg u3a
 * weight 8, 8 cells a half, enabled by c3, pitch 4
-XRW_u3a_west        pad             rail_u3a_west   Rparasitic r=0.2
-XCW_u3a_west        rail_u3a_west   vss             cparasitic c=1f
+RW_u3a_west         pad             rail_u3a_west   0.2
+CW_u3a_west         rail_u3a_west   vss             1f
 XR_u3a_west         rail_u3a_west   drain_u3a_west  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u3a_west         drain_u3a_west  gate_u3a_west   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u3a_west     head_u3a_west   c3_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
 XMup_u3a_west       gate_u3a_west   trunk_west      head_u3a_west   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMdown_u3a_west     gate_u3a_west   trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=8
 XMhold_u3a_west     gate_u3a_west   c3_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=8
-XRW_u3a_east        pad             rail_u3a_east   Rparasitic r=0.2
-XCW_u3a_east        rail_u3a_east   vss             cparasitic c=1f
+RW_u3a_east         pad             rail_u3a_east   0.2
+CW_u3a_east         rail_u3a_east   vss             1f
 XR_u3a_east         rail_u3a_east   drain_u3a_east  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u3a_east         drain_u3a_east  gate_u3a_east   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u3a_east     head_u3a_east   c3_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
@@ -130,16 +130,16 @@ XMhold_u3a_east     gate_u3a_east   c3_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg u4a
 * weight 8, 8 cells a half, enabled by c4, pitch 5
-XRW_u4a_west        pad             rail_u4a_west   Rparasitic r=0.25
-XCW_u4a_west        rail_u4a_west   vss             cparasitic c=1f
+RW_u4a_west         pad             rail_u4a_west   0.25
+CW_u4a_west         rail_u4a_west   vss             1f
 XR_u4a_west         rail_u4a_west   drain_u4a_west  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u4a_west         drain_u4a_west  gate_u4a_west   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u4a_west     head_u4a_west   c4_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
 XMup_u4a_west       gate_u4a_west   trunk_west      head_u4a_west   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMdown_u4a_west     gate_u4a_west   trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=8
 XMhold_u4a_west     gate_u4a_west   c4_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=8
-XRW_u4a_east        pad             rail_u4a_east   Rparasitic r=0.25
-XCW_u4a_east        rail_u4a_east   vss             cparasitic c=1f
+RW_u4a_east         pad             rail_u4a_east   0.25
+CW_u4a_east         rail_u4a_east   vss             1f
 XR_u4a_east         rail_u4a_east   drain_u4a_east  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u4a_east         drain_u4a_east  gate_u4a_east   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u4a_east     head_u4a_east   c4_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
@@ -149,16 +149,16 @@ XMhold_u4a_east     gate_u4a_east   c4_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg u4b
 * weight 8, 8 cells a half, enabled by c4, pitch 6
-XRW_u4b_west        pad             rail_u4b_west   Rparasitic r=0.3
-XCW_u4b_west        rail_u4b_west   vss             cparasitic c=1f
+RW_u4b_west         pad             rail_u4b_west   0.3
+CW_u4b_west         rail_u4b_west   vss             1f
 XR_u4b_west         rail_u4b_west   drain_u4b_west  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u4b_west         drain_u4b_west  gate_u4b_west   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u4b_west     head_u4b_west   c4_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
 XMup_u4b_west       gate_u4b_west   trunk_west      head_u4b_west   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMdown_u4b_west     gate_u4b_west   trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=8
 XMhold_u4b_west     gate_u4b_west   c4_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=8
-XRW_u4b_east        pad             rail_u4b_east   Rparasitic r=0.3
-XCW_u4b_east        rail_u4b_east   vss             cparasitic c=1f
+RW_u4b_east         pad             rail_u4b_east   0.3
+CW_u4b_east         rail_u4b_east   vss             1f
 XR_u4b_east         rail_u4b_east   drain_u4b_east  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u4b_east         drain_u4b_east  gate_u4b_east   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u4b_east     head_u4b_east   c4_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
@@ -168,16 +168,16 @@ XMhold_u4b_east     gate_u4b_east   c4_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg u5a
 * weight 8, 8 cells a half, enabled by c5, pitch 7
-XRW_u5a_west        pad             rail_u5a_west   Rparasitic r=0.35
-XCW_u5a_west        rail_u5a_west   vss             cparasitic c=1f
+RW_u5a_west         pad             rail_u5a_west   0.35
+CW_u5a_west         rail_u5a_west   vss             1f
 XR_u5a_west         rail_u5a_west   drain_u5a_west  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u5a_west         drain_u5a_west  gate_u5a_west   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u5a_west     head_u5a_west   c5_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
 XMup_u5a_west       gate_u5a_west   trunk_west      head_u5a_west   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMdown_u5a_west     gate_u5a_west   trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=8
 XMhold_u5a_west     gate_u5a_west   c5_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=8
-XRW_u5a_east        pad             rail_u5a_east   Rparasitic r=0.35
-XCW_u5a_east        rail_u5a_east   vss             cparasitic c=1f
+RW_u5a_east         pad             rail_u5a_east   0.35
+CW_u5a_east         rail_u5a_east   vss             1f
 XR_u5a_east         rail_u5a_east   drain_u5a_east  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u5a_east         drain_u5a_east  gate_u5a_east   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u5a_east     head_u5a_east   c5_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
@@ -187,16 +187,16 @@ XMhold_u5a_east     gate_u5a_east   c5_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg u5b
 * weight 8, 8 cells a half, enabled by c5, pitch 8
-XRW_u5b_west        pad             rail_u5b_west   Rparasitic r=0.4
-XCW_u5b_west        rail_u5b_west   vss             cparasitic c=1f
+RW_u5b_west         pad             rail_u5b_west   0.4
+CW_u5b_west         rail_u5b_west   vss             1f
 XR_u5b_west         rail_u5b_west   drain_u5b_west  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u5b_west         drain_u5b_west  gate_u5b_west   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u5b_west     head_u5b_west   c5_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
 XMup_u5b_west       gate_u5b_west   trunk_west      head_u5b_west   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMdown_u5b_west     gate_u5b_west   trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=8
 XMhold_u5b_west     gate_u5b_west   c5_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=8
-XRW_u5b_east        pad             rail_u5b_east   Rparasitic r=0.4
-XCW_u5b_east        rail_u5b_east   vss             cparasitic c=1f
+RW_u5b_east         pad             rail_u5b_east   0.4
+CW_u5b_east         rail_u5b_east   vss             1f
 XR_u5b_east         rail_u5b_east   drain_u5b_east  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u5b_east         drain_u5b_east  gate_u5b_east   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u5b_east     head_u5b_east   c5_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
@@ -206,16 +206,16 @@ XMhold_u5b_east     gate_u5b_east   c5_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg u5c
 * weight 8, 8 cells a half, enabled by c5, pitch 9
-XRW_u5c_west        pad             rail_u5c_west   Rparasitic r=0.45
-XCW_u5c_west        rail_u5c_west   vss             cparasitic c=1f
+RW_u5c_west         pad             rail_u5c_west   0.45
+CW_u5c_west         rail_u5c_west   vss             1f
 XR_u5c_west         rail_u5c_west   drain_u5c_west  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u5c_west         drain_u5c_west  gate_u5c_west   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u5c_west     head_u5c_west   c5_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
 XMup_u5c_west       gate_u5c_west   trunk_west      head_u5c_west   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMdown_u5c_west     gate_u5c_west   trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=8
 XMhold_u5c_west     gate_u5c_west   c5_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=8
-XRW_u5c_east        pad             rail_u5c_east   Rparasitic r=0.45
-XCW_u5c_east        rail_u5c_east   vss             cparasitic c=1f
+RW_u5c_east         pad             rail_u5c_east   0.45
+CW_u5c_east         rail_u5c_east   vss             1f
 XR_u5c_east         rail_u5c_east   drain_u5c_east  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u5c_east         drain_u5c_east  gate_u5c_east   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u5c_east     head_u5c_east   c5_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
@@ -225,16 +225,16 @@ XMhold_u5c_east     gate_u5c_east   c5_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- leg u5d
 * weight 8, 8 cells a half, enabled by c5, pitch 10
-XRW_u5d_west        pad             rail_u5d_west   Rparasitic r=0.5
-XCW_u5d_west        rail_u5d_west   vss             cparasitic c=1f
+RW_u5d_west         pad             rail_u5d_west   0.5
+CW_u5d_west         rail_u5d_west   vss             1f
 XR_u5d_west         rail_u5d_west   drain_u5d_west  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u5d_west         drain_u5d_west  gate_u5d_west   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u5d_west     head_u5d_west   c5_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
 XMup_u5d_west       gate_u5d_west   trunk_west      head_u5d_west   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMdown_u5d_west     gate_u5d_west   trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=8
 XMhold_u5d_west     gate_u5d_west   c5_bar          vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=8
-XRW_u5d_east        pad             rail_u5d_east   Rparasitic r=0.5
-XCW_u5d_east        rail_u5d_east   vss             cparasitic c=1f
+RW_u5d_east         pad             rail_u5d_east   0.5
+CW_u5d_east         rail_u5d_east   vss             1f
 XR_u5d_east         rail_u5d_east   drain_u5d_east  vss             rppd w=0.5u l=10u b=0 m=8
 XM_u5d_east         drain_u5d_east  gate_u5d_east   vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=8
 XMhead_u5d_east     head_u5d_east   c5_bar          vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=8
@@ -244,16 +244,16 @@ XMhold_u5d_east     gate_u5d_east   c5_bar          vss             vss  sg13_lv
 
 * ---------------------------------------------------------------- base leg
 * weight 50, 50 cells a half, always enabled, pitches 11 to 15 (centre 13)
-XRW_base_west       pad             rail_base_west  Rparasitic r=0.65
-XCW_base_west       rail_base_west  vss             cparasitic c=5f
+RW_base_west        pad             rail_base_west  0.65
+CW_base_west        rail_base_west  vss             5f
 XR_base_west        rail_base_west  drain_base_west vss             rppd w=0.5u l=10u b=0 m=50
 XM_base_west        drain_base_west gate_base_west  vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=50
 XMhead_base_west    head_base_west  vss             vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=50
 XMup_base_west      gate_base_west  trunk_west      head_base_west  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=50
 XMdown_base_west    gate_base_west  trunk_west      vss             vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u      m=50
 XMhold_base_west    gate_base_west  vss             vss             vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u      m=50
-XRW_base_east       pad             rail_base_east  Rparasitic r=0.65
-XCW_base_east       rail_base_east  vss             cparasitic c=5f
+RW_base_east        pad             rail_base_east  0.65
+CW_base_east        rail_base_east  vss             5f
 XR_base_east        rail_base_east  drain_base_east vss             rppd w=0.5u l=10u b=0 m=50
 XM_base_east        drain_base_east gate_base_east  vss             vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u      m=50
 XMhead_base_east    head_base_east  vss             vdd             vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u      m=50

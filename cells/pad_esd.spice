@@ -11,7 +11,7 @@ XDvss     vddq     pad      vss      diodevss_2kv m=3
 * ---------------------------------------------------------------- bump and pad metal
 * Estimate: micro-bump and its landing pad about 20 fF, top-metal pad and the
 * 100 um route to the driver and termination taps about 25 fF.
-XCW_bump  pad      vss      cparasitic c=20f
-XCW_route pad      vss      cparasitic c=25f
+CW_bump   pad      vss      20f
+CW_route  pad      vss      25f
 
 .ends pad_esd

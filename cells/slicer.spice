@@ -66,11 +66,11 @@ XM21  qb    q     vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.1
 XM22  qb    q     vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ keeper
 
 * ---------------------------------------------------------------- wire loads
-XCW1  on    vss   cparasitic c=1f
-XCW2  op    vss   cparasitic c=1f
-XCW3  set   vss   cparasitic c=1f
-XCW4  reset vss   cparasitic c=1f
-XCW5  q     vss   cparasitic c=1f
-XCW6  qb    vss   cparasitic c=1f
+CW1   on    vss   1f
+CW2   op    vss   1f
+CW3   set   vss   1f
+CW4   reset vss   1f
+CW5   q     vss   1f
+CW6   qb    vss   1f
 
 .ends slicer

@@ -437,14 +437,14 @@ XC3   vref vss  cap_cmim w=18.25u l=18.25u
 XC4   vref vss  cap_cmim w=18.25u l=18.25u
 
 * ---------------------------------------------------------------- wire loads
-XCW1  vref vss  cparasitic c=5f
-XCW2  m0   vss  cparasitic c=2f
-XCW3  m1   vss  cparasitic c=2f
-XCW4  m2   vss  cparasitic c=2f
-XCW5  m3   vss  cparasitic c=2f
-XCW6  m4   vss  cparasitic c=2f
-XCW7  m5   vss  cparasitic c=2f
-XCW8  m6   vss  cparasitic c=2f
-XCW9  m7   vss  cparasitic c=2f
+CW1   vref vss  5f
+CW2   m0   vss  2f
+CW3   m1   vss  2f
+CW4   m2   vss  2f
+CW5   m3   vss  2f
+CW6   m4   vss  2f
+CW7   m5   vss  2f
+CW8   m6   vss  2f
+CW9   m7   vss  2f
 
 .ends vref_dac

@@ -281,6 +281,8 @@ def align_stream(sent, seen, least=64):
     for offset in range(least - len(sent), len(seen) - least + 1):
         first = max(offset, 0)
         last = min(len(seen), offset + len(sent))
+        if last - first < least:
+            continue
         pairs = zip(seen[first:last], sent[first - offset:last - offset])
         mismatches = sum(a != b for a, b in pairs)
         rate = mismatches / (last - first)

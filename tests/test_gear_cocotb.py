@@ -4,20 +4,14 @@
 import pathlib
 import shutil
 import subprocess
-import sys
 
 import pytest
-from cocotb_tools.check_results import get_results
-from cocotb_tools.runner import get_runner
+
+from rotdq import cocotb_run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = RTL / "bench"
-BUILD = ROOT / "build" / "rtl"
-
-# The simulator's Python takes its module path from this process.
-if str(ROOT / "tests" / "cocotb") not in sys.path:
-    sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
 
 LINT_TOPS = [
     ("prbs.sv", "prbs_gen"),
@@ -28,26 +22,10 @@ LINT_TOPS = [
 
 
 def run_cocotb(simulator, top, sources, module, parameters=None):
-    tools = {"icarus": ("iverilog", "vvp"), "verilator": ("verilator",)}[simulator]
-    missing = [tool for tool in tools if shutil.which(tool) is None]
-    if missing:
-        pytest.fail(f"{' and '.join(missing)} must be on PATH")
-    build = BUILD / f"cocotb_{top}_{simulator}"
-    runner = get_runner(simulator)
-    runner.build(
-        sources=sources,
-        hdl_toplevel=top,
-        parameters=parameters or {},
-        build_dir=build,
-        always=True,
-    )
-    results = runner.test(
-        test_module=module,
-        hdl_toplevel=top,
-        build_dir=build,
-        test_dir=build,
-    )
-    tests, failed = get_results(results)
+    try:
+        tests, failed = cocotb_run.run_cocotb(simulator, top, sources, module, parameters)
+    except RuntimeError as error:
+        pytest.fail(str(error))
     assert tests > 0, f"{module} ran no test"
     assert failed == 0, f"{failed} of {tests} {module} cases failed"
 
@@ -56,9 +34,8 @@ def run_cocotb(simulator, top, sources, module, parameters=None):
 # under Icarus. Verilator runs the same cases as a second simulator.
 @pytest.mark.parametrize("simulator", ["icarus", "verilator"])
 def test_gear_cocotb(simulator):
-    sources = [RTL / "tx_gear.sv", RTL / "rx_gear.sv", BENCH / "gear_top.sv"]
-    parameters = {"DATA_WORDS": 64, "IDLE_WORDS": 8}
-    run_cocotb(simulator, "gear_top", sources, "test_gear", parameters)
+    run_cocotb(simulator, "gear_top", cocotb_run.GEAR_SOURCES, "test_gear",
+               cocotb_run.GEAR_PARAMETERS)
 
 
 @pytest.mark.parametrize("simulator", ["icarus", "verilator"])

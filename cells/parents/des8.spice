@@ -85,25 +85,25 @@ Xword_6         fall_hold_0   word_load     reset_n       q6            vdd vss 
 Xword_7         rise_0        word_load     reset_n       q7            vdd vss des_ff
 
 * ---------------------------------------------------------------- wire estimate
-XCW1  clock_rise  vss  cparasitic c=6f
-XCW2  clock_fall  vss  cparasitic c=8f
-XCW3  word_load   vss  cparasitic c=8f
-XCW4  reset_n     vss  cparasitic c=15f
-XCW5  divider_a   vss  cparasitic c=2f
-XCW6  rx_clk250   vss  cparasitic c=2f
-XCW7  d_rise      vss  cparasitic c=2f
-XCW8  d_fall      vss  cparasitic c=2f
-XCW9  rise_0      vss  cparasitic c=2f
-XCW10 rise_1      vss  cparasitic c=2f
-XCW11 rise_2      vss  cparasitic c=2f
-XCW12 rise_3      vss  cparasitic c=1f
-XCW13 fall_0      vss  cparasitic c=2f
-XCW14 fall_1      vss  cparasitic c=2f
-XCW15 fall_2      vss  cparasitic c=2f
-XCW16 fall_3      vss  cparasitic c=1f
-XCW17 fall_hold_0 vss  cparasitic c=1f
-XCW18 fall_hold_1 vss  cparasitic c=1f
-XCW19 fall_hold_2 vss  cparasitic c=1f
-XCW20 fall_hold_3 vss  cparasitic c=1f
+CW1   clock_rise  vss  6f
+CW2   clock_fall  vss  8f
+CW3   word_load   vss  8f
+CW4   reset_n     vss  15f
+CW5   divider_a   vss  2f
+CW6   rx_clk250   vss  2f
+CW7   d_rise      vss  2f
+CW8   d_fall      vss  2f
+CW9   rise_0      vss  2f
+CW10  rise_1      vss  2f
+CW11  rise_2      vss  2f
+CW12  rise_3      vss  1f
+CW13  fall_0      vss  2f
+CW14  fall_1      vss  2f
+CW15  fall_2      vss  2f
+CW16  fall_3      vss  1f
+CW17  fall_hold_0 vss  1f
+CW18  fall_hold_1 vss  1f
+CW19  fall_hold_2 vss  1f
+CW20  fall_hold_3 vss  1f
 
 .ends des8

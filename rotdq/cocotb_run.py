@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# cocotb_run.py     build and run one cocotb bench of the logic
+# ------------------------------------------------------------------------------
+"""Build an RTL top with cocotb's runner and count its cases."""
+import pathlib
+import shutil
+import sys
+
+from cocotb_tools.check_results import get_results
+from cocotb_tools.runner import get_runner
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = RTL / "bench"
+BUILD = ROOT / "build" / "rtl"
+TOOLS = {"icarus": ("iverilog", "vvp"), "verilator": ("verilator",)}
+
+# The simulator's Python takes its module path from this process.
+if str(ROOT / "tests" / "cocotb") not in sys.path:
+    sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
+
+GEAR_SOURCES = [RTL / "tx_gear.sv", RTL / "rx_gear.sv", BENCH / "gear_top.sv"]
+GEAR_PARAMETERS = {"DATA_WORDS": 64, "IDLE_WORDS": 8}
+
+
+def run_cocotb(simulator, top, sources, module, parameters=None):
+    """Cases run and cases failed; raises when a simulator is missing."""
+    missing = [tool for tool in TOOLS[simulator] if shutil.which(tool) is None]
+    if missing:
+        raise RuntimeError(f"{' and '.join(missing)} must be on PATH")
+    build = BUILD / f"cocotb_{top}_{simulator}"
+    runner = get_runner(simulator)
+    runner.build(sources=sources, hdl_toplevel=top, parameters=parameters or {},
+                 build_dir=build, always=True)
+    results = runner.test(test_module=module, hdl_toplevel=top,
+                          build_dir=build, test_dir=build)
+    return get_results(results)
