@@ -94,7 +94,7 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
     alterparam bit6 = $&b6
     alterparam bit7 = $&b7
     reset
-    tran 5p 5.2n
+    tran 5p 5.6n
 
     * second edge of each kind, after the line has run one cycle
     let half = v(vdd)[0] / 2

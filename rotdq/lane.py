@@ -201,12 +201,13 @@ def write_deck(folder, corner, header, netlist, byte_words, byte_times, tstop, v
             [f"d{bit}" for bit in range(8)] + [node for _, node, _, _ in SUPPLIES]
     currents = [source for source, *_ in SUPPLIES]
     vectors = " ".join([f"v({node})" for node in nodes] + [f"i({source})" for source in currents])
+    # KLU: the sparse solver took five times as long on the operating point
     lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option noacct",
+        "option noacct klu",
         f"save {vectors}",
         f"tran 2p {tstop:.4e} 0 10p",
         f"wrdata waves.txt {vectors}",
