@@ -385,7 +385,10 @@ def analyse(folder, corner, vdd, tx, byte_times, waves):
     count = int((t[-1] - boundary) / UI) - 1
     centres = boundary + UI / 2 + UI * np.arange(count)
     seen = list((np.interp(centres, t, data) > np.interp(centres, t, vref)).astype(int))
-    sent = serial_stream(tx.bytes8)
+    # Known stream from the first marker on, because the bytes before it
+    # leave ser8 while its pipeline fills after reset
+    marker_cycle = tx.word_cycles[tx.words16.index(rtl_words.MARKER)]
+    sent = serial_stream(tx.bytes8[marker_cycle:])
     offset = align_stream(sent, seen)
 
     # Eye height over the UIs whose sent bit is known
