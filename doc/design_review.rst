@@ -39,8 +39,8 @@ The table lists the eleven findings of the first review.
      - A run of 127 bits sent leaves at most 112 compared after the checker's
        lock and the bits still in flight.
      - high
-     - The lane sends 14 PRBS7 words (224 bits) after the marker run and
-       counts only the bits it compares.
+     - The lane sends three marker words, an idle word and nine PRBS7 words
+       (208 bits) after start-up and counts only the 144 bits it compares.
      - rows prbs_bits_typical and prbs_bits, comparison unit tests
      - done
    * - R3
@@ -107,8 +107,9 @@ The table lists the eleven findings of the first review.
      - high
      - Each counted group has its own supply source, the aggressors sit on an
        uncounted bench supply and the strobe path counts at 1/16.
-     - lane bench prints the energy of each source
-     - done
+     - lane bench prints the energy of each source; the run with the
+       aggressors off has not been made
+     - lane part done
    * - R11
      - Two planned faults could not be caught by the rows they aim at.
      - medium

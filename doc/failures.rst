@@ -97,6 +97,27 @@ The failures below were in benches, not in circuits.
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
+   * - lane
+     - The first three-corner run stopped at the bench's 30 minute limit. The
+       lane takes about 40 CPU seconds a simulated nanosecond (about 20 a
+       bit) with the strobe path switching, against one a bit in the plan.
+     - The bench limit was raised to 100 minutes. The transistor count
+       (about 2,600 MOS, mostly the strobe path, des8 and the static Vref and
+       tap-select trees) is listed as pending.
+   * - lane
+     - The slicer-input bits were matched against the whole sent stream,
+       whose first bytes leave ser8 while its pipeline fills, so more than
+       5 % mismatched and the eye analysis stopped at every corner.
+     - The match starts at the first marker word.
+   * - lane
+     - The sign-off netlister reads the kit's cparasitic conditional block as
+       two capacitors and does not resolve Rparasitic.
+     - Estimated wire loads are plain R and C elements; listed as a tool row.
+   * - lane
+     - The sparse solver spent most of the first five minutes on the
+       operating point.
+     - The lane deck uses KLU; its operating point was checked at slow and
+       fast.
    * - channel
      - A driven port's voltage holds the incident and the reflected wave.
      - One is subtracted to get S11.

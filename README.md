@@ -33,13 +33,46 @@ RTL transmit gearbox to the RTL receive gearbox in one ngspice run.
 ## 2 Results
 
 The table below gives the lane's figures at the three locked corners. Every
-figure comes from the transistor schematic (no layout is drawn yet), from one
-run of the sign-off lane bench (`signoff run signoff/rotdq.toml`, bench
-`lane`) with the driver, termination, Vref and strobe codes set by hand as
-section 4 describes. ngspice's devices are silent in transient, so a zero
-error count over the bits compared proves no low error rate.
+figure comes from the transistor schematic, since no layout is drawn yet. They
+were made by one `signoff run signoff/rotdq.toml` of the lane bench at commit
+be46021 (sparse solver). Its eye analysis stopped on a stream-alignment fault,
+so the figures after the bit comparison were taken again from that run's own
+waveforms with the corrected analysis of this release; the bit counts and
+errors are the run's own print. The driver, termination, Vref and strobe codes
+are the hand-set typical codes of section 4 at every corner. ngspice's devices
+are silent in transient, so a zero error count over the bits compared proves
+no low error rate.
 
-RESULTS_TABLE
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 | 0 |
+| bits compared | 144 | 144 | 144 | at least 127 |
+| slicer-input eye height (mV) | 558 | 534 | 568 | at least 250 at slow |
+| slicer-input eye width (UI) | 0.778 | 0.665 | 0.824 | at least 0.6 at slow (stretch 0.7) |
+| swing (mV) | 562 | 536 | 574 | |
+| high and low level (V) | 1.184, 0.621 | 1.113, 0.578 | 1.250, 0.676 | |
+| rising minus falling crossing at Vref (ps) | 99 | 140 | 72 | |
+| rising-edge slicer clock from eye centre (ps) | -8.8 | -8.1 | +160.8 | |
+| falling-edge slicer clock from eye centre (ps) | +8.1 | +24.9 | +172.8 | |
+| TX eye width at the driver pad (UI) | 0.774 | 0.661 | 0.817 | |
+| energy (pJ/bit) | 5.11 | 4.26 | 6.07 | at most 13 at tt |
+
+The energy at the typical corner splits into the groups below, in pJ/bit, the
+strobe path already weighted by 1/16.
+
+| Group | pJ/bit |
+|---|---|
+| termination | 3.45 |
+| strobe path (1/16) | 0.66 |
+| deserialiser | 0.32 |
+| driver and pre-drivers | 0.27 |
+| slicers | 0.20 |
+| serialiser and dividers | 0.19 |
+| Vref ladder | 0.03 |
+| total | 5.11 |
+
+At the fast corner the typical strobe code samples about 165 ps late, which
+leaves about 40 ps to the eye edge; the trained codes will move it back.
 
 The eye at the slicer input at the typical corner is drawn below.
 
@@ -57,7 +90,7 @@ environment in `.venv` from `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make lane` | main job: the typical-corner transistor lane, printing bits, errors, eye, energy by supply group, and writing `doc/plots/eye_tt.png` (about 45 CPU minutes) |
+| `make lane` | main job: the typical-corner transistor lane, printing bits, errors, eye, energy by supply group, and writing `doc/plots/eye_tt.png` (about an hour of one CPU) |
 | `make test` | builds the RTL, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` |
 
 The project needs these tools on the machine: ngspice 45 with the IHP
@@ -90,7 +123,7 @@ model. They are listed below.
 | driver | 33 | drv_dc deck, code nearest 40 ohm at typical |
 | termination | 33 | odt_dc deck, code nearest 60 ohm at typical |
 | Vref | 32 | vref deck, 0.898 V, the middle of the slicer-input swing at typical |
-| strobe | 42 | strobe delay chosen from a 30 ns lane run at typical that placed the strobe against the data eye centre |
+| strobe | 42 | from a 30 ns lane run at typical that placed the strobe against the data eye centre, and the delay line's delay at codes 0 to 56 |
 
 Energy is taken from each supply group's own source over the run after
 start-up, divided by the bits that time carries. The serialiser, driver,
