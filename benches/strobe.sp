@@ -94,7 +94,7 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
     alterparam bit6 = $&b6
     alterparam bit7 = $&b7
     reset
-    tran 5p 5.6n
+    tran 5p 6.2n
 
     * second edge of each kind, after the line has run one cycle
     let half = v(vdd)[0] / 2
@@ -107,35 +107,42 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
     meas tran skew_rise  trig v(out) val=$&half rise=2 targ v(outb) val=$&half fall=2
     meas tran skew_fall  trig v(out) val=$&half fall=2 targ v(outb) val=$&half rise=2
     let runs = runs + 1
+    let valid = 1
     if (rise_delay <= 0) | (fall_delay <= 0) | (skew_rise < -1e8) | (skew_fall < -1e8)
       let failures = failures + 1
+      let valid = 0
     end
 
-    let delay[code] = rise_delay * 1e12
-    let fall[code]  = fall_delay * 1e12
-    let skew_code = abs(skew_rise) * 1e12
-    if abs(skew_fall) * 1e12 > skew_code
-      let skew_code = abs(skew_fall) * 1e12
-    end
-    let skew[code] = skew_code
-    if skew_code > skew_worst
-      let skew_worst = skew_code
-    end
-    let dcd_code = (fall_delay - rise_delay) * 1e12
-    if abs(dcd_code) > abs(dcd_worst)
-      let dcd_worst = dcd_code
-    end
-    if code = previous + 1
-      let step = delay[code] - delay[previous]
-      let steps = steps + 1
-      if step > step_max
-        let step_max = step
+    * a failed code leaves its figures out and breaks the step sequence
+    if valid = 1
+      let delay[code] = rise_delay * 1e12
+      let fall[code]  = fall_delay * 1e12
+      let skew_code = abs(skew_rise) * 1e12
+      if abs(skew_fall) * 1e12 > skew_code
+        let skew_code = abs(skew_fall) * 1e12
       end
-      if step < step_min
-        let step_min = step
+      let skew[code] = skew_code
+      if skew_code > skew_worst
+        let skew_worst = skew_code
       end
+      let dcd_code = (fall_delay - rise_delay) * 1e12
+      if abs(dcd_code) > abs(dcd_worst)
+        let dcd_worst = dcd_code
+      end
+      if code = previous + 1
+        let step = delay[code] - delay[previous]
+        let steps = steps + 1
+        if step > step_max
+          let step_max = step
+        end
+        if step < step_min
+          let step_min = step
+        end
+      end
+      let previous = code
+    else
+      let previous = -10
     end
-    let previous = code
     let delay_code = delay[code]
     echo strobe.delay_ps_code$&code = $&delay_code
     destroy all
