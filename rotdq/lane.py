@@ -5,45 +5,56 @@
 
 The words come from the RTL tx_gear, enter ser8 as PWL sources through kit
 buffers, cross the whole transistor lane in one ngspice run, and leave des8 as
-bytes that the RTL rx_gear turns back into words.  The words out are compared
-with the words in at a latency found once from the marker.  The slicer-input
-eye, the TX eye at the pad, the crossing skew and the energy of each supply
-group are measured on the same run.
+bytes that the RTL rx_gear turns back into words.  The data words that the
+receiving core gets are compared, in order, with those the sending core gave.
+The slicer-input eye, the TX eye at the pad, the crossing skew, the energy of
+each supply group and ngspice's own cost accounting come from the same run.
 """
+import dataclasses
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
 import numpy as np
 
-from rotdq import measure, rtl_words
+from rotdq import cost, measure, rtl_words
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 500e-12
 CLOCK_PERIOD = 2 * UI
 BYTE_PERIOD = 8 * UI
 
-# ---------------------------------------------------------------- hand-set codes
-# Set by hand from the block runs at the typical corner and used at every
-# corner until the trainer finds them on the model.
-CODES = {
-    "driver":      33,
-    "termination": 33,
-    "vref":        32,
-    "strobe":      42,
-}
+# ---------------------------------------------------------------- codes
+@dataclasses.dataclass(frozen=True)
+class HandSetCodes:
+    """Codes with the fields of the trained ones (driver, termination, vref, strobe)."""
+
+    driver:       int
+    termination:  int
+    vref:         int
+    strobe:       int
+
+
+# Set by hand from the block runs at the typical corner
+HAND_SET = HandSetCodes(driver=33, termination=33, vref=32, strobe=42)
 
 # ---------------------------------------------------------------- run plan
-MARKER_WORDS = 3       # 0x00FF words; rx_gear locks on two
-DATA_WORDS   = 9       # PRBS7 words, 144 bits to compare
-CLOCK_DELAY   = 0.2e-9             # first rising edge of the bench clock
-RESET_RELEASE = 1.7e-9             # half a cycle from any clock edge
-LAUNCH_AFTER  = 1.65e-9            # word change after the launching clock edge
-LAUNCH_WINDOW = (0.25e-9, 1.75e-9) # safe word change after a tx_clk250 rise
-TAIL         = 16e-9   # last bits still inside ser8, channel and des8
+MARKER_WORDS    = 3                  # 0x00FF words; rx_gear locks on two
+DATA_WORDS      = 8                  # PRBS7 words, 128 bits to compare
+LEAST_BITS      = 127                # bits the comparison must cover
+CLOCK_DELAY     = 0.2e-9             # first rising edge of the bench clock
+CLOCK_EDGE      = 50e-12
+RESET_RELEASE   = 1.7e-9             # half a cycle from any clock edge
+LAUNCH_AFTER    = 1.5e-9             # word change after the launching clock edge
+LAUNCH_WINDOW   = (0.25e-9, 1.75e-9) # safe word change after a tx_clk250 rise
+WORD_EDGE       = 50e-12
+TAIL            = 15e-9              # last byte's bits through ser8, channel and des8
 AGGRESSOR_SEEDS = (0x1ACE, 0x2B0B)
-WORD_SEED = 0x7F
+AGGRESSOR_EDGE  = 60e-12
+AGGRESSOR_START = 0.0                # first aggressor edge; one every UI after it
+WORD_SEED       = 0x7F
 
 # Energy groups: supply source, node, rail, group.  The strobe path counts at
 # 1/16 and the bench supplies are not counted.
@@ -82,6 +93,26 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
+def lane_codes(folder, header, netlist, corner, vdd, vddq):
+    """Driver, termination, Vref and strobe codes of the run at this corner.
+
+    The hand-set typical codes stand here until the logic's training on the
+    model at the same corner supplies them.  Any object with the four fields
+    of HandSetCodes serves.
+    """
+    return HAND_SET
+
+
+def check_codes(codes):
+    widths = {"driver": 6, "termination": 6, "vref": 6, "strobe": 8}
+    for name, width in widths.items():
+        value = getattr(codes, name, None)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) \
+                or not 0 <= value < 1 << width:
+            raise LaneError(f"code {name} = {value!r} is not a {width}-bit code")
+    return codes
+
+
 # ---------------------------------------------------------------- stimulus
 
 def pwl_from_levels(levels, times, high, edge):
@@ -104,6 +135,12 @@ def prbs15(count, seed):
         state = ((state << 1) | new) & 0x7FFF
         bits.append(new)
     return bits
+
+
+def aggressor_times(tstop):
+    """Edge start of every aggressor bit up to tstop."""
+    count = int((tstop - AGGRESSOR_START) / UI) + 2
+    return [AGGRESSOR_START + k * UI for k in range(count)]
 
 
 def first_clock_edge(release):
@@ -130,7 +167,8 @@ def check_launch(time, waves, vdd, byte_times):
 
 # ---------------------------------------------------------------- deck
 
-def write_deck(folder, corner, header, netlist, byte_words, byte_times, tstop, vdd, vddq):
+def write_deck(folder, corner, header, netlist, codes, byte_words, byte_times, tstop,
+               vdd, vddq, aggressors=True):
     lines = [f"rotdq lane, corner {corner}",
              f".include {header}",
              f".include {netlist}"]
@@ -142,11 +180,14 @@ def write_deck(folder, corner, header, netlist, byte_words, byte_times, tstop, v
         lines.append(f"{source:<9} {node:<12} 0 {{{rail}}}")
 
     lines.append("* ---------------------------------------------------------------- clock and resets")
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines += [
-        "vclk      clock_source 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)",
+        f"vclk      clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} "
+        f"{CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.4e})",
         "rclk      clock_source clock_input 50",
         "xclock    clk_tx clock_input vdd_bench 0 sg13g2_buf_4",
-        f"vrst      reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {{vdd}})",
+        f"vrst      reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 "
+        f"{RESET_RELEASE + CLOCK_EDGE:.4e} {{vdd}})",
         "xtxrst    tx_rst_n reset_source vdd_bench 0 sg13g2_buf_2",
         "xrxrst    rx_rst_n reset_source vdd_bench 0 sg13g2_buf_2",
     ]
@@ -154,26 +195,30 @@ def write_deck(folder, corner, header, netlist, byte_words, byte_times, tstop, v
     lines.append("* ---------------------------------------------------------------- words into ser8")
     for bit in range(8):
         levels = [(word >> bit) & 1 for word in byte_words]
-        pwl = pwl_from_levels(levels, byte_times, vdd, 50e-12)
+        pwl = pwl_from_levels(levels, byte_times, vdd, WORD_EDGE)
         lines.append(f"vword{bit}    word{bit}_source 0 pwl({pwl})")
         lines.append(f"xword{bit}    d{bit} word{bit}_source vdd_bench 0 sg13g2_buf_2")
 
     lines.append("* ---------------------------------------------------------------- codes")
-    code_ports = [("zc", CODES["driver"], 6), ("tc", CODES["termination"], 6),
-                  ("vc", CODES["vref"], 6), ("sc", CODES["strobe"], 8)]
+    code_ports = [("zc", codes.driver, 6), ("tc", codes.termination, 6),
+                  ("vc", codes.vref, 6), ("sc", codes.strobe, 8)]
     for prefix, value, width in code_ports:
         for bit, level in enumerate(code_bits(value, width)):
             lines.append(f"v{prefix}{bit}      {prefix}{bit} 0 {vdd if level else 0}")
 
     # The aggressors end in plain 60 ohm bench resistors on the bench supply,
     # because two more odt_array copies would add a tenth to the run time.
+    # Quiet aggressors hold the line high, as an idle pseudo-open-drain pin.
     lines.append("* ---------------------------------------------------------------- aggressors")
-    bits = int(tstop / UI) + 2
-    times = [k * UI for k in range(bits)]
+    times = aggressor_times(tstop)
     for name, seed in zip(("a", "b"), AGGRESSOR_SEEDS):
-        pwl = pwl_from_levels(prbs15(bits, seed), times, vddq, 60e-12)
+        if aggressors:
+            pwl = pwl_from_levels(prbs15(len(times), seed), times, vddq, AGGRESSOR_EDGE)
+            source = f"pwl({pwl})"
+        else:
+            source = "{vddq}"
         lines += [
-            f"vaggr_{name}   aggressor_{name}_source 0 pwl({pwl})",
+            f"vaggr_{name}   aggressor_{name}_source 0 {source}",
             f"raggr_{name}   aggressor_{name}_source aggressor_{name}_near 40",
             f"xpadn_{name}   aggressor_{name}_near vddq_bench 0 pad_esd",
             f"xpadf_{name}   aggressor_{name}_far vddq_bench 0 pad_esd",
@@ -201,7 +246,8 @@ def write_deck(folder, corner, header, netlist, byte_words, byte_times, tstop, v
             [f"d{bit}" for bit in range(8)] + [node for _, node, _, _ in SUPPLIES]
     currents = [source for source, *_ in SUPPLIES]
     vectors = " ".join([f"v({node})" for node in nodes] + [f"i({source})" for source in currents])
-    # KLU: the sparse solver took five times as long on the operating point
+    # KLU: the sparse solver took five times as long on the operating point.
+    # noacct keeps the automatic report short; rusage and inventory give the cost.
     lines += [
         ".control",
         "set num_threads=1",
@@ -210,6 +256,8 @@ def write_deck(folder, corner, header, netlist, byte_words, byte_times, tstop, v
         "option noacct klu",
         f"save {vectors}",
         f"tran 2p {tstop:.4e} 0 10p",
+        "rusage all",
+        "inventory",
         f"wrdata waves.txt {vectors}",
         "quit",
         ".endc",
@@ -237,7 +285,7 @@ def run_ngspice(folder, deck):
     waves = folder / "waves.txt"
     if not waves.exists():
         raise LaneError("ngspice wrote no waveform file")
-    return waves
+    return waves, log
 
 
 def spiceinit(folder):
@@ -247,6 +295,50 @@ def spiceinit(folder):
         "set ngbehavior=hs\n"
         f"osdi '{osdi}/psp103.osdi'\n"
         f"osdi '{osdi}/r3_cmc.osdi'\n")
+
+
+# ---------------------------------------------------------------- cost
+
+@dataclasses.dataclass(frozen=True)
+class Cost:
+    """ngspice's own accounting of one run."""
+
+    mos_count:              int      # PSP103 instances
+    resistor_count:         int      # r3_cmc instances
+    newton_iterations:      int      # operating point and transient
+    transient_iterations:   int
+    timepoints:             int      # accepted
+    rejected:               int
+    analysis_s:             float    # ngspice's analysis time
+    load_s:                 float    # device evaluation within it
+
+
+ACCOUNTING = {
+    "mos_count":             r"^\s*PSP103VA:\s*(\d+)\s*$",
+    "resistor_count":        r"^\s*r3_cmc:\s*(\d+)\s*$",
+    "newton_iterations":     r"^Total iterations = (\d+)\s*$",
+    "transient_iterations":  r"^Transient iterations = (\d+)\s*$",
+    "timepoints":            r"^Accepted timepoints = (\d+)\s*$",
+    "rejected":              r"^Rejected timepoints = (\d+)\s*$",
+    "analysis_s":            r"^Total analysis time \(seconds\) = (\S+)\s*$",
+    "load_s":                r"^Matrix load time = (\S+)\s*$",
+}
+
+
+def read_cost(log):
+    """Cost of a run from the output of rusage all and inventory."""
+    values = {}
+    for name, pattern in ACCOUNTING.items():
+        found = re.findall(pattern, log, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise LaneError(f"ngspice accounting: {len(found)} lines for {name}, one expected")
+        try:
+            number = float(found[0])
+        except ValueError:
+            raise LaneError(f"ngspice accounting: {name} = {found[0]!r}") from None
+        field = Cost.__dataclass_fields__[name]
+        values[name] = int(number) if field.type is int else number
+    return Cost(**values)
 
 
 # ---------------------------------------------------------------- receive words
@@ -294,24 +386,71 @@ def align_stream(sent, seen, least=64):
     return best[1]
 
 
+# ---------------------------------------------------------------- eye
+
+@dataclasses.dataclass(frozen=True)
+class Eye:
+    """Eye of one waveform against the bits it was sent."""
+
+    height:  float    # V, best vertical opening
+    width:   float    # UI, widest horizontal opening
+    centre:  float    # s, absolute time of one eye centre, nan when closed
+    t0:      float    # s, bit boundary of bits[0]
+    bits:    list     # sent bits, bit k near [t0 + k*UI, t0 + (k+1)*UI)
+
+
+def known_bits(time, signal, level, sent, t0):
+    """Sent bits and their boundary, aligned with the waveform's own decisions.
+
+    t0 is any bench time near a bit boundary.  The decisions are taken half a
+    UI after the mean crossing, matched with the sent stream, and the bits
+    outside the waveform are dropped.
+    """
+    boundary = t0 + measure.crossing_spread(time, signal, level, UI, t0).centre
+    count = int((time[-1] - boundary) / UI) - 1
+    first_centre = boundary + UI / 2
+    centres = first_centre + UI * np.arange(count)
+    centres = centres[centres > time[0]]
+    seen = list((np.interp(centres, time, signal) >
+                 np.interp(centres, time, np.broadcast_to(level, time.shape))).astype(int))
+    start = centres[0] - UI / 2
+    offset = align_stream(sent, seen)
+    first = max(offset, 0)
+    last = min(len(seen), offset + len(sent))
+    return sent[first - offset:last - offset], start + first * UI
+
+
+def eye(time, signal, level, bits, t0):
+    """Height and width of the eye of a transistor or model waveform.
+
+    bits[k] is the bit sent for the UI near [t0 + k*UI, t0 + (k+1)*UI).
+    """
+    height = measure.eye_height(time, signal, level, UI, t0, bits=bits)
+    width = measure.eye_width(time, signal, level, UI, t0, bits)
+    centre = t0 + width.centre if width.centre is not None else float("nan")
+    return Eye(height=height.height, width=width.width_ui, centre=centre, t0=t0,
+               bits=list(bits))
+
+
 # ---------------------------------------------------------------- eye picture
 
-def plot_eye(path, time, signal, vref, t0, start, title):
+def plot_eye(path, time, signal, vref, centre, start, title):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
     span = 2 * UI
-    first = int(np.ceil((start - t0) / UI))
-    last = int((time[-1] - t0 - span) / UI)
+    origin = centre - UI
+    first = int(np.ceil((start - origin) / UI))
+    last = int((time[-1] - origin - span) / UI)
     for k in range(first, last):
-        begin = t0 + k * UI - UI / 2
+        begin = origin + k * UI
         mask = (time >= begin) & (time <= begin + span)
         axes.plot((time[mask] - begin) * 1e12, signal[mask], color="tab:blue",
                   linewidth=0.5, alpha=0.4)
     axes.axhline(float(np.mean(vref)), color="tab:red", linewidth=0.8, label="Vref")
-    axes.set_xlabel("time in two UI (ps)")
+    axes.set_xlabel("time in two UI about the eye centre (ps)")
     axes.set_ylabel("slicer input (V)")
     axes.set_title(title, fontsize=9)
     axes.legend(loc="lower right", fontsize=8)
@@ -337,70 +476,92 @@ def environment():
             os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], vdd, vddq)
 
 
+def aggressors_on():
+    """ROTDQ_AGGRESSORS is on (the default) or off, for the quiet-neighbour run."""
+    setting = os.environ.get("ROTDQ_AGGRESSORS", "on")
+    if setting not in ("on", "off"):
+        raise LaneError(f"ROTDQ_AGGRESSORS = {setting!r}, on or off expected")
+    return setting == "on"
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def simulate(folder, header, netlist, corner, vdd, vddq):
-    """Words through tx_gear, then the transistor lane; returns words and waves."""
+@dataclasses.dataclass(frozen=True)
+class Run:
+    """Stimulus and result of one lane simulation."""
+
+    tx:          rtl_words.TxRun
+    codes:       object
+    byte_times:  list
+    waves:       dict
+    cost:        Cost
+    aggressors:  bool
+
+
+def simulate(folder, header, netlist, corner, vdd, vddq, codes, aggressors=True):
+    """Words through tx_gear, then the transistor lane."""
     spiceinit(folder)
     tx = rtl_words.tx_words(DATA_WORDS, MARKER_WORDS, WORD_SEED)
+    if len(tx.data_words) * rtl_words.WORD_BITS < LEAST_BITS:
+        raise LaneError("the run holds fewer data bits than the comparison needs")
     first_edge = first_clock_edge(RESET_RELEASE)
     byte_times = [first_edge + cycle * BYTE_PERIOD + LAUNCH_AFTER
                   for cycle in tx.byte_cycles]
-    tstop = byte_times[-1] + BYTE_PERIOD + TAIL
-    deck = write_deck(folder, corner, header, netlist, tx.bytes8, byte_times,
-                      tstop, vdd, vddq)
-    waves = measure.read_wrdata(run_ngspice(folder, deck))
-    return tx, byte_times, waves
+    tstop = byte_times[-1] + TAIL
+    deck = write_deck(folder, corner, header, netlist, codes, tx.bytes8, byte_times,
+                      tstop, vdd, vddq, aggressors)
+    path, log = run_ngspice(folder, deck)
+    return Run(tx=tx, codes=codes, byte_times=byte_times, waves=measure.read_wrdata(path),
+               cost=read_cost(log), aggressors=aggressors)
 
 
-def analyse(folder, corner, vdd, tx, byte_times, waves):
+def analyse(folder, corner, vdd, run):
     """Print every figure of one lane run and draw its eye."""
+    waves = run.waves
     time = waves["time"]
+    tx = run.tx
     first_edge = first_clock_edge(RESET_RELEASE)
 
-    # Launch timing against the simulated tx_clk250
-    check_launch(time, waves, vdd, byte_times)
+    # Codes and conditions
+    for name in ("driver", "termination", "vref", "strobe"):
+        report(f"code_{name}", getattr(run.codes, name))
+    report("codes_trained", int(not isinstance(run.codes, HandSetCodes)))
+    report("aggressors", int(run.aggressors))
 
-    # Words through rx_gear and comparison
+    # Launch timing against the simulated tx_clk250
+    check_launch(time, waves, vdd, run.byte_times)
+
+    # Words through rx_gear and comparison with the core's data words
     bytes_out, _ = sample_bytes(time, waves, vdd, RESET_RELEASE)
     rx = rtl_words.rx_words(bytes_out)
-    if not rx.aligned:
-        raise LaneError("rx_gear found no word alignment")
-    errors, bits, latency = rtl_words.compare(tx.words16, rx.words16)
-    report("errors", errors)
-    report("bits", bits)
-    report("latency_words", latency)
+    result = rtl_words.compare(tx.data_words, rx.words16)
+    if result.bits < LEAST_BITS:
+        raise LaneError(f"{result.bits} bits compared, at least {LEAST_BITS} needed")
+    report("errors", result.errors)
+    report("bits", result.bits)
+    report("words_missing", result.missing)
+    report("words_extra", result.extra)
+    report("words_control", result.control)
+    report("aligned", int(rx.aligned))
     report("slip", rx.slip)
 
-    # Slicer-input eye
-    start = byte_times[0] + 4 * BYTE_PERIOD
+    # Slicer-input eye against the sent stream from the first marker on,
+    # because the bytes before it leave ser8 while its pipeline fills
+    start = run.byte_times[0] + 4 * BYTE_PERIOD
     window = time >= start
     t = time[window]
     data = waves["v(dq_far)"][window]
     vref = waves["v(vref)"][window]
-    width = measure.eye_width(t, data, vref, UI, first_edge)
-    boundary = first_edge + width.centre
-    count = int((t[-1] - boundary) / UI) - 1
-    centres = boundary + UI / 2 + UI * np.arange(count)
-    seen = list((np.interp(centres, t, data) > np.interp(centres, t, vref)).astype(int))
-    # Known stream from the first marker on, because the bytes before it
-    # leave ser8 while its pipeline fills after reset
     marker_cycle = tx.word_cycles[tx.words16.index(rtl_words.MARKER)]
     sent = serial_stream(tx.bytes8[marker_cycle:])
-    offset = align_stream(sent, seen)
-
-    # Eye height over the UIs whose sent bit is known
-    first = max(offset, 0)
-    last = min(count, offset + len(sent))
-    sent_bits = sent[first - offset:last - offset]
-    bit_start = boundary + first * UI
-    height = measure.eye_height(t, data, vref, UI, bit_start, bits=sent_bits)
-    levels = measure.swing(t, data, vref, UI, bit_start, bits=sent_bits)
-    skew = measure.edge_timing(t, data, vref, UI, first_edge)
-    report("eye_height_mv", height.height * 1e3)
-    report("eye_width_ui", width.width_ui)
+    bits, bit_start = known_bits(t, data, vref, sent, first_edge)
+    slicer = eye(t, data, vref, bits, bit_start)
+    levels = measure.swing(t, data, vref, UI, bit_start, bits=bits)
+    skew = measure.edge_timing(t, data, vref, UI, bit_start)
+    report("eye_height_mv", slicer.height * 1e3)
+    report("eye_width_ui", slicer.width)
     report("vref_v", float(np.mean(vref)))
     report("swing_mv", levels.swing * 1e3)
     report("high_v", levels.high)
@@ -410,19 +571,20 @@ def analyse(folder, corner, vdd, tx, byte_times, waves):
     report("cross_skew_ps", skew.skew * 1e12)
 
     # Sampling instant of each slicer against the eye centre
-    centre = boundary + UI / 2
-    for name, node in (("rise", "v(dqs_d)"), ("fall", "v(dqs_d_b)")):
-        edges, directions = measure.crossings(t, waves[node][window], vdd / 2)
-        edges = edges[directions > 0]
-        if edges.size == 0:
-            raise LaneError(f"{node} never rose in the eye window")
-        offset_ps = float(np.mean((edges - centre + UI / 2) % UI - UI / 2)) * 1e12
-        report(f"sample_{name}_offset_ps", offset_ps)
+    if np.isfinite(slicer.centre):
+        for name, node in (("rise", "v(dqs_d)"), ("fall", "v(dqs_d_b)")):
+            edges, directions = measure.crossings(t, waves[node][window], vdd / 2)
+            edges = edges[directions > 0]
+            if edges.size == 0:
+                raise LaneError(f"{node} never rose in the eye window")
+            offset = measure.sampling_offset(edges, slicer.centre, UI)
+            report(f"sample_{name}_offset_ps", offset.offset * 1e12)
+            report(f"sample_{name}_spread_ps", offset.spread * 1e12)
 
-    # TX eye at the driver pad
+    # TX eye at the driver pad, same bits a channel delay earlier
     pad = waves["v(dq_near)"][window]
-    middle = measure.mid_level(t, pad, UI, first_edge)
-    report("tx_eye_width_ui", measure.eye_width(t, pad, middle, UI, first_edge).width_ui)
+    middle = measure.mid_level(t, pad, UI, bit_start)
+    report("tx_eye_width_ui", measure.eye_width(t, pad, middle, UI, bit_start, bits).width_ui)
 
     # Energy by supply group
     supplies = {source: (group, waves[f"v({node})"], waves[f"i({source})"])
@@ -434,14 +596,29 @@ def analyse(folder, corner, vdd, tx, byte_times, waves):
     for source, value in energy.sources.items():
         report(f"energy_{source}_pj", value * 1e12)
 
-    plot_eye(folder / "eye.png", t, data, vref, boundary, start,
-             f"rotdq lane, slicer input, {corner}, schematic, {bits} bits compared")
+    # Cost from ngspice's accounting
+    report("mos_count", run.cost.mos_count)
+    report("resistor_count", run.cost.resistor_count)
+    report("newton_iterations", run.cost.newton_iterations)
+    report("transient_iterations", run.cost.transient_iterations)
+    report("timepoints", run.cost.timepoints)
+    report("simulated_ns", time[-1] * 1e9)
+    report("ngspice_analysis_s", run.cost.analysis_s)
+    report("ngspice_load_s", run.cost.load_s)
+
+    # The picture comes last, so it exists only when the run's figures were printed
+    centre = slicer.centre if np.isfinite(slicer.centre) else bit_start + UI / 2
+    plot_eye(folder / "eye.png", t, data, vref, centre, start,
+             f"rotdq lane, slicer input, {corner}, schematic, {result.bits} bits compared")
 
 
 def main():
     folder, header, netlist, corner, vdd, vddq = environment()
-    tx, byte_times, waves = simulate(folder, header, netlist, corner, vdd, vddq)
-    analyse(folder, corner, vdd, tx, byte_times, waves)
+    aggressors = aggressors_on()
+    codes = check_codes(lane_codes(folder, header, netlist, corner, vdd, vddq))
+    run = simulate(folder, header, netlist, corner, vdd, vddq, codes, aggressors)
+    analyse(folder, corner, vdd, run)
+    report("cpu_s", cost.cpu_seconds())
     return 0
 
 

@@ -141,30 +141,138 @@ def _folded_crossings(time, signal, level, ui, t0):
 # ---------------------------------------------------------------- eye width
 
 @dataclasses.dataclass(frozen=True)
+class CrossingSpread:
+    spread:  float        # s, peak-to-peak spread of every crossing
+    centre:  float        # s, mean crossing phase after t0, in [-ui/2, ui/2)
+    ui:      float        # s
+    count:   int          # crossings used
+
+
+def crossing_spread(time, signal, level, ui, t0):
+    """Spread and mean phase of every crossing of level, folded onto one UI.
+
+    Rising and falling crossings are pooled.  This finds the bit boundaries
+    of a waveform whose bits are not known yet.  It is no eye width, because
+    a bit that never reaches the level makes no crossing at all.
+    """
+    ui = _positive(ui, "ui")
+    offsets, directions, centre = _folded_crossings(time, signal, level, ui, t0)
+    return CrossingSpread(spread=float(offsets.max() - offsets.min()), centre=float(centre),
+                          ui=ui, count=offsets.size)
+
+
+@dataclasses.dataclass(frozen=True)
 class EyeWidth:
-    width:  float        # s, horizontal opening at the level
-    spread: float        # s, peak-to-peak spread of every crossing
-    centre: float        # s, mean crossing phase after t0, in [-ui/2, ui/2)
-    ui:     float        # s
-    count:  int          # crossings used
+    width:  float          # s, widest phase span where every bit is on its side
+    start:  float | None   # s, first open phase after t0, None when closed
+    stop:   float | None   # s, last open phase after t0, None when closed
+    ui:     float          # s
+    count:  int            # bits used
 
     @property
     def width_ui(self):
         return self.width / self.ui
 
+    @property
+    def centre(self):
+        """Middle of the opening after t0, None when the eye is closed."""
+        return None if self.start is None else (self.start + self.stop) / 2
 
-def eye_width(time, signal, level, ui, t0):
-    """Horizontal opening of the folded eye at level.
 
-    width = ui - (max - min of every crossing phase about the mean crossing
-    phase), with rising and falling crossings pooled.  Needs at least two
-    crossings of each direction.
+def _intersect(first, second):
+    result = []
+    for low, high in first:
+        for other_low, other_high in second:
+            begin, end = max(low, other_low), min(high, other_high)
+            if begin < end:
+                result.append((begin, end))
+    return result
+
+
+def eye_width(time, signal, level, ui, t0, bits):
+    """Horizontal opening of the eye at level, from the bits sent.
+
+    Bit k is expected near [t0 + k*ui, t0 + (k+1)*ui), so t0 must lie within
+    half a UI of a true bit boundary.  For every bit whose neighbourhood
+    [t0 + (k-1/2)*ui, t0 + (k+3/2)*ui] lies inside the waveform, the phases
+    where a 1 lies above level (a 0 below it) are taken from the exact
+    crossings, and the width is the widest span open for every bit at once.
+    A bit that never reaches its side of the level therefore closes the eye
+    (width 0), however few crossings it leaves.
+    """
+    time, (signal, level) = _waveform(time, signal=signal, level=level)
+    ui = _positive(ui, "ui")
+    t0 = _finite(t0, "t0")
+    bits = _bits(bits)
+    if bits is None:
+        raise MeasureError("eye_width needs the bits sent")
+
+    first = max(0, math.ceil((time[0] - t0) / ui + 0.5 - 1e-9))
+    stop = min(bits.size, math.floor((time[-1] - t0) / ui - 1.5 + 1e-9) + 1)
+    used = bits[first:stop] if stop > first else bits[:0]
+    if used.size < 2 or used.all() or not used.any():
+        raise MeasureError(f"the waveform holds {max(stop - first, 0)} bits with room "
+                           f"half a UI either side, and both values are needed")
+
+    times, directions = crossings(time, signal, level)
+    difference = signal - level
+    open_phases = [(-ui / 2, 3 * ui / 2)]
+    for index in range(first, stop):
+        begin = t0 + (index - 0.5) * ui
+        end = begin + 2 * ui
+        low, high = np.searchsorted(times, [begin, end], side="right")
+        edges = np.concatenate(([begin], times[low:high], [end])) - (t0 + index * ui)
+        above = np.interp(begin, time, difference) > 0
+        wanted = bool(bits[index])
+        good = []
+        for span in zip(edges[:-1], edges[1:]):
+            if above == wanted:
+                good.append(span)
+            above = not above
+        open_phases = _intersect(open_phases, good)
+        if not open_phases:
+            break
+
+    if not open_phases:
+        return EyeWidth(width=0.0, start=None, stop=None, ui=ui, count=int(stop - first))
+    low, high = max(open_phases, key=lambda span: span[1] - span[0])
+    return EyeWidth(width=float(high - low), start=float(low), stop=float(high), ui=ui,
+                    count=int(stop - first))
+
+
+# ---------------------------------------------------------------- sampling phase
+
+@dataclasses.dataclass(frozen=True)
+class SamplingOffset:
+    offset:     float    # s, circular mean of the instants about centre, in [-ui/2, ui/2)
+    spread:     float    # s, peak-to-peak of the instants about that mean
+    resultant:  float    # length of the mean phase vector, 1 when all agree
+    count:      int
+
+
+def sampling_offset(instants, centre, ui):
+    """Circular mean of sampling instants about an eye centre.
+
+    Each instant is a phase on the UI circle, so instants split across the
+    edge of the eye (half a UI from centre) average to that edge, never to
+    the middle.  Raises MeasureError when the instants point nowhere (their
+    phase vectors cancel).
     """
     ui = _positive(ui, "ui")
-    offsets, directions, centre = _folded_crossings(time, signal, level, ui, t0)
-    spread = float(offsets.max() - offsets.min())
-    return EyeWidth(width=ui - spread, spread=spread, centre=float(centre), ui=ui,
-                    count=offsets.size)
+    centre = _finite(centre, "centre")
+    instants = _array(instants, "instants")
+    if instants.ndim != 1 or instants.size == 0:
+        raise MeasureError("instants must be a non-empty one-dimensional sequence")
+
+    angles = 2 * np.pi * (instants - centre) / ui
+    mean = complex(np.cos(angles).mean(), np.sin(angles).mean())
+    resultant = abs(mean)
+    if resultant < 1e-3:
+        raise MeasureError("the sampling instants spread evenly over the UI, no mean phase")
+    offset = _wrap(ui * np.angle(mean) / (2 * np.pi), ui)
+    about = _wrap(instants - centre - offset, ui)
+    return SamplingOffset(offset=float(offset), spread=float(about.max() - about.min()),
+                          resultant=float(resultant), count=int(instants.size))
 
 
 # ---------------------------------------------------------------- edges

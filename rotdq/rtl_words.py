@@ -5,8 +5,8 @@
 
 tx_words runs tx_gear with a core streaming PRBS7 after a marker run, and
 rx_words runs rx_gear on the bytes that reach it, aligning from the start.
-compare finds the word latency once, from the marker run, and counts bit
-errors at that latency only. Bit 0 of a word is the first bit on the wire, so
+compare checks the valid words that the core receives, in order, against
+the data words that the other core sent. Bit 0 of a word is the first bit on the wire, so
 the low byte goes first, and bit 0 of a byte is its first bit.
 """
 import dataclasses
@@ -121,49 +121,85 @@ def _checked_entry(entry):
     return _checked_word(word, "rx"), bool(flag)
 
 
-def last_marker(words, stream):
-    """Index of the last word of the first marker run."""
-    if MARKER not in words:
-        raise ValueError(f"compare: no marker word in the {stream} stream")
-    index = words.index(MARKER)
-    while index + 1 < len(words) and words[index + 1] == MARKER:
-        index += 1
-    if index + 1 == len(words):
-        raise ValueError(f"compare: the {stream} stream ends inside its marker run")
-    return index
+@dataclasses.dataclass(frozen=True)
+class Comparison:
+    """Words the core received against the words its partner core sent."""
+
+    errors:    int    # bit errors, 16 for each missing, extra or control word
+    bits:      int    # 16 x data words sent
+    received:  int    # valid words up to the last one aligned with data
+    missing:   int    # data words with no valid word in their place
+    extra:     int    # valid words with no data word in their place
+    control:   int    # idle, marker or start words delivered as data
+    trailing:  int    # valid words after the last one compared
 
 
-def compare(tx_words16, rx_words16):
-    """Bit errors, bits compared and word latency of rx against tx.
+CONTROL_WORDS = frozenset({MARKER, IDLE_PATTERN})
 
-    The latency is taken once, between the last words of the two marker
-    runs, and every valid rx word after the run is compared with the tx word
-    that distance earlier. rx words beyond the end of the tx stream are not
-    compared. Raises ValueError when either stream is garbled, has no marker
-    run or leaves nothing to compare.
+
+def compare(data_words, rx_words16):
+    """Valid rx words, in order, against the data words the core sent.
+
+    The valid rx words are aligned with the data words by the least total
+    cost: a word in its place costs its bit errors, and a missing word, an
+    extra word or a control word (idle, marker or start word) delivered in
+    place of data costs all 16 of its bits. Valid words after the last data
+    word carry the stream beyond the run and cost nothing. So the errors are
+    zero exactly when the core received every data word, in order, with
+    nothing between them, and bits is always the full data count.
+    Raises ValueError when either stream is garbled or no data word was sent.
     """
-    if isinstance(tx_words16, (str, bytes)) or isinstance(rx_words16, (str, bytes)):
+    if isinstance(data_words, (str, bytes)) or isinstance(rx_words16, (str, bytes)):
         raise ValueError("compare: streams must be sequences of words")
-    sent = [_checked_word(word, "tx") for word in tx_words16]
-    received = [_checked_entry(entry) for entry in rx_words16]
+    sent = [_checked_word(word, "tx") for word in data_words]
+    entries = [_checked_entry(entry) for entry in rx_words16]
+    if not sent:
+        raise ValueError("compare: no data word was sent")
+    received = [word for word, flag in entries if flag]
 
-    sent_end = last_marker(sent, "tx")
-    received_end = last_marker([word for word, _ in received], "rx")
-    latency = received_end - sent_end
+    def substitution(got, wanted):
+        if got == wanted:
+            return 0
+        if got in CONTROL_WORDS:
+            return WORD_BITS
+        return (got ^ wanted).bit_count()
 
-    errors = 0
-    bits = 0
-    for index in range(received_end + 1, len(received)):
-        word, valid = received[index]
-        source = index - latency
-        if source >= len(sent):
-            break
-        if valid:
-            errors += (word ^ sent[source]).bit_count()
-            bits += WORD_BITS
-    if bits == 0:
-        raise ValueError("compare: no valid rx word follows the marker run")
-    return errors, bits, latency
+    # Least-cost alignment, rows over received words, columns over sent words
+    rows, columns = len(received), len(sent)
+    cost = [[0] * (columns + 1) for _ in range(rows + 1)]
+    for column in range(1, columns + 1):
+        cost[0][column] = column * WORD_BITS
+    for row in range(1, rows + 1):
+        cost[row][0] = row * WORD_BITS
+        for column in range(1, columns + 1):
+            cost[row][column] = min(
+                cost[row - 1][column - 1] + substitution(received[row - 1], sent[column - 1]),
+                cost[row - 1][column] + WORD_BITS,
+                cost[row][column - 1] + WORD_BITS,
+            )
+    last = min(range(rows + 1), key=lambda row: (cost[row][columns], row))
+
+    # Trace back for the kinds of error
+    missing = extra = controls = 0
+    row, column = last, columns
+    while row or column:
+        if row and column:
+            step = substitution(received[row - 1], sent[column - 1])
+            if cost[row][column] == cost[row - 1][column - 1] + step:
+                controls += step == WORD_BITS and received[row - 1] in CONTROL_WORDS
+                row, column = row - 1, column - 1
+                continue
+        if row and cost[row][column] == cost[row - 1][column] + WORD_BITS:
+            extra += 1
+            controls += received[row - 1] in CONTROL_WORDS
+            row -= 1
+        else:
+            missing += 1
+            column -= 1
+
+    return Comparison(errors=cost[last][columns], bits=WORD_BITS * columns,
+                      received=last, missing=missing, extra=extra, control=controls,
+                      trailing=rows - last)
 
 
 # ---------------------------------------------------------------- Icarus

@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_lane.py     lane bench helpers: stimulus, sampling, alignment, launch
+# test_lane.py     lane bench helpers: stimulus, deck, cost, words, eye
 # ------------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -165,3 +169,217 @@ def test_environment_with_garbled_supply_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDDQ", "1.2")
     with pytest.raises(lane.LaneError, match="garbled"):
         lane.environment()
+
+
+# ---------------------------------------------------------------- codes
+
+def test_codes_are_the_hand_set_ones_until_training():
+    codes = lane.lane_codes(None, "", "", "tt", VDD, VDD)
+    assert (codes.driver, codes.termination, codes.vref, codes.strobe) == (33, 33, 32, 42)
+    assert lane.check_codes(codes) is codes
+
+
+@pytest.mark.parametrize("field, value", [
+    ("driver", 64), ("termination", -1), ("vref", 1.5), ("strobe", 256), ("strobe", True),
+])
+def test_codes_out_of_range_fail(field, value):
+    values = {"driver": 33, "termination": 33, "vref": 32, "strobe": 42, field: value}
+    with pytest.raises(lane.LaneError, match=field):
+        lane.check_codes(lane.HandSetCodes(**values))
+
+
+def test_codes_without_a_field_fail():
+    class Partial:
+        driver, termination, vref = 1, 2, 3
+    with pytest.raises(lane.LaneError, match="strobe"):
+        lane.check_codes(Partial())
+
+
+# ---------------------------------------------------------------- deck
+
+def deck_text(tmp_path, aggressors=True):
+    codes = lane.HandSetCodes(driver=0b100001, termination=2, vref=63, strobe=0b10000001)
+    deck = lane.write_deck(tmp_path, "tt", "header.spice", "cells.spice", codes,
+                           [0x00, 0xFF, 0x0F], [4e-9, 8e-9, 12e-9], 20e-9, VDD, VDD,
+                           aggressors)
+    return deck.read_text()
+
+
+def test_deck_codes_and_accounting(tmp_path):
+    text = deck_text(tmp_path)
+    for name, level in [("vzc0", VDD), ("vzc1", 0), ("vzc5", VDD), ("vtc1", VDD),
+                        ("vtc0", 0), ("vvc5", VDD), ("vsc0", VDD), ("vsc6", 0), ("vsc7", VDD)]:
+        assert f"\n{name:<9} " in text
+        line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        assert float(line.split()[-1]) == level, line
+    assert "set num_threads=1" in text
+    control = text[text.index(".control"):]
+    assert control.index("tran ") < control.index("rusage all") < control.index("wrdata")
+    assert "inventory" in control
+
+
+def test_deck_aggressors_on_and_off(tmp_path):
+    busy = deck_text(tmp_path, aggressors=True)
+    quiet = deck_text(tmp_path, aggressors=False)
+    for name in ("a", "b"):
+        busy_line = next(l for l in busy.splitlines() if l.startswith(f"vaggr_{name}"))
+        quiet_line = next(l for l in quiet.splitlines() if l.startswith(f"vaggr_{name}"))
+        assert "pwl(" in busy_line
+        assert quiet_line.split()[-1] == "{vddq}"
+    assert busy.count("rterm_") == quiet.count("rterm_") == 2
+
+
+def test_aggressor_edges_every_ui():
+    times = lane.aggressor_times(10e-9)
+    assert times[0] == lane.AGGRESSOR_START
+    assert np.allclose(np.diff(times), lane.UI)
+    assert times[-1] >= 10e-9
+
+
+@pytest.mark.parametrize("setting, expected", [(None, True), ("on", True), ("off", False)])
+def test_aggressor_setting(monkeypatch, setting, expected):
+    if setting is None:
+        monkeypatch.delenv("ROTDQ_AGGRESSORS", raising=False)
+    else:
+        monkeypatch.setenv("ROTDQ_AGGRESSORS", setting)
+    assert lane.aggressors_on() is expected
+
+
+def test_aggressor_setting_garbled_fails(monkeypatch):
+    monkeypatch.setenv("ROTDQ_AGGRESSORS", "quiet")
+    with pytest.raises(lane.LaneError, match="ROTDQ_AGGRESSORS"):
+        lane.aggressors_on()
+
+
+# ---------------------------------------------------------------- cost
+
+ACCOUNTING_DECK = """\
+accounting of a small deck with one kit-free inverter pair
+vsupply supply 0 dc 1.2
+vin in 0 pulse(0 1.2 1n 50p 50p 2n 4n)
+rload in out 1k
+cload out 0 10f
+.control
+set num_threads=1
+option noacct
+tran 1p 8n 0 10p
+rusage all
+inventory
+.endc
+.end
+"""
+
+
+def test_cost_from_ngspice_accounting(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "deck.sp").write_text(ACCOUNTING_DECK)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    log = result.stdout + result.stderr
+    # The deck has no kit device, so the inventory lists none
+    with pytest.raises(lane.LaneError, match="mos_count"):
+        lane.read_cost(log)
+    total = int(re.search(r"^Total iterations = (\d+)", log, re.MULTILINE).group(1))
+    counted = log + "PSP103VA: 12\nr3_cmc: 3\n"
+    found = lane.read_cost(counted)
+    assert (found.mos_count, found.resistor_count) == (12, 3)
+    assert found.newton_iterations == total
+    assert 0 < found.transient_iterations <= found.newton_iterations
+    assert found.timepoints >= 800
+    assert found.analysis_s >= 0
+
+
+LOG = """\
+Total iterations = 13032
+Transient iterations = 11117
+Accepted timepoints = 2744
+Rejected timepoints = 184
+Total analysis time (seconds) = 469.242
+Matrix load time = 426.09
+PSP103VA: 2719
+r3_cmc: 229
+"""
+
+
+def test_cost_known_log():
+    found = lane.read_cost(LOG)
+    assert found == lane.Cost(mos_count=2719, resistor_count=229, newton_iterations=13032,
+                              transient_iterations=11117, timepoints=2744, rejected=184,
+                              analysis_s=469.242, load_s=426.09)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: log.replace("PSP103VA: 2719\n", ""),
+    lambda log: log.replace("Total iterations = 13032", "Total iterations = lots"),
+    lambda log: log + "Total iterations = 20\n",
+    lambda log: log.replace("= 469.242", "= 4.6.9"),
+    lambda log: "",
+])
+def test_cost_garbled_log_fails(damage):
+    with pytest.raises(lane.LaneError):
+        lane.read_cost(damage(LOG))
+
+
+# ---------------------------------------------------------------- eye of a known waveform
+
+def nrz_wave(bits, t0, rise, fall, low=0.62, high=1.2, step=1e-12, highs=None):
+    """NRZ with linear edges starting at each bit boundary t0 + k*UI.
+
+    highs, if given, holds each bit's own high level.
+    """
+    time = np.arange(0, t0 + (len(bits) + 1) * lane.UI, step)
+    index = np.clip(np.floor((time - t0) / lane.UI).astype(int), 0, len(bits) - 1)
+    phase = time - t0 - index * lane.UI
+    bits = np.array(bits)
+    highs = np.full(bits.size, high) if highs is None else np.asarray(highs)
+    levels = np.where(bits == 1, highs, low)
+    now = bits[index]
+    before = np.concatenate(([bits[0]], bits[:-1]))[index]
+    level = levels[index]
+    previous = np.concatenate(([levels[0]], levels[:-1]))[index]
+    duration = np.where(now > before, rise, fall)
+    ramp = (phase < duration) & (now != before)
+    fraction = np.clip(phase / duration, 0, 1)
+    level = np.where(ramp, previous + (level - previous) * fraction, level)
+    return time, level
+
+
+def test_known_bits_and_eye_of_a_skewed_nrz():
+    # Rising edges of 100 ps and falling of 40 ps cross the mid level 50 and
+    # 20 ps in, so the eye is 470 ps wide and centred 285 ps into each bit
+    sent = lane.prbs15(300, 0x1234)
+    t0 = 3.1e-9
+    time, signal = nrz_wave(sent, t0, 100e-12, 40e-12)
+    window = time > 20e-9
+    level = 0.91
+    bits, start = lane.known_bits(time[window], signal[window], level, sent, 0.0)
+    first = round((start - t0) / lane.UI)
+    assert start == pytest.approx(t0 + first * lane.UI, abs=40e-12)
+    assert bits == sent[first:first + len(bits)]
+    assert len(bits) > 200
+
+    found = lane.eye(time[window], signal[window], level, bits, start)
+    assert found.width == pytest.approx(470 / 500, abs=2e-3)
+    assert found.height == pytest.approx(0.58, abs=1e-6)
+    phase = (found.centre - t0) % lane.UI
+    assert phase == pytest.approx(285e-12, abs=1e-12)
+
+
+def test_eye_of_a_bit_stuck_below_vref_is_closed():
+    sent = lane.prbs15(300, 0x1234)
+    t0 = 3.1e-9
+    lone = next(k for k in range(150, 290)
+                if sent[k] == 1 and sent[k - 1] == 0 and sent[k + 1] == 0)
+    highs = np.full(len(sent), 1.2)
+    highs[lone] = 0.80
+    time, signal = nrz_wave(sent, t0, 60e-12, 60e-12, highs=highs)
+    assert signal.max() == pytest.approx(1.2)
+    window = time > 20e-9
+    bits, start = lane.known_bits(time[window], signal[window], 0.91, sent, 0.0)
+    found = lane.eye(time[window], signal[window], 0.91, bits, start)
+    assert found.width == 0
+    assert np.isnan(found.centre)
+    # The vertical opening ignores the level: 0.80 V over the 0.62 V lows
+    assert found.height == pytest.approx(0.18, abs=1e-9)

@@ -7,9 +7,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from rotdq.measure import (MeasureError, crossings, edge_timing, energy_per_bit,
-                           eye_height, eye_width, mid_level, read_wrdata,
-                           source_energy, swing, transition_times)
+from rotdq.measure import (MeasureError, crossing_spread, crossings, edge_timing,
+                           energy_per_bit, eye_height, eye_width, mid_level, read_wrdata,
+                           sampling_offset, source_energy, swing, transition_times)
 
 PS   = 1e-12
 PJ   = 1e-12
@@ -101,19 +101,36 @@ def test_eye_width_jitter_and_edge_spread(jittered):
     # At 70 % of the swing rising edges cross 0.7 tr in, falling 0.3 tr
     bits, jitter, time, signal = jittered
     level = LOW + 0.7 * (HIGH - LOW)
-    eye = eye_width(time, signal, level, UI, 0.0)
-    assert eye.width / PS == pytest.approx(500 - 40 - 0.4 * 60, abs=0.1)
+    eye = eye_width(time, signal, level, UI, 0.0, bits)
+    assert eye.width / PS == pytest.approx(500 - 40 - 0.4 * 60, abs=0.01)
     assert eye.width_ui == pytest.approx(0.872, abs=1e-3)
+    assert eye.start / PS == pytest.approx(20 + 42, abs=0.01)
+    assert eye.stop / PS == pytest.approx(500 - 20 + 18, abs=0.01)
+    spread = crossing_spread(time, signal, level, UI, 0.0)
+    assert spread.spread / PS == pytest.approx(40 + 0.4 * 60, abs=0.01)
 
 
-def test_eye_width_wraps_across_the_ui_boundary(jittered):
+@pytest.mark.parametrize("shift", [30 * PS, 200 * PS, -200 * PS])
+def test_eye_width_with_t0_off_the_boundary(jittered, shift):
     bits, jitter, time, signal = jittered
-    direct = eye_width(time, signal, VREF, UI, 0.0)
-    wrapped = eye_width(time, signal, VREF, UI, 30 * PS)
-    assert direct.width / PS == pytest.approx(500 - 40, abs=0.1)
-    assert wrapped.width / PS == pytest.approx(direct.width / PS, abs=1e-3)
+    direct = eye_width(time, signal, VREF, UI, 0.0, bits)
+    moved = eye_width(time, signal, VREF, UI, shift, bits)
+    assert direct.width / PS == pytest.approx(500 - 40, abs=0.01)
+    assert moved.width / PS == pytest.approx(direct.width / PS, abs=1e-3)
 
-    # Mid-level crossings sit 30 ps after each edge start
+    # Mid-level crossings sit 30 ps after each edge start, so the centre
+    # lies half a UI after the middle of the crossing spread
+    assert direct.centre / PS == pytest.approx(30 + 250, abs=0.01)
+    assert moved.centre / PS == pytest.approx(30 + 250 - shift / PS, abs=0.01)
+
+
+def test_crossing_spread_wraps_across_the_ui_boundary(jittered):
+    bits, jitter, time, signal = jittered
+    direct = crossing_spread(time, signal, VREF, UI, 0.0)
+    wrapped = crossing_spread(time, signal, VREF, UI, 30 * PS)
+    assert direct.spread / PS == pytest.approx(40, abs=0.01)
+    assert wrapped.spread / PS == pytest.approx(40, abs=0.01)
+
     edges = [k for k in range(1, bits.size) if bits[k] != bits[k - 1]]
     mean = np.mean(jitter[edges]) + 30 * PS
     assert direct.centre / PS == pytest.approx(mean / PS, abs=1e-3)
@@ -124,18 +141,111 @@ def test_eye_width_takes_a_vref_waveform(jittered):
     bits, jitter, breakpoints, values = jittered
     time = np.arange(0, breakpoints[-1], 1 * PS)
     signal = np.interp(time, breakpoints, values)
-    flat = eye_width(time, signal, VREF, UI, 0.0)
+    flat = eye_width(time, signal, VREF, UI, 0.0, bits)
     assert flat.width / PS == pytest.approx(500 - 40, abs=0.1)
 
     # Kickback ripple at mid-bit leaves the crossings where they were
     kickback = VREF + 5e-3 * (np.abs(np.mod(time, UI) - 0.6 * UI) < 0.1 * UI)
-    assert eye_width(time, signal, kickback, UI, 0.0).width / PS \
+    assert eye_width(time, signal, kickback, UI, 0.0, bits).width / PS \
         == pytest.approx(flat.width / PS, abs=1e-3)
 
     # Vref 10 % of the swing higher delays rising crossings 6 ps, advances falling
     raised = np.full(time.size, VREF + 0.1 * (HIGH - LOW))
-    assert eye_width(time, signal, raised, UI, 0.0).width / PS \
+    assert eye_width(time, signal, raised, UI, 0.0, bits).width / PS \
         == pytest.approx(500 - 40 - 12, abs=0.1)
+
+
+def lone(bits, value, which):
+    """Index of the which-th bit equal to value with both neighbours unequal."""
+    found = [k for k in range(2, bits.size - 2)
+             if bits[k] == value and bits[k - 1] != value and bits[k + 1] != value]
+    return found[which]
+
+
+def test_eye_width_closed_by_bits_that_never_cross():
+    # A lone 1 that stops at 0.80 V and a lone 0 lifted to 0.85 V, Vref 0.91 V
+    bits = prbs7(254)
+    highs = np.full(bits.size, HIGH)
+    lows = np.full(bits.size, LOW)
+    highs[lone(bits, 1, 3)] = 0.80
+    lows[lone(bits, 0, 3)] = 0.85
+    time, signal = nrz(bits, 0, 0, highs=highs, lows=lows, edge=50 * PS)
+    assert VREF == pytest.approx(0.91)
+
+    eye = eye_width(time, signal, VREF, UI, 0.0, bits)
+    assert eye.width == 0
+    assert eye.start is None and eye.centre is None
+
+    # The crossings alone still look open
+    assert crossing_spread(time, signal, VREF, UI, 0.0).spread < 0.1 * UI
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_eye_width_narrowed_by_a_weak_lone_one_in_both_orders(order):
+    # A lone 1 at 0.95 V crosses 0.91 V 43.94 ps into its UI and 6.06 ps
+    # after its end; a lone 0 at 0.70 V crosses 17.24 ps in and 32.76 after
+    bits = prbs7(254)
+    highs = np.full(bits.size, HIGH)
+    lows = np.full(bits.size, LOW)
+    weak_one, weak_zero = (lone(bits, 1, 2), lone(bits, 0, 6)) if order == 0 \
+        else (lone(bits, 1, 6), lone(bits, 0, 2))
+    highs[weak_one] = 0.95
+    lows[weak_zero] = 0.70
+    time, signal = nrz(bits, 0, 0, highs=highs, lows=lows, edge=50 * PS)
+
+    eye = eye_width(time, signal, VREF, UI, 0.0, bits)
+    rise = 50 * (VREF - LOW) / (0.95 - LOW)
+    fall = 50 * (0.95 - VREF) / (0.95 - LOW)
+    assert eye.start / PS == pytest.approx(rise, abs=1e-6)
+    assert eye.stop / PS == pytest.approx(500 + fall, abs=1e-6)
+    assert eye.width / PS == pytest.approx(500 + fall - rise, abs=1e-6)
+    assert 460 < eye.width / PS < 465
+
+
+def test_eye_width_of_inverted_bits_is_zero(jittered):
+    bits, jitter, time, signal = jittered
+    assert eye_width(time, signal, VREF, UI, 0.0, 1 - bits).width == 0
+
+
+def test_eye_width_counts_only_bits_with_room(jittered):
+    bits, jitter, time, signal = jittered
+    eye = eye_width(time, signal, VREF, UI, 0.0, bits)
+    # half a UI before the first bit and 1.5 UI after the last
+    assert eye.count == bits.size - 2
+
+
+# ---------------------------------------------------------------- sampling offset
+
+@pytest.mark.parametrize("offsets, expected", [
+    ([10, 20, 30], 20),
+    ([-30, -20, -10], -20),
+    ([120, 100], 110),
+])
+def test_sampling_offset_mean_inside_the_eye(offsets, expected):
+    centre = 3.7e-9
+    instants = centre + np.array(offsets) * PS + UI * np.arange(len(offsets)) * 2
+    for order in (instants, instants[::-1]):
+        result = sampling_offset(order, centre, UI)
+        assert result.offset / PS == pytest.approx(expected, abs=1e-6)
+        assert result.count == len(offsets)
+
+
+def test_sampling_offset_straddling_half_a_ui():
+    # A clock on the crossing: split between +240..+249 and -249..-240 ps
+    centre = 2.0e-9
+    offsets = np.array([240, 249, -249, -240, 245, -245]) * PS
+    instants = centre + offsets + UI * np.array([0, 4, 7, 9, 12, 20])
+    for order in (instants, instants[::-1]):
+        result = sampling_offset(order, centre, UI)
+        assert abs(result.offset) / PS == pytest.approx(250, abs=1e-6)
+        assert result.spread / PS == pytest.approx(20, abs=1e-6)
+        assert result.resultant > 0.98
+
+
+def test_sampling_offset_just_past_half_a_ui_is_negative():
+    centre = 0.0
+    instants = np.array([255, 265]) * PS
+    assert sampling_offset(instants, centre, UI).offset / PS == pytest.approx(-240, abs=1e-6)
 
 
 def test_crossings_interpolate_and_give_direction():
@@ -369,15 +479,25 @@ def test_wrdata_rejects_missing_file_and_vector(tmp_path):
 # ---------------------------------------------------------------- bad waveforms
 
 BAD_INPUTS = {
-    "flat signal":         lambda t, v, b: eye_width(t, np.full(t.size, HIGH), VREF, UI, 0),
-    "level above swing":   lambda t, v, b: eye_width(t, v, HIGH + 0.1, UI, 0),
-    "short signal":        lambda t, v, b: eye_width(t, v[:-1], VREF, UI, 0),
+    "flat signal":         lambda t, v, b: crossing_spread(t, np.full(t.size, HIGH),
+                                                           VREF, UI, 0),
+    "level above swing":   lambda t, v, b: crossing_spread(t, v, HIGH + 0.1, UI, 0),
+    "short signal":        lambda t, v, b: eye_width(t, v[:-1], VREF, UI, 0, b),
     "nan sample":          lambda t, v, b: eye_width(t, np.where(t > 5e-9, np.nan, v),
-                                                     VREF, UI, 0),
-    "time reversed":       lambda t, v, b: eye_width(t[::-1], v, VREF, UI, 0),
-    "zero ui":             lambda t, v, b: eye_width(t, v, VREF, 0.0, 0),
-    "nan t0":              lambda t, v, b: eye_width(t, v, VREF, UI, float("nan")),
-    "text level":          lambda t, v, b: eye_width(t, v, "vref", UI, 0),
+                                                     VREF, UI, 0, b),
+    "time reversed":       lambda t, v, b: eye_width(t[::-1], v, VREF, UI, 0, b),
+    "zero ui":             lambda t, v, b: eye_width(t, v, VREF, 0.0, 0, b),
+    "nan t0":              lambda t, v, b: eye_width(t, v, VREF, UI, float("nan"), b),
+    "text level":          lambda t, v, b: eye_width(t, v, "vref", UI, 0, b),
+    "no bits":             lambda t, v, b: eye_width(t, v, VREF, UI, 0, None),
+    "width bit of 2":      lambda t, v, b: eye_width(t, v, VREF, UI, 0, b * 2),
+    "width all ones":      lambda t, v, b: eye_width(t, v, VREF, UI, 0, np.ones(b.size)),
+    "width two bits":      lambda t, v, b: eye_width(t, v, VREF, UI, 0, b[:2]),
+    "width t0 past end":   lambda t, v, b: eye_width(t, v, VREF, UI, 300 * UI, b),
+    "no instants":         lambda t, v, b: sampling_offset([], 0.0, UI),
+    "nan instant":         lambda t, v, b: sampling_offset([0.0, float("nan")], 0.0, UI),
+    "even instants":       lambda t, v, b: sampling_offset([0.0, UI / 2], 0.0, UI),
+    "offset zero ui":      lambda t, v, b: sampling_offset([0.0], 0.0, 0.0),
     "bit of 2":            lambda t, v, b: eye_height(t, v, VREF, UI, 0, b * 2),
     "all ones":            lambda t, v, b: eye_height(t, v, VREF, UI, 0, np.ones(b.size)),
     "one bit":             lambda t, v, b: eye_height(t, v, VREF, UI, 0, b[:1]),

@@ -21,14 +21,15 @@ BODY = [MARKER] * 3 + [IDLE_PATTERN] + DATA[:10] + [IDLE_PATTERN] * 3 + DATA[10:
 BODY_VALID = [False] * 4 + [True] * 10 + [False] * 3 + [True] * 10
 
 
-def sent_stream(lead=1):
-    return [IDLE_PATTERN] * lead + BODY
-
-
 def received_stream(lead):
     """The body after lead unknown words, valid only on data."""
     junk = [(0x1234 + k, False) for k in range(lead)]
     return junk + list(zip(BODY, BODY_VALID))
+
+
+def position(lead, index):
+    """Place of data word index in received_stream(lead)."""
+    return lead + 4 + index + (3 if index >= 10 else 0)
 
 
 def offset_bytes(bytes8, offset):
@@ -39,63 +40,129 @@ def offset_bytes(bytes8, offset):
 
 
 # ---------------------------------------------------------------- compare
+def rotated(word, places):
+    return ((word << places) | (word >> (16 - places))) & 0xFFFF
+
+
+def test_compare_clean_stream():
+    result = compare(DATA, received_stream(lead=5))
+    assert (result.errors, result.bits) == (0, 20 * 16)
+    assert (result.missing, result.extra, result.control) == (0, 0, 0)
+    assert result.received == 20
+
+
 def test_compare_counts_one_planted_error():
     received = received_stream(lead=5)
-    word, valid = received[5 + 12]
+    word, valid = received[position(5, 12)]
     assert valid
-    received[5 + 12] = (word ^ 0x0200, valid)
-    assert compare(sent_stream(lead=1), received) == (1, 20 * 16, 4)
+    received[position(5, 12)] = (word ^ 0x0200, valid)
+    result = compare(DATA, received)
+    assert (result.errors, result.bits) == (1, 20 * 16)
 
 
-def test_compare_skips_invalid_words():
-    received = received_stream(lead=2)
-    word, _ = received[2 + 12]
-    received[2 + 12] = (word ^ 0xFFFF, False)
-    assert compare(sent_stream(lead=0), received) == (0, 19 * 16, 2)
-
-
-@pytest.mark.parametrize("sent_lead, received_lead", [(2, 6), (6, 2)])
-def test_compare_latency_both_orders(sent_lead, received_lead):
-    errors, bits, latency = compare(sent_stream(sent_lead), received_stream(received_lead))
-    assert (errors, bits) == (0, 20 * 16)
-    assert latency == received_lead - sent_lead
-
-
-def test_compare_never_resynchronises():
+def test_compare_dropped_word_costs_sixteen():
     received = received_stream(lead=3)
-    del received[3 + 10]
-    received.append((0, True))
-    errors, bits, _ = compare(sent_stream(lead=3), received)
-    assert bits >= 16 * 15
-    assert errors > bits // 4
+    del received[position(3, 10)]
+    result = compare(DATA, received)
+    assert (result.errors, result.bits, result.missing, result.extra) == (16, 320, 1, 0)
 
 
-def test_compare_ignores_words_past_the_sent_stream():
+def test_compare_word_marked_invalid_is_missing():
+    received = received_stream(lead=2)
+    word, _ = received[position(2, 12)]
+    received[position(2, 12)] = (word, False)
+    result = compare(DATA, received)
+    assert (result.errors, result.missing) == (16, 1)
+
+
+def test_compare_extra_idle_word_costs_sixteen():
+    received = received_stream(lead=3)
+    received.insert(position(3, 8), (IDLE_PATTERN, True))
+    result = compare(DATA, received)
+    assert (result.errors, result.extra, result.control, result.missing) == (16, 1, 1, 0)
+
+
+def test_compare_idle_in_place_of_data_costs_sixteen():
+    # The idle word differs from the data word in fewer than 16 bits
+    received = received_stream(lead=3)
+    assert (received[position(3, 6)][0] ^ IDLE_PATTERN).bit_count() < 16
+    received[position(3, 6)] = (IDLE_PATTERN, True)
+    result = compare(DATA, received)
+    assert (result.errors, result.control) == (16, 1)
+
+
+def test_compare_rotated_word():
+    received = received_stream(lead=4)
+    word, valid = received[position(4, 15)]
+    received[position(4, 15)] = (rotated(word, 3), valid)
+    expected = (word ^ rotated(word, 3)).bit_count()
+    assert 0 < expected < 16
+    assert compare(DATA, received).errors == expected
+
+
+def test_compare_every_word_rotated_by_the_same_slip():
+    received = [(rotated(word, 1), valid) for word, valid in received_stream(lead=1)]
+    expected = sum((word ^ rotated(word, 1)).bit_count() for word in DATA)
+    assert compare(DATA, received).errors == expected > 20 * 4
+
+
+def test_compare_repeated_word_costs_sixteen():
+    received = received_stream(lead=2)
+    received.insert(position(2, 9), received[position(2, 8)])
+    assert compare(DATA, received).errors == 16
+
+
+@pytest.mark.parametrize("first, second", [(5, 14), (14, 5)])
+def test_compare_drop_and_error_in_both_orders(first, second):
+    received = received_stream(lead=1)
+    word, valid = received[position(1, second)]
+    received[position(1, second)] = (word ^ 0x8001, valid)
+    del received[position(1, first)]
+    assert compare(DATA, received).errors == 16 + 2
+
+
+def test_compare_short_stream_counts_missing_words():
+    received = received_stream(lead=2)[:-3]
+    result = compare(DATA, received)
+    assert (result.errors, result.bits, result.missing) == (3 * 16, 320, 3)
+
+
+def test_compare_without_valid_words_counts_every_word():
+    received = [(word, False) for word, _ in received_stream(lead=2)]
+    result = compare(DATA, received)
+    assert (result.errors, result.bits, result.received) == (20 * 16, 320, 0)
+
+
+def test_compare_ignores_words_past_the_data():
     received = received_stream(lead=1) + [(0xFFFF, True)] * 5
-    assert compare(sent_stream(lead=1), received) == (0, 20 * 16, 0)
+    result = compare(DATA, received)
+    assert (result.errors, result.bits, result.trailing) == (0, 320, 5)
+
+
+def test_compare_leading_valid_words_are_extra():
+    received = [(MARKER, True), (0x1357, True)] + received_stream(lead=1)
+    result = compare(DATA, received)
+    assert (result.errors, result.extra, result.control) == (32, 2, 1)
 
 
 @pytest.mark.parametrize(
     "sent, received",
     [
-        ([IDLE_PATTERN] + DATA, received_stream(0)),
-        (sent_stream(), [(word, True) for word in DATA]),
-        (sent_stream(), [(MARKER, False)] * 4),
-        (sent_stream(), [(MARKER, False), (IDLE_PATTERN, False)]),
         ([], received_stream(0)),
-        (sent_stream(), []),
-        (sent_stream() + [0x10000], received_stream(0)),
-        (sent_stream() + [-1], received_stream(0)),
-        (sent_stream() + ["00ff"], received_stream(0)),
-        (sent_stream() + [True], received_stream(0)),
-        (sent_stream(), received_stream(0) + [(1, 2)]),
-        (sent_stream(), received_stream(0) + [(1, None)]),
-        (sent_stream(), received_stream(0) + [5]),
-        (sent_stream(), received_stream(0) + [(1, True, 0)]),
-        (sent_stream(), "00ff"),
+        (DATA + [0x10000], received_stream(0)),
+        (DATA + [-1], received_stream(0)),
+        (DATA + ["00ff"], received_stream(0)),
+        (DATA + [True], received_stream(0)),
+        (DATA, received_stream(0) + [(1, 2)]),
+        (DATA, received_stream(0) + [(1, None)]),
+        (DATA, received_stream(0) + [5]),
+        (DATA, received_stream(0) + [(1, True, 0)]),
+        (DATA, received_stream(0) + [(0x10000, True)]),
+        (DATA, "00ff"),
+        ("00ff", received_stream(0)),
     ],
 )
-def test_compare_rejects_missing_marker_and_garbage(sent, received):
+def test_compare_rejects_garbled_streams(sent, received):
     with pytest.raises(ValueError):
         compare(sent, received)
 
@@ -139,7 +206,8 @@ def test_loop_at_every_bit_offset(markers):
         assert received.aligned, offset
         assert received.slip == (SLIP_AT_ZERO_OFFSET + offset) % 16, offset
         assert not received.overflow
-        assert compare(sent.words16, received.words16)[:2] == (0, 16 * count), offset
+        result = compare(sent.data_words, received.words16)
+        assert (result.errors, result.bits) == (0, 16 * count), offset
 
 
 def test_loop_finds_planted_wire_error():
@@ -147,7 +215,8 @@ def test_loop_finds_planted_wire_error():
     bits = rtl_words.bits_from_bytes(sent.bytes8)
     bits[16 * 9 + 5] ^= 1
     received = rtl_words.rx_words(rtl_words.bytes_from_bits(bits + [1] * 24))
-    assert compare(sent.words16, received.words16)[:2] == (1, 160)
+    result = compare(sent.data_words, received.words16)
+    assert (result.errors, result.bits) == (1, 160)
 
 
 def test_single_marker_does_not_align():
@@ -163,7 +232,8 @@ def test_rx_words_drop_words_past_the_input():
     short = rtl_words.rx_words(offset_bytes(sent.bytes8, 4)[:-4])
     assert short.words16 == whole.words16[:len(short.words16)]
     assert len(short.words16) < len(whole.words16)
-    assert compare(sent.words16, short.words16)[:2] == (0, 16 * 9)
+    result = compare(sent.data_words, short.words16)
+    assert (result.errors, result.bits, result.missing) == (16, 16 * 10, 1)
 
 
 @pytest.mark.parametrize("bytes_in", [[], [0, 256], [0, -1], [0, "ff"], [0, True], [0, 1.0]])
