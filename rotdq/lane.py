@@ -41,19 +41,27 @@ class HandSetCodes:
 HAND_SET = HandSetCodes(driver=33, termination=33, vref=32, strobe=42)
 
 # ---------------------------------------------------------------- run plan
-MARKER_WORDS    = 3                  # 0x00FF words; rx_gear locks on two
+# The first byte after reset already leaves ser8 intact at tt, slow and fast,
+# so two markers lock rx_gear.  The byte holding the last data bit was sampled
+# 11.3 (tt), 13.2 (slow) and 11.7 ns (fast) after it entered ser8, and another
+# des8 framing can add at most 7 UI to that.
+MARKER_WORDS    = 2                  # 0x00FF words; rx_gear locks on two
 DATA_WORDS      = 8                  # PRBS7 words, 128 bits to compare
 LEAST_BITS      = 127                # bits the comparison must cover
 CLOCK_DELAY     = 0.2e-9             # first rising edge of the bench clock
-CLOCK_EDGE      = 50e-12
 RESET_RELEASE   = 1.7e-9             # half a cycle from any clock edge
 LAUNCH_AFTER    = 1.5e-9             # word change after the launching clock edge
 LAUNCH_WINDOW   = (0.25e-9, 1.75e-9) # safe word change after a tx_clk250 rise
-WORD_EDGE       = 50e-12
-TAIL            = 15e-9              # last byte's bits through ser8, channel and des8
+TAIL            = 16e-9              # last byte's bits through ser8, channel and des8
 AGGRESSOR_SEEDS = (0x1ACE, 0x2B0B)
-AGGRESSOR_EDGE  = 60e-12
-AGGRESSOR_START = 0.0                # first aggressor edge; one every UI after it
+AGGRESSOR_START = CLOCK_DELAY        # first aggressor edge; one every UI after it
+
+# Every PWL corner is a breakpoint that cuts ngspice's step.  The bench clock,
+# reset, word and aggressor sources therefore share one 60 ps ramp and start
+# their edges on clock edges only, so all their corners coincide; this saved
+# 9 % of the lane's Newton iterations.  The kit buffers set the edges that
+# reach the lane itself.
+EDGE            = 60e-12
 WORD_SEED       = 0x7F
 
 # Energy groups: supply source, node, rail, group.  The strobe path counts at
@@ -180,14 +188,14 @@ def write_deck(folder, corner, header, netlist, codes, byte_words, byte_times, t
         lines.append(f"{source:<9} {node:<12} 0 {{{rail}}}")
 
     lines.append("* ---------------------------------------------------------------- clock and resets")
-    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    high = CLOCK_PERIOD / 2 - EDGE
     lines += [
-        f"vclk      clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} "
-        f"{CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.4e})",
+        f"vclk      clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {EDGE:.4e} "
+        f"{EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.4e})",
         "rclk      clock_source clock_input 50",
         "xclock    clk_tx clock_input vdd_bench 0 sg13g2_buf_4",
         f"vrst      reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 "
-        f"{RESET_RELEASE + CLOCK_EDGE:.4e} {{vdd}})",
+        f"{RESET_RELEASE + EDGE:.4e} {{vdd}})",
         "xtxrst    tx_rst_n reset_source vdd_bench 0 sg13g2_buf_2",
         "xrxrst    rx_rst_n reset_source vdd_bench 0 sg13g2_buf_2",
     ]
@@ -195,7 +203,7 @@ def write_deck(folder, corner, header, netlist, codes, byte_words, byte_times, t
     lines.append("* ---------------------------------------------------------------- words into ser8")
     for bit in range(8):
         levels = [(word >> bit) & 1 for word in byte_words]
-        pwl = pwl_from_levels(levels, byte_times, vdd, WORD_EDGE)
+        pwl = pwl_from_levels(levels, byte_times, vdd, EDGE)
         lines.append(f"vword{bit}    word{bit}_source 0 pwl({pwl})")
         lines.append(f"xword{bit}    d{bit} word{bit}_source vdd_bench 0 sg13g2_buf_2")
 
@@ -213,7 +221,7 @@ def write_deck(folder, corner, header, netlist, codes, byte_words, byte_times, t
     times = aggressor_times(tstop)
     for name, seed in zip(("a", "b"), AGGRESSOR_SEEDS):
         if aggressors:
-            pwl = pwl_from_levels(prbs15(len(times), seed), times, vddq, AGGRESSOR_EDGE)
+            pwl = pwl_from_levels(prbs15(len(times), seed), times, vddq, EDGE)
             source = f"pwl({pwl})"
         else:
             source = "{vddq}"
@@ -423,13 +431,25 @@ def known_bits(time, signal, level, sent, t0):
 def eye(time, signal, level, bits, t0):
     """Height and width of the eye of a transistor or model waveform.
 
-    bits[k] is the bit sent for the UI near [t0 + k*UI, t0 + (k+1)*UI).
+    bits[k] is the bit sent for the UI near [t0 + k*UI, t0 + (k+1)*UI), and
+    level is Vref, as a number or a waveform on the same time base.
     """
     height = measure.eye_height(time, signal, level, UI, t0, bits=bits)
     width = measure.eye_width(time, signal, level, UI, t0, bits)
     centre = t0 + width.centre if width.centre is not None else float("nan")
     return Eye(height=height.height, width=width.width_ui, centre=centre, t0=t0,
                bits=list(bits))
+
+
+def agreement(model_eye, transistor_eye):
+    """Model eye against transistor eye: height and width errors in percent."""
+    errors = []
+    for name in ("height", "width"):
+        reference = getattr(transistor_eye, name)
+        if not reference > 0:
+            raise LaneError(f"the transistor eye {name} is {reference}, no reference")
+        errors.append(100 * abs(getattr(model_eye, name) - reference) / reference)
+    return tuple(errors)
 
 
 # ---------------------------------------------------------------- eye picture
@@ -500,16 +520,21 @@ class Run:
     aggressors:  bool
 
 
-def simulate(folder, header, netlist, corner, vdd, vddq, codes, aggressors=True):
-    """Words through tx_gear, then the transistor lane."""
-    spiceinit(folder)
+def run_plan():
+    """Words through tx_gear, the time of each byte on ser8's inputs, and tstop."""
     tx = rtl_words.tx_words(DATA_WORDS, MARKER_WORDS, WORD_SEED)
     if len(tx.data_words) * rtl_words.WORD_BITS < LEAST_BITS:
         raise LaneError("the run holds fewer data bits than the comparison needs")
     first_edge = first_clock_edge(RESET_RELEASE)
     byte_times = [first_edge + cycle * BYTE_PERIOD + LAUNCH_AFTER
                   for cycle in tx.byte_cycles]
-    tstop = byte_times[-1] + TAIL
+    return tx, byte_times, byte_times[-1] + TAIL
+
+
+def simulate(folder, header, netlist, corner, vdd, vddq, codes, aggressors=True):
+    """The planned words through the transistor lane."""
+    spiceinit(folder)
+    tx, byte_times, tstop = run_plan()
     deck = write_deck(folder, corner, header, netlist, codes, tx.bytes8, byte_times,
                       tstop, vdd, vddq, aggressors)
     path, log = run_ngspice(folder, deck)
@@ -546,6 +571,9 @@ def analyse(folder, corner, vdd, run):
     report("words_control", result.control)
     report("aligned", int(rx.aligned))
     report("slip", rx.slip)
+    if rx.aligned and result.missing and not result.trailing:
+        raise LaneError(f"{result.missing} data words missing and none after them: "
+                        f"the run may end before the last word reaches the core (TAIL)")
 
     # Slicer-input eye against the sent stream from the first marker on,
     # because the bytes before it leave ser8 while its pipeline fills

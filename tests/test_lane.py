@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from rotdq import lane
+from rotdq import lane, rtl_words
 
 VDD = 1.2
 BYTE = lane.BYTE_PERIOD
@@ -383,3 +383,134 @@ def test_eye_of_a_bit_stuck_below_vref_is_closed():
     assert np.isnan(found.centre)
     # The vertical opening ignores the level: 0.80 V over the 0.62 V lows
     assert found.height == pytest.approx(0.18, abs=1e-9)
+
+
+def test_agreement_in_percent_both_ways():
+    transistor = lane.Eye(height=0.50, width=0.80, centre=0.0, t0=0.0, bits=[])
+    high = lane.Eye(height=0.60, width=0.70, centre=0.0, t0=0.0, bits=[])
+    low = lane.Eye(height=0.40, width=0.90, centre=0.0, t0=0.0, bits=[])
+    assert lane.agreement(high, transistor) == pytest.approx((20.0, 12.5))
+    assert lane.agreement(low, transistor) == pytest.approx((20.0, 12.5))
+    assert lane.agreement(transistor, high) == pytest.approx((100 / 6, 100 / 7))
+
+
+def test_agreement_with_a_closed_transistor_eye_fails():
+    closed = lane.Eye(height=0.5, width=0.0, centre=float("nan"), t0=0.0, bits=[])
+    with pytest.raises(lane.LaneError, match="width"):
+        lane.agreement(closed, closed)
+
+
+# ---------------------------------------------------------------- whole analysis
+
+RX_EDGE = 3.03e-9      # first rx_clk250 rise of the synthetic run
+RX_OFFSET = 23         # sent bit i is received bit i + 23
+SAMPLE_LATE = 10e-12   # strobe edges after the eye centre
+
+
+def synthetic_run(damage=None):
+    """Waveforms of a lane that carries the planned stream without fault.
+
+    Bit i of the sent stream starts at the slicer input at T0 + i*UI with
+    rising edges of 100 ps and falling of 40 ps, so the eye is 470 ps wide,
+    580 mV high and centred 285 ps into each bit.
+    """
+    tx, byte_times, tstop = lane.run_plan()
+    step = 2e-12
+    time = np.arange(0, tstop, step)
+    stream = lane.serial_stream(tx.bytes8)
+    stream = stream + [stream[-8 + k % 8] for k in range(200)]
+    t0 = byte_times[0] + 5e-9
+    waves = {"time": time}
+    _, far = nrz_wave(stream, t0, 100e-12, 40e-12, step=step)
+    waves["v(dq_far)"] = np.interp(time, np.arange(far.size) * step, far)
+    waves["v(dq_near)"] = np.interp(time + 45e-12, np.arange(far.size) * step, far)
+    waves["v(vref)"] = np.full(time.size, 0.91)
+
+    # Clocks: tx_clk250 rises 0.76 ns before each word change
+    waves["v(tx_clk250)"] = square(time, BYTE, byte_times[0] - 0.76e-9)
+    waves["v(rx_clk250)"] = square(time, BYTE, RX_EDGE)
+    centre = t0 + 285e-12
+    waves["v(dqs_d)"] = square(time, 2 * lane.UI, centre + SAMPLE_LATE)
+    waves["v(dqs_d_b)"] = square(time, 2 * lane.UI, centre + lane.UI + SAMPLE_LATE)
+
+    # Received bytes: rx byte j holds received bits 8j..8j+7 at edge j
+    received = [0] * RX_OFFSET + stream
+    if damage:
+        received = damage(received)
+    values = rtl_words.bytes_from_bits(received[:len(received) // 8 * 8])
+    waves.update(byte_waves(time, values, RX_EDGE - 2e-9))
+
+    # Supplies: 3 mA from the termination, 1 mA from the strobe receiver
+    currents = {"vodt": -3e-3, "vdqsrx": -1e-3, "vbenchq": -20e-3}
+    for source, node, _, _ in lane.SUPPLIES:
+        waves[f"v({node})"] = np.full(time.size, VDD)
+        waves[f"i({source})"] = np.full(time.size, currents.get(source, 0.0))
+    cost = lane.Cost(mos_count=2719, resistor_count=229, newton_iterations=1000,
+                     transient_iterations=900, timepoints=300, rejected=3,
+                     analysis_s=12.5, load_s=10.0)
+    return lane.Run(tx=tx, codes=lane.HAND_SET, byte_times=byte_times, waves=waves,
+                    cost=cost, aggressors=True)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_analysis_of_a_clean_synthetic_run(tmp_path, capsys):
+    lane.analyse(tmp_path, "tt", VDD, synthetic_run())
+    found = figures(capsys.readouterr().out)
+    assert (found["errors"], found["bits"], found["aligned"]) == (0, 128, 1)
+    assert found["words_missing"] == found["words_extra"] == 0
+    assert found["eye_width_ui"] == pytest.approx(0.94, abs=1e-3)
+    assert found["eye_height_mv"] == pytest.approx(580, abs=0.5)
+    # square() crosses half-way up its 20 ps ramp
+    assert found["sample_rise_offset_ps"] == pytest.approx(SAMPLE_LATE * 1e12 + 10, abs=0.5)
+    assert found["sample_fall_offset_ps"] == pytest.approx(SAMPLE_LATE * 1e12 + 10, abs=0.5)
+    assert found["cross_skew_ps"] == pytest.approx(30, abs=1)
+    assert found["tx_eye_width_ui"] == pytest.approx(0.94, abs=1e-3)
+    # 3.6 mW and 1.2 mW / 16 over 0.5 ns a bit; the bench supply is not counted
+    assert found["energy_pj_per_bit"] == pytest.approx(1.8 + 0.6 / 16, abs=1e-6)
+    assert found["energy_vbenchq_pj"] == pytest.approx(12, abs=1e-6)
+    assert (found["code_driver"], found["code_strobe"], found["codes_trained"]) == (33, 42, 0)
+    assert (found["mos_count"], found["newton_iterations"]) == (2719, 1000)
+    assert (tmp_path / "eye.png").exists()
+
+
+def test_analysis_counts_a_wrong_bit(tmp_path, capsys):
+    tx, _, _ = lane.run_plan()
+    data_start = tx.word_cycles[len(tx.words16) - len(tx.data_words)] * 8
+
+    def flip(received):
+        received = list(received)
+        received[RX_OFFSET + data_start + 21] ^= 1
+        return received
+
+    lane.analyse(tmp_path, "tt", VDD, synthetic_run(flip))
+    found = figures(capsys.readouterr().out)
+    assert (found["errors"], found["bits"]) == (1, 128)
+
+
+def test_analysis_counts_a_lost_word(tmp_path, capsys):
+    tx, _, _ = lane.run_plan()
+    data_start = tx.word_cycles[len(tx.words16) - len(tx.data_words)] * 8
+
+    def drop(received):
+        start = RX_OFFSET + data_start + 3 * 16
+        return received[:start] + received[start + 16:]
+
+    lane.analyse(tmp_path, "tt", VDD, synthetic_run(drop))
+    found = figures(capsys.readouterr().out)
+    assert found["errors"] >= 16
+    assert found["words_missing"] >= 1
+
+
+def test_analysis_without_word_clock_fails(tmp_path):
+    run = synthetic_run()
+    run.waves["v(rx_clk250)"] = np.zeros_like(run.waves["time"])
+    with pytest.raises(lane.LaneError, match="rx_clk250"):
+        lane.analyse(tmp_path, "tt", VDD, run)
+    assert not (tmp_path / "eye.png").exists()
