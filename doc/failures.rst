@@ -118,6 +118,31 @@ The failures below were in benches, not in circuits.
        operating point.
      - The lane deck uses KLU; its operating point was checked at slow and
        fast.
+   * - lane
+     - The word comparison matched each valid word with the sent line word
+       at one latency, so an idle word delivered as data matched the sent
+       idle word. A stream with one such word read 0 errors in 160 bits.
+     - The valid words are compared, in order, with the core's data words.
+       A missing, extra or control word costs 16 errors, and the bit count
+       is the full data count (16 errors in 144 bits on that stream).
+   * - lane
+     - The eye width was one UI less the spread of the crossings, so a bit
+       that never reached Vref made no crossing. A PRBS7 case with a lone 1
+       stopping at 0.80 V under a 0.91 V Vref read 0.934 UI.
+     - The width is the widest span of phases at which every sent 1 lies
+       above Vref and every sent 0 below it (0 UI on that case).
+   * - lane
+     - The slicer clock offsets from the eye centre were folded into half a
+       UI and averaged, so instants split across the eye edge (240 to 249 ps
+       either side) averaged to 0 ps, the eye centre itself.
+     - A circular mean (250 ps on that case).
+   * - lane
+     - The aggressor sources started their edges off the bench clock's
+       corners, and ngspice cuts its step after every PWL corner. The first
+       20 ns at tt took 11,117 transient iterations, against 9,834 with both
+       aggressors quiet.
+     - The clock, reset, word and aggressor sources share one 60 ps ramp and
+       start their edges on clock edges only (10,039 iterations).
    * - channel
      - A driven port's voltage holds the incident and the reflected wave.
      - One is subtracted to get S11.
