@@ -55,7 +55,7 @@ lane: venv rtl
 	    "$(LANE_RUN)/command.log" >&2; exit 1; }
 	cp $(LANE_RUN)/eye.png doc/plots/eye_$(CORNER).png
 	@echo "rows not met at $(CORNER):"
-	@rows=$$(grep '^row ' $(LANE_OUT).log | grep -v ', met:'); \
+	@rows=$$(grep '^row ' $(LANE_OUT).log | grep -v ', met'); \
 	    if [ -n "$$rows" ]; then echo "$$rows" | sed 's/^/    /'; else echo "    none"; fi
 
 # Same run with both aggressors held quiet, for the energy split (outside CI)

@@ -317,8 +317,8 @@ class Cost:
     transient_iterations:   int
     timepoints:             int      # accepted
     rejected:               int
-    analysis_s:             float    # ngspice's analysis time
-    load_s:                 float    # device evaluation within it
+    analysis_s:             float    # ngspice's analysis time, elapsed
+    load_s:                 float    # device evaluation within it, elapsed
 
 
 ACCOUNTING = {
@@ -631,8 +631,8 @@ def analyse(folder, corner, vdd, run):
     report("transient_iterations", run.cost.transient_iterations)
     report("timepoints", run.cost.timepoints)
     report("simulated_ns", time[-1] * 1e9)
-    report("ngspice_analysis_s", run.cost.analysis_s)
-    report("ngspice_load_s", run.cost.load_s)
+    report("ngspice_elapsed_s", run.cost.analysis_s)
+    report("ngspice_load_elapsed_s", run.cost.load_s)
 
     # The picture comes last, so it exists only when the run's figures were printed
     centre = slicer.centre if np.isfinite(slicer.centre) else bit_start + UI / 2
