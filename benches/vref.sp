@@ -1,33 +1,47 @@
-vref_dac 64-code sweep and settling
+vref_dac levels over 64 codes and settling under slicer load
 * ------------------------------------------------------------------------------
 * vref.sp     Vref levels over 64 codes and settling
 * ------------------------------------------------------------------------------
-* DC: each code in turn, operating point, level at vref.
-* Transient: code 0, then 63 at 10 ns (full scale), 31 at 250 ns and 32 at
-* 500 ns (one code across a group boundary, both tree levels switch).
+* The DC sweep takes one operating point per code. Two transients follow,
+* each from the operating point at its first code: 0 to 63 at 10 ns (full
+* scale), and 31 to 32 at 30 ns and back at 55 ns (one code across the
+* midscale carry, where every bit switches). Both slicers load vref as in the
+* lane and fire on opposite edges of a 1 GHz strobe, so their kickback is in
+* the waveforms. rotdq.vref reads the files written here and prints the
+* settling figures.
+*
+* The slicers' first decisions pull vref down by about 10 mV, because their
+* input gates hold more charge on average while clocked than at the
+* operating point. The one-code transient waits 30 ns for that to decay
+* before its first step.
 
-* ---------------------------------------------------------------- codes
-.param codea=0 codeb=63 codec=31 coded=32
-.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+* ---------------------------------------------------------------- windows
+.param edge=50p
+.param full_start=10n full_stop=80n
+.param step_start=30n step_back=55n step_stop=80n
+.csparam edge={edge} full_start={full_start} full_stop={full_stop}
+.csparam step_start={step_start} step_back={step_back} step_stop={step_stop}
 
 * ---------------------------------------------------------------- supplies
-Vvdd   vdd   0  {vdd}
-Vvddq  vddq  0  {vddq}
+Vvdd     vdd     0  {vdd}
+Vvddq    vddq    0  {vddq}
+Vslicer  vdd_rx  0  {vdd}
 
 * ---------------------------------------------------------------- code bits
-* Core logic drives the code; kit buffers on vdd give real edges.
-Vd0  d0  0  DC 0 PWL(0 {vdd*bit(codea,1)}  10n {vdd*bit(codea,1)}  10.05n {vdd*bit(codeb,1)}  250n {vdd*bit(codeb,1)}  250.05n {vdd*bit(codec,1)}  500n {vdd*bit(codec,1)}  500.05n {vdd*bit(coded,1)})
-Vd1  d1  0  DC 0 PWL(0 {vdd*bit(codea,2)}  10n {vdd*bit(codea,2)}  10.05n {vdd*bit(codeb,2)}  250n {vdd*bit(codeb,2)}  250.05n {vdd*bit(codec,2)}  500n {vdd*bit(codec,2)}  500.05n {vdd*bit(coded,2)})
-Vd2  d2  0  DC 0 PWL(0 {vdd*bit(codea,4)}  10n {vdd*bit(codea,4)}  10.05n {vdd*bit(codeb,4)}  250n {vdd*bit(codeb,4)}  250.05n {vdd*bit(codec,4)}  500n {vdd*bit(codec,4)}  500.05n {vdd*bit(coded,4)})
-Vd3  d3  0  DC 0 PWL(0 {vdd*bit(codea,8)}  10n {vdd*bit(codea,8)}  10.05n {vdd*bit(codeb,8)}  250n {vdd*bit(codeb,8)}  250.05n {vdd*bit(codec,8)}  500n {vdd*bit(codec,8)}  500.05n {vdd*bit(coded,8)})
-Vd4  d4  0  DC 0 PWL(0 {vdd*bit(codea,16)} 10n {vdd*bit(codea,16)} 10.05n {vdd*bit(codeb,16)} 250n {vdd*bit(codeb,16)} 250.05n {vdd*bit(codec,16)} 500n {vdd*bit(codec,16)} 500.05n {vdd*bit(coded,16)})
-Vd5  d5  0  DC 0 PWL(0 {vdd*bit(codea,32)} 10n {vdd*bit(codea,32)} 10.05n {vdd*bit(codeb,32)} 250n {vdd*bit(codeb,32)} 250.05n {vdd*bit(codec,32)} 500n {vdd*bit(codec,32)} 500.05n {vdd*bit(coded,32)})
-Xbuf0  c0  d0  vdd  0  sg13g2_buf_1
-Xbuf1  c1  d1  vdd  0  sg13g2_buf_1
-Xbuf2  c2  d2  vdd  0  sg13g2_buf_1
-Xbuf3  c3  d3  vdd  0  sg13g2_buf_1
-Xbuf4  c4  d4  vdd  0  sg13g2_buf_1
-Xbuf5  c5  d5  vdd  0  sg13g2_buf_1
+* The core drives the code through about 1 kohm with 50 ps edges. The
+* control section sets each source's DC value and waveform by alter.
+Vd0    d0  0   DC 0 PWL(0 0 1n 0)
+Vd1    d1  0   DC 0 PWL(0 0 1n 0)
+Vd2    d2  0   DC 0 PWL(0 0 1n 0)
+Vd3    d3  0   DC 0 PWL(0 0 1n 0)
+Vd4    d4  0   DC 0 PWL(0 0 1n 0)
+Vd5    d5  0   DC 0 PWL(0 0 1n 0)
+Rd0    d0  c0  1k
+Rd1    d1  c1  1k
+Rd2    d2  c2  1k
+Rd3    d3  c3  1k
+Rd4    d4  c4  1k
+Rd5    d5  c5  1k
 CW0    c0  0   5f
 CW1    c1  0   5f
 CW2    c2  0   5f
@@ -38,11 +52,38 @@ CW5    c5  0   5f
 * ---------------------------------------------------------------- block
 Xdac   c0 c1 c2 c3 c4 c5 vref vddq 0 vref_dac
 
-* ---------------------------------------------------------------- load
-* Gates of the two slicers' inn transistors and the line to them.
-CW6    vref  0  40f
-RW1    vref  vref_far  2
-CW7    vref_far  0  10f
+* ---------------------------------------------------------------- line to the slicers
+RW1    vref      vref_far  2
+CW6    vref      0         20f
+CW7    vref_far  0         20f
+
+* ---------------------------------------------------------------- strobe
+* The rising-edge slicer decides at 0.5 ns + k ns and the falling-edge one
+* half a period later. Both strobes start low so that both slicers sit in
+* precharge at every operating point; an evaluating StrongARM gives the
+* operating point a metastable solution, and with it a wrong Vref. Kit
+* buffers give the strobe real edges.
+Vstrobe   strobe_in    0  PULSE(0 {vdd} 0.5n 30p 30p 470p 1n)
+Vstrobeb  strobeb_in   0  PULSE(0 {vdd} 1.0n 30p 30p 470p 1n)
+Xstrobe   strobe   strobe_in   vdd  0  sg13g2_buf_4
+Xstrobeb  strobeb  strobeb_in  vdd  0  sg13g2_buf_4
+CW8       strobe   0  5f
+CW9       strobeb  0  5f
+
+* ---------------------------------------------------------------- data
+* Pattern 1100 at 2 Gb/s between the lane's low and high levels, through
+* 50 ohm, so each slicer alternates its decision and its kickback.
+Vdata    data_source  0  PULSE({0.52*vddq} {0.99*vddq} 0.25n 60p 60p 940p 2n)
+Rdata    data_source  data  50
+CW10     data  0  20f
+
+* ---------------------------------------------------------------- slicers
+Xrise    data vref_far strobe  q_rise rise_b vdd_rx 0 slicer
+Xfall    data vref_far strobeb q_fall fall_b vdd_rx 0 slicer
+CW11     q_rise  0  5f
+CW12     rise_b  0  5f
+CW13     q_fall  0  5f
+CW14     fall_b  0  5f
 
 .control
 set num_threads=1
@@ -50,9 +91,16 @@ set num_threads=1
 let vdd_value = 0
 let supply = 0
 let supply_current = 0
+let full_end = 0
+let step_end = 0
+let back_end = 0
 op
 let vdd_value = v(vdd)
+let supply = v(vddq)
 setplot const
+let full_end = full_start + edge
+let step_end = step_start + edge
+let back_end = step_back + edge
 
 * ---------------------------------------------------------------- DC sweep
 * The operating point takes each bit source's DC value, set here by alter.
@@ -69,74 +117,68 @@ while code < 64
   end
   op
   let levels[code] = v(vref)
-  let supply = v(vddq)
   if -i(Vvddq) gt supply_current
     let supply_current = -i(Vvddq)
   end
-  let level = levels[code]
-  echo "vref.code$&code = $&level"
   let code = code + 1
 end
-
 setplot const
 
-* ---------------------------------------------------------------- levels and steps
-* A code counts as a new level when it rises more than 0.5 mV.
-let rising = 1
-let step_max = 0
-let index = 1
-while index < 64
-  let step = levels[index] - levels[index - 1]
-  if step gt 0.5e-3
-    let rising = rising + 1
-  end
-  if abs(step) gt step_max
-    let step_max = abs(step)
-  end
-  let index = index + 1
+* ---------------------------------------------------------------- levels file
+echo "supply_v $&supply" > vref_levels.txt
+let code = 0
+while code < 64
+  let level = levels[code]
+  echo "$&code $&level" >> vref_levels.txt
+  let code = code + 1
 end
-let step_max_mv = 1e3*step_max
-let low_frac = levels[0]/supply
-let high_frac = levels[63]/supply
-let lsb = (levels[63] - levels[0])/63
-echo "vref.levels = $&rising"
-echo "vref.step_max_mv = $&step_max_mv"
-echo "vref.low_frac = $&low_frac"
-echo "vref.high_frac = $&high_frac"
 let supply_ua = 1e6*supply_current
-echo "vref.supply_ua = $&supply_ua"
+echo "supply_ua = $&supply_ua"
 
-* ---------------------------------------------------------------- nearest 0.76 VDDQ
-let best = 0
-let index = 0
-while index < 64
-  if abs(levels[index] - 0.76*supply) lt abs(levels[best] - 0.76*supply)
-    let best = index
-  end
-  let index = index + 1
-end
-echo "vref.code_076 = $&best"
+* ---------------------------------------------------------------- full scale
+* Each transient's operating point takes the bit sources' DC values, so
+* those are set to the first code too.
+set wr_singlescale
+set wr_vecnames
+alter Vd0 dc = 0
+alter Vd1 dc = 0
+alter Vd2 dc = 0
+alter Vd3 dc = 0
+alter Vd4 dc = 0
+alter Vd5 dc = 0
+alter @Vd0[pwl] = [ 0 0 $&full_start 0 $&full_end $&vdd_value ]
+alter @Vd1[pwl] = [ 0 0 $&full_start 0 $&full_end $&vdd_value ]
+alter @Vd2[pwl] = [ 0 0 $&full_start 0 $&full_end $&vdd_value ]
+alter @Vd3[pwl] = [ 0 0 $&full_start 0 $&full_end $&vdd_value ]
+alter @Vd4[pwl] = [ 0 0 $&full_start 0 $&full_end $&vdd_value ]
+alter @Vd5[pwl] = [ 0 0 $&full_start 0 $&full_end $&vdd_value ]
+tran 50p $&full_stop
+wrdata vref_full.txt v(vref_far) v(strobe) v(strobeb)
 
-* ---------------------------------------------------------------- settling
-* Settled means within half an LSB of the code's DC level from the sweep.
-tran 0.1n 700n
-let tolerance = 0.5*lsb
-let wave = v(vref)
-let final_full = levels[63]
-let final_step = levels[32]
-let outside_full = (abs(wave - final_full) gt tolerance) * (time gt 10n) * (time lt 250n)
-let outside_step = (abs(wave - final_step) gt tolerance) * (time gt 500n) * (time lt 700n)
-let settle_full_ns = 1e9*(vecmax(outside_full*time) - 10n)
-let settle_step_ns = 1e9*(vecmax(outside_step*time) - 500n)
-* Still outside at the end of a window means never settled: print a failure.
-if settle_full_ns gt 235
-  let settle_full_ns = 1e6
-end
-if settle_step_ns gt 195
-  let settle_step_ns = 1e6
-end
-echo "vref.settle_full_ns = $&settle_full_ns"
-echo "vref.settle_step_ns = $&settle_step_ns"
+* ---------------------------------------------------------------- one code
+setplot const
+alter Vd0 dc = $&vdd_value
+alter Vd1 dc = $&vdd_value
+alter Vd2 dc = $&vdd_value
+alter Vd3 dc = $&vdd_value
+alter Vd4 dc = $&vdd_value
+alter Vd5 dc = 0
+alter @Vd0[pwl] = [ 0 $&vdd_value $&step_start $&vdd_value $&step_end 0 $&step_back 0 $&back_end $&vdd_value ]
+alter @Vd1[pwl] = [ 0 $&vdd_value $&step_start $&vdd_value $&step_end 0 $&step_back 0 $&back_end $&vdd_value ]
+alter @Vd2[pwl] = [ 0 $&vdd_value $&step_start $&vdd_value $&step_end 0 $&step_back 0 $&back_end $&vdd_value ]
+alter @Vd3[pwl] = [ 0 $&vdd_value $&step_start $&vdd_value $&step_end 0 $&step_back 0 $&back_end $&vdd_value ]
+alter @Vd4[pwl] = [ 0 $&vdd_value $&step_start $&vdd_value $&step_end 0 $&step_back 0 $&back_end $&vdd_value ]
+alter @Vd5[pwl] = [ 0 0 $&step_start 0 $&step_end $&vdd_value $&step_back $&vdd_value $&back_end 0 ]
+tran 50p $&step_stop
+wrdata vref_step.txt v(vref_far) v(strobe) v(strobeb)
+
+* ---------------------------------------------------------------- windows file
+* Name, start, end, code before and after, waveform file.
+echo "full $&full_start $&full_stop 0 63 vref_full.txt" > vref_windows.txt
+echo "step_up $&step_start $&step_back 31 32 vref_step.txt" >> vref_windows.txt
+echo "step_down $&step_back $&step_stop 32 31 vref_step.txt" >> vref_windows.txt
+rusage totiter traniter
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end
