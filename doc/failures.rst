@@ -70,6 +70,18 @@ cause and the fix.
        slack on the half-cycle retime path.
      - Larger clock inverters, transfer gate, slave NAND and output inverter
        (262 ps).
+   * - vref_dac
+     - The 8x8 transmission-gate tree on a 64-tap string held 296 MOS and 94
+       rppd instances, all evaluated at every Newton iteration of the lane
+       although the code is static. A string needs a resistor and a switch
+       per tap before any decode.
+     - An R-2R ladder on a divider: 24 MOS and 16 rppd instances, every ratio
+       set by m or units in series of one rppd unit.
+   * - vref_dac
+     - With bit drivers of 1u and 2u on a 24 kohm unit the midscale step was
+       2.41 mV (0.39 LSB), because each driver's on-resistance adds to its
+       leg.
+     - Drivers of 4u and 8u (5.35 mV at typical, 4.92 mV at slow).
 
 2 Benches and measurements
 --------------------------
@@ -97,6 +109,26 @@ The failures below were in benches, not in circuits.
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
+   * - vref
+     - The deck printed its figures as vref.levels and so on, and signoff
+       found no figure.
+     - Figures are printed under their own names (levels, step_max_mv).
+   * - vref
+     - With both slicers clocked over a 500 ns transient and a 48 kohm unit
+       the bench took 161 CPU seconds at typical.
+     - A 24 kohm unit halves the settling, the code bits come through 1 kohm
+       instead of kit buffers, and two short transients replace the long one
+       (37 to 41 CPU seconds).
+   * - vref
+     - At slow the operating point of code 49 came out 2.1 mV low (steps of
+       3.88 and 8.04 mV), because the falling-edge slicer evaluated at the
+       operating point and its latch sat at a metastable balance.
+     - Both strobes start low, so both slicers precharge at every operating
+       point.
+   * - vref
+     - A one-code step 10 ns after the start fell inside the 10 mV dip of the
+       slicers' first decisions and read 0.6 ns of settling.
+     - The one-code transient waits 30 ns before its first step.
    * - lane
      - The first three-corner run stopped at the bench's 30 minute limit. The
        lane takes about 40 CPU seconds a simulated nanosecond (about 20 a
