@@ -10,10 +10,9 @@ vref_dac levels over 64 codes and settling under slicer load
 * the waveforms. rotdq.vref reads the files written here and prints the
 * settling figures.
 *
-* The slicers' first decisions pull vref down by about 10 mV, because their
-* input gates hold more charge on average while clocked than at the
-* operating point. The one-code transient waits 30 ns for that to decay
-* before its first step.
+* The slicers' first decisions after the operating point pull vref down by
+* about 10 mV, which decays with the ladder's time constant. The one-code
+* transient waits 30 ns for it before its first step.
 
 * ---------------------------------------------------------------- windows
 .param edge=50p
