@@ -22,6 +22,7 @@ BUILD = ROOT / "build" / "rtl"
 
 MARKER = 0x00FF
 IDLE_PATTERN = 0x5A3C
+START_WORD = 0xA5C3
 WORD_BITS = 16
 BYTE_BITS = 8
 TAPS = {7: 6, 15: 14}
@@ -200,7 +201,7 @@ def tx_words(count_words, marker_words, seed, burst=False):
     """Run tx_gear with marker_words markers, then count_words PRBS7 words.
 
     The stream opens with the idle word of reset, then the markers, then the
-    idle word that opens every data run. It ends with the high byte of the
+    start word that opens every data run. It ends with the high byte of the
     last data word.
     """
     if count_words < 1 or marker_words < 0 or not 0 <= seed < 1 << 15:

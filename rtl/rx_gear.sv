@@ -12,7 +12,8 @@ module rx_gear #(
   parameter int          LOCK_WORDS   = 2,
   parameter int          FIFO_DEPTH   = 8,
   parameter logic [15:0] MARKER       = 16'h00FF,
-  parameter logic [15:0] IDLE_PATTERN = 16'h5A3C
+  parameter logic [15:0] IDLE_PATTERN = 16'h5A3C,
+  parameter logic [15:0] START_WORD   = 16'hA5C3
 ) (
   input  logic        rx_clk250,
   input  logic        rx_rst_n,
@@ -27,7 +28,11 @@ module rx_gear #(
   output logic        idle,
   output logic        aligned,
   output logic [3:0]  slip,
-  output logic        overflow
+  output logic        overflow,
+
+  output logic [15:0] line_word,
+  output logic        line_take,
+  output logic        line_burst
 );
 
   // ---------------------------------------------------------------- constants
@@ -48,6 +53,7 @@ module rx_gear #(
     FREE,
     SEARCH,
     MARKER_RUN,
+    WAIT_START,
     DATA,
     BURST
   } state_t;
@@ -164,14 +170,20 @@ module rx_gear #(
           end
         end
 
-        // The first word after the markers must be the idle word that opens
-        // every data run. Any other word sends the search back, because a
-        // wrong end of the marker run would shift the burst count.
-        MARKER_RUN: begin
-          if (word == IDLE_PATTERN) begin
+        // Idle words may follow the markers for as long as the core
+        // waits, and only the start word opens the data run. Any other
+        // word sends the search back, because a wrong start would shift
+        // the burst count for good.
+        MARKER_RUN,
+        WAIT_START: begin
+          if (word == START_WORD) begin
             state      <= DATA;
             data_count <= '0;
-          end else if (word != MARKER) begin
+          end else if (word == MARKER) begin
+            state <= MARKER_RUN;
+          end else if (word == IDLE_PATTERN) begin
+            state <= WAIT_START;
+          end else begin
             state     <= SEARCH;
             aligned_q <= 1'b0;
           end
@@ -184,7 +196,7 @@ module rx_gear #(
             state      <= BURST;
             idle_count <= '0;
           end else begin
-            data_count <= '0;
+            state <= WAIT_START;
           end
         end
 
@@ -192,8 +204,7 @@ module rx_gear #(
           if (idle_count != IDLE_LAST) begin
             idle_count <= idle_count + 1'b1;
           end else begin
-            state      <= DATA;
-            data_count <= '0;
+            state <= WAIT_START;
           end
         end
 
@@ -201,6 +212,13 @@ module rx_gear #(
       endcase
     end
   end
+
+  // ---------------------------------------------------------------- line view
+  // The word at the current slip in the rx_clk250 domain, for the error
+  // counters that must see the line without the FIFO's latency.
+  assign line_word  = word;
+  assign line_take  = strobe;
+  assign line_burst = (state == BURST);
 
   // ---------------------------------------------------------------- fifo write
   entry_t                entry;
@@ -226,7 +244,7 @@ module rx_gear #(
   // last marker of a two-word run still reaches the core.
   assign entry.word     = locking ? MARKER : word;
   assign entry.valid    = (state == DATA);
-  assign entry.idle     = (state == BURST);
+  assign entry.idle     = (state == BURST) || (state == WAIT_START && word == IDLE_PATTERN);
   assign entry.aligned  = aligned_q;
   assign entry.slip     = slip_q;
   assign entry.overflow = overflow_q;

@@ -12,7 +12,8 @@ module tx_gear #(
   parameter int          DATA_WORDS   = 1024,
   parameter int          IDLE_WORDS   = 32,
   parameter logic [15:0] MARKER       = 16'h00FF,
-  parameter logic [15:0] IDLE_PATTERN = 16'h5A3C
+  parameter logic [15:0] IDLE_PATTERN = 16'h5A3C,
+  parameter logic [15:0] START_WORD   = 16'hA5C3
 ) (
   input  logic        core_clk,
   input  logic        tx_clk250,
@@ -27,9 +28,10 @@ module tx_gear #(
 );
 
   // ---------------------------------------------------------------- constants
-  localparam logic [1:0] MODE_IDLE   = 2'd0;
-  localparam logic [1:0] MODE_MARKER = 2'd1;
-  localparam logic [1:0] MODE_DATA   = 2'd2;
+  localparam logic [1:0] MODE_IDLE    = 2'd0;
+  localparam logic [1:0] MODE_MARKER  = 2'd1;
+  localparam logic [1:0] MODE_DATA    = 2'd2;
+  localparam logic [1:0] MODE_PATTERN = 2'd3;
 
   localparam int DATA_BITS = (DATA_WORDS > 2) ? $clog2(DATA_WORDS) : 1;
   localparam int IDLE_BITS = (IDLE_WORDS > 2) ? $clog2(IDLE_WORDS) : 1;
@@ -40,21 +42,35 @@ module tx_gear #(
   typedef enum logic [2:0] {
     SEND_IDLE,
     SEND_MARKER,
-    SEND_DELIMITER,
+    SEND_START,
     SEND_DATA,
-    SEND_BURST
+    SEND_BURST,
+    SEND_PATTERN
   } send_t;
 
   // ---------------------------------------------------------------- word plan
   // plan names the kind of the word loaded on the next core_clk edge, one
   // word ahead of the load, so ready comes straight from a register.
   send_t                plan;
+  send_t                plan_free;
   logic [DATA_BITS-1:0] data_count;
   logic [IDLE_BITS-1:0] idle_count;
   logic [15:0]          word_q;
   logic                 word_toggle;
 
-  assign ready = (plan == SEND_DATA);
+  assign ready = (plan == SEND_DATA) || (plan == SEND_PATTERN);
+
+  // Every data run opens with the start word, which differs from the idle
+  // pattern and from every rotation of the marker, so rx_gear can tell a
+  // run's first word from any number of idle words before it.
+  always_comb begin
+    case (mode)
+      MODE_IDLE:    plan_free = SEND_IDLE;
+      MODE_MARKER:  plan_free = SEND_MARKER;
+      MODE_DATA:    plan_free = SEND_START;
+      MODE_PATTERN: plan_free = SEND_PATTERN;
+    endcase
+  end
 
   always_ff @(posedge core_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -68,46 +84,44 @@ module tx_gear #(
 
       // load
       case (plan)
-        SEND_MARKER: word_q <= MARKER;
-        SEND_DATA:   word_q <= word_in;
-        default:     word_q <= IDLE_PATTERN;
+        SEND_MARKER:  word_q <= MARKER;
+        SEND_START:   word_q <= START_WORD;
+        SEND_DATA,
+        SEND_PATTERN: word_q <= word_in;
+        default:      word_q <= IDLE_PATTERN;
       endcase
 
       // next plan
-      case (mode)
-        MODE_IDLE:   plan <= SEND_IDLE;
-        MODE_MARKER: plan <= SEND_MARKER;
-        MODE_DATA: begin
-          case (plan)
-            SEND_DELIMITER: begin
-              plan       <= SEND_DATA;
-              data_count <= '0;
-            end
-            SEND_DATA: begin
-              if (data_count != DATA_LAST) begin
-                data_count <= data_count + 1'b1;
-              end else if (burst_en) begin
-                plan       <= SEND_BURST;
-                idle_count <= '0;
-              end else begin
-                data_count <= '0;
-              end
-            end
-            SEND_BURST: begin
-              if (idle_count != IDLE_LAST) begin
-                idle_count <= idle_count + 1'b1;
-              end else begin
-                plan       <= SEND_DATA;
-                data_count <= '0;
-              end
-            end
-            // Every data run opens with one idle word. The receiver takes
-            // it as the end of the marker run and counts data words from
-            // the word after it.
-            default: plan <= SEND_DELIMITER;
-          endcase
+      // A run once opened is always completed, because rx_gear counts its
+      // words. Leaving data mode takes effect at the end of the run, except
+      // for markers, which start a new alignment in rx_gear anyway.
+      case (plan)
+        SEND_START: begin
+          plan       <= SEND_DATA;
+          data_count <= '0;
         end
-        default: plan <= SEND_IDLE;
+        SEND_DATA: begin
+          if (mode == MODE_MARKER) begin
+            plan <= SEND_MARKER;
+          end else if (data_count != DATA_LAST) begin
+            data_count <= data_count + 1'b1;
+          end else if (burst_en) begin
+            plan       <= SEND_BURST;
+            idle_count <= '0;
+          end else begin
+            plan <= plan_free;
+          end
+        end
+        SEND_BURST: begin
+          if (mode == MODE_MARKER) begin
+            plan <= SEND_MARKER;
+          end else if (idle_count != IDLE_LAST) begin
+            idle_count <= idle_count + 1'b1;
+          end else begin
+            plan <= plan_free;
+          end
+        end
+        default: plan <= plan_free;
       endcase
     end
   end

@@ -4,7 +4,7 @@
 import pytest
 
 from rotdq import rtl_words
-from rotdq.rtl_words import IDLE_PATTERN, MARKER, compare
+from rotdq.rtl_words import IDLE_PATTERN, MARKER, START_WORD, compare
 
 SEED = 0x5B
 DATA = rtl_words.prbs_words(7, SEED, 20)
@@ -120,7 +120,7 @@ def test_runs_fail_without_iverilog(monkeypatch):
 def test_tx_words_order_and_content():
     run = rtl_words.tx_words(12, 3, SEED)
     assert run.data_words == rtl_words.prbs_words(7, SEED, 12)
-    assert run.words16 == [IDLE_PATTERN] + [MARKER] * 3 + [IDLE_PATTERN] + run.data_words
+    assert run.words16 == [IDLE_PATTERN] + [MARKER] * 3 + [START_WORD] + run.data_words
     assert run.byte_cycles == list(range(len(run.bytes8)))
     assert run.word_cycles == list(range(1, 2 * len(run.words16), 2))
     assert run.bytes8[0] == IDLE_PATTERN >> 8

@@ -89,7 +89,10 @@ module gear_top #(
     .idle       (idle),
     .aligned    (aligned),
     .slip       (slip),
-    .overflow   (overflow)
+    .overflow   (overflow),
+    .line_word  (),
+    .line_take  (),
+    .line_burst ()
   );
 
 endmodule

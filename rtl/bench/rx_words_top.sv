@@ -59,7 +59,10 @@ module rx_words_top;
     .idle       (idle),
     .aligned    (aligned),
     .slip       (slip),
-    .overflow   (overflow)
+    .overflow   (overflow),
+    .line_word  (),
+    .line_take  (),
+    .line_burst ()
   );
 
   // ---------------------------------------------------------------- log

@@ -5,7 +5,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from rotdq.rtl_words import IDLE_PATTERN
+from rotdq.rtl_words import IDLE_PATTERN, START_WORD
 
 TX_PERIOD_PS = 4000
 RX_PHASE_PS = 1300
@@ -92,8 +92,8 @@ async def setup(dut, offset, core_period_ps, burst):
     await reset(dut)
 
 
-async def align(dut):
-    """Send markers until rx_gear reports aligned, then start data."""
+async def align(dut, gap=0):
+    """Send markers until rx_gear reports aligned, then gap idle words, then data."""
     await FallingEdge(dut.tx_core_clk)
     dut.mode.value = MODE_MARKER
     await FallingEdge(dut.core_clk)
@@ -106,6 +106,10 @@ async def align(dut):
     else:
         raise AssertionError(f"no alignment within {ALIGN_LIMIT} core cycles")
     await FallingEdge(dut.tx_core_clk)
+    if gap:
+        dut.mode.value = MODE_IDLE
+        for _ in range(gap):
+            await FallingEdge(dut.tx_core_clk)
     dut.mode.value = MODE_DATA
 
 
@@ -154,16 +158,45 @@ def runs(flags):
     return [tuple(run) for run in out]
 
 
-async def stream(dut, offset, core_period_ps, burst, periods=PERIODS):
+async def pause_core(dut, pauses):
+    """Drop the core to idle mode for (start, length) tx core cycles each."""
+    cycle = 0
+    for start, length in pauses:
+        while cycle < start:
+            await FallingEdge(dut.tx_core_clk)
+            cycle += 1
+        dut.mode.value = MODE_IDLE
+        for _ in range(length):
+            await FallingEdge(dut.tx_core_clk)
+            cycle += 1
+        dut.mode.value = MODE_DATA
+
+
+async def stream(dut, offset, core_period_ps, burst, periods=PERIODS, gap=0, pauses=()):
     await setup(dut, offset, core_period_ps, burst)
-    await align(dut)
+    await align(dut, gap)
 
     monitor = Monitor(dut)
-    cycles = periods * (DATA_WORDS + IDLE_WORDS) + IN_FLIGHT
+    cycles = periods * (DATA_WORDS + IDLE_WORDS + 1) + IN_FLIGHT
     tx_task = cocotb.start_soon(monitor.watch_tx(cycles))
+    pause_task = cocotb.start_soon(pause_core(dut, pauses))
     await monitor.watch_rx(cycles)
     await tx_task
+    await pause_task
     return monitor
+
+
+def assert_in_sequence(dut, monitor, periods):
+    """Every word taken reached the core once, in order, and no idle word did."""
+    taken = int(dut.word_in.value)
+    received = monitor.received
+    assert received == list(range(len(received))), "rx words out of sequence"
+    assert IDLE_PATTERN not in received
+    assert START_WORD not in received
+    assert len(received) >= (periods - 1) * DATA_WORDS
+    assert 0 <= taken - len(received) <= IN_FLIGHT
+    assert not monitor.overflow
+    assert monitor.idle_values <= {IDLE_PATTERN}
 
 
 # ---------------------------------------------------------------- cases
@@ -178,41 +211,64 @@ async def words_across_bursts(dut, offset, core_period_ps):
     """No word lost, repeated or made of idle, with the core clock off rate."""
     periods = 3 * PERIODS if core_period_ps == 8080 else PERIODS
     monitor = await stream(dut, offset, core_period_ps, burst=1, periods=periods)
-    taken = int(dut.word_in.value)
-    received = monitor.received
-
-    assert received == list(range(len(received))), "rx words out of sequence"
-    assert IDLE_PATTERN not in received
-    assert len(received) >= (periods - 1) * DATA_WORDS
-    assert 0 <= taken - len(received) <= IN_FLIGHT
-    assert not monitor.overflow
+    assert_in_sequence(dut, monitor, periods)
 
     # rx idle words
-    assert monitor.idle_values <= {IDLE_PATTERN}
     assert len(monitor.idle_runs) >= periods - 2
     assert all(0 < run <= IDLE_WORDS for run in monitor.idle_runs)
     if core_period_ps == 2 * TX_PERIOD_PS:
         assert all(run == IDLE_WORDS for run in monitor.idle_runs)
 
-    # tx ready: delimiter, then data runs broken by whole bursts
+    # tx ready: start word, then data runs broken by whole bursts and the
+    # start word of the next run
     ready_runs = runs(monitor.ready)
     whole = ready_runs[1:-1]
     assert ready_runs[0][0] == 0 and ready_runs[0][1] <= 2
     assert len(whole) >= 2 * (periods - 1) - 1
     for value, length in whole:
-        assert length == (DATA_WORDS if value else IDLE_WORDS), ready_runs
+        assert length == (DATA_WORDS if value else IDLE_WORDS + 1), ready_runs
 
 
 @cocotb.test()
 async def words_without_bursts(dut):
-    """With bursts off every word after the delimiter is data."""
+    """With bursts off only the start word of each run is not data."""
     monitor = await stream(dut, offset=7, core_period_ps=8000, burst=0)
     received = monitor.received
 
     assert received == list(range(len(received)))
-    assert len(received) >= PERIODS * (DATA_WORDS + IDLE_WORDS) - IN_FLIGHT
+    assert len(received) >= PERIODS * DATA_WORDS - IN_FLIGHT
     assert monitor.idle_runs == []
-    assert runs(monitor.ready)[1:] == [(1, len(monitor.ready) - runs(monitor.ready)[0][1])]
+    for value, length in runs(monitor.ready)[1:-1]:
+        assert length == (DATA_WORDS if value else 1)
+
+
+# Idle words between the marker run and the first start word used to be
+# counted as data, which shifted the burst count for good.
+@cocotb.test()
+@cocotb.parametrize(gap=[1, 3], offset=[2, 13])
+async def words_after_idle_gap(dut, gap, offset):
+    """Idle words between the markers and the data are never delivered."""
+    monitor = await stream(dut, offset, 8000, burst=1, gap=gap)
+    assert_in_sequence(dut, monitor, PERIODS)
+    assert all(run == IDLE_WORDS for run in monitor.idle_runs[1:])
+
+
+# A pause asked for inside a run takes effect at its end; one asked for in a
+# burst extends it. Either way the receiver must wait for the next start word.
+@cocotb.test()
+@cocotb.parametrize(
+    pauses=[
+        ((30, 1),),
+        ((30, 3), (200, 20)),
+        ((66, 5),),
+        ((66, 1), (140, 3), (222, 11)),
+    ],
+    burst=[0, 1],
+)
+async def words_across_core_pauses(dut, pauses, burst):
+    """Core pauses inside runs and bursts lose, repeat or add no word."""
+    monitor = await stream(dut, offset=9, core_period_ps=8000, burst=burst, pauses=pauses)
+    assert_in_sequence(dut, monitor, PERIODS - 1)
 
 
 @cocotb.test()
