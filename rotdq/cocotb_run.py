@@ -5,8 +5,8 @@
 import pathlib
 import shutil
 import sys
+from xml.etree import ElementTree
 
-from cocotb_tools.check_results import get_results
 from cocotb_tools.runner import get_runner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -23,6 +23,30 @@ GEAR_SOURCES = [RTL / "tx_gear.sv", RTL / "rx_gear.sv", BENCH / "gear_top.sv"]
 GEAR_PARAMETERS = {"DATA_WORDS": 64, "IDLE_WORDS": 8}
 
 
+def count_results(path):
+    """Cases run, cases failed and the names of the failed, from a results file.
+
+    Skipped cases are not counted. A missing or unreadable file raises
+    RuntimeError, because a bench that left no results did not pass.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no results file {path}: the simulation ended abnormally")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise RuntimeError(f"results file {path} is garbled: {error}") from None
+    cases = 0
+    failed = []
+    for case in tree.iter("testcase"):
+        if case.find("skipped") is not None:
+            continue
+        cases += 1
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(case.get("name"))
+    return cases, len(failed), failed
+
+
 def run_cocotb(simulator, top, sources, module, parameters=None):
     """Cases run and cases failed; raises when a simulator is missing."""
     missing = [tool for tool in TOOLS[simulator] if shutil.which(tool) is None]
@@ -34,4 +58,5 @@ def run_cocotb(simulator, top, sources, module, parameters=None):
                  build_dir=build, always=True)
     results = runner.test(test_module=module, hdl_toplevel=top,
                           build_dir=build, test_dir=build)
-    return get_results(results)
+    cases, failures, _ = count_results(results)
+    return cases, failures

@@ -84,18 +84,16 @@ module prbs_check #(
   logic [COUNT_BITS:0] count_sum;
 
   // predicted against received
-  always_comb begin
-    stream = {word, history};
-    for (int i = 0; i < 16; i++) begin
-      if (use_prbs15) mismatch[i] = stream[15 + i] ^ stream[1 + i] ^ stream[i];
-      else            mismatch[i] = stream[15 + i] ^ stream[9 + i] ^ stream[8 + i];
-    end
-  end
+  // Written as whole-word operations rather than loops, because the checker
+  // runs on every received word and loops dominate event-driven simulation.
+  assign stream   = {word, history};
+  assign mismatch = use_prbs15 ? stream[30:15] ^ stream[16:1] ^ stream[15:0]
+                               : stream[30:15] ^ stream[24:9] ^ stream[23:8];
 
-  always_comb begin
-    mismatch_count = '0;
-    for (int i = 0; i < 16; i++) mismatch_count = mismatch_count + {4'd0, mismatch[i]};
-  end
+  assign mismatch_count = 5'(mismatch[0])  + 5'(mismatch[1])  + 5'(mismatch[2])  + 5'(mismatch[3])
+                        + 5'(mismatch[4])  + 5'(mismatch[5])  + 5'(mismatch[6])  + 5'(mismatch[7])
+                        + 5'(mismatch[8])  + 5'(mismatch[9])  + 5'(mismatch[10]) + 5'(mismatch[11])
+                        + 5'(mismatch[12]) + 5'(mismatch[13]) + 5'(mismatch[14]) + 5'(mismatch[15]);
 
   assign count_sum = {1'b0, error_count} + {{(COUNT_BITS - 4){1'b0}}, mismatch_count};
 

@@ -110,8 +110,8 @@ module rx_gear #(
   logic        found;
   logic [3:0]  found_slip;
 
-  always_comb begin
-    for (int s = 0; s < 16; s++) match[s] = (bits[s +: 16] == MARKER);
+  for (genvar s = 0; s < 16; s++) begin : windows
+    assign match[s] = (bits[s +: 16] == MARKER);
   end
 
   always_comb begin

@@ -1,0 +1,547 @@
+# ------------------------------------------------------------------------------
+# closed_loop.py     rotdq_logic under cocotb, closed around the lane model
+# ------------------------------------------------------------------------------
+"""The logic's codes and bytes go into model.Lane every 250 MHz cycle, and the
+model's bytes and ZQ comparator decisions come back.
+
+The top is rtl/bench/logic_top.sv, which runs the clocks and packs the lane
+and core ports into one vector each. One coroutine runs at every falling
+tx_clk250 edge: it gives the model the byte and codes of the lane view,
+drives rx_byte with the byte returned, and on every second edge serves the
+core's transmit and receive words. The register bus and the ZQ comparators
+have their own small coroutines. The cocotb entries at the end serve
+rotdq.training.
+"""
+import copy
+import dataclasses
+import json
+import os
+import pathlib
+import random
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from rotdq import model
+
+# ---------------------------------------------------------------- clocks
+BYTE_PERIOD_PS = 4000
+CORE_PERIOD_PS = 8000
+POLL_CYCLES    = 64         # core cycles between checks of the phase
+
+# ---------------------------------------------------------------- registers
+CONTROL        = 0x00
+STATUS         = 0x04
+CODES          = 0x08
+PRESET         = 0x0C
+SCAN_RESULT    = 0x10
+SCAN_EYE       = 0x14
+SCAN_WINDOW    = 0x18
+SCAN_INDEX     = 0x1C
+SCAN_DATA      = 0x20
+SCAN_SETTINGS  = 0x24
+RECENTRE       = 0x28
+RECENTRE_MOVES = 0x2C
+PASS_TIME      = 0x30
+ZQ_LIMIT       = 0x34
+SCAN_LIMIT     = 0x38
+ALIGN_LIMIT    = 0x3C
+RECENTRE_LIMIT = 0x40
+ZQ_DELAY       = 0x44
+
+ENABLE_ZQ          = 1 << 1
+ENABLE_SCAN        = 1 << 2
+ENABLE_ALIGN       = 1 << 3
+ENABLE_RECENTRE    = 1 << 4
+ENABLE_PERIODIC_ZQ = 1 << 5
+ENABLE_ALL         = 0x3E
+START              = 1
+
+FLAGS = ("zq_timeout", "zq_limit", "scan_no_open", "scan_limit", "ui_default",
+         "fine_missing", "align_limit", "align_lost", "recentre_limit",
+         "pass_skipped", "pass_overrun", "move_limit")
+
+PHASES = {0: "idle", 1: "zq", 2: "scan_coarse", 3: "scan_choose", 4: "scan_fine",
+          5: "scan_centre", 6: "move", 7: "align", 8: "normal"}
+PHASE_NORMAL = 8
+
+# ---------------------------------------------------------------- defaults
+RESET_CODES   = model.Codes(driver=32, termination=32, vref=32, strobe=128)
+MAP_ROWS      = 64
+MAP_COLUMNS   = 64
+COARSE_TAPS   = 32
+FINE_CODES    = 16
+TRAIN_LIMIT   = 400_000      # core cycles for a whole training
+OUTPUT_PORTS  = ("core_view", "link_up", "bus_read_data", "lane_view",
+                 "zq_cmp_clk", "zq_swap", "zq_pu_code", "zq_pd_code")
+
+
+class LoopError(RuntimeError):
+    """The closed loop could not run or did not reach the state asked for."""
+
+
+# ---------------------------------------------------------------- model lane
+class SharedLane(model.Lane):
+    """model.Lane whose decision tables are shared between Vref codes.
+
+    A decision table depends on the driver, termination and strobe codes and
+    the conditions, and the Vref code only moves the threshold, so one table
+    serves all 64 Vref codes of a scan and each Vref code gets a copy with
+    its own threshold.
+    """
+
+    def __init__(self, parameters, **options):
+        super().__init__(parameters, **options)
+        self.shared = {}
+
+    def set_conditions(self, temperature=None, vddq=None):
+        before = self.applied
+        super().set_conditions(temperature, vddq)
+        if self.applied != before:
+            self.shared.clear()
+
+    def decider(self, codes):
+        decider = self.shared.get(codes)
+        if decider is not None:
+            return decider
+        base = super().decider(dataclasses.replace(codes, vref=RESET_CODES.vref))
+        if codes.vref != RESET_CODES.vref:
+            vref = self.parameters.vref(codes.vref, *self.applied)
+            decider = copy.copy(base)
+            decider.threshold = (vref + self.parameters.offset[0], vref + self.parameters.offset[1])
+        else:
+            decider = base
+        if len(self.shared) > 65536:
+            self.shared.clear()
+        self.shared[codes] = decider
+        return decider
+
+
+# ---------------------------------------------------------------- helpers
+def unknown_bits(value):
+    """Count of bits of a cocotb value that are not 0 or 1."""
+    return sum(1 for bit in str(value) if bit not in "01")
+
+
+def word_bits(word):
+    return bin(word).count("1")
+
+
+@dataclasses.dataclass
+class Stream:
+    """Words the core sent and received, and the receive check."""
+
+    sent:     list = dataclasses.field(default_factory=list)
+    received: list = dataclasses.field(default_factory=list)
+
+
+def stream_errors(sent, received):
+    """Bit errors of received against sent, matched from the first word.
+
+    The first received word must be one of the sent words; from there every
+    received word is compared with the sent word in order. A word missing or
+    added shifts the rest and counts in full. Returns (errors, bits, start).
+    """
+    if not received:
+        return 0, 0, None
+    try:
+        start = sent.index(received[0])
+    except ValueError:
+        return 16 * len(received), 16 * len(received), None
+    errors = 0
+    bits = 0
+    for offset, word in enumerate(received):
+        index = start + offset
+        if index >= len(sent):
+            errors += 16
+        else:
+            errors += word_bits(word ^ sent[index])
+        bits += 16
+    return errors, bits, start
+
+
+# ---------------------------------------------------------------- closed loop
+class ClosedLoop:
+    """rotdq_logic with its lane closed around a model.Lane."""
+
+    def __init__(self, dut, lane, comparator=None):
+        self.dut = dut
+        self.lane = lane
+        self.comparator = comparator
+        self.byte_cycles = 0
+        self.core_cycles = 0
+        self.trace = []
+        self.stream = Stream()
+        self.streaming = False
+        self.source = None
+        self.rx_override = None
+        self.cycle_hook = None
+        self.comparator_steps = 0
+        self.phase = 0
+        self.bus_lock = None
+        self.failure = None
+        self.tasks = []
+
+    # ------------------------------------------------------------ start-up
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 1
+        dut.tx_word.value = 0
+        dut.bus_write.value = 0
+        dut.bus_read.value = 0
+        dut.bus_address.value = 0
+        dut.bus_write_data.value = 0
+        dut.rx_byte.value = 0
+        dut.zq_cmp_pu.value = 0
+        dut.zq_cmp_pd.value = 0
+        unknown = await self.reset()
+        self.tasks = [cocotb.start_soon(self._lane_loop()), cocotb.start_soon(self._zq_loop())]
+        return unknown
+
+    async def reset(self, cycles=6):
+        """Reset, returning the count of unknown output bits after it."""
+        dut = self.dut
+        await FallingEdge(dut.core_clk)
+        dut.rst_n.value = 0
+        for _ in range(cycles):
+            await FallingEdge(dut.core_clk)
+        dut.rst_n.value = 1
+        for _ in range(4):
+            await FallingEdge(dut.core_clk)
+        return sum(unknown_bits(getattr(dut, name).value) for name in OUTPUT_PORTS)
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
+
+    def check(self):
+        if self.failure is not None:
+            raise LoopError(self.failure)
+
+    # ------------------------------------------------------------ lane
+    @staticmethod
+    def unpack(view):
+        """Codes, transmit byte and phase from the lane view."""
+        codes = model.Codes(driver=(view >> 8) & 0x3F, termination=(view >> 14) & 0x3F,
+                            vref=(view >> 20) & 0x3F, strobe=(view >> 26) & 0xFF)
+        return codes, view & 0xFF, (view >> 34) & 0xF
+
+    def codes(self):
+        return self.unpack(int(self.dut.lane_view.value))[0]
+
+    async def _lane_loop(self):
+        dut = self.dut
+        edge = FallingEdge(dut.tx_clk250)
+        view_handle = dut.lane_view
+        rx_handle = dut.rx_byte
+        known = {}
+        state = None
+        codes = None
+        try:
+            while True:
+                await edge
+                view = int(view_handle.value)
+                if view >> 8 != state:
+                    state = view >> 8
+                    entry = known.get(state)
+                    if entry is None:
+                        entry = known[state] = self.unpack(view)
+                    codes, _, phase = entry
+                    self.trace.append((self.byte_cycles * BYTE_PERIOD_PS / 1000.0, phase,
+                                       dataclasses.astuple(codes)))
+                    self.phase = phase
+                rx_byte = self.lane.cycle(view & 0xFF, codes)
+                if self.rx_override is not None:
+                    rx_byte = self.rx_override(rx_byte)
+                rx_handle.value = rx_byte
+                self.byte_cycles += 1
+
+                # core side, half a core cycle before its rising edge
+                if self.byte_cycles & 1:
+                    self.core_cycles += 1
+                    if self.streaming:
+                        self._serve_core()
+                    if self.cycle_hook is not None:
+                        self.cycle_hook(self)
+        except model.ModelError as error:
+            self.failure = f"model: {error}"
+            raise
+
+    def _serve_core(self):
+        dut = self.dut
+        stream = self.stream
+        if self.pending_word:
+            self.current_word = self.source()
+            dut.tx_word.value = self.current_word
+            self.pending_word = False
+        view = int(dut.core_view.value)
+        if view >> 17:
+            stream.sent.append(self.current_word)
+            self.pending_word = True
+        if view >> 16 & 1:
+            stream.received.append(view & 0xFFFF)
+
+    def start_stream(self, source):
+        """The core sends source() on every word it is asked for."""
+        self.source = source
+        self.current_word = source()
+        self.dut.tx_word.value = self.current_word
+        self.pending_word = False
+        self.stream = Stream()
+        self.streaming = True
+
+    def stop_stream(self):
+        self.streaming = False
+
+    # ------------------------------------------------------------ ZQ
+    async def _zq_loop(self):
+        dut = self.dut
+        edge = RisingEdge(dut.zq_cmp_clk)
+        while True:
+            await edge
+            pu_code = int(dut.zq_pu_code.value)
+            pd_code = int(dut.zq_pd_code.value)
+            swap = int(dut.zq_swap.value)
+            compare = self.comparator or self.lane.zq_compare
+            try:
+                cmp_pu, cmp_pd = compare(pu_code, pd_code, swap)
+            except model.ModelError as error:
+                self.failure = f"model: {error}"
+                raise
+            dut.zq_cmp_pu.value = int(cmp_pu)
+            dut.zq_cmp_pd.value = int(cmp_pd)
+            self.comparator_steps += 1
+
+    # ------------------------------------------------------------ bus
+    async def write(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.core_clk)
+        dut.bus_address.value = address
+        dut.bus_write_data.value = value & 0xFFFFFFFF
+        dut.bus_write.value = 1
+        await FallingEdge(dut.core_clk)
+        dut.bus_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.core_clk)
+        dut.bus_address.value = address
+        dut.bus_read.value = 1
+        await FallingEdge(dut.core_clk)
+        dut.bus_read.value = 0
+        return int(dut.bus_read_data.value)
+
+    async def read_many(self, address, count):
+        """count reads of one address on consecutive cycles."""
+        dut = self.dut
+        values = []
+        await FallingEdge(dut.core_clk)
+        dut.bus_address.value = address
+        dut.bus_read.value = 1
+        for index in range(count):
+            await FallingEdge(dut.core_clk)
+            if index == count - 1:
+                dut.bus_read.value = 0
+            values.append(dut.bus_read_data.value)
+        return values
+
+    async def status(self):
+        value = await self.read(STATUS)
+        flags = (value >> 8) & 0xFFF
+        return {
+            "phase": value & 0xF,
+            "trained": bool(value >> 4 & 1),
+            "aligned": bool(value >> 5 & 1),
+            "zq_busy": bool(value >> 6 & 1),
+            "scan_busy": bool(value >> 7 & 1),
+            "flags": {name: bool(flags >> bit & 1) for bit, name in enumerate(FLAGS)},
+            "slip": (value >> 20) & 0xF,
+        }
+
+    async def applied_codes(self):
+        value = await self.read(CODES)
+        return {"driver": value & 0x3F, "termination": (value >> 8) & 0x3F,
+                "vref": (value >> 16) & 0x3F, "strobe": (value >> 24) & 0xFF}
+
+    # ------------------------------------------------------------ training
+    async def wait_phase(self, phase, limit, at_least=False):
+        """Wait up to limit core cycles for the phase to reach phase."""
+        poll = Timer(POLL_CYCLES * CORE_PERIOD_PS, unit="ps")
+        for _ in range(-(-limit // POLL_CYCLES)):
+            await poll
+            self.check()
+            if self.phase == phase or (at_least and self.phase >= phase):
+                return
+        raise LoopError(f"phase {PHASES.get(phase, phase)} not reached within {limit} core cycles "
+                        f"(phase {PHASES.get(self.phase, self.phase)})")
+
+    async def train(self, enables=ENABLE_ALL, preset=None, settle=None, limit=TRAIN_LIMIT):
+        """Start training and wait for normal operation; returns the results."""
+        if settle is not None:
+            settings = await self.read(SCAN_SETTINGS)
+            await self.write(SCAN_SETTINGS, (settings & ~0xFFFF) | settle)
+        if preset is not None:
+            vref, strobe, distance = preset
+            await self.write(PRESET, vref | strobe << 8 | distance << 16)
+        await self.write(CONTROL, enables | START)
+        await self.wait_phase(PHASE_NORMAL, limit)
+        return await self.results()
+
+    async def results(self):
+        status = await self.status()
+        codes = await self.applied_codes()
+        result = await self.read(SCAN_RESULT)
+        eye = await self.read(SCAN_EYE)
+        window = await self.read(SCAN_WINDOW)
+        return {
+            "status": status,
+            "codes": codes,
+            "scan": {
+                "vref": result & 0x3F,
+                "strobe": (result >> 8) & 0xFF,
+                "codes_per_ui": (result >> 16) & 0xFF,
+                "distance": (result >> 24) & 0x3F,
+                "eye_left": eye & 0xFF,
+                "eye_right": (eye >> 8) & 0xFF,
+                "eye_low": (eye >> 16) & 0x3F,
+                "eye_high": (eye >> 24) & 0x3F,
+                "left_window": window & 0xFF,
+                "right_window": (window >> 8) & 0xFF,
+            },
+        }
+
+    async def read_map(self):
+        """The scan map, 64 rows of 64 counts; None where never written."""
+        await self.write(SCAN_INDEX, 0)
+        values = await self.read_many(SCAN_DATA, MAP_ROWS * MAP_COLUMNS)
+        counts = [value.to_unsigned() if value.is_resolvable else None for value in values]
+        return [counts[row * MAP_COLUMNS:(row + 1) * MAP_COLUMNS] for row in range(MAP_ROWS)]
+
+
+def map_by_code(rows, left_window, right_window, fine):
+    """Error counts as [Vref code][strobe code], None where not scanned."""
+    table = [[None] * 256 for _ in range(MAP_ROWS)]
+    for vref, row in enumerate(rows):
+        for tap in range(COARSE_TAPS):
+            table[vref][8 * tap] = row[tap]
+        if fine:
+            for index in range(FINE_CODES):
+                table[vref][left_window + index] = row[COARSE_TAPS + index]
+                table[vref][right_window + index] = row[COARSE_TAPS + FINE_CODES + index]
+    return table
+
+
+# ---------------------------------------------------------------- training entries
+def _settings():
+    path = os.environ.get("ROTDQ_TRAINING")
+    if not path:
+        raise LoopError("ROTDQ_TRAINING names no settings file")
+    return json.loads(pathlib.Path(path).read_text())
+
+
+def _lane(settings, parameters):
+    return SharedLane(parameters, seed=settings["seed"], latency_bits=settings["latency_bits"],
+                      strobe_phase_ps=settings["strobe_phase_ps"])
+
+
+async def _trained(dut, settings):
+    parameters = model.Parameters.load(settings["parameters"])
+    lane = _lane(settings, parameters)
+    temperature = settings.get("temperature_start")
+    vddq = settings.get("vddq_start")
+    if temperature is not None or vddq is not None:
+        lane.set_conditions(temperature=temperature, vddq=vddq)
+    loop = ClosedLoop(dut, lane)
+    unknown = await loop.start()
+    result = await loop.train()
+    status = result["status"]
+    scan = result["scan"]
+    fine = not status["flags"]["scan_no_open"] and not status["flags"]["scan_limit"]
+    rows = await loop.read_map()
+    result["map"] = map_by_code(rows, scan["left_window"], scan["right_window"], fine)
+    result["unknown_bits"] = unknown
+    result["trace"] = loop.trace
+    result["train_us"] = loop.byte_cycles * BYTE_PERIOD_PS * 1e-6
+    loop.check()
+    return loop, result
+
+
+def _write(settings, result):
+    pathlib.Path(settings["result"]).write_text(json.dumps(result))
+
+
+@cocotb.test()
+async def train_entry(dut):
+    """Train once and write the results for rotdq.training."""
+    settings = _settings()
+    loop, result = await _trained(dut, settings)
+    loop.stop()
+    _write(settings, result)
+
+
+@cocotb.test()
+async def drift_entry(dut):
+    """Train, then stream under the drift ramps, and write the results."""
+    settings = _settings()
+    loop, result = await _trained(dut, settings)
+    records, errors, bits = await stream_under_drift(loop, settings)
+    loop.stop()
+    passes = await loop.read(RECENTRE)
+    result["drift"] = {
+        "records": records,
+        "errors": errors,
+        "bits": bits,
+        "recal_us": (await loop.read(PASS_TIME)) * CORE_PERIOD_PS * 1e-6,
+        "passes": passes >> 16,
+        "moves": await loop.read(RECENTRE_MOVES),
+        "flags": (await loop.status())["flags"],
+    }
+    _write(settings, result)
+
+
+async def stream_under_drift(loop, settings):
+    """Stream PRBS words for settings' bits while the conditions ramp.
+
+    The conditions step once a burst period, half way between bursts, and a
+    record is kept at every step. Returns (records, errors, bits).
+    """
+    words = -(-settings["bits"] // 16)
+    period = settings["data_words"] + settings["idle_words"] + 1
+    steps = max(-(-words // settings["data_words"]), 1)
+    start_t, end_t = settings["temperature"]
+    start_v, end_v = settings["vddq_start"], settings["vddq_end"]
+    generator = random.Random(settings["seed"])
+    records = []
+    state = {"step": 0, "next": period // 2}
+
+    def condition_step(closed):
+        if closed.core_cycles < state["next"] or state["step"] > steps:
+            return
+        fraction = state["step"] / steps
+        temperature = start_t + (end_t - start_t) * fraction
+        vddq = start_v + (end_v - start_v) * fraction
+        closed.lane.set_conditions(temperature=temperature, vddq=vddq)
+        records.append({"time_us": closed.byte_cycles * BYTE_PERIOD_PS * 1e-6,
+                        "temperature": temperature, "vddq": vddq,
+                        "codes": dataclasses.astuple(closed.codes())})
+        state["step"] += 1
+        state["next"] += period
+
+    loop.start_stream(lambda: generator.getrandbits(16))
+    state["next"] = loop.core_cycles + period // 2
+    loop.cycle_hook = condition_step
+    limit = int(words * period / settings["data_words"]) + 4 * period
+    poll = Timer(POLL_CYCLES * CORE_PERIOD_PS, unit="ps")
+    for _ in range(-(-limit // POLL_CYCLES)):
+        await poll
+        loop.check()
+        if len(loop.stream.received) >= words:
+            break
+    loop.cycle_hook = None
+    loop.stop_stream()
+    received = loop.stream.received[:words]
+    if len(received) < words:
+        raise LoopError(f"only {len(received)} of {words} words reached the core")
+    errors, bits, _ = stream_errors(loop.stream.sent, received)
+    return records, errors, bits

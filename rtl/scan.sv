@@ -1,0 +1,602 @@
+// -----------------------------------------------------------------------------
+// scan.sv     two-dimensional Vref and strobe margin scan and centre
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// The map holds one saturating error count for each of 64 Vref codes and 64
+// columns: the 32 coarse taps (strobe code 8 x tap), then 16 fine codes about
+// the left edge of the chosen eye and 16 about its right edge.
+//
+// The largest error-free rectangle is found by a pair search over the Vref
+// rows: for every first row a and last row b the open columns of rows a..b
+// are ANDed, and the rectangle is the longest run of open columns times the
+// row count. The search stops extending b once no rectangle is left.
+module scan #(
+  parameter int COUNT_BITS = 4
+) (
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  start,
+  input  logic                  cancel,
+  input  logic [15:0]           settle_cycles,
+  input  logic [7:0]            probe_fraction,
+  input  logic [7:0]            default_codes_per_ui,
+
+  // point measurements by the probe, one outstanding at a time; done is
+  // the probe's toggle, and errors are steady once it has toggled
+  output logic [7:0]            command_code,
+  output logic                  command_request,
+  input  logic                  command_done,
+  input  logic [6:0]            command_errors,
+  output logic [5:0]            vref_code,
+
+  // map read
+  input  logic [11:0]           read_index,
+  output logic [COUNT_BITS-1:0] read_count,
+
+  // results
+  output logic                  busy,
+  output logic                  done,
+  output logic [2:0]            stage,
+  output logic                  no_open,
+  output logic                  ui_default,
+  output logic                  fine_missing,
+  output logic [5:0]            vref_centre,
+  output logic [7:0]            strobe_centre,
+  output logic [7:0]            codes_per_ui,
+  output logic [5:0]            probe_distance,
+  output logic [7:0]            eye_left,
+  output logic [7:0]            eye_right,
+  output logic [5:0]            eye_low,
+  output logic [5:0]            eye_high,
+  output logic [7:0]            left_window,
+  output logic [7:0]            right_window
+);
+
+  // ---------------------------------------------------------------- constants
+  localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
+
+  localparam logic [2:0] STAGE_IDLE   = 3'd0;
+  localparam logic [2:0] STAGE_COARSE = 3'd1;
+  localparam logic [2:0] STAGE_CHOOSE = 3'd2;
+  localparam logic [2:0] STAGE_FINE   = 3'd3;
+  localparam logic [2:0] STAGE_CENTRE = 3'd4;
+
+  localparam int PIPELINE = 4;
+
+  typedef enum logic [3:0] {
+    IDLE,
+    ROW,
+    SETTLE,
+    POINT,
+    WAIT,
+    SEARCH,
+    DRAIN,
+    RUNS,
+    DIVIDE_SETUP,
+    DIVIDE,
+    WINDOWS,
+    RESULT
+  } state_t;
+
+  // ---------------------------------------------------------------- run lengths
+  // Length of the run of ones ending at each bit, by doubling: once a run
+  // covers the 2^k bits ending at p, the run ending 2^k bits earlier is
+  // added. Five levels of adds instead of a 32-step chain.
+  function automatic logic [191:0] run_lengths(logic [31:0] bits);
+    logic [191:0] level;
+    logic [191:0] next;
+    for (int p = 0; p < 32; p++) level[6*p +: 6] = {5'd0, bits[p]};
+    for (int k = 0; k < 5; k++) begin
+      for (int p = 0; p < 32; p++) begin
+        if (p >= (1 << k) && level[6*p + k]) next[6*p +: 6] = level[6*p +: 6] + level[6*(p - (1 << k)) +: 6];
+        else                                 next[6*p +: 6] = level[6*p +: 6];
+      end
+      level = next;
+    end
+    return level;
+  endfunction
+
+  // Longest run and its last bit, the lowest on a tie, by a five-level tree.
+  function automatic logic [10:0] longest_run(logic [191:0] lengths);
+    logic [5:0] length [32];
+    logic [4:0] finish [32];
+    for (int p = 0; p < 32; p++) begin
+      length[p] = lengths[6*p +: 6];
+      finish[p] = 5'(p);
+    end
+    for (int k = 1; k < 32; k = 2 * k) begin
+      for (int p = 0; p < 32; p += 2 * k) begin
+        if (length[p + k] > length[p]) begin
+          length[p] = length[p + k];
+          finish[p] = finish[p + k];
+        end
+      end
+    end
+    return {length[0], finish[0]};
+  endfunction
+
+  function automatic logic [15:0] reversed16(logic [15:0] bits);
+    for (int i = 0; i < 16; i++) reversed16[i] = bits[15 - i];
+  endfunction
+
+  // ---------------------------------------------------------------- map
+  logic [COUNT_BITS-1:0] map [4096];
+  logic [5:0]            map_row;
+  logic [COUNT_BITS-1:0] row_counts [64];
+  logic [63:0]           row_open;
+
+  always_comb begin
+    for (int c = 0; c < 64; c++) begin
+      row_counts[c] = map[{map_row, 6'(c)}];
+      row_open[c]   = (row_counts[c] == '0);
+    end
+  end
+
+  assign read_count = row_counts[read_index[5:0]];
+
+  // ---------------------------------------------------------------- state
+  state_t      state;
+  logic        fine;
+  logic [5:0]  row;
+  logic [4:0]  column;
+  logic [15:0] settle_count;
+  logic [5:0]  first_row;
+  logic [5:0]  last_row;
+  logic [63:0] acc;
+  logic [2:0]  drain;
+
+  // chosen eye of the coarse map
+  logic [4:0]  tap_left;
+  logic [4:0]  tap_right;
+  logic [31:0] interior;
+
+  // coarse best
+  logic [11:0] best_area;
+  logic [5:0]  best_low;
+  logic [5:0]  best_high;
+  logic [31:0] best_open;
+  logic [5:0]  best_length;
+
+  // fine best
+  logic [13:0] fine_area;
+  logic [5:0]  fine_low;
+  logic [5:0]  fine_high;
+  logic [7:0]  fine_left;
+  logic [7:0]  fine_right;
+
+  // eye choice
+  logic [4:0]  position;
+  logic [4:0]  run_start;
+  logic [5:0]  chosen_distance;
+  logic        chosen;
+  logic [3:0]  full_runs;
+  logic [5:0]  first_centre;
+  logic [5:0]  last_centre;
+  logic [8:0]  dividend;
+  logic [3:0]  divisor;
+  logic [7:0]  quotient;
+
+  logic [4:0]  this_start;
+  logic [5:0]  run_length;
+  logic [5:0]  run_centre;
+  logic [5:0]  run_distance;
+  logic [3:0]  intervals;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] distance_product;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign this_start       = (position == 5'd0 || !best_open[position - 1'b1]) ? position : run_start;
+  assign run_length       = {1'b0, position} - {1'b0, this_start} + 6'd1;
+  assign run_centre       = {1'b0, this_start} + {1'b0, position};
+  assign run_distance     = (run_centre < 6'd31) ? run_centre : 6'd62 - run_centre;
+  assign distance_product = {8'd0, codes_per_ui} * {8'd0, probe_fraction} + 16'd128;
+  assign intervals        = full_runs - 4'd1;
+
+  assign map_row = (state == SEARCH) ? last_row : read_index[11:6];
+  assign busy    = (state != IDLE);
+
+  // ---------------------------------------------------------------- point code
+  logic [4:0] sweep;
+  logic [3:0] offset;
+
+  assign sweep  = row[0] ? 5'd31 - column : column;
+  assign offset = sweep[3:0];
+
+  assign command_code = !fine     ? {sweep, 3'd0}
+                      : !sweep[4] ? left_window + {4'd0, offset}
+                      :             right_window + {4'd0, offset};
+
+  // ---------------------------------------------------------------- map write
+  // The map has no reset, so it can be a plain register file; every entry
+  // that a search reads is written by the same scan first.
+  logic                  map_write;
+  logic [COUNT_BITS-1:0] map_value;
+
+  logic done_sync;
+  logic done_seen;
+  logic answer;
+
+  bit_sync done_synchroniser (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .d     (command_done),
+    .q     (done_sync)
+  );
+
+  assign answer    = done_sync != done_seen;
+  assign map_write = (state == WAIT) && answer && !cancel;
+  assign map_value = (command_errors > 7'(COUNT_FULL)) ? COUNT_FULL : COUNT_BITS'(command_errors);
+
+  always_ff @(posedge clk) begin
+    if (map_write) map[{row, fine, sweep}] <= map_value;
+  end
+
+  // ---------------------------------------------------------------- search pipeline
+  logic [63:0] acc_next;
+  logic        viable;
+
+  assign acc_next = acc & row_open;
+
+  assign viable = !fine ? (acc_next[31:0] != '0)
+                        : (acc_next[47] && acc_next[48] && ((acc_next[31:0] & interior) == interior));
+
+  // stage 1: rows a..b ANDed
+  logic        valid_1;
+  logic [63:0] open_1;
+  logic [5:0]  low_1;
+  logic [5:0]  high_1;
+
+  // stage 2: run lengths
+  logic         valid_2;
+  logic [191:0] lengths_2;
+  logic [31:0]  open_2;
+  logic [4:0]   left_run_2;
+  logic [4:0]   right_run_2;
+  logic         interior_2;
+  logic [5:0]   low_2;
+  logic [5:0]   high_2;
+
+  // stage 3: width
+  logic         valid_3;
+  logic [7:0]   width_3;
+  logic [7:0]   left_3;
+  logic [7:0]   right_3;
+  logic [31:0]  open_3;
+  logic [5:0]   low_3;
+  logic [5:0]   high_3;
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [191:0] left_lengths;
+  logic [191:0] right_lengths;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [10:0]  longest;
+  logic [7:0]   left_code;
+  logic [7:0]   right_code;
+  logic [6:0]   height_3;
+  logic [13:0]  area_3;
+
+  assign left_lengths  = run_lengths({16'd0, open_1[47:32]});
+  assign right_lengths = run_lengths({16'd0, reversed16(open_1[63:48])});
+  assign longest       = longest_run(lengths_2);
+  assign left_code     = left_window + 8'd16 - {3'd0, left_run_2};
+  assign right_code    = right_window + {3'd0, right_run_2} - 8'd1;
+  assign height_3      = {1'b0, high_3} - {1'b0, low_3} + 7'd1;
+  assign area_3        = 14'(width_3) * 14'(height_3);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      valid_2     <= 1'b0;
+      lengths_2   <= '0;
+      open_2      <= '0;
+      left_run_2  <= '0;
+      right_run_2 <= '0;
+      interior_2  <= 1'b0;
+      low_2       <= '0;
+      high_2      <= '0;
+      valid_3     <= 1'b0;
+      width_3     <= '0;
+      left_3      <= '0;
+      right_3     <= '0;
+      open_3      <= '0;
+      low_3       <= '0;
+      high_3      <= '0;
+    end else begin
+      valid_2 <= valid_1;
+      if (valid_1) begin
+        lengths_2   <= run_lengths(open_1[31:0]);
+        open_2      <= open_1[31:0];
+        left_run_2  <= left_lengths[6*15 +: 5];
+        right_run_2 <= right_lengths[6*15 +: 5];
+        interior_2  <= (open_1[31:0] & interior) == interior;
+        low_2       <= low_1;
+        high_2      <= high_1;
+      end
+
+      valid_3 <= valid_2;
+      open_3  <= open_2;
+      low_3   <= low_2;
+      high_3  <= high_2;
+      left_3  <= left_code;
+      right_3 <= right_code;
+      if (!fine) begin
+        width_3 <= {2'd0, longest[10:5]};
+        left_3  <= {3'd0, longest[4:0]} + 8'd1 - {2'd0, longest[10:5]};
+        right_3 <= {3'd0, longest[4:0]};
+      end else if (left_run_2 != '0 && right_run_2 != '0 && interior_2 && right_code >= left_code) begin
+        width_3 <= right_code - left_code + 8'd1;
+      end else begin
+        width_3 <= '0;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      fine            <= 1'b0;
+      row             <= '0;
+      column          <= '0;
+      settle_count    <= '0;
+      first_row       <= '0;
+      last_row        <= '0;
+      acc             <= '1;
+      drain           <= '0;
+      valid_1         <= 1'b0;
+      open_1          <= '0;
+      low_1           <= '0;
+      high_1          <= '0;
+      tap_left        <= '0;
+      tap_right       <= '0;
+      interior        <= '0;
+      best_area       <= '0;
+      best_low        <= '0;
+      best_high       <= '0;
+      best_open       <= '0;
+      best_length     <= '0;
+      fine_area       <= '0;
+      fine_low        <= '0;
+      fine_high       <= '0;
+      fine_left       <= '0;
+      fine_right      <= '0;
+      position        <= '0;
+      run_start       <= '0;
+      chosen_distance <= '0;
+      chosen          <= 1'b0;
+      full_runs       <= '0;
+      first_centre    <= '0;
+      last_centre     <= '0;
+      dividend        <= '0;
+      divisor         <= '0;
+      quotient        <= '0;
+      command_request <= 1'b0;
+      done_seen       <= 1'b0;
+      vref_code       <= '0;
+      done            <= 1'b0;
+      stage           <= STAGE_IDLE;
+      no_open         <= 1'b0;
+      ui_default      <= 1'b0;
+      fine_missing    <= 1'b0;
+      vref_centre     <= '0;
+      strobe_centre   <= '0;
+      codes_per_ui    <= '0;
+      probe_distance  <= '0;
+      eye_left        <= '0;
+      eye_right       <= '0;
+      eye_low         <= '0;
+      eye_high        <= '0;
+      left_window     <= '0;
+      right_window    <= '0;
+    end else begin
+      done          <= 1'b0;
+      valid_1       <= 1'b0;
+      if (answer) done_seen <= done_sync;
+
+      // best rectangle of the search
+      if (valid_3 && !fine && area_3[11:0] > best_area) begin
+        best_area   <= area_3[11:0];
+        best_low    <= low_3;
+        best_high   <= high_3;
+        best_open   <= open_3;
+        best_length <= width_3[5:0];
+      end
+      if (valid_3 && fine && area_3[13:0] > fine_area) begin
+        fine_area  <= area_3[13:0];
+        fine_low   <= low_3;
+        fine_high  <= high_3;
+        fine_left  <= left_3;
+        fine_right <= right_3;
+      end
+
+      if (cancel) begin
+        state <= IDLE;
+        stage <= STAGE_IDLE;
+      end else begin
+        case (state)
+          IDLE: begin
+            if (start) begin
+              state        <= ROW;
+              stage        <= STAGE_COARSE;
+              fine         <= 1'b0;
+              row          <= '0;
+              no_open      <= 1'b0;
+              ui_default   <= 1'b0;
+              fine_missing <= 1'b0;
+              best_area    <= '0;
+              fine_area    <= '0;
+            end
+          end
+
+          // ------------------------------------------------ measurement
+          ROW: begin
+            vref_code    <= row;
+            column       <= '0;
+            settle_count <= settle_cycles;
+            state        <= SETTLE;
+          end
+
+          SETTLE: begin
+            if (settle_count == '0) state <= POINT;
+            else                    settle_count <= settle_count - 1'b1;
+          end
+
+          POINT: begin
+            command_request <= ~command_request;
+            state           <= WAIT;
+          end
+
+          // The next point is asked for on the edge that stores this one.
+          WAIT: begin
+            if (answer) begin
+              if (column != 5'd31) begin
+                column          <= column + 1'b1;
+                command_request <= ~command_request;
+              end else if (row != 6'd63) begin
+                row   <= row + 1'b1;
+                state <= ROW;
+              end else begin
+                state     <= SEARCH;
+                stage     <= fine ? STAGE_CENTRE : STAGE_CHOOSE;
+                first_row <= '0;
+                last_row  <= '0;
+                acc       <= '1;
+              end
+            end
+          end
+
+          // ------------------------------------------------ rectangle search
+          SEARCH: begin
+            valid_1 <= 1'b1;
+            open_1  <= acc_next;
+            low_1   <= first_row;
+            high_1  <= last_row;
+            if (!viable || last_row == 6'd63) begin
+              if (first_row == 6'd63) begin
+                state <= DRAIN;
+                drain <= '0;
+              end else begin
+                first_row <= first_row + 1'b1;
+                last_row  <= first_row + 1'b1;
+                acc       <= '1;
+              end
+            end else begin
+              last_row <= last_row + 1'b1;
+              acc      <= acc_next;
+            end
+          end
+
+          DRAIN: begin
+            drain <= drain + 1'b1;
+            if (drain == 3'(PIPELINE)) begin
+              if (!fine) begin
+                state           <= RUNS;
+                position        <= '0;
+                chosen          <= 1'b0;
+                chosen_distance <= '0;
+                full_runs       <= '0;
+              end else begin
+                state <= RESULT;
+              end
+            end
+          end
+
+          // ------------------------------------------------ eye choice
+          // Among the runs of the best rows that are at most one tap shorter
+          // than the longest, the one whose centre lies farthest from the
+          // ends of the range is chosen. Runs that touch neither end give
+          // the spacing of the eyes, one UI.
+          RUNS: begin
+            if (best_area == '0) begin
+              state   <= IDLE;
+              stage   <= STAGE_IDLE;
+              no_open <= 1'b1;
+              done    <= 1'b1;
+            end else begin
+              position <= position + 1'b1;
+              if (best_open[position] && (position == 5'd0 || !best_open[position - 1'b1])) begin
+                run_start <= position;
+              end
+              if (best_open[position] && (position == 5'd31 || !best_open[position + 1'b1])) begin
+                if (run_length + 6'd1 >= best_length) begin
+                  if (!chosen || run_distance > chosen_distance) begin
+                    chosen          <= 1'b1;
+                    chosen_distance <= run_distance;
+                    tap_left        <= this_start;
+                    tap_right       <= position;
+                  end
+                  if (this_start != 5'd0 && position != 5'd31) begin
+                    if (full_runs == '0) first_centre <= run_centre;
+                    last_centre <= run_centre;
+                    full_runs   <= full_runs + 1'b1;
+                  end
+                end
+              end
+              if (position == 5'd31) state <= DIVIDE_SETUP;
+            end
+          end
+
+          DIVIDE_SETUP: begin
+            state    <= DIVIDE;
+            quotient <= '0;
+            divisor  <= intervals;
+            dividend <= {1'b0, (last_centre - first_centre), 2'b00} + {6'd0, intervals[3:1]};
+          end
+
+          // codes per UI, rounded, by repeated subtraction
+          DIVIDE: begin
+            if (full_runs < 4'd2) begin
+              codes_per_ui <= default_codes_per_ui;
+              ui_default   <= 1'b1;
+              state        <= WINDOWS;
+            end else if (dividend >= {5'd0, divisor}) begin
+              dividend <= dividend - {5'd0, divisor};
+              quotient <= quotient + 1'b1;
+            end else begin
+              codes_per_ui <= quotient;
+              state        <= WINDOWS;
+            end
+          end
+
+          WINDOWS: begin
+            left_window  <= ({tap_left, 3'd0} >= 8'd12) ? {tap_left, 3'd0} - 8'd12 : 8'd0;
+            right_window <= ({tap_right, 3'd0} < 8'd3) ? 8'd0
+                          : ({tap_right, 3'd0} > 8'd243) ? 8'd240 : {tap_right, 3'd0} - 8'd3;
+            for (int t = 0; t < 32; t++) interior[t] <= (5'(t) > tap_left) && (5'(t) < tap_right);
+            fine  <= 1'b1;
+            row   <= '0;
+            stage <= STAGE_FINE;
+            state <= ROW;
+          end
+
+          // ------------------------------------------------ result
+          RESULT: begin
+            state <= IDLE;
+            stage <= STAGE_IDLE;
+            done  <= 1'b1;
+            probe_distance <= (distance_product[15:8] > 8'd63) ? 6'd63 : distance_product[13:8];
+            if (fine_area != '0) begin
+              vref_centre   <= 6'(({1'b0, fine_low} + {1'b0, fine_high}) >> 1);
+              strobe_centre <= 8'(({1'b0, fine_left} + {1'b0, fine_right}) >> 1);
+              eye_left      <= fine_left;
+              eye_right     <= fine_right;
+              eye_low       <= fine_low;
+              eye_high      <= fine_high;
+            end else begin
+              fine_missing  <= 1'b1;
+              vref_centre   <= 6'(({1'b0, best_low} + {1'b0, best_high}) >> 1);
+              strobe_centre <= {tap_left, 2'd0} + {tap_right, 2'd0};
+              eye_left      <= {tap_left, 3'd0};
+              eye_right     <= {tap_right, 3'd0};
+              eye_low       <= best_low;
+              eye_high      <= best_high;
+            end
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule
