@@ -63,6 +63,7 @@ FLAGS = ("zq_timeout", "zq_limit", "scan_no_open", "scan_limit", "ui_default",
 
 PHASES = {0: "idle", 1: "zq", 2: "scan_coarse", 3: "scan_choose", 4: "scan_fine",
           5: "scan_centre", 6: "move", 7: "align", 8: "normal"}
+PHASE_ALIGN  = 7
 PHASE_NORMAL = 8
 
 # ---------------------------------------------------------------- defaults
@@ -135,29 +136,27 @@ class Stream:
     received: list = dataclasses.field(default_factory=list)
 
 
-def stream_errors(sent, received):
-    """Bit errors of received against sent, matched from the first word.
+def stream_errors(sent, received, anchor=4):
+    """Bit errors of received against sent, matched once at the start.
 
-    The first received word must be one of the sent words; from there every
-    received word is compared with the sent word in order. A word missing or
-    added shifts the rest and counts in full. Returns (errors, bits, start).
+    The received stream is placed where its first anchor words occur in the
+    sent stream; from there every received word is compared with the sent
+    word in order, so a word missing or added shifts the rest and counts in
+    full, as does a word past the end of the sent stream. A received stream
+    found nowhere counts 16 errors a word. Returns (errors, bits, start).
     """
     if not received:
         return 0, 0, None
-    try:
-        start = sent.index(received[0])
-    except ValueError:
+    head = list(received[:anchor])
+    start = next((index for index in range(len(sent) - len(head) + 1)
+                  if sent[index:index + len(head)] == head), None)
+    if start is None:
         return 16 * len(received), 16 * len(received), None
     errors = 0
-    bits = 0
     for offset, word in enumerate(received):
         index = start + offset
-        if index >= len(sent):
-            errors += 16
-        else:
-            errors += word_bits(word ^ sent[index])
-        bits += 16
-    return errors, bits, start
+        errors += 16 if index >= len(sent) else word_bits(word ^ sent[index])
+    return errors, 16 * len(received), start
 
 
 # ---------------------------------------------------------------- closed loop
@@ -178,6 +177,8 @@ class ClosedLoop:
         self.cycle_hook = None
         self.comparator_steps = 0
         self.phase = 0
+        self.normal_entries = 0
+        self.on_phase = None
         self.bus_lock = None
         self.failure = None
         self.tasks = []
@@ -250,6 +251,11 @@ class ClosedLoop:
                     codes, _, phase = entry
                     self.trace.append((self.byte_cycles * BYTE_PERIOD_PS / 1000.0, phase,
                                        dataclasses.astuple(codes)))
+                    if phase != self.phase:
+                        if phase == PHASE_NORMAL:
+                            self.normal_entries += 1
+                        if self.on_phase is not None:
+                            self.on_phase(phase)
                     self.phase = phase
                 rx_byte = self.lane.cycle(view & 0xFF, codes)
                 if self.rx_override is not None:
@@ -365,15 +371,26 @@ class ClosedLoop:
                 "vref": (value >> 16) & 0x3F, "strobe": (value >> 24) & 0xFF}
 
     # ------------------------------------------------------------ training
-    async def wait_phase(self, phase, limit, at_least=False):
+    async def wait_phase(self, phase, limit):
         """Wait up to limit core cycles for the phase to reach phase."""
         poll = Timer(POLL_CYCLES * CORE_PERIOD_PS, unit="ps")
         for _ in range(-(-limit // POLL_CYCLES)):
             await poll
             self.check()
-            if self.phase == phase or (at_least and self.phase >= phase):
+            if self.phase == phase:
                 return
         raise LoopError(f"phase {PHASES.get(phase, phase)} not reached within {limit} core cycles "
+                        f"(phase {PHASES.get(self.phase, self.phase)})")
+
+    async def wait_normal(self, entries, limit):
+        """Wait up to limit core cycles for normal operation to be entered again."""
+        poll = Timer(POLL_CYCLES * CORE_PERIOD_PS, unit="ps")
+        for _ in range(-(-limit // POLL_CYCLES)):
+            await poll
+            self.check()
+            if self.normal_entries > entries and self.phase == PHASE_NORMAL:
+                return
+        raise LoopError(f"normal operation not reached within {limit} core cycles "
                         f"(phase {PHASES.get(self.phase, self.phase)})")
 
     async def train(self, enables=ENABLE_ALL, preset=None, settle=None, limit=TRAIN_LIMIT):
@@ -384,8 +401,9 @@ class ClosedLoop:
         if preset is not None:
             vref, strobe, distance = preset
             await self.write(PRESET, vref | strobe << 8 | distance << 16)
+        entries = self.normal_entries
         await self.write(CONTROL, enables | START)
-        await self.wait_phase(PHASE_NORMAL, limit)
+        await self.wait_normal(entries, limit)
         return await self.results()
 
     async def results(self):
@@ -454,7 +472,12 @@ async def _trained(dut, settings):
         lane.set_conditions(temperature=temperature, vddq=vddq)
     loop = ClosedLoop(dut, lane)
     unknown = await loop.start()
+    if settings.get("mode") == "drift":
+        generator = random.Random(settings["seed"])
+        loop.on_phase = lambda phase: phase == PHASE_NORMAL and loop.start_stream(
+            lambda: generator.getrandbits(16))
     result = await loop.train()
+    loop.on_phase = None
     status = result["status"]
     scan = result["scan"]
     fine = not status["flags"]["scan_no_open"] and not status["flags"]["scan_limit"]
@@ -501,19 +524,22 @@ async def drift_entry(dut):
 
 
 async def stream_under_drift(loop, settings):
-    """Stream PRBS words for settings' bits while the conditions ramp.
+    """Stream for settings' bits more while the conditions ramp.
 
-    The conditions step once a burst period, half way between bursts, and a
-    record is kept at every step. Returns (records, errors, bits).
+    The core's stream must already run, from the entry into normal
+    operation. The conditions step once a burst period, half way between
+    bursts, and a record is kept at every step. Every word the core received
+    since its stream began is checked. Returns (records, errors, bits).
     """
+    if not loop.streaming:
+        raise LoopError("the core's stream is not running")
     words = -(-settings["bits"] // 16)
     period = settings["data_words"] + settings["idle_words"] + 1
     steps = max(-(-words // settings["data_words"]), 1)
     start_t, end_t = settings["temperature"]
     start_v, end_v = settings["vddq_start"], settings["vddq_end"]
-    generator = random.Random(settings["seed"])
     records = []
-    state = {"step": 0, "next": period // 2}
+    state = {"step": 0, "next": loop.core_cycles + period // 2}
 
     def condition_step(closed):
         if closed.core_cycles < state["next"] or state["step"] > steps:
@@ -528,20 +554,19 @@ async def stream_under_drift(loop, settings):
         state["step"] += 1
         state["next"] += period
 
-    loop.start_stream(lambda: generator.getrandbits(16))
-    state["next"] = loop.core_cycles + period // 2
+    target = len(loop.stream.received) + words
     loop.cycle_hook = condition_step
     limit = int(words * period / settings["data_words"]) + 4 * period
     poll = Timer(POLL_CYCLES * CORE_PERIOD_PS, unit="ps")
     for _ in range(-(-limit // POLL_CYCLES)):
         await poll
         loop.check()
-        if len(loop.stream.received) >= words:
+        if len(loop.stream.received) >= target:
             break
     loop.cycle_hook = None
     loop.stop_stream()
-    received = loop.stream.received[:words]
-    if len(received) < words:
-        raise LoopError(f"only {len(received)} of {words} words reached the core")
+    received = loop.stream.received
+    if len(received) < target:
+        raise LoopError(f"only {len(received)} of {target} words reached the core")
     errors, bits, _ = stream_errors(loop.stream.sent, received)
     return records, errors, bits

@@ -57,9 +57,6 @@ module rotdq_logic #(
   input  logic        zq_cmp_pd
 );
 
-  // ---------------------------------------------------------------- constants
-  localparam logic [1:0] MODE_PATTERN = 2'd3;
-
   // ---------------------------------------------------------------- resets
   logic core_rst_n;
   logic rx_rst_n;
@@ -147,7 +144,7 @@ module rotdq_logic #(
   logic [1:0]  tx_mode;
   logic        burst_enable;
   logic        rx_align;
-  logic        gear_ready;
+  logic        pattern_ready;
   logic [15:0] pattern_word;
   logic [15:0] line_word;
   logic        line_take;
@@ -168,17 +165,15 @@ module rotdq_logic #(
   logic [23:0] longest_pass;
 
   // ---------------------------------------------------------------- transmit
-  // The core's words pass only outside pattern mode, and a run that the
-  // trainer ends by leaving data mode is still completed from the core.
-  assign tx_ready = gear_ready && (tx_mode != MODE_PATTERN);
-
+  // A run that the trainer ends by leaving data mode is still completed
+  // from the core, so tx_ready follows the gearbox alone.
   prbs_gen pattern (
     .clk        (core_clk),
     .rst_n      (core_rst_n),
     .use_prbs15 (1'b1),
     .seed       (PATTERN_SEED),
     .load       (1'b0),
-    .advance    (gear_ready && (tx_mode == MODE_PATTERN)),
+    .advance    (pattern_ready),
     .word       (pattern_word)
   );
 
@@ -186,14 +181,16 @@ module rotdq_logic #(
     .DATA_WORDS (DATA_WORDS),
     .IDLE_WORDS (IDLE_WORDS)
   ) transmit (
-    .core_clk  (core_clk),
-    .tx_clk250 (tx_clk250),
-    .rst_n     (core_rst_n),
-    .mode      (tx_mode),
-    .burst_en  (burst_enable),
-    .word_in   ((tx_mode == MODE_PATTERN) ? pattern_word : tx_word),
-    .ready     (gear_ready),
-    .d         (tx_byte)
+    .core_clk      (core_clk),
+    .tx_clk250     (tx_clk250),
+    .rst_n         (core_rst_n),
+    .mode          (tx_mode),
+    .burst_en      (burst_enable),
+    .word_in       (tx_word),
+    .ready         (tx_ready),
+    .pattern_in    (pattern_word),
+    .pattern_ready (pattern_ready),
+    .d             (tx_byte)
   );
 
   // ---------------------------------------------------------------- receive

@@ -23,6 +23,8 @@ module tx_gear #(
   input  logic        burst_en,
   input  logic [15:0] word_in,
   output logic        ready,
+  input  logic [15:0] pattern_in,
+  output logic        pattern_ready,
 
   output logic [7:0]  d
 );
@@ -50,7 +52,8 @@ module tx_gear #(
 
   // ---------------------------------------------------------------- word plan
   // plan names the kind of the word loaded on the next core_clk edge, one
-  // word ahead of the load, so ready comes straight from a register.
+  // word ahead of the load, so ready comes straight from a register. ready
+  // asks the core for word_in and pattern_ready the trainer for pattern_in.
   send_t                plan;
   send_t                plan_free;
   logic [DATA_BITS-1:0] data_count;
@@ -58,7 +61,8 @@ module tx_gear #(
   logic [15:0]          word_q;
   logic                 word_toggle;
 
-  assign ready = (plan == SEND_DATA) || (plan == SEND_PATTERN);
+  assign ready         = (plan == SEND_DATA);
+  assign pattern_ready = (plan == SEND_PATTERN);
 
   // Every data run opens with the start word, which differs from the idle
   // pattern and from every rotation of the marker, so rx_gear can tell a
@@ -86,8 +90,8 @@ module tx_gear #(
       case (plan)
         SEND_MARKER:  word_q <= MARKER;
         SEND_START:   word_q <= START_WORD;
-        SEND_DATA,
-        SEND_PATTERN: word_q <= word_in;
+        SEND_DATA:    word_q <= word_in;
+        SEND_PATTERN: word_q <= pattern_in;
         default:      word_q <= IDLE_PATTERN;
       endcase
 

@@ -50,14 +50,16 @@ module gear_top #(
     .DATA_WORDS (DATA_WORDS),
     .IDLE_WORDS (IDLE_WORDS)
   ) tx (
-    .core_clk  (tx_core_clk),
-    .tx_clk250 (tx_clk250),
-    .rst_n     (rst_n),
-    .mode      (mode),
-    .burst_en  (tx_burst_en),
-    .word_in   (word_in),
-    .ready     (ready),
-    .d         (d)
+    .core_clk      (tx_core_clk),
+    .tx_clk250     (tx_clk250),
+    .rst_n         (rst_n),
+    .mode          (mode),
+    .burst_en      (tx_burst_en),
+    .word_in       (word_in),
+    .ready         (ready),
+    .pattern_in    (16'd0),
+    .pattern_ready (),
+    .d             (d)
   );
 
   // ---------------------------------------------------------------- wire

@@ -59,14 +59,16 @@ module tx_words_top;
   );
 
   tx_gear dut (
-    .core_clk  (core_clk),
-    .tx_clk250 (tx_clk250),
-    .rst_n     (rst_n),
-    .mode      (mode),
-    .burst_en  (burst != 0),
-    .word_in   (word_in),
-    .ready     (ready),
-    .d         (d)
+    .core_clk      (core_clk),
+    .tx_clk250     (tx_clk250),
+    .rst_n         (rst_n),
+    .mode          (mode),
+    .burst_en      (burst != 0),
+    .word_in       (word_in),
+    .ready         (ready),
+    .pattern_in    (16'd0),
+    .pattern_ready (),
+    .d             (d)
   );
 
   // ---------------------------------------------------------------- log
