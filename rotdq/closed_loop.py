@@ -476,7 +476,14 @@ async def _trained(dut, settings):
         generator = random.Random(settings["seed"])
         loop.on_phase = lambda phase: phase == PHASE_NORMAL and loop.start_stream(
             lambda: generator.getrandbits(16))
-    result = await loop.train()
+
+    # Parameters without a ZQ characterisation cannot answer the
+    # comparators, so ZQ is left out and the flag says so.
+    enables = ENABLE_ALL
+    if not parameters.zq:
+        enables &= ~(ENABLE_ZQ | ENABLE_PERIODIC_ZQ)
+    result = await loop.train(enables=enables)
+    result["status"]["flags"]["zq_skipped"] = not parameters.zq
     loop.on_phase = None
     status = result["status"]
     scan = result["scan"]
@@ -526,13 +533,15 @@ async def drift_entry(dut):
 async def stream_under_drift(loop, settings):
     """Stream for settings' bits more while the conditions ramp.
 
-    The core's stream must already run, from the entry into normal
-    operation. The conditions step once a burst period, half way between
-    bursts, and a record is kept at every step. Every word the core received
-    since its stream began is checked. Returns (records, errors, bits).
+    The core's stream starts on the entry into normal operation. The
+    conditions step once a burst period, half way between bursts, and a
+    record is kept at every step. Every word the core received since its
+    stream began is checked, and words that never arrive within the run's
+    limit count 16 errors each. Returns (records, errors, bits).
     """
     if not loop.streaming:
-        raise LoopError("the core's stream is not running")
+        generator = random.Random(settings["seed"])
+        loop.start_stream(lambda: generator.getrandbits(16))
     words = -(-settings["bits"] // 16)
     period = settings["data_words"] + settings["idle_words"] + 1
     steps = max(-(-words // settings["data_words"]), 1)
@@ -565,8 +574,9 @@ async def stream_under_drift(loop, settings):
             break
     loop.cycle_hook = None
     loop.stop_stream()
-    received = loop.stream.received
-    if len(received) < target:
-        raise LoopError(f"only {len(received)} of {target} words reached the core")
+
+    # words that never reached the core count in full
+    received = loop.stream.received[:target]
     errors, bits, _ = stream_errors(loop.stream.sent, received)
-    return records, errors, bits
+    missing = target - len(received)
+    return records, errors + 16 * missing, bits + 16 * missing

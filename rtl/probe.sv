@@ -5,9 +5,12 @@
 
 // Runs in the rx_clk250 domain beside rx_gear, because its error counts must
 // see the line words without the FIFO's latency. The core sends one command
-// at a time: move the strobe to a code, and optionally count PRBS15 errors
-// there with the self-synchronising checker. With recentre_enable high it
-// also probes the margin in every idle burst that rx_gear reports.
+// at a time: a row of count points from a first code a fixed step apart, at
+// each of which the strobe moves there and, when measure is set, PRBS15
+// errors are counted with the self-synchronising checker. Each point toggles
+// done once its errors are held, and they stay held for the whole next
+// point, at least six words. With recentre_enable high the probe also checks
+// the margin in every idle burst that rx_gear reports.
 //
 // A word at the slip window lags the slicers by up to two words, so the
 // counts start one word after the strobe step reports its arrival (the
@@ -28,8 +31,10 @@ module probe #(
   input  logic        line_take,
   input  logic        line_burst,
 
-  // commands from the core, held while request differs from done
+  // commands from the core, held from the request to the last point
   input  logic [7:0]  command_code,
+  input  logic [7:0]  command_step,
+  input  logic [5:0]  command_count,
   input  logic        command_measure,
   input  logic        command_request,
   output logic        command_done,
@@ -165,6 +170,7 @@ module probe #(
   state_t               state;
   logic                 request_seen;
   logic [WORD_BITS-1:0] words;
+  logic [5:0]           points;
   logic                 passing;
   logic [7:0]           centre;
   logic [7:0]           left_code;
@@ -198,6 +204,7 @@ module probe #(
       request_seen      <= 1'b0;
       arrived_seen      <= 1'b0;
       words             <= '0;
+      points            <= '0;
       centre            <= '0;
       left_errors       <= '0;
       right_errors      <= '0;
@@ -229,6 +236,7 @@ module probe #(
             request_seen <= request_sync;
             step_target  <= command_code;
             step_request <= ~step_request;
+            points       <= command_count;
             state        <= COMMAND_WALK;
           end else if (enable_sync && burst_start) begin
             left_errors  <= '0;
@@ -245,7 +253,7 @@ module probe #(
           end
         end
 
-        // ------------------------------------------------ scan command
+        // ------------------------------------------------ command row
         COMMAND_WALK: begin
           words <= '0;
           if (arrival) begin
@@ -276,7 +284,14 @@ module probe #(
           if (words == SCAN_END) begin
             command_errors <= check_count;
             command_done   <= ~command_done;
-            state          <= IDLE;
+            if (points > 6'd1) begin
+              points       <= points - 1'b1;
+              step_target  <= step_target + command_step;
+              step_request <= ~step_request;
+              state        <= COMMAND_WALK;
+            end else begin
+              state <= IDLE;
+            end
           end else if (line_take) begin
             words <= words + 1'b1;
           end

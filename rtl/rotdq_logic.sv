@@ -117,12 +117,16 @@ module rotdq_logic #(
   logic [7:0]                right_window;
   logic [MAP_COUNT_BITS-1:0] scan_count;
   logic [7:0]                scan_code;
+  logic [7:0]                scan_step;
+  logic [5:0]                scan_count_points;
   logic                      scan_request;
 
   // probe and strobe step
   logic [7:0]  move_code;
   logic        move_request;
   logic [7:0]  probe_code;
+  logic [7:0]  probe_step;
+  logic [5:0]  probe_points;
   logic        probe_measure;
   logic        probe_request;
   logic        probe_done;
@@ -216,16 +220,21 @@ module rotdq_logic #(
     .line_burst (line_burst)
   );
 
-  // Scan points and strobe moves share the probe's command port. Only one
+  // Scan rows and strobe moves share the probe's command port. Only one
   // side asks at a time, so the two request toggles are merged by an XOR,
-  // registered with the code before they cross to rx_clk250.
+  // registered with the command before they cross to rx_clk250. A move is
+  // a row of one point that is not measured.
   always_ff @(posedge core_clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       probe_code    <= RESET_STROBE;
+      probe_step    <= '0;
+      probe_points  <= 6'd1;
       probe_measure <= 1'b0;
       probe_request <= 1'b0;
     end else begin
       probe_code    <= scan_busy ? scan_code : move_code;
+      probe_step    <= scan_busy ? scan_step : 8'd0;
+      probe_points  <= scan_busy ? scan_count_points : 6'd1;
       probe_measure <= scan_busy;
       probe_request <= scan_request ^ move_request;
     end
@@ -240,6 +249,8 @@ module rotdq_logic #(
     .line_take         (line_take),
     .line_burst        (line_burst),
     .command_code      (probe_code),
+    .command_step      (probe_step),
+    .command_count     (probe_points),
     .command_measure   (probe_measure),
     .command_request   (probe_request),
     .command_done      (probe_done),
@@ -302,6 +313,8 @@ module rotdq_logic #(
     .probe_fraction       (probe_fraction),
     .default_codes_per_ui (default_codes_per_ui),
     .command_code         (scan_code),
+    .command_step         (scan_step),
+    .command_count        (scan_count_points),
     .command_request      (scan_request),
     .command_done         (probe_done),
     .command_errors       (probe_errors),

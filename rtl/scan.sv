@@ -22,9 +22,11 @@ module scan #(
   input  logic [7:0]            probe_fraction,
   input  logic [7:0]            default_codes_per_ui,
 
-  // point measurements by the probe, one outstanding at a time; done is
-  // the probe's toggle, and errors are steady once it has toggled
+  // rows of point measurements by the probe, one outstanding at a time;
+  // done toggles at each point, and errors are steady once it has toggled
   output logic [7:0]            command_code,
+  output logic [7:0]            command_step,
+  output logic [5:0]            command_count,
   output logic                  command_request,
   input  logic                  command_done,
   input  logic [6:0]            command_errors,
@@ -68,7 +70,7 @@ module scan #(
     IDLE,
     ROW,
     SETTLE,
-    POINT,
+    REQUEST,
     WAIT,
     SEARCH,
     DRAIN,
@@ -197,15 +199,20 @@ module scan #(
   assign busy    = (state != IDLE);
 
   // ---------------------------------------------------------------- point code
+  // Rows run up on even Vref codes and down on odd ones, so the strobe never
+  // walks back across the range between rows. A coarse row is one command
+  // of 32 taps, a fine row two commands of 16 codes, one for each window.
   logic [4:0] sweep;
   logic [3:0] offset;
 
   assign sweep  = row[0] ? 5'd31 - column : column;
   assign offset = sweep[3:0];
 
-  assign command_code = !fine     ? {sweep, 3'd0}
-                      : !sweep[4] ? left_window + {4'd0, offset}
-                      :             right_window + {4'd0, offset};
+  assign command_code  = !fine     ? {sweep, 3'd0}
+                       : !sweep[4] ? left_window + {4'd0, offset}
+                       :             right_window + {4'd0, offset};
+  assign command_step  = !fine ? (row[0] ? 8'hF8 : 8'h08) : (row[0] ? 8'hFF : 8'h01);
+  assign command_count = fine ? 6'd16 : 6'd32;
 
   // ---------------------------------------------------------------- map write
   // The map has no reset, so it can be a plain register file; every entry
@@ -437,21 +444,22 @@ module scan #(
           end
 
           SETTLE: begin
-            if (settle_count == '0) state <= POINT;
+            if (settle_count == '0) state <= REQUEST;
             else                    settle_count <= settle_count - 1'b1;
           end
 
-          POINT: begin
+          REQUEST: begin
             command_request <= ~command_request;
             state           <= WAIT;
           end
 
-          // The next point is asked for on the edge that stores this one.
+          // The second window's command leaves on the edge that stores the
+          // first window's last point.
           WAIT: begin
             if (answer) begin
               if (column != 5'd31) begin
-                column          <= column + 1'b1;
-                command_request <= ~command_request;
+                column <= column + 1'b1;
+                if (fine && column == 5'd15) command_request <= ~command_request;
               end else if (row != 6'd63) begin
                 row   <= row + 1'b1;
                 state <= ROW;

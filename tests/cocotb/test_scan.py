@@ -1,0 +1,155 @@
+# ------------------------------------------------------------------------------
+# test_scan.py     scan module against the reference on synthetic eyes
+# ------------------------------------------------------------------------------
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge
+
+from rotdq import scan_map
+
+PERIOD_PS = 8000
+POINT_CYCLES = 3
+SETTLE = 2
+FRACTION = 69
+DEFAULT_CODES_PER_UI = 72
+SCAN_LIMIT = 200_000
+CLOSED = 9
+
+
+# ---------------------------------------------------------------- eyes
+def rectangle(vref, code):
+    return 0 if 20 <= vref <= 40 and 76 <= code <= 140 else CLOSED
+
+
+def diamonds(centres, half_width=30, half_height=22, middle=31):
+    """Eyes shaped as diamonds about each centre code, open inside."""
+    def errors(vref, code):
+        for centre in centres:
+            if abs(code - centre) / half_width + abs(vref - middle) / half_height < 1:
+                return 0
+        return CLOSED
+    return errors
+
+
+def closed(vref, code):
+    return 3
+
+
+# ---------------------------------------------------------------- bench
+async def setup(dut):
+    Clock(dut.clk, PERIOD_PS, unit="ps", impl="gpi").start(start_high=False)
+    dut.rst_n.value = 0
+    dut.start.value = 0
+    dut.cancel.value = 0
+    dut.settle_cycles.value = SETTLE
+    dut.probe_fraction.value = FRACTION
+    dut.default_codes_per_ui.value = DEFAULT_CODES_PER_UI
+    dut.command_done.value = 0
+    dut.command_errors.value = 0
+    dut.read_index.value = 0
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    await FallingEdge(dut.clk)
+
+
+async def probe(dut, errors):
+    """Answer each command row point by point from errors(vref, code)."""
+    seen = 0
+    done = 0
+    while True:
+        await FallingEdge(dut.clk)
+        request = int(dut.command_request.value)
+        if request == seen:
+            continue
+        seen = request
+        code = int(dut.command_code.value)
+        step = int(dut.command_step.value)
+        step = step - 256 if step > 127 else step
+        for _ in range(int(dut.command_count.value)):
+            for _ in range(POINT_CYCLES):
+                await FallingEdge(dut.clk)
+            dut.command_errors.value = errors(int(dut.vref_code.value), code)
+            done ^= 1
+            dut.command_done.value = done
+            code = (code + step) & 0xFF
+
+
+async def scan(dut, errors):
+    await setup(dut)
+    answer = cocotb.start_soon(probe(dut, errors))
+    dut.start.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    for _ in range(SCAN_LIMIT):
+        await RisingEdge(dut.clk)
+        if dut.done.value == 1:
+            break
+    else:
+        raise AssertionError("the scan did not end")
+    answer.cancel()
+    await FallingEdge(dut.clk)
+
+    rows = []
+    for row in range(scan_map.ROWS):
+        counts = []
+        for column in range(scan_map.COLUMNS):
+            dut.read_index.value = row * scan_map.COLUMNS + column
+            await FallingEdge(dut.clk)
+            value = dut.read_count.value
+            counts.append(value.to_unsigned() if value.is_resolvable else None)
+        rows.append(counts)
+    return rows
+
+
+def results(dut):
+    names = ("no_open", "ui_default", "fine_missing", "vref_centre", "strobe_centre",
+             "codes_per_ui", "probe_distance", "left_window", "right_window")
+    return {name: int(getattr(dut, name).value) for name in names}
+
+
+def assert_reference(dut, rows):
+    reference = scan_map.centre(rows, FRACTION, DEFAULT_CODES_PER_UI)
+    eye = scan_map.coarse(rows, DEFAULT_CODES_PER_UI)
+    found = results(dut)
+    assert found["no_open"] == 0
+    assert (found["vref_centre"], found["strobe_centre"], found["probe_distance"]) == \
+        (reference.vref, reference.strobe, reference.distance), (found, reference)
+    assert (found["left_window"], found["right_window"], found["codes_per_ui"]) == \
+        (eye.left_window, eye.right_window, eye.codes_per_ui), (found, eye)
+    assert found["fine_missing"] == int(reference.fine_missing)
+    assert found["ui_default"] == int(eye.ui_default)
+    return found
+
+
+# ---------------------------------------------------------------- cases
+@cocotb.test()
+async def rectangle_centre(dut):
+    """A rectangular eye gives its centre and fine edges exactly."""
+    rows = await scan(dut, rectangle)
+    found = assert_reference(dut, rows)
+    assert (found["vref_centre"], found["strobe_centre"]) == (30, 108)
+    assert (found["left_window"], found["right_window"]) == (68, 133)
+    assert int(dut.eye_left.value) == 76 and int(dut.eye_right.value) == 140
+    assert found["ui_default"] == 1 and found["codes_per_ui"] == DEFAULT_CODES_PER_UI
+
+
+# The same eyes are offset in both directions, so a search that prefers the
+# first or the last eye, or the longest at an end, fails one of them.
+@cocotb.test()
+@cocotb.parametrize(centres=[(20, 100, 180), (60, 140, 220), (40, 120, 200, 280)])
+async def diamond_eyes(dut, centres):
+    """Diamond eyes one UI apart: the logic agrees with the reference."""
+    rows = await scan(dut, diamonds(centres))
+    found = assert_reference(dut, rows)
+    assert found["ui_default"] == 0
+    assert abs(found["codes_per_ui"] - 80) <= 2, found
+
+
+@cocotb.test()
+async def no_open_point(dut):
+    """A map with no open point ends after the coarse rows with the flag."""
+    await scan(dut, closed)
+    found = results(dut)
+    assert found["no_open"] == 1
+    assert int(dut.stage.value) == 0

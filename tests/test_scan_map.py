@@ -1,0 +1,116 @@
+# ------------------------------------------------------------------------------
+# test_scan_map.py     reference centre of a margin-scan map
+# ------------------------------------------------------------------------------
+import pytest
+
+from rotdq import scan_map
+from rotdq.scan_map import COLUMNS, FINE, ROWS, TAPS
+
+CLOSED = 5
+
+
+def coarse_map(eyes, rows=range(20, 41)):
+    """Map with each (first tap, last tap) eye open over rows, fine columns closed."""
+    table = [[CLOSED] * COLUMNS for _ in range(ROWS)]
+    for row in rows:
+        for first, last in eyes:
+            for tap in range(first, last + 1):
+                table[row][tap] = 0
+    return table
+
+
+def open_fine(table, left_from, right_to, rows=range(20, 41)):
+    """Open the left window from index left_from up and the right window to right_to."""
+    for row in rows:
+        for index in range(FINE):
+            table[row][TAPS + index] = 0 if index >= left_from else CLOSED
+            table[row][TAPS + FINE + index] = 0 if index <= right_to else CLOSED
+    return table
+
+
+# ---------------------------------------------------------------- known answers
+def test_single_eye_rectangle_and_fine_edges():
+    table = open_fine(coarse_map([(10, 17)]), left_from=8, right_to=7)
+    eye = scan_map.coarse(table)
+    assert (eye.area, eye.low, eye.high) == (8 * 21, 20, 40)
+    assert (eye.tap_left, eye.tap_right) == (10, 17)
+    assert eye.ui_default and eye.codes_per_ui == 72
+    assert (eye.left_window, eye.right_window) == (68, 133)
+
+    fine = scan_map.fine(table, eye)
+    assert (fine.left, fine.right, fine.low, fine.high) == (76, 140, 20, 40)
+    assert fine.area == (140 - 76 + 1) * 21
+
+    centre = scan_map.centre(table)
+    assert (centre.vref, centre.strobe) == (30, 108)
+    assert centre.distance == (72 * 69 + 128) >> 8
+    assert not centre.fine_missing
+
+
+def test_taller_narrower_rectangle_wins_on_area():
+    table = coarse_map([(10, 17)], rows=range(20, 31))
+    for row in range(0, 64):
+        for tap in range(12, 15):
+            table[row][tap] = 0
+    eye = scan_map.coarse(table)
+    assert (eye.low, eye.high, eye.area) == (0, 63, 3 * 64)
+
+
+def test_codes_per_ui_from_the_full_runs():
+    table = coarse_map([(2, 7), (12, 17), (22, 27)])
+    eye = scan_map.coarse(table)
+    assert not eye.ui_default
+    assert eye.codes_per_ui == ((22 + 27) - (2 + 7)) * 4 // 2
+
+
+@pytest.mark.parametrize("eyes, chosen", [
+    ([(0, 6), (10, 15), (20, 25)], (10, 15)),
+    ([(6, 11), (16, 21), (25, 31)], (16, 21)),
+])
+def test_eye_farthest_from_the_ends_in_both_orders(eyes, chosen):
+    table = coarse_map(eyes)
+    eye = scan_map.coarse(table)
+    assert (eye.tap_left, eye.tap_right) == chosen
+
+
+@pytest.mark.parametrize("eyes, chosen", [
+    ([(0, 7), (12, 16)], (0, 7)),
+    ([(14, 18), (24, 31)], (24, 31)),
+])
+def test_an_eye_two_taps_short_is_no_candidate(eyes, chosen):
+    eye = scan_map.coarse(coarse_map(eyes))
+    assert (eye.tap_left, eye.tap_right) == chosen
+
+
+def test_closed_fine_windows_fall_back_to_the_coarse_centre():
+    table = coarse_map([(10, 17)])
+    centre = scan_map.centre(table)
+    assert centre.fine_missing
+    assert centre.strobe == 4 * (10 + 17)
+    assert centre.vref == 30
+
+
+def test_windows_clamp_at_the_ends_of_the_range():
+    eye = scan_map.coarse(coarse_map([(0, 1), (30, 31)]))
+    assert eye.left_window == 0
+    eye = scan_map.coarse(coarse_map([(31, 31)]))
+    assert eye.right_window == 240
+
+
+# ---------------------------------------------------------------- no eye and garbage
+def test_no_open_point_has_no_centre():
+    assert scan_map.centre(coarse_map([])) is None
+
+
+@pytest.mark.parametrize("table", [
+    [],
+    [[0] * COLUMNS] * (ROWS - 1),
+    [[0] * (COLUMNS - 1)] * ROWS,
+    [[None] * COLUMNS] * ROWS,
+    [[-1] * COLUMNS] * ROWS,
+    [[True] * COLUMNS] * ROWS,
+    [["0"] * COLUMNS] * ROWS,
+])
+def test_garbled_maps_raise(table):
+    with pytest.raises(scan_map.MapError):
+        scan_map.centre(table)
