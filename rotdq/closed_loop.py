@@ -438,11 +438,15 @@ class ClosedLoop:
 
 
 def map_by_code(rows, left_window, right_window, fine):
-    """Error counts as [Vref code][strobe code], None where not scanned."""
+    """Error counts as [Vref code][strobe code], None where not scanned.
+
+    Coarse taps lie at strobe code 8 x tap on even Vref codes and half a tap
+    later on odd ones.
+    """
     table = [[None] * 256 for _ in range(MAP_ROWS)]
     for vref, row in enumerate(rows):
         for tap in range(COARSE_TAPS):
-            table[vref][8 * tap] = row[tap]
+            table[vref][8 * tap + 4 * (vref & 1)] = row[tap]
         if fine:
             for index in range(FINE_CODES):
                 table[vref][left_window + index] = row[COARSE_TAPS + index]

@@ -4,13 +4,15 @@
 """Reference of the scan module's analysis, run on a map read from the logic.
 
 A map is 64 rows (Vref codes) of 64 error counts: the 32 coarse taps (strobe
-code 8 x tap), then 16 fine codes from the left window's first code and 16
-from the right window's. A point is open when its count is zero.
+code 8 x tap, half a tap later on odd Vref codes), then 16 fine codes from
+the left window's first code and 16 from the right window's. A point is open
+when its count is zero.
 
 coarse() finds the largest open rectangle over Vref rows and coarse taps,
 the eye run it lies in among the runs at most one tap shorter, the one
 whose centre is farthest from the ends of the range, and the codes per UI
-from the spacing of the runs that touch neither end. fine() finds the
+from the spacing of the eyes in the two middle rows of the rectangle (runs
+that touch neither end, at most two taps shorter than the widest there). fine() finds the
 largest rectangle whose left edge lies in the left window and right edge in
 the right window, with every coarse tap between open. Ties keep the first
 rectangle found with rows ascending, as the logic does.
@@ -122,7 +124,7 @@ def coarse(rows, default_codes_per_ui=72):
     if area == 0:
         return None
 
-    chosen, chosen_distance, full = None, -1, []
+    chosen, chosen_distance = None, -1
     for start, end in _runs(acc):
         if end - start + 1 + 1 < length:
             continue
@@ -130,8 +132,16 @@ def coarse(rows, default_codes_per_ui=72):
         distance = centre if centre < 31 else 62 - centre
         if distance > chosen_distance:
             chosen, chosen_distance = (start, end), distance
-        if start != 0 and end != TAPS - 1:
-            full.append(centre)
+
+    # eye spacing from the two middle rows of the rectangle
+    middle = (low + high) // 2
+    if low == high and low != 0:
+        middle -= 1
+    pair = [a and b for a, b in zip(open_bits(rows[middle], 0, TAPS),
+                                    open_bits(rows[middle + 1], 0, TAPS))]
+    widest, _ = longest_run(pair)
+    full = [start + end for start, end in _runs(pair)
+            if start != 0 and end != TAPS - 1 and end - start + 1 + 2 >= widest]
     if len(full) >= 2:
         intervals = len(full) - 1
         codes_per_ui = ((full[-1] - full[0]) * 4 + intervals // 2) // intervals

@@ -4,8 +4,9 @@
 `timescale 1ns / 1ps
 
 // The map holds one saturating error count for each of 64 Vref codes and 64
-// columns: the 32 coarse taps (strobe code 8 x tap), then 16 fine codes about
-// the left edge of the chosen eye and 16 about its right edge.
+// columns: the 32 coarse taps (strobe code 8 x tap, plus 4 on odd Vref
+// codes), then 16 fine codes about the left edge of the chosen eye and 16
+// about its right edge.
 //
 // The largest error-free rectangle is found by a pair search over the Vref
 // rows: for every first row a and last row b the open columns of rows a..b
@@ -74,6 +75,8 @@ module scan #(
     WAIT,
     SEARCH,
     DRAIN,
+    MIDDLE,
+    MIDDLE_RUNS,
     RUNS,
     DIVIDE_SETUP,
     DIVIDE,
@@ -175,6 +178,21 @@ module scan #(
   logic [3:0]  full_runs;
   logic [5:0]  first_centre;
   logic [5:0]  last_centre;
+
+  // middle rows of the best rectangle, for the spacing of the eyes
+  logic [5:0]   middle_row;
+  logic [5:0]   middle_first;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [10:0]  middle_best;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic         middle_second;
+  logic [31:0]  middle_open;
+  logic [191:0] middle_lengths;
+  logic [5:0]   middle_longest;
+  logic [4:0]   middle_start;
+  logic [4:0]   middle_this_start;
+  logic [5:0]   middle_length;
+  logic [5:0]   middle_centre;
   logic [8:0]  dividend;
   logic [3:0]  divisor;
   logic [7:0]  quotient;
@@ -195,20 +213,32 @@ module scan #(
   assign distance_product = {8'd0, codes_per_ui} * {8'd0, probe_fraction} + 16'd128;
   assign intervals        = full_runs - 4'd1;
 
-  assign map_row = (state == SEARCH) ? last_row : read_index[11:6];
+  assign middle_first      = 6'(({1'b0, best_low} + {1'b0, best_high}) >> 1);
+  assign middle_best       = longest_run(middle_lengths);
+  assign middle_this_start = (position == 5'd0 || !middle_open[position - 1'b1]) ? position
+                                                                                : middle_start;
+  assign middle_length     = {1'b0, position} - {1'b0, middle_this_start} + 6'd1;
+  assign middle_centre     = {1'b0, middle_this_start} + {1'b0, position};
+
+  assign map_row = (state == SEARCH) ? last_row
+                 : (state == MIDDLE) ? middle_row + {5'd0, middle_second}
+                 :                     read_index[11:6];
   assign busy    = (state != IDLE);
 
   // ---------------------------------------------------------------- point code
   // Rows run up on even Vref codes and down on odd ones, so the strobe never
   // walks back across the range between rows. A coarse row is one command
   // of 32 taps, a fine row two commands of 16 codes, one for each window.
+  // Odd rows sample each tap half a tap later, at code 8 x tap + 4, so a
+  // crossing narrower than a tap still closes every rectangle two rows high;
+  // sampled at one code only, two eyes one UI apart could merge into one.
   logic [4:0] sweep;
   logic [3:0] offset;
 
   assign sweep  = row[0] ? 5'd31 - column : column;
   assign offset = sweep[3:0];
 
-  assign command_code  = !fine     ? {sweep, 3'd0}
+  assign command_code  = !fine     ? {sweep, row[0], 2'd0}
                        : !sweep[4] ? left_window + {4'd0, offset}
                        :             right_window + {4'd0, offset};
   assign command_step  = !fine ? (row[0] ? 8'hF8 : 8'h08) : (row[0] ? 8'hFF : 8'h01);
@@ -374,6 +404,12 @@ module scan #(
       full_runs       <= '0;
       first_centre    <= '0;
       last_centre     <= '0;
+      middle_row      <= '0;
+      middle_second   <= 1'b0;
+      middle_open     <= '0;
+      middle_lengths  <= '0;
+      middle_longest  <= '0;
+      middle_start    <= '0;
       dividend        <= '0;
       divisor         <= '0;
       quotient        <= '0;
@@ -497,51 +533,81 @@ module scan #(
           DRAIN: begin
             drain <= drain + 1'b1;
             if (drain == 3'(PIPELINE)) begin
-              if (!fine) begin
-                state           <= RUNS;
-                position        <= '0;
-                chosen          <= 1'b0;
-                chosen_distance <= '0;
-                full_runs       <= '0;
-              end else begin
+              if (fine) begin
                 state <= RESULT;
+              end else if (best_area == '0) begin
+                state   <= IDLE;
+                stage   <= STAGE_IDLE;
+                no_open <= 1'b1;
+                done    <= 1'b1;
+              end else begin
+                state         <= MIDDLE;
+                middle_row    <= (best_low == best_high && best_low != '0) ? best_low - 1'b1
+                                                                          : middle_first;
+                middle_second <= 1'b0;
+                middle_open   <= '1;
               end
+            end
+          end
+
+          // ------------------------------------------------ eye spacing
+          // The two middle rows of the best rectangle, one sampled on each
+          // half of the taps, show every eye at about its widest, so the
+          // eyes' spacing is read there rather than in rows that noise at
+          // the ends of the Vref range may have cut.
+          MIDDLE: begin
+            middle_open   <= middle_open & row_open[31:0];
+            middle_second <= 1'b1;
+            if (middle_second) begin
+              state    <= MIDDLE_RUNS;
+              position <= '0;
+            end
+          end
+
+          MIDDLE_RUNS: begin
+            position <= position + 1'b1;
+            if (position == 5'd0) middle_lengths <= run_lengths(middle_open);
+            if (position == 5'd1) begin
+              middle_longest  <= middle_best[10:5];
+              state           <= RUNS;
+              position        <= '0;
+              chosen          <= 1'b0;
+              chosen_distance <= '0;
+              full_runs       <= '0;
             end
           end
 
           // ------------------------------------------------ eye choice
           // Among the runs of the best rows that are at most one tap shorter
           // than the longest, the one whose centre lies farthest from the
-          // ends of the range is chosen. Runs that touch neither end give
-          // the spacing of the eyes, one UI.
+          // ends of the range is chosen. In the middle rows, the runs that
+          // touch neither end and are at most two taps shorter than the
+          // longest there give the spacing of the eyes, one UI.
           RUNS: begin
-            if (best_area == '0) begin
-              state   <= IDLE;
-              stage   <= STAGE_IDLE;
-              no_open <= 1'b1;
-              done    <= 1'b1;
-            end else begin
-              position <= position + 1'b1;
-              if (best_open[position] && (position == 5'd0 || !best_open[position - 1'b1])) begin
-                run_start <= position;
-              end
-              if (best_open[position] && (position == 5'd31 || !best_open[position + 1'b1])) begin
-                if (run_length + 6'd1 >= best_length) begin
-                  if (!chosen || run_distance > chosen_distance) begin
-                    chosen          <= 1'b1;
-                    chosen_distance <= run_distance;
-                    tap_left        <= this_start;
-                    tap_right       <= position;
-                  end
-                  if (this_start != 5'd0 && position != 5'd31) begin
-                    if (full_runs == '0) first_centre <= run_centre;
-                    last_centre <= run_centre;
-                    full_runs   <= full_runs + 1'b1;
-                  end
+            position <= position + 1'b1;
+            if (best_open[position] && (position == 5'd0 || !best_open[position - 1'b1])) begin
+              run_start <= position;
+            end
+            if (best_open[position] && (position == 5'd31 || !best_open[position + 1'b1])) begin
+              if (run_length + 6'd1 >= best_length) begin
+                if (!chosen || run_distance > chosen_distance) begin
+                  chosen          <= 1'b1;
+                  chosen_distance <= run_distance;
+                  tap_left        <= this_start;
+                  tap_right       <= position;
                 end
               end
-              if (position == 5'd31) state <= DIVIDE_SETUP;
             end
+            if (middle_open[position] && (position == 5'd0 || !middle_open[position - 1'b1])) begin
+              middle_start <= position;
+            end
+            if (middle_open[position] && position != 5'd31 && !middle_open[position + 1'b1]
+                && middle_this_start != 5'd0 && middle_length + 6'd2 >= middle_longest) begin
+              if (full_runs == '0) first_centre <= middle_centre;
+              last_centre <= middle_centre;
+              full_runs   <= full_runs + 1'b1;
+            end
+            if (position == 5'd31) state <= DIVIDE_SETUP;
           end
 
           DIVIDE_SETUP: begin

@@ -99,12 +99,12 @@ def test_unknown_bits(value, unknown):
 def test_map_by_code_places_coarse_and_fine_columns():
     rows = [[row * 100 + column for column in range(64)] for row in range(64)]
     table = closed_loop.map_by_code(rows, left_window=70, right_window=140, fine=True)
-    assert table[3][8 * 5] == 305
+    assert table[3][8 * 5 + 4] == 305 and table[4][8 * 5] == 405
     assert table[3][70] == 332 and table[3][85] == 347
     assert table[3][140] == 348 and table[3][155] == 363
     assert table[3][1] is None
     coarse = closed_loop.map_by_code(rows, left_window=70, right_window=140, fine=False)
-    assert coarse[3][70] is None and coarse[3][72] == 309
+    assert coarse[3][70] is None and coarse[3][76] == 309
 
 
 # ---------------------------------------------------------------- results files

@@ -63,6 +63,15 @@ def test_codes_per_ui_from_the_full_runs():
     assert eye.codes_per_ui == ((22 + 27) - (2 + 7)) * 4 // 2
 
 
+def test_codes_per_ui_from_the_middle_rows_when_an_eye_is_cut():
+    table = coarse_map([(3, 9), (13, 19), (23, 29)], rows=range(10, 51))
+    table[12][15] = CLOSED
+    eye = scan_map.coarse(table)
+    assert (eye.low, eye.high, eye.tap_left, eye.tap_right) == (10, 50, 3, 9)
+    assert not eye.ui_default
+    assert eye.codes_per_ui == ((23 + 29) - (3 + 9)) * 4 // 2
+
+
 @pytest.mark.parametrize("eyes, chosen", [
     ([(0, 6), (10, 15), (20, 25)], (10, 15)),
     ([(6, 11), (16, 21), (25, 31)], (16, 21)),

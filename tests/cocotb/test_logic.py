@@ -71,6 +71,18 @@ async def trained(dut, corner, phase_ps=0.0):
     return loop, result
 
 
+async def trained_point(dut, corner, phase_ps):
+    """A closed loop at the trained point of an earlier scan, or a new scan."""
+    result = _trained.get((corner, phase_ps))
+    if result is None:
+        return await trained(dut, corner, phase_ps)
+    loop, _ = await started(dut, corner, strobe_phase_ps=phase_ps)
+    scan = result["scan"]
+    await loop.train(enables=ENABLE_ZQ | ENABLE_ALIGN, limit=SHORT_LIMIT,
+                     preset=(scan["vref"], result["codes"]["strobe"], scan["distance"]))
+    return loop, result
+
+
 def majority(compare, pu_code, pd_code, swap, which):
     votes = sum(compare(pu_code, pd_code, swap)[which] for _ in range(ZQ_SAMPLES))
     return votes * 2 > ZQ_SAMPLES
@@ -227,7 +239,7 @@ async def scan_without_open_point(dut):
 @cocotb.parametrize(phase_ps=PHASES_PS)
 async def alignment_at_every_slip(dut, phase_ps):
     """One scan a strobe phase, then alignment from the trained point at 32 latencies."""
-    loop, result = await trained(dut, "tt", phase_ps)
+    loop, result = await trained_point(dut, "tt", phase_ps)
     scan = result["scan"]
     slips = []
     for latency in LATENCIES:
