@@ -10,8 +10,9 @@ import cocotb
 from cocotb.triggers import Timer
 
 from rotdq import closed_loop, model, scan_map
-from rotdq.closed_loop import (ENABLE_ALIGN, ENABLE_ZQ, PRESET, RECENTRE, RECENTRE_MOVES,
-                               ClosedLoop, SharedLane)
+from rotdq.closed_loop import (ALIGN_LIMIT, ENABLE_ALIGN, ENABLE_ALL, ENABLE_RECENTRE,
+                               ENABLE_ZQ, RECENTRE, RECENTRE_LIMIT, RECENTRE_MOVES, SCAN_LIMIT,
+                               ZQ_LIMIT, ClosedLoop, SharedLane)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -20,8 +21,6 @@ PHASES_PS = (0.0, 125.0, 250.0, 375.0)
 
 SEED = 7
 ZQ_STEP_LIMIT = 128
-ZQ_PHASES = 4
-ZQ_LIMIT = ZQ_PHASES * (ZQ_STEP_LIMIT + 8)
 ZQ_SAMPLES = 15
 SHORT_LIMIT = 20_000        # core cycles for a training without the scan
 ALIGN_WORDS = 160           # core words compared after each alignment
@@ -300,6 +299,34 @@ async def recentring_under_drift(dut):
     assert not any(flags[name] for name in ("pass_skipped", "pass_overrun", "recentre_limit",
                                             "align_lost", "zq_timeout", "zq_limit"))
     assert margins.timing_ui >= 0.2, margins
+
+
+# ---------------------------------------------------------------- time-outs
+@cocotb.test()
+async def every_phase_times_out(dut):
+    """Each phase ends at its own limit with its flag, and the run goes on."""
+    loop, _ = await started(dut)
+    await loop.write(ZQ_LIMIT, 40)
+    await loop.write(SCAN_LIMIT, 3000)
+    await loop.write(ALIGN_LIMIT, 8)
+    result = await loop.train(enables=ENABLE_ALL, limit=SHORT_LIMIT)
+    flags = result["status"]["flags"]
+    record("every_phase_times_out", flags=flags, codes=result["codes"])
+    assert flags["zq_limit"] and flags["scan_limit"] and flags["align_limit"], flags
+    assert not flags["scan_no_open"] and not flags["zq_timeout"]
+    assert (result["codes"]["vref"], result["codes"]["strobe"]) == (32, 128)
+    assert result["status"]["phase"] == closed_loop.PHASE_NORMAL
+
+    # re-centring reports once a burst period, so a shorter limit must trip
+    await loop.write(ALIGN_LIMIT, 4096)
+    await loop.write(RECENTRE_LIMIT, 300)
+    result = await loop.train(enables=ENABLE_ALIGN | ENABLE_RECENTRE, limit=SHORT_LIMIT,
+                              preset=(30, 118, 20))
+    await Timer(1200 * closed_loop.CORE_PERIOD_PS, unit="ps")
+    flags = (await loop.status())["flags"]
+    loop.stop()
+    assert result["status"]["trained"]
+    assert flags["recentre_limit"] and not flags["align_limit"], flags
 
 
 # ---------------------------------------------------------------- strobe seams
