@@ -126,3 +126,90 @@ The failures below were in benches, not in circuits.
        small loss term.
      - The branches are fitted to the loss alone and the real part is
        restored at 1 GHz.
+
+3 Logic
+-------
+
+Each failure below was met in the gear bench, the scan bench or the logic
+bench closed around the model, or in the tools that read the logic. The
+entry gives the cause and the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Cause
+     - Fix
+   * - rx_gear
+     - The first idle word after the marker run was taken as the start of
+       data, so idle words between the markers and the data, or a core
+       pause between runs, were delivered as data (0x5A3C reached the core
+       in the idle-gap gear cases).
+     - Every data run opens with the start word 0xA5C3, which differs from
+       the idle pattern and every rotation of the marker; rx_gear waits for
+       it after the markers and after every run, and a run once opened is
+       always completed by tx_gear.
+   * - tx_gear
+     - The training pattern and the core's words shared one input, chosen by
+       the mode. On the cycle the trainer left pattern mode, ready was still
+       high and one core word was sent as pattern, so the first word after
+       alignment was lost.
+     - The pattern has its own input and its own ready, both chosen by the
+       registered word plan.
+   * - scan
+     - The strobe code of a coarse point was the tap itself. A crossing
+       narrower than a tap (fast corner) fell between taps in some rows, and
+       two eyes one UI apart merged into one rectangle.
+     - Odd Vref rows sample each tap half a tap later, so every rectangle
+       two rows high sees the crossing.
+   * - scan
+     - The spacing of the eyes was read from the best rectangle's rows, where
+       noise at the ends of the Vref range had cut the neighbouring eyes, so
+       the codes per UI fell back to the default at the fast corner.
+     - The spacing is read from the two middle rows of the rectangle.
+   * - scan
+     - Yosys stopped at the reset loop of the 4096-entry map (unroll limit).
+     - The map has no reset; every entry that a search reads is written by
+       the same scan first.
+   * - scan, probe
+     - One core command and answer for every scan point cost 15 words a
+       point through four synchronisers.
+     - A command asks for a row of points; the probe walks and counts them
+       in turn and answers each (11 words a point).
+
+4 Logic benches
+---------------
+
+The failures below were in the logic benches and their harness.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Bench
+     - Cause
+     - Fix
+   * - logic
+     - Icarus spent 0.7 ms a byte cycle on loops in combinational blocks (the
+       PRBS checker's mismatch count, the marker windows, the run lengths
+       computed on every clock).
+     - Whole-word expressions, generated comparators and a stage enable
+       (0.12 ms).
+   * - logic
+     - Python clocks and six port reads a cycle cost more than the logic's
+       own simulation.
+     - The bench top runs the clocks and packs the lane and core ports into
+       one vector each.
+   * - logic
+     - The model built a decision table for every Vref code of the scan, 19
+       ms each.
+     - The harness shares one table between the Vref codes of a strobe
+       code and sets each code's threshold.
+   * - logic
+     - cocotb's result count counts skipped cases as cases.
+     - The bench counts its own results and leaves skipped cases out.
+   * - logic
+     - The alignment case counted words that the core sent before the
+       marker run, which are lost by design when the lane changes.
+     - The core's stream starts on the entry into normal operation.

@@ -5,14 +5,12 @@
 
 Runs tests/cocotb/test_logic.py under Verilator (every case but the reset
 case, which needs four-state values) and under Icarus (the reset case, the
-ZQ cases, the scan without an open point, the time-outs, the seam walk, and training and
-alignment at the typical corner and strobe phase 0). Prints the cases run
-and failed over both simulators, the unknown output bits after reset under
-Icarus, and the CPU time.
+ZQ cases, the scan without an open point, the time-outs, the seam walk, and
+training and alignment at the typical corner and strobe phase 0). Prints
+the cases run and failed over both simulators, the unknown output bits after
+reset under Icarus, and the CPU time.
 """
 import json
-import os
-import pathlib
 import sys
 
 from cocotb_tools.runner import get_runner
@@ -24,8 +22,9 @@ MODULE = "test_logic"
 PARAMETERS = {"DATA_WORDS": training.DATA_WORDS, "IDLE_WORDS": training.IDLE_WORDS}
 SELECTION = {
     "verilator": r"^(?!.*reset_outputs_known).*$",
-    "icarus": r".*(reset_outputs_known|zq_|scan_without_open_point|strobe_across_every_seam|every_phase"
-              r"|scan_and_centre/corner=tt$|alignment_at_every_slip/phase_ps=0\.0$).*",
+    "icarus": r".*(reset_outputs_known|zq_|scan_without_open_point|every_phase"
+              r"|strobe_across_every_seam|scan_and_centre/corner=tt$"
+              r"|alignment_at_every_slip/phase_ps=0\.0$).*",
 }
 
 
