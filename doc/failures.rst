@@ -173,10 +173,10 @@ entry gives the cause and the fix.
      - The map has no reset; every entry that a search reads is written by
        the same scan first.
    * - scan, probe
-     - One core command and answer for every scan point cost 15 words a
+     - One core command and answer for every scan point cost about 15 words a
        point through four synchronisers.
      - A command asks for a row of points; the probe walks and counts them
-       in turn and answers each (11 words a point).
+       in turn and answers each (about 10 words a point).
 
 4 Logic benches
 ---------------
