@@ -498,6 +498,13 @@ module trainer #(
               termination_code <= pending_termination;
               codes_applied    <= timing_pass;
             end
+
+            // without periodic ZQ a pass is the re-centring alone
+            if (burst_rise && !enable_periodic_zq && !timing_pass) begin
+              timing_pass   <= 1'b1;
+              codes_applied <= 1'b1;
+              pass_cycles   <= '0;
+            end
           end
 
           default: ;
