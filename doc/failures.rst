@@ -168,6 +168,14 @@ entry gives the cause and the fix.
        noise at the ends of the Vref range had cut the neighbouring eyes, so
        the codes per UI fell back to the default at the fast corner.
      - The spacing is read from the two middle rows of the rectangle.
+   * - probe
+     - With the probe at 0.27 UI (69/256) the drift case at the typical
+       corner ended with 0.199 UI of timing margin, because 32 bits of idle
+       pattern show errors only once the model's worst patterns have closed
+       the eye further.
+     - The probe distance is 80/256 UI. The drift case ends at 0.240 UI, and
+       10^6-bit drift runs on the synthetic parameter sets keep at least
+       0.22 UI at every corner.
    * - scan
      - Yosys stopped at the reset loop of the 4096-entry map (unroll limit).
      - The map has no reset; every entry that a search reads is written by

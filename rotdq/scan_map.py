@@ -182,7 +182,7 @@ def fine(rows, eye):
     return best
 
 
-def centre(rows, probe_fraction=69, default_codes_per_ui=72):
+def centre(rows, probe_fraction=80, default_codes_per_ui=72):
     """Trained point of a whole map: Vref, strobe and probe distance codes."""
     eye = coarse(rows, default_codes_per_ui)
     if eye is None:

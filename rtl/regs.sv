@@ -6,9 +6,14 @@
 // A read returns its data on the core_clk edge after bus_read, and a read of
 // SCAN_DATA advances SCAN_INDEX by one. Writes to read-only addresses and
 // accesses to unmapped addresses are ignored and read as zero.
+//
+// The probe distance is 80/256 UI: 0.2 UI of margin, guards for jitter at
+// 1e-12, one code and the drift between bursts (about 0.27 UI together), and
+// about 0.05 UI more because the idle pattern, counted over 32 bits, shows
+// errors only once the eye's worst patterns have closed further than that.
 module regs #(
   parameter logic [15:0] VREF_SETTLE_CYCLES    = 16'd64,
-  parameter logic [7:0]  PROBE_FRACTION        = 8'd69,
+  parameter logic [7:0]  PROBE_FRACTION        = 8'd80,
   parameter logic [7:0]  DEFAULT_CODES_PER_UI  = 8'd72,
   parameter logic [5:0]  RESET_VREF            = 6'd32,
   parameter logic [7:0]  RESET_STROBE          = 8'd128,

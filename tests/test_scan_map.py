@@ -43,7 +43,7 @@ def test_single_eye_rectangle_and_fine_edges():
 
     centre = scan_map.centre(table)
     assert (centre.vref, centre.strobe) == (30, 108)
-    assert centre.distance == (72 * 69 + 128) >> 8
+    assert centre.distance == (72 * 80 + 128) >> 8 == 23
     assert not centre.fine_missing
 
 
