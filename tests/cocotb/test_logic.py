@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_logic.py     lane logic closed around the bit-by-bit model
 # ------------------------------------------------------------------------------
+import copy
 import json
 import os
 import pathlib
@@ -22,6 +23,7 @@ PHASES_PS = (0.0, 125.0, 250.0, 375.0)
 SEED = 7
 ZQ_STEP_LIMIT = 128
 ZQ_SAMPLES = 15
+ZQ_OFFSET_SIGMA_V = 4e-3    # the plan's offset target of the StrongARM comparators
 SHORT_LIMIT = 20_000        # core cycles for a training without the scan
 ALIGN_WORDS = 160           # core words compared after each alignment
 LATENCIES = range(32)
@@ -159,6 +161,52 @@ async def zq_converges(dut, corner):
            driver=codes["driver"], expected_termination=termination, expected_driver=driver)
     assert abs(codes["termination"] - termination) <= 1.0, (codes, termination)
     assert abs(codes["driver"] - driver) <= 1.0, (codes, driver)
+
+
+def offset_comparator(lane, offset_v):
+    """The lane's ZQ comparators with offset_v more input offset.
+
+    The offset lowers the straight trip and raises the swapped one, as the
+    swap switches exchange the comparator's inputs.
+    """
+    from rotdq import zq
+    replicas = zq.Replicas(copy.deepcopy(lane.parameters.zq))
+    for condition in replicas.conditions:
+        for comparator in ("pu", "pd"):
+            condition["trips"][comparator]["straight"] -= offset_v
+            condition["trips"][comparator]["swapped"] += offset_v
+
+    def compare(pu_code, pd_code, swap):
+        return replicas.compare(pu_code, pd_code, swap, lane.rng, lane.temperature, lane.vddq)
+    return compare
+
+
+# Calibration tracks from the codes it holds, so each order starts the
+# second offset from the first one's result.
+@cocotb.test()
+@cocotb.parametrize(order=[(3, -3), (-3, 3)])
+async def zq_comparator_offset(dut, order):
+    """Offsets of plus and minus 3 sigma in either order leave the codes within a code."""
+    loop, _ = await started(dut)
+    straight_shift = []
+    results = []
+    for sigmas in order:
+        compare = offset_comparator(loop.lane, sigmas * ZQ_OFFSET_SIGMA_V)
+        loop.comparator = compare
+        result = await loop.train(enables=ENABLE_ZQ, limit=SHORT_LIMIT)
+        assert not result["status"]["flags"]["zq_timeout"]
+        results.append(result["codes"])
+        straight_shift.append(trip(compare, 0, 0) - trip(loop.lane.zq_compare, 0, 0))
+    loop.stop()
+    termination, driver = expected_codes("tt", results[-1]["termination"])
+    record("zq_comparator_offset", order=order, codes=results, straight_shift=straight_shift,
+           expected_termination=termination, expected_driver=driver)
+
+    # the offset moves a straight trip by codes, the mean by at most one
+    assert min(abs(shift) for shift in straight_shift) >= 2, straight_shift
+    for codes in results:
+        assert abs(codes["termination"] - termination) <= 1.0, (codes, termination)
+        assert abs(codes["driver"] - driver) <= 1.0, (codes, driver)
 
 
 # A comparator that never toggles must end each phase after STEP_LIMIT
