@@ -72,7 +72,7 @@ MAP_ROWS      = 64
 MAP_COLUMNS   = 64
 COARSE_TAPS   = 32
 FINE_CODES    = 16
-TRAIN_LIMIT   = 400_000      # core cycles for a whole training
+TRAIN_LIMIT   = 600_000      # core cycles, beyond the sum of the logic's own limits
 OUTPUT_PORTS  = ("core_view", "link_up", "bus_read_data", "lane_view",
                  "zq_cmp_clk", "zq_swap", "zq_pu_code", "zq_pd_code")
 

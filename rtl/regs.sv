@@ -18,7 +18,7 @@ module regs #(
   parameter logic [5:0]  RESET_VREF            = 6'd32,
   parameter logic [7:0]  RESET_STROBE          = 8'd128,
   parameter logic [23:0] ZQ_LIMIT_CYCLES       = 24'd16384,
-  parameter logic [23:0] SCAN_LIMIT_CYCLES     = 24'd4194304,
+  parameter logic [23:0] SCAN_LIMIT_CYCLES     = 24'd262144,
   parameter logic [23:0] ALIGN_LIMIT_CYCLES    = 24'd4096,
   parameter logic [23:0] RECENTRE_LIMIT_CYCLES = 24'd8192,
   parameter logic [15:0] ZQ_DELAY_CYCLES       = 16'd768,

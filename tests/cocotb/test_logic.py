@@ -11,9 +11,9 @@ import cocotb
 from cocotb.triggers import Timer
 
 from rotdq import closed_loop, model, scan_map
-from rotdq.closed_loop import (ALIGN_LIMIT, ENABLE_ALIGN, ENABLE_ALL, ENABLE_RECENTRE,
-                               ENABLE_ZQ, RECENTRE, RECENTRE_LIMIT, RECENTRE_MOVES, SCAN_LIMIT,
-                               ZQ_LIMIT, ClosedLoop, SharedLane)
+from rotdq.closed_loop import (ALIGN_LIMIT, ENABLE_ALIGN, ENABLE_ALL, ENABLE_PERIODIC_ZQ,
+                               ENABLE_RECENTRE, ENABLE_ZQ, RECENTRE, RECENTRE_LIMIT,
+                               RECENTRE_MOVES, SCAN_LIMIT, ZQ_LIMIT, ClosedLoop, SharedLane)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -47,6 +47,16 @@ def parameters(corner):
     return _parameters[corner]
 
 
+def enables(corner):
+    """Every phase, less ZQ where the parameters hold no ZQ characterisation.
+
+    The ZQ cases still use the model's comparators and fail without one.
+    """
+    if parameters(corner).zq:
+        return ENABLE_ALL
+    return ENABLE_ALL & ~(ENABLE_ZQ | ENABLE_PERIODIC_ZQ)
+
+
 def record(case, **figures):
     """Append a case's figures to the bench's results file."""
     path = os.environ.get("ROTDQ_LOGIC_RESULTS")
@@ -65,7 +75,7 @@ async def started(dut, corner="tt", **options):
 async def trained(dut, corner, phase_ps=0.0):
     """A closed loop trained from reset, and its results and map."""
     loop, _ = await started(dut, corner, strobe_phase_ps=phase_ps)
-    result = await loop.train()
+    result = await loop.train(enables=enables(corner))
     result["map"] = await loop.read_map()
     loop.check()
     _trained[(corner, phase_ps)] = result
@@ -79,7 +89,7 @@ async def trained_point(dut, corner, phase_ps):
         return await trained(dut, corner, phase_ps)
     loop, _ = await started(dut, corner, strobe_phase_ps=phase_ps)
     scan = result["scan"]
-    await loop.train(enables=ENABLE_ZQ | ENABLE_ALIGN, limit=SHORT_LIMIT,
+    await loop.train(enables=enables(corner) & (ENABLE_ZQ | ENABLE_ALIGN), limit=SHORT_LIMIT,
                      preset=(scan["vref"], result["codes"]["strobe"], scan["distance"]))
     return loop, result
 
@@ -268,7 +278,7 @@ async def scan_without_open_point(dut):
     loop, _ = await started(dut)
     noise = random.Random(SEED)
     loop.rx_override = lambda byte: noise.getrandbits(8)
-    result = await loop.train()
+    result = await loop.train(enables=enables("tt"))
     loop.stop()
     flags = result["status"]["flags"]
     record("scan_without_open_point", flags=flags, codes=result["codes"])
@@ -322,7 +332,7 @@ async def recentring_under_drift(dut):
     loop, _ = await started(dut, corner)
     loop.lane.set_conditions(temperature=DRIFT_TEMPERATURE[0], vddq=start_v)
     loop.on_phase = streamer(loop, random.Random(SEED))
-    result = await loop.train()
+    result = await loop.train(enables=enables(corner))
     assert result["status"]["trained"]
     settings = {"bits": DRIFT_BITS, "seed": SEED, "temperature": DRIFT_TEMPERATURE,
                 "vddq_start": start_v, "vddq_end": end_v,
@@ -354,6 +364,7 @@ async def recentring_under_drift(dut):
 async def every_phase_times_out(dut):
     """Each phase ends at its own limit with its flag, and the run goes on."""
     loop, _ = await started(dut)
+    loop.comparator = lambda pu_code, pd_code, swap: (0, 0)
     await loop.write(ZQ_LIMIT, 40)
     await loop.write(SCAN_LIMIT, 3000)
     await loop.write(ALIGN_LIMIT, 8)
