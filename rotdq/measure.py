@@ -214,7 +214,7 @@ def eye_width(time, signal, level, ui, t0, bits):
         raise MeasureError(f"the waveform holds {max(stop - first, 0)} bits with room "
                            f"half a UI either side, and both values are needed")
 
-    times, directions = crossings(time, signal, level)
+    times, _ = crossings(time, signal, level)
     difference = signal - level
     open_phases = [(-ui / 2, 3 * ui / 2)]
     for index in range(first, stop):
