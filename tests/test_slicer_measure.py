@@ -1,0 +1,258 @@
+# ------------------------------------------------------------------------------
+# test_slicer_measure.py     known-answer tests of the slicer bench figures
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from rotdq.measure import MeasureError
+from rotdq.slicer_measure import (charge, decisions, figures, kickback, main, offset,
+                                  read_steps, worst_resolution)
+
+PS     = 1e-12
+NS     = 1e-9
+VDD    = 1.2
+VREF   = 0.9
+EDGE0  = 0.55 * NS
+STEP   = 0.5 * PS
+
+
+# ---------------------------------------------------------------- signals
+
+def ramp_points(start_level, end_level, settle, ramp=20 * PS):
+    """Breakpoints of a linear ramp that reaches its full logic level (10 %
+    or 90 % of VDD) exactly at settle."""
+    full = 0.9 * VDD if end_level > start_level else 0.1 * VDD
+    share = (full - start_level) / (end_level - start_level)
+    begin = settle - share * ramp
+    return [(begin, start_level), (begin + ramp, end_level)]
+
+
+def waveform(overdrives_mv, q_delays_ps, qb_delays_ps, q_ramp=20 * PS, q_stop=None):
+    """Time base, clock, q, qb, inp and inn for one decision per nanosecond.
+
+    Decision k is taken at EDGE0 + k ns; q and qb reach full level
+    q_delays_ps[k] and qb_delays_ps[k] after it.  q_stop, when given, is
+    where a rising q stalls instead of reaching VDD.
+    """
+    count = len(overdrives_mv)
+    time = np.arange(0, EDGE0 + count * NS + 0.1 * NS, STEP)
+
+    clock_points = [(0, 0.0)]
+    for k in range(count):
+        edge = EDGE0 + k * NS
+        clock_points += [(edge - 10 * PS, 0.0), (edge + 10 * PS, VDD),
+                         (edge + 0.5 * NS - 10 * PS, VDD), (edge + 0.5 * NS + 10 * PS, 0.0)]
+    clock = np.interp(time, *zip(*clock_points))
+
+    difference_points = [(0, overdrives_mv[0] * 1e-3)]
+    for k in range(1, count):
+        change = EDGE0 + k * NS - 0.3 * NS
+        difference_points += [(change, overdrives_mv[k - 1] * 1e-3),
+                              (change + 20 * PS, overdrives_mv[k] * 1e-3)]
+    inn = np.full(time.shape, VREF)
+    inp = VREF + np.interp(time, *zip(*difference_points))
+
+    q_points, qb_points = [(0, 0.0)], [(0, VDD)]
+    level = 0
+    for k, overdrive in enumerate(overdrives_mv):
+        target = 1 if overdrive > 0 else 0
+        if target == level:
+            continue
+        edge = EDGE0 + k * NS
+        high = q_stop if (q_stop is not None and target) else VDD
+        q_points += ramp_points(level * VDD, high if target else 0.0,
+                                edge + q_delays_ps[k] * PS, q_ramp)
+        qb_points += ramp_points((1 - level) * VDD, (1 - target) * VDD,
+                                 edge + qb_delays_ps[k] * PS)
+        level = target
+    q = np.interp(time, *zip(*q_points))
+    qb = np.interp(time, *zip(*qb_points))
+    return time, clock, q, qb, inp, inn
+
+
+SCHEDULE = [50, -5, 5, -5, 5, -50, 5, -5, 50, -50]
+Q_DELAY  = [90, 130, 100, 125, 110, 85, 140, 120, 80, 95]
+QB_DELAY = [95, 115, 120, 110, 105, 90, 105, 135, 85, 90]
+
+
+
+# ---------------------------------------------------------------- decisions
+
+def test_resolution_known_answer():
+    items = decisions(*waveform(SCHEDULE, Q_DELAY, QB_DELAY), VDD)
+    assert len(items) == len(SCHEDULE)
+    assert all(item.correct and item.resolved for item in items)
+    for item, q, qb in zip(items[1:], Q_DELAY[1:], QB_DELAY[1:]):
+        assert item.resolution == pytest.approx(max(q, qb) * PS, abs=0.6 * PS)
+    assert worst_resolution(items, +1, (2.5, 10))[0] == pytest.approx(140 * PS, abs=0.6 * PS)
+    assert worst_resolution(items, -1, (2.5, 10))[0] == pytest.approx(135 * PS, abs=0.6 * PS)
+    assert worst_resolution(items, -1, (25, 100))[0] == pytest.approx(95 * PS, abs=0.6 * PS)
+
+
+def test_overdrive_sign_and_size():
+    items = decisions(*waveform(SCHEDULE, Q_DELAY, QB_DELAY), VDD)
+    for item, mv in zip(items, SCHEDULE):
+        assert item.overdrive == pytest.approx(mv * 1e-3, abs=1e-6)
+
+
+def test_worst_in_both_orders():
+    first = [50, -5, 5, -5, 5]
+    forward = decisions(*waveform(first, [90, 100, 90, 140, 90], [90] * 5), VDD)
+    reverse = decisions(*waveform(first, [90, 140, 90, 100, 90], [90] * 5), VDD)
+    assert worst_resolution(forward, -1, (2.5, 10))[0] == pytest.approx(140 * PS, abs=0.6 * PS)
+    assert worst_resolution(reverse, -1, (2.5, 10))[0] == pytest.approx(140 * PS, abs=0.6 * PS)
+
+
+def test_full_level_not_half_swing():
+    # a 100 ps ramp reaches 90 % 40 ps after it crosses 50 %
+    slow = decisions(*waveform([50, -5, 5], [90, 90, 150], [90, 90, 90], q_ramp=100 * PS), VDD)
+    assert slow[2].resolution == pytest.approx(150 * PS, abs=0.6 * PS)
+
+
+def test_swapped_outputs_fail():
+    time, clock, q, qb, inp, inn = waveform(SCHEDULE, Q_DELAY, QB_DELAY)
+    items = decisions(time, clock, qb, q, inp, inn, VDD)
+    assert not any(item.correct for item in items)
+    assert all(item.resolution == pytest.approx(0.5 * NS) for item in items)
+
+
+def test_swapped_inputs_fail():
+    time, clock, q, qb, inp, inn = waveform(SCHEDULE, Q_DELAY, QB_DELAY)
+    items = decisions(time, clock, q, qb, inn, inp, VDD)
+    assert not any(item.correct for item in items)
+
+
+def test_stalled_output_is_unresolved():
+    items = decisions(*waveform([-50, 5], [90, 100], [90, 100], q_stop=0.85 * VDD), VDD)
+    assert items[1].correct and not items[1].resolved
+    assert items[1].resolution == pytest.approx(0.5 * NS)
+
+
+def test_no_edge_fails():
+    time = np.arange(0, 2 * NS, STEP)
+    flat = np.zeros(time.shape)
+    with pytest.raises(MeasureError):
+        decisions(time, flat, flat, flat + VDD, flat + 1.0, flat + VREF, VDD)
+
+
+def test_missing_class_fails():
+    items = decisions(*waveform([50, -50, 50], [90] * 3, [90] * 3), VDD)
+    with pytest.raises(MeasureError):
+        worst_resolution(items, +1, (2.5, 10))
+
+
+# ---------------------------------------------------------------- kickback and charge
+
+def test_kickback_known_answer():
+    time = np.arange(0, 2 * NS, STEP)
+    signal = np.full(time.shape, VREF)
+    bump = (time > 1.05 * NS) & (time < 1.1 * NS)
+    signal[bump] -= 2e-3
+    assert kickback(time, signal, [1.0 * NS]) == pytest.approx(2e-3)
+    assert kickback(time, signal, [0.5 * NS]) == pytest.approx(0.0)
+
+
+def test_charge_known_answer():
+    time = np.arange(0, 3 * NS, STEP)
+    current = np.where((time >= 1 * NS) & (time < 2 * NS), 1e-3, 0.0)
+    assert charge(time, current, 0.5 * NS, 2.5 * NS) == pytest.approx(1e-12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        charge(time, current, 0.5 * NS, 5 * NS)
+
+
+# ---------------------------------------------------------------- offset
+
+def bisection(trip, steps=9, half_range=20e-3):
+    low, high, result = -half_range, half_range, []
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        decision = int(middle > trip)
+        result.append((middle, decision))
+        if decision:
+            high = middle
+        else:
+            low = middle
+    return result
+
+
+@pytest.mark.parametrize("trip", [3.3e-3, -7.9e-3, 0.0004])
+def test_offset_known_answer(trip):
+    assert offset(bisection(trip)) == pytest.approx(trip, abs=40e-3 / 2 ** 10)
+
+
+def test_offset_rejects_a_step_off_the_middle():
+    steps = bisection(3.3e-3)
+    steps[4] = (steps[4][0] + 1e-4, steps[4][1])
+    with pytest.raises(MeasureError):
+        offset(steps)
+
+
+def test_offset_rejects_a_trip_outside_the_range():
+    with pytest.raises(MeasureError):
+        offset(bisection(25e-3))
+    with pytest.raises(MeasureError):
+        offset(bisection(-25e-3))
+
+
+def test_read_steps(tmp_path):
+    path = tmp_path / "slicer_offset.txt"
+    path.write_text("0 1\n-0.01 0\n-5E-03 1\n")
+    assert read_steps(path) == [(0.0, 1), (-0.01, 0), (-0.005, 1)]
+    path.write_text("0 1\n-0.01 maybe\n")
+    with pytest.raises(MeasureError):
+        read_steps(path)
+    path.write_text("0 1 2\n")
+    with pytest.raises(MeasureError):
+        read_steps(path)
+    with pytest.raises(MeasureError):
+        read_steps(tmp_path / "absent.txt")
+
+
+# ---------------------------------------------------------------- whole bench
+
+def write_bench(folder, q_delays=Q_DELAY):
+    time, clock, q, qb, inp, inn = waveform(SCHEDULE, q_delays, QB_DELAY)
+    supply = np.full(time.shape, -1e-3)
+    probe = np.zeros(time.shape)
+    names = ["time", "v(clk)", "v(q)", "v(qb)", "v(inp)", "v(inn)", "i(Vvdd)",
+             "i(Vprobe)", "v(vdd)"]
+    columns = [time, clock, q, qb, inp, inn, supply, probe, np.full(time.shape, VDD)]
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns))
+    (folder / "slicer_wave.txt").write_text(" ".join(names) + "\n" + rows + "\n")
+    (folder / "slicer_offset.txt").write_text(
+        "\n".join(f"{difference:.6g} {decision}" for difference, decision in bisection(2e-3)))
+
+
+def test_figures_known_answer(tmp_path):
+    write_bench(tmp_path)
+    values = figures(tmp_path)
+    assert values["resolve_pos5_ps"] == pytest.approx(140, abs=0.6)
+    assert values["resolve_neg5_ps"] == pytest.approx(135, abs=0.6)
+    assert values["errors"] == 0
+    assert values["unresolved"] == 0
+    assert values["energy_fj"] == pytest.approx(1e-3 * 1e-9 * VDD * 1e15, rel=1e-3)
+    assert values["offset_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    write_bench(tmp_path)
+    (tmp_path / "slicer_offset.txt").unlink()
+    assert main([str(tmp_path)]) == 1
+    assert "slicer_offset.txt" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_garbled_wave(tmp_path):
+    write_bench(tmp_path)
+    path = tmp_path / "slicer_wave.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    assert main([str(tmp_path)]) == 1
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    write_bench(tmp_path)
+    assert main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "resolve_pos5_ps = 140" in out
+    assert "offset_mv = " in out
