@@ -234,12 +234,16 @@ def figures(folder):
                       columns["v(inp)"], columns["v(inn)"], vdd)
     edges = [item.edge for item in items]
     values = {}
-    for name, sign, bounds in (("resolve_pos5_ps", +1, SMALL_MV),
-                               ("resolve_neg5_ps", -1, SMALL_MV),
-                               ("resolve_pos50_ps", +1, LARGE_MV),
-                               ("resolve_neg50_ps", -1, LARGE_MV)):
-        worst, _ = worst_resolution(items, sign, bounds)
-        values[name] = worst * 1e12
+    for name, sign in (("resolve_pos5_ps", +1), ("resolve_neg5_ps", -1)):
+        values[name] = worst_resolution(items, sign, SMALL_MV)[0] * 1e12
+
+    # The 50 mV figures only inform; a slicer that missed the decision
+    # before one leaves it without a toggle, and the figure is left out.
+    for name, sign in (("resolve_pos50_ps", +1), ("resolve_neg50_ps", -1)):
+        try:
+            values[name] = worst_resolution(items, sign, LARGE_MV)[0] * 1e12
+        except MeasureError as error:
+            print(f"slicer_measure: {name} left out: {error}", file=sys.stderr)
     values["errors"] = sum(not item.correct for item in items)
     values["unresolved"] = sum(not item.resolved for item in items)
     values["decisions"] = len(items)

@@ -250,6 +250,21 @@ def test_main_fails_on_a_garbled_wave(tmp_path):
     assert main([str(tmp_path)]) == 1
 
 
+def test_main_fails_on_a_stuck_output(tmp_path):
+    write_bench(tmp_path)
+    path = tmp_path / "slicer_wave.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    q, qb = names.index("v(q)"), names.index("v(qb)")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        fields[q], fields[qb] = f"{VDD:.12e}", "0"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    assert main([str(tmp_path)]) == 1
+
+
 def test_main_prints_figures(tmp_path, capsys):
     write_bench(tmp_path)
     assert main([str(tmp_path)]) == 0
