@@ -7,9 +7,9 @@
 * At the slow corner Vtn + |Vtp| lies within about 0.1 V of the supply, so a
 * cross-coupled CMOS pair near mid-rail has almost no gain, and a few mV at
 * the comparator input leave its outputs hanging there for hundreds of ps.
-* Two static stages therefore amplify the input about eightfold first, and
-* the comparator regenerates with its PMOS pair while the NMOS input pair
-* still pulls its outputs down.
+* Two static stages therefore amplify the input five- to eightfold first,
+* and the comparator regenerates with its PMOS pair while the NMOS input
+* pair still pulls its outputs down.
 
 .subckt slicer inp inn clk q qb vdd vss
 
@@ -33,8 +33,8 @@ XRT2  qtail  vss    vss    rppd w=1u  l=4u     b=0  m=1
 * ---------------------------------------------------------------- comparator
 * on falls when inp > inn, op when inp < inn. The input pair discharges the
 * outputs directly, one stack less than a StrongARM, and the PMOS pair
-* restores the loser once the winner is low. A cross-coupled NMOS pair was
-* left out because it only deepened the loser's dip.
+* restores the loser once the winner is low. A cross-coupled NMOS pair is
+* left out, since it made every corner slightly slower.
 XM0   tail   clk    vss    vss  sg13_lv_nmos w=22u   l=0.13u  ng=4
 XM1   on     pb_p   tail   vss  sg13_lv_nmos w=5.4u  l=0.13u  ng=2
 XM2   op     pb_n   tail   vss  sg13_lv_nmos w=5.4u  l=0.13u  ng=2
@@ -45,9 +45,8 @@ XM6   op     clk    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u  ng=1
 
 * ---------------------------------------------------------------- SR latch
 * Each output is pulled up straight from the comparator node that falls for
-* it and pulled down through one inverter from the other, so both edges
-* finish within about one gate delay. Weak keepers hold the state while on
-* and op are high.
+* it and pulled down through one inverter from the other node. Weak keepers
+* hold the state while on and op are high.
 XM7   set    on     vss    vss  sg13_lv_nmos w=1u    l=0.13u  ng=1
 XM8   set    on     vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u  ng=1
 XM9   reset  op     vss    vss  sg13_lv_nmos w=1u    l=0.13u  ng=1

@@ -53,8 +53,45 @@ cause and the fix.
      - 5 mV is resolved in 227 ps at typical and not within 500 ps at slow,
        against 150 ps at slow. Offset sigma is about 5.1 mV against 4 mV,
        set mostly by the cross-coupled NMOS.
-     - Open. A preamplifier or another latch is needed; the lane's overdrive
-       is far above 5 mV.
+     - Replaced by a preamplified comparator, as the rows below describe.
+   * - slicer
+     - On the slicer bench, with the lane's data input (60 ohm line, 60 ohm
+       termination and the pad's ESD load) and Vref on its 2 pF hold
+       capacitor, the kickback of the first design gave an offset of
+       -7.9 mV at typical and -5.4 mV at slow, so -5 mV decided as a 1.
+     - Two static preamplifier stages keep clocked charge off both inputs
+       (kickback 0.22 mV on inp and 0.05 mV on inn at typical), and the
+       25 ohm Vref resistor is gone.
+   * - slicer
+     - At slow, Vtn + abs(Vtp) lies within about 0.1 V of the 1.14 V
+       supply, so a cross-coupled CMOS pair near mid-rail has almost no
+       gain. With 5 mV in, the outputs of a resized StrongARM and of a
+       double-tail latch hung near 0.55 V for 200 ps or more.
+     - The preamplifier gives a gain of 5 to 8, and the comparator's input
+       pair discharges its outputs directly while a PMOS pair restores the
+       loser. 5 mV resolves in 131 and 136 ps at typical and in 96 and
+       101 ps at fast (+5 and -5 mV).
+   * - slicer
+     - 5 mV is not resolved within 150 ps at slow: 181 ps at +5 mV and
+       190 ps at -5 mV on the slicer bench, to full logic levels at q and
+       qb.
+     - Open after these attempts at slow on the slicer bench, figures for
+       +5 and -5 mV. A StrongARM with 0.13 um cross-coupled NMOS, a 16 um
+       tail and output drivers taken straight from its outputs gave 337
+       and 293 ps. One preamplifier stage before a StrongARM gave 322 and
+       309 ps. One stage before the present comparator gave 234 and
+       234 ps. Two stages, the present design, give 181 and 190 ps. A
+       6 um second stage, with 2.8 GHz of preamplifier bandwidth against
+       1.7 GHz, gave 205 and 201 ps. Either way the decision is complete
+       long before des8 takes it half a strobe period later.
+   * - slicer
+     - The first stage's common source follows the data, so each slicer
+       returns about 1 % of every data step to Vref through its inn gate,
+       and the hold capacitor keeps it for about 30 ns. Full-swing data
+       moved Vref by 7.9 mV peak to peak at typical in a 20-bit run (7.3 mV
+       with the first design).
+     - Open. The threshold moves by a few mV with the density of recent
+       data.
    * - ser8
      - The kit clock buffer of the bench shortens the clock's high phase by
        10 to 16 ps, and a single 1 in a clock-high slot is 19 to 32 ps
@@ -94,6 +131,22 @@ The failures below were in benches, not in circuits.
    * - slicer
      - ngspice's compose read "0.05 -0.05" as a subtraction.
      - Negative values are written in parentheses.
+   * - slicer
+     - Both slicers return about 2 % of each data step to Vref, so a -5 mV
+       decision after +50 mV saw -4.0 mV at the pins.
+     - The schedule runs twice, and the second pass corrects the line for
+       the error measured at the pins in the first. Every decision then
+       sees its overdrive within 0.05 mV.
+   * - slicer
+     - Vectors made inside the offset bisection were lost at its next
+       transient.
+     - They are made before the first analysis.
+   * - slicer
+     - With the first design a wrong decision before each 50 mV step left
+       no toggling 50 mV decision, and the measurement stopped without a
+       figure.
+     - The 50 mV figures are left out with a note in that case; the 5 mV
+       figures still stop the run.
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
