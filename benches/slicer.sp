@@ -4,9 +4,9 @@ slicer resolution time, offset, kickback and energy
 * ------------------------------------------------------------------------------
 * The slicer under test shares inp and inn with a second slicer clocked on
 * the opposite strobe edge, as in the lane. inp is the far end of a 60 ohm
-* line terminated by 60 ohm to VDDQ, with the pad's ESD load; inn is Vref on
-* its 2 pF hold capacitor. Each q drives a deserialiser flop clocked on the
-* other strobe edge, as in des8.
+* line terminated by 60 ohm to VDDQ, with the pad's ESD load, and inn is
+* Vref on its 2 pF hold capacitor. Each q drives a deserialiser flop clocked
+* on the other strobe edge, as in des8.
 *
 * Decision k is taken at the DUT clock edge near 0.5 ns + k ns, with the
 * overdrive inp - inn below (mV). The data moves 0.3 ns before each edge.
@@ -16,8 +16,8 @@ slicer resolution time, offset, kickback and energy
 *
 * Both slicers' input pairs pull Vref by about 2 % of every data step, and
 * the hold capacitor keeps that for tens of nanoseconds. The schedule is
-* therefore run twice: the first pass measures each decision's error at the
-* pins and the second, which is written out, corrects the line for it.
+* therefore run twice. The first pass measures each decision's error at the
+* pins, and the second, which is written out, corrects the line for it.
 * The offset then comes from a bisection on a DC input difference.
 * rotdq.slicer_measure turns the files written here into figures.
 
