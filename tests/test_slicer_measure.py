@@ -152,6 +152,15 @@ def test_kickback_known_answer():
     assert kickback(time, signal, [0.5 * NS]) == pytest.approx(0.0)
 
 
+@pytest.mark.parametrize("first, second", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_kickback_worst_in_both_orders(first, second):
+    time = np.arange(0, 3 * NS, STEP)
+    signal = np.full(time.shape, VREF)
+    signal[(time > 0.55 * NS) & (time < 0.6 * NS)] += first
+    signal[(time > 1.55 * NS) & (time < 1.6 * NS)] -= second
+    assert kickback(time, signal, [0.5 * NS, 1.5 * NS]) == pytest.approx(3e-3)
+
+
 def test_charge_known_answer():
     time = np.arange(0, 3 * NS, STEP)
     current = np.where((time >= 1 * NS) & (time < 2 * NS), 1e-3, 0.0)
