@@ -63,9 +63,9 @@ cause and the fix.
        (kickback 0.22 mV on inp and 0.05 mV on inn at typical), and the
        25 ohm Vref resistor is gone.
    * - slicer
-     - At slow, Vtn + abs(Vtp) lies within about 0.1 V of the 1.14 V
-       supply, so a cross-coupled CMOS pair near mid-rail has almost no
-       gain. With 5 mV in, the outputs of a resized StrongARM and of a
+     - At slow, the NMOS and PMOS thresholds add up to within about 0.1 V
+       of the 1.14 V supply, so a cross-coupled CMOS pair near mid-rail has
+       almost no gain. With 5 mV in, the outputs of a resized StrongARM and of a
        double-tail latch hung near 0.55 V for 200 ps or more.
      - The preamplifier gives a gain of 5 to 8, and the comparator's input
        pair discharges its outputs directly while a PMOS pair restores the
