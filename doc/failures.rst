@@ -65,24 +65,24 @@ cause and the fix.
    * - slicer
      - At slow, the NMOS and PMOS thresholds add up to within about 0.1 V
        of the 1.14 V supply, so a cross-coupled CMOS pair near mid-rail has
-       almost no gain. With 5 mV in, the outputs of a resized StrongARM and of a
-       double-tail latch hung near 0.55 V for 200 ps or more.
+       almost no gain. With 5 mV in, the outputs of a resized StrongARM and
+       of a double-tail latch hung near 0.55 V for 200 ps or more.
      - The preamplifier gives a gain of 5 to 8, and the comparator's input
        pair discharges its outputs directly while a PMOS pair restores the
        loser. 5 mV resolves in 131 and 136 ps at typical and in 96 and
        101 ps at fast (+5 and -5 mV).
    * - slicer
-     - 5 mV is not resolved within 150 ps at slow: 181 ps at +5 mV and
-       190 ps at -5 mV on the slicer bench, to full logic levels at q and
-       qb.
+     - At slow, q and qb reach full logic levels 181 ps after the clock
+       edge at +5 mV and 190 ps after it at -5 mV on the slicer bench,
+       against 150 ps.
      - Open after these attempts at slow on the slicer bench, figures for
        +5 and -5 mV. A StrongARM with 0.13 um cross-coupled NMOS, a 16 um
        tail and output drivers taken straight from its outputs gave 337
        and 293 ps. One preamplifier stage before a StrongARM gave 322 and
        309 ps. One stage before the present comparator gave 234 and
        234 ps. Two stages, the present design, give 181 and 190 ps. A
-       6 um second stage, with 2.8 GHz of preamplifier bandwidth against
-       1.7 GHz, gave 205 and 201 ps. Either way the decision is complete
+       6 um second stage, with 2.8 GHz of preamplifier bandwidth at typical
+       against 1.7 GHz, gave 205 and 201 ps. Either way the decision is complete
        long before des8 takes it half a strobe period later.
    * - slicer
      - The first stage's common source follows the data, so each slicer
