@@ -13,7 +13,7 @@
 
 .subckt slicer inp inn clk q qb vdd vss
 
-* ---------------------------------------------------------------- preamplifier, first stage
+* ---------------------------------------------------------------- preamplifier
 * The input gates see only static charge: no clocked kickback reaches the
 * line or Vref. Their common source still moves with the data, and each
 * slicer returns about 1 % of a data step to Vref through the inn gate.
@@ -23,7 +23,7 @@ XRL1  vdd    pa_n   vss    rppd w=2u  l=13.1u  b=0  m=1
 XRL2  vdd    pa_p   vss    rppd w=2u  l=13.1u  b=0  m=1
 XRT1  ptail  vss    vss    rppd w=1u  l=4u     b=0  m=1
 
-* ---------------------------------------------------------------- preamplifier, second stage
+* ---------------------------------------------------------------- second stage
 XP3   pb_n   pa_p   qtail  vss  sg13_lv_nmos w=12u   l=0.3u   ng=4
 XP4   pb_p   pa_n   qtail  vss  sg13_lv_nmos w=12u   l=0.3u   ng=4
 XRL3  vdd    pb_n   vss    rppd w=2u  l=13.1u  b=0  m=1
