@@ -31,6 +31,7 @@ Vpad      pad      0      {vddq/2}
 Xdriver   din c0 c1 c2 c3 c4 c5 pad vddq vdd vss drv_array
 Vvss      vss      0      0
 .csparam supply = {vdd}
+.csparam target = 40
 
 .control
 set num_threads=1
@@ -38,6 +39,7 @@ set num_threads=1
 * Loop vectors live in the constant plot, so every op below must come after them.
 let conductance = vector(64)
 let resistance = vector(64)
+let shares = vector(22)
 
 let code = 0
 let rest = 0
@@ -71,22 +73,45 @@ while code < 64
   let conductance[code] = current / v(pad)
   let resistance[code] = v(pad) / current
   let value = resistance[code]
-  echo "drv.ron_code$&code = $&value"
+  echo "ron_code$&code = $&value"
   let code = code + 1
 end
 
 * ---------------------------------------------------------------- body share
-* Share of the leg drop across the rppd body at code 63, for the legs nearest
-* the tap, in the middle and outermost
-let shares = vector(3)
-let shares[0] = (v(xdriver.rail_b0_west) - v(xdriver.drain_b0_west)) / (v(xdriver.rail_b0_west))
-let shares[1] = (v(xdriver.rail_u5a_east) - v(xdriver.drain_u5a_east)) / (v(xdriver.rail_u5a_east))
-let shares[2] = (v(xdriver.rail_base_west) - v(xdriver.drain_base_west)) / (v(xdriver.rail_base_west))
+* Share of each half leg's drop across its rppd body at code 63, the last
+* operating point of the sweep
+let shares[0] = (v(xdriver.rail_b0_west) - v(xdriver.drain_b0_west)) / v(xdriver.rail_b0_west)
+let shares[1] = (v(xdriver.rail_b0_east) - v(xdriver.drain_b0_east)) / v(xdriver.rail_b0_east)
+let shares[2] = (v(xdriver.rail_b1_west) - v(xdriver.drain_b1_west)) / v(xdriver.rail_b1_west)
+let shares[3] = (v(xdriver.rail_b1_east) - v(xdriver.drain_b1_east)) / v(xdriver.rail_b1_east)
+let shares[4] = (v(xdriver.rail_b2_west) - v(xdriver.drain_b2_west)) / v(xdriver.rail_b2_west)
+let shares[5] = (v(xdriver.rail_b2_east) - v(xdriver.drain_b2_east)) / v(xdriver.rail_b2_east)
+let shares[6] = (v(xdriver.rail_u3a_west) - v(xdriver.drain_u3a_west)) / v(xdriver.rail_u3a_west)
+let shares[7] = (v(xdriver.rail_u3a_east) - v(xdriver.drain_u3a_east)) / v(xdriver.rail_u3a_east)
+let shares[8] = (v(xdriver.rail_u4a_west) - v(xdriver.drain_u4a_west)) / v(xdriver.rail_u4a_west)
+let shares[9] = (v(xdriver.rail_u4a_east) - v(xdriver.drain_u4a_east)) / v(xdriver.rail_u4a_east)
+let shares[10] = (v(xdriver.rail_u4b_west) - v(xdriver.drain_u4b_west)) / v(xdriver.rail_u4b_west)
+let shares[11] = (v(xdriver.rail_u4b_east) - v(xdriver.drain_u4b_east)) / v(xdriver.rail_u4b_east)
+let shares[12] = (v(xdriver.rail_u5a_west) - v(xdriver.drain_u5a_west)) / v(xdriver.rail_u5a_west)
+let shares[13] = (v(xdriver.rail_u5a_east) - v(xdriver.drain_u5a_east)) / v(xdriver.rail_u5a_east)
+let shares[14] = (v(xdriver.rail_u5b_west) - v(xdriver.drain_u5b_west)) / v(xdriver.rail_u5b_west)
+let shares[15] = (v(xdriver.rail_u5b_east) - v(xdriver.drain_u5b_east)) / v(xdriver.rail_u5b_east)
+let shares[16] = (v(xdriver.rail_u5c_west) - v(xdriver.drain_u5c_west)) / v(xdriver.rail_u5c_west)
+let shares[17] = (v(xdriver.rail_u5c_east) - v(xdriver.drain_u5c_east)) / v(xdriver.rail_u5c_east)
+let shares[18] = (v(xdriver.rail_u5d_west) - v(xdriver.drain_u5d_west)) / v(xdriver.rail_u5d_west)
+let shares[19] = (v(xdriver.rail_u5d_east) - v(xdriver.drain_u5d_east)) / v(xdriver.rail_u5d_east)
+let shares[20] = (v(xdriver.rail_base_west) - v(xdriver.drain_base_west)) / v(xdriver.rail_base_west)
+let shares[21] = (v(xdriver.rail_base_east) - v(xdriver.drain_base_east)) / v(xdriver.rail_base_east)
 let share_min = vecmin(shares)
-echo "drv.body_share_min = $&share_min"
+echo "body_share_min = $&share_min"
 
-* ---------------------------------------------------------------- summary
-let error = abs(resistance - 40)
+* ---------------------------------------------------------------- reach
+* Conductance to spare beyond 40 ohm at either end of the code range
+let strong_margin = 100 * (conductance[63] * target - 1)
+let weak_margin = 100 * (1 - conductance[0] * target)
+echo "strong_margin_pct = $&strong_margin"
+echo "weak_margin_pct = $&weak_margin"
+let error = abs(resistance - target)
 let best = vecmin(error)
 let code = 0
 while code < 64
@@ -97,15 +122,18 @@ while code < 64
   end
   let code = code + 1
 end
-echo "drv.code_40ohm = $&found"
+echo "code_40_ohm = $&found"
 
+* ---------------------------------------------------------------- linearity
 * DNL after removing offset and gain: step over the end-point LSB, less one
 let lsb = (conductance[63] - conductance[0]) / 63
 let steps = conductance[1,63] - conductance[0,62]
 let dnl = steps / lsb - 1
 let dnl_max = vecmax(abs(dnl))
-echo "drv.dnl_max_lsb = $&dnl_max"
+echo "dnl_max_lsb = $&dnl_max"
 let monotonic = vecmin(steps) gt 0
-echo "drv.monotonic = $&monotonic"
+echo "monotonic = $&monotonic"
+
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -4,7 +4,7 @@ drv_edge: drv_array pad edges into the lane load stand-in
 * ------------------------------------------------------------------------------
 
 * Code nearest 40 ohm at typical, from drv_dc
-.param code = 33
+.param code = 34
 
 * ---------------------------------------------------------------- supplies
 Vvdd      vdd      0      {vdd}
@@ -74,10 +74,12 @@ let rise = (rise_upper - rise_lower) * 1e12
 meas tran charge integ i(Vvdd) from=4n to=5n
 let energy = -charge * supply * 1e12 / 2
 
-echo "drv.fall_ps = $&fall"
-echo "drv.rise_ps = $&rise"
-echo "drv.low_v = $&level_low"
-echo "drv.high_v = $&level_high"
-echo "drv.predriver_pj_per_bit = $&energy"
+echo "fall_ps = $&fall"
+echo "rise_ps = $&rise"
+echo "low_v = $&level_low"
+echo "high_v = $&level_high"
+echo "predriver_pj_per_bit = $&energy"
+
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
