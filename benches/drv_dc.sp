@@ -8,15 +8,16 @@ Vvdd      vdd      0      {vdd}
 Vvddq     vddq     0      {vddq}
 
 * ---------------------------------------------------------------- inputs
-* din low turns on every enabled leg; code bits are set by the loop below
+* din low turns on every enabled leg; code bits follow the swept code voltage
 Vdin      din_src  0      0
 Rdin      din_src  din    50
-Vcode0    code0    0      0
-Vcode1    code1    0      0
-Vcode2    code2    0      0
-Vcode3    code3    0      0
-Vcode4    code4    0      0
-Vcode5    code5    0      0
+Vcode     code     0      0
+Bcode0    code0    0      V = {vdd} * (floor((v(code) + 0.5) / 1)  - 2 * floor((v(code) + 0.5) / 2))
+Bcode1    code1    0      V = {vdd} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
+Bcode2    code2    0      V = {vdd} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
+Bcode3    code3    0      V = {vdd} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
+Bcode4    code4    0      V = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+Bcode5    code5    0      V = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 Rcode0    code0    c0     50
 Rcode1    code1    c1     50
 Rcode2    code2    c2     50
@@ -36,72 +37,46 @@ Vvss      vss      0      0
 .control
 set num_threads=1
 
-* Loop vectors live in the constant plot, so every op below must come after them.
-let conductance = vector(64)
-let resistance = vector(64)
-let shares = vector(22)
-
-let code = 0
-let rest = 0
-let bit = 0
-let value = 0
-let best = 0
-let found = -1
-
 * ---------------------------------------------------------------- code sweep
+* A DC sweep starts each code from the last solution; separate operating
+* points took about 180 iterations each.
+dc Vcode 0 63 1
+let conductance = -i(Vpad) / v(pad)
+let resistance = 1 / conductance
+let code = 0
+let value = 0
+let found = -1
 while code < 64
-  let rest = code
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode0 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode1 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode2 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode3 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode4 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode5 dc = $&bit * $&supply
-  op
-  let current = -i(Vpad)
-  let conductance[code] = current / v(pad)
-  let resistance[code] = v(pad) / current
   let value = resistance[code]
   echo "ron_code$&code = $&value"
   let code = code + 1
 end
 
 * ---------------------------------------------------------------- body share
-* Share of each half leg's drop across its rppd body at code 63, the last
-* operating point of the sweep
-let shares[0] = (v(xdriver.rail_b0_west) - v(xdriver.drain_b0_west)) / v(xdriver.rail_b0_west)
-let shares[1] = (v(xdriver.rail_b0_east) - v(xdriver.drain_b0_east)) / v(xdriver.rail_b0_east)
-let shares[2] = (v(xdriver.rail_b1_west) - v(xdriver.drain_b1_west)) / v(xdriver.rail_b1_west)
-let shares[3] = (v(xdriver.rail_b1_east) - v(xdriver.drain_b1_east)) / v(xdriver.rail_b1_east)
-let shares[4] = (v(xdriver.rail_b2_west) - v(xdriver.drain_b2_west)) / v(xdriver.rail_b2_west)
-let shares[5] = (v(xdriver.rail_b2_east) - v(xdriver.drain_b2_east)) / v(xdriver.rail_b2_east)
-let shares[6] = (v(xdriver.rail_u3a_west) - v(xdriver.drain_u3a_west)) / v(xdriver.rail_u3a_west)
-let shares[7] = (v(xdriver.rail_u3a_east) - v(xdriver.drain_u3a_east)) / v(xdriver.rail_u3a_east)
-let shares[8] = (v(xdriver.rail_u4a_west) - v(xdriver.drain_u4a_west)) / v(xdriver.rail_u4a_west)
-let shares[9] = (v(xdriver.rail_u4a_east) - v(xdriver.drain_u4a_east)) / v(xdriver.rail_u4a_east)
-let shares[10] = (v(xdriver.rail_u4b_west) - v(xdriver.drain_u4b_west)) / v(xdriver.rail_u4b_west)
-let shares[11] = (v(xdriver.rail_u4b_east) - v(xdriver.drain_u4b_east)) / v(xdriver.rail_u4b_east)
-let shares[12] = (v(xdriver.rail_u5a_west) - v(xdriver.drain_u5a_west)) / v(xdriver.rail_u5a_west)
-let shares[13] = (v(xdriver.rail_u5a_east) - v(xdriver.drain_u5a_east)) / v(xdriver.rail_u5a_east)
-let shares[14] = (v(xdriver.rail_u5b_west) - v(xdriver.drain_u5b_west)) / v(xdriver.rail_u5b_west)
-let shares[15] = (v(xdriver.rail_u5b_east) - v(xdriver.drain_u5b_east)) / v(xdriver.rail_u5b_east)
-let shares[16] = (v(xdriver.rail_u5c_west) - v(xdriver.drain_u5c_west)) / v(xdriver.rail_u5c_west)
-let shares[17] = (v(xdriver.rail_u5c_east) - v(xdriver.drain_u5c_east)) / v(xdriver.rail_u5c_east)
-let shares[18] = (v(xdriver.rail_u5d_west) - v(xdriver.drain_u5d_west)) / v(xdriver.rail_u5d_west)
-let shares[19] = (v(xdriver.rail_u5d_east) - v(xdriver.drain_u5d_east)) / v(xdriver.rail_u5d_east)
-let shares[20] = (v(xdriver.rail_base_west) - v(xdriver.drain_base_west)) / v(xdriver.rail_base_west)
-let shares[21] = (v(xdriver.rail_base_east) - v(xdriver.drain_base_east)) / v(xdriver.rail_base_east)
+* Share of each half leg's drop across its rppd body at code 63
+let shares = vector(22)
+let shares[0] = (v(xdriver.rail_b0_west)[63] - v(xdriver.drain_b0_west)[63]) / v(xdriver.rail_b0_west)[63]
+let shares[1] = (v(xdriver.rail_b0_east)[63] - v(xdriver.drain_b0_east)[63]) / v(xdriver.rail_b0_east)[63]
+let shares[2] = (v(xdriver.rail_b1_west)[63] - v(xdriver.drain_b1_west)[63]) / v(xdriver.rail_b1_west)[63]
+let shares[3] = (v(xdriver.rail_b1_east)[63] - v(xdriver.drain_b1_east)[63]) / v(xdriver.rail_b1_east)[63]
+let shares[4] = (v(xdriver.rail_b2_west)[63] - v(xdriver.drain_b2_west)[63]) / v(xdriver.rail_b2_west)[63]
+let shares[5] = (v(xdriver.rail_b2_east)[63] - v(xdriver.drain_b2_east)[63]) / v(xdriver.rail_b2_east)[63]
+let shares[6] = (v(xdriver.rail_u3a_west)[63] - v(xdriver.drain_u3a_west)[63]) / v(xdriver.rail_u3a_west)[63]
+let shares[7] = (v(xdriver.rail_u3a_east)[63] - v(xdriver.drain_u3a_east)[63]) / v(xdriver.rail_u3a_east)[63]
+let shares[8] = (v(xdriver.rail_u4a_west)[63] - v(xdriver.drain_u4a_west)[63]) / v(xdriver.rail_u4a_west)[63]
+let shares[9] = (v(xdriver.rail_u4a_east)[63] - v(xdriver.drain_u4a_east)[63]) / v(xdriver.rail_u4a_east)[63]
+let shares[10] = (v(xdriver.rail_u4b_west)[63] - v(xdriver.drain_u4b_west)[63]) / v(xdriver.rail_u4b_west)[63]
+let shares[11] = (v(xdriver.rail_u4b_east)[63] - v(xdriver.drain_u4b_east)[63]) / v(xdriver.rail_u4b_east)[63]
+let shares[12] = (v(xdriver.rail_u5a_west)[63] - v(xdriver.drain_u5a_west)[63]) / v(xdriver.rail_u5a_west)[63]
+let shares[13] = (v(xdriver.rail_u5a_east)[63] - v(xdriver.drain_u5a_east)[63]) / v(xdriver.rail_u5a_east)[63]
+let shares[14] = (v(xdriver.rail_u5b_west)[63] - v(xdriver.drain_u5b_west)[63]) / v(xdriver.rail_u5b_west)[63]
+let shares[15] = (v(xdriver.rail_u5b_east)[63] - v(xdriver.drain_u5b_east)[63]) / v(xdriver.rail_u5b_east)[63]
+let shares[16] = (v(xdriver.rail_u5c_west)[63] - v(xdriver.drain_u5c_west)[63]) / v(xdriver.rail_u5c_west)[63]
+let shares[17] = (v(xdriver.rail_u5c_east)[63] - v(xdriver.drain_u5c_east)[63]) / v(xdriver.rail_u5c_east)[63]
+let shares[18] = (v(xdriver.rail_u5d_west)[63] - v(xdriver.drain_u5d_west)[63]) / v(xdriver.rail_u5d_west)[63]
+let shares[19] = (v(xdriver.rail_u5d_east)[63] - v(xdriver.drain_u5d_east)[63]) / v(xdriver.rail_u5d_east)[63]
+let shares[20] = (v(xdriver.rail_base_west)[63] - v(xdriver.drain_base_west)[63]) / v(xdriver.rail_base_west)[63]
+let shares[21] = (v(xdriver.rail_base_east)[63] - v(xdriver.drain_base_east)[63]) / v(xdriver.rail_base_east)[63]
 let share_min = vecmin(shares)
 echo "body_share_min = $&share_min"
 

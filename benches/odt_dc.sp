@@ -7,15 +7,16 @@ odt_dc: termination resistance of odt_array over the 64 codes
 Vvddq     vddq     0      {vddq}
 
 * ---------------------------------------------------------------- inputs
-* en high turns on every enabled leg; code bits are set by the loop below
+* en high turns on every enabled leg; code bits follow the swept code voltage
 Ven       en_src   0      {vddq}
 Ren       en_src   en     50
-Vcode0    code0    0      0
-Vcode1    code1    0      0
-Vcode2    code2    0      0
-Vcode3    code3    0      0
-Vcode4    code4    0      0
-Vcode5    code5    0      0
+Vcode     code     0      0
+Bcode0    code0    0      V = {vddq} * (floor((v(code) + 0.5) / 1)  - 2 * floor((v(code) + 0.5) / 2))
+Bcode1    code1    0      V = {vddq} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
+Bcode2    code2    0      V = {vddq} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
+Bcode3    code3    0      V = {vddq} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
+Bcode4    code4    0      V = {vddq} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+Bcode5    code5    0      V = {vddq} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 Rcode0    code0    c0     50
 Rcode1    code1    c1     50
 Rcode2    code2    c2     50
@@ -35,72 +36,46 @@ Vvss      vss      0      0
 .control
 set num_threads=1
 
-* Loop vectors live in the constant plot, so every op below must come after them.
-let conductance = vector(64)
-let resistance = vector(64)
-let shares = vector(22)
-
-let code = 0
-let rest = 0
-let bit = 0
-let value = 0
-let best = 0
-let found = -1
-
 * ---------------------------------------------------------------- code sweep
+* A DC sweep starts each code from the last solution; separate operating
+* points took about 180 iterations each.
+dc Vcode 0 63 1
+let conductance = i(Vpad) / (v(vddq) - v(pad))
+let resistance = 1 / conductance
+let code = 0
+let value = 0
+let found = -1
 while code < 64
-  let rest = code
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode0 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode1 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode2 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode3 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode4 dc = $&bit * $&supply
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alter Vcode5 dc = $&bit * $&supply
-  op
-  let current = i(Vpad)
-  let conductance[code] = current / (v(vddq) - v(pad))
-  let resistance[code] = (v(vddq) - v(pad)) / current
   let value = resistance[code]
   echo "rtt_code$&code = $&value"
   let code = code + 1
 end
 
 * ---------------------------------------------------------------- body share
-* Share of each half leg's drop across its rppd body at code 63, the last
-* operating point of the sweep
-let shares[0] = (v(xtermination.drain_b0_west) - v(xtermination.rail_b0_west)) / (v(vddq) - v(xtermination.rail_b0_west))
-let shares[1] = (v(xtermination.drain_b0_east) - v(xtermination.rail_b0_east)) / (v(vddq) - v(xtermination.rail_b0_east))
-let shares[2] = (v(xtermination.drain_b1_west) - v(xtermination.rail_b1_west)) / (v(vddq) - v(xtermination.rail_b1_west))
-let shares[3] = (v(xtermination.drain_b1_east) - v(xtermination.rail_b1_east)) / (v(vddq) - v(xtermination.rail_b1_east))
-let shares[4] = (v(xtermination.drain_b2_west) - v(xtermination.rail_b2_west)) / (v(vddq) - v(xtermination.rail_b2_west))
-let shares[5] = (v(xtermination.drain_b2_east) - v(xtermination.rail_b2_east)) / (v(vddq) - v(xtermination.rail_b2_east))
-let shares[6] = (v(xtermination.drain_u3a_west) - v(xtermination.rail_u3a_west)) / (v(vddq) - v(xtermination.rail_u3a_west))
-let shares[7] = (v(xtermination.drain_u3a_east) - v(xtermination.rail_u3a_east)) / (v(vddq) - v(xtermination.rail_u3a_east))
-let shares[8] = (v(xtermination.drain_u4a_west) - v(xtermination.rail_u4a_west)) / (v(vddq) - v(xtermination.rail_u4a_west))
-let shares[9] = (v(xtermination.drain_u4a_east) - v(xtermination.rail_u4a_east)) / (v(vddq) - v(xtermination.rail_u4a_east))
-let shares[10] = (v(xtermination.drain_u4b_west) - v(xtermination.rail_u4b_west)) / (v(vddq) - v(xtermination.rail_u4b_west))
-let shares[11] = (v(xtermination.drain_u4b_east) - v(xtermination.rail_u4b_east)) / (v(vddq) - v(xtermination.rail_u4b_east))
-let shares[12] = (v(xtermination.drain_u5a_west) - v(xtermination.rail_u5a_west)) / (v(vddq) - v(xtermination.rail_u5a_west))
-let shares[13] = (v(xtermination.drain_u5a_east) - v(xtermination.rail_u5a_east)) / (v(vddq) - v(xtermination.rail_u5a_east))
-let shares[14] = (v(xtermination.drain_u5b_west) - v(xtermination.rail_u5b_west)) / (v(vddq) - v(xtermination.rail_u5b_west))
-let shares[15] = (v(xtermination.drain_u5b_east) - v(xtermination.rail_u5b_east)) / (v(vddq) - v(xtermination.rail_u5b_east))
-let shares[16] = (v(xtermination.drain_u5c_west) - v(xtermination.rail_u5c_west)) / (v(vddq) - v(xtermination.rail_u5c_west))
-let shares[17] = (v(xtermination.drain_u5c_east) - v(xtermination.rail_u5c_east)) / (v(vddq) - v(xtermination.rail_u5c_east))
-let shares[18] = (v(xtermination.drain_u5d_west) - v(xtermination.rail_u5d_west)) / (v(vddq) - v(xtermination.rail_u5d_west))
-let shares[19] = (v(xtermination.drain_u5d_east) - v(xtermination.rail_u5d_east)) / (v(vddq) - v(xtermination.rail_u5d_east))
-let shares[20] = (v(xtermination.drain_base_west) - v(xtermination.rail_base_west)) / (v(vddq) - v(xtermination.rail_base_west))
-let shares[21] = (v(xtermination.drain_base_east) - v(xtermination.rail_base_east)) / (v(vddq) - v(xtermination.rail_base_east))
+* Share of each half leg's drop across its rppd body at code 63
+let shares = vector(22)
+let shares[0] = (v(xtermination.drain_b0_west)[63] - v(xtermination.rail_b0_west)[63]) / (v(vddq)[63] - v(xtermination.rail_b0_west)[63])
+let shares[1] = (v(xtermination.drain_b0_east)[63] - v(xtermination.rail_b0_east)[63]) / (v(vddq)[63] - v(xtermination.rail_b0_east)[63])
+let shares[2] = (v(xtermination.drain_b1_west)[63] - v(xtermination.rail_b1_west)[63]) / (v(vddq)[63] - v(xtermination.rail_b1_west)[63])
+let shares[3] = (v(xtermination.drain_b1_east)[63] - v(xtermination.rail_b1_east)[63]) / (v(vddq)[63] - v(xtermination.rail_b1_east)[63])
+let shares[4] = (v(xtermination.drain_b2_west)[63] - v(xtermination.rail_b2_west)[63]) / (v(vddq)[63] - v(xtermination.rail_b2_west)[63])
+let shares[5] = (v(xtermination.drain_b2_east)[63] - v(xtermination.rail_b2_east)[63]) / (v(vddq)[63] - v(xtermination.rail_b2_east)[63])
+let shares[6] = (v(xtermination.drain_u3a_west)[63] - v(xtermination.rail_u3a_west)[63]) / (v(vddq)[63] - v(xtermination.rail_u3a_west)[63])
+let shares[7] = (v(xtermination.drain_u3a_east)[63] - v(xtermination.rail_u3a_east)[63]) / (v(vddq)[63] - v(xtermination.rail_u3a_east)[63])
+let shares[8] = (v(xtermination.drain_u4a_west)[63] - v(xtermination.rail_u4a_west)[63]) / (v(vddq)[63] - v(xtermination.rail_u4a_west)[63])
+let shares[9] = (v(xtermination.drain_u4a_east)[63] - v(xtermination.rail_u4a_east)[63]) / (v(vddq)[63] - v(xtermination.rail_u4a_east)[63])
+let shares[10] = (v(xtermination.drain_u4b_west)[63] - v(xtermination.rail_u4b_west)[63]) / (v(vddq)[63] - v(xtermination.rail_u4b_west)[63])
+let shares[11] = (v(xtermination.drain_u4b_east)[63] - v(xtermination.rail_u4b_east)[63]) / (v(vddq)[63] - v(xtermination.rail_u4b_east)[63])
+let shares[12] = (v(xtermination.drain_u5a_west)[63] - v(xtermination.rail_u5a_west)[63]) / (v(vddq)[63] - v(xtermination.rail_u5a_west)[63])
+let shares[13] = (v(xtermination.drain_u5a_east)[63] - v(xtermination.rail_u5a_east)[63]) / (v(vddq)[63] - v(xtermination.rail_u5a_east)[63])
+let shares[14] = (v(xtermination.drain_u5b_west)[63] - v(xtermination.rail_u5b_west)[63]) / (v(vddq)[63] - v(xtermination.rail_u5b_west)[63])
+let shares[15] = (v(xtermination.drain_u5b_east)[63] - v(xtermination.rail_u5b_east)[63]) / (v(vddq)[63] - v(xtermination.rail_u5b_east)[63])
+let shares[16] = (v(xtermination.drain_u5c_west)[63] - v(xtermination.rail_u5c_west)[63]) / (v(vddq)[63] - v(xtermination.rail_u5c_west)[63])
+let shares[17] = (v(xtermination.drain_u5c_east)[63] - v(xtermination.rail_u5c_east)[63]) / (v(vddq)[63] - v(xtermination.rail_u5c_east)[63])
+let shares[18] = (v(xtermination.drain_u5d_west)[63] - v(xtermination.rail_u5d_west)[63]) / (v(vddq)[63] - v(xtermination.rail_u5d_west)[63])
+let shares[19] = (v(xtermination.drain_u5d_east)[63] - v(xtermination.rail_u5d_east)[63]) / (v(vddq)[63] - v(xtermination.rail_u5d_east)[63])
+let shares[20] = (v(xtermination.drain_base_west)[63] - v(xtermination.rail_base_west)[63]) / (v(vddq)[63] - v(xtermination.rail_base_west)[63])
+let shares[21] = (v(xtermination.drain_base_east)[63] - v(xtermination.rail_base_east)[63]) / (v(vddq)[63] - v(xtermination.rail_base_east)[63])
 let share_min = vecmin(shares)
 echo "body_share_min = $&share_min"
 
