@@ -188,8 +188,12 @@ Rclock    clock_src cmp_clk 50
 * ---------------------------------------------------------------- cell and pin
 * zq_cal comes first, so it draws the same mismatch as in the array deck.
 Xzq       pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 swap cmp_clk zq cmp_pu cmp_pd vddq vdd vss zq_cal
-Xpad      zq vddq vss pad_esd
 Rbench    zq       0      {BENCH_OHM}
+
+* The pad enters as its 200 fF. With pad_esd here, a DC sweep run after a
+* transient found 10 to 25 uA more at zq than a fresh one, a state the kit
+* diodes kept across analyses.
+Cpad      zq       0      200f
 
 * ---------------------------------------------------------------- instruments
 * Forcing sources hold zq and mid for the slice sweeps and are cut off by
@@ -365,7 +369,10 @@ def _search_script(tag, vddq, vdd):
         f"echo \"zqdata {tag}_trip_pu_swapped = $&trip\"",
         "let trip = (lo_pd_v + hi_pd_v) / 2",
         f"echo \"zqdata {tag}_trip_pd_swapped = $&trip\"",
+        # The halted transient must run to its end; a DC sweep begun while it
+        # is halted took its first points from the transient's state.
         "delete all",
+        "resume",
         "option trtol=7 reltol=1e-3",
     ]
     return lines
