@@ -32,7 +32,40 @@ cause and the fix.
        load), against about 30 and 85 ps in the eye budget. The array adds
        about 390 fF at the pad, mostly rppd body capacitance of the 0.15 mS
        half-LSB cells at the kit's least rppd width.
-     - Open. The eye is measured on the lane with these edges.
+     - Each leg is now six cells of its own weight (below), 66 in all
+       against 226. The off array adds 197 fF at the pad, and the pad
+       falls in 40 ps and rises in 118 ps at code 34 (drv_edge).
+   * - drv_array, odt_array
+     - A PD slice of 1/6 and a PU slice of 1/4 of the arrays held no whole
+       cells, because the LSB leg was one 0.15 mS (0.1 mS) cell a half.
+     - Every leg is six (four) identical cells of its own weight x 0.05 mS,
+       from 20 kohm (b0) to 400 ohm (base), three (two) a half. Each zq_cal
+       slice holds one cell of every leg, so it is exactly 1/6 (1/4) at
+       every code.
+   * - drv_array
+     - At ss with bcs resistors, 1.14 V and 110 C the rppd body carried
+       68.3 % of a leg's drop at code 63 and 0.5 VDDQ, against 70 %.
+     - Switches 1.33 times wider for their conductance: 74.0 % at that
+       corner, 78.4 % at slow.
+   * - odt_array
+     - The termination put 360 fF on the pad at code 33.
+     - The same per-leg cells as drv_array: 130 fF.
+   * - zq_cal
+     - The comparator inputs dipped 150 mV as the tail fell. The
+       transmission gates and source networks then set an offset of about
+       7 mV that the swap did not cancel (both trips of one sample on the
+       same side).
+     - 250 fF cap_cmim on each comparator input.
+   * - zq_cal
+     - With the input caps, about 2 mV of the offset still did not cancel,
+       from kickback that reached vref and the nodes through the gates.
+     - The input gates are open while cmp_clk is high, so the comparator
+       decides on its caps. The residue is now within 0.4 mV of the vref
+       divider's own error.
+   * - zq_cal
+     - 0.5 um precharge devices left the last decision on the integrating
+       nodes, so 1 mV inputs repeated it.
+     - Precharge devices of 2 um.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
@@ -87,6 +120,36 @@ The failures below were in benches, not in circuits.
      - Loop vectors made after the first operating point were lost when the
        plot changed.
      - The vectors are made before any analysis.
+   * - drv_dc, odt_dc
+     - 64 separate operating points took about 180 iterations each, 21 CPU
+       seconds a run.
+     - One DC sweep of a code voltage decoded by B sources, 2 CPU seconds.
+   * - zq
+     - A comparator search with a 4 ns step let the shared vref (2.5 kohm,
+       1 pF) carry each decision's kickback into the next, and the swapped
+       trip moved by 3.5 to 4.7 mV.
+     - The search runs at zq_ctrl's own 32 ns step.
+   * - zq
+     - At steps of up to 1 ns, ngspice's default truncation tolerance gave
+       wrong decisions at 3 mV and moved the trips by up to 2 mV.
+     - trtol 2 and reltol 2e-3 while searching, within 0.2 mV of trtol 1.
+   * - zq
+     - A DC sweep begun while the search transient was halted by a stop
+       took its first points from the transient (PU slice 1 at code 0 gave
+       -0.35 mA against 1.52 mA).
+     - Each halted transient is run to its end.
+   * - zq
+     - With pad_esd on zq, a DC sweep after a transient found 10 to 25 uA
+       more at zq than a fresh sweep.
+     - The characterisation deck loads zq with the pad's 200 fF.
+   * - zq
+     - The stop breakpoints print 'simulation interrupted', which the log
+       check took for a failed run.
+     - The check passes those two exact lines only.
+   * - zq
+     - Run from another folder, the RTL run's simulator found no rotdq,
+       because cocotb hands the caller's module path to the simulator.
+     - The project root goes on the module path first.
    * - drv_dc
      - A '>' in a control line redirects output, so the monotonic flag was
        wrong.
