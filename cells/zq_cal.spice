@@ -149,7 +149,7 @@ XM_pd_base          drain_pd_base   vdd             vss             vss   sg13_l
 * ---------------------------------------------------------------- reference
 * Four 5 kohm bodies of 76 um2 each set 0.5 VDDQ at 60 uA. A ratio error
 * here does not cancel with swap: 1 mV moves the calibrated impedance by
-* about 0.3 %. The cap holds vref against comparator kickback.
+* about 0.3 %. The cap holds vref while the comparator input caps recharge.
 XR_ref_top1         vddq            ref_top         vss             rppd w=2u l=38u b=0 m=1
 XR_ref_top2         ref_top         vref            vss             rppd w=2u l=38u b=0 m=1
 XR_ref_bottom1      vref            ref_bottom      vss             rppd w=2u l=38u b=0 m=1

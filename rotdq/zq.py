@@ -48,6 +48,13 @@ SWAPPED_STEPS  = 5         # 0.31 mV
 SEARCH_CODE    = 32        # replica codes during the comparator search
 TRIM_GAIN      = 1e-3      # trim current per volt of control, A/V
 
+# The comparator decides on a fraction of a mV across a fast edge. At steps
+# of up to 1 ns ngspice's default truncation tolerance moved the trips by up
+# to 2 mV, so the search tightens it. A near-metastable decision can still
+# stop the transient on a time step too small; the search then runs once
+# more at the second, tighter setting.
+SEARCH_OPTIONS = ("trtol=2 reltol=2e-3 method=gear", "trtol=1 reltol=1e-3 method=gear")
+
 
 class ZqError(RuntimeError):
     """A ZQ characterisation, RTL run or array measurement that failed."""
@@ -160,7 +167,7 @@ def _hold(prefix, code):
                      for bit, value in enumerate(code_bits(code)))
 
 
-def characterisation_deck(header, netlist, vdd, vddq, conditions):
+def characterisation_deck(header, netlist, vdd, vddq, conditions, search_options=SEARCH_OPTIONS[0]):
     """zq_cal with its bench: forcing sources for the slice sweeps, trim
     currents and a 32 ns cmp_clk for the comparator searches."""
     half_period = STEP_PERIOD / 2
@@ -218,13 +225,13 @@ Gtrim_mid 0        xzq.mid trim_mid 0 {TRIM_GAIN}
         control.append(f"let {name} = 0")
 
     for index, (temperature, supply) in enumerate(conditions):
-        control += _condition_script(index, temperature, supply, vdd)
+        control += _condition_script(index, temperature, supply, vdd, search_options)
 
     control += [".endc", ".end"]
     return netlist_text + "\n".join(control) + "\n"
 
 
-def _condition_script(index, temperature, vddq, vdd):
+def _condition_script(index, temperature, vddq, vdd, search_options):
     low, high = vddq / 2 - FORCE_STEP, vddq / 2 + FORCE_STEP
     step = high - low
     tag = f"c{index}"
@@ -272,11 +279,11 @@ def _condition_script(index, temperature, vddq, vdd):
         f"echo \"zqdata {tag}_r_pu = $&r_pu\"",
         f"echo \"zqdata {tag}_r_pd = $&r_pd\"",
     ]
-    lines += _search_script(tag, vddq, vdd)
+    lines += _search_script(tag, vddq, vdd, search_options)
     return lines
 
 
-def _search_script(tag, vddq, vdd):
+def _search_script(tag, vddq, vdd, search_options):
     """Successive approximation of both comparators' trips in one transient,
     straight and then swapped, a decision each cmp_clk period. Each trim is
     set while cmp_clk is low, and the node and decision are read at the end
@@ -285,10 +292,7 @@ def _search_script(tag, vddq, vdd):
     cycles = 1 + STRAIGHT_STEPS + SWAPPED_STEPS
     stop = STEP_PERIOD * (cycles + 1)
     lines = [
-        # The comparator decides on a fraction of a mV across a fast edge. A
-        # tight truncation tolerance keeps that decision right at steps of up
-        # to 1 ns; ngspice's default moved the trips by up to 2 mV.
-        "option trtol=2 reltol=2e-3",
+        f"option {search_options}",
         f"let half = {vdd / 2:.6g}",
         "let swapped = 0",
         f"let lo_pu = {centre - STRAIGHT_SPAN:.6g}",
@@ -373,7 +377,7 @@ def _search_script(tag, vddq, vdd):
         # is halted took its first points from the transient's state.
         "delete all",
         "resume",
-        "option trtol=7 reltol=1e-3",
+        "option trtol=7 reltol=1e-3 method=trap",
     ]
     return lines
 
@@ -491,9 +495,18 @@ def characterise(folder, header, netlist, *, vdd, vddq, temperature, sensitivity
     Returns a JSON-ready dict for Replicas."""
     folder = pathlib.Path(folder)
     conditions = conditions_for(temperature, vddq, sensitivity)
-    deck = characterisation_deck(header, netlist, vdd, vddq, conditions)
-    log = run_ngspice(folder, "zq_characterise", deck)
+    for attempt, options in enumerate(SEARCH_OPTIONS):
+        deck = characterisation_deck(header, netlist, vdd, vddq, conditions, options)
+        try:
+            log = run_ngspice(folder, "zq_characterise", deck)
+            break
+        except ZqError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(SEARCH_OPTIONS) - 1:
+                raise
+            print(f"zq: comparator search stopped ({error}); searching again with {SEARCH_OPTIONS[attempt + 1]}",
+                  file=sys.stderr)
     return {
+        "search_options": options,
         "bench_ohm": BENCH_OHM,
         "noise_mv": NOISE_MV,
         "nominal": {"temperature": float(temperature), "vddq": float(vddq)},

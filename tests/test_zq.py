@@ -381,3 +381,39 @@ def test_rtl_times_out_on_an_unreachable_resistor(tmp_path):
     result = zq.run_rtl(replicas, tmp_path, seed=3)
     assert result["timeout"] == 1
     assert (result["odt_code"], result["drv_code"]) == (zq.RESET_CODE, zq.RESET_CODE)
+
+
+# ---------------------------------------------------------------- search retry
+def test_search_retries_once_on_a_stopped_transient(tmp_path, monkeypatch):
+    decks = []
+
+    def run(folder, name, deck):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise zq.ZqError("ngspice (zq_characterise): doAnalyses: TRAN:  Timestep too small")
+        return "log"
+
+    monkeypatch.setattr(zq, "run_ngspice", run)
+    monkeypatch.setattr(zq, "_parse_condition", lambda *arguments: {"parsed": True})
+    result = zq.characterise(tmp_path, "h", "n", vdd=1.2, vddq=1.2, temperature=27)
+    assert len(decks) == 2
+    assert f"option {zq.SEARCH_OPTIONS[0]}" in decks[0]
+    assert f"option {zq.SEARCH_OPTIONS[1]}" in decks[1]
+    assert result["search_options"] == zq.SEARCH_OPTIONS[1]
+
+
+@pytest.mark.parametrize("message, calls", [
+    ("ngspice (zq_characterise): doAnalyses: TRAN:  Timestep too small", 2),
+    ("ngspice (zq_characterise): Error: no such vector", 1),
+])
+def test_search_gives_up(tmp_path, monkeypatch, message, calls):
+    decks = []
+
+    def run(folder, name, deck):
+        decks.append(deck)
+        raise zq.ZqError(message)
+
+    monkeypatch.setattr(zq, "run_ngspice", run)
+    with pytest.raises(zq.ZqError):
+        zq.characterise(tmp_path, "h", "n", vdd=1.2, vddq=1.2, temperature=27)
+    assert len(decks) == calls
