@@ -134,6 +134,11 @@ The failures below were in benches, not in circuits.
        wrong decisions at 3 mV and moved the trips by up to 2 mV.
      - trtol 2 and reltol 2e-3 while searching, within 0.2 mV of trtol 1.
    * - zq
+     - At slow, 110 C, sample 8, a near-metastable decision stopped the
+       search transient on a time step too small at trtol 2.
+     - Gear integration in the search at the same cost, and one more search
+       at trtol 1 and reltol 1e-3 if the transient still stops.
+   * - zq
      - A DC sweep begun while the search transient was halted by a stop
        took its first points from the transient (PU slice 1 at code 0 gave
        -0.35 mA against 1.52 mA).
