@@ -25,7 +25,7 @@ Rcode4    code4    c4     50
 Rcode5    code5    c5     50
 
 * ---------------------------------------------------------------- pad force
-Vpad      pad      0      {vddq/2}
+Vpad      pad      0      dc {vddq/2} ac 1
 
 * ---------------------------------------------------------------- device
 Xtermination en c0 c1 c2 c3 c4 c5 pad vddq vss odt_array
@@ -107,6 +107,14 @@ let dnl_max = vecmax(abs(dnl))
 echo "dnl_max_lsb = $&dnl_max"
 let monotonic = vecmin(steps) gt 0
 echo "monotonic = $&monotonic"
+
+* ---------------------------------------------------------------- pad capacitance
+* Termination on at code 63, at 0.5 VDDQ and 100 MHz
+alter Vcode dc = 63
+ac lin 1 100meg 100meg
+let admittance = -i(Vpad) / v(pad)
+let pad_cap = 1e15 * real(imag(admittance) / (2 * pi * frequency))
+echo "pad_cap_ff = $&pad_cap"
 
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -136,8 +136,10 @@ The failures below were in benches, not in circuits.
    * - zq
      - At slow, 110 C, sample 8, a near-metastable decision stopped the
        search transient on a time step too small at trtol 2.
-     - Gear integration in the search at the same cost, and one more search
-       at trtol 1 and reltol 1e-3 if the transient still stops.
+     - The search runs again at tighter settings (gear with trtol 1, then
+       reltol 1e-4) when its transient stops, and the bench prints the
+       attempts it took. Gear as the first setting stopped in three of 66
+       runs.
    * - zq
      - A DC sweep begun while the search transient was halted by a stop
        took its first points from the transient (PU slice 1 at code 0 gave

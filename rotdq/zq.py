@@ -51,9 +51,11 @@ TRIM_GAIN      = 1e-3      # trim current per volt of control, A/V
 # The comparator decides on a fraction of a mV across a fast edge. At steps
 # of up to 1 ns ngspice's default truncation tolerance moved the trips by up
 # to 2 mV, so the search tightens it. A near-metastable decision can still
-# stop the transient on a time step too small; the search then runs once
-# more at the second, tighter setting.
-SEARCH_OPTIONS = ("trtol=2 reltol=2e-3 method=gear", "trtol=1 reltol=1e-3 method=gear")
+# stop the transient on a time step too small (about one run in twenty);
+# the search then runs again at the next setting.
+SEARCH_OPTIONS = ("trtol=2 reltol=2e-3",
+                  "trtol=1 reltol=1e-3 method=gear",
+                  "trtol=1 reltol=1e-4")
 
 
 class ZqError(RuntimeError):
@@ -503,10 +505,9 @@ def characterise(folder, header, netlist, *, vdd, vddq, temperature, sensitivity
         except ZqError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(SEARCH_OPTIONS) - 1:
                 raise
-            print(f"zq: comparator search stopped ({error}); searching again with {SEARCH_OPTIONS[attempt + 1]}",
-                  file=sys.stderr)
     return {
         "search_options": options,
+        "search_attempts": attempt + 1,
         "bench_ohm": BENCH_OHM,
         "noise_mv": NOISE_MV,
         "nominal": {"temperature": float(temperature), "vddq": float(vddq)},
@@ -832,6 +833,7 @@ def main():
     report("odt_code", result["odt_code"])
     report("timeout", result["timeout"])
     report("steps", result["steps"])
+    report("search_attempts", data["search_attempts"])
     for comparator in ("pu", "pd"):
         straight, swapped = trips[comparator]["straight"], trips[comparator]["swapped"]
         report(f"{comparator}_offset_mv", 1e3 * (vddq / 2 - straight))

@@ -19,7 +19,8 @@ VDDQ = 1.2
 # Each half leg is a body resistor from rail to drain and a switch made of a
 # B source that conducts g_switch while its bit is high. A half of weight w
 # has body g = w * unit / (2 * share) and switch g = w * unit / (2 * (1 - share)),
-# so the half conducts w * unit / 2 and its body takes share of the drop.
+# so the half conducts w * unit / 2 and its body takes share of the drop. The
+# pad carries 100 fF.
 
 
 def stand_in(kind, unit, shares, weights=None):
@@ -42,6 +43,7 @@ def stand_in(kind, unit, shares, weights=None):
             lines.append(f"Rbody_{tag} rail_{tag} drain_{tag} {1 / body}")
             lines.append(f"B_{tag} drain_{tag} {supply} I = {switch} * {enable} * "
                          f"(v(drain_{tag}) - v({rail_side}))")
+    lines.append("Cpad pad 0 100f")
     lines.append(f".ends {'drv_array' if kind == 'driver' else 'odt_array'}")
     return "\n".join(lines) + "\n"
 
@@ -89,6 +91,7 @@ def test_drv_dc_figures(tmp_path, lowest):
     assert figures["monotonic"] == 1
     assert figures["dnl_max_lsb"] < 1e-3
     assert figures["ron_code0"] == pytest.approx(1 / 15e-3, rel=1e-4)
+    assert figures["pad_cap_ff"] == pytest.approx(100, rel=1e-3)
     assert "cpu_s" in figures
 
 
@@ -125,3 +128,4 @@ def test_odt_dc_figures(tmp_path, lowest):
     assert figures["code_60_ohm"] == 33
     assert figures["monotonic"] == 1
     assert figures["rtt_code63"] == pytest.approx(1 / conductance(63, unit), rel=1e-4)
+    assert figures["pad_cap_ff"] == pytest.approx(100, rel=1e-3)

@@ -400,10 +400,11 @@ def test_search_retries_once_on_a_stopped_transient(tmp_path, monkeypatch):
     assert f"option {zq.SEARCH_OPTIONS[0]}" in decks[0]
     assert f"option {zq.SEARCH_OPTIONS[1]}" in decks[1]
     assert result["search_options"] == zq.SEARCH_OPTIONS[1]
+    assert result["search_attempts"] == 2
 
 
 @pytest.mark.parametrize("message, calls", [
-    ("ngspice (zq_characterise): doAnalyses: TRAN:  Timestep too small", 2),
+    ("ngspice (zq_characterise): doAnalyses: TRAN:  Timestep too small", len(zq.SEARCH_OPTIONS)),
     ("ngspice (zq_characterise): Error: no such vector", 1),
 ])
 def test_search_gives_up(tmp_path, monkeypatch, message, calls):
