@@ -12,7 +12,6 @@ bench: characterise under the run's mismatch, run the zq_ctrl RTL against
 the characterised replicas, and measure both arrays at the codes it found.
 """
 import json
-import math
 import os
 import pathlib
 import re
@@ -25,11 +24,11 @@ from rotdq import cost
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-BENCH_OHM      = 240.0     # ZQ resistor to vss
-DRIVER_OHM     = 40.0      # drv_array target at 0.5 VDDQ
+BENCH_OHM       = 240.0    # ZQ resistor to vss
+DRIVER_OHM      = 40.0     # drv_array target at 0.5 VDDQ
 TERMINATION_OHM = 60.0     # odt_array target at 0.5 VDDQ
-RESET_CODE     = 32        # zq_ctrl RESET_ODT and RESET_DRV
-CODES          = 64
+RESET_CODE      = 32       # zq_ctrl RESET_ODT and RESET_DRV
+CODES           = 64
 
 # Comparator noise is stated, not simulated, because ngspice's devices are
 # silent in transient. kT/C of the 250 fF input caps is 0.13 mV rms; the
@@ -51,8 +50,8 @@ TRIM_GAIN      = 1e-3      # trim current per volt of control, A/V
 # The comparator decides on a fraction of a mV across a fast edge. At steps
 # of up to 1 ns ngspice's default truncation tolerance moved the trips by up
 # to 2 mV, so the search tightens it. A near-metastable decision can still
-# stop the transient on a time step too small (about one run in twenty);
-# the search then runs again at the next setting.
+# stop the transient on a time step too small (one run of the 66 in a full
+# zq sweep); the search then runs again at the next setting.
 SEARCH_OPTIONS = ("trtol=2 reltol=2e-3",
                   "trtol=1 reltol=1e-3 method=gear",
                   "trtol=1 reltol=1e-4")
