@@ -103,6 +103,18 @@ cause and the fix.
        slack on the half-cycle retime path.
      - Larger clock inverters, transfer gate, slave NAND and output inverter
        (262 ps).
+   * - vref_dac
+     - The 8x8 transmission-gate tree on a 64-tap string held 296 MOS and 94
+       rppd instances, all evaluated at every Newton iteration of the lane
+       although the code is static. A string needs a resistor and a switch
+       per tap before any decode.
+     - An R-2R ladder on a divider: 24 MOS and 16 rppd instances, every ratio
+       set by m or units in series of one rppd unit.
+   * - vref_dac
+     - With bit drivers of 1u and 2u on a 24 kohm unit the midscale step was
+       2.41 mV (0.39 LSB), because each driver's on-resistance adds to its
+       leg.
+     - Drivers of 4u and 8u (5.35 mV at typical, 4.92 mV at slow).
 
 2 Benches and measurements
 --------------------------
@@ -167,6 +179,26 @@ The failures below were in benches, not in circuits.
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
+   * - vref
+     - The deck printed its figures as vref.levels and so on, and signoff
+       found no figure.
+     - Figures are printed under their own names (levels, step_max_mv).
+   * - vref
+     - With both slicers clocked over a 500 ns transient and a 48 kohm unit
+       the bench took 161 CPU seconds at typical.
+     - A 24 kohm unit halves the settling, the code bits come through 1 kohm
+       instead of kit buffers, and two short transients replace the long one
+       (37 to 41 CPU seconds).
+   * - vref
+     - At slow the operating point of code 49 came out 2.1 mV low (steps of
+       3.88 and 8.04 mV), because the falling-edge slicer evaluated at the
+       operating point and its latch sat at a metastable balance.
+     - Both strobes start low, so both slicers precharge at every operating
+       point.
+   * - vref
+     - A one-code step 10 ns after the start fell inside the 10 mV dip of the
+       slicers' first decisions and read 0.6 ns of settling.
+     - The one-code transient waits 30 ns before its first step.
    * - lane
      - The first three-corner run stopped at the bench's 30 minute limit. The
        lane takes about 40 CPU seconds a simulated nanosecond (about 20 a
@@ -196,3 +228,98 @@ The failures below were in benches, not in circuits.
        small loss term.
      - The branches are fitted to the loss alone and the real part is
        restored at 1 GHz.
+
+3 Logic
+-------
+
+Each failure below was met in the gear bench, the scan bench or the logic
+bench closed around the model, or in the tools that read the logic. The
+entry gives the cause and the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Cause
+     - Fix
+   * - rx_gear
+     - The first idle word after the marker run was taken as the start of
+       data, so idle words between the markers and the data, or a core
+       pause between runs, were delivered as data (0x5A3C reached the core
+       in the idle-gap gear cases).
+     - Every data run opens with the start word 0xA5C3, which differs from
+       the idle pattern and every rotation of the marker; rx_gear waits for
+       it after the markers and after every run, and a run once opened is
+       always completed by tx_gear.
+   * - tx_gear
+     - The training pattern and the core's words shared one input, chosen by
+       the mode. On the cycle the trainer left pattern mode, ready was still
+       high and one core word was sent as pattern, so the first word after
+       alignment was lost.
+     - The pattern has its own input and its own ready, both chosen by the
+       registered word plan.
+   * - scan
+     - The strobe code of a coarse point was the tap itself. A crossing
+       narrower than a tap (fast corner) fell between taps in some rows, and
+       two eyes one UI apart merged into one rectangle.
+     - Odd Vref rows sample each tap half a tap later, so every rectangle
+       two rows high sees the crossing.
+   * - scan
+     - The spacing of the eyes was read from the best rectangle's rows, where
+       noise at the ends of the Vref range had cut the neighbouring eyes, so
+       the codes per UI fell back to the default at the fast corner.
+     - The spacing is read from the two middle rows of the rectangle.
+   * - probe
+     - With the probe at 0.27 UI (69/256) the drift case at the typical
+       corner ended with 0.199 UI of timing margin, because 32 bits of idle
+       pattern show errors only once the model's worst patterns have closed
+       the eye further.
+     - The probe distance is 80/256 UI. The drift case ends at 0.240 UI, and
+       10^6-bit drift runs on the synthetic parameter sets keep at least
+       0.22 UI at every corner.
+   * - scan
+     - Yosys stopped at the reset loop of the 4096-entry map (unroll limit).
+     - The map has no reset; every entry that a search reads is written by
+       the same scan first.
+   * - scan, probe
+     - One core command and answer for every scan point cost about 15 words a
+       point through four synchronisers.
+     - A command asks for a row of points; the probe walks and counts them
+       in turn and answers each (about 10 words a point).
+
+4 Logic benches
+---------------
+
+The failures below were in the logic benches and their harness.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Bench
+     - Cause
+     - Fix
+   * - logic
+     - Icarus spent 0.7 ms a byte cycle on loops in combinational blocks (the
+       PRBS checker's mismatch count, the marker windows, the run lengths
+       computed on every clock).
+     - Whole-word expressions, generated comparators and a stage enable
+       (0.12 ms).
+   * - logic
+     - Python clocks and six port reads a cycle cost more than the logic's
+       own simulation.
+     - The bench top runs the clocks and packs the lane and core ports into
+       one vector each.
+   * - logic
+     - The model built a decision table for every Vref code of the scan, 19
+       ms each.
+     - The harness shares one table between the Vref codes of a strobe
+       code and sets each code's threshold.
+   * - logic
+     - cocotb's result count counts skipped cases as cases.
+     - The bench counts its own results and leaves skipped cases out.
+   * - logic
+     - The alignment case counted words that the core sent before the
+       marker run, which are lost by design when the lane changes.
+     - The core's stream starts on the entry into normal operation.
