@@ -298,6 +298,15 @@ The failures below were in benches, not in circuits.
        aggressors quiet.
      - The clock, reset, word and aggressor sources share one 60 ps ramp and
        start their edges on clock edges only (10,039 iterations).
+   * - lane
+     - With the preamplified slicer and the des_ff deserialiser, the lane at
+       tt lost 3 of 128 bits, each a 1 taken by the rising-edge slicer, with
+       an open slicer-input eye (571 mV, 0.885 UI). The comparator does not
+       hold its decision while its clock is high: when the next bit reverses
+       the preamplifier output 250 ps after the edge, on and op swap before
+       the clock falls and d_rise changes 500 to 550 ps after the edge, just
+       before des8 takes it about 630 ps after the edge.
+     - Open. The slicer must hold its first decision until its clock falls.
    * - channel
      - A driven port's voltage holds the incident and the reflected wave.
      - One is subtracted to get S11.
