@@ -10,9 +10,10 @@ vref_dac levels over 64 codes and settling under slicer load
 * the waveforms. rotdq.vref reads the files written here and prints the
 * settling figures.
 *
-* The slicers' first decisions after the operating point pull vref down by
-* about 10 mV, which decays with the ladder's time constant. The one-code
-* transient waits 30 ns for it before its first step.
+* The data leaves its low operating-point level at the start, and the
+* slicers' input pairs lift vref by about 1 mV at typical as its mean moves.
+* This decays with the ladder's time constant, and the one-code transient
+* waits 30 ns for it before its first step.
 
 * ---------------------------------------------------------------- windows
 .param edge=50p
