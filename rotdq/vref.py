@@ -12,7 +12,9 @@ in SIGNOFF_DIR:
 
 Vref is judged where the slicers use it, at the rising edge of each slicer's
 clock, against the DC level of the window's last code. settle_step_ns is the
-longest of the windows whose names begin with "step". Every function raises
+longest of the windows whose names begin with "step". deviation_mv is the
+largest distance from that level at any decision in the final span of any
+window, the figure that half a step bounds. Every function raises
 MeasureError on input it cannot measure.
 """
 import dataclasses
@@ -201,6 +203,13 @@ def final_value(instants, samples, end):
     return float(np.mean(samples[_final_span(instants, end)]))
 
 
+def final_deviation(instants, samples, end, target):
+    """Largest distance from target of the samples in the last FINAL_SPAN_S
+    before end."""
+    instants, samples = _checked(instants, samples)
+    return float(np.max(np.abs(samples[_final_span(instants, end)] - target)))
+
+
 # ---------------------------------------------------------------- bench
 
 def figures(folder):
@@ -222,14 +231,18 @@ def figures(folder):
         settle = settling_time(instants, samples, window.start, window.end, target,
                                tolerance)
         final = final_value(instants, samples, window.end)
+        deviation = final_deviation(instants, samples, window.end, target)
         result[f"settle_{window.name}_ns"] = 1e9 * settle
         result[f"offset_{window.name}_mv"] = 1e3 * (final - target)
+        result[f"deviation_{window.name}_mv"] = 1e3 * deviation
 
     steps = [result[f"settle_{window.name}_ns"] for window in windows
              if window.name.startswith("step")]
     if not steps:
         raise MeasureError("no one-code window (name beginning with 'step')")
     result["settle_step_ns"] = max(steps)
+    result["deviation_mv"] = max(result[f"deviation_{window.name}_mv"]
+                                 for window in windows)
     return result
 
 

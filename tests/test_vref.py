@@ -235,6 +235,31 @@ def test_final_value_is_the_mean_of_the_final_span():
         vref.final_value(instants, values, 200 * NS)
 
 
+@pytest.mark.parametrize("offset", [-0.5e-3, 0.5e-3])
+def test_final_deviation_is_the_largest_distance_either_side(offset):
+    # +-1 mV of ripple about 0.5 mV of offset reaches 1.5 mV on one side only
+    instants, values = exponential(2 * NS)
+    values = values + offset + 1e-3 * (-1.0) ** np.arange(values.size)
+    deviation = vref.final_deviation(instants, values, 150 * NS, 1.1)
+    assert deviation == pytest.approx(1.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("glitch, expected", [(120 * NS, 0.0), (145 * NS, 4e-3)])
+def test_final_deviation_sees_the_final_span_only(glitch, expected):
+    instants, values = exponential(2 * NS)
+    values = values - 4e-3 * (np.abs(instants - glitch) < 0.3 * NS)
+    deviation = vref.final_deviation(instants, values, 150 * NS, 1.1)
+    assert deviation == pytest.approx(expected, abs=1e-9)
+
+
+def test_final_deviation_rejects_bad_input():
+    instants, values = exponential(2 * NS)
+    with pytest.raises(MeasureError, match="final span"):
+        vref.final_deviation(instants, values, 200 * NS, 1.1)
+    with pytest.raises(MeasureError, match="shape"):
+        vref.final_deviation(instants, values[:-1], 150 * NS, 1.1)
+
+
 # ---------------------------------------------------------------- windows
 
 def test_read_windows(tmp_path):
@@ -276,7 +301,10 @@ def write_wave(path, changes, stop, tau, kick):
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_run(folder, tau=5 * NS, kick=1e-3):
+REMAINDER = 6.25 * math.exp(-4)     # mV of a one-code step 4 tau after it
+
+
+def write_run(folder, tau=5 * NS, kick=1e-3, step_kick=None):
     """A run folder laid out as the vref deck writes it."""
     write_levels(folder / "vref_levels.txt", RAMP)
     (folder / "vref_windows.txt").write_text(
@@ -285,7 +313,7 @@ def write_run(folder, tau=5 * NS, kick=1e-3):
         "step_down 4e-08 7e-08 32 31 vref_step.txt\n")
     write_wave(folder / "vref_full.txt", [(10 * NS, 0, 63)], 80 * NS, tau, kick)
     write_wave(folder / "vref_step.txt", [(10 * NS, 31, 32), (40 * NS, 32, 31)],
-               70 * NS, tau, kick)
+               70 * NS, tau, kick if step_kick is None else step_kick)
 
 
 def test_figures_of_a_run_folder(tmp_path):
@@ -302,6 +330,24 @@ def test_figures_of_a_run_folder(tmp_path):
     assert figures["offset_full_mv"] == pytest.approx(1.0, abs=0.01)
     assert figures["offset_step_up_mv"] == pytest.approx(1.0, abs=0.1)
     assert figures["offset_step_down_mv"] == pytest.approx(1.0, abs=0.1)
+    # The final spans open 20 ns after each one-code step, where 6.25 e^-4 mV
+    # of the step remains: below the kick of the rising step, above it of
+    # the falling one
+    assert figures["deviation_full_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["deviation_step_up_mv"] == pytest.approx(1.0, abs=0.02)
+    assert figures["deviation_step_down_mv"] == pytest.approx(1 + REMAINDER, abs=0.01)
+    assert figures["deviation_mv"] == figures["deviation_step_down_mv"]
+
+
+@pytest.mark.parametrize("kick, step_kick, worst, expected", [
+    (2e-3, -1e-3, "deviation_full_mv",    2.0),
+    (1e-3, -2e-3, "deviation_step_up_mv", 2 + REMAINDER),
+])
+def test_largest_deviation_in_either_order(tmp_path, kick, step_kick, worst, expected):
+    write_run(tmp_path, kick=kick, step_kick=step_kick)
+    figures = vref.figures(tmp_path)
+    assert figures["deviation_mv"] == figures[worst]
+    assert figures["deviation_mv"] == pytest.approx(expected, abs=0.01)
 
 
 def test_slowest_one_code_window_in_either_order(tmp_path):
