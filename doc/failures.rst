@@ -123,8 +123,9 @@ cause and the fix.
        and the hold capacitor keeps it for about 30 ns. Full-swing data
        moved Vref by 7.9 mV peak to peak at typical in a 20-bit run (7.3 mV
        with the first design).
-     - Open. The threshold moves by a few mV with the density of recent
-       data.
+     - The Vref ladder now holds a 5 pF plate from 1.3 kohm (vref_dac row
+       below). The slicer is unchanged. A local filter at inn is no cure,
+       because the charge then lands on a smaller capacitance at the gate.
    * - ser8
      - The kit clock buffer of the bench shortens the clock's high phase by
        10 to 16 ps, and a single 1 in a clock-high slot is 19 to 32 ps
@@ -152,6 +153,31 @@ cause and the fix.
        2.41 mV (0.39 LSB), because each driver's on-resistance adds to its
        leg.
      - Drivers of 4u and 8u (5.35 mV at typical, 4.92 mV at slow).
+   * - vref_dac
+     - With the preamplified slicers as its load, the vref bench failed at
+       every corner. At the decisions of the full-scale window's last 10 ns,
+       Vref lay 4.2, 4.1 and 5.5 mV from its DC level at typical, slow and
+       fast, against half a step of 3.1, 3.0 and 3.3 mV. At code 63 the
+       1100 data pattern alone moved the 2 pF plate by 7.6 mV peak to peak
+       at typical (5.5 mV at slow), the strobes alone by 0.3 mV (0.2 mV).
+       The 4 kohm source (10.5 ns at slow) also left full-scale steps and
+       the overshoot of the midscale carry unsettled under that ripple.
+     - An 8 kohm unit (w=1u l=30u), drivers of 12u and 24u and a 5 pF
+       plate: 1.3 kohm out. The largest deviation at the final decisions is
+       1.9, 1.9 and 2.4 mV, full scale settles in 38, 45 and 34 ns and one
+       code in 6.6, 8.6 and 6.6 ns. The ladder draws 173 uA at code 32 at
+       typical, against 57 uA.
+   * - vref_dac
+     - A 2 kohm rppd and 250 fF at each slicer's inn, with the 4 kohm
+       ladder and code 63 at typical, cut the ripple on the Vref line to
+       4.4 mV peak to peak but put 34 mV on the inn gates, where the slicer
+       decides.
+     - Not used. Capacitance at the gate, which only the plate can give,
+       divides the charge that the input pair returns.
+   * - vref_dac
+     - A 12 kohm unit with a 4 pF plate, and an 8 kohm unit with 4 pF, left
+       0.3 mV between the deviation and half a step at fast.
+     - The 5 pF plate above, which leaves 0.9 mV there.
 
 2 Benches and measurements
 --------------------------
@@ -252,6 +278,13 @@ The failures below were in benches, not in circuits.
      - A one-code step 10 ns after the start fell inside the 10 mV dip of the
        slicers' first decisions and read 0.6 ns of settling.
      - The one-code transient waits 30 ns before its first step.
+   * - vref
+     - With a candidate ladder of 12 kohm units, 8u and 16u drivers and a
+       4 pF plate, the one-code transient at fast stopped at 49.4 ns on a
+       time step too small at node c0, and the measurement found no final
+       span.
+     - The ladder as built runs at every corner. A recurrence stops the post
+       on the missing span, so it fails the run.
    * - lane
      - The first three-corner run stopped at the bench's 30 minute limit. The
        lane takes about 40 CPU seconds a simulated nanosecond (about 20 a
