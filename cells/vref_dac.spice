@@ -76,9 +76,9 @@ XRD2     lower  vref   vss   rppd w=1u l=30u b=0 m=1
 
 * ---------------------------------------------------------------- hold capacitor
 * Each slicer's input pair returns about 1 % of every data step to vref, and
-* the plate divides that charge. 5 pF holds the ripple at the decisions to
-* about 2.4 mV at the fast corner, against half a step of 3.3 mV; the 8 kohm
-* unit keeps full-scale settling within 64 ns at slow with it.
+* the plate divides that charge. 5 pF holds Vref at the decisions within
+* 2.4 mV of its level at the fast corner, against half a step of 3.3 mV. The
+* 8 kohm unit keeps full-scale settling at slow within 64 ns on this plate.
 XC1      vref   vss    cap_cmim w=58u l=58u
 
 * ---------------------------------------------------------------- wire loads
