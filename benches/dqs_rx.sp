@@ -19,6 +19,7 @@ Rinn      inn_src   inn       50
 Xrx       inp inn out vdd vss dqs_rx
 
 * ---------------------------------------------------------------- dly_line input and route
+* dly_line at code 0; its input stage is the same at every code.
 Vcode     code      0         0
 Rcode     code      code_pin  50
 Xline     out code_pin code_pin code_pin code_pin code_pin code_pin code_pin code_pin
@@ -73,14 +74,15 @@ let period_ps     = (out_next - out_rise) * 1e12
 let rise_ps       = rise_time * 1e12
 let fall_ps       = fall_time * 1e12
 
-echo dqs_rx.failures = $&failures
-echo dqs_rx.delay_ps = $&delay_ps
-echo dqs_rx.delay_rise_ps = $&delay_rise_ps
-echo dqs_rx.delay_fall_ps = $&delay_fall_ps
-echo dqs_rx.dcd_ps = $&dcd_ps
-echo dqs_rx.high_in_ps = $&high_in_ps
-echo dqs_rx.period_ps = $&period_ps
-echo dqs_rx.rise_ps = $&rise_ps
-echo dqs_rx.fall_ps = $&fall_ps
+echo failures = $&failures
+echo delay_ps = $&delay_ps
+echo delay_rise_ps = $&delay_rise_ps
+echo delay_fall_ps = $&delay_fall_ps
+echo dcd_ps = $&dcd_ps
+echo high_in_ps = $&high_in_ps
+echo period_ps = $&period_ps
+echo rise_ps = $&rise_ps
+echo fall_ps = $&fall_ps
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
