@@ -33,6 +33,57 @@ cause and the fix.
        about 390 fF at the pad, mostly rppd body capacitance of the 0.15 mS
        half-LSB cells at the kit's least rppd width.
      - Open. The eye is measured on the lane with these edges.
+   * - dly_line
+     - The 32-stage chain switched at 1 GHz whatever the tap, and a code change
+       while the strobe ran could pass a far tap of the binary mux tree.
+     - The strobe enters the chain at the selected stage and runs down to a
+       fixed output; the tap code is Gray-coded, latched on out and decoded
+       make-before-break.
+   * - dly_line
+     - A Gray-ordered transmission-gate tree behind a full chain took about
+       300 ps from tap to mux at typical, too long to switch the select while
+       the old and new tap agree at slow, and the fine stage and output behind
+       it left the code source almost no time.
+     - Replaced by the entered chain, whose entry may move at any phase of the
+       strobe.
+   * - dly_line
+     - In the tree design, the inner node of a stop NAND between two off
+       transistors had no DC path, and the operating point failed for some
+       codes.
+     - A small PMOS held that node until the tree design was dropped.
+   * - dly_line
+     - With the entry merged into an AOI, the strobe on the group line changed
+       the pull-up of every stage of the selected group, and the duty-cycle
+       error grew from 64 to 176 ps over 15 taps.
+     - Each stage has its own entry NAND, which holds 1 unless the stage is
+       entered.
+   * - dly_line
+     - Stages whose position line was selected but not their group pulled up
+       through the two-device entry branch, so each group boundary added about
+       6 ps and the seam there reached 37 to 40 ps at slow.
+     - Same fix as above: the entry NAND output is the same in every stage
+       that is not entered.
+   * - dly_line
+     - A stage of an inverter and a NAND2 was balanced at typical but lost
+       1.2 ps of high time a stage at slow (45 ps at tap 31).
+     - The first half has a series NMOS held on, so both halves pull down
+       through two NMOS and up through one PMOS.
+   * - dly_line
+     - Tap 0 was entered about 20 ps late on rising edges, because stage 0
+       also drove the output split.
+     - A tail inverter gives stage 0 the load of every other stage.
+   * - dly_line
+     - The fine span of MOS-gate loads moves about 7 % each way against the
+       coarse stage between the typical and the slow or fast corner (1.32,
+       1.41 and 1.53 times the stage in one sizing).
+     - The span is aimed at about 1.02 stages at typical, which keeps the
+       seam step under 20 ps at slow and the line monotonic at fast.
+   * - dly_line
+     - The weak cross-coupled pair that aligns out and outb makes Newton fail
+       at the operating point for some codes; source stepping or the
+       transient operating point then finds it. The previous line needed gmin
+       stepping for the same reason.
+     - Open.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.

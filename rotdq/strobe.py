@@ -43,8 +43,8 @@ MAX_STEP      = 20e-12
 # latch and the release of the old entry, the second the path from the line
 # input to the entry against the new entry's turn-on, at the slow corner.  The
 # window left is over half a period, so every code keeps at least one edge.
-GUARD_AFTER  = 150e-12
-GUARD_BEFORE = 300e-12
+GUARD_AFTER  = 250e-12
+GUARD_BEFORE = 200e-12
 
 RUNT_FRACTION = 0.5        # out or outb pulse shorter than this share of a half period
 DELAY_JUMP    = 300e-12    # larger change of delay between two edges: lost edge
