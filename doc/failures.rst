@@ -79,6 +79,19 @@ cause and the fix.
      - The span is aimed at about 1.02 stages at typical, which keeps the
        seam step under 20 ps at slow and the line monotonic at fast.
    * - dly_line
+     - The release devices of the entry select (0.15 um, long channel) kept
+       the old entry on for over 600 ps at typical, so edges long after a
+       code change still left through the later of the two taps, and the
+       first strobe bench run read a fine span of 2.3 stages and seam steps
+       of -57 to +39 ps from those edges.
+     - Release devices of 0.3 um at the shortest length. Open: at slow the
+       old entry still holds for about one strobe period after a seam step
+       down, so the bench, which holds each code for one period, still reads
+       edges that leave through the old tap (seam steps of -92 to +37 ps).
+       The edges that reach the line late in a period of the upward sweep
+       give seam steps of 5 to 10 ps and spans of 1.03 to 1.08 stages at
+       slow. The release needs to end within about two stages.
+   * - dly_line
      - The weak cross-coupled pair that aligns out and outb makes Newton fail
        at the operating point for some codes; source stepping or the
        transient operating point then finds it. The previous line needed gmin
