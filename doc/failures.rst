@@ -66,6 +66,71 @@ cause and the fix.
      - 0.5 um precharge devices left the last decision on the integrating
        nodes, so 1 mV inputs repeated it.
      - Precharge devices of 2 um.
+
+   * - dly_line
+     - The 32-stage chain switched at 1 GHz whatever the tap, and a code change
+       while the strobe ran could pass a far tap of the binary mux tree.
+     - The strobe enters the chain at the selected stage and runs down to a
+       fixed output; the tap code is Gray-coded, latched on out and decoded
+       make-before-break.
+   * - dly_line
+     - A Gray-ordered transmission-gate tree behind a full chain took about
+       300 ps from tap to mux at typical, too long to switch the select while
+       the old and new tap agree at slow, and the fine stage and output behind
+       it left the code source almost no time.
+     - Replaced by the entered chain, whose entry may move at any phase of the
+       strobe.
+   * - dly_line
+     - In the tree design, the inner node of a stop NAND between two off
+       transistors had no DC path, and the operating point failed for some
+       codes.
+     - A small PMOS held that node until the tree design was dropped.
+   * - dly_line
+     - With the entry merged into an AOI, the strobe on the group line changed
+       the pull-up of every stage of the selected group, and the duty-cycle
+       error grew from 64 to 176 ps over 15 taps.
+     - Each stage has its own entry NAND, which holds 1 unless the stage is
+       entered.
+   * - dly_line
+     - Stages whose position line was selected but not their group pulled up
+       through the two-device entry branch, so each group boundary added about
+       6 ps and the seam there reached 37 to 40 ps at slow.
+     - Same fix as above: the entry NAND output is the same in every stage
+       that is not entered.
+   * - dly_line
+     - A stage of an inverter and a NAND2 was balanced at typical but lost
+       1.2 ps of high time a stage at slow (45 ps at tap 31).
+     - The first half has a series NMOS held on, so both halves pull down
+       through two NMOS and up through one PMOS.
+   * - dly_line
+     - Tap 0 was entered about 20 ps late on rising edges, because stage 0
+       also drove the output split.
+     - A tail inverter gives stage 0 the load of every other stage.
+   * - dly_line
+     - The fine span of MOS-gate loads moves about 7 % each way against the
+       coarse stage between the typical and the slow or fast corner (1.32,
+       1.41 and 1.53 times the stage in one sizing).
+     - The span is aimed at about 1.02 stages at typical, which keeps the
+       seam step under 20 ps at slow and the line monotonic at fast.
+   * - dly_line
+     - The release devices of the entry select (0.15 um, long channel) kept
+       the old entry on for over 600 ps at typical, so edges long after a
+       code change still left through the later of the two taps, and the
+       first strobe bench run read a fine span of 2.3 stages and seam steps
+       of -57 to +39 ps from those edges.
+     - Release devices of 0.3 um at the shortest length. Open: at slow the
+       old entry still holds for about one strobe period after a seam step
+       down, so the bench, which holds each code for one period, still reads
+       edges that leave through the old tap (seam steps of -92 to +37 ps).
+       The edges that reach the line late in a period of the upward sweep
+       give seam steps of 5 to 10 ps and spans of 1.03 to 1.08 stages at
+       slow. The release needs to end within about two stages.
+   * - dly_line
+     - The weak cross-coupled pair that aligns out and outb makes Newton fail
+       at the operating point for some codes; source stepping or the
+       transient operating point then finds it. The previous line needed gmin
+       stepping for the same reason.
+     - Open.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
