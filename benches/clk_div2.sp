@@ -8,6 +8,8 @@ clk_div2 chain release at eight clk phases
 * apart that stay at least 50 ps clear of the clk edge at the pins.
 .param tclk=1n tedge=50p tph=0
 
+.include $ROOT/cells/parents/ser8.spice
+
 * supply
 Vdd vdd 0 {vdd}
 
@@ -77,5 +79,7 @@ end
 echo "clk_div2.phase_errors = $&errors"
 echo "clk_div2.tx250_delay_ps = $&worst250"
 echo "clk_div2.core_delay_ps = $&worstcore"
+rusage all
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,15 +1,19 @@
 des8 bench: PRBS7 words through the 1:8 deserialiser
 * ------------------------------------------------------------------------------
-* des8.sp     deserialiser words, word timing and clock loads
+* des8.sp     deserialiser words, capture and word timing
 * ------------------------------------------------------------------------------
 * Serial stream b0, b1, ... is PRBS7 (x^7 + x^6 + 1, register all ones), 112
-* bits. Slicer R carries the even bits and slicer F the odd ones, each
-* changing 150 ps after its own clock crossing and held for 1 ns. The run
-* writes des8_wave.txt; rotdq.des_check samples q0..q7 on every rx_clk250
-* rising edge, compares them with the stream and prints des8.errors,
-* des8.words, des8.q_setup_ps and des8.q_hold_ps. The deck itself prints the
+* bits. Slicer R carries the even bits and slicer F the odd ones. Each bit
+* settles 100 or 200 ps after its own clock crossing, the two ends of the
+* slicer's settling range: 200 ps for every third bit of each slicer (R from
+* its bit 0, F from its bit 1) and 100 ps for the others, so every capture
+* latch meets a late start followed by an early end. The run writes
+* des8_wave.txt, from which rotdq.des_check takes the words, the capture
+* margins and the word margins about rx_clk250. The deck itself prints the
 * clock pin loads, taken as the charge each pin draws over one rising edge
 * divided by the supply.
+
+.include $ROOT/cells/parents/des8.spice
 
 * ---------------------------------------------------------------- supplies
 Vdd       vdd  0  {vdd}
@@ -31,34 +35,34 @@ Vreset_source reset_source 0  PWL(0 0  3.30n 0  3.35n {vdd})
 Xdrive_reset  rst_n        reset_source vdd vss sg13g2_buf_4
 
 * ---------------------------------------------------------------- slicer R data, even bits
-* b(2n) from 150 ps after clk crossing n to 150 ps after crossing n + 1
+* b(2n) from 1.025 ns + n x 1 ns + 100 or 200 ps; 50 ps ramps
 Vrise_source  rise_source  0  PWL(
-+ 0.00n 0       1.15n 0       1.20n {vdd}   5.15n {vdd}   5.20n 0       11.15n 0
-+ 11.20n {vdd}  12.15n {vdd}  12.20n 0      17.15n 0      17.20n {vdd}  19.15n {vdd}
-+ 19.20n 0      23.15n 0      23.20n {vdd}  24.15n {vdd}  24.20n 0      25.15n 0
-+ 25.20n {vdd}  26.15n {vdd}  26.20n 0      29.15n 0      29.20n {vdd}  33.15n {vdd}
-+ 33.20n 0      35.15n 0      35.20n {vdd}  36.15n {vdd}  36.20n 0      39.15n 0
-+ 39.20n {vdd}  40.15n {vdd}  40.20n 0      41.15n 0      41.20n {vdd}  43.15n {vdd}
-+ 43.20n 0      45.15n 0      45.20n {vdd}  48.15n {vdd}  48.20n 0      49.15n 0
-+ 49.20n {vdd}  50.15n {vdd}  50.20n 0      51.15n 0      51.20n {vdd}  52.15n {vdd}
-+ 52.20n 0      54.15n 0      54.20n {vdd}
++ 0.000n 0        1.200n 0        1.250n {vdd}    5.100n {vdd}    5.150n 0        11.100n 0
++ 11.150n {vdd}   12.100n {vdd}   12.150n 0       17.100n 0       17.150n {vdd}   19.200n {vdd}
++ 19.250n 0       23.100n 0       23.150n {vdd}   24.100n {vdd}   24.150n 0       25.200n 0
++ 25.250n {vdd}   26.100n {vdd}   26.150n 0       29.100n 0       29.150n {vdd}   33.100n {vdd}
++ 33.150n 0       35.100n 0       35.150n {vdd}   36.100n {vdd}   36.150n 0       39.100n 0
++ 39.150n {vdd}   40.200n {vdd}   40.250n 0       41.100n 0       41.150n {vdd}   43.200n {vdd}
++ 43.250n 0       45.100n 0       45.150n {vdd}   48.100n {vdd}   48.150n 0       49.200n 0
++ 49.250n {vdd}   50.100n {vdd}   50.150n 0       51.100n 0       51.150n {vdd}   52.200n {vdd}
++ 52.250n 0       54.100n 0       54.150n {vdd}
 + )
 Xdrive_rise   d_rise       rise_source  vdd vss sg13g2_buf_4
 
 * ---------------------------------------------------------------- slicer F data, odd bits
-* b(2n + 1) from 150 ps after clkb crossing n, held 1 ns
+* b(2n + 1) from 1.525 ns + n x 1 ns + 100 or 200 ps; 50 ps ramps
 Vfall_source  fall_source  0  PWL(
-+ 0.00n 0       1.65n 0       1.70n {vdd}   4.65n {vdd}   4.70n 0       7.65n 0
-+ 7.70n {vdd}   8.65n {vdd}   8.70n 0       10.65n 0      10.70n {vdd}  11.65n {vdd}
-+ 11.70n 0      13.65n 0      13.70n {vdd}  15.65n {vdd}  15.70n 0      16.65n 0
-+ 16.70n {vdd}  18.65n {vdd}  18.70n 0      19.65n 0      19.70n {vdd}  20.65n {vdd}
-+ 20.70n 0      21.65n 0      21.70n {vdd}  23.65n {vdd}  23.70n 0      24.65n 0
-+ 24.70n {vdd}  28.65n {vdd}  28.70n 0      29.65n 0      29.70n {vdd}  31.65n {vdd}
-+ 31.70n 0      34.65n 0      34.70n {vdd}  36.65n {vdd}  36.70n 0      37.65n 0
-+ 37.70n {vdd}  38.65n {vdd}  38.70n 0      40.65n 0      40.70n {vdd}  41.65n {vdd}
-+ 41.70n 0      42.65n 0      42.70n {vdd}  45.65n {vdd}  45.70n 0      46.65n 0
-+ 46.70n {vdd}  49.65n {vdd}  49.70n 0      51.65n 0      51.70n {vdd}  53.65n {vdd}
-+ 53.70n 0      55.65n 0      55.70n {vdd}  56.65n {vdd}  56.70n 0
++ 0.000n 0        1.600n 0        1.650n {vdd}    4.600n {vdd}    4.650n 0        7.600n 0
++ 7.650n {vdd}    8.700n {vdd}    8.750n 0        10.600n 0       10.650n {vdd}   11.700n {vdd}
++ 11.750n 0       13.600n 0       13.650n {vdd}   15.600n {vdd}   15.650n 0       16.600n 0
++ 16.650n {vdd}   18.600n {vdd}   18.650n 0       19.600n 0       19.650n {vdd}   20.700n {vdd}
++ 20.750n 0       21.600n 0       21.650n {vdd}   23.700n {vdd}   23.750n 0       24.600n 0
++ 24.650n {vdd}   28.600n {vdd}   28.650n 0       29.700n 0       29.750n {vdd}   31.600n {vdd}
++ 31.650n 0       34.600n 0       34.650n {vdd}   36.600n {vdd}   36.650n 0       37.600n 0
++ 37.650n {vdd}   38.700n {vdd}   38.750n 0       40.600n 0       40.650n {vdd}   41.700n {vdd}
++ 41.750n 0       42.600n 0       42.650n {vdd}   45.600n {vdd}   45.650n 0       46.600n 0
++ 46.650n {vdd}   49.600n {vdd}   49.650n 0       51.600n 0       51.650n {vdd}   53.700n {vdd}
++ 53.750n 0       55.600n 0       55.650n {vdd}   56.700n {vdd}   56.750n 0
 + )
 Xdrive_fall   d_fall       fall_source  vdd vss sg13g2_buf_4
 
@@ -79,8 +83,12 @@ CL8    rx_clk250  vss  10f
 
 .control
 set num_threads=1
-save v(vdd) v(rx_clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) vclk_meter#branch vclkb_meter#branch
-tran 5p 59n
+save v(vdd) v(clk) v(clkb) v(rst_n) v(d_rise) v(d_fall) v(rx_clk250)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(xdut.window_m0) v(xdut.window_m1) v(xdut.window_m2) v(xdut.window_m3)
++ v(xdut.window_s0) v(xdut.window_s1) v(xdut.window_s2) v(xdut.window_s3)
++ vclk_meter#branch vclkb_meter#branch
+tran 5p 59n 0 10p
 
 * ---------------------------------------------------------------- clock pin loads
 * Rising edges at the sources: clk at 11.0 ns, clkb at 11.5 ns
@@ -99,10 +107,18 @@ meas tran reset_peak   max outputs  from=1.5n  to=3.2n
 let reset_peak_mv  = reset_peak * 1000
 echo "des8.reset_peak_mv = $&reset_peak_mv"
 
-* ---------------------------------------------------------------- waveforms for the word check
+* ---------------------------------------------------------------- waveforms for the checks
 set wr_singlescale
 set wr_vecnames
-wrdata des8_wave.txt v(vdd) v(rx_clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+wrdata des8_wave.txt v(vdd) v(clk) v(clkb) v(d_rise) v(d_fall) v(rx_clk250)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(xdut.window_m0) v(xdut.window_m1) v(xdut.window_m2) v(xdut.window_m3)
++ v(xdut.window_s0) v(xdut.window_s1) v(xdut.window_s2) v(xdut.window_s3)
+
+* ---------------------------------------------------------------- cost
+inventory
+rusage all
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

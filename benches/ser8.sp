@@ -7,6 +7,8 @@ ser8 serialiser at 2 Gb/s
 .param tclk=1n tedge=50p trel=4.75n
 .param tw=6.7n tword=4n
 
+.include $ROOT/cells/parents/ser8.spice
+
 * supply
 Vdd vdd 0 {vdd}
 
@@ -430,5 +432,7 @@ let x = latency*ps
 echo "ser8.latency_ps = $&x"
 echo "ser8.glitches = $&glitches"
 echo "ser8.missing_edges = $&missing"
+rusage all
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -70,6 +70,14 @@ cause and the fix.
        slack on the half-cycle retime path.
      - Larger clock inverters, transfer gate, slave NAND and output inverter
        (262 ps).
+   * - des8
+     - The first latch deserialiser decoded its capture windows from the /4
+       divider alone, so they closed 340 to 440 ps after the strobe edge at
+       typical and left 158 ps of hold on d_rise, too little for the slow
+       corner.
+     - Each window is gated by its own strobe phase and closes 100 to 220 ps
+       after the edge from fast to slow corner (at least 390 ps of setup and
+       400 ps of hold at every corner).
 
 2 Benches and measurements
 --------------------------
@@ -97,6 +105,10 @@ The failures below were in benches, not in circuits.
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
+   * - des8
+     - Window closings while the divider was held in reset were counted as
+       captures and gave a false setup figure of 154 ps.
+     - Only closings after the first rx_clk250 rising edge count.
    * - lane
      - The first three-corner run stopped at the bench's 30 minute limit. The
        lane takes about 40 CPU seconds a simulated nanosecond (about 20 a

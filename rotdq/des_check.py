@@ -3,19 +3,28 @@
 # ------------------------------------------------------------------------------
 """Check the words of the des8 bench against the PRBS7 stream it sent.
 
-The bench writes des8_wave.txt with wrdata, wr_singlescale and wr_vecnames:
-time, v(vdd), v(rx_clk250) and v(q0) .. v(q7), read by name.  On every
-rising edge of rx_clk250 the eight outputs are read as one word, q0 the
-earliest bit.  The
-first words after reset hold cleared register contents and are skipped.  The
+The bench writes des8_wave.txt with wrdata, wr_singlescale and wr_vecnames,
+read by name: time, the supply, both strobe pins, both slicer inputs,
+rx_clk250, q0 .. q7 and the eight capture windows of des8.  On every rising
+edge of rx_clk250 the eight outputs are read as one word, q0 the earliest
+bit.  The first words after reset hold cleared latches and are skipped.  The
 rest must equal eight consecutive stream bits each, the word boundary being
 one fixed offset for all words (rx_gear slips it later).
 
+Capture timing is taken at the falling mid-supply crossing of each window
+enable: d_rise is caught by window_m0 .. window_m3 and d_fall by
+window_s0 .. window_s3.  Only closings after the first rx_clk250 rising edge
+count, because the windows of a divider held in reset carry no word.
+
 Printed figures:
-    des8.errors       wrong bits at the best fixed word boundary
-    des8.words        words compared
-    des8.q_setup_ps   least time from a q0..q7 change to the next rx_clk250 rise
-    des8.q_hold_ps    least time from an rx_clk250 rise to the next q0..q7 change
+    des8.errors             wrong bits at the best fixed word boundary
+    des8.words              words compared
+    des8.q_setup_ps         least time from a q0..q7 change to the next rx_clk250 rise
+    des8.q_hold_ps          least time from an rx_clk250 rise to the next q0..q7 change
+    des8.capture_setup_ps   least time from a slicer input change to a window closing
+    des8.capture_hold_ps    least time from a window closing to the next input change
+    des8.settle_min_ps      earliest slicer input change after its own strobe edge
+    des8.settle_max_ps      latest slicer input change after its own strobe edge
 
 Run as `python -m rotdq.des_check [WAVE_FILE]`; without an argument the file
 is read from $SIGNOFF_DIR.  Any missing or malformed input exits non-zero.
@@ -37,6 +46,10 @@ WAVE_FILE   = "des8_wave.txt"
 SUPPLY      = "v(vdd)"
 WORD_CLOCK  = "v(rx_clk250)"
 OUTPUTS     = [f"v(q{bit})" for bit in range(WORD_BITS)]
+STROBES     = {"v(d_rise)": "v(clk)", "v(d_fall)": "v(clkb)"}
+WINDOWS     = {"v(d_rise)": [f"v(xdut.window_m{k})" for k in range(4)],
+               "v(d_fall)": [f"v(xdut.window_s{k})" for k in range(4)]}
+STROBE_PERIOD = 1e-9
 
 
 class CheckError(Exception):
@@ -58,15 +71,16 @@ def prbs7(count, state=0x7F):
 
 # ---------------------------------------------------------------- waveform input
 def load_wave(path):
-    """Read the bench's wrdata file into (time, vdd, rx_clk250, q[8][n])."""
+    """Read the bench's wrdata file into a dict of arrays by vector name."""
+    names = [SUPPLY, WORD_CLOCK] + OUTPUTS + list(STROBES) + list(STROBES.values())
+    names += [window for windows in WINDOWS.values() for window in windows]
     try:
-        waves = measure.read_wrdata(path, [SUPPLY, WORD_CLOCK] + OUTPUTS)
+        waves = measure.read_wrdata(path, names)
     except measure.MeasureError as error:
         raise CheckError(str(error)) from error
     if waves["time"].size < 100:
         raise CheckError(f"{path} has only {waves['time'].size} rows")
-    bits = np.array([waves[name] for name in OUTPUTS])
-    return waves["time"], waves[SUPPLY], waves[WORD_CLOCK], bits
+    return waves
 
 
 def crossings(time, value, level, rising=None):
@@ -143,14 +157,53 @@ def margins(edges, changes, period):
     return min(setups), min(holds)
 
 
+# ---------------------------------------------------------------- capture timing
+def capture_margins(closings, changes):
+    """Least setup and hold of input changes about window closings.
+
+    Setup at a closing is measured back to the last change before it, hold
+    forward to the first change after it, each within one strobe period; a
+    closing with no change that near gives no figure for that side.
+    """
+    changes = np.sort(np.asarray(changes))
+    setups, holds = [], []
+    for closing in closings:
+        earlier = changes[(changes > closing - STROBE_PERIOD) & (changes <= closing)]
+        later = changes[(changes > closing) & (changes < closing + STROBE_PERIOD)]
+        if earlier.size:
+            setups.append(closing - earlier.max())
+        if later.size:
+            holds.append(later.min() - closing)
+    if not setups or not holds:
+        raise CheckError("no slicer input change found around the window closings")
+    return min(setups), min(holds)
+
+
+def settle_range(changes, strobe_edges):
+    """Earliest and latest input change after the last strobe edge before it."""
+    strobe_edges = np.sort(np.asarray(strobe_edges))
+    delays = []
+    for change in changes:
+        before = strobe_edges[strobe_edges < change]
+        if before.size:
+            delays.append(change - before.max())
+    if not delays:
+        raise CheckError("no slicer input change follows a strobe edge")
+    return min(delays), max(delays)
+
+
 def check(path):
     """Figures of one bench run, as a dict."""
-    time, vdd, word_clock, bits = load_wave(path)
-    supply = float(np.median(vdd))
+    waves = load_wave(path)
+    time = waves["time"]
+    supply = float(np.median(waves[SUPPLY]))
     if not 0.9 < supply < 1.5:
         raise CheckError(f"supply column reads {supply:.3f} V")
     level = supply / 2
-    edges = crossings(time, word_clock, level, rising=True)
+
+    # words at rx_clk250
+    bits = np.array([waves[name] for name in OUTPUTS])
+    edges = crossings(time, waves[WORD_CLOCK], level, rising=True)
     if len(edges) < SKIP_WORDS + MIN_WORDS:
         raise CheckError(f"only {len(edges)} rx_clk250 rising edges")
     period = float(np.median(np.diff(edges)))
@@ -159,11 +212,32 @@ def check(path):
     checked = edges[SKIP_WORDS:]
     changes = np.concatenate([crossings(time, bit, level) for bit in bits])
     setup, hold = margins(checked, changes, period)
+
+    # capture about the windows, settling after the strobe
+    capture_setup, capture_hold = [], []
+    settle_low, settle_high = [], []
+    for data, strobe in STROBES.items():
+        data_changes = crossings(time, waves[data], level)
+        closings = np.concatenate([crossings(time, waves[window], level, rising=False)
+                                   for window in WINDOWS[data]])
+        closings = closings[closings > edges[0]]
+        first, second = capture_margins(closings, data_changes)
+        capture_setup.append(first)
+        capture_hold.append(second)
+        strobe_edges = crossings(time, waves[strobe], level, rising=True)
+        low, high = settle_range(data_changes, strobe_edges)
+        settle_low.append(low)
+        settle_high.append(high)
+
     return {
         "des8.errors": errors,
         "des8.words": compared,
         "des8.q_setup_ps": setup * 1e12,
         "des8.q_hold_ps": hold * 1e12,
+        "des8.capture_setup_ps": min(capture_setup) * 1e12,
+        "des8.capture_hold_ps": min(capture_hold) * 1e12,
+        "des8.settle_min_ps": min(settle_low) * 1e12,
+        "des8.settle_max_ps": max(settle_high) * 1e12,
     }
 
 

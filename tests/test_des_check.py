@@ -19,6 +19,16 @@ FIRST    = 4.1e-9
 RAMP     = 20e-12
 STEP     = 5e-12
 SUPPLY   = 1.2
+STROBE   = 1e-9
+
+# Strobe pins and slicer inputs: clk rises at n ns, clkb at n + 0.5 ns, and
+# each slicer input toggles SETTLE after its own strobe edge.  window_mk
+# closes CLOSE_M after each clk falling edge n + 0.5 with n = k mod 4, and
+# window_sk CLOSE_S after each clk rising edge n + 1 with n = k mod 4.
+SETTLE   = 150e-12
+CLOSE_M  = 140e-12
+CLOSE_S  = 130e-12
+WINDOW   = 500e-12
 
 
 def ramp_wave(time, changes, levels):
@@ -32,7 +42,48 @@ def ramp_wave(time, changes, levels):
     return np.interp(time, points_t, points_v)
 
 
-def write_wave(path, words, setups, supply=SUPPLY):
+def toggle(time, changes, supply):
+    """Wave that starts low and toggles at each change."""
+    changes = [0.0] + list(changes)
+    levels = [supply * (j % 2) for j in range(len(changes))]
+    return ramp_wave(time, changes, levels)
+
+
+def pulses(time, closings, supply):
+    """Wave high for WINDOW before each closing, low elsewhere."""
+    changes = []
+    for closing in closings:
+        changes += [closing - WINDOW, closing]
+    return toggle(time, changes, supply)
+
+
+def timing_columns(time, supply, settle=None, close_m=None, close_s=None):
+    """Strobe, slicer input and window columns in the bench's order.
+
+    settle maps a strobe cycle n to the settling time of both inputs in that
+    cycle; close_m and close_s map (k, n) to a window's closing delay.
+    """
+    settle = settle or {}
+    close_m = close_m or {}
+    close_s = close_s or {}
+    cycles = range(int(time[-1] / STROBE) - 1)
+    clk = toggle(time, [n * STROBE + half for n in cycles for half in (0, STROBE / 2)], supply)
+    clkb = supply - clk
+    rise = toggle(time, [n * STROBE + settle.get(n, SETTLE) for n in cycles], supply)
+    fall = toggle(time, [n * STROBE + STROBE / 2 + settle.get(n, SETTLE) for n in cycles], supply)
+    windows = []
+    for k in range(4):
+        closings = [n * STROBE + STROBE / 2 + close_m.get((k, n), CLOSE_M)
+                    for n in cycles if n % 4 == k]
+        windows.append(pulses(time, closings, supply))
+    for k in range(4):
+        closings = [n * STROBE + STROBE + close_s.get((k, n), CLOSE_S)
+                    for n in cycles if n % 4 == k]
+        windows.append(pulses(time, closings, supply))
+    return [clk, clkb, rise, fall], windows
+
+
+def write_wave(path, words, setups, supply=SUPPLY, **timing):
     """Bench file with word j shown from edge j - setups[j]; q0 is words[j][0]."""
     count = len(words)
     edges = FIRST + PERIOD * np.arange(count)
@@ -43,18 +94,25 @@ def write_wave(path, words, setups, supply=SUPPLY):
         clock_levels += [supply, 0.0]
     clock = ramp_wave(time, clock_changes, clock_levels)
     changes = [0.0] + [edge - setup for edge, setup in zip(edges, setups)]
-    columns = [time, np.full_like(time, supply), clock]
+    strobes, windows = timing_columns(time, supply, **timing)
+    columns = [time, np.full_like(time, supply)] + strobes + [clock]
     for bit in range(8):
         levels = [0.0] + [supply * word[bit] for word in words]
         columns.append(ramp_wave(time, changes, levels))
-    save(path, np.column_stack(columns))
+    save(path, np.column_stack(columns + windows))
     return path
 
 
-def save(path, data):
+HEADER = (["time", "v(vdd)", "v(clk)", "v(clkb)", "v(d_rise)", "v(d_fall)", "v(rx_clk250)"]
+          + [f"v(q{bit})" for bit in range(8)]
+          + [f"v(xdut.window_m{k})" for k in range(4)]
+          + [f"v(xdut.window_s{k})" for k in range(4)])
+QUERY = HEADER.index("v(q0)")
+
+
+def save(path, data, header=HEADER):
     """Write data as wrdata does with wr_singlescale and wr_vecnames."""
-    header = " ".join(["time", "v(vdd)", "v(rx_clk250)"] + [f"v(q{bit})" for bit in range(8)])
-    np.savetxt(path, data, header=header, comments="")
+    np.savetxt(path, data, header=" ".join(header), comments="")
 
 
 def load(path):
@@ -71,6 +129,11 @@ def stream_words(offset=5, count=12):
     return words
 
 
+def clean(tmp_path, **timing):
+    words = stream_words()
+    return write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words), **timing)
+
+
 # ---------------------------------------------------------------- stimulus
 def test_prbs7_known_sequence():
     bits = des_check.prbs7(254)
@@ -79,21 +142,38 @@ def test_prbs7_known_sequence():
     assert sum(bits[:127]) == 64
 
 
-def test_deck_sends_the_checked_stream():
+def deck_source(deck, name):
+    """(times in ns, levels 0 or 1) of a PWL source of the des8 deck."""
+    body = re.search(name + r"\s+\S+\s+0\s+PWL\((.*?)\)", deck, re.S).group(1)
+    values = body.replace("+", " ").replace("{vdd}", "1").split()
+    times = [float(t.rstrip("n")) for t in values[0::2]]
+    levels = [float(v) for v in values[1::2]]
+    return np.array(times), np.array(levels)
+
+
+@pytest.mark.parametrize("name, crossing, late", [("Vrise_source", 1.025, 0),
+                                                   ("Vfall_source", 1.525, 1)])
+def test_deck_sends_the_checked_stream(name, crossing, late):
     deck = (ROOT / "benches/des8.sp").read_text()
     stream = des_check.prbs7(des_check.STREAM_BITS)
+    expected = stream[0::2] if late == 0 else stream[1::2]
+    times, levels = deck_source(deck, name)
 
-    def source(name, first_change):
-        body = re.search(name + r"\s+\S+\s+0\s+PWL\((.*?)\)", deck, re.S).group(1)
-        values = body.replace("+", " ").replace("{vdd}", "1").split()
-        times = [float(t.rstrip("n")) for t in values[0::2]]
-        levels = [float(v) for v in values[1::2]]
-        # Level 0.5 ns after each change instant
-        return [int(np.interp(first_change + n + 0.5, times, levels) > 0.5)
-                for n in range(des_check.STREAM_BITS // 2)]
+    # Level 0.6 ns after each strobe crossing, past the latest settling
+    bits = [int(np.interp(crossing + n + 0.6, times, levels) > 0.5)
+            for n in range(len(expected))]
+    assert bits == expected
 
-    assert source("Vrise_source", 1.15) == stream[0::2]
-    assert source("Vfall_source", 1.65) == stream[1::2]
+    # Every change is a 50 ps ramp centred 200 ps after its crossing for
+    # every third bit and 100 ps after it for the others
+    ramps = [(start, end) for start, end, low, high
+             in zip(times[:-1], times[1:], levels[:-1], levels[1:]) if low != high]
+    assert len(ramps) == sum(a != b for a, b in zip([0] + expected[:-1], expected))
+    for start, end in ramps:
+        assert end - start == pytest.approx(0.05)
+        n = round((start + end) / 2 - crossing - 0.15)
+        settle = 0.2 if n % 3 == late else 0.1
+        assert (start + end) / 2 == pytest.approx(crossing + n + settle)
 
 
 # ---------------------------------------------------------------- known answers
@@ -105,6 +185,10 @@ def test_clean_run(tmp_path):
     assert figures["des8.words"] == 12
     assert figures["des8.q_setup_ps"] == pytest.approx(1800, abs=3)
     assert figures["des8.q_hold_ps"] == pytest.approx(2200, abs=3)
+    assert figures["des8.capture_setup_ps"] == pytest.approx(480, abs=3)
+    assert figures["des8.capture_hold_ps"] == pytest.approx(510, abs=3)
+    assert figures["des8.settle_min_ps"] == pytest.approx(150, abs=3)
+    assert figures["des8.settle_max_ps"] == pytest.approx(150, abs=3)
 
 
 def test_other_word_boundary_is_accepted(tmp_path):
@@ -163,6 +247,36 @@ def test_margins_from_unequal_lists():
     assert hold == pytest.approx(0.2e-9)
 
 
+# ---------------------------------------------------------------- worst of the capture timing
+@pytest.mark.parametrize("cycle", [10, 30])
+def test_late_window_sets_hold(tmp_path, cycle):
+    figures = des_check.check(clean(tmp_path, close_m={(cycle % 4, cycle): 300e-12}))
+    assert figures["des8.capture_hold_ps"] == pytest.approx(350, abs=3)
+    assert figures["des8.capture_setup_ps"] == pytest.approx(480, abs=3)
+
+
+@pytest.mark.parametrize("cycle", [13, 33])
+def test_early_window_sets_setup(tmp_path, cycle):
+    figures = des_check.check(clean(tmp_path, close_s={(cycle % 4, cycle): -100e-12}))
+    assert figures["des8.capture_setup_ps"] == pytest.approx(250, abs=3)
+    assert figures["des8.capture_hold_ps"] == pytest.approx(510, abs=3)
+
+
+@pytest.mark.parametrize("late, early", [(12, 40), (40, 12)])
+def test_settle_range_either_order(tmp_path, late, early):
+    figures = des_check.check(clean(tmp_path, settle={late: 300e-12, early: 50e-12}))
+    assert figures["des8.settle_max_ps"] == pytest.approx(300, abs=3)
+    assert figures["des8.settle_min_ps"] == pytest.approx(50, abs=3)
+
+
+def test_capture_margins_from_unequal_lists():
+    closings = [1.6e-9, 2.7e-9]
+    changes = [1.2e-9, 1.9e-9, 2.1e-9, 2.75e-9]
+    setup, hold = des_check.capture_margins(closings, changes)
+    assert setup == pytest.approx(0.4e-9)
+    assert hold == pytest.approx(0.05e-9)
+
+
 # ---------------------------------------------------------------- bad input must fail
 def test_missing_file(tmp_path):
     with pytest.raises(des_check.CheckError):
@@ -174,9 +288,8 @@ def test_wrong_column_count(tmp_path):
     path = tmp_path / "wave.txt"
     words = stream_words()
     write_wave(path, words, [1.8e-9] * len(words))
-    data = load(path)[:, :9]
-    header = " ".join(["time", "v(vdd)", "v(rx_clk250)"] + [f"v(q{bit})" for bit in range(6)])
-    np.savetxt(path, data, header=header, comments="")
+    data = load(path)[:, :QUERY + 6]
+    save(path, data, HEADER[:QUERY + 6])
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
 
@@ -203,7 +316,7 @@ def test_word_clock_that_never_rises(tmp_path):
     words = stream_words()
     path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
     data = load(path)
-    data[:, 2] = 0.0
+    data[:, HEADER.index("v(rx_clk250)")] = 0.0
     save(path, data)
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
@@ -220,7 +333,34 @@ def test_outputs_that_never_change(tmp_path):
     words = [[1, 0, 1, 0, 1, 0, 1, 0]] * 14
     path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
     data = load(path)
-    data[:, 3:] = np.where(np.arange(8) % 2 == 0, SUPPLY, 0.0)
+    data[:, QUERY:QUERY + 8] = np.where(np.arange(8) % 2 == 0, SUPPLY, 0.0)
+    save(path, data)
+    with pytest.raises(des_check.CheckError):
+        des_check.check(path)
+
+
+def test_window_that_never_closes(tmp_path):
+    path = clean(tmp_path)
+    data = load(path)
+    for k in range(4):
+        data[:, HEADER.index(f"v(xdut.window_s{k})")] = 0.0
+    save(path, data)
+    with pytest.raises(des_check.CheckError):
+        des_check.check(path)
+
+
+def test_missing_window_column(tmp_path):
+    path = clean(tmp_path)
+    data = load(path)
+    drop = HEADER.index("v(xdut.window_m2)")
+    save(path, np.delete(data, drop, axis=1), HEADER[:drop] + HEADER[drop + 1:])
+    assert des_check.main([str(path)]) != 0
+
+
+def test_slicer_input_that_never_changes(tmp_path):
+    path = clean(tmp_path)
+    data = load(path)
+    data[:, HEADER.index("v(d_fall)")] = SUPPLY
     save(path, data)
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
