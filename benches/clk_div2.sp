@@ -1,37 +1,38 @@
-clk_div2 chain release at eight clk phases
+divider chain: release at eight clk phases
 * ------------------------------------------------------------------------------
 * clk_div2.sp     divider chain: first edges after reset release
 * ------------------------------------------------------------------------------
 
-* timing
-* The reset source rises tph after a clk source edge, at eight phases 125 ps
-* apart that stay at least 50 ps clear of the clk edge at the pins.
+* ------------------------------------------------------------------------------
+* The reset source rises 2 ns + tph into the run, tph after a clk source
+* edge, at eight phases 125 ps apart. Each run must show ck500 launched by
+* the first clk rising edge after the release, tx_clk250 and core_clk within
+* 1.5 ns of that edge; a divider that misses its first input edge adds 2 ns
+* (tx_clk250) or 4 ns (core_clk).
+
+* ---------------------------------------------------------------- timing
 .param tclk=1n tedge=50p tph=0
 
 .include $ROOT/cells/parents/ser8.spice
 
-* supply
-Vdd vdd 0 {vdd}
+* ---------------------------------------------------------------- supply
+Vdd      vdd    0  {vdd}
 
-* clock, 1 GHz through a kit buffer
-Vclk clks 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-Xclkbuf clk clks vdd 0 sg13g2_buf_4
+* ---------------------------------------------------------------- clock, 1 GHz through a kit buffer
+Vclk     clks   0  PULSE(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+Xclkbuf  clk    clks  vdd 0 sg13g2_buf_4
 
-* reset
-Vrst rsts 0 pwl(0 0 {4n+tph} 0 {4n+tph+tedge} {vdd})
-Xrstbuf rst_n rsts vdd 0 sg13g2_buf_2
+* ---------------------------------------------------------------- reset
+Vrst     rsts   0  PWL(0 0 {2n+tph} 0 {2n+tph+tedge} {vdd})
+Xrstbuf  rst_n  rsts  vdd 0 sg13g2_buf_2
 
-* serialiser, words held low
-Xs 0 0 0 0 0 0 0 0 clk rst_n y tx_clk250 core_clk vdd 0 ser8
-Xdqst vdd 0 clk dqs_t vdd 0 ser_hrmux
-Xdqsc 0 vdd clk dqs_c vdd 0 ser_hrmux
+* ---------------------------------------------------------------- serialiser, words held low
+Xs  0 0 0 0 0 0 0 0 clk rst_n y tx_clk250 core_clk vdd 0 ser8
 
-* loads
-Cy y 0 20f
-Cdqst dqs_t 0 20f
-Cdqsc dqs_c 0 20f
-Ctx tx_clk250 0 10f
-Ccore core_clk 0 10f
+* ---------------------------------------------------------------- loads
+Cy       y          0  20f
+Ctx      tx_clk250  0  10f
+Ccore    core_clk   0  10f
 
 .control
 set num_threads=1
@@ -46,7 +47,7 @@ let k = 0
 foreach tph 62.5p 187.5p 312.5p 437.5p 562.5p 687.5p 812.5p 937.5p
   alterparam tph = $tph
   reset
-  tran 2p 9.5n 0 10p
+  tran 2p 6.5n 0 10p
   let vth = v(vdd)[0]/2
   meas tran rel when v(rst_n)=vth rise=1
   meas tran r0 when v(clk)=vth rise=1
@@ -61,10 +62,7 @@ foreach tph 62.5p 187.5p 312.5p 437.5p 562.5p 687.5p 812.5p 937.5p
   let phase = (rel - before)*ps
   let d250 = (t250 - launch)*ps
   let d125 = (t125 - launch)*ps
-  echo "clk_div2.phase$&k = $&phase ps, edge $&cycles after release, tx_clk250 +$&d250 ps, core_clk +$&d125 ps"
-
-  * A divider that misses its first input edge adds 2 ns (ck250) or 4 ns
-  * (ck125) to these delays.
+  echo "release $&phase ps after clk: launched by edge $&cycles, tx_clk250 $&d250 ps, core_clk $&d125 ps"
   if cycles ne 1 or d250 gt 1500 or d125 - d250 gt 1500
     let errors = errors + 1
   end
@@ -76,9 +74,10 @@ foreach tph 62.5p 187.5p 312.5p 437.5p 562.5p 687.5p 812.5p 937.5p
   end
   let k = k + 1
 end
-echo "clk_div2.phase_errors = $&errors"
-echo "clk_div2.tx250_delay_ps = $&worst250"
-echo "clk_div2.core_delay_ps = $&worstcore"
+echo "phases = $&k"
+echo "phase_errors = $&errors"
+echo "tx250_delay_ps = $&worst250"
+echo "core_delay_ps = $&worstcore"
 rusage all
 shell sh $ROOT/benches/cpu_time.sh
 .endc
