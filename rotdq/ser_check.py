@@ -27,7 +27,9 @@ Printed figures:
                                   unlike slots
     ser8.lone_zero_difference_ps  the same for lone 0s
     ser8.hr_d0_margin_ps          least time from a d0r change to the next ckp
-                                  falling edge, which opens the d0 window
+                                  falling edge, which opens the d0 window; this
+                                  and the next three count from the first
+                                  tx_clk250 rising edge, after the reset
     ser8.hr_d1_margin_ps          least time from a d1r change to the next ckp
                                   rising edge, which opens the d1 window
     ser8.hr_setup_ps              least time from an n0246 or n1357 change to
@@ -244,10 +246,15 @@ def check(path):
     select_times, select_directions = crossings(time, waves[SELECT], level)
     select_rise = select_times[select_directions > 0]
     select_fall = select_times[select_directions < 0]
-    d0r, _ = crossings(time, waves[RETIMED[0]], level)
-    d1r, _ = crossings(time, waves[RETIMED[1]], level)
+    tx_times, tx_directions = crossings(time, waves[WORD_CLOCK], level)
+    tx_rise = tx_times[tx_directions > 0]
+    if tx_rise.size == 0:
+        raise CheckError("tx_clk250 never rises")
+    d0r = crossings(time, waves[RETIMED[0]], level)[0]
+    d1r = crossings(time, waves[RETIMED[1]], level)[0]
     inputs = np.sort(np.concatenate([crossings(time, waves[name], level)[0]
                                      for name in INPUTS]))
+    d0r, d1r, inputs = (changes[changes > tx_rise[0]] for changes in (d0r, d1r, inputs))
     if d0r.size == 0 or d1r.size == 0 or inputs.size == 0:
         raise CheckError("a retimed or 4:2 output never changes")
 
@@ -259,8 +266,6 @@ def check(path):
     keep = strobe_times > settled
 
     # word pins against tx_clk250
-    tx_times, tx_directions = crossings(time, waves[WORD_CLOCK], level)
-    tx_rise = tx_times[tx_directions > 0]
     pin_changes = np.concatenate([crossings(time, waves[name], level)[0] for name in PINS])
     after = [change - tx_rise[tx_rise < change].max() for change in pin_changes
              if np.any(tx_rise < change)]

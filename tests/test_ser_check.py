@@ -253,3 +253,15 @@ def test_stream_cut_short(tmp_path):
 def test_no_file_named(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert ser_check.main([]) != 0
+
+
+def test_changes_before_the_word_clock_do_not_count(tmp_path):
+    # A d1r change just before a ckp rising edge while the divider is still
+    # in reset is not a retiming margin.
+    path = write_wave(tmp_path / "wave.txt")
+    data = load(path)
+    time = data[:, 0]
+    column = HEADER.index("v(xs.xhr.d1r)")
+    data[:, column] = np.where((time > 1.95e-9) & (time < 2.5e-9), SUPPLY, data[:, column])
+    save(path, data)
+    assert ser_check.check(path)["ser8.hr_d1_margin_ps"] == pytest.approx(400, abs=2)
