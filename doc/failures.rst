@@ -57,10 +57,30 @@ cause and the fix.
        is far above 5 mV.
    * - ser8
      - The kit clock buffer of the bench shortens the clock's high phase by
-       10 to 16 ps, and a single 1 in a clock-high slot is 19 to 32 ps
-       narrow. On a 1010 pattern the slower rise of y hides this.
-     - Open. Equal rise and fall at y and a clean or corrected clock are
-       needed.
+       10 to 16 ps, and a lone 1 in a clock-high slot was 17.5, 33.8 and
+       24.0 ps narrower than one in a clock-low slot (typical, slow, fast).
+       On a 1010 pattern the slower rise of y hides this.
+     - A duty loop in ser_hrmux: 1.9, 2.4 and 0.6 ps.
+   * - ser_hrmux
+     - An integrating duty loop (a five-transistor amplifier on 300 fF)
+       started from sense filters held at the rails by the static clock,
+       drove its control to the supply and rang for over 40 ns.
+     - A proportional loop: a resistor-loaded pair drives two starved
+       inverters and settles within about 12 ns.
+   * - ser_hrmux
+     - Two starved inverters of one size, the second driving twice the load
+       of the first, made the slots differ by 38 ps at equal control
+       voltages.
+     - The second inverter is twice the first.
+   * - ser_hrmux
+     - A loop that compared the averages of ckp and ckb left 11 ps between
+       lone pulses in the two slots at typical and slow, because the select's
+       pass gates do not open at the mid-supply crossing of those phases.
+     - The loop senses two small copies of the select that pass the rails.
+   * - ser_hrmux
+     - ckb driven by an inverter of its own, like ckp, gave the two phases
+       duty cycles 15 ps apart.
+     - The transmission gate stays in the ckb path.
    * - ser8
      - At slow the reset aperture of the first divider sat about 100 ps
        before the clock edge.
@@ -105,6 +125,15 @@ The failures below were in benches, not in circuits.
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
+   * - ser8
+     - A d1r change while the dividers were still in reset counted as a
+       retiming margin of 275 ps.
+     - Margins count from the first tx_clk250 rising edge.
+   * - divider
+     - Figures echoed as clk_div2.NAME, and then as divider.NAME, were not
+       read by the sign-off command from the divider deck, although the same
+       lines were read from a small test deck.
+     - The deck prints its figures without the bench name.
    * - des8
      - Window closings while the divider was held in reset were counted as
        captures and gave a false setup figure of 154 ps.
