@@ -38,6 +38,8 @@ Ccore    core_clk   0  10f
 set num_threads=1
 option klu
 save v(vdd) v(clk) v(rst_n) v(xs.ck500) v(tx_clk250) v(core_clk)
+
+* ---------------------------------------------------------------- eight release phases
 let ps = 1e12
 let tclk = 1n
 let errors = 0
@@ -63,7 +65,8 @@ foreach tph 62.5p 187.5p 312.5p 437.5p 562.5p 687.5p 812.5p 937.5p
   let d250 = (t250 - launch)*ps
   let d125 = (t125 - launch)*ps
   echo "release $&phase ps after clk: launched by edge $&cycles, tx_clk250 $&d250 ps, core_clk $&d125 ps"
-  if cycles ne 1 or d250 gt 1500 or d125 - d250 gt 1500
+  * An edge before the launch is a runt out of reset
+  if cycles ne 1 or d250 lt 0 or d125 lt d250 or d250 gt 1500 or d125 - d250 gt 1500
     let errors = errors + 1
   end
   if d250 gt worst250
@@ -74,6 +77,7 @@ foreach tph 62.5p 187.5p 312.5p 437.5p 562.5p 687.5p 812.5p 937.5p
   end
   let k = k + 1
 end
+* ---------------------------------------------------------------- report
 echo "phases = $&k"
 echo "phase_errors = $&errors"
 echo "tx250_delay_ps = $&worst250"

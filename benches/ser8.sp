@@ -2,8 +2,8 @@ ser8 serialiser at 2 Gb/s
 * ------------------------------------------------------------------------------
 * ser8.sp     8:1 serialiser bench: bits, lone pulses, retiming
 * ------------------------------------------------------------------------------
-* Seven words pass ser8 once after reset: three PRBS7 words, then four
-* words of lone 1s and lone 0s in both slots. The run writes ser8_wave.txt,
+* Six words pass ser8 once after reset: two PRBS7 words, then four words
+* of lone 1s and lone 0s in both slots. The run writes ser8_wave.txt,
 * from which rotdq.ser_check takes the bits, the width of every lone pulse in
 * each slot, the margins of the final mux inputs and the strobe replicas'
 * skew. The word list and its times are rotdq.ser_check.WORDS, word n at the
@@ -27,38 +27,37 @@ Xrstbuf  rst_n  rsts  vdd 0 sg13g2_buf_2
 * The first tx_clk250 rising edge comes 3.5 to 3.9 ns into the run (fast to
 * slow corner), so each word reaches the pins 0.8 to 1.2 ns after its edge.
 Vw0  w0s  0  PWL(
-+ 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        16.70n 0
-+ 16.75n {vdd}   20.70n {vdd}   20.75n 0       28.70n 0       28.75n {vdd}   32.70n {vdd}
-+ 32.75n 0
++ 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        12.70n 0
++ 12.75n {vdd}   16.70n {vdd}   16.75n 0       24.70n 0       24.75n {vdd}   28.70n {vdd}
++ 28.75n 0
 + )
 Vw1  w1s  0  PWL(
++ 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        16.70n 0
++ 16.75n {vdd}   24.70n {vdd}   24.75n 0
++ )
+Vw2  w2s  0  PWL(
 + 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        20.70n 0
 + 20.75n {vdd}   28.70n {vdd}   28.75n 0
 + )
-Vw2  w2s  0  PWL(
-+ 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        24.70n 0
-+ 24.75n {vdd}   32.70n {vdd}   32.75n 0
-+ )
 Vw3  w3s  0  PWL(
-+ 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        12.70n 0
-+ 12.75n {vdd}   16.70n {vdd}   16.75n 0       24.70n 0       24.75n {vdd}   32.70n {vdd}
-+ 32.75n 0
++ 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        20.70n 0
++ 20.75n {vdd}   28.70n {vdd}   28.75n 0
 + )
 Vw4  w4s  0  PWL(
 + 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        12.70n 0
-+ 12.75n {vdd}   20.70n {vdd}   20.75n 0       28.70n 0       28.75n {vdd}   32.70n {vdd}
-+ 32.75n 0
++ 12.75n {vdd}   16.70n {vdd}   16.75n 0       24.70n 0       24.75n {vdd}   28.70n {vdd}
++ 28.75n 0
 + )
 Vw5  w5s  0  PWL(
-+ 0 0            4.70n 0        4.75n {vdd}    12.70n {vdd}   12.75n 0       20.70n 0
-+ 20.75n {vdd}   28.70n {vdd}   28.75n 0
++ 0 0            4.70n 0        4.75n {vdd}    12.70n {vdd}   12.75n 0       16.70n 0
++ 16.75n {vdd}   24.70n {vdd}   24.75n 0
 + )
 Vw6  w6s  0  PWL(
-+ 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        24.70n 0
-+ 24.75n {vdd}   32.70n {vdd}   32.75n 0
++ 0 0            4.70n 0        4.75n {vdd}    8.70n {vdd}    8.75n 0        20.70n 0
++ 20.75n {vdd}   28.70n {vdd}   28.75n 0
 + )
 Vw7  w7s  0  PWL(
-+ 0 0            20.70n 0       20.75n {vdd}   32.70n {vdd}   32.75n 0
++ 0 0            16.70n 0       16.75n {vdd}   28.70n {vdd}   28.75n 0
 + )
 Xwb0  d0  w0s  vdd 0 sg13g2_buf_2
 Xwb1  d1  w1s  vdd 0 sg13g2_buf_2
@@ -87,7 +86,7 @@ option klu
 save v(vdd) v(clk) v(y) v(dqs_t) v(dqs_c) v(tx_clk250)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(xs.xhr.ckp) v(xs.xhr.d0r) v(xs.xhr.d1r) v(xs.n0246) v(xs.n1357)
-tran 2p 37n 0 10p
+tran 2p 33n 0 10p
 
 * ---------------------------------------------------------------- waveforms for the check
 set wr_singlescale

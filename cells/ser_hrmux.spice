@@ -11,8 +11,8 @@
 * small copies of the select pass the rails in place of data; their averages
 * differ by the difference of the two slot widths, and the amplified
 * difference strengthens one inverter and weakens the other until the slots
-* match. The loop settles within about 12 ns of the first clk edge and
-* leaves under a fifth of the input duty error. The strobe replicas are this
+* match. The loop settles within about 5 ns of the first clk edge and
+* leaves under a fourth of the input duty error. The strobe replicas are this
 * same cell, so dqs keeps the data's timing.
 
 .subckt ser_hrmux d0 d1 clk y vdd vss
@@ -62,25 +62,39 @@ XPR5   drive_one   copy_one     vdd         vdd  sg13_lv_pmos  w=0.6u  l=0.13u
 XNR5   drive_one   copy_one     vss         vss  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * Two RC sections of 10k and 100f on each side; one section of 20k would
-* leave 0.15 V of ripple at the amplifier
+* leave 0.15 V of ripple at the amplifier. The 84 fF across each second
+* resistor adds a zero that damps the loop at the slow corner.
 XRS0   drive_zero  sense_p1     vss  rppd      w=0.5u  l=18.5u b=0 m=1
 XCS0   sense_p1    vss               cap_cmim  w=8u    l=8u
 XRS1   sense_p1    sense_p      vss  rppd      w=0.5u  l=18.5u b=0 m=1
+XCZ0   sense_p1    sense_p           cap_cmim  w=7.5u  l=7.5u
 XCS1   sense_p     vss               cap_cmim  w=8u    l=8u
 XRS2   drive_one   sense_n1     vss  rppd      w=0.5u  l=18.5u b=0 m=1
 XCS2   sense_n1    vss               cap_cmim  w=8u    l=8u
 XRS3   sense_n1    sense_n      vss  rppd      w=0.5u  l=18.5u b=0 m=1
+XCZ1   sense_n1    sense_n           cap_cmim  w=7.5u  l=7.5u
 XCS3   sense_n     vss               cap_cmim  w=8u    l=8u
 
+* ---------------------------------------------------------------- start
+* A stopped clock leaves one copy high and the other low, so the filters
+* start at the rails and the loop would first drive the select 100 ps off.
+* While either first-section node is below an NMOS threshold, halt stays
+* high and shorts the second sections together, and the amplifier sees no
+* difference. The loop then settles within about 5 ns of the first clk edge.
+XMS0   halt        sense_p1     detect      vss  sg13_lv_nmos  w=1.0u  l=0.13u
+XMS1   detect      sense_n1     vss         vss  sg13_lv_nmos  w=1.0u  l=0.13u
+XMH0   halt        vss          vdd         vdd  sg13_lv_pmos  w=0.3u  l=2.0u
+XMS2   sense_p     halt         sense_n     vss  sg13_lv_nmos  w=2.0u  l=0.13u
+
 * ---------------------------------------------------------------- amplifier
-* A gain of about 7 from a resistor-loaded pair. It is proportional on
-* purpose: an integrator would leave the operating point at a rail, where
-* the static clock puts the sense nodes, and take tens of ns to recover.
+* A gain of about 6 from a resistor-loaded pair. It is proportional on
+* purpose: an integrator would keep the start-up error and take tens of ns
+* to work it off.
 XMA1   starve_rise sense_p      tail        vss  sg13_lv_nmos  w=4.0u  l=0.5u
 XMA2   starve_fall sense_n      tail        vss  sg13_lv_nmos  w=4.0u  l=0.5u
-XRL0   vdd         starve_rise  vss  rppd      w=0.5u  l=105u  b=0 m=1
-XRL1   vdd         starve_fall  vss  rppd      w=0.5u  l=105u  b=0 m=1
-XRT0   tail        vss          vss  rppd      w=1.0u  l=28u   b=0 m=1
+XRL0   vdd         starve_rise  vss  rppd      w=0.5u  l=86u   b=0 m=1
+XRL1   vdd         starve_fall  vss  rppd      w=0.5u  l=86u   b=0 m=1
+XRT0   tail        vss          vss  rppd      w=1.0u  l=23u   b=0 m=1
 
 * ---------------------------------------------------------------- d0 flop
 * master

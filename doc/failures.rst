@@ -60,13 +60,23 @@ cause and the fix.
        10 to 16 ps, and a lone 1 in a clock-high slot was 17.5, 33.8 and
        24.0 ps narrower than one in a clock-low slot (typical, slow, fast).
        On a 1010 pattern the slower rise of y hides this.
-     - A duty loop in ser_hrmux: 1.9, 2.4 and 0.6 ps.
+     - A duty loop in ser_hrmux: 0.6, 2.5 and 2.2 ps.
    * - ser_hrmux
      - An integrating duty loop (a five-transistor amplifier on 300 fF)
        started from sense filters held at the rails by the static clock,
        drove its control to the supply and rang for over 40 ns.
      - A proportional loop: a resistor-loaded pair drives two starved
        inverters and settles within about 12 ns.
+   * - ser_hrmux
+     - The proportional loop started from the same rail state and drove the
+       select about 100 ps off for the first 6 ns (typical) to 9 ns (slow)
+       and rang until 12 ns. In the typical lane the first marker bits left
+       the driver in that time and the TX eye at the pad fell from 0.774 to
+       0.738 UI.
+     - While the clock is stopped the second filter sections are shorted
+       together, and 84 fF across each second resistor damps the loop. The
+       select is within 6 ps of its final timing 5 ns after the first clk
+       edge at every corner.
    * - ser_hrmux
      - Two starved inverters of one size, the second driving twice the load
        of the first, made the slots differ by 38 ps at equal control

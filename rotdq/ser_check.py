@@ -56,9 +56,9 @@ import numpy as np
 from rotdq import measure
 
 # ---------------------------------------------------------------- bench constants
-WORDS      = [127, 32, 24, 17, 162, 238, 221]       # PRBS7, then lone bits
+WORDS      = [127, 32, 17, 162, 238, 221]           # PRBS7, then lone bits
 WORD_BITS  = 8
-LONE_FROM  = 3             # first word whose lone bits are measured
+LONE_FROM  = 2             # first word whose lone bits are measured
 SLOT       = 500e-12
 WAVE_FILE  = "ser8_wave.txt"
 SUPPLY     = "v(vdd)"

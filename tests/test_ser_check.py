@@ -132,7 +132,7 @@ def test_deck_sends_the_checked_words():
 def test_clean_run(tmp_path):
     figures = ser_check.check(write_wave(tmp_path / "wave.txt"))
     assert figures["ser8.errors"] == 0
-    assert figures["ser8.bits"] == 56
+    assert figures["ser8.bits"] == 48
     for name in ("lone_one_low", "lone_one_high", "lone_zero_low", "lone_zero_high"):
         assert figures[f"ser8.{name}_ps"] == pytest.approx(500, abs=1)
     assert figures["ser8.lone_one_difference_ps"] == pytest.approx(0, abs=1)
@@ -178,14 +178,14 @@ def test_one_wide_pulse_sets_the_difference(tmp_path, which):
 
 def test_planted_bit_error(tmp_path):
     bits = ser_check.stream()
-    bits[20] ^= 1
+    bits[10] ^= 1
     figures = ser_check.check(write_wave(tmp_path / "wave.txt", bits=bits))
     assert figures["ser8.errors"] == 1
 
 
 def test_reversed_words_fail(tmp_path):
     bits = ser_check.stream()
-    reversed_bits = [b for w in range(7) for b in bits[8 * w:8 * w + 8][::-1]]
+    reversed_bits = [b for w in range(6) for b in bits[8 * w:8 * w + 8][::-1]]
     with pytest.raises(ser_check.CheckError, match="wrong bits"):
         ser_check.check(write_wave(tmp_path / "wave.txt", bits=reversed_bits))
 

@@ -20,15 +20,15 @@
 * Even bits fill the clk-low halves, odd bits the clk-high halves.
 *
 * The final mux corrects its own clock duty (ser_hrmux), which puts about
-* 200 to 300 ps of starved inverters into Tout.
+* 150 to 250 ps of starved inverters into Tout.
 *
 * The table holds schematic figures: D250 and D125 from benches/clk_div2.sp
 * (latest of eight release phases), Tout and the latency from benches/ser8.sp.
 *
 *   corner   D250   D125   Tout   tx_clk250 to d0 at y   (ps)
-*   tt        633    854    446          4304
-*   slow      898   1209    650          4248
-*   fast      469    633    334          4356
+*   tt        632    853    429          4289
+*   slow      898   1209    598          4198
+*   fast      468    632    328          4351
 
 .subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n y tx_clk250 core_clk vdd vss
 
