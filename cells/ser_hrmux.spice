@@ -45,9 +45,8 @@ XNC4   ckp         ckb          vss         vss  sg13_lv_nmos  w=0.4u  l=0.13u
 
 * ---------------------------------------------------------------- slot sense
 * copy_zero is high in the d0 slot and copy_one in the d1 slot. The copies
-* open at the same select edges as the data pass gates, so a sense taken
-* from ckp and ckb alone, which misses how those gates open, is avoided; it
-* left 11 ps between the slots.
+* open at the same select edges as the data pass gates; averages of ckp and
+* ckb alone miss how those gates open and left 11 ps between the slots.
 XNR0   vdd         ckb          copy_zero   vss  sg13_lv_nmos  w=0.4u  l=0.13u
 XPR0   vdd         ckp          copy_zero   vdd  sg13_lv_pmos  w=0.6u  l=0.13u
 XNR1   vss         ckp          copy_zero   vss  sg13_lv_nmos  w=0.4u  l=0.13u

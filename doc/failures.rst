@@ -68,11 +68,9 @@ cause and the fix.
      - A proportional loop: a resistor-loaded pair drives two starved
        inverters and settles within about 12 ns.
    * - ser_hrmux
-     - The proportional loop started from the same rail state and drove the
+     - The proportional loop started from the same rail state, drove the
        select about 100 ps off for the first 6 ns (typical) to 9 ns (slow)
-       and rang until 12 ns. In the typical lane the first marker bits left
-       the driver in that time and the TX eye at the pad fell from 0.774 to
-       0.738 UI.
+       after the first clk edge and rang until 12 ns.
      - While the clock is stopped the second filter sections are shorted
        together, and 84 fF across each second resistor damps the loop. The
        select is within 6 ps of its final timing 5 ns after the first clk
