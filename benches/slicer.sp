@@ -68,9 +68,15 @@ Xdut     inp  inn  clk   q   qb   vdd   0  slicer
 Xother   inp  inn  clkb  q2  qb2  vaux  0  slicer
 
 * ---------------------------------------------------------------- loads
-* des8 takes each slicer's q on the other strobe edge.
-Xload    q    clkb     vaux  capture   vaux  0  des_ff
-Xload2   q2   clk_drv  vaux  capture2  vaux  0  des_ff
+* des8 loads each slicer's q with four capture latches, one open at a time.
+Xload    q    clkb     clk      0  capture    capture_b    vaux  0  des_latch
+Xload_a  q    0        vaux     0  idle_a     idle_a_b     vaux  0  des_latch
+Xload_b  q    0        vaux     0  idle_b     idle_b_b     vaux  0  des_latch
+Xload_c  q    0        vaux     0  idle_c     idle_c_b     vaux  0  des_latch
+Xload2   q2   clk_drv  clkb     0  capture2   capture2_b   vaux  0  des_latch
+Xload2_a q2   0        vaux     0  idle2_a    idle2_a_b    vaux  0  des_latch
+Xload2_b q2   0        vaux     0  idle2_b    idle2_b_b    vaux  0  des_latch
+Xload2_c q2   0        vaux     0  idle2_c    idle2_c_b    vaux  0  des_latch
 CW5      q    0  2f
 CW6      q2   0  2f
 

@@ -193,10 +193,38 @@ cause and the fix.
        because the charge then lands on a smaller capacitance at the gate.
    * - ser8
      - The kit clock buffer of the bench shortens the clock's high phase by
-       10 to 16 ps, and a single 1 in a clock-high slot is 19 to 32 ps
-       narrow. On a 1010 pattern the slower rise of y hides this.
-     - Open. Equal rise and fall at y and a clean or corrected clock are
-       needed.
+       10 to 16 ps, and a lone 1 in a clock-high slot was 17.5, 33.8 and
+       24.0 ps narrower than one in a clock-low slot (typical, slow, fast).
+       On a 1010 pattern the slower rise of y hides this.
+     - A duty loop in ser_hrmux: 0.6, 2.5 and 2.2 ps.
+   * - ser_hrmux
+     - An integrating duty loop (a five-transistor amplifier on 300 fF)
+       started from sense filters held at the rails by the static clock,
+       drove its control to the supply and rang for over 40 ns.
+     - A proportional loop: a resistor-loaded pair drives two starved
+       inverters and settles within about 12 ns.
+   * - ser_hrmux
+     - The proportional loop started from the same rail state, drove the
+       select about 100 ps off for the first 6 ns (typical) to 9 ns (slow)
+       after the first clk edge and rang until 12 ns.
+     - While the clock is stopped the second filter sections are shorted
+       together, and 84 fF across each second resistor damps the loop. The
+       select is within 6 ps of its final timing 5 ns after the first clk
+       edge at every corner.
+   * - ser_hrmux
+     - Two starved inverters of one size, the second driving twice the load
+       of the first, made the slots differ by 38 ps at equal control
+       voltages.
+     - The second inverter is twice the first.
+   * - ser_hrmux
+     - A loop that compared the averages of ckp and ckb left 11 ps between
+       lone pulses in the two slots at typical and slow, because the select's
+       pass gates do not open at the mid-supply crossing of those phases.
+     - The loop senses two small copies of the select that pass the rails.
+   * - ser_hrmux
+     - ckb driven by an inverter of its own, like ckp, gave the two phases
+       duty cycles 15 ps apart.
+     - The transmission gate stays in the ckb path.
    * - ser8
      - At slow the reset aperture of the first divider sat about 100 ps
        before the clock edge.
@@ -243,6 +271,15 @@ cause and the fix.
      - A 12 kohm unit with a 4 pF plate, and an 8 kohm unit with 4 pF, left
        0.3 mV between the deviation and half a step at fast.
      - The 5 pF plate above, which leaves 0.9 mV there.
+
+   * - des8
+     - The first latch deserialiser decoded its capture windows from the /4
+       divider alone, so they closed 340 to 440 ps after the strobe edge at
+       typical and left 158 ps of hold on d_rise, too little for the slow
+       corner.
+     - Each window is gated by its own strobe phase and closes 100 to 220 ps
+       after the edge from fast to slow corner (at least 390 ps of setup and
+       400 ps of hold at every corner).
 
 2 Benches and measurements
 --------------------------
@@ -350,6 +387,20 @@ The failures below were in benches, not in circuits.
        span.
      - The ladder as built runs at every corner. A recurrence stops the post
        on the missing span, so it fails the run.
+
+   * - ser8
+     - A d1r change while the dividers were still in reset counted as a
+       retiming margin of 275 ps.
+     - Margins count from the first tx_clk250 rising edge.
+   * - divider
+     - Figures echoed as clk_div2.NAME, and then as divider.NAME, were not
+       read by the sign-off command from the divider deck, although the same
+       lines were read from a small test deck.
+     - The deck prints its figures without the bench name.
+   * - des8
+     - Window closings while the divider was held in reset were counted as
+       captures and gave a false setup figure of 154 ps.
+     - Only closings after the first rx_clk250 rising edge count.
    * - lane
      - The first three-corner run stopped at the bench's 30 minute limit. The
        lane takes about 40 CPU seconds a simulated nanosecond (about 20 a
