@@ -9,7 +9,7 @@ CORNER      ?= tt
 CONFIGS     := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl lint lane lane-quiet test unit signoff plots clean
+.PHONY: all venv rtl lint lane lane-quiet crossed test unit signoff plots clean
 
 all: lane
 
@@ -31,6 +31,7 @@ build/rtl/lint.stamp: $(RTL)
 	mkdir -p build/rtl
 	verilator --lint-only -Wall $(RTL) --top-module tx_gear
 	verilator --lint-only -Wall $(RTL) --top-module rx_gear
+	verilator --lint-only -Wall $(RTL) --top-module rotdq_logic
 	iverilog -g2012 -o build/rtl/all.vvp $(RTL)
 	touch $@
 
@@ -68,6 +69,26 @@ lane-quiet: venv rtl
 	@grep -h '^energy_pj_per_bit' $(QUIET_RUN)/command.log | sed 's/^/aggressors off: /'
 	@test ! -f $(LANE_RUN)/command.log || grep -h '^energy_pj_per_bit' \
 	    $(LANE_RUN)/command.log | sed 's/^/aggressors on:  /'
+
+# ---------------------------------------------------------------- crossed corners
+
+# Each block's shortest bench at the four crossed corners of
+# crossed/rotdq_crossed.toml, outside CI. Every run's log stays in
+# build/crossed, and doc/crossed.rst is rewritten from the row lines that
+# signoff sim prints, failures too.
+CROSSED_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs
+CROSSED_BENCHES := vref slicer drv_dc odt_dc drv_edge zq ser8 des8 divider dqs_rx strobe
+CROSSED_JOBS    ?= 4
+
+crossed: venv rtl
+	@rm -rf build/crossed && mkdir -p build/crossed
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    echo "$$bench $$corner"; done; done \
+	  | xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim crossed/rotdq_crossed.toml $$0 \
+	    --corner $$1 -j 1 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; \
+	    echo "exit $$?" >> build/crossed/$$0-$$1.log'
+	$(PYTHON) -m rotdq.crossed build/crossed doc/crossed.rst \
+	    --benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS)
 
 # ---------------------------------------------------------------- tests
 
