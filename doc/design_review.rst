@@ -167,3 +167,170 @@ against the design as it now stands.
        corner.
      - model bench under drift
      - open (trainer and model not built)
+
+3 Findings of the review of the first lane
+------------------------------------------
+
+The first lane was reviewed by reading its netlists, benches, logic and
+measurement code and its waveforms, and by running its decks. The table lists
+the thirteen findings of that review with their status in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The lane took about 45 CPU minutes a corner: 2,719 PSP103 instances,
+       28 ms of device evaluation a Newton iteration, about 555 iterations a
+       simulated nanosecond.
+     - high
+     - Fewer evaluated devices (Vref ladder 24 MOS, des8 272 MOS, driver and
+       termination legs of fewer cells), fewer source breakpoints and a
+       shorter tail; no block taken off transistors and no tolerance eased.
+     - lane bench prints lane.mos_count, lane.newton_iterations and
+       lane.cpu_s
+     - STATUS_L1
+   * - L2
+     - The slicer did not resolve 5 mV within 500 ps at slow, and its offset
+       sigma was about 5.1 mV against 4 mV.
+     - high
+     - Two static preamplifiers ahead of the clocked comparator.
+     - slicer bench rows slicer_resolve_positive, slicer_resolve_negative and
+       slicer_offset
+     - STATUS_L2
+   * - L3
+     - The pad fell in 47 ps and rose in 134 ps, and the array put 390 fF on
+       the pad.
+     - high
+     - Legs of six (four) identical cells of their own weight; the off array
+       now puts 197 fF on the pad.
+     - drv_dc row driver_pad_capacitance, drv_edge figures; the extracted
+       driver comes with its layout
+     - schematic part done
+   * - L4
+     - A code change could pass a far tap of the delay line.
+     - high
+     - As S1.
+     - strobe bench row strobe_glitch_free at every corner
+     - STATUS_L4
+   * - L5
+     - A lone 1 in a clock-high slot was 19 to 32 ps narrow.
+     - medium
+     - A duty loop in ser_hrmux on copies of its select.
+     - ser8 bench rows ser8_lone_one_match and ser8_lone_zero_match at every
+       corner
+     - STATUS_L5
+   * - L6
+     - rx_gear took the first idle word as the delimiter and delivered
+       further idle words as data.
+     - high
+     - rx_gear waits for the data run's start after the markers; gear cases
+       with idle gaps and core pauses.
+     - gear bench
+     - done
+   * - L7
+     - The lane compared line words, not the words the core receives.
+     - high
+     - Valid words in order against the core's data words; a missing, extra
+       or idle-as-data word counts 16 errors.
+     - comparison unit cases, lane bench
+     - done
+   * - L8
+     - The eye width ignored bits that never cross Vref.
+     - high
+     - Width taken from the sent bits, so a bit that never crosses Vref
+       closes the eye.
+     - eye width unit cases
+     - done
+   * - L9
+     - The slicer clock offset wrapped at the edge of the eye.
+     - medium
+     - Circular mean of the offsets.
+     - unit case of offsets that straddle half a UI
+     - done
+   * - L10
+     - The driver leg's body carried 68.3 % of its drop at ss with bcs
+       resistors, 1.14 V and 110 C.
+     - medium
+     - Switches 1.33 times wider for their conductance.
+     - drv_dc row driver_body_share at every corner, and `make crossed`
+     - STATUS_L10
+   * - L11
+     - The strobe bench measured 39 of 255 code steps.
+     - high
+     - A transient in each direction that crosses every seam and steps the
+       fine codes of the shortest and longest taps.
+     - strobe bench rows strobe_step, strobe_monotonic, strobe_seams and the
+       fine span rows
+     - STATUS_L11
+   * - L12
+     - Characterisation, the seam transient and training multiplied into more
+       than CI's time.
+     - high
+     - Slide at three codes, one stepping transient, one scan for each
+       strobe phase; every bench prints its CPU time.
+     - CPU figures of every bench in the README
+     - STATUS_L12
+   * - L13
+     - `make lane` stopped with an error after the lane had run, because rows
+       without a figure made signoff sim exit non-zero.
+     - medium
+     - The main job judges the run by the lane's own output, writes the eye
+       plot and names the rows not met.
+     - `make lane` on a fresh clone
+     - done
+
+4 Changes to the plan
+---------------------
+
+The blocks below depart from the plan. No review of these changes has been
+held; each is checked only by the bench named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 26 20
+
+   * - Block
+     - Change
+     - Reason
+     - Checked by
+   * - vref_dac
+     - An R-2R ladder of 8 kohm units on a divider, 0.584 to 0.911 VDDQ in
+       steps of VDDQ/192, with a 5 pF hold capacitor, in place of a
+       64-resistor string and an 8x8 transmission-gate tree.
+     - 24 MOS and 16 rppd against 296 MOS and 94 rppd (L1).
+     - vref bench rows at every corner
+   * - slicer
+     - Two static preamplifiers with rppd loads ahead of the clocked
+       comparator and its latch, in place of a bare StrongARM.
+     - Resolution and offset at slow (L2).
+     - slicer bench rows
+   * - drv_array, odt_array
+     - Each leg is six (four) identical cells whose rppd body length sets
+       the leg's weight, in place of a unit cell repeated by weight.
+     - Pad capacitance and whole cells in the ZQ slices (L3, R7).
+     - drv_dc, odt_dc and zq benches
+   * - des8
+     - Strobe-gated capture latches with a two-bit counter of windows, 272
+       MOS, in place of 48 flip-flops.
+     - Device count (L1).
+     - des8 bench rows
+   * - ser_hrmux
+     - A duty loop on copies of the final mux's select.
+     - Lone-pulse width in either slot (L5).
+     - ser8 bench rows
+   * - dly_line
+     - An entered chain: each stage two NAND2 and an entry NAND, the tap
+       code held in Gray by latches transparent while the output is low.
+     - Glitch-free code changes (S1, L4).
+     - strobe bench rows
+   * - scan
+     - An error count for each of 64 x 256 points kept in registers.
+     - The map is read through regs (architecture section 5).
+     - logic bench; its area comes with the flow

@@ -9,6 +9,7 @@ when ready does not frame whole bursts, or when an output is unknown.
 """
 import sys
 
+from rotdq import cost
 from rotdq.cocotb_run import GEAR_PARAMETERS, GEAR_SOURCES, run_cocotb
 
 
@@ -20,6 +21,7 @@ def main():
         return 1
     print(f"cases = {cases}")
     print(f"failures = {failures}")
+    print(f"cpu_s = {cost.cpu_seconds():.1f}")
     return 0
 
 
