@@ -61,22 +61,30 @@ def worst_cell(entries):
 
 
 # ---------------------------------------------------------------- CPU
-def bench_cpu(spec_folder):
-    """CPU seconds of each bench, summed over its run folders' logs."""
+def log_cpu(folder):
+    """Sum of the cpu_s lines in every log under one bench's folder."""
+    total, found = 0.0, False
+    for log in sorted(folder.rglob("*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = CPU.match(line.strip())
+            if match:
+                total += float(match["value"])
+                found = True
+    if not found:
+        raise DatasheetError(f"{folder}: no run printed cpu_s")
+    return total
+
+
+def bench_cpu(run_folder):
+    """CPU seconds of each bench and of each fault run's benches."""
+    spec_folder = run_folder / "spec"
     if not spec_folder.is_dir():
         raise DatasheetError(f"{spec_folder}: no spec folder")
-    totals = {}
-    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
-        total, found = 0.0, False
-        for log in sorted(bench.rglob("*.log")):
-            for line in log.read_text(errors="replace").splitlines():
-                match = CPU.match(line.strip())
-                if match:
-                    total += float(match["value"])
-                    found = True
-        if not found:
-            raise DatasheetError(f"{bench}: no run printed cpu_s")
-        totals[bench.name] = total
+    totals = {bench.name: log_cpu(bench)
+              for bench in sorted(spec_folder.iterdir()) if bench.is_dir()}
+    for fault in sorted((run_folder / "faults").glob("*/run/spec/*")):
+        if fault.is_dir():
+            totals[f"fault {fault.parent.parent.parent.name} ({fault.name})"] = log_cpu(fault)
     return totals
 
 
@@ -130,7 +138,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows = read_values(arguments.folder / "spec" / "values.csv")
-        cpu = bench_cpu(arguments.folder / "spec")
+        cpu = bench_cpu(arguments.folder)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -27,9 +27,10 @@ def test_samples_give_their_range_in_either_order():
 
 # ---------------------------------------------------------------- CPU
 def test_cpu_sums_each_bench():
-    cpu = datasheet.bench_cpu(CASE / "spec")
+    cpu = datasheet.bench_cpu(CASE)
     assert cpu == {"lane": pytest.approx(1895.0), "vref": pytest.approx(88.0),
-                   "zq": pytest.approx(18.5)}
+                   "zq": pytest.approx(18.5),
+                   "fault stuck_counter (logic)": pytest.approx(300.0)}
 
 
 def test_document_places_corners(tmp_path):
@@ -38,7 +39,7 @@ def test_document_places_corners(tmp_path):
     text = output.read_text()
     assert "| vref_step | 6.34 | 6.03 | 6.64 | mV | schematic |" in text
     assert "| driver_impedance | 39.1 to 40.5 | 38.9 |  | ohm | schematic |" in text
-    assert "| total | 33.4 |" in text
+    assert "| total | 38.4 |" in text
 
 
 # ---------------------------------------------------------------- bad input
@@ -58,4 +59,4 @@ def test_bench_without_cpu_fails(tmp_path):
     (tmp_path / "run" / "spec" / "vref" / "tt" / "run.log").write_text("vref tt\n")
     (tmp_path / "run" / "spec" / "vref" / "slow" / "run.log").write_text("\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.bench_cpu(tmp_path / "run" / "spec")
+        datasheet.bench_cpu(tmp_path / "run")
