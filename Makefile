@@ -80,15 +80,20 @@ CROSSED_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs
 CROSSED_BENCHES := vref slicer drv_dc odt_dc drv_edge zq ser8 des8 divider dqs_rx strobe
 CROSSED_JOBS    ?= 4
 
+CROSSED_TABLE   ?= $(CROSSED_BENCHES)
+
+# CROSSED_BENCHES may name a few benches to run again; CROSSED_TABLE names
+# every bench whose logs go into the table.
 crossed: venv rtl
-	@rm -rf build/crossed && mkdir -p build/crossed
+	@mkdir -p build/crossed
+	@for bench in $(CROSSED_BENCHES); do rm -rf build/crossed/$$bench-*; done
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	    echo "$$bench $$corner"; done; done \
 	  | xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim crossed/rotdq_crossed.toml $$0 \
 	    --corner $$1 -j 1 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; \
 	    echo "exit $$?" >> build/crossed/$$0-$$1.log'
 	$(PYTHON) -m rotdq.crossed build/crossed doc/crossed.rst \
-	    --benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS)
+	    --benches $(CROSSED_TABLE) --corners $(CROSSED_CORNERS)
 
 # ---------------------------------------------------------------- tests
 
