@@ -9,7 +9,7 @@ CORNER      ?= tt
 CONFIGS     := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl lint lane lane-quiet crossed test unit signoff plots clean
+.PHONY: all venv rtl lint lane lane-quiet crossed results test unit signoff plots clean
 
 all: lane
 
@@ -108,6 +108,10 @@ signoff: venv rtl
 	@cat signoff/pending
 
 test: unit signoff
+
+# Results tables of the README from the last signoff run; RUN names it.
+results: venv
+	$(PYTHON) -m rotdq.datasheet build/signoff/rotdq README.md --run "$(RUN)"
 
 plots: venv
 	$(PYTHON) -m rotdq.channel --plot doc/plots/channel_loss.png

@@ -33,10 +33,16 @@ def test_cpu_sums_each_bench():
                    "fault stuck_counter (logic)": pytest.approx(300.0)}
 
 
-def test_document_places_corners(tmp_path):
-    output = tmp_path / "results.md"
-    assert datasheet.main([str(CASE), str(output), "--run", "a test run"]) == 0
-    text = output.read_text()
+def readme(path):
+    path.write_text(f"# Title\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\n## Next\n")
+    return path
+
+
+def test_tables_replace_the_marked_block(tmp_path):
+    document = readme(tmp_path / "README.md")
+    assert datasheet.main([str(CASE), str(document), "--run", "a test run"]) == 0
+    text = document.read_text()
+    assert "old table" not in text and text.endswith("## Next\n")
     assert "| vref_step | 6.34 | 6.03 | 6.64 | mV | schematic |" in text
     assert "| driver_impedance | 39.1 to 40.5 | 38.9 |  | ohm | schematic |" in text
     assert "| total | 38.4 |" in text
@@ -44,7 +50,15 @@ def test_document_places_corners(tmp_path):
 
 # ---------------------------------------------------------------- bad input
 def test_missing_values_fail(tmp_path):
-    assert datasheet.main([str(tmp_path), str(tmp_path / "out.md"), "--run", "x"]) == 1
+    document = readme(tmp_path / "README.md")
+    assert datasheet.main([str(tmp_path), str(document), "--run", "x"]) == 1
+
+
+def test_document_without_markers_fails(tmp_path):
+    document = tmp_path / "README.md"
+    document.write_text("# Title\n")
+    assert datasheet.main([str(CASE), str(document), "--run", "x"]) == 1
+    assert document.read_text() == "# Title\n"
 
 
 def test_garbled_values_fail(tmp_path):
