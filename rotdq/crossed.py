@@ -19,7 +19,6 @@ import sys
 # ---------------------------------------------------------------- parsing
 ROW = re.compile(r"^row (?P<name>[A-Za-z0-9_]+), (?P<status>[a-z ]+?)(?: on the (?P<view>[a-z ]+))?: (?P<text>.*)$")
 EXIT = re.compile(r"^exit (?P<code>-?\d+)$")
-CPU = re.compile(r"\bcpu_s=(?P<cpu>[0-9.]+)")
 
 
 class CrossedError(RuntimeError):
@@ -27,10 +26,10 @@ class CrossedError(RuntimeError):
 
 
 def read_run(path):
-    """Rows, exit status and CPU seconds of one run's log."""
+    """Rows and exit status of one run's log."""
     if not path.is_file():
         raise CrossedError(f"{path}: no log; the run did not take place")
-    rows, code, cpu = [], None, 0.0
+    rows, code = [], None
     for line in path.read_text().splitlines():
         if line.startswith("row "):
             match = ROW.match(line)
@@ -39,13 +38,11 @@ def read_run(path):
             rows.append(match.groupdict())
         elif EXIT.match(line):
             code = int(EXIT.match(line)["code"])
-        for found in CPU.finditer(line):
-            cpu += float(found["cpu"])
     if code is None:
         raise CrossedError(f"{path}: no exit line; the run was cut short")
     if not rows:
         raise CrossedError(f"{path}: no row printed")
-    return {"rows": rows, "exit": code, "cpu_s": cpu}
+    return {"rows": rows, "exit": code}
 
 
 # ---------------------------------------------------------------- table
@@ -71,13 +68,12 @@ def table(runs, benches, corners):
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 10 14 6 8 8 54",
+        "   :widths: 10 14 6 8 62",
         "",
         "   * - Bench",
         "     - Corner",
         "     - Exit",
         "     - Met",
-        "     - CPU s",
         "     - Rows not met",
     ]
     for bench in benches:
@@ -87,7 +83,7 @@ def table(runs, benches, corners):
             missed = [f"{row['name']}, {row['status']}: {row['text']}"
                       for row in run["rows"] if row["status"] not in ("met", "measured")]
             lines += [f"   * - {bench}", f"     - {corner}", f"     - {run['exit']}",
-                      f"     - {met} of {len(run['rows'])}", f"     - {run['cpu_s']:.0f}",
+                      f"     - {met} of {len(run['rows'])}",
                       "     - " + ("; ".join(missed) if missed else "none")]
     return "\n".join(lines) + "\n"
 

@@ -12,18 +12,16 @@ CASES = pathlib.Path(__file__).parent / "cases" / "crossed"
 
 
 # ---------------------------------------------------------------- reading
-def test_met_rows_and_cpu_are_read():
+def test_met_rows_are_read():
     run = crossed.read_run(CASES / "divider-slow_cold.log")
     assert run["exit"] == 0
     assert [row["status"] for row in run["rows"]] == ["met", "met"]
-    assert run["cpu_s"] == pytest.approx(105.0)
 
 
 def test_missed_and_unmeasured_rows_are_kept():
     run = crossed.read_run(CASES / "slicer-slow_cold.log")
     assert run["exit"] == 1
     assert [row["status"] for row in run["rows"]] == ["missed", "not measured", "measured"]
-    assert run["cpu_s"] == pytest.approx(27.0)
 
 
 @pytest.mark.parametrize("name", ["garbled-slow_cold.log", "cut-slow_cold.log", "absent.log"])
