@@ -126,6 +126,15 @@ cause and the fix.
      - The Vref ladder now holds a 5 pF plate from 1.3 kohm (vref_dac row
        below). The slicer is unchanged. A local filter at inn is no cure,
        because the charge then lands on a smaller capacitance at the gate.
+   * - slicer
+     - On the slicer bench with data that reverses in the middle of the
+       evaluation phase, as in the lane, the slicer lost 4 of 6 such
+       decisions at every corner: q swapped 420 to 491 ps after the clock
+       edge at typical, 450 to 539 ps at slow and 406 to 468 ps at fast.
+       The input pair pulls the comparator outputs down directly and only
+       the PMOS pair restores the loser, so a reversed input overturns a
+       resolved decision.
+     - Open.
    * - ser8
      - The kit clock buffer of the bench shortens the clock's high phase by
        10 to 16 ps, and a single 1 in a clock-high slot is 19 to 32 ps
@@ -255,6 +264,18 @@ The failures below were in benches, not in circuits.
        figure.
      - The 50 mV figures are left out with a note in that case; the 5 mV
        figures still stop the run.
+   * - slicer
+     - The data held through each evaluation phase and the next precharge,
+       so the input never reversed while the clock was high, and the bench
+       passed a slicer that lost bits in the lane.
+     - A second schedule brings a new bit every 500 ps, about 250 ps after
+       each clock crossing, at full swing and at 5 mV. A decision that
+       changes before the next edge counts as an error, and the
+       measurement stops when a class of these cases is missing.
+   * - slicer
+     - The Vref stand-in was still the first ladder's 15 kohm and 2 pF.
+     - Six of the ladder's 8 kohm rppd units in parallel (1.3 kohm) and its
+       5 pF plate.
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).

@@ -4,9 +4,9 @@
 """Figures of the slicer bench (benches/slicer.sp).
 
 The deck writes two files into its run folder: slicer_wave.txt, the
-transient of ten decisions (wrdata with wr_singlescale and wr_vecnames), and
-slicer_offset.txt, one line "difference decision" for every step of the
-offset bisection.  Run as a module after the deck, it prints the figures as
+transient of the resolution and held-decision schedules (wrdata with
+wr_singlescale and wr_vecnames), and slicer_offset.txt, one line "difference
+decision" for every step of the offset bisection.  Run as a module after the deck, it prints the figures as
 "name = number".  Every function raises MeasureError on an input it cannot
 measure, and the module then exits non-zero.
 """
@@ -27,7 +27,9 @@ FULL_LOW      = 0.1        # of vdd, full logic low at q and qb
 FULL_HIGH     = 0.9        # of vdd, full logic high
 SMALL_MV      = (2.5, 10.0)    # |overdrive| class of the 5 mV decisions
 LARGE_MV      = (25.0, 100.0)  # |overdrive| class of the 50 mV decisions
+FULL_MV       = (150.0, 400.0) # |overdrive| class of full-swing data
 SETTLE_BEFORE = 50e-12     # s, overdrive averaged over this much before the edge
+LATE_WINDOW   = (300e-12, 450e-12)  # s after the edge, input read for a reversal
 KICK_AFTER    = 300e-12    # s, kickback window after the edge
 BISECTION_MV  = 20.0       # half range of the offset bisection
 
@@ -46,6 +48,8 @@ class Decision:
     correct:    bool     # q and qb on the right sides of vdd/2 at the window end
     resolution: float    # s, edge to the later of q and qb at full level
     resolved:   bool     # both at full level, and staying there, before the window end
+    reversed:   bool     # the input takes the other sign during the evaluation
+    held:       bool     # once decided, q and qb keep their sides until the next edge
 
 
 def _value_at(time, signal, instant):
@@ -75,8 +79,22 @@ def _settled(time, signal, start, stop, level, above):
                  * (times[last + 1] - times[last]))
 
 
+def _held(time, q, qb, high, vdd, start, stop):
+    """True when q and qb, once both on the sides that high gives, stay
+    there on every sample from then until stop."""
+    mask = (time >= start) & (time <= stop)
+    times = np.concatenate(([start], time[mask], [stop]))
+    q_high = np.interp(times, time, q) > 0.5 * vdd
+    qb_high = np.interp(times, time, qb) > 0.5 * vdd
+    right = (q_high == high) & (qb_high != high)
+    if not right.any():
+        return False
+    first = int(np.argmax(right))
+    return bool(right[first:].all())
+
+
 def decisions(time, clock, q, qb, inp, inn, vdd, period=PERIOD):
-    """One Decision per rising clock edge that has a whole window after it.
+    """One Decision per rising clock edge that has a whole period after it.
 
     The window of a decision runs from its edge to half a period later, when
     the comparator precharges and des8 takes q.  q must end that window on
@@ -85,16 +103,23 @@ def decisions(time, clock, q, qb, inp, inn, vdd, period=PERIOD):
     moment at which q or qb lies outside its full logic level (FULL_LOW,
     FULL_HIGH of vdd); a decision not at full level by the window end gets
     the window length and resolved False.
+
+    The input is reversed when inp - inn, averaged over LATE_WINDOW after the
+    edge, has the other sign.  Whatever the input does, q and qb must keep
+    the sides that they first reach together after the edge through the rest
+    of the clock-high phase, des8's capture and the precharge, up to the next
+    rising edge (or one period after the edge); held is False otherwise.
     """
     vdd = float(vdd)
     if not math.isfinite(vdd) or vdd <= 0:
         raise MeasureError(f"supply must be positive, got {vdd}")
-    edges, directions = crossings(time, clock, 0.5 * vdd)
-    edges = edges[directions > 0]
+    all_edges, directions = crossings(time, clock, 0.5 * vdd)
+    all_edges = all_edges[directions > 0]
     window = 0.5 * period
-    edges = edges[(edges - period / 4 >= time[0]) & (edges + window <= time[-1])]
+    edges = all_edges[(all_edges - period / 4 >= time[0])
+                      & (all_edges + period <= time[-1])]
     if edges.size == 0:
-        raise MeasureError("no rising clock edge with a whole window in the waveform")
+        raise MeasureError("no rising clock edge with a whole period in the waveform")
 
     result = []
     for edge in edges:
@@ -115,23 +140,50 @@ def decisions(time, clock, q, qb, inp, inn, vdd, period=PERIOD):
                      _settled(time, qb, edge, end, bottom if high else top, not high))
         resolved = correct and math.isfinite(settle)
         resolution = settle - edge if resolved else window
+
+        late = _mean_over(time, inp - inn, edge + LATE_WINDOW[0], edge + LATE_WINDOW[1])
+        reversed_input = (late > 0) != high
+        later = all_edges[all_edges > edge + 0.5 * window]
+        stop = min(float(later[0]), edge + period) if later.size else edge + period
+        held = _held(time, q, qb, high, vdd, edge, stop)
         result.append(Decision(edge=float(edge), overdrive=overdrive, toggles=toggles,
                                correct=correct, resolution=resolution,
-                               resolved=resolved))
+                               resolved=resolved, reversed=reversed_input,
+                               held=held))
     return result
 
 
-def worst_resolution(items, sign, bounds_mv):
-    """Longest resolution time of the toggling decisions whose overdrive has
-    the given sign and a size within bounds_mv."""
+def _in_class(item, sign, bounds_mv):
     low, high = bounds_mv
-    chosen = [item for item in items if item.toggles
-              and np.sign(item.overdrive) == sign
-              and low <= abs(item.overdrive) * 1e3 <= high]
+    return np.sign(item.overdrive) == sign and low <= abs(item.overdrive) * 1e3 <= high
+
+
+def worst_resolution(items, sign, bounds_mv):
+    """Longest resolution time of the toggling decisions on a steady input
+    whose overdrive has the given sign and a size within bounds_mv."""
+    chosen = [item for item in items if item.toggles and not item.reversed
+              and _in_class(item, sign, bounds_mv)]
     if not chosen:
-        raise MeasureError(f"no toggling decision with sign {sign:+d} and "
-                           f"|overdrive| in {low} to {high} mV")
+        low, high = bounds_mv
+        raise MeasureError(f"no toggling decision on a steady input with sign "
+                           f"{sign:+d} and |overdrive| in {low} to {high} mV")
     return max(item.resolution for item in chosen), len(chosen)
+
+
+def reversed_cases(items):
+    """Count of decisions whose input reverses during the evaluation.
+
+    Each class of the held-decision schedule must be present, full swing and
+    small overdrive of either sign, so that a schedule without them fails
+    instead of passing unseen.
+    """
+    for bounds in (SMALL_MV, FULL_MV):
+        for sign in (+1, -1):
+            if not any(item.reversed and _in_class(item, sign, bounds) for item in items):
+                low, high = bounds
+                raise MeasureError(f"no decision with a reversed input, sign {sign:+d} "
+                                   f"and |overdrive| in {low} to {high} mV")
+    return sum(item.reversed for item in items)
 
 
 # ---------------------------------------------------------------- kickback and charge
@@ -244,12 +296,16 @@ def figures(folder):
             values[name] = worst_resolution(items, sign, LARGE_MV)[0] * 1e12
         except MeasureError as error:
             print(f"slicer_measure: {name} left out: {error}", file=sys.stderr)
-    values["errors"] = sum(not item.correct for item in items)
+    values["errors"] = sum(not (item.correct and item.held) for item in items)
+    values["changed"] = sum(item.correct and not item.held for item in items)
     values["unresolved"] = sum(not item.resolved for item in items)
     values["decisions"] = len(items)
+    values["reversed"] = reversed_cases(items)
 
-    values["kickback_inp_mv"] = kickback(time, columns["v(inp)"], edges) * 1e3
-    values["kickback_inn_mv"] = kickback(time, columns["v(inn)"], edges) * 1e3
+    # A reversed input moves both pins by its own step within the window.
+    steady = [item.edge for item in items if not item.reversed]
+    values["kickback_inp_mv"] = kickback(time, columns["v(inp)"], steady) * 1e3
+    values["kickback_inn_mv"] = kickback(time, columns["v(inn)"], steady) * 1e3
 
     # whole periods between the first and last decision
     start, stop = edges[0] - 0.25 * PERIOD, edges[-1] - 0.25 * PERIOD

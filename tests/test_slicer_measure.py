@@ -6,7 +6,7 @@ import pytest
 
 from rotdq.measure import MeasureError
 from rotdq.slicer_measure import (charge, decisions, figures, kickback, main, offset,
-                                  read_steps, worst_resolution)
+                                  read_steps, reversed_cases, worst_resolution)
 
 PS     = 1e-12
 NS     = 1e-9
@@ -27,14 +27,20 @@ def ramp_points(start_level, end_level, settle, ramp=20 * PS):
     return [(begin, start_level), (begin + ramp, end_level)]
 
 
-def waveform(overdrives_mv, q_delays_ps, qb_delays_ps, q_ramp=20 * PS, q_stop=None):
+def waveform(overdrives_mv, q_delays_ps, qb_delays_ps, q_ramp=20 * PS, q_stop=None,
+             reversals_mv=None, flips_ps=None):
     """Time base, clock, q, qb, inp and inn for one decision per nanosecond.
 
     Decision k is taken at EDGE0 + k ns; q and qb reach full level
     q_delays_ps[k] and qb_delays_ps[k] after it.  q_stop, when given, is
-    where a rising q stalls instead of reaching VDD.
+    where a rising q stalls instead of reaching VDD.  reversals_mv[k], when
+    not None, is the input from 250 ps after edge k until the next decision's
+    input arrives, 300 ps before its edge.  flips_ps[k], when given, swaps q
+    and qb that long after edge k, as a slicer that loses its decision.
     """
     count = len(overdrives_mv)
+    reversals_mv = reversals_mv or [None] * count
+    flips_ps = flips_ps or {}
     time = np.arange(0, EDGE0 + count * NS + 0.1 * NS, STEP)
 
     clock_points = [(0, 0.0)]
@@ -45,10 +51,19 @@ def waveform(overdrives_mv, q_delays_ps, qb_delays_ps, q_ramp=20 * PS, q_stop=No
     clock = np.interp(time, *zip(*clock_points))
 
     difference_points = [(0, overdrives_mv[0] * 1e-3)]
-    for k in range(1, count):
-        change = EDGE0 + k * NS - 0.3 * NS
-        difference_points += [(change, overdrives_mv[k - 1] * 1e-3),
-                              (change + 20 * PS, overdrives_mv[k] * 1e-3)]
+    level_mv = overdrives_mv[0]
+    for k in range(count):
+        edge = EDGE0 + k * NS
+        if k > 0:
+            change = edge - 0.3 * NS
+            difference_points += [(change, level_mv * 1e-3),
+                                  (change + 20 * PS, overdrives_mv[k] * 1e-3)]
+            level_mv = overdrives_mv[k]
+        if reversals_mv[k] is not None:
+            change = edge + 0.24 * NS
+            difference_points += [(change, level_mv * 1e-3),
+                                  (change + 20 * PS, reversals_mv[k] * 1e-3)]
+            level_mv = reversals_mv[k]
     inn = np.full(time.shape, VREF)
     inp = VREF + np.interp(time, *zip(*difference_points))
 
@@ -56,24 +71,39 @@ def waveform(overdrives_mv, q_delays_ps, qb_delays_ps, q_ramp=20 * PS, q_stop=No
     level = 0
     for k, overdrive in enumerate(overdrives_mv):
         target = 1 if overdrive > 0 else 0
-        if target == level:
-            continue
         edge = EDGE0 + k * NS
-        high = q_stop if (q_stop is not None and target) else VDD
-        q_points += ramp_points(level * VDD, high if target else 0.0,
-                                edge + q_delays_ps[k] * PS, q_ramp)
-        qb_points += ramp_points((1 - level) * VDD, (1 - target) * VDD,
-                                 edge + qb_delays_ps[k] * PS)
-        level = target
+        if target != level:
+            high = q_stop if (q_stop is not None and target) else VDD
+            q_points += ramp_points(level * VDD, high if target else 0.0,
+                                    edge + q_delays_ps[k] * PS, q_ramp)
+            qb_points += ramp_points((1 - level) * VDD, (1 - target) * VDD,
+                                     edge + qb_delays_ps[k] * PS)
+            level = target
+        if k in flips_ps:
+            flip = edge + flips_ps[k] * PS
+            q_points += ramp_points(level * VDD, (1 - level) * VDD, flip)
+            qb_points += ramp_points((1 - level) * VDD, level * VDD, flip)
+            level = 1 - level
     q = np.interp(time, *zip(*q_points))
     qb = np.interp(time, *zip(*qb_points))
     return time, clock, q, qb, inp, inn
 
 
+FULL     = 276      # mV, 0.23 VDDQ
 SCHEDULE = [50, -5, 5, -5, 5, -50, 5, -5, 50, -50]
 Q_DELAY  = [90, 130, 100, 125, 110, 85, 140, 120, 80, 95]
 QB_DELAY = [95, 115, 120, 110, 105, 90, 105, 135, 85, 90]
 
+# held-decision schedule of the deck: A at the edge, B from mid-evaluation
+HOLD_A   = [-FULL, 5, FULL, -5, FULL, -FULL]
+HOLD_B   = [5, -FULL, -5, FULL, -FULL, FULL]
+HOLD_Q   = [85, 160, 85, 150, 90, 85]
+HOLD_QB  = [90, 155, 90, 140, 85, 90]
+
+BENCH_A  = SCHEDULE + HOLD_A
+BENCH_B  = [None] * len(SCHEDULE) + HOLD_B
+BENCH_Q  = Q_DELAY + HOLD_Q
+BENCH_QB = QB_DELAY + HOLD_QB
 
 
 # ---------------------------------------------------------------- decisions
@@ -139,6 +169,78 @@ def test_missing_class_fails():
     items = decisions(*waveform([50, -50, 50], [90] * 3, [90] * 3), VDD)
     with pytest.raises(MeasureError):
         worst_resolution(items, +1, (2.5, 10))
+
+
+# ---------------------------------------------------------------- held decisions
+
+def hold_items(flips_ps=None):
+    return decisions(*waveform(HOLD_A, HOLD_Q, HOLD_QB, reversals_mv=HOLD_B,
+                               flips_ps=flips_ps), VDD)
+
+
+def test_reversed_input_held():
+    items = hold_items()
+    assert len(items) == len(HOLD_A)
+    assert all(item.reversed for item in items)
+    assert all(item.correct and item.held for item in items)
+    assert reversed_cases(items) == len(HOLD_A)
+
+
+def test_steady_input_not_reversed():
+    items = decisions(*waveform(SCHEDULE, Q_DELAY, QB_DELAY), VDD)
+    assert not any(item.reversed for item in items)
+    assert all(item.held for item in items)
+
+
+@pytest.mark.parametrize("decision", [0, 1, 3, 4])
+def test_decision_lost_in_clock_high(decision):
+    # a swap 400 ps after the edge: wrong at the window end, lost either sign
+    items = hold_items({decision: 400})
+    assert not items[decision].correct
+    assert not items[decision].held
+    others = [item for number, item in enumerate(items) if number != decision]
+    assert all(item.held for item in others)
+
+
+@pytest.mark.parametrize("decision", [0, 1, 3, 4])
+def test_decision_lost_in_precharge(decision):
+    # a swap 700 ps after the edge is right at the window end but not at des8
+    items = hold_items({decision: 700})
+    assert items[decision].correct
+    assert not items[decision].held
+
+
+@pytest.mark.parametrize("flip, held", [(950, False), (1050, True)])
+def test_hold_ends_at_the_next_edge(flip, held):
+    # decision 1 (+FS, q high) before -FS at decision 2: a fall of q 50 ps
+    # before edge 2 loses decision 1, one 50 ps after it is decision 2's own
+    items = decisions(*waveform([FULL, FULL, -FULL], [90] * 3, [90] * 3,
+                                reversals_mv=[-FULL, -FULL, FULL], flips_ps={1: flip}), VDD)
+    assert items[0].held
+    assert items[1].held is held
+    assert items[2].correct and items[2].held
+
+
+def test_reversed_decisions_leave_the_resolution_figures():
+    items = decisions(*waveform(BENCH_A, BENCH_Q, BENCH_QB, reversals_mv=BENCH_B), VDD)
+    assert worst_resolution(items, +1, (2.5, 10))[0] == pytest.approx(140 * PS, abs=0.6 * PS)
+    assert worst_resolution(items, -1, (2.5, 10))[0] == pytest.approx(135 * PS, abs=0.6 * PS)
+
+
+def test_reversed_only_small_class_fails():
+    items = hold_items()
+    with pytest.raises(MeasureError):
+        worst_resolution(items, +1, (2.5, 10))
+
+
+def test_missing_reversed_class_fails():
+    with pytest.raises(MeasureError):
+        reversed_cases(decisions(*waveform(SCHEDULE, Q_DELAY, QB_DELAY), VDD))
+    # full swing only: the small-overdrive cases are missing
+    items = decisions(*waveform([FULL, -FULL, FULL], [90] * 3, [90] * 3,
+                                reversals_mv=[-FULL, FULL, -FULL]), VDD)
+    with pytest.raises(MeasureError):
+        reversed_cases(items)
 
 
 # ---------------------------------------------------------------- kickback and charge
@@ -219,8 +321,9 @@ def test_read_steps(tmp_path):
 
 # ---------------------------------------------------------------- whole bench
 
-def write_bench(folder, q_delays=Q_DELAY):
-    time, clock, q, qb, inp, inn = waveform(SCHEDULE, q_delays, QB_DELAY)
+def write_bench(folder, q_delays=BENCH_Q, flips_ps=None):
+    time, clock, q, qb, inp, inn = waveform(BENCH_A, q_delays, BENCH_QB,
+                                            reversals_mv=BENCH_B, flips_ps=flips_ps)
     supply = np.full(time.shape, -1e-3)
     probe = np.zeros(time.shape)
     names = ["time", "v(clk)", "v(q)", "v(qb)", "v(inp)", "v(inn)", "i(Vvdd)",
@@ -238,9 +341,21 @@ def test_figures_known_answer(tmp_path):
     assert values["resolve_pos5_ps"] == pytest.approx(140, abs=0.6)
     assert values["resolve_neg5_ps"] == pytest.approx(135, abs=0.6)
     assert values["errors"] == 0
+    assert values["changed"] == 0
     assert values["unresolved"] == 0
+    assert values["decisions"] == len(BENCH_A)
+    assert values["reversed"] == len(HOLD_A)
+    assert values["kickback_inp_mv"] == pytest.approx(0, abs=1e-9)
     assert values["energy_fj"] == pytest.approx(1e-3 * 1e-9 * VDD * 1e15, rel=1e-3)
     assert values["offset_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("flips", [{11: 400}, {14: 700}, {11: 700, 15: 400}])
+def test_figures_count_lost_decisions(tmp_path, flips):
+    write_bench(tmp_path, flips_ps=flips)
+    values = figures(tmp_path)
+    assert values["errors"] == len(flips)
+    assert values["changed"] == sum(delay > 500 for delay in flips.values())
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys):
