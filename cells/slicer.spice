@@ -2,7 +2,8 @@
 * slicer.spice     preamplified clocked comparator with SR latch
 * ------------------------------------------------------------------------------
 * Decides on the rising edge of clk, with q high when inp is above inn, and
-* holds q and qb while clk is low and the comparator precharges.
+* holds q and qb until the next rising edge, whatever the input does after
+* the decision.
 *
 * At the slow corner Vtn + |Vtp| lies within about 0.1 V of the supply, so a
 * cross-coupled CMOS pair near mid-rail has almost no gain, and a few mV at
@@ -34,7 +35,9 @@ XRT2  qtail  vss    vss    rppd w=1u  l=4u     b=0  m=1
 * on falls when inp > inn, op when inp < inn. The input pair discharges the
 * outputs directly, one stack less than a StrongARM, and the PMOS pair
 * restores the loser once the winner is low. A cross-coupled NMOS pair is
-* left out, since it made every corner slightly slower.
+* left out, since it made every corner slightly slower. Nothing here cuts
+* the loser's input device, so data that reverses during the evaluation
+* would overturn the decision; the hold lock below prevents that.
 XM0   tail   clk    vss    vss  sg13_lv_nmos w=22u   l=0.13u  ng=4
 XM1   on     pb_p   tail   vss  sg13_lv_nmos w=5.4u  l=0.13u  ng=2
 XM2   op     pb_n   tail   vss  sg13_lv_nmos w=5.4u  l=0.13u  ng=2
@@ -42,6 +45,27 @@ XM3   on     op     vdd    vdd  sg13_lv_pmos w=8u    l=0.13u  ng=2
 XM4   op     on     vdd    vdd  sg13_lv_pmos w=8u    l=0.13u  ng=2
 XM5   on     clk    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u  ng=1
 XM6   op     clk    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u  ng=1
+
+* ---------------------------------------------------------------- hold lock
+* armed is precharged while clk is low and falls once one comparator node is
+* low and the other high. It then turns on PMOS clamps that pull both
+* preamplifier outputs down, so the comparator's input pair weakens and
+* data that reverses later pulls the loser only part way down. The
+* detector needs both nodes: during the common-mode fall they sit together
+* near mid-rail and leave armed up, since an early clamp would take the
+* input away before the decision. The detector loads on and op and costs
+* a few ps of resolution.
+XA1   armed  clk    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u  ng=1
+XD1   on_low on     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u  ng=1
+XD2   on_low on     vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u  ng=1
+XD3   op_low op     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u  ng=1
+XD4   op_low op     vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u  ng=1
+XA2   armed  on_low path_a vss  sg13_lv_nmos w=1u    l=0.13u  ng=1
+XA3   path_a op     vss    vss  sg13_lv_nmos w=1u    l=0.13u  ng=1
+XA4   armed  op_low path_b vss  sg13_lv_nmos w=1u    l=0.13u  ng=1
+XA5   path_b on     vss    vss  sg13_lv_nmos w=1u    l=0.13u  ng=1
+XC1   vss    armed  pb_n   vdd  sg13_lv_pmos w=2u    l=0.13u  ng=1
+XC2   vss    armed  pb_p   vdd  sg13_lv_pmos w=2u    l=0.13u  ng=1
 
 * ---------------------------------------------------------------- SR latch
 * Each output is pulled up straight from the comparator node that falls for
