@@ -115,8 +115,11 @@ cause and the fix.
        309 ps. One stage before the present comparator gave 234 and
        234 ps. Two stages, the present design, give 181 and 190 ps. A
        6 um second stage, with 2.8 GHz of preamplifier bandwidth at typical
-       against 1.7 GHz, gave 205 and 201 ps. Either way the decision is complete
-       long before des8 takes it half a strobe period later.
+       against 1.7 GHz, gave 205 and 201 ps. With the hold lock (row
+       below) the present design gives 187 and 196 ps, and SR latch drivers
+       of 3 um PMOS and 2 um NMOS with it gave 189 and 200 ps. Either way
+       the decision is complete long before des8 takes it half a strobe
+       period later.
    * - slicer
      - The first stage's common source follows the data, so each slicer
        returns about 1 % of every data step to Vref through its inn gate,
@@ -134,7 +137,57 @@ cause and the fix.
        The input pair pulls the comparator outputs down directly and only
        the PMOS pair restores the loser, so a reversed input overturns a
        resolved decision.
-     - Open.
+     - A hold lock: a detector of one comparator node low and the other
+       high discharges a precharged node, which turns on PMOS clamps that
+       pull both preamplifier outputs down. No decision changes at any
+       corner. 5 mV resolves in 135 and 140 ps at typical (131 and 137 ps
+       before), 187 and 196 ps at slow (182 and 191 ps) and 100 and 104 ps
+       at fast; the detector's load on the comparator nodes costs the
+       difference. Energy rises from 1267 to 1307 fJ a decision at typical.
+       The attempts before it are the rows below.
+   * - slicer
+     - A lock pair of 10.8 um NMOS in series with the input pair, gated
+       straight from the comparator outputs, held every decision at typical
+       but resolved 5 mV in 200 and 204 ps (+5 and -5 mV), against 131 and
+       137 ps: both lock gates fall with the outputs in the common-mode
+       phase.
+     - Not used. The same pair gated through two inverters from the
+       comparator nodes gave 159 and 164 ps at typical, and at slow, where
+       the outputs hang near mid-rail, it cut both sides: two 5 mV
+       decisions came out wrong and others took 305 to 325 ps.
+   * - slicer
+     - A cross-coupled NMOS pair of 1 um or 2.5 um in parallel with the
+       input pair still lost 4 reversed decisions at typical: the reversed
+       input device outdrives the PMOS that holds the loser.
+     - Not used.
+   * - slicer
+     - PMOS track-and-hold switches of 8 um between the preamplifier
+       stages, open while clk is high, held every decision at typical at
+       163 and 167 ps. At slow they gave 233 and 238 ps, and two 5 mV
+       decisions with reversed data came out wrong. 2 um switches lost
+       four 5 mV decisions at typical.
+     - Not used.
+   * - slicer
+     - An output latch that accepts only the first decision of each
+       clock-high phase, its write paths opened by a decision detector,
+       held every decision at typical but took 197 and 184 ps with series
+       switches in the write paths and 191 and 202 ps with transmission
+       gates before the drivers. With the series switches, q or qb also
+       left its full level for about 55 ps after the edge on two decisions
+       that kept their value.
+     - Not used.
+   * - slicer
+     - A 44 um NMOS in series with the input pair's common source, opened by
+       the decision detector, held every decision at typical at 170 and
+       181 ps.
+     - Not used.
+   * - slicer
+     - A 4 um PMOS that shorts the two preamplifier outputs after the
+       decision gave 133 and 142 ps at typical, but at slow it closed too
+       late and too weakly, and two reversed 5 mV decisions changed.
+     - Clamps to ground in place of the short, and a detector with its own
+       0.3 um inverters so that set and reset carry no extra load (hold
+       lock in the slicer cell).
    * - ser8
      - The kit clock buffer of the bench shortens the clock's high phase by
        10 to 16 ps, and a single 1 in a clock-high slot is 19 to 32 ps
