@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* slicer.spice     preamplified clocked comparator with SR latch
+* slicer.spice     preamplified clocked comparator, hold lock and SR latch
 * ------------------------------------------------------------------------------
 * Decides on the rising edge of clk, with q high when inp is above inn, and
 * holds q and qb until the next rising edge, whatever the input does after
