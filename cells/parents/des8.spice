@@ -90,30 +90,33 @@ Xfall_2          d_fall        window_s2     window_s2_b   clear q6         fall
 Xfall_3          d_fall        window_s3     window_s3_b   clear fall_3     fall_3_b   vdd vss des_latch
 
 * ---------------------------------------------------------------- retiming, q0 .. q3
-Xword_0          fall_3        window_m2     window_m2_b   clear q0         word_0_b   vdd vss des_latch
-Xword_1          rise_0        window_m2     window_m2_b   clear q1         word_1_b   vdd vss des_latch
-Xword_2          fall_0        window_m2     window_m2_b   clear q2         word_2_b   vdd vss des_latch
-Xword_3          rise_1        window_m2     window_m2_b   clear q3         word_3_b   vdd vss des_latch
+* Open for the whole of master state 2, ungated by the strobe. A window_m2
+* share left these four latches a runt enable at ss and 0 C.
+Xwindow_word     count_a_m     count_b_mb    vss           window_word window_word_b vdd vss des_window
+Xword_0          fall_3        window_word   window_word_b clear q0         word_0_b   vdd vss des_latch
+Xword_1          rise_0        window_word   window_word_b clear q1         word_1_b   vdd vss des_latch
+Xword_2          fall_0        window_word   window_word_b clear q2         word_2_b   vdd vss des_latch
+Xword_3          rise_1        window_word   window_word_b clear q3         word_3_b   vdd vss des_latch
 
 * ---------------------------------------------------------------- word clock out
 Xbuffer_word     count_b_m     rx_clk250     rx_clk250_b   vdd vss des_buffer
 
 * ---------------------------------------------------------------- wire estimate
-CW1   clock_high   vss  4f
-CW2   clock_low    vss  4f
-CW3   clear        vss  10f
-CW4   d_rise       vss  2f
-CW5   d_fall       vss  2f
-CW6   window_m2    vss  3f
-CW7   window_m2_b  vss  3f
-CW8   count_a_m    vss  1f
-CW9   count_a_mb   vss  1f
-CW10  count_b_m    vss  1f
-CW11  count_b_mb   vss  1f
-CW12  count_a_s    vss  1f
-CW13  count_a_sb   vss  1f
-CW14  count_b_s    vss  1f
-CW15  count_b_sb   vss  1f
-CW16  rx_clk250    vss  2f
+CW1   clock_high     vss  4f
+CW2   clock_low      vss  4f
+CW3   clear          vss  10f
+CW4   d_rise         vss  2f
+CW5   d_fall         vss  2f
+CW6   window_word    vss  3f
+CW7   window_word_b  vss  3f
+CW8   count_a_m      vss  1f
+CW9   count_a_mb     vss  1f
+CW10  count_b_m      vss  1f
+CW11  count_b_mb     vss  1f
+CW12  count_a_s      vss  1f
+CW13  count_a_sb     vss  1f
+CW14  count_b_s      vss  1f
+CW15  count_b_sb     vss  1f
+CW16  rx_clk250      vss  2f
 
 .ends des8
