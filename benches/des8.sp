@@ -9,9 +9,9 @@ des8 bench: PRBS7 words through the 1:8 deserialiser
 * its bit 0, F from its bit 1) and 100 ps for the others, so every capture
 * latch meets a late start followed by an early end. The run writes
 * des8_wave.txt, from which rotdq.des_check takes the words, the capture
-* margins and the word margins about rx_clk250. The deck itself prints the
-* clock pin loads, taken as the charge each pin draws over one rising edge
-* divided by the supply.
+* margins, the word margins about rx_clk250 and the time each latch enable
+* pair is fully on. The deck itself prints the clock pin loads, taken as the
+* charge each pin draws over one rising edge divided by the supply.
 
 .include $ROOT/cells/parents/des8.spice
 
@@ -87,6 +87,10 @@ save v(vdd) v(clk) v(clkb) v(rst_n) v(d_rise) v(d_fall) v(rx_clk250)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.window_m0) v(xdut.window_m1) v(xdut.window_m2) v(xdut.window_m3)
 + v(xdut.window_s0) v(xdut.window_s1) v(xdut.window_s2) v(xdut.window_s3)
++ v(xdut.window_word)
++ v(xdut.window_m0_b) v(xdut.window_m1_b) v(xdut.window_m2_b) v(xdut.window_m3_b)
++ v(xdut.window_s0_b) v(xdut.window_s1_b) v(xdut.window_s2_b) v(xdut.window_s3_b)
++ v(xdut.window_word_b)
 + vclk_meter#branch vclkb_meter#branch
 tran 5p 59n 0 10p
 
@@ -114,6 +118,10 @@ wrdata des8_wave.txt v(vdd) v(clk) v(clkb) v(d_rise) v(d_fall) v(rx_clk250)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.window_m0) v(xdut.window_m1) v(xdut.window_m2) v(xdut.window_m3)
 + v(xdut.window_s0) v(xdut.window_s1) v(xdut.window_s2) v(xdut.window_s3)
++ v(xdut.window_word)
++ v(xdut.window_m0_b) v(xdut.window_m1_b) v(xdut.window_m2_b) v(xdut.window_m3_b)
++ v(xdut.window_s0_b) v(xdut.window_s1_b) v(xdut.window_s2_b) v(xdut.window_s3_b)
++ v(xdut.window_word_b)
 
 * ---------------------------------------------------------------- cost
 inventory

@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 * en is high while a, b and clock are all low; enb is its complement, one
 * stage later. The window opens and closes on clock edges; a and b must
-* settle while clock is high.
+* settle while clock is high. With clock tied to vss the cell is a plain
+* NOR of a and b, open for a whole counter state.
 
 .subckt des_window a b clock en enb vdd vss
 

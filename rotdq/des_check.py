@@ -5,7 +5,7 @@
 
 The bench writes des8_wave.txt with wrdata, wr_singlescale and wr_vecnames,
 read by name: time, the supply, both strobe pins, both slicer inputs,
-rx_clk250, q0 .. q7 and the eight capture windows of des8.  On every rising
+rx_clk250, q0 .. q7 and the nine latch enable pairs of des8.  On every rising
 edge of rx_clk250 the eight outputs are read as one word, q0 the earliest
 bit.  The first words after reset hold cleared latches and are skipped.  The
 rest must equal eight consecutive stream bits each, the word boundary being
@@ -16,6 +16,12 @@ enable: d_rise is caught by window_m0 .. window_m3 and d_fall by
 window_s0 .. window_s3.  Only closings after the first rx_clk250 rising edge
 count, because the windows of a divider held in reset carry no word.
 
+A latch writes only while its enable pair is fully on: en above 90 % and
+enb below 10 % of the supply.  Each of the nine enable pairs (the eight
+capture windows and window_word of the retiming latches) must open once per
+rx_clk250 period; the open time of each opening between the first and last
+rx_clk250 rising edges is taken, and a missing opening counts as zero.
+
 Printed figures:
     des8.errors             wrong bits at the best fixed word boundary
     des8.words              words compared
@@ -25,6 +31,7 @@ Printed figures:
     des8.capture_hold_ps    least time from a window closing to the next input change
     des8.settle_min_ps      earliest slicer input change after its own strobe edge
     des8.settle_max_ps      latest slicer input change after its own strobe edge
+    des8.window_open_ps     least time an enable pair is fully on in one opening
 
 Run as `python -m rotdq.des_check [WAVE_FILE]`; without an argument the file
 is read from $SIGNOFF_DIR.  Any missing or malformed input exits non-zero.
@@ -49,7 +56,12 @@ OUTPUTS     = [f"v(q{bit})" for bit in range(WORD_BITS)]
 STROBES     = {"v(d_rise)": "v(clk)", "v(d_fall)": "v(clkb)"}
 WINDOWS     = {"v(d_rise)": [f"v(xdut.window_m{k})" for k in range(4)],
                "v(d_fall)": [f"v(xdut.window_s{k})" for k in range(4)]}
+ENABLES     = [f"v(xdut.window_{name})" for name in
+               ["m0", "m1", "m2", "m3", "s0", "s1", "s2", "s3", "word"]]
 STROBE_PERIOD = 1e-9
+OPEN_HIGH   = 0.9          # fraction of the supply: en fully on
+OPEN_LOW    = 0.1          # fraction of the supply: enb fully on
+PULSE_LEVEL = 0.1          # fraction of the supply: en starts an opening
 
 
 class CheckError(Exception):
@@ -70,10 +82,15 @@ def prbs7(count, state=0x7F):
 
 
 # ---------------------------------------------------------------- waveform input
+def complement(enable):
+    """Vector name of the complement of an enable, v(x) to v(x_b)."""
+    return enable[:-1] + "_b)"
+
+
 def load_wave(path):
     """Read the bench's wrdata file into a dict of arrays by vector name."""
     names = [SUPPLY, WORD_CLOCK] + OUTPUTS + list(STROBES) + list(STROBES.values())
-    names += [window for windows in WINDOWS.values() for window in windows]
+    names += ENABLES + [complement(enable) for enable in ENABLES]
     try:
         waves = measure.read_wrdata(path, names)
     except measure.MeasureError as error:
@@ -192,6 +209,51 @@ def settle_range(changes, strobe_edges):
     return min(delays), max(delays)
 
 
+# ---------------------------------------------------------------- enable opening
+def intervals(time, value, level, above=True):
+    """(start, end) pairs over which value is above, or below, level."""
+    signed = value - level if above else level - value
+    try:
+        times, directions = measure.crossings(time, signed, 0.0)
+    except measure.MeasureError as error:
+        raise CheckError(str(error)) from error
+    spans = []
+    start = time[0] if signed[0] > 0 else None
+    for moment, direction in zip(times, directions):
+        if direction > 0:
+            start = moment
+        elif start is not None:
+            spans.append((start, moment))
+            start = None
+    if start is not None:
+        spans.append((start, time[-1]))
+    return spans
+
+
+def overlap(spans, start, end):
+    """Total time of spans inside [start, end]."""
+    return sum(max(0.0, min(end, b) - max(start, a)) for a, b in spans)
+
+
+def open_times(time, en, enb, supply, first, last):
+    """Fully-on time of each opening of one enable pair in [first, last).
+
+    An opening starts where en rises through PULSE_LEVEL and ends where it
+    falls back; it counts if it starts inside [first, last).  One opening is
+    due per rx_clk250 period, and each one missing adds a zero.
+    """
+    high = intervals(time, en, OPEN_HIGH * supply)
+    low = intervals(time, enb, OPEN_LOW * supply, above=False)
+    fully = [(max(a, c), min(b, d)) for a, b in high for c, d in low
+             if min(b, d) > max(a, c)]
+    openings = [(a, b) for a, b in intervals(time, en, PULSE_LEVEL * supply)
+                if first <= a < last]
+    times = [overlap(fully, a, b) for a, b in openings]
+    due = int(round((last - first) / (4 * STROBE_PERIOD)))
+    times += [0.0] * max(0, due - len(times))
+    return times
+
+
 def check(path):
     """Figures of one bench run, as a dict."""
     waves = load_wave(path)
@@ -229,6 +291,12 @@ def check(path):
         settle_low.append(low)
         settle_high.append(high)
 
+    # enable pairs fully on
+    window_open = []
+    for enable in ENABLES:
+        window_open += open_times(time, waves[enable], waves[complement(enable)],
+                                  supply, edges[0], edges[-1])
+
     return {
         "des8.errors": errors,
         "des8.words": compared,
@@ -238,6 +306,7 @@ def check(path):
         "des8.capture_hold_ps": min(capture_hold) * 1e12,
         "des8.settle_min_ps": min(settle_low) * 1e12,
         "des8.settle_max_ps": max(settle_high) * 1e12,
+        "des8.window_open_ps": min(window_open) * 1e12,
     }
 
 

@@ -30,6 +30,13 @@ CLOSE_M  = 140e-12
 CLOSE_S  = 130e-12
 WINDOW   = 500e-12
 
+# window_word is high over [2.1, 3.1) ns of each word period.  Every enb is
+# the complement of its en, LAG later, so each opening is fully on for
+# WINDOW - LAG - RAMP x 0.8 (1000 ps for window_word).
+WORD_OPEN = 2.1e-9
+LAG       = 30e-12
+FULLY_ON  = WINDOW - LAG - 0.8 * RAMP
+
 
 def ramp_wave(time, changes, levels):
     """Levels[j] from changes[j] on, with linear ramps centred on each change."""
@@ -57,11 +64,20 @@ def pulses(time, closings, supply):
     return toggle(time, changes, supply)
 
 
-def timing_columns(time, supply, settle=None, close_m=None, close_s=None):
-    """Strobe, slicer input and window columns in the bench's order.
+def complement(time, wave, supply, lag=LAG):
+    """supply - wave, lag later."""
+    return supply - np.interp(time - lag, time, wave)
+
+
+def timing_columns(time, supply, settle=None, close_m=None, close_s=None,
+                   runt=None, short=None, word=None):
+    """Strobe, slicer input and enable columns in the bench's order.
 
     settle maps a strobe cycle n to the settling time of both inputs in that
-    cycle; close_m and close_s map (k, n) to a window's closing delay.
+    cycle; close_m and close_s map (k, n) to a window's closing delay.  runt
+    scales the en peak of window_m2 in one cycle, as (cycle, fraction); short
+    ends its opening early in one cycle, as (cycle, time); word replaces the
+    window_word column.
     """
     settle = settle or {}
     close_m = close_m or {}
@@ -80,6 +96,20 @@ def timing_columns(time, supply, settle=None, close_m=None, close_s=None):
         closings = [n * STROBE + STROBE + close_s.get((k, n), CLOSE_S)
                     for n in cycles if n % 4 == k]
         windows.append(pulses(time, closings, supply))
+    if runt is not None:
+        cycle, fraction = runt
+        near = np.abs(time - (cycle * STROBE + STROBE / 2)) < STROBE / 2
+        windows[2] = np.where(near, windows[2] * fraction, windows[2])
+    if short is not None:
+        cycle, cut = short
+        closing = cycle * STROBE + STROBE / 2 + CLOSE_M
+        windows[2] = np.where((time > closing - cut) & (time < closing + RAMP),
+                              0.0, windows[2])
+    if word is None:
+        starts = np.arange(WORD_OPEN, time[-1] - 2 * STROBE, 4 * STROBE)
+        word = toggle(time, [t for start in starts for t in (start, start + 2 * WINDOW)], supply)
+    windows.append(word)
+    windows += [complement(time, window, supply) for window in windows]
     return [clk, clkb, rise, fall], windows
 
 
@@ -106,7 +136,11 @@ def write_wave(path, words, setups, supply=SUPPLY, **timing):
 HEADER = (["time", "v(vdd)", "v(clk)", "v(clkb)", "v(d_rise)", "v(d_fall)", "v(rx_clk250)"]
           + [f"v(q{bit})" for bit in range(8)]
           + [f"v(xdut.window_m{k})" for k in range(4)]
-          + [f"v(xdut.window_s{k})" for k in range(4)])
+          + [f"v(xdut.window_s{k})" for k in range(4)]
+          + ["v(xdut.window_word)"]
+          + [f"v(xdut.window_m{k}_b)" for k in range(4)]
+          + [f"v(xdut.window_s{k}_b)" for k in range(4)]
+          + ["v(xdut.window_word_b)"])
 QUERY = HEADER.index("v(q0)")
 
 
@@ -189,6 +223,7 @@ def test_clean_run(tmp_path):
     assert figures["des8.capture_hold_ps"] == pytest.approx(510, abs=3)
     assert figures["des8.settle_min_ps"] == pytest.approx(150, abs=3)
     assert figures["des8.settle_max_ps"] == pytest.approx(150, abs=3)
+    assert figures["des8.window_open_ps"] == pytest.approx(FULLY_ON * 1e12, abs=3)
 
 
 def test_other_word_boundary_is_accepted(tmp_path):
@@ -275,6 +310,56 @@ def test_capture_margins_from_unequal_lists():
     setup, hold = des_check.capture_margins(closings, changes)
     assert setup == pytest.approx(0.4e-9)
     assert hold == pytest.approx(0.05e-9)
+
+
+# ---------------------------------------------------------------- enable pairs fully on
+@pytest.mark.parametrize("cycle", [14, 42])
+def test_runt_enable_reads_zero(tmp_path, cycle):
+    figures = des_check.check(clean(tmp_path, runt=(cycle, 0.8)))
+    assert figures["des8.window_open_ps"] == pytest.approx(0, abs=1)
+    assert figures["des8.errors"] == 0
+
+
+@pytest.mark.parametrize("cycle", [14, 42])
+def test_short_enable_sets_the_least(tmp_path, cycle):
+    figures = des_check.check(clean(tmp_path, short=(cycle, 200e-12)))
+    assert figures["des8.window_open_ps"] == pytest.approx(FULLY_ON * 1e12 - 200 + 8, abs=4)
+
+
+def test_late_complement_shortens_the_opening(tmp_path):
+    time = np.arange(0, 20e-9, STEP)
+    en = pulses(time, [3.5e-9, 7.5e-9, 11.5e-9, 15.5e-9], SUPPLY)
+    early = des_check.open_times(time, en, complement(time, en, SUPPLY, 30e-12),
+                                 SUPPLY, 2e-9, 18e-9)
+    late = des_check.open_times(time, en, complement(time, en, SUPPLY, 130e-12),
+                                SUPPLY, 2e-9, 18e-9)
+    assert early == pytest.approx([FULLY_ON] * 4, abs=3e-12)
+    assert late == pytest.approx([FULLY_ON - 100e-12] * 4, abs=3e-12)
+
+
+def test_missing_openings_read_zero(tmp_path):
+    time = np.arange(0, 20e-9, STEP)
+    en = pulses(time, [3.5e-9, 11.5e-9], SUPPLY)
+    times = des_check.open_times(time, en, complement(time, en, SUPPLY),
+                                 SUPPLY, 2e-9, 18e-9)
+    assert sorted(times)[:2] == [0.0, 0.0]
+    assert len(times) == 4
+
+
+def test_word_window_that_never_opens(tmp_path):
+    path = clean(tmp_path)
+    data = load(path)
+    data[:, HEADER.index("v(xdut.window_word)")] = 0.0
+    save(path, data)
+    assert des_check.check(path)["des8.window_open_ps"] == 0
+
+
+def test_missing_complement_column(tmp_path):
+    path = clean(tmp_path)
+    data = load(path)
+    drop = HEADER.index("v(xdut.window_word_b)")
+    save(path, np.delete(data, drop, axis=1), HEADER[:drop] + HEADER[drop + 1:])
+    assert des_check.main([str(path)]) != 0
 
 
 # ---------------------------------------------------------------- bad input must fail
