@@ -280,6 +280,24 @@ cause and the fix.
      - Each window is gated by its own strobe phase and closes 100 to 220 ps
        after the edge from fast to slow corner (at least 390 ps of setup and
        400 ps of hold at every corner).
+   * - des8
+     - At ss with wcs passives, 1.14 V and 0 C, a crossed corner of the
+       specification's ranges, 2 bits of 12 words came out wrong, both q0
+       reading 1 where the stream held 0. window_m2 opened rise_2 and the
+       four retiming latches, five loads against one on every other window.
+       In its 500 ps clock phase its en peaked at 0.91 to 1.00 V and
+       window_m2_b stayed below 10 % of the supply for only 28 to 86 ps, so
+       a retiming latch that had to write a 0 (qb pulled up through the PMOS
+       pair that enb gates) stopped near its trip point and its keeper
+       restored the old 1. Every timing figure of the bench still had room.
+     - The retiming latches open on window_word, a des_window with its clock
+       tied to vss: a NOR of count_a_m and count_b_mb, open for the whole of
+       master state 2, while window_m2 keeps rise_2 alone; des8 holds 280
+       MOS, 8 more. No bit is lost at ss and 0 C, and every enable pair is
+       fully on for at least 198 ps there (window_word 315 ps). A row runs
+       the des8 bench at slow and 0 C, and the bench prints the least time
+       any enable pair is fully on, which read 0 ps on window_m2 in the
+       failing run.
 
 2 Benches and measurements
 --------------------------

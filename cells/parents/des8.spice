@@ -35,12 +35,15 @@
 * 0.39 ns of setup and 0.40 ns of hold at the latch inputs at every corner.
 *
 * Retiming. q0..q3 (fall_3, rise_0, fall_0, rise_1) pass latches open in
-* window_m2, over [2, 2.5), while their inputs hold still from 1.3 to 3.5.
-* q4..q7 come straight from fall_1, rise_2, fall_2 and rise_3. The word is
-* complete from about 3.4 to 5.6, and rx_clk250 (count_b_m, high over
-* [0.5, 2.5)) rises 0.29 to 0.55 ns after the clk falling edge at 4.5, so
-* q0..q7 hold at least 1.4 ns before and 0.9 ns after every rx_clk250 rising
-* edge.
+* window_word, while their inputs hold still from 1.3 to 3.5. window_word is
+* the NOR of count_a_m and count_b_mb without the strobe, open for master
+* state 2: from 2.19 to 2.95 at mid-supply at the slow corner, and fully on
+* (en above 90 %, enb below 10 % of the supply) for at least 286 ps, against
+* 188 ps for the capture windows. q4..q7 come straight from fall_1, rise_2,
+* fall_2 and rise_3. The word is complete from about 3.4 to 5.6, and
+* rx_clk250 (count_b_m, high over [0.5, 2.5)) rises 0.29 to 0.55 ns after
+* the clk falling edge at 4.5, so q0..q7 hold at least 1.4 ns before and
+* 0.9 ns after every rx_clk250 rising edge.
 *
 * Bit order. At an rx_clk250 rising edge near t + 4.8 ns the word holds the
 * eight bits decided from t - 0.5 to t + 3 ns, oldest first:
