@@ -35,12 +35,15 @@
 * 0.39 ns of setup and 0.40 ns of hold at the latch inputs at every corner.
 *
 * Retiming. q0..q3 (fall_3, rise_0, fall_0, rise_1) pass latches open in
-* window_m2, over [2, 2.5), while their inputs hold still from 1.3 to 3.5.
-* q4..q7 come straight from fall_1, rise_2, fall_2 and rise_3. The word is
-* complete from about 3.4 to 5.6, and rx_clk250 (count_b_m, high over
-* [0.5, 2.5)) rises 0.29 to 0.55 ns after the clk falling edge at 4.5, so
-* q0..q7 hold at least 1.4 ns before and 0.9 ns after every rx_clk250 rising
-* edge.
+* window_word, while their inputs hold still from 1.3 to 3.5. window_word is
+* the NOR of count_a_m and count_b_mb without the strobe, open for master
+* state 2: from 2.19 to 2.95 at mid-supply at the slow corner, and fully on
+* (en above 90 %, enb below 10 % of the supply) for at least 286 ps, against
+* 188 ps for the capture windows. q4..q7 come straight from fall_1, rise_2,
+* fall_2 and rise_3. The word is complete from about 3.4 to 5.6, and
+* rx_clk250 (count_b_m, high over [0.5, 2.5)) rises 0.29 to 0.55 ns after
+* the clk falling edge at 4.5, so q0..q7 hold at least 1.4 ns before and
+* 0.9 ns after every rx_clk250 rising edge.
 *
 * Bit order. At an rx_clk250 rising edge near t + 4.8 ns the word holds the
 * eight bits decided from t - 0.5 to t + 3 ns, oldest first:
@@ -90,30 +93,33 @@ Xfall_2          d_fall        window_s2     window_s2_b   clear q6         fall
 Xfall_3          d_fall        window_s3     window_s3_b   clear fall_3     fall_3_b   vdd vss des_latch
 
 * ---------------------------------------------------------------- retiming, q0 .. q3
-Xword_0          fall_3        window_m2     window_m2_b   clear q0         word_0_b   vdd vss des_latch
-Xword_1          rise_0        window_m2     window_m2_b   clear q1         word_1_b   vdd vss des_latch
-Xword_2          fall_0        window_m2     window_m2_b   clear q2         word_2_b   vdd vss des_latch
-Xword_3          rise_1        window_m2     window_m2_b   clear q3         word_3_b   vdd vss des_latch
+* Open for the whole of master state 2, ungated by the strobe. A window_m2
+* share left these four latches a runt enable at ss and 0 C.
+Xwindow_word     count_a_m     count_b_mb    vss           window_word window_word_b vdd vss des_window
+Xword_0          fall_3        window_word   window_word_b clear q0         word_0_b   vdd vss des_latch
+Xword_1          rise_0        window_word   window_word_b clear q1         word_1_b   vdd vss des_latch
+Xword_2          fall_0        window_word   window_word_b clear q2         word_2_b   vdd vss des_latch
+Xword_3          rise_1        window_word   window_word_b clear q3         word_3_b   vdd vss des_latch
 
 * ---------------------------------------------------------------- word clock out
 Xbuffer_word     count_b_m     rx_clk250     rx_clk250_b   vdd vss des_buffer
 
 * ---------------------------------------------------------------- wire estimate
-CW1   clock_high   vss  4f
-CW2   clock_low    vss  4f
-CW3   clear        vss  10f
-CW4   d_rise       vss  2f
-CW5   d_fall       vss  2f
-CW6   window_m2    vss  3f
-CW7   window_m2_b  vss  3f
-CW8   count_a_m    vss  1f
-CW9   count_a_mb   vss  1f
-CW10  count_b_m    vss  1f
-CW11  count_b_mb   vss  1f
-CW12  count_a_s    vss  1f
-CW13  count_a_sb   vss  1f
-CW14  count_b_s    vss  1f
-CW15  count_b_sb   vss  1f
-CW16  rx_clk250    vss  2f
+CW1   clock_high     vss  4f
+CW2   clock_low      vss  4f
+CW3   clear          vss  10f
+CW4   d_rise         vss  2f
+CW5   d_fall         vss  2f
+CW6   window_word    vss  3f
+CW7   window_word_b  vss  3f
+CW8   count_a_m      vss  1f
+CW9   count_a_mb     vss  1f
+CW10  count_b_m      vss  1f
+CW11  count_b_mb     vss  1f
+CW12  count_a_s      vss  1f
+CW13  count_a_sb     vss  1f
+CW14  count_b_s      vss  1f
+CW15  count_b_sb     vss  1f
+CW16  rx_clk250      vss  2f
 
 .ends des8
