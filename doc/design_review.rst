@@ -190,7 +190,7 @@ the thirteen findings of that review with their status in this release.
        28 ms of device evaluation a Newton iteration, about 555 iterations a
        simulated nanosecond.
      - high
-     - Fewer evaluated devices (Vref ladder 24 MOS, des8 272 MOS, driver and
+     - Fewer evaluated devices (Vref ladder 24 MOS, des8 280 MOS, driver and
        termination legs of fewer cells), fewer source breakpoints and a
        shorter tail; no block taken off transistors and no tolerance eased.
      - lane bench prints lane.mos_count, lane.newton_iterations and
@@ -317,7 +317,7 @@ held; each is checked only by the bench named beside it.
      - Pad capacitance and whole cells in the ZQ slices (L3, R7).
      - drv_dc, odt_dc and zq benches
    * - des8
-     - Strobe-gated capture latches with a two-bit counter of windows, 272
+     - Strobe-gated capture latches with a two-bit counter of windows, 280
        MOS, in place of 48 flip-flops.
      - Device count (L1).
      - des8 bench rows
