@@ -85,15 +85,18 @@ Xdut     inp  inn  clk   q   qb   vdd   0  slicer
 Xother   inp  inn  clkb  q2  qb2  vaux  0  slicer
 
 * ---------------------------------------------------------------- loads
-* des8 loads each slicer's q with four capture latches, one open at a time.
-Xload    q    clkb     clk      0  capture    capture_b    vaux  0  des_latch
-Xload_a  q    0        vaux     0  idle_a     idle_a_b     vaux  0  des_latch
-Xload_b  q    0        vaux     0  idle_b     idle_b_b     vaux  0  des_latch
-Xload_c  q    0        vaux     0  idle_c     idle_c_b     vaux  0  des_latch
-Xload2   q2   clk_drv  clkb     0  capture2   capture2_b   vaux  0  des_latch
-Xload2_a q2   0        vaux     0  idle2_a    idle2_a_b    vaux  0  des_latch
-Xload2_b q2   0        vaux     0  idle2_b    idle2_b_b    vaux  0  des_latch
-Xload2_c q2   0        vaux     0  idle2_c    idle2_c_b    vaux  0  des_latch
+* des8 takes each slicer's q through one buffer into four capture latches,
+* one open at a time.
+Xbuffer   q        rise_in  rise_in_b  vaux  0  des_buffer
+Xload     rise_in  clkb     clk      0  capture    capture_b    vaux  0  des_latch
+Xload_a   rise_in  0        vaux     0  idle_a     idle_a_b     vaux  0  des_latch
+Xload_b   rise_in  0        vaux     0  idle_b     idle_b_b     vaux  0  des_latch
+Xload_c   rise_in  0        vaux     0  idle_c     idle_c_b     vaux  0  des_latch
+Xbuffer2  q2       fall_in  fall_in_b  vaux  0  des_buffer
+Xload2    fall_in  clk_drv  clkb     0  capture2   capture2_b   vaux  0  des_latch
+Xload2_a  fall_in  0        vaux     0  idle2_a    idle2_a_b    vaux  0  des_latch
+Xload2_b  fall_in  0        vaux     0  idle2_b    idle2_b_b    vaux  0  des_latch
+Xload2_c  fall_in  0        vaux     0  idle2_c    idle2_c_b    vaux  0  des_latch
 CW5      q    0  2f
 CW6      q2   0  2f
 

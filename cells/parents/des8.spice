@@ -80,17 +80,24 @@ Xwindow_s1       count_a_sb    count_b_sb    clock_high    window_s1  window_s1_
 Xwindow_s2       count_a_s     count_b_sb    clock_high    window_s2  window_s2_b  vdd vss des_window
 Xwindow_s3       count_a_s     count_b_s     clock_high    window_s3  window_s3_b  vdd vss des_window
 
+* ---------------------------------------------------------------- data buffers
+* One buffer per slicer output, so that each slicer drives one small gate
+* instead of four capture latches; the latch load slowed the slicer's
+* resolution by about 20 ps at slow.
+Xbuffer_rise     d_rise        rise_in       rise_in_b     vdd vss des_buffer
+Xbuffer_fall     d_fall        fall_in       fall_in_b     vdd vss des_buffer
+
 * ---------------------------------------------------------------- capture, slicer R
-Xrise_0          d_rise        window_m0     window_m0_b   clear rise_0     rise_0_b   vdd vss des_latch
-Xrise_1          d_rise        window_m1     window_m1_b   clear rise_1     rise_1_b   vdd vss des_latch
-Xrise_2          d_rise        window_m2     window_m2_b   clear q5         rise_2_b   vdd vss des_latch
-Xrise_3          d_rise        window_m3     window_m3_b   clear q7         rise_3_b   vdd vss des_latch
+Xrise_0          rise_in       window_m0     window_m0_b   clear rise_0     rise_0_b   vdd vss des_latch
+Xrise_1          rise_in       window_m1     window_m1_b   clear rise_1     rise_1_b   vdd vss des_latch
+Xrise_2          rise_in       window_m2     window_m2_b   clear q5         rise_2_b   vdd vss des_latch
+Xrise_3          rise_in       window_m3     window_m3_b   clear q7         rise_3_b   vdd vss des_latch
 
 * ---------------------------------------------------------------- capture, slicer F
-Xfall_0          d_fall        window_s0     window_s0_b   clear fall_0     fall_0_b   vdd vss des_latch
-Xfall_1          d_fall        window_s1     window_s1_b   clear q4         fall_1_b   vdd vss des_latch
-Xfall_2          d_fall        window_s2     window_s2_b   clear q6         fall_2_b   vdd vss des_latch
-Xfall_3          d_fall        window_s3     window_s3_b   clear fall_3     fall_3_b   vdd vss des_latch
+Xfall_0          fall_in       window_s0     window_s0_b   clear fall_0     fall_0_b   vdd vss des_latch
+Xfall_1          fall_in       window_s1     window_s1_b   clear q4         fall_1_b   vdd vss des_latch
+Xfall_2          fall_in       window_s2     window_s2_b   clear q6         fall_2_b   vdd vss des_latch
+Xfall_3          fall_in       window_s3     window_s3_b   clear fall_3     fall_3_b   vdd vss des_latch
 
 * ---------------------------------------------------------------- retiming, q0 .. q3
 * Open for the whole of master state 2, ungated by the strobe. A window_m2
@@ -108,8 +115,8 @@ Xbuffer_word     count_b_m     rx_clk250     rx_clk250_b   vdd vss des_buffer
 CW1   clock_high     vss  4f
 CW2   clock_low      vss  4f
 CW3   clear          vss  10f
-CW4   d_rise         vss  2f
-CW5   d_fall         vss  2f
+CW4   rise_in        vss  2f
+CW5   fall_in        vss  2f
 CW6   window_word    vss  3f
 CW7   window_word_b  vss  3f
 CW8   count_a_m      vss  1f
