@@ -297,6 +297,14 @@ cause and the fix.
        slack on the half-cycle retime path.
      - Larger clock inverters, transfer gate, slave NAND and output inverter
        (262 ps).
+   * - des8, slicer
+     - With des8 on capture latches each slicer output drove four latch
+       inputs. The slicer then resolved -5 mV in 150.6 ps at typical (over
+       150 ps) and +5 and -5 mV in 206 and 211 ps at slow.
+     - One buffer for each slicer output ahead of the capture latches, and
+       the slicer bench loads through it: 136 and 140 ps at typical, 189 and
+       197 ps at slow, 101 and 104 ps at fast (slicer bench, schematic). Every
+       des8 row stays met at the three corners.
    * - vref_dac
      - The 8x8 transmission-gate tree on a 64-tap string held 296 MOS and 94
        rppd instances, all evaluated at every Newton iteration of the lane
