@@ -9,7 +9,7 @@ CORNER      ?= tt
 CONFIGS     := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl lint lane test unit signoff plots clean
+.PHONY: all venv rtl lint lane model-cases test unit signoff plots clean
 
 all: lane
 
@@ -42,6 +42,24 @@ rtl: build/rtl/lint.stamp
 lane: venv rtl
 	signoff sim signoff/rotdq.toml lane --corner $(CORNER)
 	cp build/signoff/rotdq.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
+
+# ---------------------------------------------------------------- model parameter sets
+
+# The model bench's characterisation at each corner, copied for the logic
+# bench. signoff sim exits non-zero here because the drift rows print no
+# figure when the bench stops after characterising, so the parameter file
+# itself is the check.
+MODEL_CORNERS := tt slow fast
+
+model-cases: venv
+	@for corner in $(MODEL_CORNERS); do \
+	    out=build/signoff/model-cases-$$corner; \
+	    rm -f $$out/spec/model/$$corner/parameters.json; \
+	    ROTDQ_MODEL_STOP=characterise signoff sim signoff/rotdq.toml model \
+	        --corner $$corner -j 1 --out $$out; \
+	    test -f $$out/spec/model/$$corner/parameters.json || exit 1; \
+	    cp $$out/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; \
+	done
 
 # ---------------------------------------------------------------- tests
 

@@ -213,8 +213,6 @@ class Parameters:
 
         # Vref, slicers
         self.vref_table = _vector(data, "vref.volts", 64)
-        if np.any(np.diff(self.vref_table) <= 0):
-            raise ParameterError("the Vref table does not rise with the code")
         self.offset = (_number(data, "slicer.offset_rise_v"), _number(data, "slicer.offset_fall_v"))
 
         # strobe

@@ -1,0 +1,1481 @@
+# ------------------------------------------------------------------------------
+# characterise.py     model parameters from block runs at one corner
+# ------------------------------------------------------------------------------
+"""Parameters of the bit-by-bit model from transistor runs at one corner.
+
+Every deck includes the sign-off header and the cells at the corner, so the
+model sees exactly the blocks that the lane bench simulates.  The runs are:
+
+    levels     DC: pull-down, line and termination resistance against code,
+               and the high level, at the corner and at the drift conditions
+    vref       DC: Vref over the 64 codes, and at two codes under drift
+    link       transient: rising and falling edges of each slot parity at the
+               slicer input, then each aggressor's edges with the victim high
+               and with it low
+    strobe     transient: the strobe path from the bench clock to the slicer
+               clock pins while the code steps across every tap at fine code
+               0 and every fine code on one tap
+    sampling   transient: data steps slid across both slicers' decisions at
+               three strobe codes, against the data crossing at the inputs
+    offset     transient: a clocked bisection of each slicer's offset
+    drift      transients: data edge and strobe delay at two codes, at 0 and
+               110 C and at VDDQ plus and minus 5 %
+
+Times are measured from the bench clock source, whose falling crossing at
+T_REF + 2k * UI starts even slot 2k, so slot k starts at T_REF + k * UI
+exactly as in the model.
+"""
+import dataclasses
+import math
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+from rotdq import measure, model
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UI = model.UI
+T_REF = 0.725e-9          # falling 50 % crossing of the bench clock source
+CLOCK_DELAY = 0.2e-9      # the source's first rising ramp starts here
+RESPONSE_STEP = 2e-12
+
+
+class CharacteriseError(RuntimeError):
+    """A characterisation run failed or gave a figure that cannot be trusted."""
+
+
+# ---------------------------------------------------------------- conditions
+
+@dataclasses.dataclass(frozen=True)
+class Conditions:
+    """Supplies and temperature of one run."""
+
+    vdd:         float
+    vddq:        float
+    temperature: float
+
+    def shifted(self, temperature=None, supply=None):
+        """Same corner at another temperature, or with both supplies scaled.
+
+        VDD moves with VDDQ, as it does between corners, so the strobe path's
+        delay follows the supply ramp too.
+        """
+        if supply is None:
+            supply = 1.0
+        return Conditions(self.vdd * supply, self.vddq * supply,
+                          self.temperature if temperature is None else temperature)
+
+
+# ---------------------------------------------------------------- decks
+
+def code_sources(prefix, value, width, vdd):
+    """DC sources for one binary code, bit 0 first."""
+    return [f"v{prefix}{bit:<6} {prefix}{bit} 0 {vdd * ((value >> bit) & 1):.4f}"
+            for bit in range(width)]
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def level_pwl(levels, times, high, edge):
+    """PWL of a level sequence; level k holds from times[k], edges of `edge`."""
+    points = [(0.0, high * levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points.append((times[k], high * levels[k - 1]))
+            points.append((times[k] + edge, high * levels[k]))
+    return pwl(points)
+
+
+class Deck:
+    """An ngspice deck under construction."""
+
+    def __init__(self, title, header, netlist, conditions, parents=()):
+        self.conditions = conditions
+        self.lines = [title,
+                      f".include {header}",
+                      f".include {netlist}"]
+        for parent in parents:
+            self.lines.append(f".include {ROOT / 'cells/parents' / parent}.spice")
+        self.lines.append(f".temp {conditions.temperature:g}")
+
+    def section(self, name):
+        self.lines.append(f"* {'-' * 64} {name}")
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def supplies(self, *names):
+        """Own supply sources; names ending in q sit on VDDQ."""
+        for name in names:
+            value = self.conditions.vddq if name.endswith("q") else self.conditions.vdd
+            self.add(f"v{name:<12} {name:<12} 0 {value:.4f}")
+
+    def clock(self, node="clk_tx"):
+        """1 GHz bench clock through 50 ohm and a kit buffer, as in the lane."""
+        vdd = self.conditions.vdd
+        self.add(f"vclock       clock_source 0 pulse(0 {vdd:.4f} {CLOCK_DELAY:.3e} 50p 50p 450p 1n)",
+                 "rclock       clock_source clock_input 50",
+                 f"xclock       {node} clock_input vdd_bench 0 sg13g2_buf_4")
+
+    def write(self, folder, name, control):
+        text = "\n".join(self.lines + [".control", "set num_threads=1"] + control +
+                         ["quit", ".endc", ".end"]) + "\n"
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+
+def spiceinit(folder):
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = kit / "libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text(
+        "set ngbehavior=hs\n"
+        "set ng_nomodcheck\n"
+        f"osdi '{osdi}/mosvar.osdi'\n"
+        f"osdi '{osdi}/psp103.osdi'\n"
+        f"osdi '{osdi}/psp103_nqs.osdi'\n"
+        f"osdi '{osdi}/r3_cmc.osdi'\n")
+
+
+def run(folder, deck):
+    """Run one deck in folder; returns its log."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{deck.stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{deck.name}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        lowered = line.lower().strip()
+        if lowered.startswith("error") or "simulation interrupted" in lowered \
+                or "timestep too small" in lowered or "no such vector" in lowered:
+            raise CharacteriseError(f"{deck.name}: {line.strip()}")
+    return log
+
+
+def printed(log, name):
+    """Values printed as `name = number`, in order."""
+    values = []
+    prefix = f"{name} = "
+    for line in log.splitlines():
+        if line.startswith(prefix):
+            try:
+                values.append(float(line[len(prefix):].split()[0]))
+            except (ValueError, IndexError):
+                raise CharacteriseError(f"unreadable line: {line!r}") from None
+    return values
+
+
+# ---------------------------------------------------------------- data path
+
+def slot_time(slot):
+    return T_REF + slot * UI
+
+
+def hrmux_inputs(bits):
+    """d0 and d1 levels and change times that put bits[k] in slot k.
+
+    ser_hrmux samples both inputs on the rising clock edge and sends d0 in
+    the clock-low half that follows and d1 in the next high half.  Each pair
+    changes at a falling source edge, half a cycle from any sampling edge,
+    and lands in slots 2n + 2 and 2n + 3.  Slots 0 and 1 repeat slot 2.
+    """
+    if len(bits) % 2:
+        bits = list(bits) + [bits[-1]]
+    pairs = len(bits) // 2 - 1
+    times = [0.0] + [T_REF + 2 * n * UI for n in range(1, pairs)]
+    d0 = [bits[2 * n + 2] for n in range(pairs)]
+    d1 = [bits[2 * n + 3] for n in range(pairs)]
+    return times, d0, d1
+
+
+def data_path(deck, bits, driver, termination, load="far"):
+    """Transmit half-rate mux, driver, pads, channel, termination, two slicers.
+
+    The slicers sit in precharge as a static load with their clocks low and
+    Vref on a bench level; aggressor lines and their ends are added by the
+    caller through aggressor_a_near and aggressor_b_near.
+    """
+    vdd, vddq = deck.conditions.vdd, deck.conditions.vddq
+    times, d0, d1 = hrmux_inputs(bits)
+    deck.section("data into ser_hrmux")
+    deck.add(f"vd0          d0_source 0 pwl({level_pwl(d0, times, vdd, 50e-12)})",
+             f"vd1          d1_source 0 pwl({level_pwl(d1, times, vdd, 50e-12)})",
+             "xd0          d0 d0_source vdd_bench 0 sg13g2_buf_2",
+             "xd1          d1 d1_source vdd_bench 0 sg13g2_buf_2",
+             "xhrmux       d0 d1 clk_tx din vdd 0 ser_hrmux")
+    deck.section("codes")
+    deck.add(*code_sources("zc", driver, 6, vdd), *code_sources("tc", termination, 6, vdd))
+    deck.section("driver, pads, channel, termination")
+    deck.add("xdriver      din zc0 zc1 zc2 zc3 zc4 zc5 near vddq vdd 0 drv_array",
+             "xpad_near    near vddq 0 pad_esd",
+             "xchannel     aggressor_a_near near aggressor_b_near",
+             "+            aggressor_a_far far aggressor_b_far 0 channel",
+             "xpad_far     far vddq 0 pad_esd",
+             "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array")
+    deck.section("slicers as load")
+    deck.add(f"vvref        vref_bench 0 {0.76 * vddq:.4f}",
+             "vhold        hold 0 0",
+             "xslicer_rise far vref_bench hold rise_q rise_qb vdd 0 slicer",
+             "xslicer_fall far vref_bench hold fall_q fall_qb vdd 0 slicer")
+
+
+def aggressors(deck, a_levels, b_levels, times):
+    """Bench aggressors: 40 ohm sources with 60 ps edges, pads, 60 ohm ends."""
+    vddq = deck.conditions.vddq
+    deck.section("aggressors")
+    for name, levels in (("a", a_levels), ("b", b_levels)):
+        deck.add(f"vaggressor_{name} aggressor_{name}_source 0 pwl({level_pwl(levels, times, vddq, 60e-12)})",
+                 f"raggressor_{name} aggressor_{name}_source aggressor_{name}_near 40",
+                 f"xpad_{name}_near   aggressor_{name}_near vddq_bench 0 pad_esd",
+                 f"xpad_{name}_far    aggressor_{name}_far vddq_bench 0 pad_esd",
+                 f"rend_{name}        aggressor_{name}_far vddq_bench 60")
+
+
+# ---------------------------------------------------------------- strobe path
+
+STROBE_BUFFER = "sg13g2_buf_2"     # des8's clock buffer on each strobe phase
+
+
+def strobe_codes(deck, codes, times):
+    """Strobe code bits through kit buffers, code k from times[k]."""
+    vdd = deck.conditions.vdd
+    deck.section("strobe code")
+    for bit in range(8):
+        levels = [(code >> bit) & 1 for code in codes]
+        deck.add(f"vsc{bit}_source sc{bit}_source 0 pwl({level_pwl(levels, times, vdd, 50e-12)})",
+                 f"xsc{bit}        sc{bit} sc{bit}_source vdd_bench 0 sg13g2_buf_2")
+
+
+def strobe_receiver(deck, driver_code_nodes=True):
+    """dqs_rx, dly_line and the loads on both strobe phases."""
+    deck.section("strobe receiver and its loads")
+    deck.add("xdqs_rx      dqs_t_far dqs_c_far strobe vdd 0 dqs_rx",
+             "xdelay       strobe sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 dqs_d dqs_d_b vdd 0 dly_line",
+             f"xdes_rise    des_rise dqs_d vdd 0 {STROBE_BUFFER}",
+             f"xdes_fall    des_fall dqs_d_b vdd 0 {STROBE_BUFFER}",
+             "cdes_rise    des_rise 0 6f",
+             "cdes_fall    des_fall 0 8f")
+
+
+def strobe_path(deck, driver, termination):
+    """Strobe replicas, drivers, pads and channel to the far-end terminations.
+
+    The replicas are ser_hrmux cells with fixed inputs on the same clock as
+    the data mux, so dqs_t rises where an even slot starts.
+    """
+    vdd = deck.conditions.vdd
+    deck.section("strobe transmit")
+    if not any(line.startswith("vzc0") for line in deck.lines):
+        deck.add(*code_sources("zc", driver, 6, vdd), *code_sources("tc", termination, 6, vdd))
+    deck.add("xreplica_t   vdd 0 clk_tx strobe_t vdd 0 ser_hrmux",
+             "xreplica_c   0 vdd clk_tx strobe_c vdd 0 ser_hrmux",
+             "xdriver_t    strobe_t zc0 zc1 zc2 zc3 zc4 zc5 dqs_t_near vddq vdd 0 drv_array",
+             "xdriver_c    strobe_c zc0 zc1 zc2 zc3 zc4 zc5 dqs_c_near vddq vdd 0 drv_array",
+             "xpad_t_near  dqs_t_near vddq 0 pad_esd",
+             "xpad_c_near  dqs_c_near vddq 0 pad_esd",
+             "xstrobe_line dqs_t_near dqs_c_near spare_near",
+             "+            dqs_t_far dqs_c_far spare_far 0 channel",
+             "rspare_near  spare_near vddq_bench 60",
+             "rspare_far   spare_far vddq_bench 60",
+             "xpad_t_far   dqs_t_far vddq 0 pad_esd",
+             "xpad_c_far   dqs_c_far vddq 0 pad_esd",
+             "xodt_t       vddq tc0 tc1 tc2 tc3 tc4 tc5 dqs_t_far vddq 0 odt_array",
+             "xodt_c       vddq tc0 tc1 tc2 tc3 tc4 tc5 dqs_c_far vddq 0 odt_array")
+
+
+# ---------------------------------------------------------------- control helpers
+
+def set_code(prefix, value, width, vdd):
+    """Control lines that set one code's bit sources for the next op."""
+    return [f"alter v{prefix}{bit} dc = {vdd * ((value >> bit) & 1):.4f}" for bit in range(width)]
+
+
+def transient(stop, vectors, name):
+    """Control lines of a transient written to name.txt on its own time base."""
+    saved = " ".join(vectors)
+    return ["option klu",
+            f"save {saved}",
+            f"tran 2p {stop:.4e} 0 10p",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.txt {saved}"]
+
+
+def waves(folder, name, vectors):
+    return measure.read_wrdata(folder / f"{name}.txt", vectors)
+
+
+# ---------------------------------------------------------------- levels
+
+LEVEL_REFERENCE = 32      # the other array's code while one is swept
+
+
+def swept_code(prefix, width, vdd):
+    """Code bits that follow the DC level of node code_PREFIX, for a dc sweep.
+
+    A dc sweep starts every point from the last solution, which is several
+    times faster than an operating point for each code.
+    """
+    lines = [f"vcode_{prefix:<6} code_{prefix} 0 {LEVEL_REFERENCE}"]
+    for bit in range(width):
+        lines.append(f"b{prefix}{bit:<10} {prefix}{bit} 0 v = {vdd:.4f} * "
+                     f"(floor((v(code_{prefix}) + 0.5) / {2 ** bit}) - "
+                     f"2 * floor((v(code_{prefix}) + 0.5) / {2 ** (bit + 1)}))")
+    return lines
+
+
+def link_load(deck):
+    """Pads, channel, termination and the slicers in precharge, at node far."""
+    deck.add("xpad_near    near vddq 0 pad_esd",
+             "xchannel     aggressor_a_near near aggressor_b_near",
+             "+            aggressor_a_far far aggressor_b_far 0 channel",
+             "xpad_far     far vddq 0 pad_esd",
+             "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array",
+             f"vvref        vref_bench 0 {0.76 * deck.conditions.vddq:.4f}",
+             "vhold        hold 0 0",
+             "xslicer_rise far vref_bench hold rise_q rise_qb vdd 0 slicer",
+             "xslicer_fall far vref_bench hold fall_q fall_qb vdd 0 slicer")
+
+
+def levels_deck(folder, header, netlist, conditions, pairs, sweep):
+    """DC points of the data link with the driver pulling down.
+
+    pairs are (driver, termination) codes where resistances and the high
+    level are printed; sweep adds both 64-code sweeps against the reference
+    code of the other array.
+    """
+    vdd = conditions.vdd
+    deck = Deck("rotdq model characterisation, levels", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    deck.add("vdin         din 0 0")
+    deck.section("codes")
+    deck.add(*swept_code("zc", 6, vdd), *swept_code("tc", 6, vdd))
+    deck.section("driver, pads, channel, termination")
+    deck.add("xdriver      din zc0 zc1 zc2 zc3 zc4 zc5 near vddq vdd 0 drv_array")
+    link_load(deck)
+    aggressors(deck, [1], [1], [0.0])
+
+    control = []
+    for driver, termination in pairs:
+        control += [f"alter vcode_zc dc = {driver}", f"alter vcode_tc dc = {termination}",
+                    "alter vdin dc = 0", "op",
+                    "echo \"pair.near = $&v(near)\"",
+                    "echo \"pair.far = $&v(far)\"",
+                    "echo \"pair.current = $&i(vvddq)\"",
+                    f"alter vdin dc = {vdd:.4f}", "op",
+                    "echo \"pair.high = $&v(far)\""]
+    if sweep:
+        control += ["alter vdin dc = 0"]
+        for name, swept, held in (("driver", "zc", "tc"), ("termination", "tc", "zc")):
+            control += [f"alter vcode_{held} dc = {LEVEL_REFERENCE}",
+                        f"dc vcode_{swept} 0 63 1",
+                        "let index = 0",
+                        "while index < 64",
+                        "  let near_value = v(near)[index]",
+                        "  let far_value = v(far)[index]",
+                        "  let current_value = i(vvddq)[index]",
+                        f"  echo \"{name}.near = $&near_value\"",
+                        f"  echo \"{name}.far = $&far_value\"",
+                        f"  echo \"{name}.current = $&current_value\"",
+                        "  let index = index + 1",
+                        "end"]
+    return deck.write(folder, "levels", control)
+
+
+def resistances(log, tag, vddq):
+    """Pull-down, line and termination resistance of each printed point."""
+    near = np.array(printed(log, f"{tag}.near"))
+    far = np.array(printed(log, f"{tag}.far"))
+    current = -np.array(printed(log, f"{tag}.current"))
+    if not (near.size == far.size == current.size) or near.size == 0:
+        raise CharacteriseError(f"levels: incomplete {tag} points")
+    if np.any(current <= 0):
+        raise CharacteriseError(f"levels: a {tag} point draws no current from VDDQ")
+    return near / current, (far - near) / current, (vddq - far) / current
+
+
+def characterise_levels(folder, header, netlist, conditions, pairs, sweep=True):
+    """Resistances at code pairs, the high level, and optionally both sweeps."""
+    log = run(folder, levels_deck(folder, header, netlist, conditions, pairs, sweep))
+    result = {"high": printed(log, "pair.high")}
+    result["pairs"] = list(zip(*resistances(log, "pair", conditions.vddq)))
+    if len(result["high"]) != len(pairs) or len(result["pairs"]) != len(pairs):
+        raise CharacteriseError("levels: a code pair's point is missing")
+    if sweep:
+        for name in ("driver", "termination"):
+            result[name] = resistances(log, name, conditions.vddq)
+            if result[name][0].size != 64:
+                raise CharacteriseError(f"levels: the {name} sweep holds "
+                                        f"{result[name][0].size} of 64 codes")
+    return result
+
+
+# ---------------------------------------------------------------- Vref
+
+def vref_deck(folder, header, netlist, conditions, codes):
+    """vref_dac with both slicers' Vref inputs as load: a 64-code sweep, or
+    operating points at the codes given."""
+    vdd = conditions.vdd
+    deck = Deck("rotdq model characterisation, Vref", header, netlist, conditions)
+    deck.supplies("vdd", "vddq")
+    deck.section("codes")
+    deck.add(*swept_code("vc", 6, vdd))
+    deck.section("ladder and slicer inputs")
+    deck.add("xvref        vc0 vc1 vc2 vc3 vc4 vc5 vref vddq 0 vref_dac",
+             f"vdata        data 0 {0.76 * conditions.vddq:.4f}",
+             "vhold        hold 0 0",
+             "xslicer_rise data vref hold rise_q rise_qb vdd 0 slicer",
+             "xslicer_fall data vref hold fall_q fall_qb vdd 0 slicer")
+    if codes is None:
+        control = ["dc vcode_vc 0 63 1",
+                   "let index = 0",
+                   "while index < 64",
+                   "  let level = v(vref)[index]",
+                   "  echo \"vref.level = $&level\"",
+                   "  let index = index + 1",
+                   "end"]
+    else:
+        control = []
+        for code in codes:
+            control += [f"alter vcode_vc dc = {code}", "op", "echo \"vref.level = $&v(vref)\""]
+    return deck.write(folder, "vref", control)
+
+
+def characterise_vref(folder, header, netlist, conditions, codes=None):
+    log = run(folder, vref_deck(folder, header, netlist, conditions, codes))
+    levels = np.array(printed(log, "vref.level"))
+    expected = 64 if codes is None else len(codes)
+    if levels.size != expected:
+        raise CharacteriseError(f"vref: {levels.size} of {expected} levels printed")
+    return levels
+
+
+# ---------------------------------------------------------------- link edges and crosstalk
+
+EDGE_WINDOW      = 2.8e-9     # victim edge response kept from its launch
+CROSSTALK_WINDOW = 1.4e-9     # coupled response kept from the aggressor edge
+SETTLE_WINDOW    = 0.1e-9     # end of a window averaged as the settled level
+
+# Victim transitions: (slot, sense); the first four are the edges of each
+# parity, the last two set the victim high and then low for the aggressors.
+VICTIM_EDGES = [(10, "rise"), (15, "fall"), (21, "rise"), (26, "fall"), (31, "rise"), (48, "fall")]
+# Aggressor transitions: (slot, aggressor, sense, victim level)
+AGGRESSOR_EDGES = [(36, "a", "fall", "high"), (39, "a", "rise", "high"),
+                   (42, "b", "fall", "high"), (45, "b", "rise", "high"),
+                   (53, "a", "fall", "low"), (56, "a", "rise", "low"),
+                   (59, "b", "fall", "low"), (62, "b", "rise", "low")]
+LINK_SLOTS = 65
+
+
+def link_bits():
+    bits = []
+    level = 0
+    changes = dict(VICTIM_EDGES)
+    for slot in range(LINK_SLOTS + 2):
+        if slot in changes:
+            level = 1 if changes[slot] == "rise" else 0
+        bits.append(level)
+    return bits
+
+
+def link_deck(folder, header, netlist, conditions, driver, termination, name="link"):
+    deck = Deck("rotdq model characterisation, link edges", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    deck.clock()
+    data_path(deck, link_bits(), driver, termination)
+
+    times = [0.0]
+    levels = {"a": [1], "b": [1]}
+    for slot, aggressor, sense, _ in AGGRESSOR_EDGES:
+        times.append(slot_time(slot))
+        for other in ("a", "b"):
+            value = levels[other][-1]
+            if other == aggressor:
+                value = 1 if sense == "rise" else 0
+            levels[other].append(value)
+    aggressors(deck, levels["a"], levels["b"], times)
+    control = transient(slot_time(LINK_SLOTS), ["v(far)", "v(din)"], name)
+    return deck.write(folder, name, control)
+
+
+def _resampled(time, signal, start, length):
+    grid = start + RESPONSE_STEP * np.arange(int(round(length / RESPONSE_STEP)) + 1)
+    if grid[-1] > time[-1]:
+        raise CharacteriseError("a response window runs past the end of the run")
+    return np.interp(grid, time, signal)
+
+
+def edge_response(time, signal, slot, sense):
+    """Normalised step response from the slot's launch, 0 before and 1 after."""
+    start = slot_time(slot)
+    values = _resampled(time, signal, start, EDGE_WINDOW)
+    tail = int(round(SETTLE_WINDOW / RESPONSE_STEP))
+    before, after = values[0], values[-tail:].mean()
+    swing = after - before
+    if (sense == "rise") != (swing > 0) or abs(swing) < 0.1:
+        raise CharacteriseError(f"link: the {sense} edge of slot {slot} moved "
+                                f"{swing * 1e3:.0f} mV")
+    normal = (values - before) / swing
+    if np.ptp(values[-tail:]) > 2e-3 * abs(swing):
+        raise CharacteriseError(f"link: the {sense} edge of slot {slot} has not "
+                                f"settled within {EDGE_WINDOW * 1e9:.1f} ns")
+    normal[0], normal[-1] = 0.0, 1.0
+    return normal, before, after
+
+
+def coupled_response(time, signal, slot):
+    """Victim voltage change after an aggressor edge, zero at both ends."""
+    start = slot_time(slot)
+    values = _resampled(time, signal, start, CROSSTALK_WINDOW)
+    coupled = values - values[0]
+    tail = int(round(SETTLE_WINDOW / RESPONSE_STEP))
+    if np.max(np.abs(coupled[-tail:])) > 0.5e-3:
+        raise CharacteriseError(f"link: the coupling after slot {slot} has not "
+                                f"died away within {CROSSTALK_WINDOW * 1e9:.1f} ns")
+    coupled[-tail:] *= np.linspace(1.0, 0.0, tail)
+    return coupled
+
+
+def crossing_time(response, level=0.5):
+    """Time of a normalised response's first crossing of level."""
+    index = int(np.argmax(response >= level))
+    if index == 0:
+        raise CharacteriseError("a response never crosses half its swing")
+    before, after = response[index - 1], response[index]
+    return RESPONSE_STEP * (index - 1 + (level - before) / (after - before))
+
+
+def characterise_link(folder, header, netlist, conditions, driver, termination,
+                      crosstalk=True, name="link"):
+    """Edge responses of both parities and, with crosstalk, the coupled edges."""
+    log_deck = link_deck(folder, header, netlist, conditions, driver, termination, name)
+    run(folder, log_deck)
+    data = waves(folder, name, ["v(far)"])
+    time, far = data["time"], data["v(far)"]
+
+    result = {"edges": {}, "levels": []}
+    for slot, sense in VICTIM_EDGES[:4]:
+        parity = "even" if slot % 2 == 0 else "odd"
+        normal, before, after = edge_response(time, far, slot, sense)
+        result["edges"][f"{sense}_{parity}"] = normal
+        result["levels"].append((before, after) if sense == "rise" else (after, before))
+    if crosstalk:
+        result["crosstalk"] = {"a": {}, "b": {}}
+        for slot, aggressor, sense, victim in AGGRESSOR_EDGES:
+            result["crosstalk"][aggressor][f"{sense}_{victim}"] = coupled_response(time, far, slot)
+    return result
+
+
+# ---------------------------------------------------------------- slicer offset and aperture
+
+SLICER_SOURCE_OHM = 40      # data node source impedance, about Rtt || (Ron + Rline)
+BISECTION_STEPS   = 7
+OFFSET_SPAN       = 0.016   # V, offsets searched within +-8 mV
+APERTURE_SPAN     = 160e-12 # s, decision instants searched within +-80 ps of the clock pin
+SLICER_STEP       = 0.1     # V, data level either side of Vref in the aperture tests
+
+# Decisions of one bisection run, after the clock source edges at 0.5 ns + k:
+# falling-edge slicer offset at 1.0 ns, rising-edge slicer offset at 1.5 ns,
+# falling-edge slicer aperture at 2.0 ns (data falls across Vref), rising-edge
+# slicer aperture at 2.5 ns (data rises across Vref).
+SLICER_RUN   = 2.9e-9
+SLICER_READS = {"offset_fall": 1.4e-9, "offset_rise": 1.9e-9,
+                "aperture_fall": 2.4e-9, "aperture_rise": 2.85e-9}
+
+
+def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_time):
+    """Both slicers on the real Vref ladder, clocked by kit buffers at 1 GHz.
+
+    The data input is a bench source through 40 ohm and a pad.  It holds
+    Vref + offset_fall and then Vref + offset_rise for the first decision of
+    each slicer, then lies 100 mV above Vref and falls across it at
+    step_fall for the falling-edge slicer and rises across it again at
+    step_rise for the rising-edge slicer.  Each bisection step is one short
+    transient, run from the control loop, and sets the four values at once.
+    """
+    vdd = conditions.vdd
+    deck = Deck("rotdq model characterisation, slicers", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    deck.section("clocks: rising-edge slicer on clk, falling-edge slicer on clkb")
+    deck.add(f"vclk_source  clk_source 0 pulse(0 {vdd:.4f} 0.5n 40p 40p 460p 1n)",
+             f"vclkb_source clkb_source 0 pulse({vdd:.4f} 0 0.5n 40p 40p 460p 1n)",
+             "xclk         clk clk_source vdd_bench 0 sg13g2_buf_4",
+             "xclkb        clkb clkb_source vdd_bench 0 sg13g2_buf_4",
+             "cclk         clk 0 5f",
+             "cclkb        clkb 0 5f")
+    deck.section("Vref")
+    deck.add(*code_sources("vc", vref_code, 6, vdd),
+             "xvref        vc0 vc1 vc2 vc3 vc4 vc5 vref vddq 0 vref_dac")
+    deck.section("data input")
+
+    def ramp(start, width):
+        return (f"(uramp((time - {start}) / {width:.4e} + 0.5) - "
+                f"uramp((time - {start}) / {width:.4e} - 0.5))")
+
+    # windows of the offset tests: fall slicer before 1.25 ns, rise slicer to 1.75 ns
+    fall_window = f"(1 - u(time - 1.25e-9))"
+    rise_window = f"(u(time - 1.25e-9) - u(time - 1.75e-9))"
+    steps = (f"u(time - 1.75e-9) * {SLICER_STEP} * "
+             f"(1 - 2 * {ramp('v(step_fall)', fall_time)} + 2 * {ramp('v(step_rise)', rise_time)})")
+    deck.add("vlevel       vref_copy 0 0",
+             "voffset_rise offset_rise 0 0",
+             "voffset_fall offset_fall 0 0",
+             "vstep_rise   step_rise 0 2.5e-9",
+             "vstep_fall   step_fall 0 2.0e-9",
+             f"bdata        data_source 0 v = v(vref_copy) + {fall_window} * v(offset_fall) + "
+             f"{rise_window} * v(offset_rise) + {steps}",
+             f"rdata        data_source data {SLICER_SOURCE_OHM}",
+             "xpad         data vddq 0 pad_esd")
+    deck.section("slicers and their deserialiser loads")
+    deck.add("xslicer_rise data vref clk rise_q rise_qb vdd 0 slicer",
+             "xslicer_fall data vref clkb fall_q fall_qb vdd 0 slicer",
+             "xload_rise   rise_load rise_q vdd_bench 0 sg13g2_inv_1",
+             "xload_fall   fall_load fall_q vdd_bench 0 sg13g2_inv_1")
+
+    half = vdd / 2
+    run_line = f"tran 2p {SLICER_RUN:.3e} 0 10p"
+    tests = ("offset_rise", "offset_fall", "aperture_rise", "aperture_fall")
+    spans = {"offset": OFFSET_SPAN, "aperture": APERTURE_SPAN}
+
+    # Loop vectors are made before the first analysis so that they live in
+    # the constant plot, which every later plot can read and update.
+    names = ["vref_level", "clk_edge", "clkb_edge", "step"]
+    for test in tests:
+        names += [f"low_{test}", f"high_{test}", f"try_{test}", f"at_{test}"]
+    control = [f"let {name} = 0" for name in names]
+    for test in tests:
+        span = spans[test.split("_")[0]]
+        control += [f"let low_{test} = {-span / 2}", f"let high_{test} = {span / 2}"]
+    control += [
+        "op",
+        "let vref_level = v(vref)",
+        "alter vlevel dc = $&vref_level",
+        "echo \"slicer.vref = $&vref_level\"",
+        run_line,
+        f"meas tran clk_pin when v(clk)={half:.4f} rise=3",
+        f"meas tran clkb_pin when v(clkb)={half:.4f} rise=2",
+        "let clk_edge = clk_pin",
+        "let clkb_edge = clkb_pin",
+        "echo \"slicer.clk_edge = $&clk_edge\"",
+        "echo \"slicer.clkb_edge = $&clkb_edge\"",
+        "let step = 0",
+        f"while step < {BISECTION_STEPS}",
+    ]
+    for test in tests:
+        control.append(f"  let try_{test} = (low_{test} + high_{test}) / 2")
+    control += ["  let at_aperture_rise = clk_edge + try_aperture_rise",
+                "  let at_aperture_fall = clkb_edge + try_aperture_fall",
+                "  alter voffset_rise dc = $&try_offset_rise",
+                "  alter voffset_fall dc = $&try_offset_fall",
+                "  alter vstep_rise dc = $&at_aperture_rise",
+                "  alter vstep_fall dc = $&at_aperture_fall",
+                f"  {run_line}"]
+    # An offset decision of 1 puts the threshold below the input.  An
+    # aperture decision that sees the new level puts the instant after the step.
+    rules = {"offset_rise": ("rise_q", ">", "high", "low"),
+             "offset_fall": ("fall_q", ">", "high", "low"),
+             "aperture_rise": ("rise_q", ">", "low", "high"),
+             "aperture_fall": ("fall_q", "<", "low", "high")}
+    for test in tests:
+        node, sense, when_true, when_false = rules[test]
+        control += [f"  meas tran decision_{test} find v({node}) at={SLICER_READS[test]:.4e}",
+                    f"  if decision_{test} {'gt' if sense == '>' else 'lt'} {half:.4f}",
+                    f"    let {when_true}_{test} = try_{test}",
+                    "  else",
+                    f"    let {when_false}_{test} = try_{test}",
+                    "  end"]
+    control += ["  let step = step + 1", "end"]
+    for test in tests:
+        control += [f"let result_{test} = (low_{test} + high_{test}) / 2",
+                    f"echo \"slicer.{test} = $&result_{test}\""]
+    return deck.write(folder, "slicer", control)
+
+
+def characterise_slicer(folder, header, netlist, conditions, vref_code, rise_time, fall_time):
+    """Offset of each slicer and its decision instant after its clock pin."""
+    log = run(folder, slicer_deck(folder, header, netlist, conditions, vref_code,
+                                  rise_time, fall_time))
+    result = {}
+    for name in ("offset_rise", "offset_fall", "aperture_rise", "aperture_fall", "vref"):
+        values = printed(log, f"slicer.{name}")
+        if len(values) != 1:
+            raise CharacteriseError(f"slicer: {name} printed {len(values)} times")
+        result[name] = values[0]
+    for name, span in (("offset", OFFSET_SPAN), ("aperture", APERTURE_SPAN)):
+        for slicer in ("rise", "fall"):
+            value = result[f"{name}_{slicer}"]
+            if abs(value) > span / 2 * (1 - 0.5 ** BISECTION_STEPS) - 1e-15:
+                raise CharacteriseError(f"slicer: {name} of the {slicer} slicer "
+                                        f"reached the end of its search span")
+    return result
+
+
+# ---------------------------------------------------------------- strobe receiver on a bench strobe
+
+STROBE_SOURCE_OHM = 50
+
+
+def bench_strobe(deck, rises, low, high, rise_time, fall_time):
+    """Differential bench strobe into pads and dqs_rx, through 50 ohm.
+
+    dqs_t crosses its mid-level rising at each time in rises and falling
+    half a cycle later; dqs_c is its complement.  The edges are linear ramps
+    of the far-end rise and fall times, between the far-end levels.
+    """
+    points_t = [(0.0, low)]
+    points_c = [(0.0, high)]
+    for rise in rises:
+        fall = rise + UI
+        points_t += [(rise - rise_time / 2, low), (rise + rise_time / 2, high),
+                     (fall - fall_time / 2, high), (fall + fall_time / 2, low)]
+        points_c += [(rise - fall_time / 2, high), (rise + fall_time / 2, low),
+                     (fall - rise_time / 2, low), (fall + rise_time / 2, high)]
+    deck.section("bench strobe")
+    deck.add(f"vdqs_t       dqs_t_source 0 pwl({pwl(points_t)})",
+             f"vdqs_c       dqs_c_source 0 pwl({pwl(points_c)})",
+             f"rdqs_t       dqs_t_source dqs_t_far {STROBE_SOURCE_OHM}",
+             f"rdqs_c       dqs_c_source dqs_c_far {STROBE_SOURCE_OHM}",
+             "xpad_t_far   dqs_t_far vddq 0 pad_esd",
+             "xpad_c_far   dqs_c_far vddq 0 pad_esd")
+
+
+def code_register(deck, codes, times, release):
+    """Strobe code through a register clocked by the strobe, as the logic has it.
+
+    Bench levels through kit buffers feed eight des_ff flops clocked by the
+    deserialiser's buffered dqs_d, so each new code reaches the delay line a
+    flop delay after dqs_d rises.  The flops clear to code 0 until release.
+    """
+    vdd = deck.conditions.vdd
+    deck.section("strobe code register")
+    deck.add(f"vclear       clear_source 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd:.4f})",
+             "xclear       clear_n clear_source vdd_bench 0 sg13g2_buf_2")
+    for bit in range(8):
+        levels = [(code >> bit) & 1 for code in codes]
+        deck.add(f"vsd{bit}_source sd{bit}_source 0 pwl({level_pwl(levels, times, vdd, 50e-12)})",
+                 f"xsd{bit}        sd{bit} sd{bit}_source vdd_bench 0 sg13g2_buf_2",
+                 f"xregister{bit}  sd{bit} des_rise clear_n sc{bit} vdd 0 des_ff")
+
+
+def crossing_list(time, signal, level, sense):
+    times, directions = measure.crossings(time, signal, level)
+    return times[directions == (1 if sense == "rise" else -1)]
+
+
+
+
+def receiver(deck, vref_node="vref_bench", data_node="data_idle"):
+    """dqs_rx, dly_line, both slicers and des8's clock buffers as loads."""
+    deck.section("strobe receiver, slicers and deserialiser clock loads")
+    deck.add("xdqs_rx      dqs_t_far dqs_c_far strobe vdd 0 dqs_rx",
+             "xdelay       strobe sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 dqs_d dqs_d_b vdd 0 dly_line",
+             f"xslicer_rise {data_node} {vref_node} dqs_d rise_q rise_qb vdd 0 slicer",
+             f"xslicer_fall {data_node} {vref_node} dqs_d_b fall_q fall_qb vdd 0 slicer",
+             f"xdes_rise    des_rise dqs_d vdd 0 {STROBE_BUFFER}",
+             f"xdes_fall    des_fall dqs_d_b vdd 0 {STROBE_BUFFER}",
+             "cdes_rise    des_rise 0 6f",
+             "cdes_fall    des_fall 0 8f",
+             "xload_rise   rise_load rise_q vdd_bench 0 sg13g2_inv_1",
+             "xload_fall   fall_load fall_q vdd_bench 0 sg13g2_inv_1")
+
+
+# ---------------------------------------------------------------- strobe stepping
+
+STEP_START   = 1.0e-9      # first bench strobe rise
+STEP_RELEASE = 0.5e-9      # code register leaves its clear (code 0)
+STEP_LEAD    = 3           # cycles at code 0 before the walk
+STEP_HOLD    = 2           # cycles each code is held
+STEP_TRAIL   = 3           # cycles at code 0 after it
+STEP_SETTLE  = 1.5e-9      # a pin edge this long after a code change uses the new code
+
+
+def walk_codes():
+    """Every fine code on the last tap, then every tap at fine code 0, downwards.
+
+    The delay falls along the walk, so a code change that meets a strobe
+    edge at the register can only lengthen a hold, never drop a code.
+    """
+    return list(range(255, 247, -1)) + list(range(240, -1, -8))
+
+
+def step_schedule():
+    """Codes presented to the register and the times they change."""
+    codes = [0] * STEP_LEAD + [code for code in walk_codes() for _ in range(STEP_HOLD)] + \
+        [0] * STEP_TRAIL
+    times = [0.0] + [STEP_START + (k + 0.5) * 2 * UI for k in range(1, len(codes))]
+    return codes, times
+
+
+def stepping_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges, name="stepping"):
+    low, high = strobe_levels
+    rise_time, fall_time = strobe_edges
+    codes, times = step_schedule()
+    cycles = len(codes) + 4
+    deck = Deck("rotdq model characterisation, strobe stepping", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    bench_strobe(deck, [STEP_START + k * 2 * UI for k in range(cycles)], low, high,
+                 rise_time, fall_time)
+    code_register(deck, codes, times, STEP_RELEASE)
+    deck.add(f"vvref        vref_bench 0 {0.76 * conditions.vddq:.4f}",
+             f"vdata        data_idle 0 {0.9 * conditions.vddq:.4f}")
+    receiver(deck)
+    stop = STEP_START + cycles * 2 * UI
+    return deck.write(folder, name, transient(stop, STEP_VECTORS, name))
+
+
+STEP_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + [f"v(sc{bit})" for bit in range(8)]
+
+
+def code_on_pins(data, instants, vdd):
+    """Strobe code on sc0..sc7 at each instant."""
+    codes = np.zeros(len(instants), dtype=int)
+    for bit in range(8):
+        level = np.interp(instants, data["time"], data[f"v(sc{bit})"])
+        codes |= (level > vdd / 2).astype(int) << bit
+    return codes
+
+
+def code_runs(data, vdd, step=5e-12):
+    """(code, start, end) of every steady code on the pins."""
+    time = np.arange(data["time"][0], data["time"][-1], step)
+    codes = code_on_pins(data, time, vdd)
+    change = np.flatnonzero(np.diff(codes)) + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [time.size]))
+    runs = []
+    for first, last in zip(starts, ends):
+        # a few samples between two codes are bits still switching
+        if (last - first) * step > 100e-12:
+            runs.append((int(codes[first]), time[first], time[last - 1]))
+    return runs
+
+
+def wrap(value, period=2 * UI):
+    """Value folded into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+class StrobeTable:
+    """Rising pin delays of the strobe codes walked, from the strobe node.
+
+    For every steady code on the pins, the last rising pin edge that comes
+    at least STEP_SETTLE after the code arrived is taken, so an edge
+    disturbed by the change is never used.  Delays are known modulo a strobe
+    cycle from the edge timing and are unwrapped from code 0, whose first
+    edge follows the first strobe edge, along the walk.  The falling-edge
+    slicer's instants come from the anchors, which hold each code longer.
+    """
+
+    def __init__(self, data, vdd, codes_walked):
+        time = data["time"]
+        half = vdd / 2
+        period = 2 * UI
+        node_rise = crossing_list(time, data["v(strobe)"], half, "rise")
+        node_fall = crossing_list(time, data["v(strobe)"], half, "fall")
+        pin_rise = crossing_list(time, data["v(dqs_d)"], half, "rise")
+        pin_fall = crossing_list(time, data["v(dqs_d_b)"], half, "rise")
+        if min(node_rise.size, node_fall.size, pin_rise.size, pin_fall.size) < 4:
+            raise CharacteriseError("stepping: the strobe did not run")
+
+        # bench strobe to strobe node, and the falling pin skew, at code 0
+        self.input_rise = node_rise[0] - STEP_START
+        self.input_fall = node_fall[0] - (STEP_START + UI)
+        self.skew = (pin_fall[0] - node_fall[0]) - (pin_rise[0] - node_rise[0])
+
+        # code 0 at the start: the first pin edge belongs to the first node edge
+        first = pin_rise[0] - node_rise[0]
+        raw = {}
+        for code, start, end in code_runs(data, vdd):
+            usable = pin_rise[(pin_rise >= start + STEP_SETTLE) & (pin_rise <= end)]
+            if usable.size:
+                raw.setdefault(code, []).append((usable[-1] - node_rise[0]) % period)
+
+        missing = sorted(set(codes_walked) - set(raw))
+        if missing:
+            raise CharacteriseError(f"stepping: no settled edge at codes {missing}")
+        for code, values in raw.items():
+            values = np.array(values)
+            if np.ptp(wrap(values - values[0])) > 2e-12:
+                raise CharacteriseError(f"stepping: code {code} gave delays "
+                                        f"that differ by over 2 ps")
+        self.rise = self._unwrap(raw, first, codes_walked)
+        taps = [self.rise[8 * tap] for tap in range(32)]
+        if np.any(np.diff(taps) <= 0):
+            raise CharacteriseError("stepping: a coarse tap does not add delay")
+
+    @staticmethod
+    def _unwrap(raw, first, codes_walked):
+        ordered = [0] + [code for code in reversed(codes_walked) if code != 0]
+        if abs(wrap(raw[0][0] - first)) > 2e-12:
+            raise CharacteriseError("stepping: code 0 differs between the start and the end")
+        result = {0: first}
+        previous, step = first, 0.0
+        for code in ordered[1:]:
+            guess = previous + step
+            value = guess + wrap(raw[code][0] - guess)
+            step = value - previous
+            result[code] = value
+            previous = value
+        return result
+
+    def table(self):
+        """Rising pin delay of all 256 codes: tap delay plus fine step."""
+        taps = np.array([self.rise[8 * tap] for tap in range(32)])
+        fine = np.array([self.rise[248 + step] - self.rise[248] for step in range(8)])
+        return (taps[:, None] + fine[None, :]).reshape(256)
+
+
+def characterise_stepping(folder, header, netlist, conditions, strobe_levels, strobe_edges):
+    run(folder, stepping_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges))
+    data = waves(folder, "stepping", STEP_VECTORS)
+    return StrobeTable(data, conditions.vdd, walk_codes())
+
+
+# ---------------------------------------------------------------- strobe insertion on transistors
+
+INSERTION_CODE   = 0       # strobe code of the whole-path run
+INSERTION_CYCLES = 6
+
+
+def insertion_deck(folder, header, netlist, conditions, driver, termination, name="insertion"):
+    """The whole strobe path from the bench clock to the slicer clock pins.
+
+    Replicas, drivers, pads, strobe channel, terminations, dqs_rx, dly_line
+    and both slicers as in the lane, at one strobe code held by DC sources.
+    """
+    deck = Deck("rotdq model characterisation, strobe insertion", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    deck.clock()
+    strobe_path(deck, driver, termination)
+    deck.add(*code_sources("sc", INSERTION_CODE, 8, conditions.vdd),
+             f"vvref        vref_bench 0 {0.76 * conditions.vddq:.4f}",
+             f"vdata        data_idle 0 {0.9 * conditions.vddq:.4f}")
+    receiver(deck)
+    vectors = ["v(dqs_t_near)", "v(dqs_c_near)", "v(strobe)", "v(dqs_d)", "v(dqs_d_b)"]
+    stop = slot_time(2 * INSERTION_CYCLES)
+    return deck.write(folder, name, transient(stop, vectors, name))
+
+
+def slot_of(instant):
+    """Slot whose start is the latest at or before instant."""
+    return int(np.floor((instant - T_REF) / UI + 1e-9))
+
+
+def insertion(data, vdd):
+    """Bench clock slot to strobe node, for the rising and the falling edge.
+
+    Each strobe edge is traced from the near-end pads' differential
+    crossing, which trails its slot by less than a cycle, to the strobe node
+    just after it; a late edge of each kind is used, after the run has
+    settled.  The pin delays at
+    INSERTION_CODE are returned too, to check against the stepping run.
+    """
+    time = data["time"]
+    half = vdd / 2
+    difference = data["v(dqs_t_near)"] - data["v(dqs_c_near)"]
+    result = {}
+    for sense, pin in (("rise", "v(dqs_d)"), ("fall", "v(dqs_d_b)")):
+        near = crossing_list(time, difference, 0.0, sense)
+        node = crossing_list(time, data["v(strobe)"], half, sense)
+        pins = crossing_list(time, data[pin], half, "rise")
+        if near.size < 3:
+            raise CharacteriseError("insertion: the strobe did not reach the pads")
+        # dqs_t rises in even slots; its pad crossing trails the slot by under a cycle
+        launch = near[-2]
+        slot = slot_of(launch)
+        if (slot % 2 == 0) != (sense == "rise"):
+            slot -= 1
+        later = node[node > launch]
+        if later.size == 0:
+            raise CharacteriseError("insertion: the strobe node did not follow the pads")
+        arrival = later[0]
+        after = pins[pins > arrival]
+        if after.size == 0:
+            raise CharacteriseError("insertion: the strobe did not reach the pins")
+        result[sense] = arrival - slot_time(slot)
+        result[f"pin_{sense}"] = after[0] - arrival
+    return result
+
+
+def characterise_insertion(folder, header, netlist, conditions, driver, termination):
+    run(folder, insertion_deck(folder, header, netlist, conditions, driver, termination))
+    data = waves(folder, "insertion", ["v(dqs_t_near)", "v(dqs_c_near)", "v(strobe)",
+                                        "v(dqs_d)", "v(dqs_d_b)"])
+    return insertion(data, conditions.vdd)
+
+
+# ---------------------------------------------------------------- sampling instants
+
+ANCHOR_CODES   = (24, 128, 232)
+ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
+SLIDE_OFFSETS  = np.linspace(-10e-12, 10e-12, 6)
+SLIDE_START    = 1.0e-9
+VREF_SOURCE_OHM = 1000      # bench Vref behind the ladder's order of output resistance
+VREF_CAP       = "2p"
+
+
+@dataclasses.dataclass(frozen=True)
+class Prediction:
+    """Where each slicer samples, from the bench strobe's crossings.
+
+    rise and fall map a strobe code to the time from the bench strobe's
+    rising (falling) crossing to the rising-edge (falling-edge) slicer's
+    decision instant.  crossing_rise and crossing_fall are the data
+    crossings of the 1010 pattern after their even and odd slot starts.
+    """
+
+    rise:          dict
+    fall:          dict
+    crossing_rise: float
+    crossing_fall: float
+
+
+def slide_schedule(prediction):
+    """Bench strobe crossings, register codes and their change times.
+
+    Each anchor code is held for ANCHOR_SETTLE cycles and then one cycle for
+    each slide offset.  In a slide cycle the rising strobe crossing is set so
+    that the rising-edge slicer would decide exactly on a data crossing
+    shifted by the offset, and the falling crossing likewise for the other
+    slicer.
+    """
+    period = 2 * UI
+    rises, falls, codes, changes = [], [], [0], [0.0]
+    cursor = SLIDE_START
+    for code in ANCHOR_CODES:
+        offsets = [0.0] * ANCHOR_SETTLE + list(SLIDE_OFFSETS)
+        for cycle, offset in enumerate(offsets):
+            # the first even slot whose crossing the strobe can still reach
+            target = cursor + prediction.rise[code]
+            slot = 2 * int(np.ceil((target - T_REF - prediction.crossing_rise) / period))
+            rise = slot_time(slot) + prediction.crossing_rise + offset - prediction.rise[code]
+            fall = slot_time(slot + 1) + prediction.crossing_fall + offset - prediction.fall[code]
+            if not 0.3 * period < fall - rise < 0.7 * period:
+                raise CharacteriseError("sampling: the predicted slicer instants leave "
+                                        "no room for a strobe pulse")
+            if cycle == 0:
+                codes.append(code)
+                changes.append(rise - 0.5 * UI)
+            rises.append(rise)
+            falls.append(fall)
+            cursor = rise + 0.8 * period
+    return np.array(rises), np.array(falls), codes, changes
+
+
+def bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time):
+    """Differential bench strobe with given rising and falling crossings."""
+    points_t = [(0.0, low)]
+    points_c = [(0.0, high)]
+    for rise, fall in zip(rises, falls):
+        points_t += [(rise - rise_time / 2, low), (rise + rise_time / 2, high),
+                     (fall - fall_time / 2, high), (fall + fall_time / 2, low)]
+        points_c += [(rise - fall_time / 2, high), (rise + fall_time / 2, low),
+                     (fall - rise_time / 2, low), (fall + rise_time / 2, high)]
+    deck.section("bench strobe")
+    deck.add(f"vdqs_t       dqs_t_source 0 pwl({pwl(points_t)})",
+             f"vdqs_c       dqs_c_source 0 pwl({pwl(points_c)})",
+             f"rdqs_t       dqs_t_source dqs_t_far {STROBE_SOURCE_OHM}",
+             f"rdqs_c       dqs_c_source dqs_c_far {STROBE_SOURCE_OHM}",
+             "xpad_t_far   dqs_t_far vddq 0 pad_esd",
+             "xpad_c_far   dqs_c_far vddq 0 pad_esd")
+
+
+def toggling_data(deck, driver, termination, vref):
+    """The data path sending 1010 from the bench clock, and a bench Vref.
+
+    ser_hrmux with d0 high and d1 low sends a 1 in every even slot, so the
+    data rises at even slot starts and falls at odd ones.  Vref is a bench
+    level behind 1 kohm on 2 pF, the size of the ladder's own capacitor.
+    """
+    vdd, vddq = deck.conditions.vdd, deck.conditions.vddq
+    deck.clock()
+    deck.section("1010 data")
+    deck.add("xhrmux       vdd 0 clk_tx din vdd 0 ser_hrmux",
+             *code_sources("zc", driver, 6, vdd), *code_sources("tc", termination, 6, vdd),
+             "xdriver      din zc0 zc1 zc2 zc3 zc4 zc5 near vddq vdd 0 drv_array",
+             "xpad_near    near vddq 0 pad_esd",
+             "xchannel     aggressor_a_near near aggressor_b_near",
+             "+            aggressor_a_far far aggressor_b_far 0 channel",
+             "xpad_far     far vddq 0 pad_esd",
+             "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array",
+             f"vvref        vref_source 0 {vref:.5f}",
+             f"rvref        vref_source vref {VREF_SOURCE_OHM}",
+             f"cvref        vref 0 {VREF_CAP}")
+    aggressors(deck, [1], [1], [0.0])
+
+
+def sampling_deck(folder, header, netlist, conditions, driver, termination, vref,
+                  prediction, strobe_levels, strobe_edges, name="sampling"):
+    low, high = strobe_levels
+    rise_time, fall_time = strobe_edges
+    rises, falls, codes, changes = slide_schedule(prediction)
+    deck = Deck("rotdq model characterisation, sampling instants", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    toggling_data(deck, driver, termination, vref)
+    bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time)
+    code_register(deck, codes, changes, STEP_RELEASE)
+    receiver(deck, vref_node="vref", data_node="far")
+    stop = rises[-1] + max(prediction.rise.values()) + 3 * UI
+    return deck.write(folder, name, transient(stop, SAMPLING_VECTORS, name))
+
+
+SAMPLING_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)", "v(far)", "v(vref)",
+                    "v(rise_q)", "v(fall_q)"] + [f"v(sc{bit})" for bit in range(8)]
+
+
+def decision_instants(data, vdd, pin_delay, skew, offsets, codes):
+    """Decision instant of each slicer after its strobe node edge, at each code.
+
+    Every settled pin edge is paired with the strobe node edge one pin delay
+    before it and with the data crossing of its slicer's threshold (Vref
+    plus the slicer's offset) nearest to it.  A decision that took the new
+    data value places the instant after the crossing, one that kept the old
+    value before it.  The instant is the middle of the narrowest bracket.
+    """
+    time = data["time"]
+    half = vdd / 2
+    runs = code_runs(data, vdd)
+    result = {}
+    for slicer, pin, node_sense, q_node, new_level in (
+            ("rise", "v(dqs_d)", "rise", "v(rise_q)", 1),
+            ("fall", "v(dqs_d_b)", "fall", "v(fall_q)", 0)):
+        nodes = crossing_list(time, data["v(strobe)"], half, node_sense)
+        pins = crossing_list(time, data[pin], half, "rise")
+        threshold = data["v(vref)"] + offsets[slicer]
+        data_sense = "rise" if slicer == "rise" else "fall"
+        crossings = crossing_list(time, data["v(far)"] - threshold, 0.0, data_sense)
+        for code in codes:
+            delay = pin_delay[code] + (skew if slicer == "fall" else 0.0)
+            after, before = [], []
+            for run_code, start, end in runs:
+                if run_code != code:
+                    continue
+                for edge in pins[(pins >= start + STEP_SETTLE) & (pins <= end)]:
+                    node = nodes[np.argmin(np.abs(nodes - (edge - delay)))]
+                    if abs(edge - node - delay) > 20e-12:
+                        raise CharacteriseError(f"sampling: a pin edge at code {code} "
+                                                f"is {(edge - node - delay) * 1e12:.0f} ps "
+                                                f"from its stepping delay")
+                    crossing = crossings[np.argmin(np.abs(crossings - edge))]
+                    level = np.interp(edge + 1.8 * UI, time, data[q_node])
+                    seen = (level > half) == bool(new_level)
+                    (after if seen else before).append(crossing - node)
+            if not after or not before:
+                raise CharacteriseError(f"sampling: the slide at code {code} did not cross "
+                                        f"the {slicer} slicer's decision")
+            low, high = max(after), min(before)
+            if low >= high:
+                raise CharacteriseError(f"sampling: the {slicer} slicer's decisions at code "
+                                        f"{code} do not order with the data crossing")
+            result[(slicer, code)] = ((low + high) / 2, high - low)
+    return result
+
+
+def pattern_crossings(edges, low, high, level, cycles=8):
+    """Crossings of level by the 1010 pattern built from the link's edges.
+
+    Returns the rising crossing after an even slot start and the falling
+    crossing after an odd one, from the superposition of every edge.
+    """
+    count = 2 * cycles
+    length = len(edges["rise_even"])
+    span = count * int(round(UI / RESPONSE_STEP)) + length
+    wave = np.zeros(span)
+    step = int(round(UI / RESPONSE_STEP))
+    for slot in range(count):
+        name = ("rise_" if slot % 2 == 0 else "fall_") + ("even" if slot % 2 == 0 else "odd")
+        response = np.concatenate((np.zeros(slot * step), edges[name],
+                                   np.ones(span - slot * step - length)))
+        wave += response if slot % 2 == 0 else -response
+    signal = low + (high - low) * wave
+    time = RESPONSE_STEP * np.arange(span)
+    result = {}
+    for sense, parity in (("rise", 0), ("fall", 1)):
+        found = crossing_list(time, signal, level, sense)
+        slot = count - 2 + parity
+        later = found[found > slot * UI]
+        if later.size == 0:
+            raise CharacteriseError("the 1010 pattern does not cross the threshold")
+        result[sense] = later[0] - slot * UI
+    return result
+
+
+def characterise_sampling(folder, header, netlist, conditions, driver, termination, vref,
+                          prediction, strobe_levels, strobe_edges, pin_delay, skew, offsets):
+    run(folder, sampling_deck(folder, header, netlist, conditions, driver, termination, vref,
+                              prediction, strobe_levels, strobe_edges))
+    data = waves(folder, "sampling", SAMPLING_VECTORS)
+    return decision_instants(data, conditions.vdd, pin_delay, skew, offsets, ANCHOR_CODES)
+
+
+# ---------------------------------------------------------------- drift
+
+DRIFT_CODES = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
+DRIFT_HOLD  = 3
+
+
+def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
+               strobe_levels, strobe_edges, name):
+    """1010 data from the bench clock and the bench strobe at two codes."""
+    low, high = strobe_levels
+    rise_time, fall_time = strobe_edges
+    codes = [0] + [code for code in DRIFT_CODES for _ in range(DRIFT_HOLD)]
+    changes = [0.0] + [SLIDE_START + (k + 0.5) * 2 * UI for k in range(len(codes) - 1)]
+    cycles = len(codes) + 4
+    rises = [SLIDE_START + k * 2 * UI for k in range(cycles)]
+    deck = Deck("rotdq model characterisation, drift", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    toggling_data(deck, driver, termination, vref)
+    bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high, rise_time, fall_time)
+    code_register(deck, codes, changes, STEP_RELEASE)
+    receiver(deck, vref_node="vref", data_node="far")
+    stop = rises[-1] + 2 * UI
+    return deck.write(folder, name, transient(stop, SAMPLING_VECTORS, name))
+
+
+def drift_delays(data, vdd, vref):
+    """Data crossings after their slots, and the rising pin delay at each code
+    from the bench strobe's rising crossing."""
+    time = data["time"]
+    result = {}
+    for sense, parity in (("rise", 0), ("fall", 1)):
+        found = crossing_list(time, data["v(far)"], vref, sense)
+        late = found[-3]
+        slot = slot_of(late)
+        if slot % 2 != parity:
+            slot -= 1
+        result[f"data_{sense}"] = late - slot_time(slot)
+    pins = crossing_list(time, data["v(dqs_d)"], vdd / 2, "rise")
+    for code, start, end in code_runs(data, vdd):
+        if code not in DRIFT_CODES:
+            continue
+        usable = pins[(pins >= start + STEP_SETTLE) & (pins <= end)]
+        if usable.size == 0:
+            raise CharacteriseError(f"drift: no settled pin edge at code {code}")
+        # modulo a strobe cycle; only differences between conditions are used
+        result[code] = (usable[-1] - SLIDE_START) % (2 * UI)
+    missing = [code for code in DRIFT_CODES if code not in result]
+    if missing:
+        raise CharacteriseError(f"drift: codes {missing} never reached the pins")
+    return result
+
+
+def characterise_drift(folder, header, netlist, conditions, driver, termination, vref,
+                       strobe_levels, strobe_edges, name):
+    run(folder, drift_deck(folder, header, netlist, conditions, driver, termination, vref,
+                           strobe_levels, strobe_edges, name))
+    return drift_delays(waves(folder, name, SAMPLING_VECTORS), conditions.vdd, vref)
+
+
+# ---------------------------------------------------------------- whole characterisation
+
+LEVEL_PAIRS   = ((24, 24), (40, 40))     # codes of the level sensitivities
+VREF_CODES    = (16, 48)                 # codes of the Vref sensitivities
+TEMPERATURES  = (0.0, 110.0)
+SUPPLY_STEPS  = (0.95, 1.05)
+TARGET_DRIVER = 40.0                     # ohm, the codes ZQ would reach
+TARGET_TERMINATION = 60.0
+
+
+def nearest(values, target):
+    return int(np.argmin(np.abs(np.asarray(values) - target)))
+
+
+def edge_time(response, low=0.1, high=0.9):
+    """Linear ramp length with the response's 10 to 90 % time."""
+    return (crossing_time(response, high) - crossing_time(response, low)) / 0.8
+
+
+def response_entry(values):
+    return {"start": 0.0, "step": RESPONSE_STEP,
+            "values": [round(float(value), 7) for value in values]}
+
+
+class Log:
+    """Figures of the characterisation, printed as they are found."""
+
+    def __init__(self, printer=print):
+        self.printer = printer
+        self.figures = {}
+
+    def __call__(self, name, value):
+        self.figures[name] = float(value)
+        self.printer(f"{name} = {float(value):.6g}")
+
+
+def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log=None,
+                 generated_by="", zq_module=None):
+    """Run every characterisation deck in folder; returns the parameter dict."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    log = log or Log()
+    base = Conditions(vdd, vddq, temperature)
+
+    # levels and the codes ZQ would reach
+    levels = characterise_levels(folder, header, netlist, base, LEVEL_PAIRS)
+    driver_ohm, line_ohm, _ = levels["driver"]
+    _, _, termination_ohm = levels["termination"]
+    driver = nearest(driver_ohm, TARGET_DRIVER)
+    termination = nearest(termination_ohm, TARGET_TERMINATION)
+    log("char.driver_code", driver)
+    log("char.termination_code", termination)
+
+    # Vref table
+    # A ladder that does not rise is kept as it is: training on it must show
+    # the fault in the margins, not stop the run.
+    vref_table = characterise_vref(folder, header, netlist, base)
+    log("char.vref_rising", float(np.all(np.diff(vref_table) > 0)))
+    log("char.vref_low_v", vref_table[0])
+    log("char.vref_high_v", vref_table[-1])
+
+    # edges and crosstalk at those codes
+    link = characterise_link(folder, header, netlist, base, driver, termination)
+    low = float(np.mean([pair[0] for pair in link["levels"]]))
+    high = float(np.mean([pair[1] for pair in link["levels"]]))
+    edges = link["edges"]
+    rise_time = edge_time(edges["rise_even"])
+    fall_time = edge_time(edges["fall_even"])
+    log("char.low_v", low)
+    log("char.high_v", high)
+    log("char.swing_mv", (high - low) * 1e3)
+    log("char.rise_ps", rise_time * 0.8e12)
+    log("char.fall_ps", fall_time * 0.8e12)
+
+    # slicers at the Vref code nearest the middle of the swing
+    vref_code = nearest(vref_table, (high + low) / 2)
+    slicer = characterise_slicer(folder, header, netlist, base, vref_code, rise_time, fall_time)
+    log("char.offset_rise_mv", slicer["offset_rise"] * 1e3)
+    log("char.offset_fall_mv", slicer["offset_fall"] * 1e3)
+    vref = float(vref_table[vref_code])
+    offsets = {"rise": slicer["offset_rise"], "fall": slicer["offset_fall"]}
+    crossings = {sense: pattern_crossings(edges, low, high, vref + offsets[sense])[sense]
+                 for sense in ("rise", "fall")}
+    log("char.cross_skew_ps",
+        (crossing_time(edges["rise_even"], (vref - low) / (high - low)) -
+         crossing_time(edges["fall_even"], (high - vref) / (high - low))) * 1e12)
+
+    # strobe: the whole path at one code, then every code on the bench strobe
+    entry = characterise_insertion(folder, header, netlist, base, driver, termination)
+    strobe_levels = (low, high)
+    strobe_edges = (rise_time, fall_time)
+    stepping = characterise_stepping(folder, header, netlist, base, strobe_levels, strobe_edges)
+    pin_delay = stepping.table()
+    log("char.insertion_rise_ps", entry["rise"] * 1e12)
+    log("char.insertion_fall_ps", entry["fall"] * 1e12)
+    log("char.pin_check_ps", (entry["pin_rise"] - pin_delay[INSERTION_CODE]) * 1e12)
+    log("char.strobe_range_ps", (pin_delay[255] - pin_delay[0]) * 1e12)
+
+    # sampling instants at the anchors, on the bench strobe
+    prediction = Prediction(
+        rise={code: stepping.input_rise + pin_delay[code] + slicer["aperture_rise"]
+              for code in ANCHOR_CODES},
+        fall={code: stepping.input_fall + pin_delay[code] + stepping.skew + slicer["aperture_fall"]
+              for code in ANCHOR_CODES},
+        crossing_rise=crossings["rise"], crossing_fall=crossings["fall"])
+    instants = characterise_sampling(folder, header, netlist, base, driver, termination, vref,
+                                     prediction, strobe_levels, strobe_edges,
+                                     {code: pin_delay[code] for code in ANCHOR_CODES},
+                                     stepping.skew, offsets)
+    anchor_rise = [entry["rise"] + instants[("rise", code)][0] for code in ANCHOR_CODES]
+    anchor_fall = [entry["fall"] + instants[("fall", code)][0] for code in ANCHOR_CODES]
+    for code, rise, fall in zip(ANCHOR_CODES, anchor_rise, anchor_fall):
+        log(f"char.sample_rise_code{code}_ps", rise * 1e12)
+        log(f"char.sample_fall_code{code}_ps", fall * 1e12)
+        log(f"char.aperture_rise_code{code}_ps",
+            (instants[("rise", code)][0] - pin_delay[code]) * 1e12)
+    log("char.slide_resolution_ps", max(value[1] for value in instants.values()) * 1e12)
+
+    # drift: the same codes at both temperature ends and both supply steps
+    drift = {}
+    for name, conditions in (
+            ("cold", base.shifted(temperature=TEMPERATURES[0])),
+            ("hot", base.shifted(temperature=TEMPERATURES[1])),
+            ("low", base.shifted(supply=SUPPLY_STEPS[0])),
+            ("high", base.shifted(supply=SUPPLY_STEPS[1]))):
+        sub = folder / f"drift_{name}"
+        sub.mkdir(exist_ok=True)
+        spiceinit(sub)
+        drift[name] = {
+            "conditions": conditions,
+            "levels": characterise_levels(sub, header, netlist, conditions, LEVEL_PAIRS, sweep=False),
+            "vref": characterise_vref(sub, header, netlist, conditions, VREF_CODES),
+            "timing": characterise_drift(sub, header, netlist, conditions, driver, termination,
+                                         vref * conditions.vddq / vddq, strobe_levels,
+                                         strobe_edges, "drift"),
+        }
+
+    sensitivity = {}
+    for variable, (first, second), span in (
+            ("temperature", ("cold", "hot"), TEMPERATURES[1] - TEMPERATURES[0]),
+            ("vddq", ("low", "high"), vddq * (SUPPLY_STEPS[1] - SUPPLY_STEPS[0]))):
+        one, two = drift[first], drift[second]
+        pairs_one = one["levels"]["pairs"]
+        pairs_two = two["levels"]["pairs"]
+        corner_pairs = levels["pairs"]
+        data_shift = np.mean([wrap(two["timing"][f"data_{sense}"] - one["timing"][f"data_{sense}"])
+                              for sense in ("rise", "fall")])
+        sensitivity[variable] = {
+            "level_codes": [pair[0] for pair in LEVEL_PAIRS],
+            "driver_rel": [(b[0] - a[0]) / c[0] / span
+                           for a, b, c in zip(pairs_one, pairs_two, corner_pairs)],
+            "termination_rel": [(b[2] - a[2]) / c[2] / span
+                                for a, b, c in zip(pairs_one, pairs_two, corner_pairs)],
+            "high_drop_v": -(np.mean(two["levels"]["high"]) - np.mean(one["levels"]["high"])) / span
+                           + (1.0 if variable == "vddq" else 0.0),
+            "vref_codes": list(VREF_CODES),
+            "vref_v": [float(value) for value in (two["vref"] - one["vref"]) / span],
+            "strobe_codes": list(DRIFT_CODES),
+            "sample_s": [float(data_shift + wrap(two["timing"][code] - one["timing"][code])) / span
+                         for code in DRIFT_CODES],
+            "data_s": float(data_shift) / span,
+        }
+        log(f"char.{variable}_sample_code{DRIFT_CODES[-1]}_ps",
+            sensitivity[variable]["sample_s"][-1] * 1e12 * span)
+        log(f"char.{variable}_data_ps", data_shift * 1e12)
+
+    # ZQ replicas, from the ZQ block's own characterisation when it is present
+    zq = None
+    if zq_module is not None:
+        zq_folder = folder / "zq"
+        zq_folder.mkdir(exist_ok=True)
+        zq = zq_module.characterise(zq_folder, header, netlist)
+
+    high_drop = vddq - float(np.mean(levels["high"]))
+    return {
+        "format": model.FORMAT,
+        "origin": f"characterised: transistor runs at the {corner} corner, schematic",
+        "generated_by": generated_by,
+        "corner": corner,
+        "vdd": vdd,
+        "vddq": vddq,
+        "temperature": temperature,
+        "ui": UI,
+        "levels": {
+            "driver_ohm": [round(float(value), 4) for value in driver_ohm],
+            "termination_ohm": [round(float(value), 4) for value in termination_ohm],
+            "line_ohm": round(float(np.mean(line_ohm)), 4),
+            "high_drop_v": round(high_drop, 6),
+        },
+        "edges": {"driver": driver, "termination": termination,
+                  **{name: response_entry(values) for name, values in edges.items()}},
+        "crosstalk": {aggressor: {name: response_entry(values) for name, values in table.items()}
+                      for aggressor, table in link["crosstalk"].items()},
+        "vref": {"volts": [round(float(value), 6) for value in vref_table]},
+        "slicer": {"offset_rise_v": slicer["offset_rise"], "offset_fall_v": slicer["offset_fall"],
+                   "noise": "stated, not simulated: ngspice transient devices are noiseless"},
+        "strobe": {
+            "delay": [float(entry["rise"] + value) for value in pin_delay],
+            "anchor_codes": list(ANCHOR_CODES),
+            "anchor_rise": [float(value) for value in anchor_rise],
+            "anchor_fall": [float(value) for value in anchor_fall],
+        },
+        "sensitivity": sensitivity,
+        "zq": zq,
+        "figures": dict(log.figures),
+    }
