@@ -1,0 +1,275 @@
+# ------------------------------------------------------------------------------
+# test_characterise.py     characterisation measurements on known waveforms
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from rotdq import characterise as ch
+
+UI = ch.UI
+STEP = 1e-12
+VDD = 1.2
+
+
+def square(time, edges, width, rise=20e-12, high=VDD):
+    """Pulses rising (ramp centre) at each edge and falling width later."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        up = np.clip((time - edge) / rise + 0.5, 0.0, 1.0)
+        down = np.clip((time - edge - width) / rise + 0.5, 0.0, 1.0)
+        level += up - down
+    return high * level
+
+
+def code_waves(time, runs):
+    """sc0..sc7 holding each (code, start) from its start."""
+    codes = np.zeros(time.size, dtype=int)
+    for code, start in runs:
+        codes[time >= start] = code
+    return {f"v(sc{bit})": VDD * ((codes >> bit) & 1) for bit in range(8)}
+
+
+# ---------------------------------------------------------------- stimulus
+
+def test_hrmux_inputs_put_each_bit_in_its_slot():
+    bits = [0, 0, 1, 0, 1, 1, 0, 1]
+    times, d0, d1 = ch.hrmux_inputs(bits)
+    assert d0 == [1, 1, 0]
+    assert d1 == [0, 1, 1]
+    assert times[1] == pytest.approx(ch.T_REF + 2 * UI)
+
+
+def test_level_pwl_holds_each_level_from_its_time():
+    text = ch.level_pwl([0, 1, 1, 0], [0, 1e-9, 2e-9, 3e-9], 1.2, 50e-12)
+    numbers = [float(value) for value in text.split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    assert points == [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.2), (3e-9, 1.2), (3.05e-9, 0.0)]
+
+
+def test_printed_reads_every_value_and_fails_on_a_garbled_one():
+    log = "a.b = 1.5\nother\na.b = -2e-3\n"
+    assert ch.printed(log, "a.b") == [1.5, -0.002]
+    with pytest.raises(ch.CharacteriseError):
+        ch.printed("a.b = nan?\n", "a.b")
+
+
+def test_resistances_split_the_divider_and_fail_on_missing_points():
+    log = "p.near = 0.4\np.far = 0.65\np.current = -0.01\n"
+    pull_down, line, termination = ch.resistances(log, "p", 1.2)
+    assert (pull_down[0], line[0], termination[0]) == pytest.approx((40.0, 25.0, 55.0))
+    with pytest.raises(ch.CharacteriseError):
+        ch.resistances("p.near = 0.4\np.far = 0.65\n", "p", 1.2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.resistances("p.near = 0.4\np.far = 0.65\np.current = 0.01\n", "p", 1.2)
+
+
+# ---------------------------------------------------------------- edges
+
+def edge_wave(slot, low, high, tau, delay=300e-12, settle=True):
+    time = np.arange(0, ch.slot_time(slot) + 4e-9, STEP)
+    x = np.clip((time - ch.slot_time(slot) - delay) / tau, 0.0, None)
+    shape = 1 - (1 + x) * np.exp(-x) if settle else np.clip(x / 60, 0, 1)
+    return time, low + (high - low) * shape
+
+
+def test_edge_response_normalises_a_known_edge():
+    time, wave = edge_wave(10, 0.62, 1.2, 60e-12)
+    normal, before, after = ch.edge_response(time, wave, 10, "rise")
+    assert before == pytest.approx(0.62) and after == pytest.approx(1.2, abs=1e-4)
+    expected = 1 - (1 + 1.678) * np.exp(-1.678)
+    assert ch.crossing_time(normal) == pytest.approx(300e-12 + 1.678 * 60e-12, abs=0.5e-12)
+    assert expected == pytest.approx(0.5, abs=1e-3)
+
+
+def test_edge_response_rejects_the_wrong_sense_and_an_unsettled_edge():
+    time, wave = edge_wave(10, 1.2, 0.62, 30e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_response(time, wave, 10, "rise")
+    time, wave = edge_wave(10, 0.62, 1.2, 60e-12, settle=False)
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_response(time, wave, 10, "rise")
+
+
+def test_coupled_response_must_die_away():
+    time = np.arange(0, ch.slot_time(40), STEP)
+    pulse = 0.02 * np.exp(-np.clip(time - ch.slot_time(30), 0, None) / 50e-12) * \
+        (time > ch.slot_time(30))
+    coupled = ch.coupled_response(time, 1.2 + pulse, 30)
+    assert coupled.max() == pytest.approx(0.02, rel=0.05)
+    assert coupled[0] == 0 and coupled[-1] == 0
+    slow = 0.02 * (time > ch.slot_time(30))
+    with pytest.raises(ch.CharacteriseError):
+        ch.coupled_response(time, 1.2 + slow, 30)
+
+
+def test_pattern_crossings_of_linear_edges():
+    count = 1400
+    time = ch.RESPONSE_STEP * np.arange(count)
+    ramp = np.clip((time - 200e-12) / 100e-12, 0, 1)
+    edges = {name: ramp for name in ("rise_even", "rise_odd", "fall_even", "fall_odd")}
+    crossings = ch.pattern_crossings(edges, 0.6, 1.2, 0.9)
+    assert crossings["rise"] == pytest.approx(250e-12, abs=1e-12)
+    assert crossings["fall"] == pytest.approx(250e-12, abs=1e-12)
+    # a threshold at a quarter of the swing: rising later is wrong, earlier is right
+    crossings = ch.pattern_crossings(edges, 0.6, 1.2, 0.75)
+    assert crossings["rise"] == pytest.approx(225e-12, abs=1e-12)
+    assert crossings["fall"] == pytest.approx(275e-12, abs=1e-12)
+
+
+# ---------------------------------------------------------------- strobe insertion
+
+def test_insertion_finds_the_slot_behind_a_late_pad_crossing():
+    time = np.arange(0, 12e-9, STEP)
+    even = [ch.slot_time(2 * k) for k in range(6)]
+    near_t = square(time, [e + 620e-12 for e in even], UI)
+    near_c = VDD - near_t
+    node = square(time, [e + 840e-12 for e in even], UI + 8e-12)
+    pins_rise = square(time, [e + 840e-12 + 725e-12 for e in even], UI)
+    pins_fall = square(time, [e + 848e-12 + UI + 727e-12 for e in even], UI)
+    data = {"time": time, "v(dqs_t_near)": near_t, "v(dqs_c_near)": near_c,
+            "v(strobe)": node, "v(dqs_d)": pins_rise, "v(dqs_d_b)": pins_fall}
+    result = ch.insertion(data, VDD)
+    assert result["rise"] == pytest.approx(840e-12, abs=1e-12)
+    assert result["fall"] == pytest.approx(848e-12, abs=1e-12)
+    assert result["pin_rise"] == pytest.approx(725e-12, abs=1e-12)
+    assert result["pin_fall"] == pytest.approx(727e-12, abs=1e-12)
+
+
+# ---------------------------------------------------------------- strobe stepping
+
+def true_delay(code):
+    tap, fine = divmod(code, 8)
+    return 700e-12 + 63e-12 * tap + 8e-12 * fine + 1e-12 * (tap % 3)
+
+
+def stepping_waves(delay=true_delay, drop=None):
+    """Node, pins and pin codes of the walk as the deck would give them.
+
+    The pins show the tap of the code in force, so each node edge leaves at
+    its own delay for that code.  The register takes the latest code
+    presented at each pin edge and drives it 200 ps later.
+    """
+    codes, times = ch.step_schedule()
+    period = 2 * UI
+    stop = ch.STEP_START + (len(codes) + 4) * period
+    time = np.arange(0, stop, STEP)
+    nodes = ch.STEP_START + 150e-12 + period * np.arange(len(codes) + 8)
+
+    runs, pins, current, start = [(0, 0.0)], [], 0, 0.0
+    pending = list(zip(codes[1:], times[1:]))
+    last = -1.0
+    while True:
+        leaving = nodes + delay(current)
+        later = leaving[(leaving > last + 1e-13) & (leaving >= start)]
+        if later.size == 0 or later[0] > stop - 1e-9:
+            break
+        pin = later[0]
+        pins.append(pin)
+        last = pin
+        taken = [code for code, when in pending if when < pin]
+        pending = [(code, when) for code, when in pending if when >= pin]
+        if taken and taken[-1] != current:
+            current = taken[-1]
+            start = pin + 200e-12
+            runs.append((current, start))
+    if drop is not None:
+        runs = [(code, start) for code, start in runs if code != drop]
+    data = {"time": time, "v(strobe)": square(time, nodes, UI),
+            "v(dqs_d)": square(time, pins, UI),
+            "v(dqs_d_b)": square(time, [pin + UI for pin in pins], UI)}
+    data.update(code_waves(time, runs))
+    return data
+
+
+def test_stepping_table_recovers_every_walked_delay():
+    table = ch.StrobeTable(stepping_waves(), VDD, ch.walk_codes())
+    for code in ch.walk_codes() + [0]:
+        assert table.rise[code] == pytest.approx(true_delay(code), abs=0.5e-12)
+    full = table.table()
+    # tap plus fine: fine steps measured on the last tap apply to every tap
+    assert full[100] == pytest.approx(true_delay(96) + true_delay(252) - true_delay(248), abs=1e-12)
+    assert full[255] == pytest.approx(true_delay(255), abs=0.5e-12)
+
+
+def test_stepping_table_unwraps_delays_beyond_a_cycle():
+    table = ch.StrobeTable(stepping_waves(lambda code: true_delay(code) + 1e-9), VDD,
+                           ch.walk_codes())
+    assert table.rise[240] == pytest.approx(true_delay(240) + 1e-9, abs=0.5e-12)
+    assert table.rise[0] == pytest.approx(true_delay(0) + 1e-9, abs=0.5e-12)
+
+
+def test_stepping_table_fails_on_a_missing_code():
+    with pytest.raises(ch.CharacteriseError, match="no settled edge"):
+        ch.StrobeTable(stepping_waves(drop=128), VDD, ch.walk_codes())
+
+
+def test_stepping_table_fails_when_a_tap_adds_no_delay():
+    def flat(code):
+        return true_delay(code) - (65e-12 if code == 128 else 0.0)
+    with pytest.raises(ch.CharacteriseError, match="does not add delay"):
+        ch.StrobeTable(stepping_waves(flat), VDD, ch.walk_codes())
+
+
+# ---------------------------------------------------------------- decision instants
+
+def sampling_waves(aperture_rise, aperture_fall, offsets, code=24, pin_delay=900e-12):
+    """One code held.  Each cycle the data rises across Vref offsets[k] after
+    its rising node edge and falls across it offsets[k] after the falling
+    one; each slicer keeps the new value when the crossing came before its
+    decision instant."""
+    period = 2 * UI
+    nodes = 3e-9 + period * np.arange(len(offsets))
+    time = np.arange(0, nodes[-1] + 3e-9, STEP)
+    pins = nodes + pin_delay
+    data_wave = np.full(time.size, 0.6)
+    rise_q = np.zeros(time.size)
+    fall_q = np.full(time.size, VDD)
+    for node, pin, offset in zip(nodes, pins, offsets):
+        up, down = node + offset, node + UI + offset
+        data_wave = np.where(time >= up - 100e-12, 0.6 + 0.6 * (time - up + 100e-12) / 200e-12,
+                             data_wave)
+        data_wave = np.where(time >= up + 100e-12, 1.2, data_wave)
+        data_wave = np.where(time >= down - 100e-12, 1.2 - 0.6 * (time - down + 100e-12) / 200e-12,
+                             data_wave)
+        data_wave = np.where(time >= down + 100e-12, 0.6, data_wave)
+        window = (time >= pin + 100e-12) & (time < pin + period)
+        rise_q = np.where(window, VDD if offset < aperture_rise else 0.0, rise_q)
+        window = (time >= pin + UI + 100e-12) & (time < pin + UI + period)
+        fall_q = np.where(window, 0.0 if offset < aperture_fall else VDD, fall_q)
+    data = {"time": time, "v(strobe)": square(time, nodes, UI),
+            "v(dqs_d)": square(time, pins, UI), "v(dqs_d_b)": square(time, pins + UI, UI),
+            "v(far)": data_wave, "v(vref)": np.full(time.size, 0.9),
+            "v(rise_q)": rise_q, "v(fall_q)": fall_q}
+    data.update(code_waves(time, [(code, 0.0)]))
+    return data
+
+
+OFFSETS = 900e-12 + np.array([0, 4, 8, 12, 16, 20, 8, 12]) * 1e-12
+
+
+@pytest.mark.parametrize("apertures", [(905e-12, 915e-12), (915e-12, 905e-12)])
+def test_decision_instants_bracket_each_slicer_in_either_order(apertures):
+    data = sampling_waves(*apertures, OFFSETS)
+    result = ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
+    for slicer, aperture in zip(("rise", "fall"), apertures):
+        middle, width = result[(slicer, 24)]
+        assert abs(middle - aperture) <= width / 2
+        assert width == pytest.approx(4e-12, abs=0.5e-12)
+
+
+def test_decision_instants_fail_when_the_slide_misses():
+    data = sampling_waves(990e-12, 905e-12, OFFSETS)
+    with pytest.raises(ch.CharacteriseError, match="did not cross"):
+        ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
+
+
+def test_decision_instants_fail_on_a_pin_edge_off_its_delay():
+    data = sampling_waves(905e-12, 905e-12, OFFSETS)
+    with pytest.raises(ch.CharacteriseError, match="stepping delay"):
+        ch.decision_instants(data, VDD, {24: 860e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
+
+
+def test_wrap_folds_into_half_a_cycle_either_side():
+    assert ch.wrap(0.6e-9) == pytest.approx(-0.4e-9)
+    assert ch.wrap(-0.6e-9) == pytest.approx(0.4e-9)
+    assert ch.wrap(0.2e-9) == pytest.approx(0.2e-9)
