@@ -126,3 +126,49 @@ The failures below were in benches, not in circuits.
        small loss term.
      - The branches are fitted to the loss alone and the real part is
        restored at 1 GHz.
+
+3 Model and characterisation
+----------------------------
+
+The failures below were met while building the bit-by-bit model and the
+characterisation runs that feed it, at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Part
+     - Cause
+     - Fix
+   * - model
+     - Evaluating every edge response with numpy for each cycle took about
+       0.8 ms a 250 MHz cycle, over 100 s for the 10^6-bit drift run.
+     - Each set of codes keeps tables of the slicer input over the bit
+       patterns in reach of its sampling phase, with their time slopes for
+       jitter (about 80 us a cycle).
+   * - model
+     - The parameter file refused a Vref table that does not rise, so the
+       swapped-supply Vref fault would have stopped the run instead of
+       moving the drift margins.
+     - The table is taken as characterised; training shows the fault.
+   * - levels
+     - An operating point for each of the 64 codes took about 0.3 s each.
+     - Behavioural code bits follow a swept DC level, so one dc sweep
+       covers the 64 codes (43 s to 14 s).
+   * - slicer
+     - Bisection vectors made after the first transient lived in its plot
+       and were lost, so the loop read undefined values.
+     - Every loop vector is made before the first analysis.
+   * - strobe
+     - Stepping the strobe code by one coarse tap a cycle on the present
+       dly_line gave pin delays that moved by 37 to 140 ps a tap and
+       dropped whole pulses, because the select lines take about 1.5 ns to
+       settle after a change of several code bits.
+     - Each code is held two cycles and only pin edges 1.5 ns after the
+       change are used. The falling-edge slicer's instants come from the
+       anchor runs, which hold each code longer.
+   * - strobe
+     - The near-end crossing of the strobe pair trails its slot by about
+       620 ps at typical, so taking the slot it lands in gave the wrong
+       slot.
+     - The slot is the latest one of the edge's parity before the crossing.

@@ -1013,7 +1013,7 @@ def characterise_insertion(folder, header, netlist, conditions, driver, terminat
 
 ANCHOR_CODES   = (24, 128, 232)
 ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
-SLIDE_OFFSETS  = np.linspace(-10e-12, 10e-12, 6)
+SLIDE_OFFSETS  = np.linspace(-24e-12, 24e-12, 9)
 SLIDE_START    = 1.0e-9
 VREF_SOURCE_OHM = 1000      # bench Vref behind the ladder's order of output resistance
 VREF_CAP       = "2p"
@@ -1216,26 +1216,29 @@ def characterise_sampling(folder, header, netlist, conditions, driver, terminati
 # ---------------------------------------------------------------- drift
 
 DRIFT_CODES = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
-DRIFT_HOLD  = 3
+DRIFT_STOP  = 8.5e-9
 
 
 def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
                strobe_levels, strobe_edges, name):
-    """1010 data from the bench clock and the bench strobe at two codes."""
+    """1010 data from the bench clock and the bench strobe at two codes.
+
+    The register takes the first code at the first strobe edge after its
+    clear and the second two cycles later, so each is settled for the last
+    pin edge before the next change or the end.
+    """
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
-    codes = [0] + [code for code in DRIFT_CODES for _ in range(DRIFT_HOLD)]
-    changes = [0.0] + [SLIDE_START + (k + 0.5) * 2 * UI for k in range(len(codes) - 1)]
-    cycles = len(codes) + 4
-    rises = [SLIDE_START + k * 2 * UI for k in range(cycles)]
+    codes = [DRIFT_CODES[0], DRIFT_CODES[1]]
+    changes = [0.0, SLIDE_START + 3.5 * 2 * UI]
+    rises = [SLIDE_START + k * 2 * UI for k in range(int(DRIFT_STOP / (2 * UI)) + 1)]
     deck = Deck("rotdq model characterisation, drift", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
     toggling_data(deck, driver, termination, vref)
     bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high, rise_time, fall_time)
     code_register(deck, codes, changes, STEP_RELEASE)
     receiver(deck, vref_node="vref", data_node="far")
-    stop = rises[-1] + 2 * UI
-    return deck.write(folder, name, transient(stop, SAMPLING_VECTORS, name))
+    return deck.write(folder, name, transient(DRIFT_STOP, SAMPLING_VECTORS, name))
 
 
 def drift_delays(data, vdd, vref):
@@ -1344,8 +1347,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     log("char.low_v", low)
     log("char.high_v", high)
     log("char.swing_mv", (high - low) * 1e3)
-    log("char.rise_ps", rise_time * 0.8e12)
-    log("char.fall_ps", fall_time * 0.8e12)
+    log("char.rise_10_90_ps", rise_time * 0.8e12)
+    log("char.fall_10_90_ps", fall_time * 0.8e12)
 
     # slicers at the Vref code nearest the middle of the swing
     vref_code = nearest(vref_table, (high + low) / 2)
@@ -1444,7 +1447,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     if zq_module is not None:
         zq_folder = folder / "zq"
         zq_folder.mkdir(exist_ok=True)
-        zq = zq_module.characterise(zq_folder, header, netlist)
+        zq = zq_module.characterise(zq_folder, header, netlist, vdd=vdd, vddq=vddq,
+                                    temperature=temperature, sensitivity=True)
 
     high_drop = vddq - float(np.mean(levels["high"]))
     return {

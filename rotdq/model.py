@@ -826,7 +826,7 @@ class Lane:
         replicas = getattr(self, "_replicas", None)
         if replicas is None:
             replicas = self._replicas = zq.Replicas(self.parameters.zq)
-        return replicas.compare(pu_code, pd_code, swap, self.rng,
+        return replicas.compare(pu_code, pd_code, swap, self.random,
                                 self.temperature, self.vddq)
 
 
