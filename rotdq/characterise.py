@@ -1326,16 +1326,16 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     _, _, termination_ohm = levels["termination"]
     driver = nearest(driver_ohm, TARGET_DRIVER)
     termination = nearest(termination_ohm, TARGET_TERMINATION)
-    log("char.driver_code", driver)
-    log("char.termination_code", termination)
+    log("char_driver_code", driver)
+    log("char_termination_code", termination)
 
     # Vref table
     # A ladder that does not rise is kept as it is: training on it must show
     # the fault in the margins, not stop the run.
     vref_table = characterise_vref(folder, header, netlist, base)
-    log("char.vref_rising", float(np.all(np.diff(vref_table) > 0)))
-    log("char.vref_low_v", vref_table[0])
-    log("char.vref_high_v", vref_table[-1])
+    log("char_vref_rising", float(np.all(np.diff(vref_table) > 0)))
+    log("char_vref_low_v", vref_table[0])
+    log("char_vref_high_v", vref_table[-1])
 
     # edges and crosstalk at those codes
     link = characterise_link(folder, header, netlist, base, driver, termination)
@@ -1344,22 +1344,22 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     edges = link["edges"]
     rise_time = edge_time(edges["rise_even"])
     fall_time = edge_time(edges["fall_even"])
-    log("char.low_v", low)
-    log("char.high_v", high)
-    log("char.swing_mv", (high - low) * 1e3)
-    log("char.rise_10_90_ps", rise_time * 0.8e12)
-    log("char.fall_10_90_ps", fall_time * 0.8e12)
+    log("char_low_v", low)
+    log("char_high_v", high)
+    log("char_swing_mv", (high - low) * 1e3)
+    log("char_rise_10_90_ps", rise_time * 0.8e12)
+    log("char_fall_10_90_ps", fall_time * 0.8e12)
 
     # slicers at the Vref code nearest the middle of the swing
     vref_code = nearest(vref_table, (high + low) / 2)
     slicer = characterise_slicer(folder, header, netlist, base, vref_code, rise_time, fall_time)
-    log("char.offset_rise_mv", slicer["offset_rise"] * 1e3)
-    log("char.offset_fall_mv", slicer["offset_fall"] * 1e3)
+    log("char_offset_rise_mv", slicer["offset_rise"] * 1e3)
+    log("char_offset_fall_mv", slicer["offset_fall"] * 1e3)
     vref = float(vref_table[vref_code])
     offsets = {"rise": slicer["offset_rise"], "fall": slicer["offset_fall"]}
     crossings = {sense: pattern_crossings(edges, low, high, vref + offsets[sense])[sense]
                  for sense in ("rise", "fall")}
-    log("char.cross_skew_ps",
+    log("char_cross_skew_ps",
         (crossing_time(edges["rise_even"], (vref - low) / (high - low)) -
          crossing_time(edges["fall_even"], (high - vref) / (high - low))) * 1e12)
 
@@ -1369,10 +1369,10 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     strobe_edges = (rise_time, fall_time)
     stepping = characterise_stepping(folder, header, netlist, base, strobe_levels, strobe_edges)
     pin_delay = stepping.table()
-    log("char.insertion_rise_ps", entry["rise"] * 1e12)
-    log("char.insertion_fall_ps", entry["fall"] * 1e12)
-    log("char.pin_check_ps", (entry["pin_rise"] - pin_delay[INSERTION_CODE]) * 1e12)
-    log("char.strobe_range_ps", (pin_delay[255] - pin_delay[0]) * 1e12)
+    log("char_insertion_rise_ps", entry["rise"] * 1e12)
+    log("char_insertion_fall_ps", entry["fall"] * 1e12)
+    log("char_pin_check_ps", (entry["pin_rise"] - pin_delay[INSERTION_CODE]) * 1e12)
+    log("char_strobe_range_ps", (pin_delay[255] - pin_delay[0]) * 1e12)
 
     # sampling instants at the anchors, on the bench strobe
     prediction = Prediction(
@@ -1388,11 +1388,11 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     anchor_rise = [entry["rise"] + instants[("rise", code)][0] for code in ANCHOR_CODES]
     anchor_fall = [entry["fall"] + instants[("fall", code)][0] for code in ANCHOR_CODES]
     for code, rise, fall in zip(ANCHOR_CODES, anchor_rise, anchor_fall):
-        log(f"char.sample_rise_code{code}_ps", rise * 1e12)
-        log(f"char.sample_fall_code{code}_ps", fall * 1e12)
-        log(f"char.aperture_rise_code{code}_ps",
+        log(f"char_sample_rise_code{code}_ps", rise * 1e12)
+        log(f"char_sample_fall_code{code}_ps", fall * 1e12)
+        log(f"char_aperture_rise_code{code}_ps",
             (instants[("rise", code)][0] - pin_delay[code]) * 1e12)
-    log("char.slide_resolution_ps", max(value[1] for value in instants.values()) * 1e12)
+    log("char_slide_resolution_ps", max(value[1] for value in instants.values()) * 1e12)
 
     # drift: the same codes at both temperature ends and both supply steps
     drift = {}
@@ -1438,9 +1438,9 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
                          for code in DRIFT_CODES],
             "data_s": float(data_shift) / span,
         }
-        log(f"char.{variable}_sample_code{DRIFT_CODES[-1]}_ps",
+        log(f"char_{variable}_sample_code{DRIFT_CODES[-1]}_ps",
             sensitivity[variable]["sample_s"][-1] * 1e12 * span)
-        log(f"char.{variable}_data_ps", data_shift * 1e12)
+        log(f"char_{variable}_data_ps", data_shift * 1e12)
 
     # ZQ replicas, from the ZQ block's own characterisation when it is present
     zq = None

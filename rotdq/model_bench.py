@@ -32,7 +32,7 @@ class BenchError(RuntimeError):
 
 
 def report(name, value):
-    print(f"model.{name} = {float(value):.6g}", flush=True)
+    print(f"{name} = {float(value):.6g}", flush=True)
 
 
 def environment():
