@@ -1015,8 +1015,6 @@ ANCHOR_CODES   = (24, 128, 232)
 ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
 SLIDE_OFFSETS  = np.linspace(-24e-12, 24e-12, 9)
 SLIDE_START    = 1.0e-9
-VREF_SOURCE_OHM = 1000      # bench Vref behind the ladder's order of output resistance
-VREF_CAP       = "2p"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -1085,12 +1083,11 @@ def bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time):
              "xpad_c_far   dqs_c_far vddq 0 pad_esd")
 
 
-def toggling_data(deck, driver, termination, vref):
-    """The data path sending 1010 from the bench clock, and a bench Vref.
+def toggling_data(deck, driver, termination, vref_code):
+    """The data path sending 1010 from the bench clock, and the Vref ladder.
 
     ser_hrmux with d0 high and d1 low sends a 1 in every even slot, so the
-    data rises at even slot starts and falls at odd ones.  Vref is a bench
-    level behind 1 kohm on 2 pF, the size of the ladder's own capacitor.
+    data rises at even slot starts and falls at odd ones.
     """
     vdd, vddq = deck.conditions.vdd, deck.conditions.vddq
     deck.clock()
@@ -1103,20 +1100,19 @@ def toggling_data(deck, driver, termination, vref):
              "+            aggressor_a_far far aggressor_b_far 0 channel",
              "xpad_far     far vddq 0 pad_esd",
              "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array",
-             f"vvref        vref_source 0 {vref:.5f}",
-             f"rvref        vref_source vref {VREF_SOURCE_OHM}",
-             f"cvref        vref 0 {VREF_CAP}")
+             *code_sources("vc", vref_code, 6, vdd),
+             "xvref        vc0 vc1 vc2 vc3 vc4 vc5 vref vddq 0 vref_dac")
     aggressors(deck, [1], [1], [0.0])
 
 
-def sampling_deck(folder, header, netlist, conditions, driver, termination, vref,
+def sampling_deck(folder, header, netlist, conditions, driver, termination, vref_code,
                   prediction, strobe_levels, strobe_edges, name="sampling"):
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
     rises, falls, codes, changes = slide_schedule(prediction)
     deck = Deck("rotdq model characterisation, sampling instants", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
-    toggling_data(deck, driver, termination, vref)
+    toggling_data(deck, driver, termination, vref_code)
     bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time)
     code_register(deck, codes, changes, STEP_RELEASE)
     receiver(deck, vref_node="vref", data_node="far")
@@ -1205,10 +1201,10 @@ def pattern_crossings(edges, low, high, level, cycles=8):
     return result
 
 
-def characterise_sampling(folder, header, netlist, conditions, driver, termination, vref,
+def characterise_sampling(folder, header, netlist, conditions, driver, termination, vref_code,
                           prediction, strobe_levels, strobe_edges, pin_delay, skew, offsets):
-    run(folder, sampling_deck(folder, header, netlist, conditions, driver, termination, vref,
-                              prediction, strobe_levels, strobe_edges))
+    run(folder, sampling_deck(folder, header, netlist, conditions, driver, termination,
+                              vref_code, prediction, strobe_levels, strobe_edges))
     data = waves(folder, "sampling", SAMPLING_VECTORS)
     return decision_instants(data, conditions.vdd, pin_delay, skew, offsets, ANCHOR_CODES)
 
@@ -1219,7 +1215,7 @@ DRIFT_CODES = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
 DRIFT_STOP  = 8.5e-9
 
 
-def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
+def drift_deck(folder, header, netlist, conditions, driver, termination, vref_code,
                strobe_levels, strobe_edges, name):
     """1010 data from the bench clock and the bench strobe at two codes.
 
@@ -1234,20 +1230,20 @@ def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
     rises = [SLIDE_START + k * 2 * UI for k in range(int(DRIFT_STOP / (2 * UI)) + 1)]
     deck = Deck("rotdq model characterisation, drift", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
-    toggling_data(deck, driver, termination, vref)
+    toggling_data(deck, driver, termination, vref_code)
     bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high, rise_time, fall_time)
     code_register(deck, codes, changes, STEP_RELEASE)
     receiver(deck, vref_node="vref", data_node="far")
     return deck.write(folder, name, transient(DRIFT_STOP, SAMPLING_VECTORS, name))
 
 
-def drift_delays(data, vdd, vref):
-    """Data crossings after their slots, and the rising pin delay at each code
-    from the bench strobe's rising crossing."""
+def drift_delays(data, vdd):
+    """Data crossings of Vref after their slots, and the rising pin delay at
+    each code from the bench strobe's rising crossing."""
     time = data["time"]
     result = {}
     for sense, parity in (("rise", 0), ("fall", 1)):
-        found = crossing_list(time, data["v(far)"], vref, sense)
+        found = crossing_list(time, data["v(far)"] - data["v(vref)"], 0.0, sense)
         late = found[-3]
         slot = slot_of(late)
         if slot % 2 != parity:
@@ -1268,11 +1264,11 @@ def drift_delays(data, vdd, vref):
     return result
 
 
-def characterise_drift(folder, header, netlist, conditions, driver, termination, vref,
+def characterise_drift(folder, header, netlist, conditions, driver, termination, vref_code,
                        strobe_levels, strobe_edges, name):
-    run(folder, drift_deck(folder, header, netlist, conditions, driver, termination, vref,
+    run(folder, drift_deck(folder, header, netlist, conditions, driver, termination, vref_code,
                            strobe_levels, strobe_edges, name))
-    return drift_delays(waves(folder, name, SAMPLING_VECTORS), conditions.vdd, vref)
+    return drift_delays(waves(folder, name, SAMPLING_VECTORS), conditions.vdd)
 
 
 # ---------------------------------------------------------------- whole characterisation
@@ -1381,8 +1377,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
         fall={code: stepping.input_fall + pin_delay[code] + stepping.skew + slicer["aperture_fall"]
               for code in ANCHOR_CODES},
         crossing_rise=crossings["rise"], crossing_fall=crossings["fall"])
-    instants = characterise_sampling(folder, header, netlist, base, driver, termination, vref,
-                                     prediction, strobe_levels, strobe_edges,
+    instants = characterise_sampling(folder, header, netlist, base, driver, termination,
+                                     vref_code, prediction, strobe_levels, strobe_edges,
                                      {code: pin_delay[code] for code in ANCHOR_CODES},
                                      stepping.skew, offsets)
     anchor_rise = [entry["rise"] + instants[("rise", code)][0] for code in ANCHOR_CODES]
@@ -1409,8 +1405,7 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
             "levels": characterise_levels(sub, header, netlist, conditions, LEVEL_PAIRS, sweep=False),
             "vref": characterise_vref(sub, header, netlist, conditions, VREF_CODES),
             "timing": characterise_drift(sub, header, netlist, conditions, driver, termination,
-                                         vref * conditions.vddq / vddq, strobe_levels,
-                                         strobe_edges, "drift"),
+                                         vref_code, strobe_levels, strobe_edges, "drift"),
         }
 
     sensitivity = {}
