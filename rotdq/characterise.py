@@ -7,19 +7,29 @@ Every deck includes the sign-off header and the cells at the corner, so the
 model sees exactly the blocks that the lane bench simulates.  The runs are:
 
     levels     DC: pull-down, line and termination resistance against code,
-               and the high level, at the corner and at the drift conditions
-    vref       DC: Vref over the 64 codes, and at two codes under drift
+               and the high level
+    vref       DC: Vref over the 64 codes
     link       transient: rising and falling edges of each slot parity at the
-               slicer input, then each aggressor's edges with the victim high
-               and with it low
-    strobe     transient: the strobe path from the bench clock to the slicer
-               clock pins while the code steps across every tap at fine code
-               0 and every fine code on one tap
-    sampling   transient: data steps slid across both slicers' decisions at
-               three strobe codes, against the data crossing at the inputs
-    offset     transient: a clocked bisection of each slicer's offset
-    drift      transients: data edge and strobe delay at two codes, at 0 and
-               110 C and at VDDQ plus and minus 5 %
+               slicer input, launched by ser_hrmux from the bench clock, then
+               each aggressor's edges with the victim high and with it low
+    slicer     transients: a clocked bisection of each slicer's offset on the
+               real Vref ladder, and a first estimate of its decision instant
+    insertion  transient: the whole strobe path, bench clock to slicer clock
+               pins, at one code
+    stepping   transient: dqs_rx and dly_line on a bench strobe while a
+               register clocked by the strobe walks every tap and every fine
+               step of one tap
+    sampling   transient: at three codes, the bench strobe slid across the
+               1010 data of the real data path, so each slicer's decision is
+               found against the data crossing at its input
+    drift      DC and transients at 0 and 110 C and at both supplies 5 % low
+               and high: levels and Vref at two codes, the data crossing and
+               the strobe delay at two codes
+
+The absolute sampling instant of a code is the insertion run's delay from
+the slot to the strobe node (dqs_rx's output) plus the sampling run's delay
+from the strobe node to the decision.  Both runs hold the same cells; the
+split at the strobe node lets the costly slide run on a bench strobe.
 
 Times are measured from the bench clock source, whose falling crossing at
 T_REF + 2k * UI starts even slot 2k, so slot k starts at T_REF + k * UI
