@@ -589,24 +589,30 @@ OFFSET_SPAN       = 0.016   # V, offsets searched within +-8 mV
 APERTURE_SPAN     = 160e-12 # s, decision instants searched within +-80 ps of the clock pin
 SLICER_STEP       = 0.1     # V, data level either side of Vref in the aperture tests
 
-# Decisions of one bisection run, after the clock source edges at 0.5 ns + k:
-# falling-edge slicer offset at 1.0 ns, rising-edge slicer offset at 1.5 ns,
-# falling-edge slicer aperture at 2.0 ns (data falls across Vref), rising-edge
-# slicer aperture at 2.5 ns (data rises across Vref).
-SLICER_RUN   = 2.9e-9
-SLICER_READS = {"offset_fall": 1.4e-9, "offset_rise": 1.9e-9,
-                "aperture_fall": 2.4e-9, "aperture_rise": 2.85e-9}
+# Decisions of one bisection run.  The rising-edge slicer decides near 0.6 ns
+# + k, the falling-edge slicer near 1.1 ns + k.  The falling slicer's offset
+# is tested at 1.1 ns and the rising slicer's at 2.6 ns, each input held until
+# just before that slicer's next decision, because a small overdrive can take
+# most of a cycle to resolve at the slow corner.  The aperture tests follow:
+# the data falls across Vref for the falling slicer's decision at 4.1 ns and
+# rises across it for the rising slicer's at 4.6 ns.  Each decision is read
+# just before the same slicer decides again.
+SLICER_RUN   = 5.6e-9
+SLICER_READS = {"offset_fall": 2.05e-9, "offset_rise": 3.55e-9,
+                "aperture_fall": 5.05e-9, "aperture_rise": 5.55e-9}
+SLICER_WINDOWS = (2.0e-9, 3.5e-9)   # end of the falling, then the rising offset level
+SLICER_EDGES = {"rise": 5, "fall": 4}   # clock pin edges of the aperture tests
 
 
 def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_time):
     """Both slicers on the real Vref ladder, clocked by kit buffers at 1 GHz.
 
     The data input is a bench source through 40 ohm and a pad.  It holds
-    Vref + offset_fall and then Vref + offset_rise for the first decision of
-    each slicer, then lies 100 mV above Vref and falls across it at
-    step_fall for the falling-edge slicer and rises across it again at
-    step_rise for the rising-edge slicer.  Each bisection step is one short
-    transient, run from the control loop, and sets the four values at once.
+    Vref + offset_fall for the falling slicer's offset test and Vref +
+    offset_rise for the rising slicer's, then lies 100 mV above Vref, falls
+    across it at step_fall and rises across it again at step_rise.  Each
+    bisection step is one transient, run from the control loop, and sets
+    the four values at once.
     """
     vdd = conditions.vdd
     deck = Deck("rotdq model characterisation, slicers", header, netlist, conditions)
@@ -627,16 +633,16 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
         return (f"(uramp((time - {start}) / {width:.4e} + 0.5) - "
                 f"uramp((time - {start}) / {width:.4e} - 0.5))")
 
-    # windows of the offset tests: fall slicer before 1.25 ns, rise slicer to 1.75 ns
-    fall_window = f"(1 - u(time - 1.25e-9))"
-    rise_window = f"(u(time - 1.25e-9) - u(time - 1.75e-9))"
-    steps = (f"u(time - 1.75e-9) * {SLICER_STEP} * "
+    first, second = SLICER_WINDOWS
+    fall_window = f"(1 - u(time - {first:.3e}))"
+    rise_window = f"(u(time - {first:.3e}) - u(time - {second:.3e}))"
+    steps = (f"u(time - {second:.3e}) * {SLICER_STEP} * "
              f"(1 - 2 * {ramp('v(step_fall)', fall_time)} + 2 * {ramp('v(step_rise)', rise_time)})")
     deck.add("vlevel       vref_copy 0 0",
              "voffset_rise offset_rise 0 0",
              "voffset_fall offset_fall 0 0",
-             "vstep_rise   step_rise 0 2.5e-9",
-             "vstep_fall   step_fall 0 2.0e-9",
+             "vstep_rise   step_rise 0 4.6e-9",
+             "vstep_fall   step_fall 0 4.1e-9",
              f"bdata        data_source 0 v = v(vref_copy) + {fall_window} * v(offset_fall) + "
              f"{rise_window} * v(offset_rise) + {steps}",
              f"rdata        data_source data {SLICER_SOURCE_OHM}",
@@ -667,8 +673,8 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
         "alter vlevel dc = $&vref_level",
         "echo \"slicer.vref = $&vref_level\"",
         run_line,
-        f"meas tran clk_pin when v(clk)={half:.4f} rise=3",
-        f"meas tran clkb_pin when v(clkb)={half:.4f} rise=2",
+        f"meas tran clk_pin when v(clk)={half:.4f} rise={SLICER_EDGES['rise']}",
+        f"meas tran clkb_pin when v(clkb)={half:.4f} rise={SLICER_EDGES['fall']}",
         "let clk_edge = clk_pin",
         "let clkb_edge = clkb_pin",
         "echo \"slicer.clk_edge = $&clk_edge\"",
@@ -1221,53 +1227,73 @@ def characterise_sampling(folder, header, netlist, conditions, driver, terminati
 
 # ---------------------------------------------------------------- drift
 
-DRIFT_CODES = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
-DRIFT_STOP  = 8.5e-9
+DRIFT_CODES   = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
+DRIFT_RELEASE = 2.4e-9     # after the first pin edge, which leaves at code 0
+DRIFT_CHANGE  = 5.5e-9     # the second code is presented here
+DRIFT_STOP    = 9.5e-9
 
 
 def drift_deck(folder, header, netlist, conditions, driver, termination, vref_code,
                strobe_levels, strobe_edges, name):
     """1010 data from the bench clock and the bench strobe at two codes.
 
-    The register takes the first code at the first strobe edge after its
-    clear and the second two cycles later, so each is settled for the last
-    pin edge before the next change or the end.
+    The code register stays clear for the first strobe edge, so its delay at
+    code 0 is known without ambiguity.  It then takes the first code and,
+    three cycles later, the second, each settled for its last pin edge.
     """
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
     codes = [DRIFT_CODES[0], DRIFT_CODES[1]]
-    changes = [0.0, SLIDE_START + 3.5 * 2 * UI]
+    changes = [0.0, DRIFT_CHANGE]
     rises = [SLIDE_START + k * 2 * UI for k in range(int(DRIFT_STOP / (2 * UI)) + 1)]
     deck = Deck("rotdq model characterisation, drift", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
     toggling_data(deck, driver, termination, vref_code)
     bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high, rise_time, fall_time)
-    code_register(deck, codes, changes, STEP_RELEASE)
+    code_register(deck, codes, changes, DRIFT_RELEASE)
     receiver(deck, vref_node="vref", data_node="far")
     return deck.write(folder, name, transient(DRIFT_STOP, SAMPLING_VECTORS, name))
 
 
-def drift_delays(data, vdd):
-    """Data crossings of Vref after their slots, and the rising pin delay at
-    each code from the bench strobe's rising crossing."""
+def drift_delays(data, vdd, corner_delay):
+    """Data crossings of Vref after their slots, the bench strobe's delay to
+    the strobe node, and the rising pin delay from the node at each code.
+
+    A pin delay is known modulo a strobe cycle from the edges alone.  It is
+    placed nearest to the corner's delay at that code scaled by the ratio of
+    the code 0 delays, which the first edge gives without ambiguity, because
+    a supply or temperature step scales the whole line alike.
+    """
     time = data["time"]
+    half = vdd / 2
+    period = 2 * UI
     result = {}
     for sense, parity in (("rise", 0), ("fall", 1)):
         found = crossing_list(time, data["v(far)"] - data["v(vref)"], 0.0, sense)
+        if found.size < 3:
+            raise CharacteriseError("drift: the data does not cross Vref")
         late = found[-3]
         slot = slot_of(late)
         if slot % 2 != parity:
             slot -= 1
         result[f"data_{sense}"] = late - slot_time(slot)
-    pins = crossing_list(time, data["v(dqs_d)"], vdd / 2, "rise")
+
+    nodes = crossing_list(time, data["v(strobe)"], half, "rise")
+    pins = crossing_list(time, data["v(dqs_d)"], half, "rise")
+    if nodes.size < 3 or pins.size < 3:
+        raise CharacteriseError("drift: the strobe did not run")
+    result["input"] = nodes[0] - SLIDE_START
+    first = pins[0] - nodes[0]
+    result[0] = first
+    scale = first / corner_delay[0]
     for code, start, end in code_runs(data, vdd):
         if code not in DRIFT_CODES:
             continue
         usable = pins[(pins >= start + STEP_SETTLE) & (pins <= end)]
         if usable.size == 0:
             raise CharacteriseError(f"drift: no settled pin edge at code {code}")
-        # modulo a strobe cycle; only differences between conditions are used
-        result[code] = (usable[-1] - SLIDE_START) % (2 * UI)
+        guess = corner_delay[code] * scale
+        result[code] = guess + wrap((usable[-1] - nodes[0]) % period - guess)
     missing = [code for code in DRIFT_CODES if code not in result]
     if missing:
         raise CharacteriseError(f"drift: codes {missing} never reached the pins")
@@ -1275,10 +1301,10 @@ def drift_delays(data, vdd):
 
 
 def characterise_drift(folder, header, netlist, conditions, driver, termination, vref_code,
-                       strobe_levels, strobe_edges, name):
+                       strobe_levels, strobe_edges, corner_delay, name="drift"):
     run(folder, drift_deck(folder, header, netlist, conditions, driver, termination, vref_code,
                            strobe_levels, strobe_edges, name))
-    return drift_delays(waves(folder, name, SAMPLING_VECTORS), conditions.vdd)
+    return drift_delays(waves(folder, name, SAMPLING_VECTORS), conditions.vdd, corner_delay)
 
 
 # ---------------------------------------------------------------- whole characterisation
@@ -1415,7 +1441,7 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
             "levels": characterise_levels(sub, header, netlist, conditions, LEVEL_PAIRS, sweep=False),
             "vref": characterise_vref(sub, header, netlist, conditions, VREF_CODES),
             "timing": characterise_drift(sub, header, netlist, conditions, driver, termination,
-                                         vref_code, strobe_levels, strobe_edges, "drift"),
+                                         vref_code, strobe_levels, strobe_edges, pin_delay),
         }
 
     sensitivity = {}
@@ -1439,7 +1465,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
             "vref_codes": list(VREF_CODES),
             "vref_v": [float(value) for value in (two["vref"] - one["vref"]) / span],
             "strobe_codes": list(DRIFT_CODES),
-            "sample_s": [float(data_shift + wrap(two["timing"][code] - one["timing"][code])) / span
+            "sample_s": [float(data_shift + two["timing"]["input"] - one["timing"]["input"]
+                               + two["timing"][code] - one["timing"][code]) / span
                          for code in DRIFT_CODES],
             "data_s": float(data_shift) / span,
         }
