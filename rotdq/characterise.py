@@ -1031,6 +1031,8 @@ ANCHOR_CODES   = (24, 128, 232)
 ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
 SLIDE_OFFSETS  = np.linspace(-24e-12, 24e-12, 9)
 SLIDE_START    = 1.0e-9
+VREF_SOURCE_OHM = 4000      # bench Vref behind about the ladder's output resistance
+VREF_CAP       = "2p"       # and on the size of its own capacitor
 
 
 @dataclasses.dataclass(frozen=True)
@@ -1099,11 +1101,14 @@ def bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time):
              "xpad_c_far   dqs_c_far vddq 0 pad_esd")
 
 
-def toggling_data(deck, driver, termination, vref_code):
-    """The data path sending 1010 from the bench clock, and the Vref ladder.
+def toggling_data(deck, driver, termination, vref):
+    """The data path sending 1010 from the bench clock, and a bench Vref.
 
     ser_hrmux with d0 high and d1 low sends a 1 in every even slot, so the
-    data rises at even slot starts and falls at odd ones.
+    data rises at even slot starts and falls at odd ones.  The timing runs
+    take Vref from a bench level in the middle of the swing, so that a
+    ladder fault shows in the Vref table and the margins, not as a run
+    without a data crossing.
     """
     vdd, vddq = deck.conditions.vdd, deck.conditions.vddq
     deck.clock()
@@ -1116,19 +1121,20 @@ def toggling_data(deck, driver, termination, vref_code):
              "+            aggressor_a_far far aggressor_b_far 0 channel",
              "xpad_far     far vddq 0 pad_esd",
              "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array",
-             *code_sources("vc", vref_code, 6, vdd),
-             "xvref        vc0 vc1 vc2 vc3 vc4 vc5 vref vddq 0 vref_dac")
+             f"vvref        vref_source 0 {vref:.5f}",
+             f"rvref        vref_source vref {VREF_SOURCE_OHM}",
+             f"cvref        vref 0 {VREF_CAP}")
     aggressors(deck, [1], [1], [0.0])
 
 
-def sampling_deck(folder, header, netlist, conditions, driver, termination, vref_code,
+def sampling_deck(folder, header, netlist, conditions, driver, termination, vref,
                   prediction, strobe_levels, strobe_edges, name="sampling"):
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
     rises, falls, codes, changes = slide_schedule(prediction)
     deck = Deck("rotdq model characterisation, sampling instants", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
-    toggling_data(deck, driver, termination, vref_code)
+    toggling_data(deck, driver, termination, vref)
     bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time)
     code_register(deck, codes, changes, STEP_RELEASE)
     receiver(deck, vref_node="vref", data_node="far")
@@ -1217,10 +1223,10 @@ def pattern_crossings(edges, low, high, level, cycles=8):
     return result
 
 
-def characterise_sampling(folder, header, netlist, conditions, driver, termination, vref_code,
+def characterise_sampling(folder, header, netlist, conditions, driver, termination, vref,
                           prediction, strobe_levels, strobe_edges, pin_delay, skew, offsets):
     run(folder, sampling_deck(folder, header, netlist, conditions, driver, termination,
-                              vref_code, prediction, strobe_levels, strobe_edges))
+                              vref, prediction, strobe_levels, strobe_edges))
     data = waves(folder, "sampling", SAMPLING_VECTORS)
     return decision_instants(data, conditions.vdd, pin_delay, skew, offsets, ANCHOR_CODES)
 
@@ -1233,7 +1239,7 @@ DRIFT_CHANGE  = 5.5e-9     # the second code is presented here
 DRIFT_STOP    = 9.5e-9
 
 
-def drift_deck(folder, header, netlist, conditions, driver, termination, vref_code,
+def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
                strobe_levels, strobe_edges, name):
     """1010 data from the bench clock and the bench strobe at two codes.
 
@@ -1248,7 +1254,7 @@ def drift_deck(folder, header, netlist, conditions, driver, termination, vref_co
     rises = [SLIDE_START + k * 2 * UI for k in range(int(DRIFT_STOP / (2 * UI)) + 1)]
     deck = Deck("rotdq model characterisation, drift", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
-    toggling_data(deck, driver, termination, vref_code)
+    toggling_data(deck, driver, termination, vref)
     bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high, rise_time, fall_time)
     code_register(deck, codes, changes, DRIFT_RELEASE)
     receiver(deck, vref_node="vref", data_node="far")
@@ -1300,9 +1306,9 @@ def drift_delays(data, vdd, corner_delay):
     return result
 
 
-def characterise_drift(folder, header, netlist, conditions, driver, termination, vref_code,
+def characterise_drift(folder, header, netlist, conditions, driver, termination, vref,
                        strobe_levels, strobe_edges, corner_delay, name="drift"):
-    run(folder, drift_deck(folder, header, netlist, conditions, driver, termination, vref_code,
+    run(folder, drift_deck(folder, header, netlist, conditions, driver, termination, vref,
                            strobe_levels, strobe_edges, name))
     return drift_delays(waves(folder, name, SAMPLING_VECTORS), conditions.vdd, corner_delay)
 
@@ -1387,7 +1393,7 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     slicer = characterise_slicer(folder, header, netlist, base, vref_code, rise_time, fall_time)
     log("char_offset_rise_mv", slicer["offset_rise"] * 1e3)
     log("char_offset_fall_mv", slicer["offset_fall"] * 1e3)
-    vref = float(vref_table[vref_code])
+    vref = (high + low) / 2
     offsets = {"rise": slicer["offset_rise"], "fall": slicer["offset_fall"]}
     crossings = {sense: pattern_crossings(edges, low, high, vref + offsets[sense])[sense]
                  for sense in ("rise", "fall")}
@@ -1414,7 +1420,7 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
               for code in ANCHOR_CODES},
         crossing_rise=crossings["rise"], crossing_fall=crossings["fall"])
     instants = characterise_sampling(folder, header, netlist, base, driver, termination,
-                                     vref_code, prediction, strobe_levels, strobe_edges,
+                                     vref, prediction, strobe_levels, strobe_edges,
                                      {code: pin_delay[code] for code in ANCHOR_CODES},
                                      stepping.skew, offsets)
     anchor_rise = [entry["rise"] + instants[("rise", code)][0] for code in ANCHOR_CODES]
@@ -1441,7 +1447,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
             "levels": characterise_levels(sub, header, netlist, conditions, LEVEL_PAIRS, sweep=False),
             "vref": characterise_vref(sub, header, netlist, conditions, VREF_CODES),
             "timing": characterise_drift(sub, header, netlist, conditions, driver, termination,
-                                         vref_code, strobe_levels, strobe_edges, pin_delay),
+                                         vref * conditions.vddq / vddq, strobe_levels,
+                                         strobe_edges, pin_delay),
         }
 
     sensitivity = {}
