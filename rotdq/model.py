@@ -28,7 +28,12 @@ against the data crossing at the slicer input.  A decision is
 
 Temperature and VDDQ move the resistances, the Vref table, the data edge
 delay and the sampling instants linearly about the corner, by the
-sensitivities stored with the parameters.  Units are SI throughout.
+sensitivities stored with the parameters.  Those were taken with VDD moving
+by the same ratio as VDDQ, as it does between corners, so the strobe path's
+delay follows a VDDQ ramp too.  The noise (3 mV rms at the slicer input)
+and the jitter (3 ps rms on every sampling instant) are stated, not
+simulated, because ngspice's devices are silent in transient; margins are
+taken at 1e-12 with both.  Units are SI throughout.
 """
 import dataclasses
 import functools
@@ -667,7 +672,6 @@ class Lane:
             raise ModelError("latency_bits must be a whole number of bits, at least 0")
         self.parameters = parameters
         self.random = random.Random(seed)
-        self.rng = np.random.default_rng(seed)
         self.noise = bool(noise)
         self.latency = int(latency_bits)
         self.phase = float(strobe_phase_ps) * 1e-12
