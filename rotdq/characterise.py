@@ -1146,14 +1146,41 @@ SAMPLING_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)", "v(far)", "v(vref)",
                     "v(rise_q)", "v(fall_q)"] + [f"v(sc{bit})" for bit in range(8)]
 
 
+DISTURBED_EDGE = 5e-12      # a pin edge this far from its code's usual delay is left out
+
+
+def threshold_fit(points):
+    """Decision instant from (crossing after the pin edge, new value seen).
+
+    A decision that took the new value places the instant after the
+    crossing, one that kept the old value before it.  The instant is the
+    middle of the gap that leaves the fewest points on the wrong side; one
+    such point is allowed, because a crossing within a picosecond of the
+    instant can go either way.  Returns (instant, width of the gap).
+    """
+    ordered = sorted(points)
+    values = [value for value, _ in ordered]
+    seen = [flag for _, flag in ordered]
+    wrong = [sum(1 for flag in seen[:split] if not flag) + sum(1 for flag in seen[split:] if flag)
+             for split in range(len(ordered) + 1)]
+    fewest = min(wrong)
+    splits = [split for split, count in enumerate(wrong) if count == fewest]
+    if fewest > 1 or splits[0] == 0 or splits[-1] == len(ordered):
+        return None
+    # equally good gaps lie about a decision that went both ways; span them all
+    low, high = values[splits[0] - 1], values[splits[-1]]
+    return (low + high) / 2, high - low
+
+
 def decision_instants(data, vdd, pin_delay, skew, offsets, codes):
-    """Decision instant of each slicer after its strobe node edge, at each code.
+    """Decision instant of each slicer after its clock pin edge, at each code.
 
     Every settled pin edge is paired with the strobe node edge one pin delay
     before it and with the data crossing of its slicer's threshold (Vref
-    plus the slicer's offset) nearest to it.  A decision that took the new
-    data value places the instant after the crossing, one that kept the old
-    value before it.  The instant is the middle of the narrowest bracket.
+    plus the slicer's offset) nearest to it.  Edges whose delay from the
+    node strays from the code's median are left out, and the instant is fitted
+    to the rest.  Returns {(slicer, code): (instant after the pin, width of
+    the gap that holds it, median delay from the node to the pin)}.
     """
     time = data["time"]
     half = vdd / 2
@@ -1167,30 +1194,33 @@ def decision_instants(data, vdd, pin_delay, skew, offsets, codes):
         threshold = data["v(vref)"] + offsets[slicer]
         data_sense = "rise" if slicer == "rise" else "fall"
         crossings = crossing_list(time, data["v(far)"] - threshold, 0.0, data_sense)
+        if crossings.size == 0:
+            raise CharacteriseError("sampling: the data never crosses the slicer threshold")
         for code in codes:
             delay = pin_delay[code] + (skew if slicer == "fall" else 0.0)
-            after, before = [], []
+            found = []
             for run_code, start, end in runs:
                 if run_code != code:
                     continue
                 for edge in pins[(pins >= start + STEP_SETTLE) & (pins <= end)]:
                     node = nodes[np.argmin(np.abs(nodes - (edge - delay)))]
-                    if abs(edge - node - delay) > 20e-12:
-                        raise CharacteriseError(f"sampling: a pin edge at code {code} "
-                                                f"is {(edge - node - delay) * 1e12:.0f} ps "
-                                                f"from its stepping delay")
                     crossing = crossings[np.argmin(np.abs(crossings - edge))]
                     level = np.interp(edge + 1.8 * UI, time, data[q_node])
                     seen = (level > half) == bool(new_level)
-                    (after if seen else before).append(crossing - node)
-            if not after or not before:
+                    found.append((edge - node, crossing - edge, seen))
+            if not found:
+                raise CharacteriseError(f"sampling: no settled pin edge at code {code}")
+            usual = float(np.median([entry[0] for entry in found]))
+            if abs(usual - delay) > 20e-12:
+                raise CharacteriseError(f"sampling: the pin delay at code {code} is "
+                                        f"{(usual - delay) * 1e12:.0f} ps from the stepping run")
+            points = [(offset, seen) for node_delay, offset, seen in found
+                      if abs(node_delay - usual) <= DISTURBED_EDGE]
+            fit = threshold_fit(points)
+            if fit is None:
                 raise CharacteriseError(f"sampling: the slide at code {code} did not cross "
-                                        f"the {slicer} slicer's decision")
-            low, high = max(after), min(before)
-            if low >= high:
-                raise CharacteriseError(f"sampling: the {slicer} slicer's decisions at code "
-                                        f"{code} do not order with the data crossing")
-            result[(slicer, code)] = ((low + high) / 2, high - low)
+                                        f"the {slicer} slicer's decision cleanly")
+            result[(slicer, code)] = (fit[0], fit[1], usual)
     return result
 
 
@@ -1423,13 +1453,16 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
                                      vref, prediction, strobe_levels, strobe_edges,
                                      {code: pin_delay[code] for code in ANCHOR_CODES},
                                      stepping.skew, offsets)
-    anchor_rise = [entry["rise"] + instants[("rise", code)][0] for code in ANCHOR_CODES]
-    anchor_fall = [entry["fall"] + instants[("fall", code)][0] for code in ANCHOR_CODES]
+    # absolute instants: slot to strobe node, node to pin, pin to decision
+    anchor_rise = [entry["rise"] + instants[("rise", code)][2] + instants[("rise", code)][0]
+                   for code in ANCHOR_CODES]
+    anchor_fall = [entry["fall"] + instants[("fall", code)][2] + instants[("fall", code)][0]
+                   for code in ANCHOR_CODES]
     for code, rise, fall in zip(ANCHOR_CODES, anchor_rise, anchor_fall):
         log(f"char_sample_rise_code{code}_ps", rise * 1e12)
         log(f"char_sample_fall_code{code}_ps", fall * 1e12)
-        log(f"char_aperture_rise_code{code}_ps",
-            (instants[("rise", code)][0] - pin_delay[code]) * 1e12)
+        log(f"char_aperture_rise_code{code}_ps", instants[("rise", code)][0] * 1e12)
+        log(f"char_aperture_fall_code{code}_ps", instants[("fall", code)][0] * 1e12)
     log("char_slide_resolution_ps", max(value[1] for value in instants.values()) * 1e12)
 
     # drift: the same codes at both temperature ends and both supply steps

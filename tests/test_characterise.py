@@ -252,8 +252,9 @@ def test_decision_instants_bracket_each_slicer_in_either_order(apertures):
     data = sampling_waves(*apertures, OFFSETS)
     result = ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
     for slicer, aperture in zip(("rise", "fall"), apertures):
-        middle, width = result[(slicer, 24)]
-        assert abs(middle - aperture) <= width / 2
+        middle, width, delay = result[(slicer, 24)]
+        assert delay == pytest.approx(900e-12, abs=0.5e-12)
+        assert abs(middle + delay - aperture) <= width / 2
         assert width == pytest.approx(4e-12, abs=0.5e-12)
 
 
@@ -263,10 +264,26 @@ def test_decision_instants_fail_when_the_slide_misses():
         ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
 
 
-def test_decision_instants_fail_on_a_pin_edge_off_its_delay():
+def test_decision_instants_fail_on_a_pin_delay_off_the_stepping_run():
     data = sampling_waves(905e-12, 905e-12, OFFSETS)
-    with pytest.raises(ch.CharacteriseError, match="stepping delay"):
+    with pytest.raises(ch.CharacteriseError, match="stepping run"):
         ch.decision_instants(data, VDD, {24: 860e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
+
+
+def test_threshold_fit_allows_one_upset_decision_and_no_more():
+    points = [(8e-12, True), (12e-12, True), (16e-12, True), (20e-12, False), (24e-12, False),
+              (28e-12, False)]
+    assert ch.threshold_fit(points) == pytest.approx((18e-12, 4e-12))
+    upset = points + [(26e-12, True)]
+    assert ch.threshold_fit(upset) == pytest.approx((18e-12, 4e-12))
+    twice = upset + [(10e-12, False)]
+    assert ch.threshold_fit(twice) is None
+    # a decision that goes both ways about the instant widens the gap over both
+    mixed = points + [(17e-12, False), (19e-12, True)]
+    assert ch.threshold_fit(mixed) == pytest.approx((18e-12, 4e-12))
+    early = points + [(17e-12, False)]
+    assert ch.threshold_fit(early) == pytest.approx((16.5e-12, 1e-12))
+    assert ch.threshold_fit([(8e-12, True), (12e-12, True)]) is None
 
 
 def test_wrap_folds_into_half_a_cycle_either_side():
