@@ -39,6 +39,7 @@ import dataclasses
 import math
 import os
 import pathlib
+import resource
 import subprocess
 
 import numpy as np
@@ -151,10 +152,17 @@ def spiceinit(folder):
         f"osdi '{osdi}/r3_cmc.osdi'\n")
 
 
+COSTS = {}     # CPU seconds of each kind of deck, for the bench's report
+
+
 def run(folder, deck):
     """Run one deck in folder; returns its log."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    COSTS[deck.stem] = COSTS.get(deck.stem, 0.0) + spent
     log = result.stdout + result.stderr
     (folder / f"{deck.stem}.log").write_text(log)
     if result.returncode != 0:
@@ -1522,6 +1530,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
         zq = zq_module.characterise(zq_folder, header, netlist, vdd=vdd, vddq=vddq,
                                     temperature=temperature, sensitivity=True)
 
+    for name, seconds in sorted(COSTS.items()):
+        log(f"char_cpu_{name}_s", seconds)
     high_drop = vddq - float(np.mean(levels["high"]))
     return {
         "format": model.FORMAT,
