@@ -50,12 +50,15 @@ def environment():
             os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], values)
 
 
-def zq_part():
-    """The ZQ block's characterisation module, where the branch has it."""
+def zq_part(netlist):
+    """The ZQ block's characterisation module, where zq_cal is among the cells."""
     try:
-        from rotdq import zq
-    except ImportError:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the cells at the corner: {error}") from None
+    if ".subckt zq_cal " not in text.lower():
         return None
+    from rotdq import zq
     return zq
 
 
@@ -83,7 +86,7 @@ def smallest_margins(parameters, records):
 
 def main():
     folder, header, netlist, corner, values = environment()
-    zq = zq_part()
+    zq = zq_part(netlist)
     data = characterise.characterise(
         folder / "characterisation", header, netlist, corner,
         values["vdd"], values["vddq"], values["temp"],

@@ -57,3 +57,13 @@ def test_smallest_margins_need_a_record():
     params = model.Parameters(synthetic.parameters("tt"))
     with pytest.raises(model_bench.BenchError):
         model_bench.smallest_margins(params, [])
+
+
+def test_zq_part_only_with_zq_cal_among_the_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt slicer inp inn clk q qb vdd vss\n.ends\n")
+    assert model_bench.zq_part(cells) is None
+    cells.write_text(".subckt zq_cal pu0 pu1\n.ends\n")
+    assert model_bench.zq_part(cells) is not None
+    with pytest.raises(model_bench.BenchError):
+        model_bench.zq_part(tmp_path / "absent.spice")
