@@ -291,9 +291,21 @@ characterisation runs that feed it, at the typical corner.
        dly_line gave pin delays that moved by 37 to 140 ps a tap and
        dropped whole pulses, because the select lines take about 1.5 ns to
        settle after a change of several code bits.
-     - Each code is held two cycles and only pin edges 1.5 ns after the
+     - Each code is held three cycles and only pin edges 1.5 ns after the
        change are used. The falling-edge slicer's instants come from the
        anchor runs, which hold each code longer.
+   * - strobe
+     - With each code held two cycles, the slow corner's longer register
+       delay left the last pin edge of a hold within 1.5 ns of the change
+       for 13 of the 39 codes walked, so the stepping run found no settled
+       edge there.
+     - Three cycles a code.
+   * - sampling
+     - Decisions whose data crossing lay within 0.6 ps of the instant went
+       either way from cycle to cycle, so the bracket of the decisions did
+       not close at code 128 (typical).
+     - The instant is fitted to the gap with the fewest decisions on the
+       wrong side, one allowed, measured from each pin edge.
    * - strobe
      - The near-end crossing of the strobe pair trails its slot by about
        620 ps at typical, so taking the slot it lands in gave the wrong

@@ -813,7 +813,7 @@ def receiver(deck, vref_node="vref_bench", data_node="data_idle"):
 STEP_START   = 1.0e-9      # first bench strobe rise
 STEP_RELEASE = 0.5e-9      # code register leaves its clear (code 0)
 STEP_LEAD    = 3           # cycles at code 0 before the walk
-STEP_HOLD    = 2           # cycles each code is held
+STEP_HOLD    = 3           # cycles each code is held
 STEP_TRAIL   = 3           # cycles at code 0 after it
 STEP_SETTLE  = 1.5e-9      # a pin edge this long after a code change uses the new code
 
