@@ -311,3 +311,9 @@ characterisation runs that feed it, at the typical corner.
        620 ps at typical, so taking the slot it lands in gave the wrong
        slot.
      - The slot is the latest one of the edge's parity before the crossing.
+   * - strobe
+     - At the slow corner the first strobe edge out of a delay line that
+       had stood still left 12 ps later than the settled ones, so code 0
+       at the start of the walk disagreed with code 0 at its end.
+     - The first edge fixes only the whole cycles of the delay; its value
+       comes from the settled edges.

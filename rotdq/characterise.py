@@ -934,11 +934,16 @@ class StrobeTable:
 
     @staticmethod
     def _unwrap(raw, first, codes_walked):
+        """The first edge, which left a line that had stood still, fixes the
+        whole cycles of the code 0 delay; its settled edges fix the rest."""
         ordered = [0] + [code for code in reversed(codes_walked) if code != 0]
-        if abs(wrap(raw[0][0] - first)) > 2e-12:
-            raise CharacteriseError("stepping: code 0 differs between the start and the end")
-        result = {0: first}
-        previous, step = first, 0.0
+        period = 2 * UI
+        start = raw[0][0] + period * round((first - raw[0][0]) / period)
+        if abs(start - first) > 50e-12:
+            raise CharacteriseError("stepping: the first edge at code 0 is "
+                                    f"{(first - start) * 1e12:.0f} ps from the settled ones")
+        result = {0: start}
+        previous, step = start, 0.0
         for code in ordered[1:]:
             guess = previous + step
             value = guess + wrap(raw[code][0] - guess)
@@ -1326,7 +1331,10 @@ def drift_delays(data, vdd, corner_delay):
     pins = crossing_list(time, data["v(dqs_d)"], half, "rise")
     if nodes.size < 3 or pins.size < 3:
         raise CharacteriseError("drift: the strobe did not run")
-    result["input"] = nodes[0] - SLIDE_START
+    # the first strobe edge fixes whole cycles; later ones, settled, the rest
+    period = 2 * UI
+    settled = np.median((nodes[2:5] - SLIDE_START) % period)
+    result["input"] = settled + period * round((nodes[0] - SLIDE_START - settled) / period)
     first = pins[0] - nodes[0]
     result[0] = first
     scale = first / corner_delay[0]

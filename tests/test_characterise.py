@@ -198,6 +198,18 @@ def test_stepping_table_unwraps_delays_beyond_a_cycle():
     assert table.rise[0] == pytest.approx(true_delay(0) + 1e-9, abs=0.5e-12)
 
 
+def test_stepping_table_takes_code_0_from_settled_edges():
+    data = stepping_waves()
+    time = data["time"]
+    first = ch.crossing_list(time, data["v(dqs_d)"], VDD / 2, "rise")[0]
+    # the first edge out of a line that stood still leaves 12 ps late
+    late = time + 12e-12
+    data["v(dqs_d)"] = np.where(time < first + 200e-12,
+                                np.interp(time, late, data["v(dqs_d)"]), data["v(dqs_d)"])
+    table = ch.StrobeTable(data, VDD, ch.walk_codes())
+    assert table.rise[0] == pytest.approx(true_delay(0), abs=0.5e-12)
+
+
 def test_stepping_table_fails_on_a_missing_code():
     with pytest.raises(ch.CharacteriseError, match="no settled edge"):
         ch.StrobeTable(stepping_waves(drop=128), VDD, ch.walk_codes())
