@@ -1455,7 +1455,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     pin_delay = stepping.table()
     log("char_insertion_rise_ps", entry["rise"] * 1e12)
     log("char_insertion_fall_ps", entry["fall"] * 1e12)
-    log("char_pin_check_ps", (entry["pin_rise"] - pin_delay[INSERTION_CODE]) * 1e12)
+    # the whole-path pin edge is known modulo a strobe cycle only
+    log("char_pin_check_ps", wrap(entry["pin_rise"] - pin_delay[INSERTION_CODE]) * 1e12)
     log("char_strobe_range_ps", (pin_delay[255] - pin_delay[0]) * 1e12)
 
     # sampling instants at the anchors, on the bench strobe
