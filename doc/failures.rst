@@ -317,3 +317,10 @@ characterisation runs that feed it, at the typical corner.
        at the start of the walk disagreed with code 0 at its end.
      - The first edge fixes only the whole cycles of the delay; its value
        comes from the settled edges.
+   * - sampling
+     - Sliding each edge of the bench strobe onto its own slicer's data
+       crossing left the strobe high for about 360 ps a cycle at the slow
+       corner, and the delay line's pin delays then moved by 15 to 29 ps
+       from those of the stepping run, which had a 50 % strobe.
+     - The strobe keeps a 50 % duty cycle and the data moves: the edges of
+       ser_hrmux's bench clock are placed for each cycle's slide.

@@ -1064,36 +1064,68 @@ class Prediction:
     crossing_fall: float
 
 
-def slide_schedule(prediction):
-    """Bench strobe crossings, register codes and their change times.
+CLOCK_GAP = 0.3e-9          # least time between two edges of the data clock
 
-    Each anchor code is held for ANCHOR_SETTLE cycles and then one cycle for
-    each slide offset.  In a slide cycle the rising strobe crossing is set so
-    that the rising-edge slicer would decide exactly on a data crossing
-    shifted by the offset, and the falling crossing likewise for the other
-    slicer.
+
+def slide_schedule(prediction):
+    """Strobe crossings, data clock edges, register codes and change times.
+
+    The bench strobe runs at 1 GHz with a 50 % duty cycle, as the real one
+    does, because the delay line's delays follow the strobe's duty cycle.
+    The data moves instead: ser_hrmux sends 1010, rising after each falling
+    edge of its clock and falling after each rising one, so every clock
+    edge is placed to put the next data crossing on a slicer's predicted
+    instant plus the slide offset.  Each anchor code is held for at least
+    ANCHOR_SETTLE cycles, and until its pin edges have settled, and then
+    for one cycle for each offset.
     """
     period = 2 * UI
-    rises, falls, codes, changes = [], [], [0], [0.0]
-    cursor = SLIDE_START
+    offsets, codes, changes = [], [0], [0.0]
+    previous = None
     for code in ANCHOR_CODES:
-        offsets = [0.0] * ANCHOR_SETTLE + list(SLIDE_OFFSETS)
-        for cycle, offset in enumerate(offsets):
-            # the first even slot whose crossing the strobe can still reach
-            target = cursor + prediction.rise[code]
-            slot = 2 * int(np.ceil((target - T_REF - prediction.crossing_rise) / period))
-            rise = slot_time(slot) + prediction.crossing_rise + offset - prediction.rise[code]
-            fall = slot_time(slot + 1) + prediction.crossing_fall + offset - prediction.fall[code]
-            if not 0.3 * period < fall - rise < 0.7 * period:
-                raise CharacteriseError("sampling: the predicted slicer instants leave "
-                                        "no room for a strobe pulse")
-            if cycle == 0:
-                codes.append(code)
-                changes.append(rise - 0.5 * UI)
-            rises.append(rise)
-            falls.append(fall)
-            cursor = rise + 0.8 * period
-    return np.array(rises), np.array(falls), codes, changes
+        # the new code goes to the register once the last slide edge of the
+        # previous code has left the line
+        if previous is None:
+            change = SLIDE_START - 0.25 * period
+        else:
+            last = SLIDE_START + (len(offsets) - 1) * period
+            change = last + prediction.rise[previous] + 0.3e-9
+        codes.append(code)
+        changes.append(change)
+        ready = change + period + 0.3e-9 + STEP_SETTLE
+        while True:
+            rise = SLIDE_START + len(offsets) * period
+            if rise + prediction.rise[code] >= ready and \
+                    sum(1 for entry in offsets if entry[0] == code) >= ANCHOR_SETTLE:
+                break
+            offsets.append((code, 0.0))
+        offsets += [(code, offset) for offset in SLIDE_OFFSETS]
+        previous = code
+    rises = SLIDE_START + period * np.arange(len(offsets) + 4)
+
+    # data clock: a falling edge launches the rise, a rising edge the fall
+    edges = [(CLOCK_DELAY + 25e-12, 1)]
+    for rise, (code, offset) in zip(rises, offsets):
+        targets = ((rise + prediction.rise[code] + offset - prediction.crossing_rise, 0),
+                   (rise + UI + prediction.fall[code] + offset - prediction.crossing_fall, 1))
+        for target, level in targets:
+            last = edges[-1][0]
+            target += period * np.ceil((last + CLOCK_GAP - target) / period)
+            if level == edges[-1][1]:
+                raise CharacteriseError("sampling: the data clock would repeat a level")
+            edges.append((float(target), level))
+    return rises, edges, codes, changes
+
+
+def data_clock(deck, edges):
+    """Bench data clock with given crossings, through 50 ohm and a kit buffer."""
+    vdd = deck.conditions.vdd
+    points = [(0.0, 0.0)]
+    for time, level in edges:
+        points += [(time - 25e-12, vdd * (1 - level)), (time + 25e-12, vdd * level)]
+    deck.add(f"vclock       clock_source 0 pwl({pwl(points)})",
+             "rclock       clock_source clock_input 50",
+             "xclock       clk_tx clock_input vdd_bench 0 sg13g2_buf_4")
 
 
 def bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time):
@@ -1123,8 +1155,7 @@ def toggling_data(deck, driver, termination, vref):
     ladder fault shows in the Vref table and the margins, not as a run
     without a data crossing.
     """
-    vdd, vddq = deck.conditions.vdd, deck.conditions.vddq
-    deck.clock()
+    vdd = deck.conditions.vdd
     deck.section("1010 data")
     deck.add("xhrmux       vdd 0 clk_tx din vdd 0 ser_hrmux",
              *code_sources("zc", driver, 6, vdd), *code_sources("tc", termination, 6, vdd),
@@ -1144,14 +1175,15 @@ def sampling_deck(folder, header, netlist, conditions, driver, termination, vref
                   prediction, strobe_levels, strobe_edges, name="sampling"):
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
-    rises, falls, codes, changes = slide_schedule(prediction)
+    rises, clock_edges, codes, changes = slide_schedule(prediction)
     deck = Deck("rotdq model characterisation, sampling instants", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    data_clock(deck, clock_edges)
     toggling_data(deck, driver, termination, vref)
-    bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time)
+    bench_strobe_edges(deck, rises, rises + UI, low, high, rise_time, fall_time)
     code_register(deck, codes, changes, STEP_RELEASE)
     receiver(deck, vref_node="vref", data_node="far")
-    stop = rises[-1] + max(prediction.rise.values()) + 3 * UI
+    stop = rises[-1]
     return deck.write(folder, name, transient(stop, SAMPLING_VECTORS, name))
 
 
@@ -1190,7 +1222,8 @@ def decision_instants(data, vdd, pin_delay, skew, offsets, codes):
 
     Every settled pin edge is paired with the strobe node edge one pin delay
     before it and with the data crossing of its slicer's threshold (Vref
-    plus the slicer's offset) nearest to it.  Edges whose delay from the
+    plus the slicer's offset) nearest to it, if one lies within 0.4 UI of
+    it, since a decision says nothing about a farther one.  Edges whose delay from the
     node strays from the code's median are left out, and the instant is fitted
     to the rest.  Returns {(slicer, code): (instant after the pin, width of
     the gap that holds it, median delay from the node to the pin)}.
@@ -1218,6 +1251,8 @@ def decision_instants(data, vdd, pin_delay, skew, offsets, codes):
                 for edge in pins[(pins >= start + STEP_SETTLE) & (pins <= end)]:
                     node = nodes[np.argmin(np.abs(nodes - (edge - delay)))]
                     crossing = crossings[np.argmin(np.abs(crossings - edge))]
+                    if abs(crossing - edge) > 0.4 * UI:
+                        continue
                     level = np.interp(edge + 1.8 * UI, time, data[q_node])
                     seen = (level > half) == bool(new_level)
                     found.append((edge - node, crossing - edge, seen))
@@ -1297,6 +1332,7 @@ def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
     rises = [SLIDE_START + k * 2 * UI for k in range(int(DRIFT_STOP / (2 * UI)) + 1)]
     deck = Deck("rotdq model characterisation, drift", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    deck.clock()
     toggling_data(deck, driver, termination, vref)
     bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high, rise_time, fall_time)
     code_register(deck, codes, changes, DRIFT_RELEASE)
