@@ -302,3 +302,29 @@ def test_wrap_folds_into_half_a_cycle_either_side():
     assert ch.wrap(0.6e-9) == pytest.approx(-0.4e-9)
     assert ch.wrap(-0.6e-9) == pytest.approx(0.4e-9)
     assert ch.wrap(0.2e-9) == pytest.approx(0.2e-9)
+
+
+# ---------------------------------------------------------------- slide schedule
+
+@pytest.mark.parametrize("scale", [1.0, 1.4])
+def test_slide_schedule_keeps_a_50_percent_strobe_and_a_sane_data_clock(scale):
+    base = {24: 1.16e-9, 128: 1.98e-9, 232: 2.8e-9}
+    prediction = ch.Prediction(rise={c: scale * v for c, v in base.items()},
+                               fall={c: scale * v + 5e-12 for c, v in base.items()},
+                               crossing_rise=0.75e-9, crossing_fall=0.61e-9)
+    rises, edges, codes, changes = ch.slide_schedule(prediction)
+    assert np.allclose(np.diff(rises), 2 * UI)
+    times = np.array([time for time, _ in edges])
+    levels = [level for _, level in edges]
+    assert np.all(np.diff(times) >= ch.CLOCK_GAP - 1e-15)
+    assert all(a != b for a, b in zip(levels, levels[1:]))
+    assert codes == [0] + list(ch.ANCHOR_CODES)
+    # each slide cycle's falling clock edge puts the rising data crossing on
+    # the rising slicer's instant plus the offset, whole cycles apart
+    falls = times[1:][np.array(levels[1:]) == 0]
+    code = ch.ANCHOR_CODES[0]
+    lands = falls + prediction.crossing_rise - rises[:falls.size] - prediction.rise[code]
+    assert np.allclose(np.mod(lands[ch.ANCHOR_SETTLE:ch.ANCHOR_SETTLE + len(ch.SLIDE_OFFSETS)]
+                              + UI, 2 * UI) - UI, ch.SLIDE_OFFSETS, atol=1e-15)
+    # a code reaches the register only after the last slide edge of the one before
+    assert changes[2] > rises[ch.ANCHOR_SETTLE + len(ch.SLIDE_OFFSETS) - 1] + prediction.rise[code]
