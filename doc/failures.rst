@@ -324,3 +324,7 @@ characterisation runs that feed it, at the typical corner.
        from those of the stepping run, which had a 50 % strobe.
      - The strobe keeps a 50 % duty cycle and the data moves: the edges of
        ser_hrmux's bench clock are placed for each cycle's slide.
+   * - slicer
+     - At the fast corner both slicers' offsets lay beyond the 8 mV either
+       side that the bisection searched.
+     - The search spans 16 mV either side in eight steps (0.125 mV).

@@ -592,8 +592,8 @@ def characterise_link(folder, header, netlist, conditions, driver, termination,
 # ---------------------------------------------------------------- slicer offset and aperture
 
 SLICER_SOURCE_OHM = 40      # data node source impedance, about Rtt || (Ron + Rline)
-BISECTION_STEPS   = 7
-OFFSET_SPAN       = 0.016   # V, offsets searched within +-8 mV
+BISECTION_STEPS   = 8
+OFFSET_SPAN       = 0.032   # V, offsets searched within +-16 mV
 APERTURE_SPAN     = 160e-12 # s, decision instants searched within +-80 ps of the clock pin
 SLICER_STEP       = 0.1     # V, data level either side of Vref in the aperture tests
 
