@@ -583,3 +583,12 @@ characterisation runs that feed it, at the typical corner.
      - At the fast corner both slicers' offsets lay beyond the 8 mV either
        side that the bisection searched.
      - The search spans 16 mV either side in eight steps (0.125 mV).
+   * - slicer
+     - With the preamplified slicer, the decision instant lay beyond the
+       80 ps, then beyond the 160 ps, searched after the clock pin at
+       typical. The comparator's input pair stays on while its clock is
+       high, so a reversal of the data about 290 ps after the edge still
+       turns the decision that des8 takes.
+     - The search spans 320 ps either side, and the aperture step is half
+       the characterised swing (288 mV at typical) in place of 100 mV, so
+       the overdrive after the crossing is the lane's.

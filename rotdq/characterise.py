@@ -594,8 +594,7 @@ def characterise_link(folder, header, netlist, conditions, driver, termination,
 SLICER_SOURCE_OHM = 40      # data node source impedance, about Rtt || (Ron + Rline)
 BISECTION_STEPS   = 8
 OFFSET_SPAN       = 0.032   # V, offsets searched within +-16 mV
-APERTURE_SPAN     = 160e-12 # s, decision instants searched within +-80 ps of the clock pin
-SLICER_STEP       = 0.1     # V, data level either side of Vref in the aperture tests
+APERTURE_SPAN     = 640e-12 # s, decision instants searched within +-320 ps of the clock pin
 
 # Decisions of one bisection run.  The rising-edge slicer decides near 0.6 ns
 # + k, the falling-edge slicer near 1.1 ns + k.  The falling slicer's offset
@@ -612,15 +611,20 @@ SLICER_WINDOWS = (2.0e-9, 3.5e-9)   # end of the falling, then the rising offset
 SLICER_EDGES = {"rise": 5, "fall": 4}   # clock pin edges of the aperture tests
 
 
-def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_time):
+def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_time, step):
     """Both slicers on the real Vref ladder, clocked by kit buffers at 1 GHz.
 
     The data input is a bench source through 40 ohm and a pad.  It holds
     Vref + offset_fall for the falling slicer's offset test and Vref +
-    offset_rise for the rising slicer's, then lies 100 mV above Vref, falls
+    offset_rise for the rising slicer's, then lies step above Vref, falls
     across it at step_fall and rises across it again at step_rise.  Each
     bisection step is one transient, run from the control loop, and sets
     the four values at once.
+
+    step is half the data swing, so the aperture tests see the lane's own
+    overdrive: the comparator's input pair stays on while its clock is high,
+    and a large reversal within about 200 ps of the edge still turns the
+    decision before des8 takes it.
     """
     vdd = conditions.vdd
     deck = Deck("rotdq model characterisation, slicers", header, netlist, conditions)
@@ -644,7 +648,7 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
     first, second = SLICER_WINDOWS
     fall_window = f"(1 - u(time - {first:.3e}))"
     rise_window = f"(u(time - {first:.3e}) - u(time - {second:.3e}))"
-    steps = (f"u(time - {second:.3e}) * {SLICER_STEP} * "
+    steps = (f"u(time - {second:.3e}) * {step:.4f} * "
              f"(1 - 2 * {ramp('v(step_fall)', fall_time)} + 2 * {ramp('v(step_rise)', rise_time)})")
     deck.add("vlevel       vref_copy 0 0",
              "voffset_rise offset_rise 0 0",
@@ -720,10 +724,11 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
     return deck.write(folder, "slicer", control)
 
 
-def characterise_slicer(folder, header, netlist, conditions, vref_code, rise_time, fall_time):
+def characterise_slicer(folder, header, netlist, conditions, vref_code, rise_time, fall_time,
+                        step):
     """Offset of each slicer and its decision instant after its clock pin."""
     log = run(folder, slicer_deck(folder, header, netlist, conditions, vref_code,
-                                  rise_time, fall_time))
+                                  rise_time, fall_time, step))
     result = {}
     for name in ("offset_rise", "offset_fall", "aperture_rise", "aperture_fall", "vref"):
         values = printed(log, f"slicer.{name}")
@@ -1472,7 +1477,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
 
     # slicers at the Vref code nearest the middle of the swing
     vref_code = nearest(vref_table, (high + low) / 2)
-    slicer = characterise_slicer(folder, header, netlist, base, vref_code, rise_time, fall_time)
+    slicer = characterise_slicer(folder, header, netlist, base, vref_code, rise_time, fall_time,
+                                 (high - low) / 2)
     log("char_offset_rise_mv", slicer["offset_rise"] * 1e3)
     log("char_offset_fall_mv", slicer["offset_fall"] * 1e3)
     vref = (high + low) / 2

@@ -222,6 +222,57 @@ def test_stepping_table_fails_when_a_tap_adds_no_delay():
         ch.StrobeTable(stepping_waves(flat), VDD, ch.walk_codes())
 
 
+# ---------------------------------------------------------------- slicer offset and aperture
+
+CONDITIONS = ch.Conditions(1.2, 1.2, 27.0)
+
+
+def slicer_log(**values):
+    figures = {"vref": 0.912, "offset_rise": -2.5e-3, "offset_fall": 1.5e-3,
+               "aperture_rise": 289e-12, "aperture_fall": 299e-12}
+    figures.update(values)
+    return "\n".join(f"slicer.{name} = {value}" for name, value in figures.items()
+                     if value is not None) + "\n"
+
+
+def test_slicer_deck_steps_the_data_by_the_given_overdrive(tmp_path):
+    for step in (0.288, 0.1):
+        path = ch.slicer_deck(tmp_path, "header.spice", "cells.spice", CONDITIONS, 32,
+                              197e-12, 66e-12, step)
+        line = next(line for line in path.read_text().splitlines() if line.startswith("bdata"))
+        assert f"* {step:.4f} *" in line
+    text = path.read_text()
+    assert f"let low_aperture_rise = {-ch.APERTURE_SPAN / 2}" in text
+    assert f"let high_aperture_fall = {ch.APERTURE_SPAN / 2}" in text
+
+
+def test_slicer_figures_are_read_as_printed(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch, "run", lambda folder, deck: slicer_log())
+    result = ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+    assert result["offset_rise"] == pytest.approx(-2.5e-3)
+    assert result["offset_fall"] == pytest.approx(1.5e-3)
+    assert result["aperture_rise"] == pytest.approx(289e-12)
+    assert result["aperture_fall"] == pytest.approx(299e-12)
+
+
+@pytest.mark.parametrize("name", ["aperture_rise", "aperture_fall", "offset_rise"])
+def test_slicer_search_at_the_end_of_its_span_fails(tmp_path, monkeypatch, name):
+    span = ch.APERTURE_SPAN if name.startswith("aperture") else ch.OFFSET_SPAN
+    edge = span / 2 * (1 - 0.5 ** ch.BISECTION_STEPS)
+    monkeypatch.setattr(ch, "run", lambda folder, deck: slicer_log(**{name: edge}))
+    with pytest.raises(ch.CharacteriseError, match="end of its search span"):
+        ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+
+
+@pytest.mark.parametrize("log", [slicer_log(aperture_fall=None),
+                                 slicer_log() + "slicer.offset_fall = 2e-3\n",
+                                 slicer_log().replace("0.912", "0.9x2")])
+def test_slicer_log_missing_repeated_or_garbled_fails(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(ch, "run", lambda folder, deck: log)
+    with pytest.raises(ch.CharacteriseError):
+        ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+
+
 # ---------------------------------------------------------------- decision instants
 
 def sampling_waves(aperture_rise, aperture_fall, offsets, code=24, pin_delay=900e-12):
