@@ -818,9 +818,13 @@ def receiver(deck, vref_node="vref_bench", data_node="data_idle"):
 STEP_START   = 1.0e-9      # first bench strobe rise
 STEP_RELEASE = 0.5e-9      # code register leaves its clear (code 0)
 STEP_LEAD    = 3           # cycles at code 0 before the walk
-STEP_HOLD    = 3           # cycles each code is held
+STEP_HOLD    = 2           # cycles each code is held
+STEP_JUMP    = 5           # cycles the first code of the walk is held
 STEP_TRAIL   = 3           # cycles at code 0 after it
 STEP_SETTLE  = 1.5e-9      # a pin edge this long after a code change uses the new code
+ENTRY_GUARD  = 0.55e-9     # a strobe edge this long after its code passed the latch takes it
+PAIR_LIMIT   = 0.4e-9      # farthest a pin edge may lie from its strobe edge's expected exit
+LOST_LIMIT   = 4           # strobe edges allowed to leave no pin edge over one run
 
 
 def walk_codes():
@@ -833,9 +837,16 @@ def walk_codes():
 
 
 def step_schedule():
-    """Codes presented to the register and the times they change."""
-    codes = [0] * STEP_LEAD + [code for code in walk_codes() for _ in range(STEP_HOLD)] + \
-        [0] * STEP_TRAIL
+    """Codes presented to the register and the times they change.
+
+    The jump from code 0 to the first code of the walk leaves the pins
+    without an edge for about the delay added, and the register is clocked
+    from the pins, so that code is held for STEP_JUMP cycles; otherwise the
+    next code could come and go unseen.
+    """
+    walk = walk_codes()
+    codes = [0] * STEP_LEAD + [walk[0]] * STEP_JUMP + \
+        [code for code in walk[1:] for _ in range(STEP_HOLD)] + [0] * STEP_TRAIL
     times = [0.0] + [STEP_START + (k + 0.5) * 2 * UI for k in range(1, len(codes))]
     return codes, times
 
@@ -889,21 +900,87 @@ def wrap(value, period=2 * UI):
     return (value + period / 2) % period - period / 2
 
 
+def latch_entries(data, vdd):
+    """(code, time) at which each code on sc0..sc7 passed dly_line's latches.
+
+    The latches are transparent while out (dqs_d) is low, so a code that
+    reaches the pins while out is high passes when out next falls.
+    """
+    time = data["time"]
+    half = vdd / 2
+    out_falls = crossing_list(time, data["v(dqs_d)"], half, "fall")
+    entries = []
+    for code, start, _ in code_runs(data, vdd):
+        if np.interp(start, time, data["v(dqs_d)"]) < half:
+            entries.append((code, start))
+            continue
+        later = out_falls[out_falls >= start]
+        if later.size:
+            entries.append((code, float(later[0])))
+    return entries
+
+
+def entry_flights(data, vdd, first, guess=None):
+    """Flight of every strobe edge through the line, under the code it entered with.
+
+    A strobe edge takes the code in the latches when it reaches the line
+    input, and only once the old entry has let go, which takes up to about
+    350 ps after the code passed the latch at the slow corner; edges within
+    ENTRY_GUARD of that are left out.  Edges are paired with the pin edge
+    nearest their expected exit, walking backwards in time from the last
+    code, so that each expected flight is a code step from a measured one:
+    guess[code] where given, else the flight of the edge paired last, and
+    first (the first pin edge after the first strobe edge) at the start.
+    Returns ({code: [flights]}, count of edges that left no pin edge).
+    """
+    time = data["time"]
+    half = vdd / 2
+    nodes = crossing_list(time, data["v(strobe)"], half, "rise")
+    pins = crossing_list(time, data["v(dqs_d)"], half, "rise")
+    entries = latch_entries(data, vdd)
+    if nodes.size == 0 or pins.size == 0 or not entries:
+        raise CharacteriseError("the strobe did not run through the line")
+    passes = np.array([when for _, when in entries])
+    flights, lost, last = {}, 0, first
+    # the first edge left a line that had stood still; it fixes whole cycles only
+    for node in nodes[1:][::-1]:
+        index = int(np.searchsorted(passes, node, side="right")) - 1
+        if index < 0:
+            continue
+        code, passed = entries[index]
+        if node - passed < ENTRY_GUARD:
+            continue
+        if code in flights:
+            expected = float(np.median(flights[code]))
+        elif guess is not None and code in guess:
+            expected = guess[code]
+        else:
+            expected = last
+        if node + expected > time[-1] - 50e-12:
+            continue
+        pin = pins[np.argmin(np.abs(pins - (node + expected)))]
+        if abs(pin - node - expected) > PAIR_LIMIT:
+            lost += 1
+            continue
+        flights.setdefault(code, []).append(float(pin - node))
+        last = float(pin - node)
+    return flights, lost
+
+
 class StrobeTable:
     """Rising pin delays of the strobe codes walked, from the strobe node.
 
-    For every steady code on the pins, the last rising pin edge that comes
-    at least STEP_SETTLE after the code arrived is taken, so an edge
-    disturbed by the change is never used.  Delays are known modulo a strobe
-    cycle from the edge timing and are unwrapped from code 0, whose first
-    edge follows the first strobe edge, along the walk.  The falling-edge
-    slicer's instants come from the anchors, which hold each code longer.
+    Each strobe edge is timed under the code it entered the line with (see
+    entry_flights), so an edge of the old entry is never taken for the new
+    code; the delay of a code is the median over its edges.  The first pin
+    edge belongs to the first strobe edge and fixes the whole cycles of the
+    code 0 delay.  The falling-edge slicer's instants come from the anchors,
+    which hold each code longer.
     """
 
     def __init__(self, data, vdd, codes_walked):
         time = data["time"]
         half = vdd / 2
-        period = 2 * UI
         node_rise = crossing_list(time, data["v(strobe)"], half, "rise")
         node_fall = crossing_list(time, data["v(strobe)"], half, "fall")
         pin_rise = crossing_list(time, data["v(dqs_d)"], half, "rise")
@@ -916,46 +993,20 @@ class StrobeTable:
         self.input_fall = node_fall[0] - (STEP_START + UI)
         self.skew = (pin_fall[0] - node_fall[0]) - (pin_rise[0] - node_rise[0])
 
-        # code 0 at the start: the first pin edge belongs to the first node edge
-        first = pin_rise[0] - node_rise[0]
-        raw = {}
-        for code, start, end in code_runs(data, vdd):
-            usable = pin_rise[(pin_rise >= start + STEP_SETTLE) & (pin_rise <= end)]
-            if usable.size:
-                raw.setdefault(code, []).append((usable[-1] - node_rise[0]) % period)
-
-        missing = sorted(set(codes_walked) - set(raw))
+        flights, lost = entry_flights(data, vdd, pin_rise[0] - node_rise[0])
+        if lost > LOST_LIMIT:
+            raise CharacteriseError(f"stepping: {lost} strobe edges left no pin edge")
+        missing = sorted((set(codes_walked) | {0}) - set(flights))
         if missing:
             raise CharacteriseError(f"stepping: no settled edge at codes {missing}")
-        for code, values in raw.items():
-            values = np.array(values)
-            if np.ptp(wrap(values - values[0])) > 2e-12:
+        for code, values in flights.items():
+            if np.ptp(values) > 2e-12:
                 raise CharacteriseError(f"stepping: code {code} gave delays "
                                         f"that differ by over 2 ps")
-        self.rise = self._unwrap(raw, first, codes_walked)
+        self.rise = {code: float(np.median(values)) for code, values in flights.items()}
         taps = [self.rise[8 * tap] for tap in range(32)]
         if np.any(np.diff(taps) <= 0):
             raise CharacteriseError("stepping: a coarse tap does not add delay")
-
-    @staticmethod
-    def _unwrap(raw, first, codes_walked):
-        """The first edge, which left a line that had stood still, fixes the
-        whole cycles of the code 0 delay; its settled edges fix the rest."""
-        ordered = [0] + [code for code in reversed(codes_walked) if code != 0]
-        period = 2 * UI
-        start = raw[0][0] + period * round((first - raw[0][0]) / period)
-        if abs(start - first) > 50e-12:
-            raise CharacteriseError("stepping: the first edge at code 0 is "
-                                    f"{(first - start) * 1e12:.0f} ps from the settled ones")
-        result = {0: start}
-        previous, step = start, 0.0
-        for code in ordered[1:]:
-            guess = previous + step
-            value = guess + wrap(raw[code][0] - guess)
-            step = value - previous
-            result[code] = value
-            previous = value
-        return result
 
     def table(self):
         """Rising pin delay of all 256 codes: tap delay plus fine step."""
@@ -1319,7 +1370,7 @@ def characterise_sampling(folder, header, netlist, conditions, driver, terminati
 DRIFT_CODES   = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
 DRIFT_RELEASE = 2.4e-9     # after the first pin edge, which leaves at code 0
 DRIFT_CHANGE  = 5.5e-9     # the second code is presented here
-DRIFT_STOP    = 9.5e-9
+DRIFT_STOP    = 13.0e-9    # the code 232 edge enters up to 8.8 ns and takes up to 4 ns at slow
 
 
 def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
@@ -1327,8 +1378,11 @@ def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
     """1010 data from the bench clock and the bench strobe at two codes.
 
     The code register stays clear for the first strobe edge, so its delay at
-    code 0 is known without ambiguity.  It then takes the first code and,
-    three cycles later, the second, each settled for its last pin edge.
+    code 0 is known without ambiguity.  It then takes the shorter code and,
+    three cycles later, the longer, so that an edge of each enters the line
+    with its code settled and leaves before the run ends.  A move of the
+    entry upstream leaves the edges downstream of it running, while a move
+    downstream would cut them off, so the shorter code comes first.
     """
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
@@ -1349,10 +1403,11 @@ def drift_delays(data, vdd, corner_delay):
     """Data crossings of Vref after their slots, the bench strobe's delay to
     the strobe node, and the rising pin delay from the node at each code.
 
-    A pin delay is known modulo a strobe cycle from the edges alone.  It is
-    placed nearest to the corner's delay at that code scaled by the ratio of
-    the code 0 delays, which the first edge gives without ambiguity, because
-    a supply or temperature step scales the whole line alike.
+    Each strobe edge is timed under the code it entered the line with, and
+    paired with the pin edge nearest the corner's delay at that code scaled
+    by the ratio of the code 0 delays, which the first edge gives without
+    ambiguity, because a supply or temperature step scales the whole line
+    alike.
     """
     time = data["time"]
     half = vdd / 2
@@ -1373,23 +1428,21 @@ def drift_delays(data, vdd, corner_delay):
     if nodes.size < 3 or pins.size < 3:
         raise CharacteriseError("drift: the strobe did not run")
     # the first strobe edge fixes whole cycles; later ones, settled, the rest
-    period = 2 * UI
     settled = np.median((nodes[2:5] - SLIDE_START) % period)
     result["input"] = settled + period * round((nodes[0] - SLIDE_START - settled) / period)
     first = pins[0] - nodes[0]
     result[0] = first
     scale = first / corner_delay[0]
-    for code, start, end in code_runs(data, vdd):
-        if code not in DRIFT_CODES:
-            continue
-        usable = pins[(pins >= start + STEP_SETTLE) & (pins <= end)]
-        if usable.size == 0:
+    guess = {0: first, **{code: corner_delay[code] * scale for code in DRIFT_CODES}}
+    flights, lost = entry_flights(data, vdd, first, guess)
+    if lost > LOST_LIMIT:
+        raise CharacteriseError(f"drift: {lost} strobe edges left no pin edge")
+    for code in DRIFT_CODES:
+        if code not in flights:
             raise CharacteriseError(f"drift: no settled pin edge at code {code}")
-        guess = corner_delay[code] * scale
-        result[code] = guess + wrap((usable[-1] - nodes[0]) % period - guess)
-    missing = [code for code in DRIFT_CODES if code not in result]
-    if missing:
-        raise CharacteriseError(f"drift: codes {missing} never reached the pins")
+        if np.ptp(flights[code]) > 2e-12:
+            raise CharacteriseError(f"drift: code {code} gave delays that differ by over 2 ps")
+        result[code] = float(np.median(flights[code]))
     return result
 
 

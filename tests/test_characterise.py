@@ -142,36 +142,54 @@ def true_delay(code):
     return 700e-12 + 63e-12 * tap + 8e-12 * fine + 1e-12 * (tap % 3)
 
 
-def stepping_waves(delay=true_delay, drop=None):
+RELEASE = 300e-12      # the old entry lets go this long after a code passes the latch
+
+
+def stepping_waves(delay=true_delay, drop=None, schedule=None, first_node=None, stop=None):
     """Node, pins and pin codes of the walk as the deck would give them.
 
-    The pins show the tap of the code in force, so each node edge leaves at
-    its own delay for that code.  The register takes the latest code
-    presented at each pin edge and drives it 200 ps later.
+    The register takes the latest code presented at each pin edge and drives
+    it 200 ps later; the line's latches pass it when out falls.  A strobe
+    edge leaves at the delay of the code it entered with, and of the old
+    code within RELEASE of the pass.  An edge that would leave before one
+    still in the line blocks it, as an entry moved downstream cuts off the
+    edges upstream of it.
     """
-    codes, times = ch.step_schedule()
-    period = 2 * UI
-    stop = ch.STEP_START + (len(codes) + 4) * period
-    time = np.arange(0, stop, STEP)
-    nodes = ch.STEP_START + 150e-12 + period * np.arange(len(codes) + 8)
+    import heapq
 
-    runs, pins, current, start = [(0, 0.0)], [], 0, 0.0
-    pending = list(zip(codes[1:], times[1:]))
-    last = -1.0
-    while True:
-        leaving = nodes + delay(current)
-        later = leaving[(leaving > last + 1e-13) & (leaving >= start)]
-        if later.size == 0 or later[0] > stop - 1e-9:
-            break
-        pin = later[0]
-        pins.append(pin)
-        last = pin
-        taken = [code for code, when in pending if when < pin]
-        pending = [(code, when) for code, when in pending if when >= pin]
-        if taken and taken[-1] != current:
-            current = taken[-1]
-            start = pin + 200e-12
-            runs.append((current, start))
+    codes, times = schedule or ch.step_schedule()
+    period = 2 * UI
+    stop = stop or ch.STEP_START + (len(codes) + 4) * period
+    time = np.arange(0, stop, STEP)
+    first_node = ch.STEP_START + 150e-12 if first_node is None else first_node
+    nodes = first_node + period * np.arange(int((stop - first_node) / period) + 1)
+
+    events = [(node, 1, "node", None) for node in nodes]
+    heapq.heapify(events)
+    runs, pins, blocked = [(0, 0.0)], [], set()
+    register, latched, previous, passed = 0, 0, 0, -1.0
+    flying = []
+    while events:
+        when, _, kind, code = heapq.heappop(events)
+        if kind == "node":
+            entered = latched if when - passed >= RELEASE else previous
+            leaving = when + delay(entered)
+            flying = [pin for pin in flying if pin > when]
+            blocked.update(pin for pin in flying if pin >= leaving)
+            if leaving < stop - 1e-9:
+                flying.append(leaving)
+                heapq.heappush(events, (leaving, 2, "pin", None))
+        elif kind == "pin":
+            if when in blocked:
+                continue
+            pins.append(when)
+            taken = [code for code, change in zip(codes, times) if change < when]
+            if taken and taken[-1] != register:
+                register = taken[-1]
+                runs.append((register, when + 200e-12))
+                heapq.heappush(events, (when + UI, 0, "latch", register))
+        elif code != latched:
+            previous, latched, passed = latched, code, when
     if drop is not None:
         runs = [(code, start) for code, start in runs if code != drop]
     data = {"time": time, "v(strobe)": square(time, nodes, UI),
@@ -208,6 +226,70 @@ def test_stepping_table_takes_code_0_from_settled_edges():
                                 np.interp(time, late, data["v(dqs_d)"]), data["v(dqs_d)"])
     table = ch.StrobeTable(data, VDD, ch.walk_codes())
     assert table.rise[0] == pytest.approx(true_delay(0), abs=0.5e-12)
+
+
+def test_entry_flights_take_no_edge_of_the_old_entry():
+    data = stepping_waves()
+    flights, lost = ch.entry_flights(data, VDD, true_delay(0))
+    assert lost <= 1
+    for code, values in flights.items():
+        assert np.allclose(values, true_delay(code), atol=0.5e-12), code
+
+
+def test_stepping_table_without_the_entry_guard_fails(monkeypatch):
+    monkeypatch.setattr(ch, "ENTRY_GUARD", 0.0)
+    with pytest.raises(ch.CharacteriseError, match="differ by over 2 ps"):
+        ch.StrobeTable(stepping_waves(), VDD, ch.walk_codes())
+
+
+def drift_waves(scale):
+    """The drift run's strobe at a scaled line, with 1010 data crossing Vref
+    120 ps after each even slot start and 70 ps after each odd one."""
+    schedule = ([0, ch.DRIFT_CODES[0], ch.DRIFT_CODES[1]],
+                [0.0, ch.DRIFT_RELEASE, ch.DRIFT_CHANGE])
+    data = stepping_waves(lambda code: scale * true_delay(code), schedule=schedule,
+                          first_node=ch.SLIDE_START + 150e-12, stop=ch.DRIFT_STOP)
+    time = data["time"]
+    level = np.zeros_like(time)
+    for slot in range(int((ch.DRIFT_STOP - ch.T_REF) / UI) + 1):
+        crossing = ch.slot_time(slot) + (120e-12 if slot % 2 == 0 else 70e-12)
+        step = np.clip((time - crossing) / 40e-12 + 0.5, 0.0, 1.0)
+        level += step if slot % 2 == 0 else -step
+    data["v(far)"] = 0.6 + 0.6 * level
+    data["v(vref)"] = np.full(time.size, 0.9)
+    return data
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_drift_delays_follow_a_scaled_line(scale):
+    corner = {code: true_delay(code) for code in (0,) + ch.DRIFT_CODES}
+    result = ch.drift_delays(drift_waves(scale), VDD, corner)
+    for code in ch.DRIFT_CODES:
+        assert result[code] == pytest.approx(scale * true_delay(code), abs=0.5e-12)
+    assert result["data_rise"] == pytest.approx(120e-12, abs=1e-12)
+    assert result["data_fall"] == pytest.approx(70e-12, abs=1e-12)
+    assert result["input"] == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_drift_delays_fail_without_a_settled_edge_of_each_code():
+    data = drift_waves(1.0)
+    data = {name: values[data["time"] < ch.DRIFT_CHANGE + 2e-9] for name, values in data.items()}
+    corner = {code: true_delay(code) for code in (0,) + ch.DRIFT_CODES}
+    with pytest.raises(ch.CharacteriseError, match="no settled pin edge at code 232"):
+        ch.drift_delays(data, VDD, corner)
+
+
+def test_latch_entries_pass_when_out_is_low():
+    time = np.arange(0, 6e-9, STEP)
+    # out high from 1.0 to 1.5 ns and from 3.0 to 3.5 ns
+    out = square(time, [1.0e-9, 3.0e-9], UI)
+    # code 5 reaches the pins while out is high, code 9 while it is low
+    data = {"time": time, "v(dqs_d)": out}
+    data.update(code_waves(time, [(0, 0.0), (5, 1.2e-9), (9, 2.0e-9)]))
+    entries = ch.latch_entries(data, VDD)
+    assert [code for code, _ in entries] == [0, 5, 9]
+    assert entries[1][1] == pytest.approx(1.5e-9, abs=2e-12)
+    assert entries[2][1] == pytest.approx(2.0e-9, abs=6e-12)
 
 
 def test_stepping_table_fails_on_a_missing_code():
