@@ -583,6 +583,20 @@ characterisation runs that feed it, at the typical corner.
      - At the fast corner both slicers' offsets lay beyond the 8 mV either
        side that the bisection searched.
      - The search spans 16 mV either side in eight steps (0.125 mV).
+   * - strobe
+     - On the merged entered delay line at typical, the stepping run stopped
+       with a coarse tap that added no delay. A strobe edge takes the code
+       it enters the line with, and the last pin edge of each three-cycle
+       hold had entered under the code before, for every code whose delay
+       is over about 2.3 ns, so the fine steps read 52 and 9 ps where they
+       are about 10 ps.
+     - Each strobe edge is paired with its own pin edge and timed under the
+       code in the latches when it entered, leaving out edges within 550 ps
+       of the code passing the latch, while the old entry lets go. Fine
+       steps then read 8.4 to 11.5 ps and every tap 70.8 to 72.1 ps, with
+       at most 1.5 ps between edges of one code. Holds are two cycles, and
+       five for the first code of the walk, after which the pins stand
+       still for the added delay. The drift runs take the same pairing.
    * - slicer
      - With the preamplified slicer, the decision instant lay beyond the
        80 ps, then beyond the 160 ps, searched after the clock pin at
