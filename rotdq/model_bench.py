@@ -93,6 +93,7 @@ def main():
         generated_by=GENERATED_BY, zq_module=zq)
     parameters = model.Parameters(data)
     parameters.save(folder / "parameters.json")
+    report("char_cpu_s", cost.cpu_seconds())
     report("noise_mv", model.NOISE_MV)
     report("jitter_ps", model.JITTER_PS)
     report("zq_characterised", 1.0 if data["zq"] else 0.0)
