@@ -606,3 +606,12 @@ characterisation runs that feed it, at the typical corner.
      - The search spans 320 ps either side, and the aperture step is half
        the characterised swing (288 mV at typical) in place of 100 mV, so
        the overdrive after the crossing is the lane's.
+   * - sampling
+     - With the slicer deciding about 300 ps after its clock pin, the
+       sampling run paired each pin edge with the data crossing nearest the
+       pin, found none within 0.4 UI and stopped at code 24 (typical).
+       Paired instead with the crossing nearest the slicer run's instant,
+       the slide of 24 ps either side missed the instant at code 128, which
+       lay over 22 ps after the prediction.
+     - Crossings are paired with the pin edge plus the slicer run's
+       instant, and the slide spans 56 ps either side in 8 ps steps.

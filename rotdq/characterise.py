@@ -1098,7 +1098,7 @@ def characterise_insertion(folder, header, netlist, conditions, driver, terminat
 
 ANCHOR_CODES   = (24, 128, 232)
 ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
-SLIDE_OFFSETS  = np.linspace(-24e-12, 24e-12, 9)
+SLIDE_OFFSETS  = np.linspace(-56e-12, 56e-12, 15)   # the slicer run predicts within about 25 ps
 SLIDE_START    = 1.0e-9
 VREF_SOURCE_OHM = 4000      # bench Vref behind about the ladder's output resistance
 VREF_CAP       = "2p"       # and on the size of its own capacitor
@@ -1273,16 +1273,18 @@ def threshold_fit(points):
     return (low + high) / 2, high - low
 
 
-def decision_instants(data, vdd, pin_delay, skew, offsets, codes):
+def decision_instants(data, vdd, pin_delay, skew, offsets, codes, apertures):
     """Decision instant of each slicer after its clock pin edge, at each code.
 
     Every settled pin edge is paired with the strobe node edge one pin delay
     before it and with the data crossing of its slicer's threshold (Vref
-    plus the slicer's offset) nearest to it, if one lies within 0.4 UI of
-    it, since a decision says nothing about a farther one.  Edges whose delay from the
-    node strays from the code's median are left out, and the instant is fitted
-    to the rest.  Returns {(slicer, code): (instant after the pin, width of
-    the gap that holds it, median delay from the node to the pin)}.
+    plus the slicer's offset) nearest to its expected instant (the pin edge
+    plus apertures[slicer], from the slicer run), if one lies within 0.4 UI
+    of it, since a decision says nothing about a farther one.  Edges whose
+    delay from the node strays from the code's median are left out, and the
+    instant is fitted to the rest.  Returns {(slicer, code): (instant after
+    the pin, width of the gap that holds it, median delay from the node to
+    the pin)}.
     """
     time = data["time"]
     half = vdd / 2
@@ -1306,8 +1308,9 @@ def decision_instants(data, vdd, pin_delay, skew, offsets, codes):
                     continue
                 for edge in pins[(pins >= start + STEP_SETTLE) & (pins <= end)]:
                     node = nodes[np.argmin(np.abs(nodes - (edge - delay)))]
-                    crossing = crossings[np.argmin(np.abs(crossings - edge))]
-                    if abs(crossing - edge) > 0.4 * UI:
+                    expected = edge + apertures[slicer]
+                    crossing = crossings[np.argmin(np.abs(crossings - expected))]
+                    if abs(crossing - expected) > 0.4 * UI:
                         continue
                     level = np.interp(edge + 1.8 * UI, time, data[q_node])
                     seen = (level > half) == bool(new_level)
@@ -1358,11 +1361,13 @@ def pattern_crossings(edges, low, high, level, cycles=8):
 
 
 def characterise_sampling(folder, header, netlist, conditions, driver, termination, vref,
-                          prediction, strobe_levels, strobe_edges, pin_delay, skew, offsets):
+                          prediction, strobe_levels, strobe_edges, pin_delay, skew, offsets,
+                          apertures):
     run(folder, sampling_deck(folder, header, netlist, conditions, driver, termination,
                               vref, prediction, strobe_levels, strobe_edges))
     data = waves(folder, "sampling", SAMPLING_VECTORS)
-    return decision_instants(data, conditions.vdd, pin_delay, skew, offsets, ANCHOR_CODES)
+    return decision_instants(data, conditions.vdd, pin_delay, skew, offsets, ANCHOR_CODES,
+                             apertures)
 
 
 # ---------------------------------------------------------------- drift
@@ -1564,7 +1569,9 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     instants = characterise_sampling(folder, header, netlist, base, driver, termination,
                                      vref, prediction, strobe_levels, strobe_edges,
                                      {code: pin_delay[code] for code in ANCHOR_CODES},
-                                     stepping.skew, offsets)
+                                     stepping.skew, offsets,
+                                     {"rise": slicer["aperture_rise"],
+                                      "fall": slicer["aperture_fall"]})
     # absolute instants: slot to strobe node, node to pin, pin to decision
     anchor_rise = [entry["rise"] + instants[("rise", code)][2] + instants[("rise", code)][0]
                    for code in ANCHOR_CODES]

@@ -390,12 +390,14 @@ def sampling_waves(aperture_rise, aperture_fall, offsets, code=24, pin_delay=900
 
 
 OFFSETS = 900e-12 + np.array([0, 4, 8, 12, 16, 20, 8, 12]) * 1e-12
+NEAR = {"rise": 10e-12, "fall": 10e-12}      # expected instants after the pin edge
 
 
 @pytest.mark.parametrize("apertures", [(905e-12, 915e-12), (915e-12, 905e-12)])
 def test_decision_instants_bracket_each_slicer_in_either_order(apertures):
     data = sampling_waves(*apertures, OFFSETS)
-    result = ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
+    result = ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,),
+                                  NEAR)
     for slicer, aperture in zip(("rise", "fall"), apertures):
         middle, width, delay = result[(slicer, 24)]
         assert delay == pytest.approx(900e-12, abs=0.5e-12)
@@ -403,16 +405,31 @@ def test_decision_instants_bracket_each_slicer_in_either_order(apertures):
         assert width == pytest.approx(4e-12, abs=0.5e-12)
 
 
+def test_decision_instants_pair_crossings_with_a_late_expected_instant():
+    late = OFFSETS + 290e-12
+    data = sampling_waves(1195e-12, 1205e-12, late)
+    result = ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0},
+                                  (24,), {"rise": 300e-12, "fall": 300e-12})
+    assert result[("rise", 24)][0] == pytest.approx(296e-12, abs=2e-12)
+    assert result[("fall", 24)][0] == pytest.approx(306e-12, abs=2e-12)
+    # expected at the pin, the crossings lie 290 ps away and say nothing
+    with pytest.raises(ch.CharacteriseError, match="no settled pin edge"):
+        ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0},
+                             (24,), {"rise": 0.0, "fall": 0.0})
+
+
 def test_decision_instants_fail_when_the_slide_misses():
     data = sampling_waves(990e-12, 905e-12, OFFSETS)
     with pytest.raises(ch.CharacteriseError, match="did not cross"):
-        ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
+        ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,),
+                                  NEAR)
 
 
 def test_decision_instants_fail_on_a_pin_delay_off_the_stepping_run():
     data = sampling_waves(905e-12, 905e-12, OFFSETS)
     with pytest.raises(ch.CharacteriseError, match="stepping run"):
-        ch.decision_instants(data, VDD, {24: 860e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,))
+        ch.decision_instants(data, VDD, {24: 860e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,),
+                                  NEAR)
 
 
 def test_threshold_fit_allows_one_upset_decision_and_no_more():
