@@ -615,3 +615,12 @@ characterisation runs that feed it, at the typical corner.
        lay over 22 ps after the prediction.
      - Crossings are paired with the pin edge plus the slicer run's
        instant, and the slide spans 56 ps either side in 8 ps steps.
+   * - drift
+     - The model bench at typical ended with a timing margin of 0.037 UI
+       against 0.2 UI, with no errors in 1.06 x 10^6 bits and a voltage
+       margin of 72.8 mV. Training left strobe code 115 and Vref code 7,
+       about 220 ps from the eye centre, with the default of 72 codes a UI
+       in use; the characterised line gives 56 codes a UI, with eye centres
+       near codes 30, 84, 140 and 196.
+     - Open. The model's own margins at those codes are 0.33 to 0.40 UI;
+       the scan's codes per UI decide the trained point.
