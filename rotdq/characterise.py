@@ -594,7 +594,8 @@ def characterise_link(folder, header, netlist, conditions, driver, termination,
 SLICER_SOURCE_OHM = 40      # data node source impedance, about Rtt || (Ron + Rline)
 BISECTION_STEPS   = 8
 OFFSET_SPAN       = 0.032   # V, offsets searched within +-16 mV
-APERTURE_SPAN     = 640e-12 # s, decision instants searched within +-320 ps of the clock pin
+APERTURE_RANGE    = (-160e-12, 480e-12)   # s, decision instants searched after the clock pin
+OFFSET_RANGE      = (-OFFSET_SPAN / 2, OFFSET_SPAN / 2)
 
 # Decisions of one bisection run.  The rising-edge slicer decides near 0.6 ns
 # + k, the falling-edge slicer near 1.1 ns + k.  The falling slicer's offset
@@ -668,7 +669,7 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
     half = vdd / 2
     run_line = f"tran 2p {SLICER_RUN:.3e} 0 10p"
     tests = ("offset_rise", "offset_fall", "aperture_rise", "aperture_fall")
-    spans = {"offset": OFFSET_SPAN, "aperture": APERTURE_SPAN}
+    ranges = {"offset": OFFSET_RANGE, "aperture": APERTURE_RANGE}
 
     # Loop vectors are made before the first analysis so that they live in
     # the constant plot, which every later plot can read and update.
@@ -677,8 +678,8 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
         names += [f"low_{test}", f"high_{test}", f"try_{test}", f"at_{test}"]
     control = [f"let {name} = 0" for name in names]
     for test in tests:
-        span = spans[test.split("_")[0]]
-        control += [f"let low_{test} = {-span / 2}", f"let high_{test} = {span / 2}"]
+        low, high = ranges[test.split("_")[0]]
+        control += [f"let low_{test} = {low}", f"let high_{test} = {high}"]
     control += [
         "op",
         "let vref_level = v(vref)",
@@ -735,10 +736,11 @@ def characterise_slicer(folder, header, netlist, conditions, vref_code, rise_tim
         if len(values) != 1:
             raise CharacteriseError(f"slicer: {name} printed {len(values)} times")
         result[name] = values[0]
-    for name, span in (("offset", OFFSET_SPAN), ("aperture", APERTURE_SPAN)):
+    for name, (low, high) in (("offset", OFFSET_RANGE), ("aperture", APERTURE_RANGE)):
+        edge = (high - low) / 2 ** (BISECTION_STEPS + 1) + 1e-15
         for slicer in ("rise", "fall"):
             value = result[f"{name}_{slicer}"]
-            if abs(value) > span / 2 * (1 - 0.5 ** BISECTION_STEPS) - 1e-15:
+            if value < low + edge or value > high - edge:
                 raise CharacteriseError(f"slicer: {name} of the {slicer} slicer "
                                         f"reached the end of its search span")
     return result

@@ -324,8 +324,8 @@ def test_slicer_deck_steps_the_data_by_the_given_overdrive(tmp_path):
         line = next(line for line in path.read_text().splitlines() if line.startswith("bdata"))
         assert f"* {step:.4f} *" in line
     text = path.read_text()
-    assert f"let low_aperture_rise = {-ch.APERTURE_SPAN / 2}" in text
-    assert f"let high_aperture_fall = {ch.APERTURE_SPAN / 2}" in text
+    assert f"let low_aperture_rise = {ch.APERTURE_RANGE[0]}" in text
+    assert f"let high_aperture_fall = {ch.APERTURE_RANGE[1]}" in text
 
 
 def test_slicer_figures_are_read_as_printed(tmp_path, monkeypatch):
@@ -338,10 +338,12 @@ def test_slicer_figures_are_read_as_printed(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("name", ["aperture_rise", "aperture_fall", "offset_rise"])
-def test_slicer_search_at_the_end_of_its_span_fails(tmp_path, monkeypatch, name):
-    span = ch.APERTURE_SPAN if name.startswith("aperture") else ch.OFFSET_SPAN
-    edge = span / 2 * (1 - 0.5 ** ch.BISECTION_STEPS)
-    monkeypatch.setattr(ch, "run", lambda folder, deck: slicer_log(**{name: edge}))
+@pytest.mark.parametrize("end", [0, 1])
+def test_slicer_search_at_either_end_of_its_span_fails(tmp_path, monkeypatch, name, end):
+    low, high = ch.APERTURE_RANGE if name.startswith("aperture") else ch.OFFSET_RANGE
+    step = (high - low) / 2 ** (ch.BISECTION_STEPS + 1)
+    value = low + step if end == 0 else high - step
+    monkeypatch.setattr(ch, "run", lambda folder, deck: slicer_log(**{name: value}))
     with pytest.raises(ch.CharacteriseError, match="end of its search span"):
         ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
 
