@@ -606,6 +606,11 @@ characterisation runs that feed it, at the typical corner.
      - The search spans 320 ps either side, and the aperture step is half
        the characterised swing (288 mV at typical) in place of 100 mV, so
        the overdrive after the crossing is the lane's.
+   * - slicer
+     - At fast, the falling-edge slicer's decision lay beyond 320 ps after
+       its clock pin (the rising-edge slicer's at 311 ps).
+     - The search runs from 160 ps before to 480 ps after the clock pin,
+       which keeps each aperture step clear of the other slicer's.
    * - sampling
      - With the slicer deciding about 300 ps after its clock pin, the
        sampling run paired each pin edge with the data crossing nearest the
