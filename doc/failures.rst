@@ -611,6 +611,12 @@ characterisation runs that feed it, at the typical corner.
        its clock pin (the rising-edge slicer's at 311 ps).
      - The search runs from 160 ps before to 480 ps after the clock pin,
        which keeps each aperture step clear of the other slicer's.
+   * - drift
+     - At fast, after the sampling run had passed, a drift run (0 or
+       110 C) stopped because the strobe edges timed at code 24 differed by
+       over 2 ps.
+     - Open: the pairing of the drift runs' edges at fast is not yet
+       examined, and the fast parameter set is not yet written.
    * - sampling
      - With the slicer deciding about 300 ps after its clock pin, the
        sampling run paired each pin edge with the data crossing nearest the
