@@ -9,7 +9,7 @@ CORNER      ?= tt
 CONFIGS     := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl lint lane lane-quiet crossed results test unit signoff plots clean
+.PHONY: all venv rtl lint lane lane-quiet crossed model model-cases results test unit signoff plots clean
 
 all: lane
 
@@ -94,6 +94,34 @@ crossed: venv rtl
 	    echo "exit $$?" >> build/crossed/$$0-$$1.log'
 	$(PYTHON) -m rotdq.crossed build/crossed doc/crossed.rst \
 	    --benches $(CROSSED_TABLE) --corners $(CROSSED_CORNERS)
+
+# ---------------------------------------------------------------- model bench
+
+# The model bench at one corner, outside CI (design/rotdq_model.toml).
+MODEL_OUT := build/model/$(CORNER)
+
+model: venv rtl
+	@rm -rf $(MODEL_OUT) && mkdir -p $(MODEL_OUT)
+	signoff sim design/rotdq_model.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT) 2>&1 \
+	    | tee $(MODEL_OUT).log
+
+# ---------------------------------------------------------------- model parameter sets
+
+# The model bench's characterisation at each corner, copied for the logic
+# bench. signoff sim exits non-zero here because the drift rows print no
+# figure when the bench stops after characterising, so the parameter file
+# itself is the check.
+MODEL_CORNERS := tt slow fast
+
+model-cases: venv
+	@for corner in $(MODEL_CORNERS); do \
+	    out=build/signoff/model-cases-$$corner; \
+	    rm -f $$out/spec/model/$$corner/parameters.json; \
+	    ROTDQ_MODEL_STOP=characterise signoff sim design/rotdq_model.toml model \
+	        --corner $$corner -j 1 --out $$out; \
+	    test -f $$out/spec/model/$$corner/parameters.json || exit 1; \
+	    cp $$out/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; \
+	done
 
 # ---------------------------------------------------------------- tests
 

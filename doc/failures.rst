@@ -660,3 +660,130 @@ The failures below were in the logic benches and their harness.
      - The alignment case counted words that the core sent before the
        marker run, which are lost by design when the lane changes.
      - The core's stream starts on the entry into normal operation.
+
+5 Model and characterisation
+----------------------------
+
+The failures below were met while building the bit-by-bit model and the
+characterisation runs that feed it, at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Part
+     - Cause
+     - Fix
+   * - model
+     - Evaluating every edge response with numpy for each cycle took about
+       0.8 ms a 250 MHz cycle, over 100 s for the 10^6-bit drift run.
+     - Each set of codes keeps tables of the slicer input over the bit
+       patterns in reach of its sampling phase, with their time slopes for
+       jitter (about 80 us a cycle).
+   * - model
+     - The parameter file refused a Vref table that does not rise, so the
+       swapped-supply Vref fault would have stopped the run instead of
+       moving the drift margins.
+     - The table is taken as characterised; training shows the fault.
+   * - levels
+     - An operating point for each of the 64 codes took about 0.3 s each.
+     - Behavioural code bits follow a swept DC level, so one dc sweep
+       covers the 64 codes (43 s to 14 s).
+   * - slicer
+     - Bisection vectors made after the first transient lived in its plot
+       and were lost, so the loop read undefined values.
+     - Every loop vector is made before the first analysis.
+   * - strobe
+     - Stepping the strobe code by one coarse tap a cycle on the present
+       dly_line gave pin delays that moved by 37 to 140 ps a tap and
+       dropped whole pulses, because the select lines take about 1.5 ns to
+       settle after a change of several code bits.
+     - Each code is held three cycles and only pin edges 1.5 ns after the
+       change are used. The falling-edge slicer's instants come from the
+       anchor runs, which hold each code longer.
+   * - strobe
+     - With each code held two cycles, the slow corner's longer register
+       delay left the last pin edge of a hold within 1.5 ns of the change
+       for 13 of the 39 codes walked, so the stepping run found no settled
+       edge there.
+     - Three cycles a code.
+   * - sampling
+     - Decisions whose data crossing lay within 0.6 ps of the instant went
+       either way from cycle to cycle, so the bracket of the decisions did
+       not close at code 128 (typical).
+     - The instant is fitted to the gap with the fewest decisions on the
+       wrong side, one allowed, measured from each pin edge.
+   * - strobe
+     - The near-end crossing of the strobe pair trails its slot by about
+       620 ps at typical, so taking the slot it lands in gave the wrong
+       slot.
+     - The slot is the latest one of the edge's parity before the crossing.
+   * - strobe
+     - At the slow corner the first strobe edge out of a delay line that
+       had stood still left 12 ps later than the settled ones, so code 0
+       at the start of the walk disagreed with code 0 at its end.
+     - The first edge fixes only the whole cycles of the delay; its value
+       comes from the settled edges.
+   * - sampling
+     - Sliding each edge of the bench strobe onto its own slicer's data
+       crossing left the strobe high for about 360 ps a cycle at the slow
+       corner, and the delay line's pin delays then moved by 15 to 29 ps
+       from those of the stepping run, which had a 50 % strobe.
+     - The strobe keeps a 50 % duty cycle and the data moves: the edges of
+       ser_hrmux's bench clock are placed for each cycle's slide.
+   * - slicer
+     - At the fast corner both slicers' offsets lay beyond the 8 mV either
+       side that the bisection searched.
+     - The search spans 16 mV either side in eight steps (0.125 mV).
+   * - strobe
+     - On the merged entered delay line at typical, the stepping run stopped
+       with a coarse tap that added no delay. A strobe edge takes the code
+       it enters the line with, and the last pin edge of each three-cycle
+       hold had entered under the code before, for every code whose delay
+       is over about 2.3 ns, so the fine steps read 52 and 9 ps where they
+       are about 10 ps.
+     - Each strobe edge is paired with its own pin edge and timed under the
+       code in the latches when it entered, leaving out edges within 550 ps
+       of the code passing the latch, while the old entry lets go. Fine
+       steps then read 8.4 to 11.5 ps and every tap 70.8 to 72.1 ps, with
+       at most 1.5 ps between edges of one code. Holds are two cycles, and
+       five for the first code of the walk, after which the pins stand
+       still for the added delay. The drift runs take the same pairing.
+   * - slicer
+     - With the preamplified slicer, the decision instant lay beyond the
+       80 ps, then beyond the 160 ps, searched after the clock pin at
+       typical. The comparator's input pair stays on while its clock is
+       high, so a reversal of the data about 290 ps after the edge still
+       turns the decision that des8 takes.
+     - The search spans 320 ps either side, and the aperture step is half
+       the characterised swing (288 mV at typical) in place of 100 mV, so
+       the overdrive after the crossing is the lane's.
+   * - slicer
+     - At fast, the falling-edge slicer's decision lay beyond 320 ps after
+       its clock pin (the rising-edge slicer's at 311 ps).
+     - The search runs from 160 ps before to 480 ps after the clock pin,
+       which keeps each aperture step clear of the other slicer's.
+   * - drift
+     - At fast, after the sampling run had passed, a drift run (0 or
+       110 C) stopped because the strobe edges timed at code 24 differed by
+       over 2 ps.
+     - Open: the pairing of the drift runs' edges at fast is not yet
+       examined, and the fast parameter set is not yet written.
+   * - sampling
+     - With the slicer deciding about 300 ps after its clock pin, the
+       sampling run paired each pin edge with the data crossing nearest the
+       pin, found none within 0.4 UI and stopped at code 24 (typical).
+       Paired instead with the crossing nearest the slicer run's instant,
+       the slide of 24 ps either side missed the instant at code 128, which
+       lay over 22 ps after the prediction.
+     - Crossings are paired with the pin edge plus the slicer run's
+       instant, and the slide spans 56 ps either side in 8 ps steps.
+   * - drift
+     - The model bench at typical ended with a timing margin of 0.037 UI
+       against 0.2 UI, with no errors in 1.06 x 10^6 bits and a voltage
+       margin of 72.8 mV. Training left strobe code 115 and Vref code 7,
+       about 220 ps from the eye centre, with the default of 72 codes a UI
+       in use; the characterised line gives 56 codes a UI, with eye centres
+       near codes 30, 84, 140 and 196.
+     - Open. The model's own margins at those codes are 0.33 to 0.40 UI;
+       the scan's codes per UI decide the trained point.

@@ -1,0 +1,482 @@
+# ------------------------------------------------------------------------------
+# test_characterise.py     characterisation measurements on known waveforms
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from rotdq import characterise as ch
+
+UI = ch.UI
+STEP = 1e-12
+VDD = 1.2
+
+
+def square(time, edges, width, rise=20e-12, high=VDD):
+    """Pulses rising (ramp centre) at each edge and falling width later."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        up = np.clip((time - edge) / rise + 0.5, 0.0, 1.0)
+        down = np.clip((time - edge - width) / rise + 0.5, 0.0, 1.0)
+        level += up - down
+    return high * level
+
+
+def code_waves(time, runs):
+    """sc0..sc7 holding each (code, start) from its start."""
+    codes = np.zeros(time.size, dtype=int)
+    for code, start in runs:
+        codes[time >= start] = code
+    return {f"v(sc{bit})": VDD * ((codes >> bit) & 1) for bit in range(8)}
+
+
+# ---------------------------------------------------------------- stimulus
+
+def test_hrmux_inputs_put_each_bit_in_its_slot():
+    bits = [0, 0, 1, 0, 1, 1, 0, 1]
+    times, d0, d1 = ch.hrmux_inputs(bits)
+    assert d0 == [1, 1, 0]
+    assert d1 == [0, 1, 1]
+    assert times[1] == pytest.approx(ch.T_REF + 2 * UI)
+
+
+def test_level_pwl_holds_each_level_from_its_time():
+    text = ch.level_pwl([0, 1, 1, 0], [0, 1e-9, 2e-9, 3e-9], 1.2, 50e-12)
+    numbers = [float(value) for value in text.split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    assert points == [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.2), (3e-9, 1.2), (3.05e-9, 0.0)]
+
+
+def test_printed_reads_every_value_and_fails_on_a_garbled_one():
+    log = "a.b = 1.5\nother\na.b = -2e-3\n"
+    assert ch.printed(log, "a.b") == [1.5, -0.002]
+    with pytest.raises(ch.CharacteriseError):
+        ch.printed("a.b = nan?\n", "a.b")
+
+
+def test_resistances_split_the_divider_and_fail_on_missing_points():
+    log = "p.near = 0.4\np.far = 0.65\np.current = -0.01\n"
+    pull_down, line, termination = ch.resistances(log, "p", 1.2)
+    assert (pull_down[0], line[0], termination[0]) == pytest.approx((40.0, 25.0, 55.0))
+    with pytest.raises(ch.CharacteriseError):
+        ch.resistances("p.near = 0.4\np.far = 0.65\n", "p", 1.2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.resistances("p.near = 0.4\np.far = 0.65\np.current = 0.01\n", "p", 1.2)
+
+
+# ---------------------------------------------------------------- edges
+
+def edge_wave(slot, low, high, tau, delay=300e-12, settle=True):
+    time = np.arange(0, ch.slot_time(slot) + 4e-9, STEP)
+    x = np.clip((time - ch.slot_time(slot) - delay) / tau, 0.0, None)
+    shape = 1 - (1 + x) * np.exp(-x) if settle else np.clip(x / 60, 0, 1)
+    return time, low + (high - low) * shape
+
+
+def test_edge_response_normalises_a_known_edge():
+    time, wave = edge_wave(10, 0.62, 1.2, 60e-12)
+    normal, before, after = ch.edge_response(time, wave, 10, "rise")
+    assert before == pytest.approx(0.62) and after == pytest.approx(1.2, abs=1e-4)
+    expected = 1 - (1 + 1.678) * np.exp(-1.678)
+    assert ch.crossing_time(normal) == pytest.approx(300e-12 + 1.678 * 60e-12, abs=0.5e-12)
+    assert expected == pytest.approx(0.5, abs=1e-3)
+
+
+def test_edge_response_rejects_the_wrong_sense_and_an_unsettled_edge():
+    time, wave = edge_wave(10, 1.2, 0.62, 30e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_response(time, wave, 10, "rise")
+    time, wave = edge_wave(10, 0.62, 1.2, 60e-12, settle=False)
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_response(time, wave, 10, "rise")
+
+
+def test_coupled_response_must_die_away():
+    time = np.arange(0, ch.slot_time(40), STEP)
+    pulse = 0.02 * np.exp(-np.clip(time - ch.slot_time(30), 0, None) / 50e-12) * \
+        (time > ch.slot_time(30))
+    coupled = ch.coupled_response(time, 1.2 + pulse, 30)
+    assert coupled.max() == pytest.approx(0.02, rel=0.05)
+    assert coupled[0] == 0 and coupled[-1] == 0
+    slow = 0.02 * (time > ch.slot_time(30))
+    with pytest.raises(ch.CharacteriseError):
+        ch.coupled_response(time, 1.2 + slow, 30)
+
+
+def test_pattern_crossings_of_linear_edges():
+    count = 1400
+    time = ch.RESPONSE_STEP * np.arange(count)
+    ramp = np.clip((time - 200e-12) / 100e-12, 0, 1)
+    edges = {name: ramp for name in ("rise_even", "rise_odd", "fall_even", "fall_odd")}
+    crossings = ch.pattern_crossings(edges, 0.6, 1.2, 0.9)
+    assert crossings["rise"] == pytest.approx(250e-12, abs=1e-12)
+    assert crossings["fall"] == pytest.approx(250e-12, abs=1e-12)
+    # a threshold at a quarter of the swing: rising later is wrong, earlier is right
+    crossings = ch.pattern_crossings(edges, 0.6, 1.2, 0.75)
+    assert crossings["rise"] == pytest.approx(225e-12, abs=1e-12)
+    assert crossings["fall"] == pytest.approx(275e-12, abs=1e-12)
+
+
+# ---------------------------------------------------------------- strobe insertion
+
+def test_insertion_finds_the_slot_behind_a_late_pad_crossing():
+    time = np.arange(0, 12e-9, STEP)
+    even = [ch.slot_time(2 * k) for k in range(6)]
+    near_t = square(time, [e + 620e-12 for e in even], UI)
+    near_c = VDD - near_t
+    node = square(time, [e + 840e-12 for e in even], UI + 8e-12)
+    pins_rise = square(time, [e + 840e-12 + 725e-12 for e in even], UI)
+    pins_fall = square(time, [e + 848e-12 + UI + 727e-12 for e in even], UI)
+    data = {"time": time, "v(dqs_t_near)": near_t, "v(dqs_c_near)": near_c,
+            "v(strobe)": node, "v(dqs_d)": pins_rise, "v(dqs_d_b)": pins_fall}
+    result = ch.insertion(data, VDD)
+    assert result["rise"] == pytest.approx(840e-12, abs=1e-12)
+    assert result["fall"] == pytest.approx(848e-12, abs=1e-12)
+    assert result["pin_rise"] == pytest.approx(725e-12, abs=1e-12)
+    assert result["pin_fall"] == pytest.approx(727e-12, abs=1e-12)
+
+
+# ---------------------------------------------------------------- strobe stepping
+
+def true_delay(code):
+    tap, fine = divmod(code, 8)
+    return 700e-12 + 63e-12 * tap + 8e-12 * fine + 1e-12 * (tap % 3)
+
+
+RELEASE = 300e-12      # the old entry lets go this long after a code passes the latch
+
+
+def stepping_waves(delay=true_delay, drop=None, schedule=None, first_node=None, stop=None):
+    """Node, pins and pin codes of the walk as the deck would give them.
+
+    The register takes the latest code presented at each pin edge and drives
+    it 200 ps later; the line's latches pass it when out falls.  A strobe
+    edge leaves at the delay of the code it entered with, and of the old
+    code within RELEASE of the pass.  An edge that would leave before one
+    still in the line blocks it, as an entry moved downstream cuts off the
+    edges upstream of it.
+    """
+    import heapq
+
+    codes, times = schedule or ch.step_schedule()
+    period = 2 * UI
+    stop = stop or ch.STEP_START + (len(codes) + 4) * period
+    time = np.arange(0, stop, STEP)
+    first_node = ch.STEP_START + 150e-12 if first_node is None else first_node
+    nodes = first_node + period * np.arange(int((stop - first_node) / period) + 1)
+
+    events = [(node, 1, "node", None) for node in nodes]
+    heapq.heapify(events)
+    runs, pins, blocked = [(0, 0.0)], [], set()
+    register, latched, previous, passed = 0, 0, 0, -1.0
+    flying = []
+    while events:
+        when, _, kind, code = heapq.heappop(events)
+        if kind == "node":
+            entered = latched if when - passed >= RELEASE else previous
+            leaving = when + delay(entered)
+            flying = [pin for pin in flying if pin > when]
+            blocked.update(pin for pin in flying if pin >= leaving)
+            if leaving < stop - 1e-9:
+                flying.append(leaving)
+                heapq.heappush(events, (leaving, 2, "pin", None))
+        elif kind == "pin":
+            if when in blocked:
+                continue
+            pins.append(when)
+            taken = [code for code, change in zip(codes, times) if change < when]
+            if taken and taken[-1] != register:
+                register = taken[-1]
+                runs.append((register, when + 200e-12))
+                heapq.heappush(events, (when + UI, 0, "latch", register))
+        elif code != latched:
+            previous, latched, passed = latched, code, when
+    if drop is not None:
+        runs = [(code, start) for code, start in runs if code != drop]
+    data = {"time": time, "v(strobe)": square(time, nodes, UI),
+            "v(dqs_d)": square(time, pins, UI),
+            "v(dqs_d_b)": square(time, [pin + UI for pin in pins], UI)}
+    data.update(code_waves(time, runs))
+    return data
+
+
+def test_stepping_table_recovers_every_walked_delay():
+    table = ch.StrobeTable(stepping_waves(), VDD, ch.walk_codes())
+    for code in ch.walk_codes() + [0]:
+        assert table.rise[code] == pytest.approx(true_delay(code), abs=0.5e-12)
+    full = table.table()
+    # tap plus fine: fine steps measured on the last tap apply to every tap
+    assert full[100] == pytest.approx(true_delay(96) + true_delay(252) - true_delay(248), abs=1e-12)
+    assert full[255] == pytest.approx(true_delay(255), abs=0.5e-12)
+
+
+def test_stepping_table_unwraps_delays_beyond_a_cycle():
+    table = ch.StrobeTable(stepping_waves(lambda code: true_delay(code) + 1e-9), VDD,
+                           ch.walk_codes())
+    assert table.rise[240] == pytest.approx(true_delay(240) + 1e-9, abs=0.5e-12)
+    assert table.rise[0] == pytest.approx(true_delay(0) + 1e-9, abs=0.5e-12)
+
+
+def test_stepping_table_takes_code_0_from_settled_edges():
+    data = stepping_waves()
+    time = data["time"]
+    first = ch.crossing_list(time, data["v(dqs_d)"], VDD / 2, "rise")[0]
+    # the first edge out of a line that stood still leaves 12 ps late
+    late = time + 12e-12
+    data["v(dqs_d)"] = np.where(time < first + 200e-12,
+                                np.interp(time, late, data["v(dqs_d)"]), data["v(dqs_d)"])
+    table = ch.StrobeTable(data, VDD, ch.walk_codes())
+    assert table.rise[0] == pytest.approx(true_delay(0), abs=0.5e-12)
+
+
+def test_entry_flights_take_no_edge_of_the_old_entry():
+    data = stepping_waves()
+    flights, lost = ch.entry_flights(data, VDD, true_delay(0))
+    assert lost <= 1
+    for code, values in flights.items():
+        assert np.allclose(values, true_delay(code), atol=0.5e-12), code
+
+
+def test_stepping_table_without_the_entry_guard_fails(monkeypatch):
+    monkeypatch.setattr(ch, "ENTRY_GUARD", 0.0)
+    with pytest.raises(ch.CharacteriseError, match="differ by over 2 ps"):
+        ch.StrobeTable(stepping_waves(), VDD, ch.walk_codes())
+
+
+def drift_waves(scale):
+    """The drift run's strobe at a scaled line, with 1010 data crossing Vref
+    120 ps after each even slot start and 70 ps after each odd one."""
+    schedule = ([0, ch.DRIFT_CODES[0], ch.DRIFT_CODES[1]],
+                [0.0, ch.DRIFT_RELEASE, ch.DRIFT_CHANGE])
+    data = stepping_waves(lambda code: scale * true_delay(code), schedule=schedule,
+                          first_node=ch.SLIDE_START + 150e-12, stop=ch.DRIFT_STOP)
+    time = data["time"]
+    level = np.zeros_like(time)
+    for slot in range(int((ch.DRIFT_STOP - ch.T_REF) / UI) + 1):
+        crossing = ch.slot_time(slot) + (120e-12 if slot % 2 == 0 else 70e-12)
+        step = np.clip((time - crossing) / 40e-12 + 0.5, 0.0, 1.0)
+        level += step if slot % 2 == 0 else -step
+    data["v(far)"] = 0.6 + 0.6 * level
+    data["v(vref)"] = np.full(time.size, 0.9)
+    return data
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_drift_delays_follow_a_scaled_line(scale):
+    corner = {code: true_delay(code) for code in (0,) + ch.DRIFT_CODES}
+    result = ch.drift_delays(drift_waves(scale), VDD, corner)
+    for code in ch.DRIFT_CODES:
+        assert result[code] == pytest.approx(scale * true_delay(code), abs=0.5e-12)
+    assert result["data_rise"] == pytest.approx(120e-12, abs=1e-12)
+    assert result["data_fall"] == pytest.approx(70e-12, abs=1e-12)
+    assert result["input"] == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_drift_delays_fail_without_a_settled_edge_of_each_code():
+    data = drift_waves(1.0)
+    data = {name: values[data["time"] < ch.DRIFT_CHANGE + 2e-9] for name, values in data.items()}
+    corner = {code: true_delay(code) for code in (0,) + ch.DRIFT_CODES}
+    with pytest.raises(ch.CharacteriseError, match="no settled pin edge at code 232"):
+        ch.drift_delays(data, VDD, corner)
+
+
+def test_latch_entries_pass_when_out_is_low():
+    time = np.arange(0, 6e-9, STEP)
+    # out high from 1.0 to 1.5 ns and from 3.0 to 3.5 ns
+    out = square(time, [1.0e-9, 3.0e-9], UI)
+    # code 5 reaches the pins while out is high, code 9 while it is low
+    data = {"time": time, "v(dqs_d)": out}
+    data.update(code_waves(time, [(0, 0.0), (5, 1.2e-9), (9, 2.0e-9)]))
+    entries = ch.latch_entries(data, VDD)
+    assert [code for code, _ in entries] == [0, 5, 9]
+    assert entries[1][1] == pytest.approx(1.5e-9, abs=2e-12)
+    assert entries[2][1] == pytest.approx(2.0e-9, abs=6e-12)
+
+
+def test_stepping_table_fails_on_a_missing_code():
+    with pytest.raises(ch.CharacteriseError, match="no settled edge"):
+        ch.StrobeTable(stepping_waves(drop=128), VDD, ch.walk_codes())
+
+
+def test_stepping_table_fails_when_a_tap_adds_no_delay():
+    def flat(code):
+        return true_delay(code) - (65e-12 if code == 128 else 0.0)
+    with pytest.raises(ch.CharacteriseError, match="does not add delay"):
+        ch.StrobeTable(stepping_waves(flat), VDD, ch.walk_codes())
+
+
+# ---------------------------------------------------------------- slicer offset and aperture
+
+CONDITIONS = ch.Conditions(1.2, 1.2, 27.0)
+
+
+def slicer_log(**values):
+    figures = {"vref": 0.912, "offset_rise": -2.5e-3, "offset_fall": 1.5e-3,
+               "aperture_rise": 289e-12, "aperture_fall": 299e-12}
+    figures.update(values)
+    return "\n".join(f"slicer.{name} = {value}" for name, value in figures.items()
+                     if value is not None) + "\n"
+
+
+def test_slicer_deck_steps_the_data_by_the_given_overdrive(tmp_path):
+    for step in (0.288, 0.1):
+        path = ch.slicer_deck(tmp_path, "header.spice", "cells.spice", CONDITIONS, 32,
+                              197e-12, 66e-12, step)
+        line = next(line for line in path.read_text().splitlines() if line.startswith("bdata"))
+        assert f"* {step:.4f} *" in line
+    text = path.read_text()
+    assert f"let low_aperture_rise = {ch.APERTURE_RANGE[0]}" in text
+    assert f"let high_aperture_fall = {ch.APERTURE_RANGE[1]}" in text
+
+
+def test_slicer_figures_are_read_as_printed(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch, "run", lambda folder, deck: slicer_log())
+    result = ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+    assert result["offset_rise"] == pytest.approx(-2.5e-3)
+    assert result["offset_fall"] == pytest.approx(1.5e-3)
+    assert result["aperture_rise"] == pytest.approx(289e-12)
+    assert result["aperture_fall"] == pytest.approx(299e-12)
+
+
+@pytest.mark.parametrize("name", ["aperture_rise", "aperture_fall", "offset_rise"])
+@pytest.mark.parametrize("end", [0, 1])
+def test_slicer_search_at_either_end_of_its_span_fails(tmp_path, monkeypatch, name, end):
+    low, high = ch.APERTURE_RANGE if name.startswith("aperture") else ch.OFFSET_RANGE
+    step = (high - low) / 2 ** (ch.BISECTION_STEPS + 1)
+    value = low + step if end == 0 else high - step
+    monkeypatch.setattr(ch, "run", lambda folder, deck: slicer_log(**{name: value}))
+    with pytest.raises(ch.CharacteriseError, match="end of its search span"):
+        ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+
+
+@pytest.mark.parametrize("log", [slicer_log(aperture_fall=None),
+                                 slicer_log() + "slicer.offset_fall = 2e-3\n",
+                                 slicer_log().replace("0.912", "0.9x2")])
+def test_slicer_log_missing_repeated_or_garbled_fails(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(ch, "run", lambda folder, deck: log)
+    with pytest.raises(ch.CharacteriseError):
+        ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+
+
+# ---------------------------------------------------------------- decision instants
+
+def sampling_waves(aperture_rise, aperture_fall, offsets, code=24, pin_delay=900e-12):
+    """One code held.  Each cycle the data rises across Vref offsets[k] after
+    its rising node edge and falls across it offsets[k] after the falling
+    one; each slicer keeps the new value when the crossing came before its
+    decision instant."""
+    period = 2 * UI
+    nodes = 3e-9 + period * np.arange(len(offsets))
+    time = np.arange(0, nodes[-1] + 3e-9, STEP)
+    pins = nodes + pin_delay
+    data_wave = np.full(time.size, 0.6)
+    rise_q = np.zeros(time.size)
+    fall_q = np.full(time.size, VDD)
+    for node, pin, offset in zip(nodes, pins, offsets):
+        up, down = node + offset, node + UI + offset
+        data_wave = np.where(time >= up - 100e-12, 0.6 + 0.6 * (time - up + 100e-12) / 200e-12,
+                             data_wave)
+        data_wave = np.where(time >= up + 100e-12, 1.2, data_wave)
+        data_wave = np.where(time >= down - 100e-12, 1.2 - 0.6 * (time - down + 100e-12) / 200e-12,
+                             data_wave)
+        data_wave = np.where(time >= down + 100e-12, 0.6, data_wave)
+        window = (time >= pin + 100e-12) & (time < pin + period)
+        rise_q = np.where(window, VDD if offset < aperture_rise else 0.0, rise_q)
+        window = (time >= pin + UI + 100e-12) & (time < pin + UI + period)
+        fall_q = np.where(window, 0.0 if offset < aperture_fall else VDD, fall_q)
+    data = {"time": time, "v(strobe)": square(time, nodes, UI),
+            "v(dqs_d)": square(time, pins, UI), "v(dqs_d_b)": square(time, pins + UI, UI),
+            "v(far)": data_wave, "v(vref)": np.full(time.size, 0.9),
+            "v(rise_q)": rise_q, "v(fall_q)": fall_q}
+    data.update(code_waves(time, [(code, 0.0)]))
+    return data
+
+
+OFFSETS = 900e-12 + np.array([0, 4, 8, 12, 16, 20, 8, 12]) * 1e-12
+NEAR = {"rise": 10e-12, "fall": 10e-12}      # expected instants after the pin edge
+
+
+@pytest.mark.parametrize("apertures", [(905e-12, 915e-12), (915e-12, 905e-12)])
+def test_decision_instants_bracket_each_slicer_in_either_order(apertures):
+    data = sampling_waves(*apertures, OFFSETS)
+    result = ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,),
+                                  NEAR)
+    for slicer, aperture in zip(("rise", "fall"), apertures):
+        middle, width, delay = result[(slicer, 24)]
+        assert delay == pytest.approx(900e-12, abs=0.5e-12)
+        assert abs(middle + delay - aperture) <= width / 2
+        assert width == pytest.approx(4e-12, abs=0.5e-12)
+
+
+def test_decision_instants_pair_crossings_with_a_late_expected_instant():
+    late = OFFSETS + 290e-12
+    data = sampling_waves(1195e-12, 1205e-12, late)
+    result = ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0},
+                                  (24,), {"rise": 300e-12, "fall": 300e-12})
+    assert result[("rise", 24)][0] == pytest.approx(296e-12, abs=2e-12)
+    assert result[("fall", 24)][0] == pytest.approx(306e-12, abs=2e-12)
+    # expected at the pin, the crossings lie 290 ps away and say nothing
+    with pytest.raises(ch.CharacteriseError, match="no settled pin edge"):
+        ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0},
+                             (24,), {"rise": 0.0, "fall": 0.0})
+
+
+def test_decision_instants_fail_when_the_slide_misses():
+    data = sampling_waves(990e-12, 905e-12, OFFSETS)
+    with pytest.raises(ch.CharacteriseError, match="did not cross"):
+        ch.decision_instants(data, VDD, {24: 900e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,),
+                                  NEAR)
+
+
+def test_decision_instants_fail_on_a_pin_delay_off_the_stepping_run():
+    data = sampling_waves(905e-12, 905e-12, OFFSETS)
+    with pytest.raises(ch.CharacteriseError, match="stepping run"):
+        ch.decision_instants(data, VDD, {24: 860e-12}, 0.0, {"rise": 0.0, "fall": 0.0}, (24,),
+                                  NEAR)
+
+
+def test_threshold_fit_allows_one_upset_decision_and_no_more():
+    points = [(8e-12, True), (12e-12, True), (16e-12, True), (20e-12, False), (24e-12, False),
+              (28e-12, False)]
+    assert ch.threshold_fit(points) == pytest.approx((18e-12, 4e-12))
+    upset = points + [(26e-12, True)]
+    assert ch.threshold_fit(upset) == pytest.approx((18e-12, 4e-12))
+    twice = upset + [(10e-12, False)]
+    assert ch.threshold_fit(twice) is None
+    # a decision that goes both ways about the instant widens the gap over both
+    mixed = points + [(17e-12, False), (19e-12, True)]
+    assert ch.threshold_fit(mixed) == pytest.approx((18e-12, 4e-12))
+    early = points + [(17e-12, False)]
+    assert ch.threshold_fit(early) == pytest.approx((16.5e-12, 1e-12))
+    assert ch.threshold_fit([(8e-12, True), (12e-12, True)]) is None
+
+
+def test_wrap_folds_into_half_a_cycle_either_side():
+    assert ch.wrap(0.6e-9) == pytest.approx(-0.4e-9)
+    assert ch.wrap(-0.6e-9) == pytest.approx(0.4e-9)
+    assert ch.wrap(0.2e-9) == pytest.approx(0.2e-9)
+
+
+# ---------------------------------------------------------------- slide schedule
+
+@pytest.mark.parametrize("scale", [1.0, 1.4])
+def test_slide_schedule_keeps_a_50_percent_strobe_and_a_sane_data_clock(scale):
+    base = {24: 1.16e-9, 128: 1.98e-9, 232: 2.8e-9}
+    prediction = ch.Prediction(rise={c: scale * v for c, v in base.items()},
+                               fall={c: scale * v + 5e-12 for c, v in base.items()},
+                               crossing_rise=0.75e-9, crossing_fall=0.61e-9)
+    rises, edges, codes, changes = ch.slide_schedule(prediction)
+    assert np.allclose(np.diff(rises), 2 * UI)
+    times = np.array([time for time, _ in edges])
+    levels = [level for _, level in edges]
+    assert np.all(np.diff(times) >= ch.CLOCK_GAP - 1e-15)
+    assert all(a != b for a, b in zip(levels, levels[1:]))
+    assert codes == [0] + list(ch.ANCHOR_CODES)
+    # each slide cycle's falling clock edge puts the rising data crossing on
+    # the rising slicer's instant plus the offset, whole cycles apart
+    falls = times[1:][np.array(levels[1:]) == 0]
+    code = ch.ANCHOR_CODES[0]
+    lands = falls + prediction.crossing_rise - rises[:falls.size] - prediction.rise[code]
+    assert np.allclose(np.mod(lands[ch.ANCHOR_SETTLE:ch.ANCHOR_SETTLE + len(ch.SLIDE_OFFSETS)]
+                              + UI, 2 * UI) - UI, ch.SLIDE_OFFSETS, atol=1e-15)
+    # a code reaches the register only after the last slide edge of the one before
+    assert changes[2] > rises[ch.ANCHOR_SETTLE + len(ch.SLIDE_OFFSETS) - 1] + prediction.rise[code]
