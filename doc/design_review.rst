@@ -49,9 +49,10 @@ The table lists the eleven findings of the first review.
      - high
      - The model uses the absolute sampling instant of each strobe code,
        found on transistors.
-     - lane bench prints the sampling offset of each slicer from the eye
-       centre; the model comparison comes with the model
-     - open (model not built)
+     - the model bench's characterisation slides a data step across the
+       slicer clock at three codes; the lane bench prints each slicer's
+       offset from the eye centre
+     - model built; comparison with the lane open
    * - R4
      - A self-synchronising checker locks at every word slip, so rotated
        words pass every PRBS row.
@@ -59,34 +60,34 @@ The table lists the eleven findings of the first review.
      - Scan and centre first, then align on the marker 0x00FF, whose 16
        rotations differ. Benches compare rx_gear words with tx_gear words at
        one latency.
-     - lane bench (fixed-latency comparison), alignment unit tests at all 16
-       offsets; the cocotb sweep of latency and strobe phase comes with the
-       trainer
-     - lane part done
+     - lane bench (fixed-latency comparison), logic bench alignment at all
+       16 slips and four strobe phases
+     - done
    * - R5
      - Re-centring probes the only data strobe, and a one-word idle slot is
        too short for the walk out and back.
      - high
      - Idle bursts of 32 words every 1024, timed in the transmitter; the
        probe walks one code per strobe cycle inside a burst.
-     - burst timing in the gear cocotb bench; the walk comes with the trainer
-     - burst done, walk open
+     - burst timing in the gear bench; the drift case of the logic bench
+       with a core that streams without pause
+     - logic done; drift rows open
    * - R6
      - A fine span 15 ps short of the coarse stage gives a 22.5 ps seam step
        at slow.
      - high
      - The 8-step fine span lies between 0.84 and 1.14 coarse stages at every
        corner, aimed 5 % long.
-     - strobe deck (signed seam steps)
-     - block built, rows open
+     - strobe bench (signed seam steps, fine span rows)
+     - open: fine span rows fail
    * - R7
      - The pull-down calibration inherits the whole pull-up error, 10.2 to
        11.2 % against 10 %.
      - high
      - Mean of the straight and swapped trip codes, two pull-up slices, and a
        budget that carries the pull-up residue.
-     - ZQ bench with 10 seeds at each corner and temperature end
-     - open (zq_cal not built)
+     - zq bench with 10 seeds at each corner and temperature end
+     - done
    * - R8
      - A synchronous reset never reaches the later stages of the divider
        chain, so the word clocks start at an unknown phase.
@@ -108,15 +109,16 @@ The table lists the eleven findings of the first review.
      - Each counted group has its own supply source, the aggressors sit on an
        uncounted bench supply and the strobe path counts at 1/16.
      - lane bench prints the energy of each source; the run with the
-       aggressors off has not been made
-     - lane part done
+       aggressors off moves the energy by 0.00085 pJ/bit (make lane-quiet)
+     - done
    * - R11
      - Two planned faults could not be caught by the rows they aim at.
      - medium
      - The layout fault draws half of the 2u leg with the 1u leg's resistor,
        and training exits a scan with no open point.
-     - each fault run against its row
-     - open (faults not built)
+     - each fault run against its row; the logic bench's case with no open
+       point
+     - no-open-point case done; faults open
 
 2 Findings of the second review
 -------------------------------
@@ -143,9 +145,8 @@ against the design as it now stands.
      - Decode the tap first and register one-hot selects, clocked so that
        they switch while the adjacent taps agree. Step across every seam in
        both directions on transistors and count the des8 clock edges.
-     - strobe deck stepping codes while running (with the strobe rows)
-     - open; the lane holds its codes static, and the rule stands at the tap
-       mux of dly_line
+     - strobe bench row strobe_glitch_free at every corner
+     - open: row fails at slow
    * - S2
      - The core fills the pin, yet the link needs 32 idle words after every
        1024 with no ready or valid signal, and the burst was timed from a
@@ -165,8 +166,8 @@ against the design as it now stands.
      - Probe at 0.2 UI plus guards for jitter, one code and the drift between
        bursts (about 0.27 UI), with codes per UI taken from the scan at each
        corner.
-     - model bench under drift
-     - open (trainer and model not built)
+     - logic bench drift case; model bench under drift
+     - logic done (80/256 UI); drift rows open
 
 3 Findings of the review of the first lane
 ------------------------------------------
@@ -195,7 +196,7 @@ the thirteen findings of that review with their status in this release.
        shorter tail; no block taken off transistors and no tolerance eased.
      - lane bench prints lane.mos_count, lane.newton_iterations and
        lane.cpu_s
-     - STATUS_L1
+     - open: 28 to 31 CPU minutes a corner in the last full run
    * - L2
      - The slicer did not resolve 5 mV within 500 ps at slow, and its offset
        sigma was about 5.1 mV against 4 mV.
@@ -203,7 +204,7 @@ the thirteen findings of that review with their status in this release.
      - Two static preamplifiers ahead of the clocked comparator.
      - slicer bench rows slicer_resolve_positive, slicer_resolve_negative and
        slicer_offset
-     - STATUS_L2
+     - offset met (2.5 mV); resolution open at slow (189 and 197 ps)
    * - L3
      - The pad fell in 47 ps and rose in 134 ps, and the array put 390 fF on
        the pad.
@@ -218,14 +219,14 @@ the thirteen findings of that review with their status in this release.
      - high
      - As S1.
      - strobe bench row strobe_glitch_free at every corner
-     - STATUS_L4
+     - open: row fails at slow
    * - L5
      - A lone 1 in a clock-high slot was 19 to 32 ps narrow.
      - medium
      - A duty loop in ser_hrmux on copies of its select.
      - ser8 bench rows ser8_lone_one_match and ser8_lone_zero_match at every
        corner
-     - STATUS_L5
+     - done
    * - L6
      - rx_gear took the first idle word as the delimiter and delivered
        further idle words as data.
@@ -260,7 +261,7 @@ the thirteen findings of that review with their status in this release.
      - medium
      - Switches 1.33 times wider for their conductance.
      - drv_dc row driver_body_share at every corner, and `make crossed`
-     - STATUS_L10
+     - done
    * - L11
      - The strobe bench measured 39 of 255 code steps.
      - high
@@ -268,7 +269,7 @@ the thirteen findings of that review with their status in this release.
        fine codes of the shortest and longest taps.
      - strobe bench rows strobe_step, strobe_monotonic, strobe_seams and the
        fine span rows
-     - STATUS_L11
+     - bench done; rows open
    * - L12
      - Characterisation, the seam transient and training multiplied into more
        than CI's time.
@@ -276,7 +277,7 @@ the thirteen findings of that review with their status in this release.
      - Slide at three codes, one stepping transient, one scan for each
        strobe phase; every bench prints its CPU time.
      - CPU figures of every bench in the README
-     - STATUS_L12
+     - open: characterisation 1,888 CPU s at tt
    * - L13
      - `make lane` stopped with an error after the lane had run, because rows
        without a figure made signoff sim exit non-zero.
