@@ -9,9 +9,13 @@ for the three MSBs of its 6-bit code and three binary legs for the three
 LSBs, through a pseudo-encoder, with every leg split into two halves placed
 mirror-symmetric about the pad tap.
 
-This release is the first lane: every block of the data path is a
-transistor-level SPICE subcircuit, and the whole lane carries PRBS7 from the
-RTL transmit gearbox to the RTL receive gearbox in one ngspice run.
+Every block of the data path is a transistor-level SPICE subcircuit, and the
+whole lane carries PRBS7 from the RTL transmit gearbox to the RTL receive
+gearbox in one ngspice run. The lane logic (ZQ calibration, Vref and strobe
+scan, word alignment, re-centring and registers) is synthesisable
+SystemVerilog, closed in simulation around a bit-by-bit Python model of the
+lane. No layout is drawn yet: every figure below comes from the schematic or
+the model.
 
 ## 1 Block diagram
 
@@ -28,51 +32,51 @@ RTL transmit gearbox to the RTL receive gearbox in one ngspice run.
  <--------| rx_gear |<--------|    des8    |<------------------------------------------------+
  16b@125M |  (RTL)  |         | 1:8, /4    |
           +---------+         +------------+
+          rotdq_logic: trainer, scan, probe, zq_ctrl, regs  <-->  zq_cal (240 ohm to VSS)
 ```
 
 ## 2 Results
 
-The table below gives the lane's figures at the three locked corners. Every
-figure comes from the transistor schematic, since no layout is drawn yet. They
-were made by one `signoff run signoff/rotdq.toml` of the lane bench at commit
-be46021 (sparse solver). Its eye analysis stopped on a stream-alignment fault,
-so the figures after the bit comparison were taken again from that run's own
-waveforms with the corrected analysis of this release; the bit counts and
-errors are the run's own print. The driver, termination, Vref and strobe codes
-are the hand-set typical codes of section 4 at every corner. ngspice's devices
-are silent in transient, so a zero error count over the bits compared proves
-no low error rate.
+### 2.1 Lane
+
+The table below gives the transistor lane's figures at the three locked
+corners, from the lane bench of a full `signoff run` of commit e67d28a on this machine (before the slicer's hold lock and the des8 data buffers), on the schematic. The codes are the
+hand-set typical codes of section 4 at every corner. ngspice's devices are
+silent in transient, so a zero error count over the bits compared proves no
+low error rate.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
-| bits compared | 144 | 144 | 144 | at least 127 |
-| slicer-input eye height (mV) | 558 | 534 | 568 | at least 250 at slow |
-| slicer-input eye width (UI) | 0.778 | 0.665 | 0.824 | at least 0.6 at slow (stretch 0.7) |
-| swing (mV) | 562 | 536 | 574 | |
-| high and low level (V) | 1.184, 0.621 | 1.113, 0.578 | 1.250, 0.676 | |
-| rising minus falling crossing at Vref (ps) | 99 | 140 | 72 | |
-| rising-edge slicer clock from eye centre (ps) | -8.8 | -8.1 | +160.8 | |
-| falling-edge slicer clock from eye centre (ps) | +8.1 | +24.9 | +172.8 | |
-| TX eye width at the driver pad (UI) | 0.774 | 0.661 | 0.817 | |
-| energy (pJ/bit) | 5.11 | 4.26 | 6.07 | at most 13 at tt |
+| bits compared | 128 | 128 | 128 | at least 127 |
+| slicer-input eye height (mV) | 564.3 | 557.7 | 579.4 | at least 250 at slow |
+| slicer-input eye width (UI) | 0.906 | 0.847 | 0.916 | at least 0.6 at slow (stretch 0.7) |
+| swing (mV) | 568.2 | 551.2 | 576.7 |  |
+| rising minus falling crossing at Vref (ps) | 44.0 | 58.9 | 36.5 |  |
+| rising-edge slicer clock from eye centre (ps) | -197.7 | +212.0 | +37.7 |  |
+| falling-edge slicer clock from eye centre (ps) | -189.8 | +222.8 | +39.4 |  |
+| TX eye width at the driver pad (UI) | 0.902 | 0.826 | 0.907 |  |
+| energy (pJ/bit) | 5.23 | 4.32 | 6.44 | at most 13 at tt |
+| MOS instances (lane.mos_count) | 2187 | 2187 | 2187 |  |
+| Newton iterations (lane.newton_iterations) | 61101 | 58707 | 64500 |  |
+| CPU minutes (lane.cpu_s / 60) | 29.4 | 28.3 | 30.9 | aim 15 at tt |
 
 The energy at the typical corner splits into the groups below, in pJ/bit, the
 strobe path already weighted by 1/16.
 
 | Group | pJ/bit |
 |---|---|
-| termination | 3.45 |
-| strobe path (1/16) | 0.66 |
-| deserialiser | 0.32 |
-| driver and pre-drivers | 0.27 |
-| slicers | 0.20 |
-| serialiser and dividers | 0.19 |
-| Vref ladder | 0.03 |
-| total | 5.11 |
+| termination | 2.85 |
+| slicers | 1.09 |
+| strobe path (1/16) | 0.55 |
+| driver and pre-drivers | 0.28 |
+| serialiser and dividers | 0.27 |
+| Vref ladder | 0.10 |
+| deserialiser | 0.09 |
+| total | 5.23 |
 
-At the fast corner the typical strobe code samples about 165 ps late, which
-leaves about 40 ps to the eye edge; the trained codes will move it back.
+A run with both aggressors held quiet (`make lane-quiet`) moved the energy at
+the typical corner by 0.00085 pJ/bit.
 
 The eye at the slicer input at the typical corner is drawn below.
 
@@ -83,6 +87,20 @@ ngspice ladder, are drawn below.
 
 ![channel loss](doc/plots/channel_loss.png)
 
+### 2.2 Every row
+
+<!-- results: generated by rotdq/datasheet.py from one signoff run; do not edit -->
+<!-- results end -->
+
+### 2.3 CI time
+
+CI aims at 30 minutes of wall time on this 8-core machine and must pass on
+a 2-core one inside its 120-minute limit. The CI run of commit ffc3b99 took
+2,931 s of wall time. The CPU minutes of each bench are summed in the second
+table of section 2.2; only the lane bench passes about 10 CPU minutes a run,
+and `signoff/pending` lists the benches over their aim.
+
+
 ## 3 Use
 
 Two commands do all set-up on a fresh clone. Both create the Python
@@ -90,40 +108,50 @@ environment in `.venv` from `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make lane` | main job: the typical-corner transistor lane, printing bits, errors, eye, energy by supply group, and writing `doc/plots/eye_tt.png` (about an hour of one CPU) |
-| `make test` | builds the RTL, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make lane` | main job: the typical-corner lane bench, printing codes, bits, errors, eye, energy by supply group and the model comparison, writing `doc/plots/eye_tt.png` and naming the rows not met |
+| `make test` | builds and lints the RTL, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` |
+
+The targets below serve design work and are not part of CI.
+
+| Command | What it does |
+|---|---|
+| `make lane CORNER=slow` | the lane bench at another locked corner |
+| `make lane-quiet` | the same run with both aggressors held quiet, for the energy split |
+| `make crossed` | each block's shortest bench at the four crossed corners, table in doc/crossed.rst |
+| `make model-cases` | the model bench's characterisation at tt, slow and fast, copied to tests/cases/model_*.json for the logic bench |
+| `make results RUN="..."` | the row and CPU tables of section 2 from the last `signoff run` |
 
 The project needs these tools on the machine: ngspice 45 with the IHP
 SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Python 3.11 and the
 sign-off command `signoff`. `signoff` judges every locked row of the
-specification. Only a last line of `SIGNOFF PASS` is signed off; this release
-ends with `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not
-met or not built yet.
+specification and the project's own rows. Only a last line of
+`SIGNOFF PASS` is signed off; this release ends with `SIGNOFF OPEN`, because
+the rows listed in `signoff/pending` are not met or not built yet.
 
 ## 4 Lane bench
 
 The lane bench (`rotdq/lane.py`) runs once for each corner under `signoff`.
-It takes the 16-bit words that the RTL tx_gear receives (three 0x00FF marker
-words, then nine PRBS7 words) and the bytes it sends, and feeds the bytes to
-ser8 as PWL sources through kit buffers, each change 0.25 to 1.75 ns after
-the tx_clk250 edge. The 1 GHz bench clock enters through 50 ohm and a kit
-buffer. The two aggressors are bench sources with 40 ohm and 60 ps edges,
-each its own PRBS15, into pads and 60 ohm terminations on an uncounted bench
-supply. The bytes leaving des8 are sampled at each rx_clk250 rising edge and
-passed to the RTL rx_gear, which aligns on the marker. The words it delivers
-are compared with the words entering tx_gear at the latency found once from
-the marker run, and the count of bits compared is printed.
+It takes the 16-bit words that the RTL tx_gear receives (two 0x00FF marker
+words, then eight PRBS7 words) and the bytes it sends, and feeds the bytes to
+ser8 as PWL sources through kit buffers. The 1 GHz bench clock enters through
+50 ohm and a kit buffer. The two aggressors are bench sources with 40 ohm and
+60 ps edges, each its own PRBS15, into pads and 60 ohm terminations on an
+uncounted bench supply. The bytes leaving des8 are sampled at each rx_clk250
+rising edge and passed to the RTL rx_gear, which aligns on the markers. The
+valid words it delivers are compared in order with the core's data words; a
+missing, extra or idle-as-data word counts 16 errors.
 
 The codes of this release were set by hand from block runs at the typical
-corner and are used at every corner, until the trainer finds them on the
-model. They are listed below.
+corner and are used at every corner. They are listed below. The bench that
+characterises its own corner and trains the codes with the real logic on the
+model is built apart from CI and is listed in `signoff/pending`.
 
 | Code | Value | Source |
 |---|---|---|
-| driver | 33 | drv_dc deck, code nearest 40 ohm at typical |
-| termination | 33 | odt_dc deck, code nearest 60 ohm at typical |
-| Vref | 32 | vref deck, 0.898 V, the middle of the slicer-input swing at typical |
-| strobe | 42 | from a 30 ns lane run at typical that placed the strobe against the data eye centre, and the delay line's delay at codes 0 to 56 |
+| driver | 33 | drv_dc bench, code nearest 40 ohm at typical |
+| termination | 33 | odt_dc bench, code nearest 60 ohm at typical |
+| Vref | 32 | vref bench, 0.900 V at typical |
+| strobe | 42 | from a lane run at typical on the former delay line |
 
 Energy is taken from each supply group's own source over the run after
 start-up, divided by the bits that time carries. The serialiser, driver,
@@ -131,30 +159,52 @@ termination, Vref ladder, slicers and deserialiser count in full, the strobe
 path (replica muxes, strobe drivers and terminations, dqs_rx and dly_line)
 at 1/16, and the bench supplies not at all.
 
+The model bench (`rotdq/model_bench.py`, `make model`) characterises every
+block at its corner through the same cells, trains rotdq_logic on the
+bit-by-bit model (rotdq/model.py) and runs 10^6 bits under a 5 % VDDQ ramp
+and a 0 to 110 C sweep with the logic's periodic recalibration. It runs
+outside CI from design/rotdq_model.toml while its characterisation costs
+about 31 CPU minutes a corner.
+
+
 ## 5 Blocks
 
 Each block is one hand-written SPICE subcircuit with the reasons for its
 sizes beside the devices. The leaves are listed in the sign-off
-configuration; the parents are included by the lane bench.
+configuration; the parents are included by the benches that need them. The
+table lists them in signal order.
 
 | Block | File | Function |
 |---|---|---|
-| clk_div2 | cells/clk_div2.spice | divide by 2 with asynchronous clear |
+| clk_div2 | cells/clk_div2.spice | divide-by-2 with asynchronous clear |
 | ser_mux | cells/ser_mux.spice | 2:1 retiming mux of the 8:4 and 4:2 stages |
-| ser_hrmux | cells/ser_hrmux.spice | final half-rate mux, d0 flopped, d1 flopped and latched |
+| ser_hrmux | cells/ser_hrmux.spice | final half-rate mux, retimed, with a duty loop |
 | ser8 | cells/parents/ser8.spice | 8:1 serialiser with the divider chain |
-| drv_array | cells/drv_array.spice | segmented pseudo-open-drain pull-down, 40 ohm near code 33 |
-| odt_array | cells/odt_array.spice | termination to VDDQ, same legs with PMOS switches, 60 ohm near code 33 |
-| pad_esd | cells/pad_esd.spice | kit ESD diodes and pad metal, 200 fF at 0.5 VDDQ |
+| drv_array | cells/drv_array.spice | segmented pseudo-open-drain pull-down, legs of six cells each |
+| odt_array | cells/odt_array.spice | segmented termination to VDDQ, legs of four cells each |
+| zq_cal | cells/zq_cal.spice | two pull-up replica slices, one pull-down slice, 0.5 VDDQ reference, comparators with input swap |
+| pad_esd | cells/pad_esd.spice | kit ESD diodes and bump metal load |
 | channel | cells/channel.spice | coupled 3-line RLGC ladder, 2.0 dB at 1 GHz (generated by rotdq/channel.py) |
-| slicer | cells/slicer.spice | NMOS-input StrongARM with a latch |
-| vref_dac | cells/vref_dac.spice | rppd string, 8x8 transmission-gate tree, 2 pF |
+| vref_dac | cells/vref_dac.spice | 6-bit Vref from an R-2R ladder on a divider, 0.584 to 0.911 VDDQ |
+| slicer | cells/slicer.spice | two static preamplifiers, clocked comparator, SR latch |
 | dqs_rx | cells/dqs_rx.spice | differential strobe receiver to CMOS |
-| dly_line | cells/dly_line.spice | 32 coarse taps and 8 switched-load fine steps |
-| des_ff | cells/des_ff.spice | flip-flop with asynchronous clear |
-| des8 | cells/parents/des8.spice | 1:8 deserialiser with the /4 word clock |
+| dly_line | cells/dly_line.spice | strobe delay line: entered coarse chain of 32 stages, 8 fine loads |
+| des_latch, des_window, des_buffer | cells/ | capture latch, window gate and clock buffer of des8 |
+| des8 | cells/parents/des8.spice | 1:8 deserialiser on strobe-gated capture latches, /4 word clock |
 | lane_tx, lane_rx, lane | cells/parents/ | transmit chiplet, receive chiplet, whole lane |
-| tx_gear, rx_gear, prbs | rtl/ | 16:8 and 8:16 gearboxes with idle bursts, PRBS generator and checker |
+
+The logic is in rtl/, one module a file, lint-clean under Verilator.
+
+| Module | Function |
+|---|---|
+| tx_gear, rx_gear | 16:8 and 8:16 gearboxes with marker alignment and idle bursts |
+| prbs | PRBS7 and PRBS15, 16 bits wide, generator and self-synchronising checker |
+| zq_ctrl | ZQ sequencer: pull-up slice straight and swapped, then pull-down slice, time-out after 128 steps |
+| scan | 64 Vref codes against the strobe codes, coarse then fine, centre of the largest error-free rectangle |
+| probe, strobe_step | re-centring probes and a strobe code that moves one code a strobe cycle |
+| trainer | ZQ, scan, alignment, normal operation with periodic recalibration, a time-out in every phase |
+| regs | 32-bit register block |
+| rotdq_logic | the lane logic as one module |
 
 Estimated wire loads are plain SPICE R and C elements. The kit's parasitic
 elements (cparasitic, Rparasitic) cannot be used, because the sign-off
@@ -165,10 +215,47 @@ The interposer channel is the project's own model of a 3 mm redistribution
 line, made of ideal R, L, C and coupling elements, because the kit holds no
 model of an interposer. No compliance with a standard is claimed.
 
-## 6 Documents
+## 6 Registers
+
+The register block sits on a 32-bit bus clocked by core_clk. A read returns
+its data on the core_clk edge after bus_read, and a read of SCAN_DATA
+advances SCAN_INDEX by one. Writes to read-only addresses and accesses to
+unmapped addresses are ignored and read as zero. The table lists every
+register.
+
+| Address | Name | Access | Fields (bit positions) |
+|---|---|---|---|
+| 0x00 | CONTROL | read, write | start (0, write only), enable_zq (1), enable_scan (2), enable_align (3), enable_recentre (4), enable_periodic_zq (5); enables reset to 1 |
+| 0x04 | STATUS | read | phase (3:0), trained (4), rx_aligned (5), zq_busy (6), scan_busy (7), flags (19:8), slip (23:20) |
+| 0x08 | CODES | read | driver (5:0), termination (13:8), Vref (21:16), strobe (31:24) |
+| 0x0C | PRESET | read, write | Vref preset (5:0, reset 32), strobe preset (15:8, reset 128), distance preset (21:16) |
+| 0x10 | SCAN_RESULT | read | Vref centre (5:0), strobe centre (15:8), codes per UI (23:16), distance (29:24) |
+| 0x14 | SCAN_EYE | read | left (7:0), right (15:8), low (21:16), high (29:24) |
+| 0x18 | SCAN_WINDOW | read | left window (7:0), right window (15:8) |
+| 0x1C | SCAN_INDEX | read, write | index of the next scan point read (11:0) |
+| 0x20 | SCAN_DATA | read | error count of the point at SCAN_INDEX (3:0) |
+| 0x24 | SCAN_SETTINGS | read, write | Vref settle cycles (15:0, reset 64), probe fraction of 256 UI (23:16, reset 80), default codes per UI (31:24, reset 72) |
+| 0x28 | RECENTRE | read | last left errors (5:0), last right errors (13:8), passes (31:16) |
+| 0x2C | RECENTRE_MOVES | read | strobe moves made by re-centring (15:0) |
+| 0x30 | PASS_TIME | read | longest recalibration pass in core_clk cycles (23:0) |
+| 0x34 | ZQ_LIMIT | read, write | ZQ phase time-out in cycles (23:0, reset 16384) |
+| 0x38 | SCAN_LIMIT | read, write | scan phase time-out (23:0, reset 262144) |
+| 0x3C | ALIGN_LIMIT | read, write | alignment phase time-out (23:0, reset 4096) |
+| 0x40 | RECENTRE_LIMIT | read, write | re-centring time-out (23:0, reset 8192) |
+| 0x44 | ZQ_DELAY | read, write | cycles between ZQ recalibrations (15:0, reset 768) |
+
+The probe distance of 80/256 UI is 0.2 UI of margin plus guards for jitter at
+1e-12, one code and the drift between bursts, and about 0.05 UI more, because
+the idle pattern shows errors only once the eye's worst patterns have closed
+further than that.
+
+## 7 Documents
+
+The documents below hold the project's records.
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | findings of the plan's reviews, with their fixes and status |
+| doc/design_review.rst | findings of the plan's reviews and of the first lane's review, with their fixes and status, and the changes to the plan |
 | doc/failures.rst | design failures met on the way, with cause and fix |
+| doc/crossed.rst | the crossed-corner runs of each block's shortest bench (generated by `make crossed`) |
 | signoff/pending | every row, cell and fault not met or not built, with its reason |
