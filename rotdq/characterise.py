@@ -758,21 +758,8 @@ def bench_strobe(deck, rises, low, high, rise_time, fall_time):
     half a cycle later; dqs_c is its complement.  The edges are linear ramps
     of the far-end rise and fall times, between the far-end levels.
     """
-    points_t = [(0.0, low)]
-    points_c = [(0.0, high)]
-    for rise in rises:
-        fall = rise + UI
-        points_t += [(rise - rise_time / 2, low), (rise + rise_time / 2, high),
-                     (fall - fall_time / 2, high), (fall + fall_time / 2, low)]
-        points_c += [(rise - fall_time / 2, high), (rise + fall_time / 2, low),
-                     (fall - rise_time / 2, low), (fall + rise_time / 2, high)]
-    deck.section("bench strobe")
-    deck.add(f"vdqs_t       dqs_t_source 0 pwl({pwl(points_t)})",
-             f"vdqs_c       dqs_c_source 0 pwl({pwl(points_c)})",
-             f"rdqs_t       dqs_t_source dqs_t_far {STROBE_SOURCE_OHM}",
-             f"rdqs_c       dqs_c_source dqs_c_far {STROBE_SOURCE_OHM}",
-             "xpad_t_far   dqs_t_far vddq 0 pad_esd",
-             "xpad_c_far   dqs_c_far vddq 0 pad_esd")
+    bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high,
+                       rise_time, fall_time)
 
 
 def code_register(deck, codes, times, release):

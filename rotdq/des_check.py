@@ -36,13 +36,11 @@ Printed figures:
 Run as `python -m rotdq.des_check [WAVE_FILE]`; without an argument the file
 is read from $SIGNOFF_DIR.  Any missing or malformed input exits non-zero.
 """
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from rotdq import measure
+from rotdq import measure, post
 
 # ---------------------------------------------------------------- bench constants
 STREAM_BITS = 112          # bits in the bench's PWL sources
@@ -311,25 +309,7 @@ def check(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = pathlib.Path(argv[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / WAVE_FILE
-    else:
-        print("des_check: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = check(path)
-    except CheckError as error:
-        print(f"des_check: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.1f}")
-    return 0
+    return post.run("des_check", WAVE_FILE, check, CheckError, argv)
 
 
 if __name__ == "__main__":

@@ -47,13 +47,11 @@ Printed figures:
 Run as `python -m rotdq.ser_check [WAVE_FILE]`; without an argument the file
 is read from $SIGNOFF_DIR.  Any missing or malformed input exits non-zero.
 """
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from rotdq import measure
+from rotdq import measure, post
 
 # ---------------------------------------------------------------- bench constants
 WORDS      = [127, 32, 17, 162, 238, 221]           # PRBS7, then lone bits
@@ -302,25 +300,7 @@ def check(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = pathlib.Path(argv[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / WAVE_FILE
-    else:
-        print("ser_check: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = check(path)
-    except CheckError as error:
-        print(f"ser_check: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.1f}")
-    return 0
+    return post.run("ser_check", WAVE_FILE, check, CheckError, argv)
 
 
 if __name__ == "__main__":
