@@ -117,6 +117,7 @@ The targets below serve design work and are not part of CI.
 |---|---|
 | `make lane CORNER=slow` | the lane bench at another locked corner |
 | `make lane-quiet` | the same run with both aggressors held quiet, for the energy split |
+| `make model CORNER=tt` | the model bench at one corner (characterisation, training on the model, 10^6 bits under drift), outside CI |
 | `make crossed` | each block's shortest bench at the four crossed corners, table in doc/crossed.rst |
 | `make model-cases` | the model bench's characterisation at tt, slow and fast, copied to tests/cases/model_*.json for the logic bench |
 | `make results RUN="..."` | the row and CPU tables of section 2 from the last `signoff run` |
