@@ -40,26 +40,30 @@ the model.
 ### 2.1 Lane
 
 The table below gives the transistor lane's figures at the three locked
-corners, from the lane bench of a full `signoff run` of commit e67d28a on this machine (before the slicer's hold lock and the des8 data buffers), on the schematic. The codes are the
-hand-set typical codes of section 4 at every corner. ngspice's devices are
+corners, from the lane bench of the CI run (`.ci/run` on a clean clone) of
+commit bc3e050, on the schematic. The codes are the hand-set typical codes of section 4 at every corner. At the slow corner
+strobe code 42 puts the slicer clock on the data crossing, and since the
+slicer holds the decision it takes at its clock edge, rx_gear never aligns
+there: the codes must come from training at the corner, which the lane bench
+does not do yet (`signoff/pending`). ngspice's devices are
 silent in transient, so a zero error count over the bits compared proves no
 low error rate.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| PRBS7 errors | 0 | 0 | 0 | 0 |
+| PRBS7 errors | 0 | 128 | 0 | 0 |
 | bits compared | 128 | 128 | 128 | at least 127 |
 | slicer-input eye height (mV) | 564.3 | 557.7 | 579.4 | at least 250 at slow |
 | slicer-input eye width (UI) | 0.906 | 0.847 | 0.916 | at least 0.6 at slow (stretch 0.7) |
-| swing (mV) | 568.2 | 551.2 | 576.7 |  |
+| swing (mV) | 568.2 | 551.3 | 576.7 |  |
 | rising minus falling crossing at Vref (ps) | 44.0 | 58.9 | 36.5 |  |
-| rising-edge slicer clock from eye centre (ps) | -197.7 | +212.0 | +37.7 |  |
-| falling-edge slicer clock from eye centre (ps) | -189.8 | +222.8 | +39.4 |  |
+| rising-edge slicer clock from eye centre (ps) | -196.9 | +212.9 | +38.2 |  |
+| falling-edge slicer clock from eye centre (ps) | -188.9 | +223.9 | +40.0 |  |
 | TX eye width at the driver pad (UI) | 0.902 | 0.826 | 0.907 |  |
-| energy (pJ/bit) | 5.23 | 4.32 | 6.44 | at most 13 at tt |
-| MOS instances (lane.mos_count) | 2187 | 2187 | 2187 |  |
-| Newton iterations (lane.newton_iterations) | 61101 | 58707 | 64500 |  |
-| CPU minutes (lane.cpu_s / 60) | 29.4 | 28.3 | 30.9 | aim 15 at tt |
+| energy (pJ/bit) | 5.37 | 4.43 | 6.60 | at most 13 at tt |
+| MOS instances (lane.mos_count) | 2225 | 2225 | 2225 |  |
+| Newton iterations (lane.newton_iterations) | 62375 | 58716 | 64334 |  |
+| CPU minutes (lane.cpu_s / 60) | 31.0 | 29.2 | 31.8 | aim 15 at tt |
 
 The energy at the typical corner splits into the groups below, in pJ/bit, the
 strobe path already weighted by 1/16.
@@ -67,13 +71,13 @@ strobe path already weighted by 1/16.
 | Group | pJ/bit |
 |---|---|
 | termination | 2.85 |
-| slicers | 1.09 |
+| slicers | 1.22 |
 | strobe path (1/16) | 0.55 |
 | driver and pre-drivers | 0.28 |
 | serialiser and dividers | 0.27 |
 | Vref ladder | 0.10 |
-| deserialiser | 0.09 |
-| total | 5.23 |
+| deserialiser | 0.10 |
+| total | 5.37 |
 
 A run with both aggressors held quiet (`make lane-quiet`) moved the energy at
 the typical corner by 0.00085 pJ/bit.
