@@ -787,3 +787,31 @@ characterisation runs that feed it, at the typical corner.
        near codes 30, 84, 140 and 196.
      - Open. The model's own margins at those codes are 0.33 to 0.40 UI;
        the scan's codes per UI decide the trained point.
+
+5 Crossed corners
+-----------------
+
+`make crossed` ran each block's shortest bench once at the four crossed
+corners that the specification's ranges allow: ss at 1.14 V and 0 C, ff at
+1.14 V and 110 C, ss with bcs passives at 1.14 V and 110 C, and ff with wcs
+passives at 1.26 V and 0 C. doc/crossed.rst lists every run and its rows. The
+failures below were met there, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Cause
+     - Fix
+   * - des8
+     - At ss, 1.14 V and 0 C two bits of q0 read 1 for 0: window_m2 opened
+       five latches and its enable pair was never fully on, so a retiming
+       latch writing 0 stopped near its trip point and its keeper restored
+       the old 1.
+     - The retiming latches open on their own ungated window; the row
+       des8_errors_cold runs the des8 bench at the slow corner at 0 C in CI.
+   * - slicer
+     - +5 and -5 mV resolve in 184 and 193 ps at ss and 0 C and in 188 and
+       194 ps at ss with bcs passives, against 150 ps, as at the slow corner.
+     - Open, as the slow corner's resolution rows (signoff/pending).
