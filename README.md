@@ -41,13 +41,13 @@ the model.
 
 The table below gives the transistor lane's figures at the three locked
 corners, from the lane bench of the CI run (`.ci/run` on a clean clone) of
-commit bc3e050, on the schematic. The codes are the hand-set typical codes of section 4 at every corner. At the slow corner
-strobe code 42 puts the slicer clock on the data crossing, and since the
-slicer holds the decision it takes at its clock edge, rx_gear never aligns
-there: the codes must come from training at the corner, which the lane bench
-does not do yet (`signoff/pending`). ngspice's devices are
-silent in transient, so a zero error count over the bits compared proves no
-low error rate.
+commit bc3e050, on the schematic. The codes are the hand-set typical codes
+of section 4 at every corner. At the slow corner strobe code 42 puts the
+slicer clock on the data crossing, and since the slicer holds the decision it
+takes at its clock edge, rx_gear never aligns there: the codes must come from
+training at the corner, which the lane bench does not do yet
+(`signoff/pending`). ngspice's devices are silent in transient, so a zero
+error count over the bits compared proves no low error rate.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
