@@ -794,8 +794,10 @@ characterisation runs that feed it, at the typical corner.
 `make crossed` ran each block's shortest bench once at the four crossed
 corners that the specification's ranges allow: ss at 1.14 V and 0 C, ff at
 1.14 V and 110 C, ss with bcs passives at 1.14 V and 110 C, and ff with wcs
-passives at 1.26 V and 0 C. doc/crossed.rst lists every run and its rows. The
-failures below were met there, on the schematic.
+passives at 1.26 V and 0 C. doc/crossed.rst lists every run and its rows:
+the slicer, des8 and strobe benches ran at commit e98b875, the others at
+commit 7f43c57, whose blocks are the same. The failures below were met
+there, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -815,3 +817,12 @@ failures below were met there, on the schematic.
      - +5 and -5 mV resolve in 184 and 193 ps at ss and 0 C and in 188 and
        194 ps at ss with bcs passives, against 150 ps, as at the slow corner.
      - Open, as the slow corner's resolution rows (signoff/pending).
+   * - dly_line
+     - At ss, 1.14 V and 0 C the strobe bench stopped at 28.2 ns: an edge of
+       out was lost or added while the code stepped. At ss with bcs passives
+       the bench counted 2 glitches, with steps of 92 ps and fine spans of
+       0.62 to 1.66 stages, as at slow. At ff with wcs passives the largest
+       step is 26.6 ps, against 14.7 ps at ff with 1.14 V and 110 C.
+     - Open: the old entry's late release, as at the slow corner
+       (signoff/pending). The crossing against passives shows that the fine
+       span follows the MOS capacitors and the coarse stage does not.
