@@ -824,5 +824,5 @@ there, on the schematic.
        0.62 to 1.66 stages, as at slow. At ff with wcs passives the largest
        step is 26.6 ps, against 14.7 ps at ff with 1.14 V and 110 C.
      - Open: the old entry's late release, as at the slow corner
-       (signoff/pending). The crossing against passives shows that the fine
-       span follows the MOS capacitors and the coarse stage does not.
+       (signoff/pending). The fine span is 1.51 stages at ff with wcs
+       passives against 1.19 at ff with 1.14 V and 110 C.
