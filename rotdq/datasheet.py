@@ -97,9 +97,10 @@ def bench_cpu(run_folder):
 def tables(rows, cpu, run):
     """Markdown of the row table and the CPU table."""
     lines = [
-        f"The table below gives every row at each locked corner as printed by {run}:",
-        "a range where samples or temperatures give several values, and the view",
-        "each row was measured on.",
+        f"The table below gives every row at each locked corner as printed by {run}.",
+        "A range stands where samples or temperatures give several values. The view",
+        "is the netlist each row was measured on; configured marks a command bench",
+        "that simulates no netlist: the RTL benches, logic and gear.",
         "",
         "| Row | tt | slow | fast | Unit | View |",
         "|---|---|---|---|---|---|",
