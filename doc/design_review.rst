@@ -109,7 +109,8 @@ The table lists the eleven findings of the first review.
      - Each counted group has its own supply source, the aggressors sit on an
        uncounted bench supply and the strobe path counts at 1/16.
      - lane bench prints the energy of each source; the run with the
-       aggressors off moves the energy by 0.00085 pJ/bit (make lane-quiet)
+       aggressors off moved the energy by 0.00085 pJ/bit (lane at tt,
+       commit c7df2a1, schematic)
      - done
    * - R11
      - Two planned faults could not be caught by the rows they aim at.
@@ -175,6 +176,8 @@ against the design as it now stands.
 The first lane was reviewed by reading its netlists, benches, logic and
 measurement code and its waveforms, and by running its decks. The table lists
 the thirteen findings of that review with their status in this release.
+Figures in the fix and status columns come from the CI run of commit 89dac0b,
+on the schematic, unless the cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +199,8 @@ the thirteen findings of that review with their status in this release.
        shorter tail; no block taken off transistors and no tolerance eased.
      - lane bench prints lane.mos_count, lane.newton_iterations and
        lane.cpu_s
-     - open: 28 to 31 CPU minutes a corner in the last full run
+     - open: 28 to 31 CPU minutes a corner (CI run of 89dac0b,
+       schematic)
    * - L2
      - The slicer did not resolve 5 mV within 500 ps at slow, and its offset
        sigma was about 5.1 mV against 4 mV.
@@ -204,7 +208,8 @@ the thirteen findings of that review with their status in this release.
      - Two static preamplifiers ahead of the clocked comparator.
      - slicer bench rows slicer_resolve_positive, slicer_resolve_negative and
        slicer_offset
-     - offset met (2.5 mV); resolution open at slow (189 and 197 ps)
+     - offset met (2.5 mV); resolution open at slow (189 and 197 ps, CI
+       run of 89dac0b, schematic)
    * - L3
      - The pad fell in 47 ps and rose in 134 ps, and the array put 390 fF on
        the pad.
@@ -277,7 +282,8 @@ the thirteen findings of that review with their status in this release.
      - Slide at three codes, one stepping transient, one scan for each
        strobe phase; every bench prints its CPU time.
      - CPU figures of every bench in the README
-     - open: characterisation 1,888 CPU s at tt
+     - open: characterisation 1,888 CPU s at tt (model bench, commit
+       14e7aaa, schematic blocks)
    * - L13
      - `make lane` stopped with an error after the lane had run, because rows
        without a figure made signoff sim exit non-zero.
@@ -290,7 +296,8 @@ the thirteen findings of that review with their status in this release.
 4 Changes to the plan
 ---------------------
 
-The blocks below depart from the plan. No review of these changes has been
+The blocks below depart from the plan; their figures come from the CI run
+of commit 89dac0b, on the schematic. No review of these changes has been
 held; each is checked only by the bench named beside it.
 
 .. list-table::

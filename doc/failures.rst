@@ -10,7 +10,9 @@ rotdq design failures
 
 Each failure below was met in a block deck or the lane run, on the schematic
 at the typical corner unless the entry names another. The entry gives the
-cause and the fix.
+cause and the fix. Its figures come from the run of the bench it names at the
+commit that added the entry. The figures of this section are schematic
+figures; none comes from the model or from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +375,8 @@ cause and the fix.
 2 Benches and measurements
 --------------------------
 
-The failures below were in benches, not in circuits.
+The failures below were in benches, not in circuits. Their figures come from
+the bench run at the commit that added the entry, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -788,7 +791,7 @@ characterisation runs that feed it, at the typical corner.
      - Open. The model's own margins at those codes are 0.33 to 0.40 UI;
        the scan's codes per UI decide the trained point.
 
-5 Crossed corners
+6 Crossed corners
 -----------------
 
 `make crossed` ran each block's shortest bench once at the four crossed

@@ -79,8 +79,9 @@ strobe path already weighted by 1/16.
 | deserialiser | 0.10 |
 | total | 5.37 |
 
-A run with both aggressors held quiet (`make lane-quiet`) moved the energy at
-the typical corner by 0.00085 pJ/bit.
+A lane run at the typical corner with both aggressors held quiet
+(`make lane-quiet` at commit c7df2a1, schematic) moved the energy by
+0.00085 pJ/bit against the same run with them switching.
 
 The eye at the slicer input at the typical corner is drawn below.
 
@@ -276,7 +277,8 @@ block at its corner through the same cells, trains rotdq_logic on the
 bit-by-bit model (rotdq/model.py) and runs 10^6 bits under a 5 % VDDQ ramp
 and a 0 to 110 C sweep with the logic's periodic recalibration. It runs
 outside CI from design/rotdq_model.toml while its characterisation costs
-about 31 CPU minutes a corner.
+about 31 CPU minutes a corner (1,888 CPU s in the model bench run at the
+typical corner at commit 14e7aaa, on the schematic blocks).
 
 
 ## 5 Blocks
