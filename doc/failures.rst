@@ -32,7 +32,105 @@ cause and the fix.
        load), against about 30 and 85 ps in the eye budget. The array adds
        about 390 fF at the pad, mostly rppd body capacitance of the 0.15 mS
        half-LSB cells at the kit's least rppd width.
-     - Open. The eye is measured on the lane with these edges.
+     - Each leg is now six cells of its own weight (below), 66 in all
+       against 226. The off array adds 197 fF at the pad, and the pad
+       falls in 40 ps and rises in 118 ps at code 34 (drv_edge).
+   * - drv_array, odt_array
+     - A PD slice of 1/6 and a PU slice of 1/4 of the arrays held no whole
+       cells, because the LSB leg was one 0.15 mS (0.1 mS) cell a half.
+     - Every leg is six (four) identical cells of its own weight x 0.05 mS,
+       from 20 kohm (b0) to 400 ohm (base), three (two) a half. Each zq_cal
+       slice holds one cell of every leg, so it is exactly 1/6 (1/4) at
+       every code.
+   * - drv_array
+     - At ss with bcs resistors, 1.14 V and 110 C the rppd body carried
+       68.3 % of a leg's drop at code 63 and 0.5 VDDQ, against 70 %.
+     - Switches 1.33 times wider for their conductance: 74.0 % at that
+       corner, 78.4 % at slow.
+   * - odt_array
+     - The termination put 360 fF on the pad at code 33.
+     - The same per-leg cells as drv_array: 130 fF.
+   * - zq_cal
+     - The comparator inputs dipped 150 mV as the tail fell. The
+       transmission gates and source networks then set an offset of about
+       7 mV that the swap did not cancel (both trips of one sample on the
+       same side).
+     - 250 fF cap_cmim on each comparator input.
+   * - zq_cal
+     - With the input caps, about 2 mV of the offset still did not cancel,
+       from kickback that reached vref and the nodes through the gates.
+     - The input gates are open while cmp_clk is high, so the comparator
+       decides on its caps. The residue is now within 0.4 mV of the vref
+       divider's own error.
+   * - zq_cal
+     - 0.5 um precharge devices left the last decision on the integrating
+       nodes, so 1 mV inputs repeated it.
+     - Precharge devices of 2 um.
+
+   * - dly_line
+     - The 32-stage chain switched at 1 GHz whatever the tap, and a code change
+       while the strobe ran could pass a far tap of the binary mux tree.
+     - The strobe enters the chain at the selected stage and runs down to a
+       fixed output; the tap code is Gray-coded, latched on out and decoded
+       make-before-break.
+   * - dly_line
+     - A Gray-ordered transmission-gate tree behind a full chain took about
+       300 ps from tap to mux at typical, too long to switch the select while
+       the old and new tap agree at slow, and the fine stage and output behind
+       it left the code source almost no time.
+     - Replaced by the entered chain, whose entry may move at any phase of the
+       strobe.
+   * - dly_line
+     - In the tree design, the inner node of a stop NAND between two off
+       transistors had no DC path, and the operating point failed for some
+       codes.
+     - A small PMOS held that node until the tree design was dropped.
+   * - dly_line
+     - With the entry merged into an AOI, the strobe on the group line changed
+       the pull-up of every stage of the selected group, and the duty-cycle
+       error grew from 64 to 176 ps over 15 taps.
+     - Each stage has its own entry NAND, which holds 1 unless the stage is
+       entered.
+   * - dly_line
+     - Stages whose position line was selected but not their group pulled up
+       through the two-device entry branch, so each group boundary added about
+       6 ps and the seam there reached 37 to 40 ps at slow.
+     - Same fix as above: the entry NAND output is the same in every stage
+       that is not entered.
+   * - dly_line
+     - A stage of an inverter and a NAND2 was balanced at typical but lost
+       1.2 ps of high time a stage at slow (45 ps at tap 31).
+     - The first half has a series NMOS held on, so both halves pull down
+       through two NMOS and up through one PMOS.
+   * - dly_line
+     - Tap 0 was entered about 20 ps late on rising edges, because stage 0
+       also drove the output split.
+     - A tail inverter gives stage 0 the load of every other stage.
+   * - dly_line
+     - The fine span of MOS-gate loads moves about 7 % each way against the
+       coarse stage between the typical and the slow or fast corner (1.32,
+       1.41 and 1.53 times the stage in one sizing).
+     - The span is aimed at about 1.02 stages at typical, which keeps the
+       seam step under 20 ps at slow and the line monotonic at fast.
+   * - dly_line
+     - The release devices of the entry select (0.15 um, long channel) kept
+       the old entry on for over 600 ps at typical, so edges long after a
+       code change still left through the later of the two taps, and the
+       first strobe bench run read a fine span of 2.3 stages and seam steps
+       of -57 to +39 ps from those edges.
+     - Release devices of 0.3 um at the shortest length. Open: at slow the
+       old entry still holds for about one strobe period after a seam step
+       down, so the bench, which holds each code for one period, still reads
+       edges that leave through the old tap (seam steps of -92 to +37 ps).
+       The edges that reach the line late in a period of the upward sweep
+       give seam steps of 5 to 10 ps and spans of 1.03 to 1.08 stages at
+       slow. The release needs to end within about two stages.
+   * - dly_line
+     - The weak cross-coupled pair that aligns out and outb makes Newton fail
+       at the operating point for some codes; source stepping or the
+       transient operating point then finds it. The previous line needed gmin
+       stepping for the same reason.
+     - Open.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
@@ -53,8 +151,46 @@ cause and the fix.
      - 5 mV is resolved in 227 ps at typical and not within 500 ps at slow,
        against 150 ps at slow. Offset sigma is about 5.1 mV against 4 mV,
        set mostly by the cross-coupled NMOS.
-     - Open. A preamplifier or another latch is needed; the lane's overdrive
-       is far above 5 mV.
+     - Replaced by a preamplified comparator, as the rows below describe.
+   * - slicer
+     - On the slicer bench, with the lane's data input (60 ohm line, 60 ohm
+       termination and the pad's ESD load) and Vref on its 2 pF hold
+       capacitor, the kickback of the first design gave an offset of
+       -7.9 mV at typical and -5.4 mV at slow, so -5 mV decided as a 1.
+     - Two static preamplifier stages keep clocked charge off both inputs
+       (kickback 0.22 mV on inp and 0.05 mV on inn at typical), and the
+       25 ohm Vref resistor is gone.
+   * - slicer
+     - At slow, the NMOS and PMOS thresholds add up to within about 0.1 V
+       of the 1.14 V supply, so a cross-coupled CMOS pair near mid-rail has
+       almost no gain. With 5 mV in, the outputs of a resized StrongARM and
+       of a double-tail latch hung near 0.55 V for 200 ps or more.
+     - The preamplifier gives a gain of 5 to 8, and the comparator's input
+       pair discharges its outputs directly while a PMOS pair restores the
+       loser. 5 mV resolves in 131 and 136 ps at typical and in 96 and
+       101 ps at fast (+5 and -5 mV).
+   * - slicer
+     - At slow, q and qb reach full logic levels 181 ps after the clock
+       edge at +5 mV and 190 ps after it at -5 mV on the slicer bench,
+       against 150 ps.
+     - Open after these attempts at slow on the slicer bench, figures for
+       +5 and -5 mV. A StrongARM with 0.13 um cross-coupled NMOS, a 16 um
+       tail and output drivers taken straight from its outputs gave 337
+       and 293 ps. One preamplifier stage before a StrongARM gave 322 and
+       309 ps. One stage before the present comparator gave 234 and
+       234 ps. Two stages, the present design, give 181 and 190 ps. A
+       6 um second stage, with 2.8 GHz of preamplifier bandwidth at typical
+       against 1.7 GHz, gave 205 and 201 ps. Either way the decision is complete
+       long before des8 takes it half a strobe period later.
+   * - slicer
+     - The first stage's common source follows the data, so each slicer
+       returns about 1 % of every data step to Vref through its inn gate,
+       and the hold capacitor keeps it for about 30 ns. Full-swing data
+       moved Vref by 7.9 mV peak to peak at typical in a 20-bit run (7.3 mV
+       with the first design).
+     - The Vref ladder now holds a 5 pF plate from 1.3 kohm (vref_dac row
+       below). The slicer is unchanged. A local filter at inn is no cure,
+       because the charge then lands on a smaller capacitance at the gate.
    * - ser8
      - The kit clock buffer of the bench shortens the clock's high phase by
        10 to 16 ps, and a single 1 in a clock-high slot is 19 to 32 ps
@@ -82,6 +218,31 @@ cause and the fix.
        2.41 mV (0.39 LSB), because each driver's on-resistance adds to its
        leg.
      - Drivers of 4u and 8u (5.35 mV at typical, 4.92 mV at slow).
+   * - vref_dac
+     - With the preamplified slicers as its load, the vref bench failed at
+       every corner. At the decisions of the full-scale window's last 10 ns,
+       Vref lay 4.2, 4.1 and 5.5 mV from its DC level at typical, slow and
+       fast, against half a step of 3.1, 3.0 and 3.3 mV. At code 63 the
+       1100 data pattern alone moved the 2 pF plate by 7.6 mV peak to peak
+       at typical (5.5 mV at slow), the strobes alone by 0.3 mV (0.2 mV).
+       The 4 kohm source (10.5 ns at slow) also left full-scale steps and
+       the overshoot of the midscale carry unsettled under that ripple.
+     - An 8 kohm unit (w=1u l=30u), drivers of 12u and 24u and a 5 pF
+       plate: 1.3 kohm out. The largest deviation at the final decisions is
+       1.9, 1.9 and 2.4 mV, full scale settles in 38, 45 and 34 ns and one
+       code in 6.6, 8.6 and 6.6 ns. The ladder draws 173 uA at code 32 at
+       typical, against 57 uA.
+   * - vref_dac
+     - A 2 kohm rppd and 250 fF at each slicer's inn, with the 4 kohm
+       ladder and code 63 at typical, cut the ripple on the Vref line to
+       4.4 mV peak to peak but put 34 mV on the inn gates, where the slicer
+       decides.
+     - Not used. Capacitance at the gate, which only the plate can give,
+       divides the charge that the input pair returns.
+   * - vref_dac
+     - A 12 kohm unit with a 4 pF plate, and an 8 kohm unit with 4 pF, left
+       0.3 mV between the deviation and half a step at fast.
+     - The 5 pF plate above, which leaves 0.9 mV there.
 
 2 Benches and measurements
 --------------------------
@@ -99,6 +260,43 @@ The failures below were in benches, not in circuits.
      - Loop vectors made after the first operating point were lost when the
        plot changed.
      - The vectors are made before any analysis.
+   * - drv_dc, odt_dc
+     - 64 separate operating points took about 180 iterations each, 21 CPU
+       seconds a run.
+     - One DC sweep of a code voltage decoded by B sources, 2 CPU seconds.
+   * - zq
+     - A comparator search with a 4 ns step let the shared vref (2.5 kohm,
+       1 pF) carry each decision's kickback into the next, and the swapped
+       trip moved by 3.5 to 4.7 mV.
+     - The search runs at zq_ctrl's own 32 ns step.
+   * - zq
+     - At steps of up to 1 ns, ngspice's default truncation tolerance gave
+       wrong decisions at 3 mV and moved the trips by up to 2 mV.
+     - trtol 2 and reltol 2e-3 while searching, within 0.2 mV of trtol 1.
+   * - zq
+     - At slow, 110 C, sample 8, a near-metastable decision stopped the
+       search transient on a time step too small at trtol 2.
+     - The search runs again at tighter settings (gear with trtol 1, then
+       reltol 1e-4) when its transient stops, and the bench prints the
+       attempts it took. Gear as the first setting stopped in three of 66
+       runs.
+   * - zq
+     - A DC sweep begun while the search transient was halted by a stop
+       took its first points from the transient (PU slice 1 at code 0 gave
+       -0.35 mA against 1.52 mA).
+     - Each halted transient is run to its end.
+   * - zq
+     - With pad_esd on zq, a DC sweep after a transient found 10 to 25 uA
+       more at zq than a fresh sweep.
+     - The characterisation deck loads zq with the pad's 200 fF.
+   * - zq
+     - The stop breakpoints print 'simulation interrupted', which the log
+       check took for a failed run.
+     - The check passes those two exact lines only.
+   * - zq
+     - Run from another folder, the RTL run's simulator found no rotdq,
+       because cocotb hands the caller's module path to the simulator.
+     - The project root goes on the module path first.
    * - drv_dc
      - A '>' in a control line redirects output, so the monotonic flag was
        wrong.
@@ -106,6 +304,22 @@ The failures below were in benches, not in circuits.
    * - slicer
      - ngspice's compose read "0.05 -0.05" as a subtraction.
      - Negative values are written in parentheses.
+   * - slicer
+     - Both slicers return about 2 % of each data step to Vref, so a -5 mV
+       decision after +50 mV saw -4.0 mV at the pins.
+     - The schedule runs twice, and the second pass corrects the line for
+       the error measured at the pins in the first. Every decision then
+       sees its overdrive within 0.05 mV.
+   * - slicer
+     - Vectors made inside the offset bisection were lost at its next
+       transient.
+     - They are made before the first analysis.
+   * - slicer
+     - With the first design a wrong decision before each 50 mV step left
+       no toggling 50 mV decision, and the measurement stopped without a
+       figure.
+     - The 50 mV figures are left out with a note in that case; the 5 mV
+       figures still stop the run.
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
@@ -129,6 +343,13 @@ The failures below were in benches, not in circuits.
      - A one-code step 10 ns after the start fell inside the 10 mV dip of the
        slicers' first decisions and read 0.6 ns of settling.
      - The one-code transient waits 30 ns before its first step.
+   * - vref
+     - With a candidate ladder of 12 kohm units, 8u and 16u drivers and a
+       4 pF plate, the one-code transient at fast stopped at 49.4 ns on a
+       time step too small at node c0, and the measurement found no final
+       span.
+     - The ladder as built runs at every corner. A recurrence stops the post
+       on the missing span, so it fails the run.
    * - lane
      - The first three-corner run stopped at the bench's 30 minute limit. The
        lane takes about 40 CPU seconds a simulated nanosecond (about 20 a
@@ -150,6 +371,40 @@ The failures below were in benches, not in circuits.
        operating point.
      - The lane deck uses KLU; its operating point was checked at slow and
        fast.
+   * - lane
+     - The word comparison matched each valid word with the sent line word
+       at one latency, so an idle word delivered as data matched the sent
+       idle word. A stream with one such word read 0 errors in 160 bits.
+     - The valid words are compared, in order, with the core's data words.
+       A missing, extra or control word costs 16 errors, and the bit count
+       is the full data count (16 errors in 144 bits on that stream).
+   * - lane
+     - The eye width was one UI less the spread of the crossings, so a bit
+       that never reached Vref made no crossing. A PRBS7 case with a lone 1
+       stopping at 0.80 V under a 0.91 V Vref read 0.934 UI.
+     - The width is the widest span of phases at which every sent 1 lies
+       above Vref and every sent 0 below it (0 UI on that case).
+   * - lane
+     - The slicer clock offsets from the eye centre were folded into half a
+       UI and averaged, so instants split across the eye edge (240 to 249 ps
+       either side) averaged to 0 ps, the eye centre itself.
+     - A circular mean (250 ps on that case).
+   * - lane
+     - The aggressor sources started their edges off the bench clock's
+       corners, and ngspice cuts its step after every PWL corner. The first
+       20 ns at tt took 11,117 transient iterations, against 9,834 with both
+       aggressors quiet.
+     - The clock, reset, word and aggressor sources share one 60 ps ramp and
+       start their edges on clock edges only (10,039 iterations).
+   * - lane
+     - With the preamplified slicer and the des_ff deserialiser, the lane at
+       tt lost 3 of 128 bits, each a 1 taken by the rising-edge slicer, with
+       an open slicer-input eye (571 mV, 0.885 UI). The comparator does not
+       hold its decision while its clock is high: when the next bit reverses
+       the preamplifier output 250 ps after the edge, on and op swap before
+       the clock falls and d_rise changes 500 to 550 ps after the edge, just
+       before des8 takes it about 630 ps after the edge.
+     - Open. The slicer must hold its first decision until its clock falls.
    * - channel
      - A driven port's voltage holds the incident and the reflected wave.
      - One is subtracted to get S11.

@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_lane.py     lane bench helpers: stimulus, sampling, alignment, launch
+# test_lane.py     lane bench helpers: stimulus, deck, cost, words, eye
 # ------------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
-from rotdq import lane
+from rotdq import lane, rtl_words
 
 VDD = 1.2
 BYTE = lane.BYTE_PERIOD
@@ -165,3 +169,348 @@ def test_environment_with_garbled_supply_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDDQ", "1.2")
     with pytest.raises(lane.LaneError, match="garbled"):
         lane.environment()
+
+
+# ---------------------------------------------------------------- codes
+
+def test_codes_are_the_hand_set_ones_until_training():
+    codes = lane.lane_codes(None, "", "", "tt", VDD, VDD)
+    assert (codes.driver, codes.termination, codes.vref, codes.strobe) == (33, 33, 32, 42)
+    assert lane.check_codes(codes) is codes
+
+
+@pytest.mark.parametrize("field, value", [
+    ("driver", 64), ("termination", -1), ("vref", 1.5), ("strobe", 256), ("strobe", True),
+])
+def test_codes_out_of_range_fail(field, value):
+    values = {"driver": 33, "termination": 33, "vref": 32, "strobe": 42, field: value}
+    with pytest.raises(lane.LaneError, match=field):
+        lane.check_codes(lane.HandSetCodes(**values))
+
+
+def test_codes_without_a_field_fail():
+    class Partial:
+        driver, termination, vref = 1, 2, 3
+    with pytest.raises(lane.LaneError, match="strobe"):
+        lane.check_codes(Partial())
+
+
+# ---------------------------------------------------------------- deck
+
+def deck_text(tmp_path, aggressors=True):
+    codes = lane.HandSetCodes(driver=0b100001, termination=2, vref=63, strobe=0b10000001)
+    deck = lane.write_deck(tmp_path, "tt", "header.spice", "cells.spice", codes,
+                           [0x00, 0xFF, 0x0F], [4e-9, 8e-9, 12e-9], 20e-9, VDD, VDD,
+                           aggressors)
+    return deck.read_text()
+
+
+def test_deck_codes_and_accounting(tmp_path):
+    text = deck_text(tmp_path)
+    for name, level in [("vzc0", VDD), ("vzc1", 0), ("vzc5", VDD), ("vtc1", VDD),
+                        ("vtc0", 0), ("vvc5", VDD), ("vsc0", VDD), ("vsc6", 0), ("vsc7", VDD)]:
+        assert f"\n{name:<9} " in text
+        line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        assert float(line.split()[-1]) == level, line
+    assert "set num_threads=1" in text
+    control = text[text.index(".control"):]
+    assert control.index("tran ") < control.index("rusage all") < control.index("wrdata")
+    assert "inventory" in control
+
+
+def test_deck_aggressors_on_and_off(tmp_path):
+    busy = deck_text(tmp_path, aggressors=True)
+    quiet = deck_text(tmp_path, aggressors=False)
+    for name in ("a", "b"):
+        busy_line = next(l for l in busy.splitlines() if l.startswith(f"vaggr_{name}"))
+        quiet_line = next(l for l in quiet.splitlines() if l.startswith(f"vaggr_{name}"))
+        assert "pwl(" in busy_line
+        assert quiet_line.split()[-1] == "{vddq}"
+    assert busy.count("rterm_") == quiet.count("rterm_") == 2
+
+
+def test_aggressor_edges_every_ui():
+    times = lane.aggressor_times(10e-9)
+    assert times[0] == lane.AGGRESSOR_START
+    assert np.allclose(np.diff(times), lane.UI)
+    assert times[-1] >= 10e-9
+
+
+@pytest.mark.parametrize("setting, expected", [(None, True), ("on", True), ("off", False)])
+def test_aggressor_setting(monkeypatch, setting, expected):
+    if setting is None:
+        monkeypatch.delenv("ROTDQ_AGGRESSORS", raising=False)
+    else:
+        monkeypatch.setenv("ROTDQ_AGGRESSORS", setting)
+    assert lane.aggressors_on() is expected
+
+
+def test_aggressor_setting_garbled_fails(monkeypatch):
+    monkeypatch.setenv("ROTDQ_AGGRESSORS", "quiet")
+    with pytest.raises(lane.LaneError, match="ROTDQ_AGGRESSORS"):
+        lane.aggressors_on()
+
+
+# ---------------------------------------------------------------- cost
+
+ACCOUNTING_DECK = """\
+accounting of a small deck with one kit-free inverter pair
+vsupply supply 0 dc 1.2
+vin in 0 pulse(0 1.2 1n 50p 50p 2n 4n)
+rload in out 1k
+cload out 0 10f
+.control
+set num_threads=1
+option noacct
+tran 1p 8n 0 10p
+rusage all
+inventory
+.endc
+.end
+"""
+
+
+def test_cost_from_ngspice_accounting(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "deck.sp").write_text(ACCOUNTING_DECK)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    log = result.stdout + result.stderr
+    # The deck has no kit device, so the inventory lists none
+    with pytest.raises(lane.LaneError, match="mos_count"):
+        lane.read_cost(log)
+    total = int(re.search(r"^Total iterations = (\d+)", log, re.MULTILINE).group(1))
+    counted = log + "PSP103VA: 12\nr3_cmc: 3\n"
+    found = lane.read_cost(counted)
+    assert (found.mos_count, found.resistor_count) == (12, 3)
+    assert found.newton_iterations == total
+    assert 0 < found.transient_iterations <= found.newton_iterations
+    assert found.timepoints >= 800
+    assert found.analysis_s >= 0
+
+
+LOG = """\
+Total iterations = 13032
+Transient iterations = 11117
+Accepted timepoints = 2744
+Rejected timepoints = 184
+Total analysis time (seconds) = 469.242
+Matrix load time = 426.09
+PSP103VA: 2719
+r3_cmc: 229
+"""
+
+
+def test_cost_known_log():
+    found = lane.read_cost(LOG)
+    assert found == lane.Cost(mos_count=2719, resistor_count=229, newton_iterations=13032,
+                              transient_iterations=11117, timepoints=2744, rejected=184,
+                              analysis_s=469.242, load_s=426.09)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: log.replace("PSP103VA: 2719\n", ""),
+    lambda log: log.replace("Total iterations = 13032", "Total iterations = lots"),
+    lambda log: log + "Total iterations = 20\n",
+    lambda log: log.replace("= 469.242", "= 4.6.9"),
+    lambda log: "",
+])
+def test_cost_garbled_log_fails(damage):
+    with pytest.raises(lane.LaneError):
+        lane.read_cost(damage(LOG))
+
+
+# ---------------------------------------------------------------- eye of a known waveform
+
+def nrz_wave(bits, t0, rise, fall, low=0.62, high=1.2, step=1e-12, highs=None):
+    """NRZ with linear edges starting at each bit boundary t0 + k*UI.
+
+    highs, if given, holds each bit's own high level.
+    """
+    time = np.arange(0, t0 + (len(bits) + 1) * lane.UI, step)
+    index = np.clip(np.floor((time - t0) / lane.UI).astype(int), 0, len(bits) - 1)
+    phase = time - t0 - index * lane.UI
+    bits = np.array(bits)
+    highs = np.full(bits.size, high) if highs is None else np.asarray(highs)
+    levels = np.where(bits == 1, highs, low)
+    now = bits[index]
+    before = np.concatenate(([bits[0]], bits[:-1]))[index]
+    level = levels[index]
+    previous = np.concatenate(([levels[0]], levels[:-1]))[index]
+    duration = np.where(now > before, rise, fall)
+    ramp = (phase < duration) & (now != before)
+    fraction = np.clip(phase / duration, 0, 1)
+    level = np.where(ramp, previous + (level - previous) * fraction, level)
+    return time, level
+
+
+def test_known_bits_and_eye_of_a_skewed_nrz():
+    # Rising edges of 100 ps and falling of 40 ps cross the mid level 50 and
+    # 20 ps in, so the eye is 470 ps wide and centred 285 ps into each bit
+    sent = lane.prbs15(300, 0x1234)
+    t0 = 3.1e-9
+    time, signal = nrz_wave(sent, t0, 100e-12, 40e-12)
+    window = time > 20e-9
+    level = 0.91
+    bits, start = lane.known_bits(time[window], signal[window], level, sent, 0.0)
+    first = round((start - t0) / lane.UI)
+    assert start == pytest.approx(t0 + first * lane.UI, abs=40e-12)
+    assert bits == sent[first:first + len(bits)]
+    assert len(bits) > 200
+
+    found = lane.eye(time[window], signal[window], level, bits, start)
+    assert found.width == pytest.approx(470 / 500, abs=2e-3)
+    assert found.height == pytest.approx(0.58, abs=1e-6)
+    phase = (found.centre - t0) % lane.UI
+    assert phase == pytest.approx(285e-12, abs=1e-12)
+
+
+def test_eye_of_a_bit_stuck_below_vref_is_closed():
+    sent = lane.prbs15(300, 0x1234)
+    t0 = 3.1e-9
+    lone = next(k for k in range(150, 290)
+                if sent[k] == 1 and sent[k - 1] == 0 and sent[k + 1] == 0)
+    highs = np.full(len(sent), 1.2)
+    highs[lone] = 0.80
+    time, signal = nrz_wave(sent, t0, 60e-12, 60e-12, highs=highs)
+    assert signal.max() == pytest.approx(1.2)
+    window = time > 20e-9
+    bits, start = lane.known_bits(time[window], signal[window], 0.91, sent, 0.0)
+    found = lane.eye(time[window], signal[window], 0.91, bits, start)
+    assert found.width == 0
+    assert np.isnan(found.centre)
+    # The vertical opening ignores the level: 0.80 V over the 0.62 V lows
+    assert found.height == pytest.approx(0.18, abs=1e-9)
+
+
+def test_agreement_in_percent_both_ways():
+    transistor = lane.Eye(height=0.50, width=0.80, centre=0.0, t0=0.0, bits=[])
+    high = lane.Eye(height=0.60, width=0.70, centre=0.0, t0=0.0, bits=[])
+    low = lane.Eye(height=0.40, width=0.90, centre=0.0, t0=0.0, bits=[])
+    assert lane.agreement(high, transistor) == pytest.approx((20.0, 12.5))
+    assert lane.agreement(low, transistor) == pytest.approx((20.0, 12.5))
+    assert lane.agreement(transistor, high) == pytest.approx((100 / 6, 100 / 7))
+
+
+def test_agreement_with_a_closed_transistor_eye_fails():
+    closed = lane.Eye(height=0.5, width=0.0, centre=float("nan"), t0=0.0, bits=[])
+    with pytest.raises(lane.LaneError, match="width"):
+        lane.agreement(closed, closed)
+
+
+# ---------------------------------------------------------------- whole analysis
+
+RX_EDGE = 3.03e-9      # first rx_clk250 rise of the synthetic run
+RX_OFFSET = 23         # sent bit i is received bit i + 23
+SAMPLE_LATE = 10e-12   # strobe edges after the eye centre
+
+
+def synthetic_run(damage=None):
+    """Waveforms of a lane that carries the planned stream without fault.
+
+    Bit i of the sent stream starts at the slicer input at T0 + i*UI with
+    rising edges of 100 ps and falling of 40 ps, so the eye is 470 ps wide,
+    580 mV high and centred 285 ps into each bit.
+    """
+    tx, byte_times, tstop = lane.run_plan()
+    step = 2e-12
+    time = np.arange(0, tstop, step)
+    stream = lane.serial_stream(tx.bytes8)
+    stream = stream + [stream[-8 + k % 8] for k in range(200)]
+    t0 = byte_times[0] + 5e-9
+    waves = {"time": time}
+    _, far = nrz_wave(stream, t0, 100e-12, 40e-12, step=step)
+    waves["v(dq_far)"] = np.interp(time, np.arange(far.size) * step, far)
+    waves["v(dq_near)"] = np.interp(time + 45e-12, np.arange(far.size) * step, far)
+    waves["v(vref)"] = np.full(time.size, 0.91)
+
+    # Clocks: tx_clk250 rises 0.76 ns before each word change
+    waves["v(tx_clk250)"] = square(time, BYTE, byte_times[0] - 0.76e-9)
+    waves["v(rx_clk250)"] = square(time, BYTE, RX_EDGE)
+    centre = t0 + 285e-12
+    waves["v(dqs_d)"] = square(time, 2 * lane.UI, centre + SAMPLE_LATE)
+    waves["v(dqs_d_b)"] = square(time, 2 * lane.UI, centre + lane.UI + SAMPLE_LATE)
+
+    # Received bytes: rx byte j holds received bits 8j..8j+7 at edge j
+    received = [0] * RX_OFFSET + stream
+    if damage:
+        received = damage(received)
+    values = rtl_words.bytes_from_bits(received[:len(received) // 8 * 8])
+    waves.update(byte_waves(time, values, RX_EDGE - 2e-9))
+
+    # Supplies: 3 mA from the termination, 1 mA from the strobe receiver
+    currents = {"vodt": -3e-3, "vdqsrx": -1e-3, "vbenchq": -20e-3}
+    for source, node, _, _ in lane.SUPPLIES:
+        waves[f"v({node})"] = np.full(time.size, VDD)
+        waves[f"i({source})"] = np.full(time.size, currents.get(source, 0.0))
+    cost = lane.Cost(mos_count=2719, resistor_count=229, newton_iterations=1000,
+                     transient_iterations=900, timepoints=300, rejected=3,
+                     analysis_s=12.5, load_s=10.0)
+    return lane.Run(tx=tx, codes=lane.HAND_SET, byte_times=byte_times, waves=waves,
+                    cost=cost, aggressors=True)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_analysis_of_a_clean_synthetic_run(tmp_path, capsys):
+    lane.analyse(tmp_path, "tt", VDD, synthetic_run())
+    found = figures(capsys.readouterr().out)
+    assert (found["errors"], found["bits"], found["aligned"]) == (0, 128, 1)
+    assert found["words_missing"] == found["words_extra"] == 0
+    assert found["eye_width_ui"] == pytest.approx(0.94, abs=1e-3)
+    assert found["eye_height_mv"] == pytest.approx(580, abs=0.5)
+    # square() crosses half-way up its 20 ps ramp
+    assert found["sample_rise_offset_ps"] == pytest.approx(SAMPLE_LATE * 1e12 + 10, abs=0.5)
+    assert found["sample_fall_offset_ps"] == pytest.approx(SAMPLE_LATE * 1e12 + 10, abs=0.5)
+    assert found["cross_skew_ps"] == pytest.approx(30, abs=1)
+    assert found["tx_eye_width_ui"] == pytest.approx(0.94, abs=1e-3)
+    # 3.6 mW and 1.2 mW / 16 over 0.5 ns a bit; the bench supply is not counted
+    assert found["energy_pj_per_bit"] == pytest.approx(1.8 + 0.6 / 16, abs=1e-6)
+    assert found["energy_vbenchq_pj"] == pytest.approx(12, abs=1e-6)
+    assert (found["code_driver"], found["code_strobe"], found["codes_trained"]) == (33, 42, 0)
+    assert (found["mos_count"], found["newton_iterations"]) == (2719, 1000)
+    assert (tmp_path / "eye.png").exists()
+
+
+def test_analysis_counts_a_wrong_bit(tmp_path, capsys):
+    tx, _, _ = lane.run_plan()
+    data_start = tx.word_cycles[len(tx.words16) - len(tx.data_words)] * 8
+
+    def flip(received):
+        received = list(received)
+        received[RX_OFFSET + data_start + 21] ^= 1
+        return received
+
+    lane.analyse(tmp_path, "tt", VDD, synthetic_run(flip))
+    found = figures(capsys.readouterr().out)
+    assert (found["errors"], found["bits"]) == (1, 128)
+
+
+def test_analysis_counts_a_lost_word(tmp_path, capsys):
+    tx, _, _ = lane.run_plan()
+    data_start = tx.word_cycles[len(tx.words16) - len(tx.data_words)] * 8
+
+    def drop(received):
+        start = RX_OFFSET + data_start + 3 * 16
+        return received[:start] + received[start + 16:]
+
+    lane.analyse(tmp_path, "tt", VDD, synthetic_run(drop))
+    found = figures(capsys.readouterr().out)
+    assert found["errors"] >= 16
+    assert found["words_missing"] >= 1
+
+
+def test_analysis_without_word_clock_fails(tmp_path):
+    run = synthetic_run()
+    run.waves["v(rx_clk250)"] = np.zeros_like(run.waves["time"])
+    with pytest.raises(lane.LaneError, match="rx_clk250"):
+        lane.analyse(tmp_path, "tt", VDD, run)
+    assert not (tmp_path / "eye.png").exists()
