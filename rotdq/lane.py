@@ -3,12 +3,19 @@
 # ------------------------------------------------------------------------------
 """Transistor lane bench of rotdq, run by sign-off once for each corner.
 
-The words come from the RTL tx_gear, enter ser8 as PWL sources through kit
-buffers, cross the whole transistor lane in one ngspice run, and leave des8 as
-bytes that the RTL rx_gear turns back into words.  The data words that the
-receiving core gets are compared, in order, with those the sending core gave.
-The slicer-input eye, the TX eye at the pad, the crossing skew, the energy of
+The codes come from the logic itself: the blocks are characterised at the
+run's corner through the same cells, and the real RTL trains on the
+bit-by-bit model built from them.  The words come from the RTL tx_gear,
+enter ser8 as PWL sources through kit buffers, cross the whole transistor
+lane at the trained codes in one ngspice run, and leave des8 as bytes that
+the RTL rx_gear turns back into words.  The data words that the receiving
+core gets are compared, in order, with those the sending core gave.  The
+slicer-input eye, the TX eye at the pad, the crossing skew, the energy of
 each supply group and ngspice's own cost accounting come from the same run.
+
+The model then draws its own slicer-input waveform for the same bits, codes
+and aggressor timing, and its eye and sampling instants are measured with
+the same functions.  The model never reads the transistor waveforms.
 """
 import dataclasses
 import os
@@ -19,26 +26,12 @@ import sys
 
 import numpy as np
 
-from rotdq import cost, measure, rtl_words
+from rotdq import characterise, cost, measure, model, rtl_words, training
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 500e-12
 CLOCK_PERIOD = 2 * UI
 BYTE_PERIOD = 8 * UI
-
-# ---------------------------------------------------------------- codes
-@dataclasses.dataclass(frozen=True)
-class HandSetCodes:
-    """Codes with the fields of the trained ones (driver, termination, vref, strobe)."""
-
-    driver:       int
-    termination:  int
-    vref:         int
-    strobe:       int
-
-
-# Set by hand from the block runs at the typical corner
-HAND_SET = HandSetCodes(driver=33, termination=33, vref=32, strobe=42)
 
 # ---------------------------------------------------------------- run plan
 # The first byte after reset already leaves ser8 intact at tt, slow and fast,
@@ -63,6 +56,14 @@ AGGRESSOR_START = CLOCK_DELAY        # first aggressor edge; one every UI after 
 # reach the lane itself.
 EDGE            = 60e-12
 WORD_SEED       = 0x7F
+
+# Slots as the model counts them: slot k starts at the bench clock source's
+# falling 50 % crossing SLOT_ZERO + k * UI, so even slots start on falling
+# edges.  ser8 sends a word's d0 in the slot that starts 4.5 clock cycles
+# after the rising edge behind the word's tx_clk250 edge (ser8 timing note).
+SLOT_ZERO       = CLOCK_DELAY + CLOCK_PERIOD / 2 + EDGE / 2
+SER8_SLOTS      = 9                  # launching rising edge to the d0 slot
+TRAINING_SEED   = 1
 
 # Energy groups: supply source, node, rail, group.  The strobe path counts at
 # 1/16 and the bench supplies are not counted.
@@ -101,14 +102,60 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def lane_codes(folder, header, netlist, corner, vdd, vddq):
-    """Driver, termination, Vref and strobe codes of the run at this corner.
+# ---------------------------------------------------------------- codes
 
-    The hand-set typical codes stand here until the logic's training on the
-    model at the same corner supplies them.  Any object with the four fields
-    of HandSetCodes serves.
+@dataclasses.dataclass(frozen=True)
+class Training:
+    """Codes of the run and the characterisation and training that found them."""
+
+    codes:               model.Codes
+    parameters:          model.Parameters
+    trained:             training.Trained
+    characterise_cpu_s:  float
+    training_cpu_s:      float
+
+
+def zq_part(netlist):
+    """The ZQ block's characterisation; the lane's cells must hold zq_cal."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise LaneError(f"cannot read the cells at the corner: {error}") from None
+    if ".subckt zq_cal " not in text.lower():
+        raise LaneError("zq_cal is not among the lane bench's cells, so ZQ cannot train")
+    from rotdq import zq
+    return zq
+
+
+def trained_codes(trained):
+    """Codes of a training that ended in normal operation with no flag raised.
+
+    A raised flag means the logic fell back on a default or gave up (no open
+    point in the scan, a time-out, ZQ left out), so the bench stops rather
+    than run the lane at codes nobody found.
     """
-    return HAND_SET
+    flags = dict(trained.flags)
+    if not flags.pop("trained", False):
+        raise LaneError("the logic never reached normal operation on the model")
+    raised = sorted(name for name, value in flags.items() if value)
+    if raised:
+        raise LaneError("training raised " + ", ".join(raised) + "; no trained codes")
+    return check_codes(trained.codes)
+
+
+def lane_codes(folder, header, netlist, corner, vdd, vddq, temperature):
+    """Characterise the blocks at this corner and train the real logic on the model."""
+    zq = zq_part(netlist)
+    before = cost.cpu_seconds()
+    data = characterise.characterise(
+        folder / "characterisation", header, netlist, corner, vdd, vddq, temperature,
+        generated_by="lane bench", zq_module=zq)
+    parameters = model.Parameters(data)
+    middle = cost.cpu_seconds()
+    trained = training.train(parameters, work=folder / "training", seed=TRAINING_SEED)
+    after = cost.cpu_seconds()
+    return Training(codes=trained_codes(trained), parameters=parameters, trained=trained,
+                    characterise_cpu_s=middle - before, training_cpu_s=after - middle)
 
 
 def check_codes(codes):
@@ -442,14 +489,146 @@ def eye(time, signal, level, bits, t0):
 
 
 def agreement(model_eye, transistor_eye):
-    """Model eye against transistor eye: height and width errors in percent."""
+    """Model eye against transistor eye: (height, width) errors in percent.
+
+    Each error is model minus transistor, in percent of the transistor figure,
+    so a model that promises a larger eye gives a positive error.
+    """
     errors = []
     for name in ("height", "width"):
         reference = getattr(transistor_eye, name)
         if not reference > 0:
             raise LaneError(f"the transistor eye {name} is {reference}, no reference")
-        errors.append(100 * abs(getattr(model_eye, name) - reference) / reference)
+        errors.append(100 * (getattr(model_eye, name) - reference) / reference)
     return tuple(errors)
+
+
+# ---------------------------------------------------------------- model eye
+
+def sent_stream(tx):
+    """Bits sent from the first marker on.
+
+    The bytes before it leave ser8 while its pipeline fills after reset, so
+    the eye is taken against the stream from the marker on.
+    """
+    marker_cycle = tx.word_cycles[tx.words16.index(rtl_words.MARKER)]
+    return serial_stream(tx.bytes8[marker_cycle:])
+
+
+def first_slot(cycle):
+    """Slot of d0 of the word on ser8's inputs in tx_clk250 cycle `cycle`."""
+    first_edge = first_clock_edge(RESET_RELEASE)
+    launch = int(round((first_edge + EDGE / 2 - SLOT_ZERO) / UI))
+    return launch + SER8_SLOTS + 8 * cycle
+
+
+def line_bits(tx, stop):
+    """Bits on the line from the first word's d0 slot to stop, and that slot.
+
+    ser8 sends whatever word its inputs hold, so each word repeats until the
+    next one comes and the last one repeats to the end of the run.
+    """
+    first = first_slot(tx.byte_cycles[0])
+    last = int(np.ceil((stop - SLOT_ZERO) / UI)) + 1
+    bits = []
+    for slot in range(first, last + 1):
+        cycle = tx.byte_cycles[0] + (slot - first) // 8
+        index = int(np.searchsorted(tx.byte_cycles, cycle, side="right")) - 1
+        bits.append((tx.bytes8[index] >> ((slot - first) % 8)) & 1)
+    return bits, first
+
+
+def model_aggressors(first, count):
+    """Both aggressors' bits from model slot 0 on, and their edge offset.
+
+    Model slot 0 is bench slot `first`.  The deck's aggressor bit j starts its
+    edge at AGGRESSOR_START + j * UI; in the model it changes at
+    i * UI + offset, so j = i + skip.
+    """
+    offset = (AGGRESSOR_START - SLOT_ZERO) % UI
+    skip = first + int(round((SLOT_ZERO + offset - AGGRESSOR_START) / UI))
+    if skip < 0:
+        raise LaneError("the model's first slot precedes the aggressors' first bit")
+    return [prbs15(skip + count, seed)[skip:] for seed in AGGRESSOR_SEEDS], offset
+
+
+@dataclasses.dataclass(frozen=True)
+class ModelEye:
+    """The model's eye and sampling instants for the run's bits and codes."""
+
+    eye:          Eye
+    sample_rise:  float                  # s, decision after an even slot start
+    sample_fall:  float                  # s, decision after an odd slot start
+    rise_offset:  object                 # measure.SamplingOffset about the model eye centre
+    fall_offset:  object
+
+
+def model_eye(parameters, codes, tx, start, stop, aggressors=True):
+    """Eye of the model's waveform for the planned bits, codes and aggressors.
+
+    The model's time is laid on the bench's time base from the slot plan
+    alone, and the eye is measured over the same window with the same
+    functions as the transistor eye.
+    """
+    bits, first = line_bits(tx, stop)
+    if first % 2:
+        raise LaneError(f"the first word starts in odd slot {first}; ser8 sends d0 in even slots")
+    patterns, offset = model_aggressors(first, len(bits) + 64)
+    wave = model.waveform(parameters, bits, codes, aggressors=aggressors,
+                          aggressor_offset=offset, aggressor_bits=patterns)
+    origin = SLOT_ZERO + first * UI
+    time = wave.time + origin
+    window = (time >= start) & (time <= stop)
+    t, signal, vref = time[window], wave.signal[window], wave.vref[window]
+    known, bit_start = known_bits(t, signal, vref, sent_stream(tx), first_clock_edge(RESET_RELEASE))
+    found = eye(t, signal, vref, known, bit_start)
+
+    offsets = []
+    for parity, instant in ((0, wave.sample_rise), (1, wave.sample_fall)):
+        slots = np.arange(parity, len(bits), 2)
+        instants = origin + slots * UI + instant
+        instants = instants[(instants >= t[0]) & (instants <= t[-1])]
+        if not np.isfinite(found.centre):
+            offsets.append(None)
+        elif instants.size == 0:
+            raise LaneError("no model sampling instant inside the eye window")
+        else:
+            offsets.append(measure.sampling_offset(instants, found.centre, UI))
+    return ModelEye(eye=found, sample_rise=wave.sample_rise, sample_fall=wave.sample_fall,
+                    rise_offset=offsets[0], fall_offset=offsets[1])
+
+
+def compare_model(parameters, run, transistor):
+    """Print the model's eye and sampling instants beside the transistor figures.
+
+    transistor is what analyse() returns.  The transistor instant is the
+    slicer clock pin's rising crossing; the model's is the decision itself,
+    which the characterisation found against the data crossing, so their
+    difference holds the slicer's own decision lag.
+    """
+    found = model_eye(parameters, run.codes, run.tx, transistor["start"], run.waves["time"][-1],
+                      run.aggressors)
+    report("model_eye_height_mv", found.eye.height * 1e3)
+    report("model_eye_width_ui", found.eye.width)
+    height, width = agreement(found.eye, transistor["eye"])
+    report("height_error_pct", abs(height))
+    report("width_error_pct", abs(width))
+    report("height_error_signed_pct", height)
+    report("width_error_signed_pct", width)
+
+    # Sampling instants after their slot start, over the strobe cycle
+    for name, parity, instant, about in (("rise", 0, found.sample_rise, found.rise_offset),
+                                         ("fall", 1, found.sample_fall, found.fall_offset)):
+        edges = transistor["strobe"][name]
+        slot = SLOT_ZERO + parity * UI
+        lane_instant = measure.sampling_offset(edges, slot, 2 * UI).offset % (2 * UI)
+        difference = measure.sampling_offset(edges, slot + instant, 2 * UI).offset
+        report(f"sample_{name}_instant_ps", lane_instant * 1e12)
+        report(f"model_sample_{name}_instant_ps", (instant % (2 * UI)) * 1e12)
+        report(f"sample_{name}_against_model_ps", difference * 1e12)
+        if about is not None:
+            report(f"model_sample_{name}_offset_ps", about.offset * 1e12)
+    return found
 
 
 # ---------------------------------------------------------------- eye picture
@@ -483,17 +662,19 @@ def plot_eye(path, time, signal, vref, centre, start, title):
 
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
-             "SIGNOFF_VDD", "SIGNOFF_VDDQ")
+             "SIGNOFF_VDD", "SIGNOFF_VDDQ", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise LaneError("run by signoff (missing " + ", ".join(missing) + ")")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         vddq = float(os.environ["SIGNOFF_VDDQ"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     except ValueError as error:
-        raise LaneError(f"garbled supply setting: {error}") from None
+        raise LaneError(f"garbled corner setting: {error}") from None
     return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], vdd, vddq)
+            os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], vdd, vddq,
+            temperature)
 
 
 def aggressors_on():
@@ -513,7 +694,7 @@ class Run:
     """Stimulus and result of one lane simulation."""
 
     tx:          rtl_words.TxRun
-    codes:       object
+    codes:       model.Codes
     byte_times:  list
     waves:       dict
     cost:        Cost
@@ -543,7 +724,11 @@ def simulate(folder, header, netlist, corner, vdd, vddq, codes, aggressors=True)
 
 
 def analyse(folder, corner, vdd, run):
-    """Print every figure of one lane run and draw its eye."""
+    """Print every figure of one lane run and draw its eye.
+
+    Returns the slicer-input eye, the start of its window and the rising
+    crossings of both slicer clocks in it, for the model comparison.
+    """
     waves = run.waves
     time = waves["time"]
     tx = run.tx
@@ -552,7 +737,6 @@ def analyse(folder, corner, vdd, run):
     # Codes and conditions
     for name in ("driver", "termination", "vref", "strobe"):
         report(f"code_{name}", getattr(run.codes, name))
-    report("codes_trained", int(not isinstance(run.codes, HandSetCodes)))
     report("aggressors", int(run.aggressors))
 
     # Launch timing against the simulated tx_clk250
@@ -575,16 +759,13 @@ def analyse(folder, corner, vdd, run):
         raise LaneError(f"{result.missing} data words missing and none after them: "
                         f"the run may end before the last word reaches the core (TAIL)")
 
-    # Slicer-input eye against the sent stream from the first marker on,
-    # because the bytes before it leave ser8 while its pipeline fills
+    # Slicer-input eye against the sent stream from the first marker on
     start = run.byte_times[0] + 4 * BYTE_PERIOD
     window = time >= start
     t = time[window]
     data = waves["v(dq_far)"][window]
     vref = waves["v(vref)"][window]
-    marker_cycle = tx.word_cycles[tx.words16.index(rtl_words.MARKER)]
-    sent = serial_stream(tx.bytes8[marker_cycle:])
-    bits, bit_start = known_bits(t, data, vref, sent, first_edge)
+    bits, bit_start = known_bits(t, data, vref, sent_stream(tx), first_edge)
     slicer = eye(t, data, vref, bits, bit_start)
     levels = measure.swing(t, data, vref, UI, bit_start, bits=bits)
     skew = measure.edge_timing(t, data, vref, UI, bit_start)
@@ -599,13 +780,14 @@ def analyse(folder, corner, vdd, run):
     report("cross_skew_ps", skew.skew * 1e12)
 
     # Sampling instant of each slicer against the eye centre
-    if np.isfinite(slicer.centre):
-        for name, node in (("rise", "v(dqs_d)"), ("fall", "v(dqs_d_b)")):
-            edges, directions = measure.crossings(t, waves[node][window], vdd / 2)
-            edges = edges[directions > 0]
-            if edges.size == 0:
-                raise LaneError(f"{node} never rose in the eye window")
-            offset = measure.sampling_offset(edges, slicer.centre, UI)
+    strobe = {}
+    for name, node in (("rise", "v(dqs_d)"), ("fall", "v(dqs_d_b)")):
+        edges, directions = measure.crossings(t, waves[node][window], vdd / 2)
+        strobe[name] = edges[directions > 0]
+        if strobe[name].size == 0:
+            raise LaneError(f"{node} never rose in the eye window")
+        if np.isfinite(slicer.centre):
+            offset = measure.sampling_offset(strobe[name], slicer.centre, UI)
             report(f"sample_{name}_offset_ps", offset.offset * 1e12)
             report(f"sample_{name}_spread_ps", offset.spread * 1e12)
 
@@ -638,14 +820,31 @@ def analyse(folder, corner, vdd, run):
     centre = slicer.centre if np.isfinite(slicer.centre) else bit_start + UI / 2
     plot_eye(folder / "eye.png", t, data, vref, centre, start,
              f"rotdq lane, slicer input, {corner}, schematic, {result.bits} bits compared")
+    return {"eye": slicer, "start": start, "strobe": strobe}
+
+
+def report_training(found):
+    """Codes, flags and cost of the characterisation and training."""
+    for name in ("driver", "termination", "vref", "strobe"):
+        report(f"trained_{name}", getattr(found.codes, name))
+    for name, raised in sorted(found.trained.flags.items()):
+        report(f"flag_{name}", int(bool(raised)))
+    report("training_slip", found.trained.slip)
+    report("training_us", found.trained.train_us)
+    report("characterisation_cpu_s", found.characterise_cpu_s)
+    report("training_cpu_s", found.training_cpu_s)
 
 
 def main():
-    folder, header, netlist, corner, vdd, vddq = environment()
+    folder, header, netlist, corner, vdd, vddq, temperature = environment()
     aggressors = aggressors_on()
-    codes = check_codes(lane_codes(folder, header, netlist, corner, vdd, vddq))
-    run = simulate(folder, header, netlist, corner, vdd, vddq, codes, aggressors)
-    analyse(folder, corner, vdd, run)
+    found = lane_codes(folder, header, netlist, corner, vdd, vddq, temperature)
+    report_training(found)
+    before = cost.cpu_seconds()
+    run = simulate(folder, header, netlist, corner, vdd, vddq, found.codes, aggressors)
+    transistor = analyse(folder, corner, vdd, run)
+    report("lane_cpu_s", cost.cpu_seconds() - before)
+    compare_model(found.parameters, run, transistor)
     report("cpu_s", cost.cpu_seconds())
     return 0
 

@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from rotdq import lane, rtl_words
+from rotdq import lane, model, rtl_words, training
 
 VDD = 1.2
 BYTE = lane.BYTE_PERIOD
@@ -167,25 +167,46 @@ def test_environment_with_garbled_supply_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
     monkeypatch.setenv("SIGNOFF_VDDQ", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(lane.LaneError, match="garbled"):
+        lane.environment()
+
+
+def test_environment_without_temperature_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "file"))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VDDQ", "1.2")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(lane.LaneError, match="SIGNOFF_TEMP"):
         lane.environment()
 
 
 # ---------------------------------------------------------------- codes
 
-def test_codes_are_the_hand_set_ones_until_training():
-    codes = lane.lane_codes(None, "", "", "tt", VDD, VDD)
-    assert (codes.driver, codes.termination, codes.vref, codes.strobe) == (33, 33, 32, 42)
-    assert lane.check_codes(codes) is codes
+FLAGS = ("zq_timeout", "zq_limit", "scan_no_open", "scan_limit", "ui_default",
+         "fine_missing", "align_limit", "align_lost", "recentre_limit",
+         "pass_skipped", "pass_overrun", "move_limit", "zq_skipped")
+
+
+def trained(codes, raised=(), reached=True):
+    """A Trained result as training.train returns it."""
+    flags = {name: name in raised for name in FLAGS}
+    flags["trained"] = reached
+    return training.Trained(codes=codes, flags=flags, slip=0, scan=[], trace=[],
+                            result={}, train_us=12.0)
 
 
 @pytest.mark.parametrize("field, value", [
     ("driver", 64), ("termination", -1), ("vref", 1.5), ("strobe", 256), ("strobe", True),
 ])
 def test_codes_out_of_range_fail(field, value):
-    values = {"driver": 33, "termination": 33, "vref": 32, "strobe": 42, field: value}
+    class Codes:
+        driver, termination, vref, strobe = 33, 33, 32, 42
+    setattr(Codes, field, value)
     with pytest.raises(lane.LaneError, match=field):
-        lane.check_codes(lane.HandSetCodes(**values))
+        lane.check_codes(Codes())
 
 
 def test_codes_without_a_field_fail():
@@ -195,10 +216,69 @@ def test_codes_without_a_field_fail():
         lane.check_codes(Partial())
 
 
+def test_trained_codes_reach_the_deck_bit_0_first(tmp_path):
+    found = trained(model.Codes(driver=0b000011, termination=0b100000, vref=0b010101,
+                                strobe=0b10000110))
+    codes = lane.trained_codes(found)
+    deck = lane.write_deck(tmp_path, "tt", "header.spice", "cells.spice", codes,
+                           [0x00, 0xFF], [4e-9, 8e-9], 20e-9, VDD, VDD).read_text()
+    levels = {}
+    for line in deck.splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if re.fullmatch(r"v(zc|tc|vc|sc)\d", name):
+            levels[name[1:]] = int(float(line.split()[-1]) == VDD)
+    expected = {"zc": 0b000011, "tc": 0b100000, "vc": 0b010101, "sc": 0b10000110}
+    for prefix, value in expected.items():
+        width = 8 if prefix == "sc" else 6
+        bits = [levels[f"{prefix}{bit}"] for bit in range(width)]
+        assert bits == [(value >> bit) & 1 for bit in range(width)], prefix
+    # One bit moved: the strobe code's bit 0 is low, bit 1 and bit 2 high
+    assert (levels["sc0"], levels["sc1"], levels["sc2"], levels["sc7"]) == (0, 1, 1, 1)
+
+
+@pytest.mark.parametrize("flag", ["scan_no_open", "zq_timeout", "ui_default", "zq_skipped"])
+def test_training_with_a_flag_raised_fails(flag):
+    with pytest.raises(lane.LaneError, match=flag):
+        lane.trained_codes(trained(model.Codes(33, 33, 32, 42), raised=(flag,)))
+
+
+def test_training_that_never_reaches_normal_operation_fails():
+    with pytest.raises(lane.LaneError, match="normal operation"):
+        lane.trained_codes(trained(model.Codes(33, 33, 32, 42), reached=False))
+
+
+def test_bench_without_an_open_point_stops_before_the_lane(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt zq_cal pu0 vss\n.ends zq_cal\n")
+    monkeypatch.setattr(lane.characterise, "characterise", lambda *args, **kwargs: {})
+    monkeypatch.setattr(lane.model, "Parameters", lambda data: "parameters")
+    monkeypatch.setattr(lane.training, "train", lambda parameters, **kwargs: trained(
+        model.Codes(33, 33, 32, 42), raised=("scan_no_open",)))
+
+    def no_lane(*args, **kwargs):
+        raise AssertionError("the lane ran without trained codes")
+    monkeypatch.setattr(lane, "simulate", no_lane)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VDDQ", "1.2"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(lane.LaneError, match="scan_no_open"):
+        lane.main()
+
+
+def test_cells_without_zq_cal_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slicer a b\n.ends slicer\n")
+    with pytest.raises(lane.LaneError, match="zq_cal"):
+        lane.zq_part(netlist)
+    with pytest.raises(lane.LaneError, match="cannot read"):
+        lane.zq_part(tmp_path / "missing.spice")
+
+
 # ---------------------------------------------------------------- deck
 
 def deck_text(tmp_path, aggressors=True):
-    codes = lane.HandSetCodes(driver=0b100001, termination=2, vref=63, strobe=0b10000001)
+    codes = model.Codes(driver=0b100001, termination=2, vref=63, strobe=0b10000001)
     deck = lane.write_deck(tmp_path, "tt", "header.spice", "cells.spice", codes,
                            [0x00, 0xFF, 0x0F], [4e-9, 8e-9, 12e-9], 20e-9, VDD, VDD,
                            aggressors)
@@ -389,9 +469,18 @@ def test_agreement_in_percent_both_ways():
     transistor = lane.Eye(height=0.50, width=0.80, centre=0.0, t0=0.0, bits=[])
     high = lane.Eye(height=0.60, width=0.70, centre=0.0, t0=0.0, bits=[])
     low = lane.Eye(height=0.40, width=0.90, centre=0.0, t0=0.0, bits=[])
-    assert lane.agreement(high, transistor) == pytest.approx((20.0, 12.5))
-    assert lane.agreement(low, transistor) == pytest.approx((20.0, 12.5))
-    assert lane.agreement(transistor, high) == pytest.approx((100 / 6, 100 / 7))
+    assert lane.agreement(high, transistor) == pytest.approx((20.0, -12.5))
+    assert lane.agreement(low, transistor) == pytest.approx((-20.0, 12.5))
+    assert lane.agreement(transistor, high) == pytest.approx((-100 / 6, 100 / 7))
+
+
+def test_agreement_of_a_model_twice_or_half_the_transistor():
+    transistor = lane.Eye(height=0.30, width=0.50, centre=0.0, t0=0.0, bits=[])
+    double = lane.Eye(height=0.60, width=1.00, centre=0.0, t0=0.0, bits=[])
+    half = lane.Eye(height=0.15, width=0.25, centre=0.0, t0=0.0, bits=[])
+    assert lane.agreement(double, transistor) == pytest.approx((100.0, 100.0))
+    assert lane.agreement(half, transistor) == pytest.approx((-50.0, -50.0))
+    assert lane.agreement(transistor, transistor) == (0.0, 0.0)
 
 
 def test_agreement_with_a_closed_transistor_eye_fails():
@@ -448,7 +537,7 @@ def synthetic_run(damage=None):
     cost = lane.Cost(mos_count=2719, resistor_count=229, newton_iterations=1000,
                      transient_iterations=900, timepoints=300, rejected=3,
                      analysis_s=12.5, load_s=10.0)
-    return lane.Run(tx=tx, codes=lane.HAND_SET, byte_times=byte_times, waves=waves,
+    return lane.Run(tx=tx, codes=model.Codes(33, 33, 32, 42), byte_times=byte_times, waves=waves,
                     cost=cost, aggressors=True)
 
 
@@ -475,7 +564,7 @@ def test_analysis_of_a_clean_synthetic_run(tmp_path, capsys):
     # 3.6 mW and 1.2 mW / 16 over 0.5 ns a bit; the bench supply is not counted
     assert found["energy_pj_per_bit"] == pytest.approx(1.8 + 0.6 / 16, abs=1e-6)
     assert found["energy_vbenchq_pj"] == pytest.approx(12, abs=1e-6)
-    assert (found["code_driver"], found["code_strobe"], found["codes_trained"]) == (33, 42, 0)
+    assert (found["code_driver"], found["code_strobe"]) == (33, 42)
     assert (found["mos_count"], found["newton_iterations"]) == (2719, 1000)
     assert (tmp_path / "eye.png").exists()
 
@@ -514,3 +603,113 @@ def test_analysis_without_word_clock_fails(tmp_path):
     with pytest.raises(lane.LaneError, match="rx_clk250"):
         lane.analyse(tmp_path, "tt", VDD, run)
     assert not (tmp_path / "eye.png").exists()
+
+
+# ---------------------------------------------------------------- model eye
+
+MODEL_CASE = "tests/cases/model_tt.json"
+
+
+def test_first_word_slot_from_the_ser8_timing():
+    # Bench clock edge behind tx_clk250 at 2.2 ns is slot 3; d0 leaves 4.5 cycles on
+    assert lane.first_clock_edge(lane.RESET_RELEASE) == pytest.approx(2.2e-9)
+    assert lane.first_slot(0) == 12
+    assert lane.first_slot(3) == 36
+    assert lane.SLOT_ZERO == pytest.approx(0.73e-9)
+
+
+def test_line_bits_follow_the_words_and_repeat_the_last():
+    tx, _, tstop = lane.run_plan()
+    bits, first = lane.line_bits(tx, tstop)
+    assert first == lane.first_slot(tx.byte_cycles[0])
+    assert bits[:8 * len(tx.bytes8)] == lane.serial_stream(tx.bytes8)
+    tail = bits[8 * len(tx.bytes8):]
+    assert len(tail) >= 8
+    assert tail == [(tx.bytes8[-1] >> (k % 8)) & 1 for k in range(len(tail))]
+    assert lane.SLOT_ZERO + (first + len(bits) - 1) * lane.UI >= tstop
+
+
+def test_model_aggressors_change_where_the_deck_changes_them():
+    first = 12
+    patterns, offset = lane.model_aggressors(first, 100)
+    deck_times = lane.aggressor_times(100e-9)
+    assert offset == pytest.approx(0.47e-9)
+    origin = lane.SLOT_ZERO + first * lane.UI
+    skip = deck_times.index(min(deck_times, key=lambda t: abs(t - origin - offset)))
+    assert skip == 14
+    for i in (0, 1, 57):
+        assert origin + i * lane.UI + offset == pytest.approx(deck_times[i + skip])
+    for pattern, seed in zip(patterns, lane.AGGRESSOR_SEEDS):
+        assert pattern == lane.prbs15(skip + 100, seed)[skip:]
+    with pytest.raises(lane.LaneError, match="precedes"):
+        lane.model_aggressors(-20, 10)
+
+
+@pytest.fixture(scope="module")
+def model_run():
+    parameters = model.Parameters.load(MODEL_CASE)
+    tx, byte_times, tstop = lane.run_plan()
+    start = byte_times[0] + 4 * BYTE
+    codes = model.Codes(33, 33, 32, 42)
+    busy = lane.model_eye(parameters, codes, tx, start, tstop, aggressors=True)
+    quiet = lane.model_eye(parameters, codes, tx, start, tstop, aggressors=False)
+    return parameters, busy, quiet
+
+
+def test_model_eye_is_open_and_its_instants_are_the_models(model_run):
+    parameters, busy, _ = model_run
+    assert 0.2 < busy.eye.height < 0.6
+    assert 0.5 < busy.eye.width < 1.0
+    assert len(busy.eye.bits) > 150
+    rise, fall = parameters.sampling_instants(42)
+    assert (busy.sample_rise, busy.sample_fall) == (rise, fall)
+    assert abs(busy.rise_offset.offset) < lane.UI / 2
+    assert busy.rise_offset.spread < 1e-12
+
+
+def test_model_eye_closes_under_crosstalk(model_run):
+    _, busy, quiet = model_run
+    assert quiet.eye.height > busy.eye.height
+    assert quiet.eye.width >= busy.eye.width
+
+
+def test_model_comparison_prints_both_errors_and_instants(model_run, capsys):
+    parameters, busy, _ = model_run
+    tx, byte_times, tstop = lane.run_plan()
+    start = byte_times[0] + 4 * BYTE
+    time = np.arange(0, tstop, 2e-12)
+    rise_at = lane.SLOT_ZERO + busy.sample_rise + 20e-12
+    strobe = {"rise": rise_at + 2 * lane.UI * np.arange(60, 90),
+              "fall": rise_at + lane.UI + 2 * lane.UI * np.arange(60, 90)}
+    half = lane.Eye(height=busy.eye.height / 2, width=busy.eye.width * 2 / 3,
+                    centre=0.0, t0=0.0, bits=[])
+    run = lane.Run(tx=tx, codes=model.Codes(33, 33, 32, 42), byte_times=byte_times,
+                   waves={"time": time}, cost=None, aggressors=True)
+    lane.compare_model(parameters, run, {"eye": half, "start": start, "strobe": strobe})
+    found = figures(capsys.readouterr().out)
+    assert found["height_error_pct"] == pytest.approx(100, abs=1e-3)
+    assert found["height_error_signed_pct"] == pytest.approx(100, abs=1e-3)
+    assert found["width_error_signed_pct"] == pytest.approx(50, abs=1e-3)
+    # The transistor clock 20 ps after the model's decision, rising slicer first
+    assert found["sample_rise_against_model_ps"] == pytest.approx(20, abs=0.01)
+    assert found["sample_fall_against_model_ps"] == pytest.approx(
+        20 + (busy.sample_rise - busy.sample_fall) * 1e12, abs=0.01)
+    assert found["model_sample_rise_instant_ps"] == pytest.approx(
+        (busy.sample_rise % (2 * lane.UI)) * 1e12, abs=0.01)
+
+
+def test_model_comparison_of_a_larger_transistor_eye_is_negative(model_run, capsys):
+    parameters, busy, _ = model_run
+    tx, byte_times, tstop = lane.run_plan()
+    start = byte_times[0] + 4 * BYTE
+    double = lane.Eye(height=busy.eye.height * 2, width=busy.eye.width * 1.25,
+                      centre=0.0, t0=0.0, bits=[])
+    strobe = {"rise": np.array([60e-9]), "fall": np.array([60.5e-9])}
+    run = lane.Run(tx=tx, codes=model.Codes(33, 33, 32, 42), byte_times=byte_times,
+                   waves={"time": np.arange(0, tstop, 2e-12)}, cost=None, aggressors=True)
+    lane.compare_model(parameters, run, {"eye": double, "start": start, "strobe": strobe})
+    found = figures(capsys.readouterr().out)
+    assert found["height_error_pct"] == pytest.approx(50, abs=1e-3)
+    assert found["height_error_signed_pct"] == pytest.approx(-50, abs=1e-3)
+    assert found["width_error_pct"] == pytest.approx(20, abs=1e-3)
+    assert found["width_error_signed_pct"] == pytest.approx(-20, abs=1e-3)
