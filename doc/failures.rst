@@ -405,6 +405,15 @@ The failures below were in benches, not in circuits.
        the clock falls and d_rise changes 500 to 550 ps after the edge, just
        before des8 takes it about 630 ps after the edge.
      - Open. The slicer must hold its first decision until its clock falls.
+   * - lane
+     - With the codes taken from training on the model, the lane bench at tt
+       stopped in its own characterisation: both slicers' aperture searches
+       ended at +80 ps, the end of their span, because each decision took the
+       data step at every trial instant. The slicers' decisions follow the
+       data while their clocks are high (the row above), so no decision
+       instant can be found.
+     - Open. The bench stops rather than run the lane at hand-set codes; it
+       runs once the slicer holds its decision.
    * - channel
      - A driven port's voltage holds the incident and the reflected wave.
      - One is subtracted to get S11.

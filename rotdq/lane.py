@@ -154,6 +154,10 @@ def lane_codes(folder, header, netlist, corner, vdd, vddq, temperature):
     middle = cost.cpu_seconds()
     trained = training.train(parameters, work=folder / "training", seed=TRAINING_SEED)
     after = cost.cpu_seconds()
+    report("characterisation_cpu_s", middle - before)
+    report("training_cpu_s", after - middle)
+    for name, raised in sorted(trained.flags.items()):
+        report(f"flag_{name}", int(bool(raised)))
     return Training(codes=trained_codes(trained), parameters=parameters, trained=trained,
                     characterise_cpu_s=middle - before, training_cpu_s=after - middle)
 
@@ -824,15 +828,11 @@ def analyse(folder, corner, vdd, run):
 
 
 def report_training(found):
-    """Codes, flags and cost of the characterisation and training."""
+    """Codes the training found and its simulated length."""
     for name in ("driver", "termination", "vref", "strobe"):
         report(f"trained_{name}", getattr(found.codes, name))
-    for name, raised in sorted(found.trained.flags.items()):
-        report(f"flag_{name}", int(bool(raised)))
     report("training_slip", found.trained.slip)
     report("training_us", found.trained.train_us)
-    report("characterisation_cpu_s", found.characterise_cpu_s)
-    report("training_cpu_s", found.training_cpu_s)
 
 
 def main():
