@@ -414,6 +414,16 @@ The failures below were in benches, not in circuits.
        instant can be found.
      - Open. The bench stops rather than run the lane at hand-set codes; it
        runs once the slicer holds its decision.
+   * - lane
+     - Codes trained on the stored typical parameter set, which was
+       characterised on the cells before the strobe line and slicer rework
+       and holds no ZQ part, ran the lane at 32, 32, 28 and 103 with 0 errors
+       in 128 bits. The slicer clocks crossed 153 ps (rising) and 132 ps
+       (falling) before the transistor eye centre, while the model put its
+       decisions 24 and 31 ps after its own; the model eye was 1.2 % lower
+       and 10.8 % narrower than the transistor eye.
+     - The lane bench characterises the blocks in its own run, on the cells
+       it simulates, and never takes a stored parameter set.
    * - channel
      - A driven port's voltage holds the incident and the reflected wave.
      - One is subtracted to get S11.
