@@ -40,7 +40,7 @@ import sys
 
 import numpy as np
 
-from rotdq import measure, post
+from rotdq import post
 
 # ---------------------------------------------------------------- bench constants
 STREAM_BITS = 112          # bits in the bench's PWL sources
@@ -85,17 +85,8 @@ def complement(enable):
     return enable[:-1] + "_b)"
 
 
-def load_wave(path):
-    """Read the bench's wrdata file into a dict of arrays by vector name."""
-    names = [SUPPLY, WORD_CLOCK] + OUTPUTS + list(STROBES) + list(STROBES.values())
-    names += ENABLES + [complement(enable) for enable in ENABLES]
-    try:
-        waves = measure.read_wrdata(path, names)
-    except measure.MeasureError as error:
-        raise CheckError(str(error)) from error
-    if waves["time"].size < 100:
-        raise CheckError(f"{path} has only {waves['time'].size} rows")
-    return waves
+NAMES = ([SUPPLY, WORD_CLOCK] + OUTPUTS + list(STROBES) + list(STROBES.values())
+         + ENABLES + [complement(enable) for enable in ENABLES])
 
 
 def crossings(time, value, level, rising=None):
@@ -103,10 +94,7 @@ def crossings(time, value, level, rising=None):
 
     rising=True keeps upward crossings, False downward ones, None both.
     """
-    try:
-        times, directions = measure.crossings(time, value, level)
-    except measure.MeasureError as error:
-        raise CheckError(str(error)) from error
+    times, directions = post.crossings(time, value, level, CheckError)
     if rising is None:
         return times
     return times[directions > 0] if rising else times[directions < 0]
@@ -211,10 +199,7 @@ def settle_range(changes, strobe_edges):
 def intervals(time, value, level, above=True):
     """(start, end) pairs over which value is above, or below, level."""
     signed = value - level if above else level - value
-    try:
-        times, directions = measure.crossings(time, signed, 0.0)
-    except measure.MeasureError as error:
-        raise CheckError(str(error)) from error
+    times, directions = post.crossings(time, signed, 0.0, CheckError)
     spans = []
     start = time[0] if signed[0] > 0 else None
     for moment, direction in zip(times, directions):
@@ -254,12 +239,7 @@ def open_times(time, en, enb, supply, first, last):
 
 def check(path):
     """Figures of one bench run, as a dict."""
-    waves = load_wave(path)
-    time = waves["time"]
-    supply = float(np.median(waves[SUPPLY]))
-    if not 0.9 < supply < 1.5:
-        raise CheckError(f"supply column reads {supply:.3f} V")
-    level = supply / 2
+    waves, time, supply, level = post.prologue(path, NAMES, SUPPLY, CheckError)
 
     # words at rx_clk250
     bits = np.array([waves[name] for name in OUTPUTS])

@@ -51,7 +51,7 @@ import sys
 
 import numpy as np
 
-from rotdq import measure, post
+from rotdq import post
 
 # ---------------------------------------------------------------- bench constants
 WORDS      = [127, 32, 17, 162, 238, 221]           # PRBS7, then lone bits
@@ -90,23 +90,9 @@ def lone_bits(bits):
 
 
 # ---------------------------------------------------------------- waveform input
-def load_wave(path):
-    """Read the bench's wrdata file into a dict of arrays by vector name."""
-    try:
-        waves = measure.read_wrdata(path, NAMES)
-    except measure.MeasureError as error:
-        raise CheckError(str(error)) from error
-    if waves["time"].size < 100:
-        raise CheckError(f"{path} has only {waves['time'].size} rows")
-    return waves
-
-
 def crossings(time, value, level):
     """(times, directions) at which value crosses level."""
-    try:
-        return measure.crossings(time, value, level)
-    except measure.MeasureError as error:
-        raise CheckError(str(error)) from error
+    return post.crossings(time, value, level, CheckError)
 
 
 # ---------------------------------------------------------------- stream
@@ -211,12 +197,7 @@ def duty_error(times, directions):
 # ---------------------------------------------------------------- check
 def check(path):
     """Figures of one bench run, as a dict."""
-    waves = load_wave(path)
-    time = waves["time"]
-    supply = float(np.median(waves[SUPPLY]))
-    if not 0.9 < supply < 1.5:
-        raise CheckError(f"supply column reads {supply:.3f} V")
-    level = supply / 2
+    waves, time, _, level = post.prologue(path, NAMES, SUPPLY, CheckError)
 
     # stream read in the slots of dqs_t
     strobe_times, strobe_directions = crossings(time, waves[STROBE], level)

@@ -12,12 +12,12 @@ measure, and the module then exits non-zero.
 """
 import dataclasses
 import math
-import os
 import pathlib
 import sys
 
 import numpy as np
 
+from rotdq import post
 from rotdq.measure import MeasureError, crossings, read_wrdata
 
 # ---------------------------------------------------------------- bench constants
@@ -322,16 +322,9 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        values = figures(folder)
-    except MeasureError as error:
-        print(f"slicer_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    # Without an argument or SIGNOFF_DIR the run folder is the working folder.
+    return post.run("slicer_measure", "", figures, MeasureError, argv,
+                    form=post.six_digits, default=".")
 
 
 if __name__ == "__main__":

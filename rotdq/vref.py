@@ -18,13 +18,13 @@ window, the figure that half a step bounds. Every function raises
 MeasureError on input it cannot measure.
 """
 import dataclasses
-import os
 import pathlib
 import re
 import sys
 
 import numpy as np
 
+from rotdq import post
 from rotdq.measure import NUMBER, MeasureError, crossings, read_wrdata
 
 CODES        = 64
@@ -247,18 +247,9 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("vref: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        result = figures(folder)
-    except MeasureError as error:
-        print(f"vref: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    # The bench names no input on the command line: SIGNOFF_DIR is the run folder.
+    return post.run("vref", "", figures, MeasureError, [], form=post.six_digits,
+                    unnamed=(1, "SIGNOFF_DIR is not set"))
 
 
 if __name__ == "__main__":
