@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_des_check.py     tests of the des8 word check
 # ------------------------------------------------------------------------------
+import contextlib
 import pathlib
 import re
 import sys
@@ -29,6 +30,7 @@ SETTLE   = 150e-12
 CLOSE_M  = 140e-12
 CLOSE_S  = 130e-12
 WINDOW   = 500e-12
+SETUP    = 1.8e-9          # q change before each rx_clk250 rising edge
 
 # window_word is high over [2.1, 3.1) ns of each word period.  Every enb is
 # the complement of its en, LAG later, so each opening is fully on for
@@ -113,9 +115,14 @@ def timing_columns(time, supply, settle=None, close_m=None, close_s=None,
     return [clk, clkb, rise, fall], windows
 
 
-def write_wave(path, words, setups, supply=SUPPLY, **timing):
-    """Bench file with word j shown from edge j - setups[j]; q0 is words[j][0]."""
+def write_wave(folder, words, setups=None, supply=SUPPLY, **timing):
+    """Bench file with word j shown from edge j - setups[j]; q0 is words[j][0].
+
+    Every setup is SETUP unless setups gives them.
+    """
+    path = folder / "wave.txt"
     count = len(words)
+    setups = [SETUP] * count if setups is None else setups
     edges = FIRST + PERIOD * np.arange(count)
     time = np.arange(0, edges[-1] + PERIOD, STEP)
     clock_changes, clock_levels = [0.0], [0.0]
@@ -153,6 +160,32 @@ def load(path):
     return np.loadtxt(path, skiprows=1)
 
 
+@contextlib.contextmanager
+def rewrite(path):
+    """Columns of a bench file by name, saved back on leaving."""
+    data = load(path)
+    yield {name: data[:, k] for k, name in enumerate(HEADER)}
+    save(path, data)
+
+
+def keep(path, names):
+    """Rewrite a bench file with only the named columns."""
+    data = load(path)
+    save(path, data[:, [HEADER.index(name) for name in names]], names)
+
+
+def without(name):
+    """Every column name but one."""
+    return [other for other in HEADER if other != name]
+
+
+def garble(path, line):
+    """Spoil one number of a bench file."""
+    lines = path.read_text().splitlines()
+    lines[line] = lines[line].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def stream_words(offset=5, count=12):
     """Two reset words of zeros, then stream words from the given bit."""
     stream = des_check.prbs7(des_check.STREAM_BITS)
@@ -163,9 +196,9 @@ def stream_words(offset=5, count=12):
     return words
 
 
-def clean(tmp_path, **timing):
-    words = stream_words()
-    return write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words), **timing)
+def clean(folder, **timing):
+    """Bench file of the stream words with every setup SETUP."""
+    return write_wave(folder, stream_words(), **timing)
 
 
 # ---------------------------------------------------------------- stimulus
@@ -212,9 +245,7 @@ def test_deck_sends_the_checked_stream(name, crossing, late):
 
 # ---------------------------------------------------------------- known answers
 def test_clean_run(tmp_path):
-    words = stream_words()
-    path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
-    figures = des_check.check(path)
+    figures = des_check.check(clean(tmp_path))
     assert figures["des8.errors"] == 0
     assert figures["des8.words"] == 12
     assert figures["des8.q_setup_ps"] == pytest.approx(1800, abs=3)
@@ -227,27 +258,24 @@ def test_clean_run(tmp_path):
 
 
 def test_other_word_boundary_is_accepted(tmp_path):
-    words = stream_words(offset=2)
-    path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
+    path = write_wave(tmp_path, stream_words(offset=2))
     assert des_check.check(path)["des8.errors"] == 0
 
 
 def test_one_planted_error(tmp_path):
     words = stream_words()
     words[6][3] ^= 1
-    path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
+    path = write_wave(tmp_path, words)
     assert des_check.check(path)["des8.errors"] == 1
 
 
 def test_reversed_bit_order_fails(tmp_path):
-    words = [word[::-1] for word in stream_words()]
-    path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
+    path = write_wave(tmp_path, [word[::-1] for word in stream_words()])
     assert des_check.check(path)["des8.errors"] > 10
 
 
 def test_swapped_halves_fail(tmp_path):
-    words = [word[1::2] + word[0::2] for word in stream_words()]
-    path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
+    path = write_wave(tmp_path, [word[1::2] + word[0::2] for word in stream_words()])
     assert des_check.check(path)["des8.errors"] > 10
 
 
@@ -255,9 +283,9 @@ def test_swapped_halves_fail(tmp_path):
 @pytest.mark.parametrize("late", [3, 12])
 def test_worst_setup_in_either_order(tmp_path, late):
     words = stream_words()
-    setups = [1.8e-9] * len(words)
+    setups = [SETUP] * len(words)
     setups[late] = 0.6e-9
-    path = write_wave(tmp_path / "wave.txt", words, setups)
+    path = write_wave(tmp_path, words, setups)
     figures = des_check.check(path)
     assert figures["des8.q_setup_ps"] == pytest.approx(600, abs=3)
     assert figures["des8.q_hold_ps"] == pytest.approx(2200, abs=3)
@@ -266,9 +294,9 @@ def test_worst_setup_in_either_order(tmp_path, late):
 @pytest.mark.parametrize("early", [4, 13])
 def test_worst_hold_in_either_order(tmp_path, early):
     words = stream_words()
-    setups = [1.8e-9] * len(words)
+    setups = [SETUP] * len(words)
     setups[early] = 3.7e-9
-    path = write_wave(tmp_path / "wave.txt", words, setups)
+    path = write_wave(tmp_path, words, setups)
     figures = des_check.check(path)
     assert figures["des8.q_hold_ps"] == pytest.approx(300, abs=3)
     assert figures["des8.q_setup_ps"] == pytest.approx(1800, abs=3)
@@ -348,17 +376,14 @@ def test_missing_openings_read_zero(tmp_path):
 
 def test_word_window_that_never_opens(tmp_path):
     path = clean(tmp_path)
-    data = load(path)
-    data[:, HEADER.index("v(xdut.window_word)")] = 0.0
-    save(path, data)
+    with rewrite(path) as columns:
+        columns["v(xdut.window_word)"][:] = 0.0
     assert des_check.check(path)["des8.window_open_ps"] == 0
 
 
 def test_missing_complement_column(tmp_path):
     path = clean(tmp_path)
-    data = load(path)
-    drop = HEADER.index("v(xdut.window_word_b)")
-    save(path, np.delete(data, drop, axis=1), HEADER[:drop] + HEADER[drop + 1:])
+    keep(path, without("v(xdut.window_word_b)"))
     assert des_check.main([str(path)]) != 0
 
 
@@ -370,83 +395,66 @@ def test_missing_file(tmp_path):
 
 
 def test_wrong_column_count(tmp_path):
-    path = tmp_path / "wave.txt"
-    words = stream_words()
-    write_wave(path, words, [1.8e-9] * len(words))
-    data = load(path)[:, :QUERY + 6]
-    save(path, data, HEADER[:QUERY + 6])
+    path = clean(tmp_path)
+    keep(path, HEADER[:QUERY + 6])
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
 
 
 def test_garbled_text(tmp_path):
-    path = tmp_path / "wave.txt"
-    words = stream_words()
-    write_wave(path, words, [1.8e-9] * len(words))
-    lines = path.read_text().splitlines()
-    lines[200] = lines[200].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    path = clean(tmp_path)
+    garble(path, 200)
     assert des_check.main([str(path)]) != 0
 
 
 def test_file_without_names(tmp_path):
-    path = tmp_path / "wave.txt"
-    words = stream_words()
-    write_wave(path, words, [1.8e-9] * len(words))
+    path = clean(tmp_path)
     np.savetxt(path, load(path))
     assert des_check.main([str(path)]) != 0
 
 
 def test_word_clock_that_never_rises(tmp_path):
-    words = stream_words()
-    path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
-    data = load(path)
-    data[:, HEADER.index("v(rx_clk250)")] = 0.0
-    save(path, data)
+    path = clean(tmp_path)
+    with rewrite(path) as columns:
+        columns["v(rx_clk250)"][:] = 0.0
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
 
 
 def test_too_few_words(tmp_path):
-    words = stream_words(count=4)
-    path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
+    path = write_wave(tmp_path, stream_words(count=4))
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
 
 
 def test_outputs_that_never_change(tmp_path):
-    words = [[1, 0, 1, 0, 1, 0, 1, 0]] * 14
-    path = write_wave(tmp_path / "wave.txt", words, [1.8e-9] * len(words))
-    data = load(path)
-    data[:, QUERY:QUERY + 8] = np.where(np.arange(8) % 2 == 0, SUPPLY, 0.0)
-    save(path, data)
+    path = write_wave(tmp_path, [[1, 0, 1, 0, 1, 0, 1, 0]] * 14)
+    with rewrite(path) as columns:
+        for bit in range(8):
+            columns[f"v(q{bit})"][:] = SUPPLY if bit % 2 == 0 else 0.0
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
 
 
 def test_window_that_never_closes(tmp_path):
     path = clean(tmp_path)
-    data = load(path)
-    for k in range(4):
-        data[:, HEADER.index(f"v(xdut.window_s{k})")] = 0.0
-    save(path, data)
+    with rewrite(path) as columns:
+        for k in range(4):
+            columns[f"v(xdut.window_s{k})"][:] = 0.0
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
 
 
 def test_missing_window_column(tmp_path):
     path = clean(tmp_path)
-    data = load(path)
-    drop = HEADER.index("v(xdut.window_m2)")
-    save(path, np.delete(data, drop, axis=1), HEADER[:drop] + HEADER[drop + 1:])
+    keep(path, without("v(xdut.window_m2)"))
     assert des_check.main([str(path)]) != 0
 
 
 def test_slicer_input_that_never_changes(tmp_path):
     path = clean(tmp_path)
-    data = load(path)
-    data[:, HEADER.index("v(d_fall)")] = SUPPLY
-    save(path, data)
+    with rewrite(path) as columns:
+        columns["v(d_fall)"][:] = SUPPLY
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
 

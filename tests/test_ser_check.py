@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_ser_check.py     tests of the ser8 stream check
 # ------------------------------------------------------------------------------
+import contextlib
 import pathlib
 import re
 
@@ -59,8 +60,9 @@ def output(time, bits, shift):
     return ramp_wave(time, changes, values)
 
 
-def write_wave(path, bits=None, shift=None, clock_high=490e-12, drop=None):
+def write_wave(folder, bits=None, shift=None, clock_high=490e-12, drop=None):
     """Bench file for the sent stream; columns as ser8.sp writes them."""
+    path = folder / "wave.txt"
     bits = ser_check.stream() if bits is None else bits
     shift = shift or {}
     time = np.arange(0, FIRST + SLOTS * SLOT + 1e-9, STEP)
@@ -101,6 +103,21 @@ def load(path):
     return np.loadtxt(path, skiprows=1)
 
 
+@contextlib.contextmanager
+def rewrite(path):
+    """Columns of a bench file by name, saved back on leaving."""
+    data = load(path)
+    yield {name: data[:, k] for k, name in enumerate(HEADER)}
+    save(path, data)
+
+
+def garble(path, line):
+    """Spoil one number of a bench file."""
+    lines = path.read_text().splitlines()
+    lines[line] = lines[line].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 # ---------------------------------------------------------------- stimulus
 def test_stream_order_and_lone_bits():
     bits = ser_check.stream([0b00000001, 0b10100010])
@@ -130,7 +147,7 @@ def test_deck_sends_the_checked_words():
 
 # ---------------------------------------------------------------- known answers
 def test_clean_run(tmp_path):
-    figures = ser_check.check(write_wave(tmp_path / "wave.txt"))
+    figures = ser_check.check(write_wave(tmp_path))
     assert figures["ser8.errors"] == 0
     assert figures["ser8.bits"] == 48
     for name in ("lone_one_low", "lone_one_high", "lone_zero_low", "lone_zero_high"):
@@ -148,7 +165,7 @@ def test_clean_run(tmp_path):
 def test_narrow_ones_in_clock_high_slots(tmp_path):
     # A falling edge at the start of a d0 slot 12 ps early shortens every 1
     # in a d1 slot and lengthens every 0 in a d0 slot.
-    path = write_wave(tmp_path / "wave.txt", shift={(-1, True): -12e-12})
+    path = write_wave(tmp_path, shift={(-1, True): -12e-12})
     figures = ser_check.check(path)
     assert figures["ser8.lone_one_high_ps"] == pytest.approx(488, abs=1)
     assert figures["ser8.lone_one_low_ps"] == pytest.approx(500, abs=1)
@@ -160,7 +177,7 @@ def test_narrow_ones_in_clock_high_slots(tmp_path):
 
 def test_late_data_edges_show_as_strobe_skew(tmp_path):
     # y rising at the start of a d0 slot has the sense of the dqs_t edge there
-    path = write_wave(tmp_path / "wave.txt", shift={(1, True): 7e-12})
+    path = write_wave(tmp_path, shift={(1, True): 7e-12})
     assert ser_check.check(path)["ser8.dqs_skew_ps"] == pytest.approx(7, abs=1)
 
 
@@ -171,7 +188,7 @@ def test_one_wide_pulse_sets_the_difference(tmp_path, which):
             if k >= ser_check.LONE_FROM * 8 and bits[k] == 1 and k % 2 == 1]
     k = lone[0] if which == "first" else lone[-1]
     # the falling edge that ends lone 1 number k comes 9 ps late
-    path = write_wave(tmp_path / "wave.txt", shift={LEAD + k + 1: 9e-12})
+    path = write_wave(tmp_path, shift={LEAD + k + 1: 9e-12})
     figures = ser_check.check(path)
     assert figures["ser8.lone_one_difference_ps"] == pytest.approx(9, abs=1)
 
@@ -179,7 +196,7 @@ def test_one_wide_pulse_sets_the_difference(tmp_path, which):
 def test_planted_bit_error(tmp_path):
     bits = ser_check.stream()
     bits[10] ^= 1
-    figures = ser_check.check(write_wave(tmp_path / "wave.txt", bits=bits))
+    figures = ser_check.check(write_wave(tmp_path, bits=bits))
     assert figures["ser8.errors"] == 1
 
 
@@ -187,7 +204,7 @@ def test_reversed_words_fail(tmp_path):
     bits = ser_check.stream()
     reversed_bits = [b for w in range(6) for b in bits[8 * w:8 * w + 8][::-1]]
     with pytest.raises(ser_check.CheckError, match="wrong bits"):
-        ser_check.check(write_wave(tmp_path / "wave.txt", bits=reversed_bits))
+        ser_check.check(write_wave(tmp_path, bits=reversed_bits))
 
 
 def test_margins_from_unequal_lists():
@@ -211,39 +228,34 @@ def test_missing_file(tmp_path):
 
 @pytest.mark.parametrize("column", ["v(dqs_t)", "v(xs.xhr.ckp)", "v(d3)"])
 def test_missing_column(tmp_path, column):
-    path = write_wave(tmp_path / "wave.txt", drop=column)
+    path = write_wave(tmp_path, drop=column)
     assert ser_check.main([str(path)]) != 0
 
 
 def test_garbled_text(tmp_path):
-    path = write_wave(tmp_path / "wave.txt")
-    lines = path.read_text().splitlines()
-    lines[300] = lines[300].replace("e", "#", 1)
-    path.write_text("\n".join(lines) + "\n")
+    path = write_wave(tmp_path)
+    garble(path, 300)
     assert ser_check.main([str(path)]) != 0
 
 
 def test_output_that_never_moves(tmp_path):
-    path = write_wave(tmp_path / "wave.txt")
-    data = load(path)
-    data[:, HEADER.index("v(y)")] = 0.0
-    save(path, data)
+    path = write_wave(tmp_path)
+    with rewrite(path) as columns:
+        columns["v(y)"][:] = 0.0
     with pytest.raises(ser_check.CheckError):
         ser_check.check(path)
 
 
 def test_strobe_with_wrong_slots(tmp_path):
-    path = write_wave(tmp_path / "wave.txt")
-    data = load(path)
-    time = data[:, 0]
-    data[:, HEADER.index("v(dqs_t)")] = square(time, FIRST, 350e-12, period=700e-12)
-    save(path, data)
+    path = write_wave(tmp_path)
+    with rewrite(path) as columns:
+        columns["v(dqs_t)"][:] = square(columns["time"], FIRST, 350e-12, period=700e-12)
     with pytest.raises(ser_check.CheckError):
         ser_check.check(path)
 
 
 def test_stream_cut_short(tmp_path):
-    path = write_wave(tmp_path / "wave.txt")
+    path = write_wave(tmp_path)
     data = load(path)
     save(path, data[data[:, 0] < FIRST + 40 * SLOT])
     with pytest.raises(ser_check.CheckError):
@@ -258,10 +270,8 @@ def test_no_file_named(monkeypatch):
 def test_changes_before_the_word_clock_do_not_count(tmp_path):
     # A d1r change just before a ckp rising edge while the divider is still
     # in reset is not a retiming margin.
-    path = write_wave(tmp_path / "wave.txt")
-    data = load(path)
-    time = data[:, 0]
-    column = HEADER.index("v(xs.xhr.d1r)")
-    data[:, column] = np.where((time > 1.95e-9) & (time < 2.5e-9), SUPPLY, data[:, column])
-    save(path, data)
+    path = write_wave(tmp_path)
+    with rewrite(path) as columns:
+        time, d1r = columns["time"], columns["v(xs.xhr.d1r)"]
+        d1r[(time > 1.95e-9) & (time < 2.5e-9)] = SUPPLY
     assert ser_check.check(path)["ser8.hr_d1_margin_ps"] == pytest.approx(400, abs=2)
