@@ -8,11 +8,17 @@ code 8 x tap, half a tap later on odd Vref codes), then 16 fine codes from
 the left window's first code and 16 from the right window's. A point is open
 when its count is zero.
 
-coarse() finds the largest open rectangle over Vref rows and coarse taps,
-the eye run it lies in among the runs at most one tap shorter, the one
-whose centre is farthest from the ends of the range, and the codes per UI
-from the spacing of the eyes in the two middle rows of the rectangle (runs
-that touch neither end, at most two taps shorter than the widest there). fine() finds the
+coarse() first finds the codes per UI from the spacing of the crossings in
+the row pairs (an even row and the odd row above it, ANDed): a crossing is
+a closed stretch with an open tap on each side, and a pair counts when its
+full runs (runs that touch neither end) differ by at most two taps. The pair
+with the most crossings gives the spacing, the lowest pair on a tie; with
+fewer than two crossings in every such pair the default is taken. Runs
+longer than one UI plus a tap are then no eye: a row that missed its
+crossings between the coarse samples shows them as one long run. The
+largest open rectangle counts only runs within that limit, and the eye is
+chosen among its runs at most one tap shorter than the longest, the one
+whose centre is farthest from the ends of the range. fine() finds the
 largest rectangle whose left edge lies in the left window and right edge in
 the right window, with every coarse tap between open. Ties keep the first
 rectangle found with rows ascending, as the logic does.
@@ -39,6 +45,7 @@ class Coarse:
     tap_right:     int      # chosen eye run, last open tap
     codes_per_ui:  int
     ui_default:    bool
+    run_limit:     int      # longest run that can be one eye, in taps
     left_window:   int      # first code of the left fine window
     right_window:  int      # first code of the right fine window
 
@@ -74,13 +81,13 @@ def open_bits(row, first, count):
     return [row[first + index] == 0 for index in range(count)]
 
 
-def longest_run(bits):
-    """(length, last index) of the first longest run of ones."""
-    best, end, length = 0, 0, 0
-    for index, bit in enumerate(bits):
-        length = length + 1 if bit else 0
-        if length > best:
-            best, end = length, index
+def longest_run(bits, limit=TAPS):
+    """(length, last index) of the first longest run of ones within limit."""
+    best, end = 0, 0
+    for start, finish in _runs(bits):
+        length = finish - start + 1
+        if best < length <= limit:
+            best, end = length, finish
     return best, end
 
 
@@ -106,15 +113,42 @@ def _runs(bits):
     return runs
 
 
+def pair_crossings(bits):
+    """Crossing centres (in half taps) of a row pair, or None when its full runs differ."""
+    runs = _runs(bits)
+    full = [end - start + 1 for start, end in runs if start != 0 and end != TAPS - 1]
+    if full and max(full) - min(full) > 2:
+        return None
+    return [runs[index][1] + runs[index + 1][0] for index in range(len(runs) - 1)]
+
+
+def spacing(rows, default_codes_per_ui=72):
+    """(codes per UI, ui_default) from the row pair with the most crossings."""
+    best = []
+    for row in range(0, ROWS, 2):
+        pair = [a and b for a, b in zip(open_bits(rows[row], 0, TAPS),
+                                        open_bits(rows[row + 1], 0, TAPS))]
+        crossings = pair_crossings(pair)
+        if crossings is not None and len(crossings) > len(best):
+            best = crossings
+    if len(best) < 2:
+        return default_codes_per_ui, True
+    intervals = len(best) - 1
+    return ((best[-1] - best[0]) * 4 + intervals // 2) // intervals, False
+
+
 def coarse(rows, default_codes_per_ui=72):
     """Best coarse rectangle and the eye chosen in its rows."""
     rows = _checked(rows)
+    codes_per_ui, ui_default = spacing(rows, default_codes_per_ui)
+    limit = TAPS if ui_default else codes_per_ui // TAP_CODES + 1
+
     best = (0, 0, 0, [False] * TAPS, 0)
     for low in range(ROWS):
         acc = [True] * TAPS
         for high in range(low, ROWS):
             acc = [a and b for a, b in zip(acc, open_bits(rows[high], 0, TAPS))]
-            length, _ = longest_run(acc)
+            length, _ = longest_run(acc, limit)
             area = length * (high - low + 1)
             if area > best[0]:
                 best = (area, low, high, acc, length)
@@ -126,34 +160,18 @@ def coarse(rows, default_codes_per_ui=72):
 
     chosen, chosen_distance = None, -1
     for start, end in _runs(acc):
-        if end - start + 1 + 1 < length:
+        if end - start + 1 + 1 < length or end - start + 1 > limit:
             continue
         centre = start + end
         distance = centre if centre < 31 else 62 - centre
         if distance > chosen_distance:
             chosen, chosen_distance = (start, end), distance
 
-    # eye spacing from the two middle rows of the rectangle
-    middle = (low + high) // 2
-    if low == high and low != 0:
-        middle -= 1
-    pair = [a and b for a, b in zip(open_bits(rows[middle], 0, TAPS),
-                                    open_bits(rows[middle + 1], 0, TAPS))]
-    widest, _ = longest_run(pair)
-    full = [start + end for start, end in _runs(pair)
-            if start != 0 and end != TAPS - 1 and end - start + 1 + 2 >= widest]
-    if len(full) >= 2:
-        intervals = len(full) - 1
-        codes_per_ui = ((full[-1] - full[0]) * 4 + intervals // 2) // intervals
-        ui_default = False
-    else:
-        codes_per_ui, ui_default = default_codes_per_ui, True
-
     tap_left, tap_right = chosen
     left_window = max(TAP_CODES * tap_left - 12, 0)
     right_window = min(max(TAP_CODES * tap_right - 3, 0), 240)
     return Coarse(area=area, low=low, high=high, tap_left=tap_left, tap_right=tap_right,
-                  codes_per_ui=codes_per_ui, ui_default=ui_default,
+                  codes_per_ui=codes_per_ui, ui_default=ui_default, run_limit=limit,
                   left_window=left_window, right_window=right_window)
 
 

@@ -8,10 +8,18 @@
 // codes), then 16 fine codes about the left edge of the chosen eye and 16
 // about its right edge.
 //
+// The codes per UI come first, from the spacing of the crossings in the row
+// pairs (an even row ANDed with the odd row above it). A crossing is a closed
+// stretch with an open tap on each side; a pair counts when its full runs
+// differ by at most two taps, and the pair with the most crossings gives the
+// spacing. Runs longer than one UI plus a tap are no eye: a row whose
+// crossings fell between the coarse samples shows them as one long run.
+//
 // The largest error-free rectangle is found by a pair search over the Vref
 // rows: for every first row a and last row b the open columns of rows a..b
-// are ANDed, and the rectangle is the longest run of open columns times the
-// row count. The search stops extending b once no rectangle is left.
+// are ANDed, and the rectangle is the longest run of open columns within the
+// run limit times the row count. The search stops extending b once no open
+// column is left.
 module scan #(
   parameter int COUNT_BITS = 4
 ) (
@@ -73,13 +81,14 @@ module scan #(
     SETTLE,
     REQUEST,
     WAIT,
-    SEARCH,
-    DRAIN,
-    MIDDLE,
-    MIDDLE_RUNS,
-    RUNS,
+    PAIR,
+    PAIR_RUNS,
+    PAIR_END,
     DIVIDE_SETUP,
     DIVIDE,
+    SEARCH,
+    DRAIN,
+    RUNS,
     WINDOWS,
     RESULT
   } state_t;
@@ -102,12 +111,15 @@ module scan #(
     return level;
   endfunction
 
-  // Longest run and its last bit, the lowest on a tie, by a five-level tree.
-  function automatic logic [10:0] longest_run(logic [191:0] lengths);
+  // Longest whole run within limit and its last bit, the lowest on a tie,
+  // by a five-level tree.
+  function automatic logic [10:0] longest_run(logic [191:0] lengths, logic [31:0] bits,
+                                              logic [5:0] limit);
     logic [5:0] length [32];
     logic [4:0] finish [32];
     for (int p = 0; p < 32; p++) begin
-      length[p] = lengths[6*p +: 6];
+      length[p] = (bits[p] && (p == 31 || !bits[(p + 1) % 32]) && lengths[6*p +: 6] <= limit)
+                ? lengths[6*p +: 6] : 6'd0;
       finish[p] = 5'(p);
     end
     for (int k = 1; k < 32; k = 2 * k) begin
@@ -175,33 +187,35 @@ module scan #(
   logic [4:0]  run_start;
   logic [5:0]  chosen_distance;
   logic        chosen;
-  logic [3:0]  full_runs;
-  logic [5:0]  first_centre;
-  logic [5:0]  last_centre;
+  logic [5:0]  run_limit;
 
-  // middle rows of the best rectangle, for the spacing of the eyes
-  logic [5:0]   middle_row;
-  logic [5:0]   middle_first;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [10:0]  middle_best;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic         middle_second;
-  logic [31:0]  middle_open;
-  logic [191:0] middle_lengths;
-  logic [5:0]   middle_longest;
-  logic [4:0]   middle_start;
-  logic [4:0]   middle_this_start;
-  logic [5:0]   middle_length;
-  logic [5:0]   middle_centre;
+  // row pairs, for the spacing of the crossings
+  logic [4:0]  pair;
+  logic        pair_second;
+  logic [31:0] pair_open;
+  logic [4:0]  pair_start;
+  logic [4:0]  pair_end;
+  logic        pair_ended;
+  logic [4:0]  pair_this_start;
+  logic [5:0]  pair_length;
+  logic        pair_clean;
+  logic [5:0]  pair_shortest;
+  logic [5:0]  pair_longest;
+  logic [4:0]  pair_crossings;
+  logic [5:0]  pair_first;
+  logic [5:0]  pair_last;
+  logic [4:0]  crossings;
+  logic [5:0]  first_crossing;
+  logic [5:0]  last_crossing;
   logic [8:0]  dividend;
-  logic [3:0]  divisor;
+  logic [4:0]  divisor;
   logic [7:0]  quotient;
 
   logic [4:0]  this_start;
   logic [5:0]  run_length;
   logic [5:0]  run_centre;
   logic [5:0]  run_distance;
-  logic [3:0]  intervals;
+  logic [4:0]  intervals;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0] distance_product;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -211,17 +225,14 @@ module scan #(
   assign run_centre       = {1'b0, this_start} + {1'b0, position};
   assign run_distance     = (run_centre < 6'd31) ? run_centre : 6'd62 - run_centre;
   assign distance_product = {8'd0, codes_per_ui} * {8'd0, probe_fraction} + 16'd128;
-  assign intervals        = full_runs - 4'd1;
+  assign intervals        = crossings - 5'd1;
 
-  assign middle_first      = 6'(({1'b0, best_low} + {1'b0, best_high}) >> 1);
-  assign middle_best       = longest_run(middle_lengths);
-  assign middle_this_start = (position == 5'd0 || !middle_open[position - 1'b1]) ? position
-                                                                                : middle_start;
-  assign middle_length     = {1'b0, position} - {1'b0, middle_this_start} + 6'd1;
-  assign middle_centre     = {1'b0, middle_this_start} + {1'b0, position};
+  assign pair_this_start  = (position == 5'd0 || !pair_open[position - 1'b1]) ? position : pair_start;
+  assign pair_length      = {1'b0, position} - {1'b0, pair_this_start} + 6'd1;
+  assign pair_clean       = (pair_longest == '0) || (pair_longest <= pair_shortest + 6'd2);
 
   assign map_row = (state == SEARCH) ? last_row
-                 : (state == MIDDLE) ? middle_row + {5'd0, middle_second}
+                 : (state == PAIR)   ? {pair, pair_second}
                  :                     read_index[11:6];
   assign busy    = (state != IDLE);
 
@@ -315,7 +326,7 @@ module scan #(
 
   assign left_lengths  = run_lengths({16'd0, open_1[47:32]});
   assign right_lengths = run_lengths({16'd0, reversed16(open_1[63:48])});
-  assign longest       = longest_run(lengths_2);
+  assign longest       = longest_run(lengths_2, open_2, run_limit);
   assign left_code     = left_window + 8'd16 - {3'd0, left_run_2};
   assign right_code    = right_window + {3'd0, right_run_2} - 8'd1;
   assign height_3      = {1'b0, high_3} - {1'b0, low_3} + 7'd1;
@@ -401,15 +412,21 @@ module scan #(
       run_start       <= '0;
       chosen_distance <= '0;
       chosen          <= 1'b0;
-      full_runs       <= '0;
-      first_centre    <= '0;
-      last_centre     <= '0;
-      middle_row      <= '0;
-      middle_second   <= 1'b0;
-      middle_open     <= '0;
-      middle_lengths  <= '0;
-      middle_longest  <= '0;
-      middle_start    <= '0;
+      run_limit       <= 6'd32;
+      pair            <= '0;
+      pair_second     <= 1'b0;
+      pair_open       <= '0;
+      pair_start      <= '0;
+      pair_end        <= '0;
+      pair_ended      <= 1'b0;
+      pair_shortest   <= '0;
+      pair_longest    <= '0;
+      pair_crossings  <= '0;
+      pair_first      <= '0;
+      pair_last       <= '0;
+      crossings       <= '0;
+      first_crossing  <= '0;
+      last_crossing   <= '0;
       dividend        <= '0;
       divisor         <= '0;
       quotient        <= '0;
@@ -468,6 +485,7 @@ module scan #(
               fine_missing <= 1'b0;
               best_area    <= '0;
               fine_area    <= '0;
+              run_limit    <= 6'd32;
             end
           end
 
@@ -499,12 +517,19 @@ module scan #(
               end else if (row != 6'd63) begin
                 row   <= row + 1'b1;
                 state <= ROW;
-              end else begin
+              end else if (fine) begin
                 state     <= SEARCH;
-                stage     <= fine ? STAGE_CENTRE : STAGE_CHOOSE;
+                stage     <= STAGE_CENTRE;
                 first_row <= '0;
                 last_row  <= '0;
                 acc       <= '1;
+              end else begin
+                state       <= PAIR;
+                stage       <= STAGE_CHOOSE;
+                pair        <= '0;
+                pair_second <= 1'b0;
+                pair_open   <= '1;
+                crossings   <= '0;
               end
             end
           end
@@ -530,6 +555,88 @@ module scan #(
             end
           end
 
+          // ------------------------------------------------ crossing spacing
+          PAIR: begin
+            pair_open   <= pair_open & row_open[31:0];
+            pair_second <= 1'b1;
+            if (pair_second) begin
+              state          <= PAIR_RUNS;
+              position       <= '0;
+              pair_ended     <= 1'b0;
+              pair_shortest  <= 6'd63;
+              pair_longest   <= '0;
+              pair_crossings <= '0;
+            end
+          end
+
+          // A run that starts after an earlier run's end marks one crossing,
+          // centred at the sum of that end and this start, in half taps.
+          PAIR_RUNS: begin
+            position <= position + 1'b1;
+            if (pair_open[position] && (position == 5'd0 || !pair_open[position - 1'b1])) begin
+              pair_start <= position;
+              if (pair_ended) begin
+                if (pair_crossings == '0) pair_first <= {1'b0, pair_end} + {1'b0, position};
+                pair_last      <= {1'b0, pair_end} + {1'b0, position};
+                pair_crossings <= pair_crossings + 1'b1;
+              end
+            end
+            if (pair_open[position] && (position == 5'd31 || !pair_open[position + 1'b1])) begin
+              pair_end   <= position;
+              pair_ended <= 1'b1;
+              if (pair_this_start != 5'd0 && position != 5'd31) begin
+                if (pair_length < pair_shortest) pair_shortest <= pair_length;
+                if (pair_length > pair_longest)  pair_longest  <= pair_length;
+              end
+            end
+            if (position == 5'd31) state <= PAIR_END;
+          end
+
+          PAIR_END: begin
+            if (pair_clean && pair_crossings >= 5'd2 && pair_crossings > crossings) begin
+              crossings      <= pair_crossings;
+              first_crossing <= pair_first;
+              last_crossing  <= pair_last;
+            end
+            pair_second <= 1'b0;
+            pair_open   <= '1;
+            if (pair == 5'd31) begin
+              state <= DIVIDE_SETUP;
+            end else begin
+              pair  <= pair + 1'b1;
+              state <= PAIR;
+            end
+          end
+
+          DIVIDE_SETUP: begin
+            state    <= DIVIDE;
+            quotient <= '0;
+            divisor  <= intervals;
+            dividend <= {1'b0, (last_crossing - first_crossing), 2'b00} + {5'd0, intervals[4:1]};
+          end
+
+          // codes per UI, rounded, by repeated subtraction; the run limit is
+          // one UI plus a tap
+          DIVIDE: begin
+            if (crossings < 5'd2) begin
+              codes_per_ui <= default_codes_per_ui;
+              ui_default   <= 1'b1;
+              run_limit    <= 6'd32;
+            end else if (dividend >= {4'd0, divisor}) begin
+              dividend <= dividend - {4'd0, divisor};
+              quotient <= quotient + 1'b1;
+            end else begin
+              codes_per_ui <= quotient;
+              run_limit    <= {1'b0, quotient[7:3]} + 6'd1;
+            end
+            if (crossings < 5'd2 || dividend < {4'd0, divisor}) begin
+              state     <= SEARCH;
+              first_row <= '0;
+              last_row  <= '0;
+              acc       <= '1;
+            end
+          end
+
           DRAIN: begin
             drain <= drain + 1'b1;
             if (drain == 3'(PIPELINE)) begin
@@ -541,55 +648,25 @@ module scan #(
                 no_open <= 1'b1;
                 done    <= 1'b1;
               end else begin
-                state         <= MIDDLE;
-                middle_row    <= (best_low == best_high && best_low != '0) ? best_low - 1'b1
-                                                                          : middle_first;
-                middle_second <= 1'b0;
-                middle_open   <= '1;
+                state           <= RUNS;
+                position        <= '0;
+                chosen          <= 1'b0;
+                chosen_distance <= '0;
               end
             end
           end
 
-          // ------------------------------------------------ eye spacing
-          // The two middle rows of the best rectangle, one sampled on each
-          // half of the taps, show every eye at about its widest, so the
-          // eyes' spacing is read there rather than in rows that noise at
-          // the ends of the Vref range may have cut.
-          MIDDLE: begin
-            middle_open   <= middle_open & row_open[31:0];
-            middle_second <= 1'b1;
-            if (middle_second) begin
-              state    <= MIDDLE_RUNS;
-              position <= '0;
-            end
-          end
-
-          MIDDLE_RUNS: begin
-            position <= position + 1'b1;
-            if (position == 5'd0) middle_lengths <= run_lengths(middle_open);
-            if (position == 5'd1) begin
-              middle_longest  <= middle_best[10:5];
-              state           <= RUNS;
-              position        <= '0;
-              chosen          <= 1'b0;
-              chosen_distance <= '0;
-              full_runs       <= '0;
-            end
-          end
-
           // ------------------------------------------------ eye choice
-          // Among the runs of the best rows that are at most one tap shorter
-          // than the longest, the one whose centre lies farthest from the
-          // ends of the range is chosen. In the middle rows, the runs that
-          // touch neither end and are at most two taps shorter than the
-          // longest there give the spacing of the eyes, one UI.
+          // Among the runs of the best rows within the run limit that are at
+          // most one tap shorter than the longest, the one whose centre lies
+          // farthest from the ends of the range is chosen.
           RUNS: begin
             position <= position + 1'b1;
             if (best_open[position] && (position == 5'd0 || !best_open[position - 1'b1])) begin
               run_start <= position;
             end
             if (best_open[position] && (position == 5'd31 || !best_open[position + 1'b1])) begin
-              if (run_length + 6'd1 >= best_length) begin
+              if (run_length + 6'd1 >= best_length && run_length <= run_limit) begin
                 if (!chosen || run_distance > chosen_distance) begin
                   chosen          <= 1'b1;
                   chosen_distance <= run_distance;
@@ -598,38 +675,7 @@ module scan #(
                 end
               end
             end
-            if (middle_open[position] && (position == 5'd0 || !middle_open[position - 1'b1])) begin
-              middle_start <= position;
-            end
-            if (middle_open[position] && position != 5'd31 && !middle_open[position + 1'b1]
-                && middle_this_start != 5'd0 && middle_length + 6'd2 >= middle_longest) begin
-              if (full_runs == '0) first_centre <= middle_centre;
-              last_centre <= middle_centre;
-              full_runs   <= full_runs + 1'b1;
-            end
-            if (position == 5'd31) state <= DIVIDE_SETUP;
-          end
-
-          DIVIDE_SETUP: begin
-            state    <= DIVIDE;
-            quotient <= '0;
-            divisor  <= intervals;
-            dividend <= {1'b0, (last_centre - first_centre), 2'b00} + {6'd0, intervals[3:1]};
-          end
-
-          // codes per UI, rounded, by repeated subtraction
-          DIVIDE: begin
-            if (full_runs < 4'd2) begin
-              codes_per_ui <= default_codes_per_ui;
-              ui_default   <= 1'b1;
-              state        <= WINDOWS;
-            end else if (dividend >= {5'd0, divisor}) begin
-              dividend <= dividend - {5'd0, divisor};
-              quotient <= quotient + 1'b1;
-            end else begin
-              codes_per_ui <= quotient;
-              state        <= WINDOWS;
-            end
+            if (position == 5'd31) state <= WINDOWS;
           end
 
           WINDOWS: begin

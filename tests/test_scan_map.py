@@ -56,20 +56,73 @@ def test_taller_narrower_rectangle_wins_on_area():
     assert (eye.low, eye.high, eye.area) == (0, 63, 3 * 64)
 
 
-def test_codes_per_ui_from_the_full_runs():
+def test_codes_per_ui_from_the_crossings():
     table = coarse_map([(2, 7), (12, 17), (22, 27)])
     eye = scan_map.coarse(table)
     assert not eye.ui_default
-    assert eye.codes_per_ui == ((22 + 27) - (2 + 7)) * 4 // 2
+    assert eye.codes_per_ui == ((17 + 22) - (7 + 12)) * 4 == 80
+    assert eye.run_limit == 80 // 8 + 1
 
 
-def test_codes_per_ui_from_the_middle_rows_when_an_eye_is_cut():
+def test_crossings_of_a_pair_in_half_taps():
+    bits = [False] * TAPS
+    for first, last in [(0, 4), (9, 14), (20, 25), (30, 31)]:
+        for tap in range(first, last + 1):
+            bits[tap] = True
+    assert scan_map.pair_crossings(bits) == [4 + 9, 14 + 20, 25 + 30]
+    bits[11] = False
+    assert scan_map.pair_crossings(bits) is None
+
+
+def test_codes_per_ui_from_clean_pairs_when_an_eye_is_cut():
     table = coarse_map([(3, 9), (13, 19), (23, 29)], rows=range(10, 51))
     table[12][15] = CLOSED
     eye = scan_map.coarse(table)
     assert (eye.low, eye.high, eye.tap_left, eye.tap_right) == (10, 50, 3, 9)
     assert not eye.ui_default
-    assert eye.codes_per_ui == ((23 + 29) - (3 + 9)) * 4 // 2
+    assert eye.codes_per_ui == ((19 + 23) - (9 + 13)) * 4 == 80
+
+
+# The row pair with the most crossings gives the spacing, wherever it lies:
+# three crossings 80 codes apart against two 64 codes apart.
+@pytest.mark.parametrize("three, two", [(range(10, 21), range(40, 51)),
+                                        (range(40, 51), range(10, 21))])
+def test_codes_per_ui_from_the_pair_with_most_crossings(three, two):
+    table = coarse_map([(0, 5), (10, 15), (20, 25), (30, 31)], rows=three)
+    for row in two:
+        for first, last in [(2, 6), (10, 14), (18, 22)]:
+            table[row][first:last + 1] = [0] * (last - first + 1)
+    eye = scan_map.coarse(table)
+    assert not eye.ui_default
+    assert eye.codes_per_ui == ((25 + 30) - (5 + 10)) * 4 // 2 == 80
+
+
+# Rows whose crossings fell between the coarse samples are open at every tap;
+# taken as one eye, they would win the rectangle on area.
+@pytest.mark.parametrize("blind, eyes", [(range(0, 16), range(16, 64)),
+                                         (range(48, 64), range(0, 48))])
+def test_rows_blind_to_the_crossings_make_no_eye(blind, eyes):
+    table = coarse_map([(1, 6), (9, 14), (17, 22), (25, 30)], rows=eyes)
+    for row in blind:
+        table[row][:TAPS] = [0] * TAPS
+    eye = scan_map.coarse(table)
+    assert not eye.ui_default
+    assert eye.codes_per_ui == ((22 + 25) - (6 + 9)) * 4 // 2 == 64
+    assert (eye.low, eye.high, eye.area) == (0, 63, 6 * 64)
+    assert (eye.tap_left, eye.tap_right) == (9, 14)
+
+
+# A crossing missed at one tap in the tall rows merges two eyes there; the
+# merged run lies nearest the middle of the range but is no candidate.
+def test_a_run_longer_than_the_limit_is_no_candidate():
+    table = coarse_map([(1, 6), (9, 22), (25, 30)], rows=range(0, 56))
+    for row in range(56, 64):
+        for first, last in [(2, 5), (10, 13), (18, 21), (26, 29)]:
+            table[row][first:last + 1] = [0] * (last - first + 1)
+    eye = scan_map.coarse(table)
+    assert eye.codes_per_ui == ((21 + 26) - (5 + 10)) * 4 // 2 == 64
+    assert (eye.low, eye.high) == (0, 55)
+    assert (eye.tap_left, eye.tap_right) == (1, 6)
 
 
 @pytest.mark.parametrize("eyes, chosen", [

@@ -31,6 +31,21 @@ def diamonds(centres, half_width=30, half_height=22, middle=31):
     return errors
 
 
+def narrow_crossings(blind, ui=64, first=30, half_width=10):
+    """Crossings one UI apart, one code wide in the blind rows.
+
+    In the blind rows each crossing closes codes first - 1 to first + 1 of
+    its UI only, between the coarse samples at every fourth code.
+    """
+    def errors(vref, code):
+        width = 1 if vref in blind else half_width
+        for centre in range(first, 256, ui):
+            if abs(code - centre) <= width:
+                return CLOSED
+        return 0
+    return errors
+
+
 def closed(vref, code):
     return 3
 
@@ -144,6 +159,19 @@ async def diamond_eyes(dut, centres):
     found = assert_reference(dut, rows)
     assert found["ui_default"] == 0
     assert abs(found["codes_per_ui"] - 80) <= 2, found
+
+
+# Blind rows at either end of the Vref range, so a search that keeps the
+# first or the last of equal pairs fails one of them.
+@cocotb.test()
+@cocotb.parametrize(blind=[range(0, 16), range(48, 64)])
+async def blind_rows_make_no_eye(dut, blind):
+    """Rows that miss every crossing neither win the rectangle nor hide the UI."""
+    rows = await scan(dut, narrow_crossings(blind))
+    found = assert_reference(dut, rows)
+    assert found["ui_default"] == 0 and found["codes_per_ui"] == 64, found
+    assert (found["strobe_centre"] - 62) % 64 <= 1, found
+    assert int(dut.eye_low.value) == 0 and int(dut.eye_high.value) == 63
 
 
 @cocotb.test()
