@@ -187,7 +187,7 @@ def offset_comparator(lane, offset_v):
             condition["trips"][comparator]["swapped"] += offset_v
 
     def compare(pu_code, pd_code, swap):
-        return replicas.compare(pu_code, pd_code, swap, lane.rng, lane.temperature, lane.vddq)
+        return replicas.compare(pu_code, pd_code, swap, lane.random, lane.temperature, lane.vddq)
     return compare
 
 
