@@ -619,6 +619,19 @@ entry gives the cause and the fix.
        10^6-bit drift runs on the synthetic parameter sets keep at least
        0.22 UI at every corner.
    * - scan
+     - On the typical parameter set at 0 C (the start of the drift run), the
+       crossings at Vref codes 0 to 15 fell between the coarse samples at
+       8 x tap and 8 x tap + 4, so those rows were open at every tap. The
+       best rectangle was those 16 rows across all 32 taps, its middle rows
+       showed no full eye, and the scan fell back to 72 codes a UI against
+       the line's 56; it trained Vref code 7 and strobe code 115 against an
+       eye centre near code 142, and the drift run kept 0.037 UI.
+     - The codes per UI come first, from the row pair (even row and the odd
+       row above it) with the most crossings among the pairs whose full runs
+       agree within two taps. A run longer than one UI plus a tap is no eye,
+       in the rectangle search and in the eye choice. The same run trains
+       strobe code 145 at 56 codes a UI and keeps 0.254 UI.
+   * - scan
      - Yosys stopped at the reset loop of the 4096-entry map (unroll limit).
      - The map has no reset; every entry that a search reads is written by
        the same scan first.
@@ -659,6 +672,11 @@ The failures below were in the logic benches and their harness.
    * - logic
      - cocotb's result count counts skipped cases as cases.
      - The bench counts its own results and leaves skipped cases out.
+   * - logic
+     - The comparator offset cases read the lane's random source by a name
+       the model does not have, so both ended in an exception at the first
+       ZQ decision.
+     - The offset comparator draws from the lane's own random source.
    * - logic
      - The alignment case counted words that the core sent before the
        marker run, which are lost by design when the lane changes.
