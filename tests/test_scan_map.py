@@ -112,6 +112,21 @@ def test_rows_blind_to_the_crossings_make_no_eye(blind, eyes):
     assert (eye.tap_left, eye.tap_right) == (9, 14)
 
 
+# The fast corner's range holds about 3.4 UI; a range of just over two UI
+# still shows two crossings with a full run between them.
+def test_a_range_of_two_ui_gives_its_codes_per_ui():
+    eye = scan_map.coarse(coarse_map([(0, 1), (4, 17), (21, 31)]))
+    assert not eye.ui_default
+    assert eye.codes_per_ui == ((17 + 21) - (1 + 4)) * 4 == 132
+    assert (eye.tap_left, eye.tap_right) == (4, 17)
+
+
+def test_one_crossing_keeps_the_default_and_its_flag():
+    eye = scan_map.coarse(coarse_map([(0, 9), (14, 31)]), default_codes_per_ui=90)
+    assert eye.ui_default and eye.codes_per_ui == 90
+    assert eye.run_limit == TAPS
+
+
 # A crossing missed at one tap in the tall rows merges two eyes there; the
 # merged run lies nearest the middle of the range but is no candidate.
 def test_a_run_longer_than_the_limit_is_no_candidate():

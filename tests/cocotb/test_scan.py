@@ -175,6 +175,15 @@ async def blind_rows_make_no_eye(dut, blind):
 
 
 @cocotb.test()
+async def range_of_two_ui(dut):
+    """Two crossings 120 codes apart give the codes per UI without the default."""
+    rows = await scan(dut, narrow_crossings(range(0), ui=120, first=40))
+    found = assert_reference(dut, rows)
+    assert found["ui_default"] == 0 and found["codes_per_ui"] == 120, found
+    assert found["strobe_centre"] == 100, found
+
+
+@cocotb.test()
 async def no_open_point(dut):
     """A map with no open point ends after the coarse rows with the flag."""
     await scan(dut, closed)
