@@ -678,6 +678,15 @@ The failures below were in the logic benches and their harness.
        ZQ decision.
      - The offset comparator draws from the lane's own random source.
    * - logic
+     - The drift case at the typical corner ends with no move of the centre.
+       Its fifth-length ramp (0 to 22 C) moves the eye about 4 codes, and the
+       right probe, 18 codes after the trained strobe code 144, sees errors
+       only from about 22 C: in the model the idle pattern shows none at code
+       166 at 0 C and none at code 160 but 22 % at code 162 at 22 C. The case
+       has no bit error in 200,544 bits and ends at 0.264 UI.
+     - Open. The full 10^6-bit drift run at the same corner moves the centre
+       26 times, the first at 17.7 C, and keeps 0.254 UI.
+   * - logic
      - The alignment case counted words that the core sent before the
        marker run, which are lost by design when the lane changes.
      - The core's stream starts on the entry into normal operation.
