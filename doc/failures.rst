@@ -684,8 +684,9 @@ The failures below were in the logic benches and their harness.
        only from about 22 C: in the model the idle pattern shows none at code
        166 at 0 C and none at code 160 but 22 % at code 162 at 22 C. The case
        has no bit error in 200,544 bits and ends at 0.264 UI.
-     - Open. The full 10^6-bit drift run at the same corner moves the centre
-       26 times, the first at 17.7 C, and keeps 0.254 UI.
+     - Open. The 10^6-bit drift run of the training harness at the same
+       corner trains code 145, moves the centre 26 times, the first by
+       17.7 C, and keeps 0.254 UI.
    * - logic
      - The alignment case counted words that the core sent before the
        marker run, which are lost by design when the lane changes.
