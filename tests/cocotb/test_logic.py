@@ -272,6 +272,38 @@ async def scan_and_centre(dut, corner):
     assert abs(margins.voltage_high_mv - margins.voltage_low_mv) <= IMBALANCE_MV, margins
 
 
+# At 0 C the crossings of the lowest Vref codes fall between the coarse
+# samples on the typical parameter set, as at the start of the drift run.
+@cocotb.test()
+async def scan_at_the_cold_end(dut):
+    """At 0 C the scan measures the codes per UI and centres as the reference does."""
+    corner = "tt"
+    loop, _ = await started(dut, corner)
+    loop.lane.set_conditions(temperature=DRIFT_TEMPERATURE[0], vddq=DRIFT_VDDQ[0])
+    result = await loop.train(enables=enables(corner))
+    rows = await loop.read_map()
+    loop.stop()
+    flags = result["status"]["flags"]
+    assert result["status"]["trained"], flags
+    assert not any(flags[name] for name in ("scan_no_open", "scan_limit", "ui_default",
+                                            "fine_missing"))
+
+    reference = scan_map.centre(rows)
+    eye = scan_map.coarse(rows)
+    scan = result["scan"]
+    assert (scan["vref"], scan["strobe"], scan["codes_per_ui"]) == \
+        (reference.vref, reference.strobe, eye.codes_per_ui), (scan, reference, eye)
+
+    codes = model.Codes(**result["codes"])
+    margins = model.margins(parameters(corner), codes, temperature=DRIFT_TEMPERATURE[0],
+                            vddq=DRIFT_VDDQ[0])
+    record("scan_at_the_cold_end", codes=result["codes"], scan=scan,
+           timing_left_ui=margins.timing_left_ui, timing_right_ui=margins.timing_right_ui,
+           voltage_high_mv=margins.voltage_high_mv, voltage_low_mv=margins.voltage_low_mv)
+    assert abs(margins.timing_left_ui - margins.timing_right_ui) <= IMBALANCE_UI, margins
+    assert abs(margins.voltage_high_mv - margins.voltage_low_mv) <= IMBALANCE_MV, margins
+
+
 @cocotb.test()
 async def scan_without_open_point(dut):
     """A receiver that sees no eye raises the flag, keeps the reset codes and goes on."""
