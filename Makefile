@@ -37,6 +37,8 @@ build/rtl/lint.stamp: $(RTL)
 
 rtl: build/rtl/lint.stamp
 
+lint: rtl
+
 # ---------------------------------------------------------------- lane
 
 LANE_OUT   := build/lane/$(CORNER)
