@@ -23,8 +23,8 @@ GEAR_SOURCES = [RTL / "tx_gear.sv", RTL / "rx_gear.sv", BENCH / "gear_top.sv"]
 GEAR_PARAMETERS = {"DATA_WORDS": 64, "IDLE_WORDS": 8}
 
 
-def count_results(path):
-    """Cases run, cases failed and the names of the failed, from a results file.
+def case_names(path):
+    """Names of the cases run and of the cases failed, from a results file.
 
     Skipped cases are not counted. A missing or unreadable file raises
     RuntimeError, because a bench that left no results did not pass.
@@ -36,15 +36,21 @@ def count_results(path):
         tree = ElementTree.parse(path)
     except ElementTree.ParseError as error:
         raise RuntimeError(f"results file {path} is garbled: {error}") from None
-    cases = 0
+    ran = []
     failed = []
     for case in tree.iter("testcase"):
         if case.find("skipped") is not None:
             continue
-        cases += 1
+        ran.append(case.get("name"))
         if case.find("failure") is not None or case.find("error") is not None:
             failed.append(case.get("name"))
-    return cases, len(failed), failed
+    return ran, failed
+
+
+def count_results(path):
+    """Cases run, cases failed and the names of the failed, from a results file."""
+    ran, failed = case_names(path)
+    return len(ran), len(failed), failed
 
 
 def run_cocotb(simulator, top, sources, module, parameters=None):

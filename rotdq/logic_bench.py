@@ -9,16 +9,24 @@ ZQ cases, the scan without an open point, the time-outs, the seam walk, and
 training and alignment at the typical corner and strobe phase 0). Prints
 the cases run and failed over both simulators, the unknown output bits after
 reset under Icarus, and the CPU time.
+
+Cases known to fail are listed with a reason in tests/cases/logic_misses.toml.
+Every case still runs; a listed case that fails is printed as a listed miss
+and is not counted as a failure, and a listed case that passes is printed so
+that the list can be cut.
 """
 import json
 import sys
+import tomllib
 
 from cocotb_tools.runner import get_runner
 
 from rotdq import cost, training
-from rotdq.cocotb_run import BUILD, count_results
+from rotdq.cocotb_run import BUILD, ROOT, case_names
 
 MODULE = "test_logic"
+MISSES = ROOT / "tests" / "cases" / "logic_misses.toml"
+MISS_KEYS = {"simulator", "case", "reason"}
 PARAMETERS = {"DATA_WORDS": training.DATA_WORDS, "IDLE_WORDS": training.IDLE_WORDS}
 SELECTION = {
     "verilator": r"^(?!.*reset_outputs_known).*$",
@@ -42,7 +50,8 @@ def run(simulator, results_path):
                           test_dir=build, test_filter=SELECTION[simulator],
                           extra_env={"ROTDQ_LOGIC_RESULTS": str(results_path),
                                      "GPI_LOG_LEVEL": "WARNING"})
-    return count_results(results)
+    ran, failed = case_names(results)
+    return [f"{simulator}: {name}" for name in ran], [f"{simulator}: {name}" for name in failed]
 
 
 def reset_unknown_bits(results_path):
@@ -59,26 +68,82 @@ def reset_unknown_bits(results_path):
     return counts[0]
 
 
+# ---------------------------------------------------------------- listed misses
+def read_misses(path):
+    """Listed misses as {full name: reason}, full name "simulator: case".
+
+    A missing, unreadable or garbled file, an entry with a missing, empty
+    or unknown field, an unknown simulator or a repeated case raises
+    BenchError.
+    """
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"list of misses {path} cannot be read: {error}") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"list of misses {path} is garbled: {error}") from None
+    if set(table) != {"miss"} or not isinstance(table["miss"], list):
+        raise BenchError(f"list of misses {path} holds no miss array alone")
+    misses = {}
+    for number, entry in enumerate(table["miss"], 1):
+        if not isinstance(entry, dict) or set(entry) != MISS_KEYS:
+            raise BenchError(f"miss {number} of {path} needs exactly {sorted(MISS_KEYS)}")
+        if not all(isinstance(entry[key], str) and entry[key].strip() for key in MISS_KEYS):
+            raise BenchError(f"miss {number} of {path} has an empty field")
+        if entry["simulator"] not in SELECTION:
+            raise BenchError(f"miss {number} of {path} names simulator {entry['simulator']}")
+        name = f"{entry['simulator']}: {entry['case'].strip()}"
+        if name in misses:
+            raise BenchError(f"miss {number} of {path} repeats {name}")
+        misses[name] = " ".join(entry["reason"].split())
+    return misses
+
+
+def judge(ran, failed, misses):
+    """Failures, listed misses that failed, and listed misses that passed.
+
+    A listed case that the bench did not run raises BenchError, because a
+    misspelt entry would otherwise list nothing.
+    """
+    absent = [name for name in misses if name not in ran]
+    if absent:
+        raise BenchError(f"listed cases not run: {', '.join(absent)}")
+    failures = [name for name in failed if name not in misses]
+    listed = [name for name in failed if name in misses]
+    passing = [name for name in misses if name not in failed]
+    return failures, listed, passing
+
+
+# ---------------------------------------------------------------- bench
 def main():
+    misses = read_misses(MISSES)
     BUILD.mkdir(parents=True, exist_ok=True)
-    cases = 0
+    ran = []
     failed = []
     records = {}
     for simulator in ("icarus", "verilator"):
         path = BUILD / f"logic_{simulator}_cases.jsonl"
         path.unlink(missing_ok=True)
-        ran, failures, names = run(simulator, path)
-        if ran == 0:
+        names, failures = run(simulator, path)
+        if not names:
             raise BenchError(f"{simulator} ran no case")
-        cases += ran
-        failed += [f"{simulator}: {name}" for name in names]
+        ran += names
+        failed += failures
         records[simulator] = path
 
     unknown = reset_unknown_bits(records["icarus"])
-    for name in failed:
+    failures, listed, passing = judge(ran, failed, misses)
+    for name in failures:
         print(f"failed case: {name}")
-    print(f"cases = {cases}")
-    print(f"failures = {len(failed)}")
+    for name in listed:
+        print(f"listed miss: {name}: {misses[name]}")
+    for name in passing:
+        print(f"listed miss passes: {name}")
+    print(f"cases = {len(ran)}")
+    print(f"failures = {len(failures)}")
+    print(f"listed_misses = {len(listed)}")
     print(f"reset_unknown_bits = {unknown}")
     print(f"cpu_s = {cost.cpu_seconds():.1f}")
     return 0

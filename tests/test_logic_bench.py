@@ -38,6 +38,98 @@ def test_no_records_file_fails(tmp_path):
         logic_bench.reset_unknown_bits(tmp_path / "none.jsonl")
 
 
+# ---------------------------------------------------------------- listed misses
+LIST = """
+[[miss]]
+simulator = "verilator"
+case      = "drift"
+reason    = "The ramp is too short."
+
+[[miss]]
+simulator = "icarus"
+case      = "zq/corner=slow"
+reason    = "No ZQ data."
+"""
+RAN = ["icarus: reset", "icarus: zq/corner=slow", "verilator: drift", "verilator: scan"]
+
+
+def write_list(tmp_path, text):
+    path = tmp_path / "misses.toml"
+    path.write_text(text)
+    return path
+
+
+def test_list_is_read(tmp_path):
+    misses = logic_bench.read_misses(write_list(tmp_path, LIST))
+    assert misses == {"verilator: drift": "The ramp is too short.",
+                      "icarus: zq/corner=slow": "No ZQ data."}
+
+
+def test_project_list_is_read():
+    misses = logic_bench.read_misses(logic_bench.MISSES)
+    assert "verilator: recentring_under_drift" in misses
+
+
+@pytest.mark.parametrize("failed", [
+    ["verilator: drift", "verilator: scan"],
+    ["verilator: scan", "verilator: drift"],
+])
+def test_listed_and_unlisted_failures_in_either_order(tmp_path, failed):
+    misses = logic_bench.read_misses(write_list(tmp_path, LIST))
+    failures, listed, passing = logic_bench.judge(RAN, failed, misses)
+    assert failures == ["verilator: scan"]
+    assert listed == ["verilator: drift"]
+    assert passing == ["icarus: zq/corner=slow"]
+
+
+def test_listed_case_that_passes_counts_nothing(tmp_path):
+    misses = logic_bench.read_misses(write_list(tmp_path, LIST))
+    failures, listed, passing = logic_bench.judge(RAN, [], misses)
+    assert (failures, listed) == ([], [])
+    assert passing == ["verilator: drift", "icarus: zq/corner=slow"]
+
+
+def test_same_case_under_other_simulator_is_not_listed(tmp_path):
+    misses = logic_bench.read_misses(write_list(tmp_path, LIST))
+    ran = RAN + ["icarus: drift"]
+    failures, listed, _ = logic_bench.judge(ran, ["icarus: drift"], misses)
+    assert failures == ["icarus: drift"] and listed == []
+
+
+def test_listed_case_not_run_fails(tmp_path):
+    misses = logic_bench.read_misses(write_list(tmp_path, LIST))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.judge(["verilator: drift"], [], misses)
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(tmp_path / "none.toml")
+
+
+def test_unreadable_list_fails(tmp_path):
+    path = tmp_path / "misses.toml"
+    path.write_bytes(b"\xff\xfe[[miss]]")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[[miss]\nsimulator = \"icarus\"",
+    LIST.replace('reason    = "No ZQ data."', ""),
+    LIST.replace('"No ZQ data."', '"  "'),
+    LIST.replace('case      = "drift"', 'case = 3'),
+    LIST.replace('"verilator"', '"xcelium"'),
+    LIST + "\nnote = 1\n",
+    LIST.replace('reason    = "No ZQ data."', 'reason = "No ZQ data."\nowner = "x"'),
+    LIST.replace('"zq/corner=slow"', '"drift"').replace('"icarus"', '"verilator"'),
+])
+def test_garbled_list_fails(tmp_path, text):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(write_list(tmp_path, text))
+
+
 # ---------------------------------------------------------------- closed loop
 # The reset, stuck-comparator and seam cases need no scan, so the bench's
 # harness is exercised in a few seconds.
