@@ -10,7 +10,7 @@ import random
 import cocotb
 from cocotb.triggers import Timer
 
-from rotdq import closed_loop, model, scan_map
+from rotdq import closed_loop, cost, model, scan_map, training
 from rotdq.closed_loop import (ALIGN_LIMIT, ENABLE_ALIGN, ENABLE_ALL, ENABLE_PERIODIC_ZQ,
                                ENABLE_RECENTRE, ENABLE_ZQ, RECENTRE, RECENTRE_LIMIT,
                                RECENTRE_MOVES, SCAN_LIMIT, ZQ_LIMIT, ClosedLoop, SharedLane)
@@ -33,6 +33,12 @@ DRIFT_BITS = 200_000
 DRIFT_SHARE = DRIFT_BITS / 1_000_000
 DRIFT_TEMPERATURE = (0.0, 110.0 * DRIFT_SHARE)
 DRIFT_VDDQ = (1.2, 1.2 * (1 - 0.05 * DRIFT_SHARE))
+# The full-drift case runs the specification's whole ramps over its 10^6 bits,
+# as the model bench does; fewer bits would sweep faster than that run.
+FULL_DRIFT_BITS = 1_000_000
+FULL_DRIFT_TEMPERATURE = (0.0, 110.0)
+FULL_DRIFT_VDDQ = (1.2, 1.2 * (1 - 0.05))
+DRIFT_MARGIN_UI = 0.2       # the specification's drift margin
 IMBALANCE_UI = 0.1          # trained point against the model's margins
 IMBALANCE_MV = 40.0
 
@@ -389,6 +395,46 @@ async def recentring_under_drift(dut):
     assert not any(flags[name] for name in ("pass_skipped", "pass_overrun", "recentre_limit",
                                             "align_lost", "zq_timeout", "zq_limit"))
     assert margins.timing_ui >= 0.2, margins
+
+
+@cocotb.test()
+async def recentring_under_full_drift(dut):
+    """The centre follows the full ramps over 10^6 bits while the core streams."""
+    corner = "tt"
+    start_cpu = cost.cpu_seconds()
+    start_v, end_v = FULL_DRIFT_VDDQ
+    loop, _ = await started(dut, corner)
+    loop.lane.set_conditions(temperature=FULL_DRIFT_TEMPERATURE[0], vddq=start_v)
+    loop.on_phase = streamer(loop, random.Random(SEED))
+    result = await loop.train(enables=enables(corner))
+    assert result["status"]["trained"], result["status"]
+    settings = {"bits": FULL_DRIFT_BITS, "seed": SEED, "temperature": FULL_DRIFT_TEMPERATURE,
+                "vddq_start": start_v, "vddq_end": end_v,
+                "data_words": training.DATA_WORDS, "idle_words": training.IDLE_WORDS}
+    records, errors, bits = await closed_loop.stream_under_drift(loop, settings)
+    loop.stop()
+    passes = (await loop.read(RECENTRE)) >> 16
+    moves = await loop.read(RECENTRE_MOVES)
+    flags = (await loop.status())["flags"]
+
+    # margins about the point the logic holds at the end of the ramps
+    final = loop.codes()
+    margins = model.margins(parameters(corner), final, temperature=FULL_DRIFT_TEMPERATURE[1],
+                            vddq=end_v)
+    strobes = [entry["codes"][3] for entry in records]
+    record("recentring_under_full_drift", bits=bits, errors=errors, passes=passes,
+           steps=len(records), moves=moves, trained=result["codes"], final=final.__dict__,
+           strobe_low=min(strobes), strobe_high=max(strobes), flags=flags,
+           timing_left_ui=margins.timing_left_ui, timing_right_ui=margins.timing_right_ui,
+           voltage_high_mv=margins.voltage_high_mv, voltage_low_mv=margins.voltage_low_mv,
+           cpu_s=cost.cpu_seconds() - start_cpu)
+
+    # words that never reached the core count 16 errors each
+    assert bits >= FULL_DRIFT_BITS and errors == 0, (bits, errors)
+    assert passes >= len(records) - 2, (passes, len(records))
+    assert moves >= 1, "the centre never moved under the ramps"
+    assert not any(flags.values()), flags
+    assert margins.timing_ui >= DRIFT_MARGIN_UI, margins
 
 
 # ---------------------------------------------------------------- time-outs
