@@ -684,9 +684,11 @@ The failures below were in the logic benches and their harness.
        only from about 22 C: in the model the idle pattern shows none at code
        166 at 0 C and none at code 160 but 22 % at code 162 at 22 C. The case
        has no bit error in 200,544 bits and ends at 0.264 UI.
-     - Open. The 10^6-bit drift run of the training harness at the same
-       corner trains code 145, moves the centre 26 times, the first by
-       17.7 C, and keeps 0.254 UI.
+     - The case is unchanged and stands as a listed miss of the logic bench
+       with this cause. The case recentring_under_full_drift runs the whole
+       ramps (0 to 110 C, VDDQ 1.2 to 1.14 V) over 10^6 bits under
+       Verilator: it trains code 144, moves the centre 25 times to code
+       119, has no bit error in 1,000,544 bits and keeps 0.301 UI.
    * - logic
      - The alignment case counted words that the core sent before the
        marker run, which are lost by design when the lane changes.
