@@ -40,7 +40,9 @@ class BenchError(RuntimeError):
     """The bench could not run or left no result."""
 
 
+# ---------------------------------------------------------------- simulator runs
 def run(simulator, results_path):
+    """Full names of the cases run and failed under one simulator."""
     build = BUILD / f"logic_{simulator}"
     runner = get_runner(simulator)
     runner.build(sources=training.sources(), hdl_toplevel=training.TOP, build_dir=build,
@@ -126,11 +128,11 @@ def main():
     for simulator in ("icarus", "verilator"):
         path = BUILD / f"logic_{simulator}_cases.jsonl"
         path.unlink(missing_ok=True)
-        names, failures = run(simulator, path)
+        names, failing = run(simulator, path)
         if not names:
             raise BenchError(f"{simulator} ran no case")
         ran += names
-        failed += failures
+        failed += failing
         records[simulator] = path
 
     unknown = reset_unknown_bits(records["icarus"])
