@@ -16,15 +16,15 @@ model sees exactly the blocks that the lane bench simulates.  The runs are:
                real Vref ladder, and a first estimate of its decision instant
     insertion  transient: the whole strobe path, bench clock to slicer clock
                pins, at one code
-    stepping   transient: dqs_rx and dly_line on a bench strobe while a
-               register clocked by the strobe walks every tap and every fine
-               step of one tap
+    stepping   transient: dqs_rx and dly_line on a bench strobe while the
+               code walks every tap and every fine step of one tap
     sampling   transient: at three codes, the bench strobe slid across the
                1010 data of the real data path, so each slicer's decision is
                found against the data crossing at its input
-    drift      DC and transients at 0 and 110 C and at both supplies 5 % low
-               and high: levels and Vref at two codes, the data crossing and
-               the strobe delay at two codes
+    drift      at 0 and 110 C and at both supplies 5 % low and high: levels
+               and Vref at two codes (DC), the data crossing (transient of
+               the data path) and the strobe delay at two codes (transients
+               of the strobe receiver, each code held throughout)
 
 The absolute sampling instant of a code is the insertion run's delay from
 the slot to the strobe node (dqs_rx's output) plus the sampling run's delay
@@ -259,27 +259,6 @@ def aggressors(deck, a_levels, b_levels, times):
 STROBE_BUFFER = "sg13g2_buf_2"     # des8's clock buffer on each strobe phase
 
 
-def strobe_codes(deck, codes, times):
-    """Strobe code bits through kit buffers, code k from times[k]."""
-    vdd = deck.conditions.vdd
-    deck.section("strobe code")
-    for bit in range(8):
-        levels = [(code >> bit) & 1 for code in codes]
-        deck.add(f"vsc{bit}_source sc{bit}_source 0 pwl({level_pwl(levels, times, vdd, 50e-12)})",
-                 f"xsc{bit}        sc{bit} sc{bit}_source vdd_bench 0 sg13g2_buf_2")
-
-
-def strobe_receiver(deck, driver_code_nodes=True):
-    """dqs_rx, dly_line and the loads on both strobe phases."""
-    deck.section("strobe receiver and its loads")
-    deck.add("xdqs_rx      dqs_t_far dqs_c_far strobe vdd 0 dqs_rx",
-             "xdelay       strobe sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 dqs_d dqs_d_b vdd 0 dly_line",
-             f"xdes_rise    des_rise dqs_d vdd 0 {STROBE_BUFFER}",
-             f"xdes_fall    des_fall dqs_d_b vdd 0 {STROBE_BUFFER}",
-             "cdes_rise    des_rise 0 6f",
-             "cdes_fall    des_fall 0 8f")
-
-
 def strobe_path(deck, driver, termination):
     """Strobe replicas, drivers, pads and channel to the far-end terminations.
 
@@ -347,25 +326,34 @@ def swept_code(prefix, width, vdd):
     return lines
 
 
-def link_load(deck):
-    """Pads, channel, termination and the slicers in precharge, at node far."""
+def link_load(deck, vref="bench"):
+    """Pads, channel, termination and the slicers in precharge, at node far.
+
+    The slicers take Vref from a bench level, or with vref="ladder" from
+    vref_dac on code bits that follow node code_vc.
+    """
     deck.add("xpad_near    near vddq 0 pad_esd",
              "xchannel     aggressor_a_near near aggressor_b_near",
              "+            aggressor_a_far far aggressor_b_far 0 channel",
              "xpad_far     far vddq 0 pad_esd",
-             "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array",
-             f"vvref        vref_bench 0 {0.76 * deck.conditions.vddq:.4f}",
-             "vhold        hold 0 0",
-             "xslicer_rise far vref_bench hold rise_q rise_qb vdd 0 slicer",
-             "xslicer_fall far vref_bench hold fall_q fall_qb vdd 0 slicer")
+             "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array")
+    if vref == "ladder":
+        deck.add(*swept_code("vc", 6, deck.conditions.vdd),
+                 "xvref        vc0 vc1 vc2 vc3 vc4 vc5 vref vddq 0 vref_dac")
+    else:
+        deck.add(f"vvref        vref 0 {0.76 * deck.conditions.vddq:.4f}")
+    deck.add("vhold        hold 0 0",
+             "xslicer_rise far vref hold rise_q rise_qb vdd 0 slicer",
+             "xslicer_fall far vref hold fall_q fall_qb vdd 0 slicer")
 
 
-def levels_deck(folder, header, netlist, conditions, pairs, sweep):
+def levels_deck(folder, header, netlist, conditions, pairs, sweep, vref_codes=None):
     """DC points of the data link with the driver pulling down.
 
     pairs are (driver, termination) codes where resistances and the high
     level are printed; sweep adds both 64-code sweeps against the reference
-    code of the other array.
+    code of the other array.  With vref_codes the slicers sit on vref_dac,
+    whose level is printed at each of those codes.
     """
     vdd = conditions.vdd
     deck = Deck("rotdq model characterisation, levels", header, netlist, conditions)
@@ -375,7 +363,7 @@ def levels_deck(folder, header, netlist, conditions, pairs, sweep):
     deck.add(*swept_code("zc", 6, vdd), *swept_code("tc", 6, vdd))
     deck.section("driver, pads, channel, termination")
     deck.add("xdriver      din zc0 zc1 zc2 zc3 zc4 zc5 near vddq vdd 0 drv_array")
-    link_load(deck)
+    link_load(deck, "bench" if vref_codes is None else "ladder")
     aggressors(deck, [1], [1], [0.0])
 
     control = []
@@ -402,6 +390,8 @@ def levels_deck(folder, header, netlist, conditions, pairs, sweep):
                         f"  echo \"{name}.current = $&current_value\"",
                         "  let index = index + 1",
                         "end"]
+    for code in vref_codes or ():
+        control += [f"alter vcode_vc dc = {code}", "op", "echo \"vref.level = $&v(vref)\""]
     return deck.write(folder, "levels", control)
 
 
@@ -417,9 +407,10 @@ def resistances(log, tag, vddq):
     return near / current, (far - near) / current, (vddq - far) / current
 
 
-def characterise_levels(folder, header, netlist, conditions, pairs, sweep=True):
-    """Resistances at code pairs, the high level, and optionally both sweeps."""
-    log = run(folder, levels_deck(folder, header, netlist, conditions, pairs, sweep))
+def characterise_levels(folder, header, netlist, conditions, pairs, sweep=True, vref_codes=None):
+    """Resistances at code pairs, the high level, optionally both sweeps, and
+    with vref_codes the Vref levels at those codes."""
+    log = run(folder, levels_deck(folder, header, netlist, conditions, pairs, sweep, vref_codes))
     result = {"high": printed(log, "pair.high")}
     result["pairs"] = list(zip(*resistances(log, "pair", conditions.vddq)))
     if len(result["high"]) != len(pairs) or len(result["pairs"]) != len(pairs):
@@ -430,6 +421,11 @@ def characterise_levels(folder, header, netlist, conditions, pairs, sweep=True):
             if result[name][0].size != 64:
                 raise CharacteriseError(f"levels: the {name} sweep holds "
                                         f"{result[name][0].size} of 64 codes")
+    if vref_codes is not None:
+        result["vref"] = np.array(printed(log, "vref.level"))
+        if result["vref"].size != len(vref_codes):
+            raise CharacteriseError(f"levels: {result['vref'].size} of {len(vref_codes)} "
+                                    f"Vref levels printed")
     return result
 
 
@@ -762,22 +758,21 @@ def bench_strobe(deck, rises, low, high, rise_time, fall_time):
                        rise_time, fall_time)
 
 
-def code_register(deck, codes, times, release):
-    """Strobe code through a register clocked by the strobe, as the logic has it.
+def code_steps(deck, codes, times):
+    """Strobe code from bench levels through kit buffers, code k from times[k].
 
-    Bench levels through kit buffers feed eight kit flip-flops clocked by the
-    deserialiser's buffered dqs_d, so each new code reaches the delay line a
-    flop delay after dqs_d rises.  The flops clear to code 0 until release.
+    dly_line retimes the code itself: its latches are transparent while out
+    is low and take a code that arrives while out is high when out next
+    falls.  The bench therefore drives the code pins directly, without the
+    logic's register of eight flip-flops, which cost about a quarter of the
+    devices of a strobe deck.
     """
     vdd = deck.conditions.vdd
-    deck.section("strobe code register")
-    deck.add(f"vclear       clear_source 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd:.4f})",
-             "xclear       clear_n clear_source vdd_bench 0 sg13g2_buf_2")
+    deck.section("strobe code")
     for bit in range(8):
         levels = [(code >> bit) & 1 for code in codes]
         deck.add(f"vsd{bit}_source sd{bit}_source 0 pwl({level_pwl(levels, times, vdd, 50e-12)})",
-                 f"xsd{bit}        sd{bit} sd{bit}_source vdd_bench 0 sg13g2_buf_2",
-                 f"xregister{bit}  sc{bit} sc{bit}_b des_rise sd{bit} clear_n vdd 0 sg13g2_dfrbp_1")
+                 f"xsd{bit}        sc{bit} sd{bit}_source vdd_bench 0 sg13g2_buf_2")
 
 
 def crossing_list(time, signal, level, sense):
@@ -805,11 +800,10 @@ def receiver(deck, vref_node="vref_bench", data_node="data_idle"):
 # ---------------------------------------------------------------- strobe stepping
 
 STEP_START   = 1.0e-9      # first bench strobe rise
-STEP_RELEASE = 0.5e-9      # code register leaves its clear (code 0)
 STEP_LEAD    = 3           # cycles at code 0 before the walk
 STEP_HOLD    = 2           # cycles each code is held
 STEP_JUMP    = 5           # cycles the first code of the walk is held
-STEP_TRAIL   = 3           # cycles at code 0 after it
+STEP_TAIL    = 3           # cycles after the last hold, for its edges to leave
 STEP_SETTLE  = 1.5e-9      # a pin edge this long after a code change uses the new code
 ENTRY_GUARD  = 0.55e-9     # a strobe edge this long after its code passed the latch takes it
 PAIR_LIMIT   = 0.4e-9      # farthest a pin edge may lie from its strobe edge's expected exit
@@ -819,23 +813,24 @@ LOST_LIMIT   = 4           # strobe edges allowed to leave no pin edge over one 
 def walk_codes():
     """Every fine code on the last tap, then every tap at fine code 0, downwards.
 
-    The delay falls along the walk, so a code change that meets a strobe
-    edge at the register can only lengthen a hold, never drop a code.
+    The walk ends at code 0, so the line's delay at code 0 is read at both
+    ends of the run.
     """
     return list(range(255, 247, -1)) + list(range(240, -1, -8))
 
 
 def step_schedule():
-    """Codes presented to the register and the times they change.
+    """Codes presented to the line and the times they change.
 
-    The jump from code 0 to the first code of the walk leaves the pins
-    without an edge for about the delay added, and the register is clocked
-    from the pins, so that code is held for STEP_JUMP cycles; otherwise the
-    next code could come and go unseen.
+    Each code arrives half a cycle after a bench strobe rise.  The jump from
+    code 0 to the first code of the walk leaves the pins without an edge for
+    about the delay added, and the latches take a code only when out falls,
+    so that code is held for STEP_JUMP cycles; otherwise the next code could
+    arrive and leave while out stood high.
     """
     walk = walk_codes()
     codes = [0] * STEP_LEAD + [walk[0]] * STEP_JUMP + \
-        [code for code in walk[1:] for _ in range(STEP_HOLD)] + [0] * STEP_TRAIL
+        [code for code in walk[1:] for _ in range(STEP_HOLD)]
     times = [0.0] + [STEP_START + (k + 0.5) * 2 * UI for k in range(1, len(codes))]
     return codes, times
 
@@ -844,12 +839,12 @@ def stepping_deck(folder, header, netlist, conditions, strobe_levels, strobe_edg
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
     codes, times = step_schedule()
-    cycles = len(codes) + 4
+    cycles = len(codes) + STEP_TAIL
     deck = Deck("rotdq model characterisation, strobe stepping", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
     bench_strobe(deck, [STEP_START + k * 2 * UI for k in range(cycles)], low, high,
                  rise_time, fall_time)
-    code_register(deck, codes, times, STEP_RELEASE)
+    code_steps(deck, codes, times)
     deck.add(f"vvref        vref_bench 0 {0.76 * conditions.vddq:.4f}",
              f"vdata        data_idle 0 {0.9 * conditions.vddq:.4f}")
     receiver(deck)
@@ -1113,7 +1108,7 @@ CLOCK_GAP = 0.3e-9          # least time between two edges of the data clock
 
 
 def slide_schedule(prediction):
-    """Strobe crossings, data clock edges, register codes and change times.
+    """Strobe crossings, data clock edges, codes and their change times.
 
     The bench strobe runs at 1 GHz with a 50 % duty cycle, as the real one
     does, because the delay line's delays follow the strobe's duty cycle.
@@ -1128,8 +1123,8 @@ def slide_schedule(prediction):
     offsets, codes, changes = [], [0], [0.0]
     previous = None
     for code in ANCHOR_CODES:
-        # the new code goes to the register once the last slide edge of the
-        # previous code has left the line
+        # the new code goes to the line once the last slide edge of the
+        # previous code has left it
         if previous is None:
             change = SLIDE_START - 0.25 * period
         else:
@@ -1226,7 +1221,7 @@ def sampling_deck(folder, header, netlist, conditions, driver, termination, vref
     data_clock(deck, clock_edges)
     toggling_data(deck, driver, termination, vref)
     bench_strobe_edges(deck, rises, rises + UI, low, high, rise_time, fall_time)
-    code_register(deck, codes, changes, STEP_RELEASE)
+    code_steps(deck, codes, changes)
     receiver(deck, vref_node="vref", data_node="far")
     stop = rises[-1]
     return deck.write(folder, name, transient(stop, SAMPLING_VECTORS, name))
@@ -1361,90 +1356,151 @@ def characterise_sampling(folder, header, netlist, conditions, driver, terminati
 
 # ---------------------------------------------------------------- drift
 
-DRIFT_CODES   = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
-DRIFT_RELEASE = 2.4e-9     # after the first pin edge, which leaves at code 0
-DRIFT_CHANGE  = 5.5e-9     # the second code is presented here
-DRIFT_STOP    = 13.0e-9    # the code 232 edge enters up to 8.8 ns and takes up to 4 ns at slow
+DRIFT_CODES  = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
+DRIFT_START  = 0.25e-9     # first bench strobe rise of each drift strobe run
+DRIFT_EDGES  = 3           # strobe edges timed at each code; the first is left out
+DRIFT_SLOTS  = 12          # slots of the drift data run
+DRIFT_MARGIN = 1.2         # drift runs last this much beyond the corner's own delay
 
 
-def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
-               strobe_levels, strobe_edges, name):
-    """1010 data from the bench clock and the bench strobe at two codes.
-
-    The code register stays clear for the first strobe edge, so its delay at
-    code 0 is known without ambiguity.  It then takes the shorter code and,
-    three cycles later, the longer, so that an edge of each enters the line
-    with its code settled and leaves before the run ends.  A move of the
-    entry upstream leaves the edges downstream of it running, while a move
-    downstream would cut them off, so the shorter code comes first.
-    """
-    low, high = strobe_levels
-    rise_time, fall_time = strobe_edges
-    codes = [DRIFT_CODES[0], DRIFT_CODES[1]]
-    changes = [0.0, DRIFT_CHANGE]
-    rises = [SLIDE_START + k * 2 * UI for k in range(int(DRIFT_STOP / (2 * UI)) + 1)]
-    deck = Deck("rotdq model characterisation, drift", header, netlist, conditions)
+def drift_data_deck(folder, header, netlist, conditions, driver, termination, vref, name):
+    """1010 data from the bench clock to the slicers in precharge, on a bench Vref."""
+    deck = Deck("rotdq model characterisation, drift data", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
     deck.clock()
     toggling_data(deck, driver, termination, vref)
-    bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high, rise_time, fall_time)
-    code_register(deck, codes, changes, DRIFT_RELEASE)
-    receiver(deck, vref_node="vref", data_node="far")
-    return deck.write(folder, name, transient(DRIFT_STOP, SAMPLING_VECTORS, name))
+    deck.section("slicers as load")
+    deck.add("vhold        hold 0 0",
+             "xslicer_rise far vref hold rise_q rise_qb vdd 0 slicer",
+             "xslicer_fall far vref hold fall_q fall_qb vdd 0 slicer")
+    return deck.write(folder, name, transient(slot_time(DRIFT_SLOTS), DRIFT_DATA_VECTORS, name))
 
 
-def drift_delays(data, vdd, corner_delay):
-    """Data crossings of Vref after their slots, the bench strobe's delay to
-    the strobe node, and the rising pin delay from the node at each code.
+DRIFT_DATA_VECTORS = ["v(far)", "v(vref)"]
 
-    Each strobe edge is timed under the code it entered the line with, and
-    paired with the pin edge nearest the corner's delay at that code scaled
-    by the ratio of the code 0 delays, which the first edge gives without
-    ambiguity, because a supply or temperature step scales the whole line
-    alike.
+
+def drift_stop(corner_delay, code):
+    """End of a drift strobe run at code, from the corner's delay at that code."""
+    return DRIFT_START + (DRIFT_EDGES - 1) * 2 * UI + 0.6e-9 + DRIFT_MARGIN * corner_delay[code]
+
+
+def drift_strobe_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges,
+                      corner_delay, name):
+    """The bench strobe through dqs_rx and dly_line, one transient at each drift code.
+
+    Each code is held by DC sources from the operating point on, so every
+    strobe edge enters the line under a code that has stood still: no old
+    entry is held and no code passes the latches during the run.  The first
+    edge leaves a line that stood still and is timed only to fix the whole
+    cycles of the delay.
     """
+    low, high = strobe_levels
+    rise_time, fall_time = strobe_edges
+    vdd = conditions.vdd
+    stops = [drift_stop(corner_delay, code) for code in DRIFT_CODES]
+    rises = [DRIFT_START + k * 2 * UI for k in range(int(max(stops) / (2 * UI)) + 1)]
+    deck = Deck("rotdq model characterisation, drift strobe", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    bench_strobe(deck, rises, low, high, rise_time, fall_time)
+    deck.section("strobe code")
+    deck.add(*code_sources("sc", DRIFT_CODES[0], 8, vdd),
+             f"vvref        vref_bench 0 {0.76 * conditions.vddq:.4f}",
+             f"vdata        data_idle 0 {0.9 * conditions.vddq:.4f}")
+    receiver(deck)
+    saved = " ".join(DRIFT_STROBE_VECTORS)
+    control = ["option klu", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
+    for code, stop in zip(DRIFT_CODES, stops):
+        control += set_code("sc", code, 8, vdd)
+        control += [f"tran 2p {stop:.4e} 0 10p", f"wrdata {name}_code{code}.txt {saved}"]
+    return deck.write(folder, name, control)
+
+
+DRIFT_STROBE_VECTORS = ["v(strobe)", "v(dqs_d)"]
+
+
+def drift_crossings(data):
+    """Rising and falling data crossings of Vref after their slot starts."""
     time = data["time"]
-    half = vdd / 2
-    period = 2 * UI
     result = {}
     for sense, parity in (("rise", 0), ("fall", 1)):
         found = crossing_list(time, data["v(far)"] - data["v(vref)"], 0.0, sense)
         if found.size < 3:
             raise CharacteriseError("drift: the data does not cross Vref")
-        late = found[-3]
+        late = found[-2]
         slot = slot_of(late)
         if slot % 2 != parity:
             slot -= 1
         result[f"data_{sense}"] = late - slot_time(slot)
+    return result
 
+
+def held_flights(data, vdd, code, guess):
+    """Bench strobe to strobe node, and node to pin, under a code held throughout.
+
+    Every strobe edge after the first is paired with the pin edge nearest
+    guess after it; the first pin edge belongs to the first strobe edge, and
+    guess is that flight.  Returns (input delay, [flights]).
+    """
+    time = data["time"]
+    half = vdd / 2
+    period = 2 * UI
     nodes = crossing_list(time, data["v(strobe)"], half, "rise")
     pins = crossing_list(time, data["v(dqs_d)"], half, "rise")
-    if nodes.size < 3 or pins.size < 3:
-        raise CharacteriseError("drift: the strobe did not run")
-    # the first strobe edge fixes whole cycles; later ones, settled, the rest
-    settled = np.median((nodes[2:5] - SLIDE_START) % period)
-    result["input"] = settled + period * round((nodes[0] - SLIDE_START - settled) / period)
+    if nodes.size < 2 or pins.size < 1:
+        raise CharacteriseError(f"drift: the strobe did not run at code {code}")
+    settled = float(np.median((nodes[1:] - DRIFT_START) % period))
+    entry = settled + period * round((nodes[0] - DRIFT_START - settled) / period)
     first = pins[0] - nodes[0]
-    result[0] = first
-    scale = first / corner_delay[0]
-    guess = {0: first, **{code: corner_delay[code] * scale for code in DRIFT_CODES}}
-    flights, lost = entry_flights(data, vdd, first, guess)
-    if lost > LOST_LIMIT:
-        raise CharacteriseError(f"drift: {lost} strobe edges left no pin edge")
+    if guess is not None and abs(first - guess) > PAIR_LIMIT:
+        raise CharacteriseError(f"drift: the first edge at code {code} took "
+                                f"{first * 1e12:.0f} ps against {guess * 1e12:.0f} ps expected")
+    flights = []
+    for node in nodes[1:]:
+        if node + first > time[-1] - 50e-12:
+            continue
+        pin = pins[np.argmin(np.abs(pins - (node + first)))]
+        if abs(pin - node - first) > PAIR_LIMIT:
+            raise CharacteriseError(f"drift: a strobe edge at code {code} left no pin edge")
+        flights.append(float(pin - node))
+    return entry, flights
+
+
+def drift_delays(strobe, vdd, corner_delay):
+    """The bench strobe's delay to the strobe node, and the rising pin delay
+    from the node at each drift code, from the runs {code: waves}.
+
+    A supply or temperature step scales the whole line alike, so the first
+    edge at the shorter code scales the corner's delays for the check of the
+    first edge at the longer one.
+    """
+    result = {}
+    entries, scale = [], None
     for code in DRIFT_CODES:
-        if code not in flights:
+        guess = None if scale is None else scale * corner_delay[code]
+        entry, flights = held_flights(strobe[code], vdd, code, guess)
+        if len(flights) < DRIFT_EDGES - 1:
             raise CharacteriseError(f"drift: no settled pin edge at code {code}")
-        if np.ptp(flights[code]) > 2e-12:
+        if np.ptp(flights) > 2e-12:
             raise CharacteriseError(f"drift: code {code} gave delays that differ by over 2 ps")
-        result[code] = float(np.median(flights[code]))
+        result[code] = float(np.median(flights))
+        entries.append(entry)
+        if scale is None:
+            scale = result[code] / corner_delay[code]
+    result["input"] = float(np.mean(entries))
     return result
 
 
 def characterise_drift(folder, header, netlist, conditions, driver, termination, vref,
-                       strobe_levels, strobe_edges, corner_delay, name="drift"):
-    run(folder, drift_deck(folder, header, netlist, conditions, driver, termination, vref,
-                           strobe_levels, strobe_edges, name))
-    return drift_delays(waves(folder, name, SAMPLING_VECTORS), conditions.vdd, corner_delay)
+                       strobe_levels, strobe_edges, corner_delay):
+    run(folder, drift_data_deck(folder, header, netlist, conditions, driver, termination,
+                                vref, "drift_data"))
+    result = drift_crossings(waves(folder, "drift_data", DRIFT_DATA_VECTORS))
+    run(folder, drift_strobe_deck(folder, header, netlist, conditions, strobe_levels,
+                                  strobe_edges, corner_delay, "drift_strobe"))
+    strobe = {code: waves(folder, f"drift_strobe_code{code}", DRIFT_STROBE_VECTORS)
+              for code in DRIFT_CODES}
+    result.update(drift_delays(strobe, conditions.vdd, corner_delay))
+    return result
 
 
 # ---------------------------------------------------------------- whole characterisation
@@ -1583,10 +1639,12 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
         sub = folder / f"drift_{name}"
         sub.mkdir(exist_ok=True)
         spiceinit(sub)
+        dc = characterise_levels(sub, header, netlist, conditions, LEVEL_PAIRS, sweep=False,
+                                 vref_codes=VREF_CODES)
         drift[name] = {
             "conditions": conditions,
-            "levels": characterise_levels(sub, header, netlist, conditions, LEVEL_PAIRS, sweep=False),
-            "vref": characterise_vref(sub, header, netlist, conditions, VREF_CODES),
+            "levels": dc,
+            "vref": dc["vref"],
             "timing": characterise_drift(sub, header, netlist, conditions, driver, termination,
                                          vref * conditions.vddq / vddq, strobe_levels,
                                          strobe_edges, pin_delay),

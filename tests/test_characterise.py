@@ -148,26 +148,27 @@ RELEASE = 300e-12      # the old entry lets go this long after a code passes the
 def stepping_waves(delay=true_delay, drop=None, schedule=None, first_node=None, stop=None):
     """Node, pins and pin codes of the walk as the deck would give them.
 
-    The register takes the latest code presented at each pin edge and drives
-    it 200 ps later; the line's latches pass it when out falls.  A strobe
-    edge leaves at the delay of the code it entered with, and of the old
-    code within RELEASE of the pass.  An edge that would leave before one
-    still in the line blocks it, as an entry moved downstream cuts off the
-    edges upstream of it.
+    Each code reaches the pins 50 ps after its time in the schedule; the
+    line's latches pass it at once while out is low and when out falls
+    otherwise.  A strobe edge leaves at the delay of the code it entered
+    with, and of the old code within RELEASE of the pass.  An edge that
+    would leave before one still in the line blocks it, as an entry moved
+    downstream cuts off the edges upstream of it.
     """
     import heapq
 
     codes, times = schedule or ch.step_schedule()
     period = 2 * UI
-    stop = stop or ch.STEP_START + (len(codes) + 4) * period
+    stop = stop or ch.STEP_START + (len(codes) + ch.STEP_TAIL) * period
     time = np.arange(0, stop, STEP)
     first_node = ch.STEP_START + 150e-12 if first_node is None else first_node
     nodes = first_node + period * np.arange(int((stop - first_node) / period) + 1)
 
     events = [(node, 1, "node", None) for node in nodes]
+    events += [(change + 50e-12, 0, "arrive", code) for code, change in zip(codes, times)]
     heapq.heapify(events)
-    runs, pins, blocked = [(0, 0.0)], [], set()
-    register, latched, previous, passed = 0, 0, 0, -1.0
+    runs, pins, blocked = [], [], set()
+    latched, previous, passed = codes[0], codes[0], -1.0
     flying = []
     while events:
         when, _, kind, code = heapq.heappop(events)
@@ -180,14 +181,12 @@ def stepping_waves(delay=true_delay, drop=None, schedule=None, first_node=None, 
                 flying.append(leaving)
                 heapq.heappush(events, (leaving, 2, "pin", None))
         elif kind == "pin":
-            if when in blocked:
-                continue
-            pins.append(when)
-            taken = [code for code, change in zip(codes, times) if change < when]
-            if taken and taken[-1] != register:
-                register = taken[-1]
-                runs.append((register, when + 200e-12))
-                heapq.heappush(events, (when + UI, 0, "latch", register))
+            if when not in blocked:
+                pins.append(when)
+        elif kind == "arrive":
+            runs.append((code, when if when > 50e-12 else 0.0))
+            high = [pin for pin in pins if pin <= when < pin + UI]
+            heapq.heappush(events, (high[-1] + UI if high else when, 0, "latch", code))
         elif code != latched:
             previous, latched, passed = latched, code, when
     if drop is not None:
@@ -242,41 +241,92 @@ def test_stepping_table_without_the_entry_guard_fails(monkeypatch):
         ch.StrobeTable(stepping_waves(), VDD, ch.walk_codes())
 
 
-def drift_waves(scale):
-    """The drift run's strobe at a scaled line, with 1010 data crossing Vref
-    120 ps after each even slot start and 70 ps after each odd one."""
-    schedule = ([0, ch.DRIFT_CODES[0], ch.DRIFT_CODES[1]],
-                [0.0, ch.DRIFT_RELEASE, ch.DRIFT_CHANGE])
-    data = stepping_waves(lambda code: scale * true_delay(code), schedule=schedule,
-                          first_node=ch.SLIDE_START + 150e-12, stop=ch.DRIFT_STOP)
-    time = data["time"]
+def held_waves(delay, code, input_delay=150e-12, first_late=12e-12, stop=None):
+    """A drift strobe run: the code held throughout, the first edge late."""
+    period = 2 * UI
+    stop = stop or ch.drift_stop({code: delay}, code)
+    time = np.arange(0, stop, STEP)
+    nodes = ch.DRIFT_START + input_delay + period * np.arange(int(stop / period) + 1)
+    pins = nodes + delay
+    pins[0] += first_late
+    return {"time": time, "v(strobe)": square(time, nodes, UI),
+            "v(dqs_d)": square(time, pins[pins < stop - 30e-12], UI)}
+
+
+def data_waves(rise=120e-12, fall=70e-12):
+    """1010 data crossing Vref rise after each even slot start and fall after each odd one."""
+    stop = ch.slot_time(ch.DRIFT_SLOTS)
+    time = np.arange(0, stop, STEP)
     level = np.zeros_like(time)
-    for slot in range(int((ch.DRIFT_STOP - ch.T_REF) / UI) + 1):
-        crossing = ch.slot_time(slot) + (120e-12 if slot % 2 == 0 else 70e-12)
+    for slot in range(ch.DRIFT_SLOTS):
+        crossing = ch.slot_time(slot) + (rise if slot % 2 == 0 else fall)
         step = np.clip((time - crossing) / 40e-12 + 0.5, 0.0, 1.0)
         level += step if slot % 2 == 0 else -step
-    data["v(far)"] = 0.6 + 0.6 * level
-    data["v(vref)"] = np.full(time.size, 0.9)
-    return data
+    return {"time": time, "v(far)": 0.6 + 0.6 * level, "v(vref)": np.full(time.size, 0.9)}
+
+
+CORNER_DELAY = {code: true_delay(code) + 1.2e-9 * (code > 100) for code in ch.DRIFT_CODES}
 
 
 @pytest.mark.parametrize("scale", [0.9, 1.1])
 def test_drift_delays_follow_a_scaled_line(scale):
-    corner = {code: true_delay(code) for code in (0,) + ch.DRIFT_CODES}
-    result = ch.drift_delays(drift_waves(scale), VDD, corner)
+    strobe = {code: held_waves(scale * CORNER_DELAY[code], code,
+                               stop=ch.drift_stop(CORNER_DELAY, code))
+              for code in ch.DRIFT_CODES}
+    result = ch.drift_delays(strobe, VDD, CORNER_DELAY)
     for code in ch.DRIFT_CODES:
-        assert result[code] == pytest.approx(scale * true_delay(code), abs=0.5e-12)
-    assert result["data_rise"] == pytest.approx(120e-12, abs=1e-12)
-    assert result["data_fall"] == pytest.approx(70e-12, abs=1e-12)
+        assert result[code] == pytest.approx(scale * CORNER_DELAY[code], abs=0.5e-12)
     assert result["input"] == pytest.approx(150e-12, abs=1e-12)
 
 
+def test_drift_crossings_find_each_parity():
+    result = ch.drift_crossings(data_waves())
+    assert result["data_rise"] == pytest.approx(120e-12, abs=1e-12)
+    assert result["data_fall"] == pytest.approx(70e-12, abs=1e-12)
+    swapped = ch.drift_crossings(data_waves(rise=70e-12, fall=120e-12))
+    assert swapped["data_rise"] == pytest.approx(70e-12, abs=1e-12)
+    assert swapped["data_fall"] == pytest.approx(120e-12, abs=1e-12)
+
+
+def test_drift_crossings_fail_without_data():
+    data = data_waves()
+    data["v(far)"] = np.full(data["time"].size, 0.6)
+    with pytest.raises(ch.CharacteriseError, match="does not cross"):
+        ch.drift_crossings(data)
+
+
 def test_drift_delays_fail_without_a_settled_edge_of_each_code():
-    data = drift_waves(1.0)
-    data = {name: values[data["time"] < ch.DRIFT_CHANGE + 2e-9] for name, values in data.items()}
-    corner = {code: true_delay(code) for code in (0,) + ch.DRIFT_CODES}
-    with pytest.raises(ch.CharacteriseError, match="no settled pin edge at code 232"):
-        ch.drift_delays(data, VDD, corner)
+    long = ch.DRIFT_CODES[1]
+    # a line 40 % slower than the corner's leaves one edge after the first
+    # within the run at the long code
+    strobe = {code: held_waves(1.4 * CORNER_DELAY[code], code,
+                               stop=ch.drift_stop(CORNER_DELAY, code))
+              for code in ch.DRIFT_CODES}
+    with pytest.raises(ch.CharacteriseError, match=f"no settled pin edge at code {long}"):
+        ch.drift_delays(strobe, VDD, CORNER_DELAY)
+
+
+def test_drift_delays_fail_on_edges_that_differ():
+    strobe = {code: held_waves(CORNER_DELAY[code], code, stop=ch.drift_stop(CORNER_DELAY, code))
+              for code in ch.DRIFT_CODES}
+    short = ch.DRIFT_CODES[0]
+    time = strobe[short]["time"]
+    pins = ch.crossing_list(time, strobe[short]["v(dqs_d)"], VDD / 2, "rise")
+    pins[-1] += 3e-12
+    strobe[short]["v(dqs_d)"] = square(time, pins, UI)
+    with pytest.raises(ch.CharacteriseError, match=f"code {short} gave delays that differ"):
+        ch.drift_delays(strobe, VDD, CORNER_DELAY)
+
+
+def test_drift_delays_fail_on_a_first_edge_far_from_the_scaled_corner():
+    strobe = {code: held_waves(CORNER_DELAY[code], code, stop=ch.drift_stop(CORNER_DELAY, code))
+              for code in ch.DRIFT_CODES}
+    long = ch.DRIFT_CODES[1]
+    # the long code's edges leave a whole cycle early: a pairing with the wrong pin
+    strobe[long] = held_waves(CORNER_DELAY[long] - 2 * UI, long,
+                              stop=ch.drift_stop(CORNER_DELAY, long))
+    with pytest.raises(ch.CharacteriseError, match="first edge at code"):
+        ch.drift_delays(strobe, VDD, CORNER_DELAY)
 
 
 def test_latch_entries_pass_when_out_is_low():
