@@ -102,7 +102,8 @@ MODEL_OUT := build/model/$(CORNER)
 
 model: venv rtl
 	@rm -rf $(MODEL_OUT) && mkdir -p $(MODEL_OUT)
-	signoff sim design/rotdq_model.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT) 2>&1 \
+	ROTDQ_GENERATED_BY="make model CORNER=$(CORNER)" \
+	    signoff sim design/rotdq_model.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT) 2>&1 \
 	    | tee $(MODEL_OUT).log
 
 # ---------------------------------------------------------------- model parameter sets
@@ -110,14 +111,16 @@ model: venv rtl
 # The model bench's characterisation at each corner, copied for the logic
 # bench. signoff sim exits non-zero here because the drift rows print no
 # figure when the bench stops after characterising, so the parameter file
-# itself is the check.
-MODEL_CORNERS := tt slow fast
+# itself is the check. MODEL_CORNERS may name one corner, so that the three
+# corners can run side by side.
+MODEL_CORNERS ?= tt slow fast
 
 model-cases: venv
 	@for corner in $(MODEL_CORNERS); do \
 	    out=build/signoff/model-cases-$$corner; \
 	    rm -f $$out/spec/model/$$corner/parameters.json; \
-	    ROTDQ_MODEL_STOP=characterise signoff sim design/rotdq_model.toml model \
+	    ROTDQ_MODEL_STOP=characterise ROTDQ_GENERATED_BY="make model-cases" \
+	        signoff sim design/rotdq_model.toml model \
 	        --corner $$corner -j 1 --out $$out; \
 	    test -f $$out/spec/model/$$corner/parameters.json || exit 1; \
 	    cp $$out/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; \

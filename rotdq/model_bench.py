@@ -12,7 +12,9 @@ record of that run, and the smallest are printed with the run's errors and
 bits and the stated noise and jitter.
 
 With ROTDQ_MODEL_STOP=characterise in the environment the bench stops after
-writing parameters.json; `make model-cases` runs it so.
+writing parameters.json; `make model-cases` runs it so.  The parameter file
+names the command that made it, from ROTDQ_GENERATED_BY where the Makefile
+sets it, else the sign-off command itself.
 """
 import os
 import pathlib
@@ -24,7 +26,6 @@ DRIFT_BITS   = 1_000_000
 TEMPERATURES = (0.0, 110.0)
 VDDQ_RAMP    = 0.05
 SEED         = 1
-GENERATED_BY = "make model-cases"
 
 
 class BenchError(RuntimeError):
@@ -48,6 +49,17 @@ def environment():
         raise BenchError(f"garbled corner setting: {error}") from None
     return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
             os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], values)
+
+
+def generated_by(corner):
+    """The command that made this run's parameter file."""
+    named = os.environ.get("ROTDQ_GENERATED_BY", "").strip()
+    if named:
+        return named
+    command = f"signoff sim design/rotdq_model.toml model --corner {corner}"
+    if os.environ.get("ROTDQ_MODEL_STOP") == "characterise":
+        command = "ROTDQ_MODEL_STOP=characterise " + command
+    return command
 
 
 def zq_part(netlist):
@@ -90,7 +102,7 @@ def main():
     data = characterise.characterise(
         folder / "characterisation", header, netlist, corner,
         values["vdd"], values["vddq"], values["temp"],
-        generated_by=GENERATED_BY, zq_module=zq)
+        generated_by=generated_by(corner), zq_module=zq)
     parameters = model.Parameters(data)
     parameters.save(folder / "parameters.json")
     report("char_cpu_s", cost.cpu_seconds())

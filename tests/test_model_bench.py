@@ -67,3 +67,21 @@ def test_zq_part_only_with_zq_cal_among_the_cells(tmp_path):
     assert model_bench.zq_part(cells) is not None
     with pytest.raises(model_bench.BenchError):
         model_bench.zq_part(tmp_path / "absent.spice")
+
+
+def test_generated_by_names_the_make_command_that_ran_the_bench(monkeypatch):
+    monkeypatch.setenv("ROTDQ_GENERATED_BY", "make model CORNER=tt")
+    monkeypatch.delenv("ROTDQ_MODEL_STOP", raising=False)
+    assert model_bench.generated_by("tt") == "make model CORNER=tt"
+
+
+def test_generated_by_falls_back_to_the_signoff_command(monkeypatch):
+    monkeypatch.delenv("ROTDQ_GENERATED_BY", raising=False)
+    monkeypatch.delenv("ROTDQ_MODEL_STOP", raising=False)
+    assert model_bench.generated_by("slow") == \
+        "signoff sim design/rotdq_model.toml model --corner slow"
+    monkeypatch.setenv("ROTDQ_MODEL_STOP", "characterise")
+    assert model_bench.generated_by("fast") == \
+        "ROTDQ_MODEL_STOP=characterise signoff sim design/rotdq_model.toml model --corner fast"
+    monkeypatch.setenv("ROTDQ_GENERATED_BY", "  ")
+    assert model_bench.generated_by("fast").startswith("ROTDQ_MODEL_STOP=characterise signoff")
