@@ -767,11 +767,15 @@ characterisation runs that feed it, at the typical corner.
      - The search runs from 160 ps before to 480 ps after the clock pin,
        which keeps each aperture step clear of the other slicer's.
    * - drift
-     - At fast, after the sampling run had passed, a drift run (0 or
-       110 C) stopped because the strobe edges timed at code 24 differed by
-       over 2 ps.
-     - Open: the pairing of the drift runs' edges at fast is not yet
-       examined, and the fast parameter set is not yet written.
+     - At fast, after the sampling run had passed, the 110 C drift run
+       stopped because the strobe edges timed at code 24 differed by over
+       2 ps: 565.6, 565.9 and 570.6 ps. The 570.6 ps edge entered the line
+       64 ps before code 232 passed the latches and left 4.9 ps late, and
+       the pairing kept every edge that entered before the pass.
+     - Each drift code is held by DC sources through a transient of its
+       own, so no code passes the latches during a drift run. The first
+       edge, out of a line that stood still, fixes only the whole cycles of
+       the delay; the two after it are timed.
    * - sampling
      - With the slicer deciding about 300 ps after its clock pin, the
        sampling run paired each pin edge with the data crossing nearest the

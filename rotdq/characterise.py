@@ -806,6 +806,7 @@ STEP_JUMP    = 5           # cycles the first code of the walk is held
 STEP_TAIL    = 3           # cycles after the last hold, for its edges to leave
 STEP_SETTLE  = 1.5e-9      # a pin edge this long after a code change uses the new code
 ENTRY_GUARD  = 0.55e-9     # a strobe edge this long after its code passed the latch takes it
+PASS_GUARD   = 0.25e-9     # and keeps it when it enters this long before the next code passes
 PAIR_LIMIT   = 0.4e-9      # farthest a pin edge may lie from its strobe edge's expected exit
 LOST_LIMIT   = 4           # strobe edges allowed to leave no pin edge over one run
 
@@ -852,7 +853,8 @@ def stepping_deck(folder, header, netlist, conditions, strobe_levels, strobe_edg
     return deck.write(folder, name, transient(stop, STEP_VECTORS, name))
 
 
-STEP_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + [f"v(sc{bit})" for bit in range(8)]
+LATCH_VECTORS = [f"v(xdelay.store{bit})" for bit in range(8)]
+STEP_VECTORS  = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + LATCH_VECTORS
 
 
 def code_on_pins(data, instants, vdd):
@@ -884,38 +886,62 @@ def wrap(value, period=2 * UI):
     return (value + period / 2) % period - period / 2
 
 
-def latch_entries(data, vdd):
-    """(code, time) at which each code on sc0..sc7 passed dly_line's latches.
+def code_in_latches(data, instants, vdd):
+    """Strobe code held in dly_line's latches at each instant.
 
-    The latches are transparent while out (dqs_d) is low, so a code that
-    reaches the pins while out is high passes when out next falls.
+    The latches hold c0 to c2 and c7 as they are and c3 to c6 in Gray,
+    g(k) = c(k) xor c(k+1), which is undone from bit 7 down.
     """
-    time = data["time"]
-    half = vdd / 2
-    out_falls = crossing_list(time, data["v(dqs_d)"], half, "fall")
+    stored = []
+    for bit in range(8):
+        name = f"v(xdelay.store{bit})"
+        if name not in data:
+            raise CharacteriseError(f"the run saved no {name}")
+        stored.append((np.interp(instants, data["time"], data[name]) > vdd / 2).astype(int))
+    binary = [None] * 8
+    binary[7] = stored[7]
+    for bit in range(6, 2, -1):
+        binary[bit] = stored[bit] ^ binary[bit + 1]
+    for bit in range(3):
+        binary[bit] = stored[bit]
+    return sum(value << bit for bit, value in enumerate(binary))
+
+
+def latch_entries(data, vdd, step=5e-12):
+    """(code, time) at which each code passed dly_line's latches.
+
+    The latches are transparent while out is low, but a code that reaches
+    the pins shortly before out rises may pass only when out next falls, so
+    the passes are read from the latches' own nodes.
+    """
+    time = np.arange(data["time"][0], data["time"][-1], step)
+    codes = code_in_latches(data, time, vdd)
+    change = np.flatnonzero(np.diff(codes)) + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [time.size]))
     entries = []
-    for code, start, _ in code_runs(data, vdd):
-        if np.interp(start, time, data["v(dqs_d)"]) < half:
-            entries.append((code, start))
-            continue
-        later = out_falls[out_falls >= start]
-        if later.size:
-            entries.append((code, float(later[0])))
+    for first, last in zip(starts, ends):
+        # a few samples between two codes are bits still switching
+        if (last - first) * step > 100e-12:
+            entries.append((int(codes[first]), float(time[first])))
     return entries
 
 
-def entry_flights(data, vdd, first, guess=None):
+def entry_flights(data, vdd, first):
     """Flight of every strobe edge through the line, under the code it entered with.
 
     A strobe edge takes the code in the latches when it reaches the line
     input, and only once the old entry has let go, which takes up to about
     350 ps after the code passed the latch at the slow corner; edges within
-    ENTRY_GUARD of that are left out.  Edges are paired with the pin edge
-    nearest their expected exit, walking backwards in time from the last
-    code, so that each expected flight is a code step from a measured one:
-    guess[code] where given, else the flight of the edge paired last, and
-    first (the first pin edge after the first strobe edge) at the start.
-    Returns ({code: [flights]}, count of edges that left no pin edge).
+    ENTRY_GUARD of that are left out.  An edge that enters shortly before
+    the next code passes is still near its entry when the entry moves, and
+    at the slow corner it left up to a whole tap early; edges within
+    PASS_GUARD before the next pass are left out too.  Edges are paired
+    with the pin edge nearest their expected exit, walking backwards in
+    time from the last code, so that each expected flight is a code step
+    from a measured one: the flight of the edge paired last, and first (the
+    first pin edge after the first strobe edge) at the start.  Returns
+    ({code: [flights]}, count of edges that left no pin edge).
     """
     time = data["time"]
     half = vdd / 2
@@ -924,7 +950,7 @@ def entry_flights(data, vdd, first, guess=None):
     entries = latch_entries(data, vdd)
     if nodes.size == 0 or pins.size == 0 or not entries:
         raise CharacteriseError("the strobe did not run through the line")
-    passes = np.array([when for _, when in entries])
+    passes = np.array([when for _, when in entries] + [np.inf])
     flights, lost, last = {}, 0, first
     # the first edge left a line that had stood still; it fixes whole cycles only
     for node in nodes[1:][::-1]:
@@ -932,14 +958,9 @@ def entry_flights(data, vdd, first, guess=None):
         if index < 0:
             continue
         code, passed = entries[index]
-        if node - passed < ENTRY_GUARD:
+        if node - passed < ENTRY_GUARD or passes[index + 1] - node < PASS_GUARD:
             continue
-        if code in flights:
-            expected = float(np.median(flights[code]))
-        elif guess is not None and code in guess:
-            expected = guess[code]
-        else:
-            expected = last
+        expected = float(np.median(flights[code])) if code in flights else last
         if node + expected > time[-1] - 50e-12:
             continue
         pin = pins[np.argmin(np.abs(pins - (node + expected)))]
@@ -1082,7 +1103,7 @@ def characterise_insertion(folder, header, netlist, conditions, driver, terminat
 
 ANCHOR_CODES   = (24, 128, 232)
 ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
-SLIDE_OFFSETS  = np.linspace(-56e-12, 56e-12, 15)   # the slicer run predicts within about 25 ps
+SLIDE_OFFSETS  = np.linspace(-40e-12, 40e-12, 11)   # the slicer run predicts within about 15 ps
 SLIDE_START    = 1.0e-9
 VREF_SOURCE_OHM = 4000      # bench Vref behind about the ladder's output resistance
 VREF_CAP       = "2p"       # and on the size of its own capacitor

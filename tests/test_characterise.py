@@ -29,6 +29,15 @@ def code_waves(time, runs):
     return {f"v(sc{bit})": VDD * ((codes >> bit) & 1) for bit in range(8)}
 
 
+def latch_waves(time, runs):
+    """dly_line's latch nodes holding each (code, pass) from its pass, c3 to c6 in Gray."""
+    codes = np.zeros(time.size, dtype=int)
+    for code, start in runs:
+        codes[time >= start] = code
+    stored = codes ^ ((codes >> 1) & 0b01111000)
+    return {f"v(xdelay.store{bit})": VDD * ((stored >> bit) & 1) for bit in range(8)}
+
+
 # ---------------------------------------------------------------- stimulus
 
 def test_hrmux_inputs_put_each_bit_in_its_slot():
@@ -169,6 +178,7 @@ def stepping_waves(delay=true_delay, drop=None, schedule=None, first_node=None, 
     heapq.heapify(events)
     runs, pins, blocked = [], [], set()
     latched, previous, passed = codes[0], codes[0], -1.0
+    passes = [(codes[0], 0.0)]
     flying = []
     while events:
         when, _, kind, code = heapq.heappop(events)
@@ -189,12 +199,13 @@ def stepping_waves(delay=true_delay, drop=None, schedule=None, first_node=None, 
             heapq.heappush(events, (high[-1] + UI if high else when, 0, "latch", code))
         elif code != latched:
             previous, latched, passed = latched, code, when
+            passes.append((code, when))
     if drop is not None:
-        runs = [(code, start) for code, start in runs if code != drop]
+        passes = [(code, start) for code, start in passes if code != drop]
     data = {"time": time, "v(strobe)": square(time, nodes, UI),
             "v(dqs_d)": square(time, pins, UI),
             "v(dqs_d_b)": square(time, [pin + UI for pin in pins], UI)}
-    data.update(code_waves(time, runs))
+    data.update(latch_waves(time, passes))
     return data
 
 
@@ -329,17 +340,27 @@ def test_drift_delays_fail_on_a_first_edge_far_from_the_scaled_corner():
         ch.drift_delays(strobe, VDD, CORNER_DELAY)
 
 
-def test_latch_entries_pass_when_out_is_low():
+def test_latch_entries_read_the_gray_latches():
     time = np.arange(0, 6e-9, STEP)
-    # out high from 1.0 to 1.5 ns and from 3.0 to 3.5 ns
-    out = square(time, [1.0e-9, 3.0e-9], UI)
-    # code 5 reaches the pins while out is high, code 9 while it is low
-    data = {"time": time, "v(dqs_d)": out}
-    data.update(code_waves(time, [(0, 0.0), (5, 1.2e-9), (9, 2.0e-9)]))
+    # tap 29 to tap 30 changes one Gray bit; 232 and 240 differ in c3 and c4
+    data = {"time": time}
+    data.update(latch_waves(time, [(0, 0.0), (232, 1.5e-9), (240, 3.2e-9), (117, 4.4e-9)]))
     entries = ch.latch_entries(data, VDD)
-    assert [code for code, _ in entries] == [0, 5, 9]
-    assert entries[1][1] == pytest.approx(1.5e-9, abs=2e-12)
-    assert entries[2][1] == pytest.approx(2.0e-9, abs=6e-12)
+    assert [code for code, _ in entries] == [0, 232, 240, 117]
+    assert entries[1][1] == pytest.approx(1.5e-9, abs=6e-12)
+    assert entries[3][1] == pytest.approx(4.4e-9, abs=6e-12)
+    stored = latch_waves(time, [(232, 0.0)])
+    # 232 is c7 c6 c5 c3 high: Gray g7 g4 g3 high, g6 g5 low
+    assert [int(stored[f"v(xdelay.store{bit})"][0] > 0.6) for bit in range(8)] == \
+        [0, 0, 0, 1, 1, 0, 0, 1]
+
+
+def test_latch_entries_fail_without_the_latch_nodes():
+    time = np.arange(0, 2e-9, STEP)
+    data = {"time": time}
+    data.update(code_waves(time, [(0, 0.0), (5, 1.2e-9)]))
+    with pytest.raises(ch.CharacteriseError, match="saved no v\\(xdelay.store0\\)"):
+        ch.latch_entries(data, VDD)
 
 
 def test_stepping_table_fails_on_a_missing_code():
