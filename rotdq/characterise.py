@@ -807,6 +807,7 @@ STEP_TAIL    = 3           # cycles after the last hold, for its edges to leave
 STEP_SETTLE  = 1.5e-9      # a pin edge this long after a code change uses the new code
 ENTRY_GUARD  = 0.55e-9     # a strobe edge this long after its code passed the latch takes it
 PASS_GUARD   = 0.25e-9     # and keeps it when it enters this long before the next code passes
+SOLID        = 0.1         # a latch node within this fraction of a rail holds its bit
 PAIR_LIMIT   = 0.4e-9      # farthest a pin edge may lie from its strobe edge's expected exit
 LOST_LIMIT   = 4           # strobe edges allowed to leave no pin edge over one run
 
@@ -927,38 +928,49 @@ def latch_entries(data, vdd, step=5e-12):
     return entries
 
 
-def entry_flights(data, vdd, first):
+def solid_codes(data, vdd, instants):
+    """Latched code at each instant, or -1 where a latch node lies between
+    SOLID and 1 - SOLID of the supply."""
+    stored = []
+    for bit in range(8):
+        name = f"v(xdelay.store{bit})"
+        if name not in data:
+            raise CharacteriseError(f"the run saved no {name}")
+        stored.append(np.interp(instants, data["time"], data[name]) / vdd)
+    stored = np.array(stored)
+    solid = np.all((stored < SOLID) | (stored > 1 - SOLID), axis=0)
+    return np.where(solid, code_in_latches(data, instants, vdd), -1)
+
+
+def entry_flights(data, vdd, first, step=5e-12):
     """Flight of every strobe edge through the line, under the code it entered with.
 
-    A strobe edge takes the code in the latches when it reaches the line
-    input, and only once the old entry has let go, which takes up to about
-    350 ps after the code passed the latch at the slow corner; edges within
-    ENTRY_GUARD of that are left out.  An edge that enters shortly before
-    the next code passes is still near its entry when the entry moves, and
-    at the slow corner it left up to a whole tap early; edges within
-    PASS_GUARD before the next pass are left out too.  Edges are paired
-    with the pin edge nearest their expected exit, walking backwards in
-    time from the last code, so that each expected flight is a code step
-    from a measured one: the flight of the edge paired last, and first (the
-    first pin edge after the first strobe edge) at the start.  Returns
-    ({code: [flights]}, count of edges that left no pin edge).
+    A strobe edge is timed only where every latch node held one code at a
+    full level from ENTRY_GUARD before the edge to PASS_GUARD after it.  At
+    the slow corner a latch node takes up to two low phases of out to cross,
+    falls back between them, and moves the entry while it is half way, so
+    the passes read at the pins or at one crossing of the latch nodes do not
+    tell which edges are settled.  Edges are paired with the pin edge
+    nearest their expected exit, walking backwards in time from the last
+    code, so that each expected flight is a code step from a measured one:
+    the flight of the edge paired last, and first (the first pin edge after
+    the first strobe edge) at the start.  Returns ({code: [flights]}, count
+    of edges that left no pin edge).
     """
     time = data["time"]
     half = vdd / 2
     nodes = crossing_list(time, data["v(strobe)"], half, "rise")
     pins = crossing_list(time, data["v(dqs_d)"], half, "rise")
-    entries = latch_entries(data, vdd)
-    if nodes.size == 0 or pins.size == 0 or not entries:
+    if nodes.size == 0 or pins.size == 0:
         raise CharacteriseError("the strobe did not run through the line")
-    passes = np.array([when for _, when in entries] + [np.inf])
+    offsets = np.arange(-ENTRY_GUARD, PASS_GUARD + step / 2, step)
     flights, lost, last = {}, 0, first
     # the first edge left a line that had stood still; it fixes whole cycles only
     for node in nodes[1:][::-1]:
-        index = int(np.searchsorted(passes, node, side="right")) - 1
-        if index < 0:
-            continue
-        code, passed = entries[index]
-        if node - passed < ENTRY_GUARD or passes[index + 1] - node < PASS_GUARD:
+        window = np.clip(node + offsets, time[0], time[-1])
+        codes = solid_codes(data, vdd, window)
+        code = int(codes[0])
+        if code < 0 or np.any(codes != code):
             continue
         expected = float(np.median(flights[code])) if code in flights else last
         if node + expected > time[-1] - 50e-12:
@@ -983,7 +995,7 @@ class StrobeTable:
     which hold each code longer.
     """
 
-    def __init__(self, data, vdd, codes_walked):
+    def __init__(self, data, vdd, codes_walked, held=None):
         time = data["time"]
         half = vdd / 2
         node_rise = crossing_list(time, data["v(strobe)"], half, "rise")
@@ -1001,6 +1013,8 @@ class StrobeTable:
         flights, lost = entry_flights(data, vdd, pin_rise[0] - node_rise[0])
         if lost > LOST_LIMIT:
             raise CharacteriseError(f"stepping: {lost} strobe edges left no pin edge")
+        for code, values in (held or {}).items():
+            flights.setdefault(code, []).extend(values)
         missing = sorted((set(codes_walked) | {0}) - set(flights))
         if missing:
             raise CharacteriseError(f"stepping: no settled edge at codes {missing}")
@@ -1020,10 +1034,52 @@ class StrobeTable:
         return (taps[:, None] + fine[None, :]).reshape(256)
 
 
+HELD_EDGES  = 2       # strobe edges of a held stepping run; the first is left out
+HELD_MARGIN = 1.1     # the walk's neighbours give the delay of a held code within a few %
+
+
+def unsettled_codes(data, vdd, codes_walked):
+    """Codes of the walk with no settled edge, and an estimate of every
+    walked code's delay from the codes that have one."""
+    time = data["time"]
+    half = vdd / 2
+    first = crossing_list(time, data["v(dqs_d)"], half, "rise")[0] - \
+        crossing_list(time, data["v(strobe)"], half, "rise")[0]
+    flights, _ = entry_flights(data, vdd, first)
+    measured = sorted(flights)
+    if len(measured) < 2:
+        raise CharacteriseError("stepping: fewer than two codes gave a settled edge")
+    missing = sorted((set(codes_walked) | {0}) - set(flights))
+    estimate = np.interp(missing, measured, [float(np.median(flights[code])) for code in measured])
+    return dict(zip(missing, estimate))
+
+
 def characterise_stepping(folder, header, netlist, conditions, strobe_levels, strobe_edges):
+    """The walk, then a held run of each code the walk left without a settled edge.
+
+    At the slow corner a coarse step can take up to two low phases of out
+    to latch, so a two-cycle hold leaves some codes without a settled edge;
+    each of those is timed in a transient of its own with the code held by
+    DC sources, as in the drift runs.
+    """
     run(folder, stepping_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges))
     data = waves(folder, "stepping", STEP_VECTORS)
-    return StrobeTable(data, conditions.vdd, walk_codes())
+    missing = unsettled_codes(data, conditions.vdd, walk_codes())
+    held = {}
+    if missing:
+        stops = {code: held_stop(delay, HELD_EDGES, HELD_MARGIN) for code, delay in missing.items()}
+        run(folder, held_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges,
+                              stops, "stepping_held"))
+        for code in missing:
+            _, flights = held_flights(waves(folder, f"stepping_held_code{code}",
+                                            HELD_VECTORS), conditions.vdd, code, None)
+            if len(flights) < HELD_EDGES - 1:
+                raise CharacteriseError(f"stepping: no settled pin edge at code {code} "
+                                        f"held alone")
+            held[code] = flights
+    table = StrobeTable(data, conditions.vdd, walk_codes(), held)
+    table.held = sorted(held)
+    return table
 
 
 # ---------------------------------------------------------------- strobe insertion on transistors
@@ -1400,43 +1456,42 @@ def drift_data_deck(folder, header, netlist, conditions, driver, termination, vr
 DRIFT_DATA_VECTORS = ["v(far)", "v(vref)"]
 
 
-def drift_stop(corner_delay, code):
-    """End of a drift strobe run at code, from the corner's delay at that code."""
-    return DRIFT_START + (DRIFT_EDGES - 1) * 2 * UI + 0.6e-9 + DRIFT_MARGIN * corner_delay[code]
+def held_stop(delay, edges=DRIFT_EDGES, margin=DRIFT_MARGIN):
+    """End of a held-code strobe run of edges strobe edges whose delay is
+    about delay, with margin for a line slower than that."""
+    return DRIFT_START + (edges - 1) * 2 * UI + 0.6e-9 + margin * delay
 
 
-def drift_strobe_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges,
-                      corner_delay, name):
-    """The bench strobe through dqs_rx and dly_line, one transient at each drift code.
+def held_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges, stops, name):
+    """The bench strobe through dqs_rx and dly_line, one transient at each code of stops.
 
     Each code is held by DC sources from the operating point on, so every
     strobe edge enters the line under a code that has stood still: no old
     entry is held and no code passes the latches during the run.  The first
     edge leaves a line that stood still and is timed only to fix the whole
-    cycles of the delay.
+    cycles of the delay.  Each run is written to NAME_codeCODE.txt.
     """
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
     vdd = conditions.vdd
-    stops = [drift_stop(corner_delay, code) for code in DRIFT_CODES]
-    rises = [DRIFT_START + k * 2 * UI for k in range(int(max(stops) / (2 * UI)) + 1)]
-    deck = Deck("rotdq model characterisation, drift strobe", header, netlist, conditions)
+    rises = [DRIFT_START + k * 2 * UI for k in range(int(max(stops.values()) / (2 * UI)) + 1)]
+    deck = Deck("rotdq model characterisation, held strobe codes", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
     bench_strobe(deck, rises, low, high, rise_time, fall_time)
     deck.section("strobe code")
-    deck.add(*code_sources("sc", DRIFT_CODES[0], 8, vdd),
+    deck.add(*code_sources("sc", 0, 8, vdd),
              f"vvref        vref_bench 0 {0.76 * conditions.vddq:.4f}",
              f"vdata        data_idle 0 {0.9 * conditions.vddq:.4f}")
     receiver(deck)
-    saved = " ".join(DRIFT_STROBE_VECTORS)
+    saved = " ".join(HELD_VECTORS)
     control = ["option klu", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
-    for code, stop in zip(DRIFT_CODES, stops):
+    for code, stop in stops.items():
         control += set_code("sc", code, 8, vdd)
         control += [f"tran 2p {stop:.4e} 0 10p", f"wrdata {name}_code{code}.txt {saved}"]
     return deck.write(folder, name, control)
 
 
-DRIFT_STROBE_VECTORS = ["v(strobe)", "v(dqs_d)"]
+HELD_VECTORS = ["v(strobe)", "v(dqs_d)"]
 
 
 def drift_crossings(data):
@@ -1516,9 +1571,10 @@ def characterise_drift(folder, header, netlist, conditions, driver, termination,
     run(folder, drift_data_deck(folder, header, netlist, conditions, driver, termination,
                                 vref, "drift_data"))
     result = drift_crossings(waves(folder, "drift_data", DRIFT_DATA_VECTORS))
-    run(folder, drift_strobe_deck(folder, header, netlist, conditions, strobe_levels,
-                                  strobe_edges, corner_delay, "drift_strobe"))
-    strobe = {code: waves(folder, f"drift_strobe_code{code}", DRIFT_STROBE_VECTORS)
+    run(folder, held_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges,
+                          {code: held_stop(corner_delay[code]) for code in DRIFT_CODES},
+                          "drift_strobe"))
+    strobe = {code: waves(folder, f"drift_strobe_code{code}", HELD_VECTORS)
               for code in DRIFT_CODES}
     result.update(drift_delays(strobe, conditions.vdd, corner_delay))
     return result

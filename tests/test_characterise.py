@@ -255,7 +255,7 @@ def test_stepping_table_without_the_entry_guard_fails(monkeypatch):
 def held_waves(delay, code, input_delay=150e-12, first_late=12e-12, stop=None):
     """A drift strobe run: the code held throughout, the first edge late."""
     period = 2 * UI
-    stop = stop or ch.drift_stop({code: delay}, code)
+    stop = stop or ch.held_stop(delay)
     time = np.arange(0, stop, STEP)
     nodes = ch.DRIFT_START + input_delay + period * np.arange(int(stop / period) + 1)
     pins = nodes + delay
@@ -282,7 +282,7 @@ CORNER_DELAY = {code: true_delay(code) + 1.2e-9 * (code > 100) for code in ch.DR
 @pytest.mark.parametrize("scale", [0.9, 1.1])
 def test_drift_delays_follow_a_scaled_line(scale):
     strobe = {code: held_waves(scale * CORNER_DELAY[code], code,
-                               stop=ch.drift_stop(CORNER_DELAY, code))
+                               stop=ch.held_stop(CORNER_DELAY[code]))
               for code in ch.DRIFT_CODES}
     result = ch.drift_delays(strobe, VDD, CORNER_DELAY)
     for code in ch.DRIFT_CODES:
@@ -311,14 +311,14 @@ def test_drift_delays_fail_without_a_settled_edge_of_each_code():
     # a line 40 % slower than the corner's leaves one edge after the first
     # within the run at the long code
     strobe = {code: held_waves(1.4 * CORNER_DELAY[code], code,
-                               stop=ch.drift_stop(CORNER_DELAY, code))
+                               stop=ch.held_stop(CORNER_DELAY[code]))
               for code in ch.DRIFT_CODES}
     with pytest.raises(ch.CharacteriseError, match=f"no settled pin edge at code {long}"):
         ch.drift_delays(strobe, VDD, CORNER_DELAY)
 
 
 def test_drift_delays_fail_on_edges_that_differ():
-    strobe = {code: held_waves(CORNER_DELAY[code], code, stop=ch.drift_stop(CORNER_DELAY, code))
+    strobe = {code: held_waves(CORNER_DELAY[code], code, stop=ch.held_stop(CORNER_DELAY[code]))
               for code in ch.DRIFT_CODES}
     short = ch.DRIFT_CODES[0]
     time = strobe[short]["time"]
@@ -330,12 +330,12 @@ def test_drift_delays_fail_on_edges_that_differ():
 
 
 def test_drift_delays_fail_on_a_first_edge_far_from_the_scaled_corner():
-    strobe = {code: held_waves(CORNER_DELAY[code], code, stop=ch.drift_stop(CORNER_DELAY, code))
+    strobe = {code: held_waves(CORNER_DELAY[code], code, stop=ch.held_stop(CORNER_DELAY[code]))
               for code in ch.DRIFT_CODES}
     long = ch.DRIFT_CODES[1]
     # the long code's edges leave a whole cycle early: a pairing with the wrong pin
     strobe[long] = held_waves(CORNER_DELAY[long] - 2 * UI, long,
-                              stop=ch.drift_stop(CORNER_DELAY, long))
+                              stop=ch.held_stop(CORNER_DELAY[long]))
     with pytest.raises(ch.CharacteriseError, match="first edge at code"):
         ch.drift_delays(strobe, VDD, CORNER_DELAY)
 
@@ -551,3 +551,61 @@ def test_slide_schedule_keeps_a_50_percent_strobe_and_a_sane_data_clock(scale):
                               + UI, 2 * UI) - UI, ch.SLIDE_OFFSETS, atol=1e-15)
     # a code reaches the register only after the last slide edge of the one before
     assert changes[2] > rises[ch.ANCHOR_SETTLE + len(ch.SLIDE_OFFSETS) - 1] + prediction.rise[code]
+
+
+# ---------------------------------------------------------------- settled edges and held codes
+
+def halfway(data, code):
+    """The walk with code's latch node c7 half way through the whole hold."""
+    time = data["time"]
+    codes, times = ch.step_schedule()
+    start = times[codes.index(code)]
+    end = times[codes.index(code - 8)]
+    node = "v(xdelay.store7)"
+    data[node] = np.where((time > start) & (time < end + 0.6e-9), 0.5 * VDD, data[node])
+    return data
+
+
+def test_entry_flights_leave_out_edges_under_a_half_way_latch_node():
+    data = halfway(stepping_waves(), 128)
+    flights, _ = ch.entry_flights(data, VDD, true_delay(0))
+    assert 128 not in flights
+    assert 136 in flights and 120 in flights
+    missing = ch.unsettled_codes(data, VDD, ch.walk_codes())
+    assert list(missing) == [128]
+    # the estimate lies between its neighbours' delays
+    assert true_delay(120) < missing[128] < true_delay(136)
+    with pytest.raises(ch.CharacteriseError, match=r"no settled edge at codes \[128\]"):
+        ch.StrobeTable(data, VDD, ch.walk_codes())
+
+
+def test_stepping_table_takes_a_held_code_for_one_the_walk_missed():
+    data = halfway(stepping_waves(), 128)
+    held = {128: [true_delay(128)]}
+    table = ch.StrobeTable(data, VDD, ch.walk_codes(), held)
+    assert table.rise[128] == pytest.approx(true_delay(128), abs=0.5e-12)
+    # two held edges 3 ps apart fail
+    with pytest.raises(ch.CharacteriseError, match="code 128 gave delays that differ"):
+        ch.StrobeTable(data, VDD, ch.walk_codes(), {128: [true_delay(128), true_delay(128) + 3e-12]})
+
+
+def test_held_flights_time_every_edge_after_the_first():
+    code = 232
+    delay = 2.6e-9
+    entry, flights = ch.held_flights(held_waves(delay, code, stop=ch.held_stop(delay)), VDD,
+                                     code, None)
+    assert entry == pytest.approx(150e-12, abs=1e-12)
+    assert len(flights) == ch.DRIFT_EDGES - 1
+    assert np.allclose(flights, delay, atol=0.5e-12)
+    # a line that runs no edge fails
+    quiet = held_waves(delay, code, stop=ch.held_stop(delay))
+    quiet["v(strobe)"] = np.zeros(quiet["time"].size)
+    with pytest.raises(ch.CharacteriseError, match="did not run"):
+        ch.held_flights(quiet, VDD, code, None)
+
+
+def test_held_stop_leaves_room_for_every_edge():
+    delay = 3.0e-9
+    stop = ch.held_stop(delay, edges=2, margin=1.1)
+    assert stop == pytest.approx(ch.DRIFT_START + 2 * UI + 0.6e-9 + 1.1 * delay)
+    assert ch.held_stop(delay) > stop
