@@ -858,30 +858,6 @@ LATCH_VECTORS = [f"v(xdelay.store{bit})" for bit in range(8)]
 STEP_VECTORS  = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + LATCH_VECTORS
 
 
-def code_on_pins(data, instants, vdd):
-    """Strobe code on sc0..sc7 at each instant."""
-    codes = np.zeros(len(instants), dtype=int)
-    for bit in range(8):
-        level = np.interp(instants, data["time"], data[f"v(sc{bit})"])
-        codes |= (level > vdd / 2).astype(int) << bit
-    return codes
-
-
-def code_runs(data, vdd, step=5e-12):
-    """(code, start, end) of every steady code on the pins."""
-    time = np.arange(data["time"][0], data["time"][-1], step)
-    codes = code_on_pins(data, time, vdd)
-    change = np.flatnonzero(np.diff(codes)) + 1
-    starts = np.concatenate(([0], change))
-    ends = np.concatenate((change, [time.size]))
-    runs = []
-    for first, last in zip(starts, ends):
-        # a few samples between two codes are bits still switching
-        if (last - first) * step > 100e-12:
-            runs.append((int(codes[first]), time[first], time[last - 1]))
-    return runs
-
-
 def wrap(value, period=2 * UI):
     """Value folded into [-period/2, period/2)."""
     return (value + period / 2) % period - period / 2
@@ -906,26 +882,6 @@ def code_in_latches(data, instants, vdd):
     for bit in range(3):
         binary[bit] = stored[bit]
     return sum(value << bit for bit, value in enumerate(binary))
-
-
-def latch_entries(data, vdd, step=5e-12):
-    """(code, time) at which each code passed dly_line's latches.
-
-    The latches are transparent while out is low, but a code that reaches
-    the pins shortly before out rises may pass only when out next falls, so
-    the passes are read from the latches' own nodes.
-    """
-    time = np.arange(data["time"][0], data["time"][-1], step)
-    codes = code_in_latches(data, time, vdd)
-    change = np.flatnonzero(np.diff(codes)) + 1
-    starts = np.concatenate(([0], change))
-    ends = np.concatenate((change, [time.size]))
-    entries = []
-    for first, last in zip(starts, ends):
-        # a few samples between two codes are bits still switching
-        if (last - first) * step > 100e-12:
-            entries.append((int(codes[first]), float(time[first])))
-    return entries
 
 
 def solid_codes(data, vdd, instants):
@@ -1305,7 +1261,7 @@ def sampling_deck(folder, header, netlist, conditions, driver, termination, vref
 
 
 SAMPLING_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)", "v(far)", "v(vref)",
-                    "v(rise_q)", "v(fall_q)"] + [f"v(sc{bit})" for bit in range(8)]
+                    "v(rise_q)", "v(fall_q)"] + LATCH_VECTORS
 
 
 DISTURBED_EDGE = 5e-12      # a pin edge this far from its code's usual delay is left out
@@ -1349,7 +1305,7 @@ def decision_instants(data, vdd, pin_delay, skew, offsets, codes, apertures):
     """
     time = data["time"]
     half = vdd / 2
-    runs = code_runs(data, vdd)
+    window = np.arange(-ENTRY_GUARD, PASS_GUARD + 2.5e-12, 5e-12)
     result = {}
     for slicer, pin, node_sense, q_node, new_level in (
             ("rise", "v(dqs_d)", "rise", "v(rise_q)", 1),
@@ -1364,18 +1320,17 @@ def decision_instants(data, vdd, pin_delay, skew, offsets, codes, apertures):
         for code in codes:
             delay = pin_delay[code] + (skew if slicer == "fall" else 0.0)
             found = []
-            for run_code, start, end in runs:
-                if run_code != code:
+            for edge in pins:
+                node = nodes[np.argmin(np.abs(nodes - (edge - delay)))]
+                if not np.all(solid_codes(data, vdd, node + window) == code):
                     continue
-                for edge in pins[(pins >= start + STEP_SETTLE) & (pins <= end)]:
-                    node = nodes[np.argmin(np.abs(nodes - (edge - delay)))]
-                    expected = edge + apertures[slicer]
-                    crossing = crossings[np.argmin(np.abs(crossings - expected))]
-                    if abs(crossing - expected) > 0.4 * UI:
-                        continue
-                    level = np.interp(edge + 1.8 * UI, time, data[q_node])
-                    seen = (level > half) == bool(new_level)
-                    found.append((edge - node, crossing - edge, seen))
+                expected = edge + apertures[slicer]
+                crossing = crossings[np.argmin(np.abs(crossings - expected))]
+                if abs(crossing - expected) > 0.4 * UI:
+                    continue
+                level = np.interp(edge + 1.8 * UI, time, data[q_node])
+                seen = (level > half) == bool(new_level)
+                found.append((edge - node, crossing - edge, seen))
             if not found:
                 raise CharacteriseError(f"sampling: no settled pin edge at code {code}")
             usual = float(np.median([entry[0] for entry in found]))

@@ -340,27 +340,27 @@ def test_drift_delays_fail_on_a_first_edge_far_from_the_scaled_corner():
         ch.drift_delays(strobe, VDD, CORNER_DELAY)
 
 
-def test_latch_entries_read_the_gray_latches():
+def test_latched_code_undoes_the_gray_bits():
     time = np.arange(0, 6e-9, STEP)
-    # tap 29 to tap 30 changes one Gray bit; 232 and 240 differ in c3 and c4
     data = {"time": time}
     data.update(latch_waves(time, [(0, 0.0), (232, 1.5e-9), (240, 3.2e-9), (117, 4.4e-9)]))
-    entries = ch.latch_entries(data, VDD)
-    assert [code for code, _ in entries] == [0, 232, 240, 117]
-    assert entries[1][1] == pytest.approx(1.5e-9, abs=6e-12)
-    assert entries[3][1] == pytest.approx(4.4e-9, abs=6e-12)
+    codes = ch.solid_codes(data, VDD, np.array([1.0e-9, 2.0e-9, 4.0e-9, 5.0e-9]))
+    assert list(codes) == [0, 232, 240, 117]
     stored = latch_waves(time, [(232, 0.0)])
     # 232 is c7 c6 c5 c3 high: Gray g7 g4 g3 high, g6 g5 low
     assert [int(stored[f"v(xdelay.store{bit})"][0] > 0.6) for bit in range(8)] == \
         [0, 0, 0, 1, 1, 0, 0, 1]
+    # a latch node half way gives no code
+    data["v(xdelay.store5)"] = np.full(time.size, 0.5 * VDD)
+    assert list(ch.solid_codes(data, VDD, np.array([2.0e-9]))) == [-1]
 
 
-def test_latch_entries_fail_without_the_latch_nodes():
+def test_latched_code_fails_without_the_latch_nodes():
     time = np.arange(0, 2e-9, STEP)
     data = {"time": time}
     data.update(code_waves(time, [(0, 0.0), (5, 1.2e-9)]))
     with pytest.raises(ch.CharacteriseError, match="saved no v\\(xdelay.store0\\)"):
-        ch.latch_entries(data, VDD)
+        ch.solid_codes(data, VDD, np.array([1e-9]))
 
 
 def test_stepping_table_fails_on_a_missing_code():
@@ -458,7 +458,7 @@ def sampling_waves(aperture_rise, aperture_fall, offsets, code=24, pin_delay=900
             "v(dqs_d)": square(time, pins, UI), "v(dqs_d_b)": square(time, pins + UI, UI),
             "v(far)": data_wave, "v(vref)": np.full(time.size, 0.9),
             "v(rise_q)": rise_q, "v(fall_q)": fall_q}
-    data.update(code_waves(time, [(code, 0.0)]))
+    data.update(latch_waves(time, [(code, 0.0)]))
     return data
 
 
