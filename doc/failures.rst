@@ -785,6 +785,26 @@ characterisation runs that feed it, at the typical corner.
        lay over 22 ps after the prediction.
      - Crossings are paired with the pin edge plus the slicer run's
        instant, and the slide spans 56 ps either side in 8 ps steps.
+   * - strobe
+     - On the present line the slow stepping run stopped: code 64 gave
+       1494.1 and 1496.3 ps, and codes 112, 208 and 216 gave edges up to
+       100 ps apart. Edges that entered within 120 ps before the next code
+       passed left up to a whole tap early (61 ps at code 208). A latch node
+       of dly_line takes up to two low phases of out to cross at slow and
+       falls back between them, so a pass read at the pins, or at one
+       crossing of the latch node, is not where the entry moves.
+     - An edge is timed only where every latch node (store0 to store7, c3
+       to c6 in Gray) holds one code at a full level from 550 ps before the
+       edge to 250 ps after it, in the walk and in the sampling run. A code
+       the walk leaves without such an edge is timed in a transient of its
+       own with the code held by DC sources.
+   * - strobe
+     - The logic's register of eight kit flip-flops that fed the code to the
+       line cost about a quarter of the devices of the stepping run.
+     - The line's own latches retime the code, so the bench drives the code
+       pins from bench levels through kit buffers. At typical the walked
+       delays moved by at most 0.54 ps (code 8) against the run with the
+       register.
    * - drift
      - The model bench at typical ended with a timing margin of 0.037 UI
        against 0.2 UI, with no errors in 1.06 x 10^6 bits and a voltage
