@@ -1115,7 +1115,7 @@ def characterise_insertion(folder, header, netlist, conditions, driver, terminat
 
 ANCHOR_CODES   = (24, 128, 232)
 ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
-SLIDE_OFFSETS  = np.linspace(-40e-12, 40e-12, 11)   # the slicer run predicts within about 15 ps
+SLIDE_OFFSETS  = np.linspace(-56e-12, 56e-12, 15)   # the slicer run misses by up to about 45 ps
 SLIDE_START    = 1.0e-9
 VREF_SOURCE_OHM = 4000      # bench Vref behind about the ladder's output resistance
 VREF_CAP       = "2p"       # and on the size of its own capacitor
