@@ -1128,16 +1128,20 @@ class Prediction:
     rise and fall map a strobe code to the time from the bench strobe's
     rising (falling) crossing to the rising-edge (falling-edge) slicer's
     decision instant.  crossing_rise and crossing_fall are the data
-    crossings of the 1010 pattern after their even and odd slot starts.
+    crossings of the 1010 pattern after their even and odd slot starts, and
+    entry is the time from the bench strobe's rising crossing to the strobe
+    node.
     """
 
     rise:          dict
     fall:          dict
     crossing_rise: float
     crossing_fall: float
+    entry:         float = 0.0
 
 
-CLOCK_GAP = 0.3e-9          # least time between two edges of the data clock
+CLOCK_GAP    = 0.3e-9       # least time between two edges of the data clock
+LATCH_SETTLE = 2 * 2 * UI + ENTRY_GUARD   # a strobe edge this long after a code change takes it
 
 
 def slide_schedule(prediction):
@@ -1165,11 +1169,15 @@ def slide_schedule(prediction):
             change = last + prediction.rise[previous] + 0.3e-9
         codes.append(code)
         changes.append(change)
-        ready = change + period + 0.3e-9 + STEP_SETTLE
+        # the line stands still with its latches open before the first code;
+        # a later code takes up to two low phases of out to latch at slow
+        if previous is None:
+            ready = change + period + 0.3e-9 + STEP_SETTLE - prediction.rise[code]
+        else:
+            ready = change + LATCH_SETTLE - prediction.entry
         while True:
             rise = SLIDE_START + len(offsets) * period
-            if rise + prediction.rise[code] >= ready and \
-                    sum(1 for entry in offsets if entry[0] == code) >= ANCHOR_SETTLE:
+            if rise >= ready and sum(1 for entry in offsets if entry[0] == code) >= ANCHOR_SETTLE:
                 break
             offsets.append((code, 0.0))
         offsets += [(code, offset) for offset in SLIDE_OFFSETS]
@@ -1642,7 +1650,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
               for code in ANCHOR_CODES},
         fall={code: stepping.input_fall + pin_delay[code] + stepping.skew + slicer["aperture_fall"]
               for code in ANCHOR_CODES},
-        crossing_rise=crossings["rise"], crossing_fall=crossings["fall"])
+        crossing_rise=crossings["rise"], crossing_fall=crossings["fall"],
+        entry=stepping.input_rise)
     instants = characterise_sampling(folder, header, netlist, base, driver, termination,
                                      vref, prediction, strobe_levels, strobe_edges,
                                      {code: pin_delay[code] for code in ANCHOR_CODES},

@@ -609,3 +609,25 @@ def test_held_stop_leaves_room_for_every_edge():
     stop = ch.held_stop(delay, edges=2, margin=1.1)
     assert stop == pytest.approx(ch.DRIFT_START + 2 * UI + 0.6e-9 + 1.1 * delay)
     assert ch.held_stop(delay) > stop
+
+
+@pytest.mark.parametrize("entry", [0.15e-9, 0.4e-9])
+def test_slide_waits_for_a_later_code_to_latch(entry):
+    base = {24: 1.16e-9, 128: 1.98e-9, 232: 2.8e-9}
+    prediction = ch.Prediction(rise=base, fall=base, crossing_rise=0.75e-9,
+                               crossing_fall=0.61e-9, entry=entry)
+    rises, edges, codes, changes = ch.slide_schedule(prediction)
+    slides = len(ch.SLIDE_OFFSETS)
+    count = ch.ANCHOR_SETTLE + slides
+    for anchor, change in zip(ch.ANCHOR_CODES[1:], changes[2:]):
+        # the first strobe edge at this anchor's code in the schedule
+        first = count
+        nodes = rises[first:] + entry
+        settle = 0
+        while nodes[settle] < change + ch.LATCH_SETTLE:
+            settle += 1
+        assert settle <= ch.ANCHOR_SETTLE or nodes[settle] - (change + ch.LATCH_SETTLE) < 2 * UI
+        # every slide edge of the anchor enters at least LATCH_SETTLE after its change
+        lead = max(ch.ANCHOR_SETTLE, settle)
+        assert np.all(nodes[lead:lead + slides] >= change + ch.LATCH_SETTLE - 1e-15)
+        count = first + lead + slides
