@@ -805,6 +805,22 @@ characterisation runs that feed it, at the typical corner.
        pins from bench levels through kit buffers. At typical the walked
        delays moved by at most 0.54 ps (code 8) against the run with the
        register.
+   * - sampling
+     - With the slide narrowed to 40 ps either side, the slow sampling run
+       stopped: the slide at code 128 did not cross the rising-edge
+       slicer's decision cleanly. The slide edges that entered within about
+       two strobe periods of the code change were not settled by the latch
+       rule, and the rest lay 26 to 88 ps after the pin edge, all on one
+       side of the instant.
+     - The slide spans 56 ps either side again, and a later anchor's slide
+       starts only once its strobe edges enter two strobe periods and the
+       entry guard (2.55 ns) after the code change.
+   * - strobe
+     - A maximum time step of 20 ps in place of 10 ps halved the stepping
+       run's CPU time at typical (274 s against 556 s with the register),
+       but moved the walked delays by 4.6 ps at code 0 up to 29 ps at code
+       250, and the spread of one code's edges to 1.3 ps.
+     - Rejected: the runs keep the 10 ps maximum step.
    * - drift
      - The model bench at typical ended with a timing margin of 0.037 UI
        against 0.2 UI, with no errors in 1.06 x 10^6 bits and a voltage
