@@ -808,10 +808,11 @@ characterisation runs that feed it, at the typical corner.
    * - sampling
      - With the slide narrowed to 40 ps either side, the slow sampling run
        stopped: the slide at code 128 did not cross the rising-edge
-       slicer's decision cleanly. The slide edges that entered within about
-       two strobe periods of the code change were not settled by the latch
-       rule, and the rest lay 26 to 88 ps after the pin edge, all on one
-       side of the instant.
+       slicer's decision cleanly. The schedule started the slide about
+       1.4 ns after code 128 reached the pins, within the two low phases of
+       out that the latch can take at slow; the first slide edges gave no
+       settled point, and the rest lay 26 to 88 ps after the pin edge, all
+       on one side of the instant.
      - The slide spans 56 ps either side again, and a later anchor's slide
        starts only once its strobe edges enter two strobe periods and the
        entry guard (2.55 ns) after the code change.
