@@ -822,6 +822,19 @@ characterisation runs that feed it, at the typical corner.
        but moved the walked delays by 4.6 ps at code 0 up to 29 ps at code
        250, and the spread of one code's edges to 1.3 ps.
      - Rejected: the runs keep the 10 ps maximum step.
+   * - characterisation
+     - The characterisation took 1,901 CPU s at typical against about 480
+       (stepping 556, sampling 555, drift 525). Three attempts were run. The
+       stepping run without the code register, the drift runs as a data run
+       and held-code strobe runs, and levels and Vref joined at each drift
+       condition took 1,296 s at typical, 1,258 s at slow and 1,207 s at
+       fast, with every figure within 0.7 ps of the run before at typical.
+       A slide of 40 ps either side took 1,294 s at fast but missed the
+       instant at slow. A 20 ps maximum time step halved the stepping run
+       but moved its delays by up to 29 ps.
+     - Open at 1,207 to 1,296 CPU s a run. The walk (317 to 343 s) and the
+       sampling run (329 to 382 s) remain the largest parts; at slow the
+       held runs of the codes the walk leaves unsettled add 141 s.
    * - drift
      - The model bench at typical ended with a timing margin of 0.037 UI
        against 0.2 UI, with no errors in 1.06 x 10^6 bits and a voltage
