@@ -828,7 +828,8 @@ characterisation runs that feed it, at the typical corner.
        stepping run without the code register, the drift runs as a data run
        and held-code strobe runs, and levels and Vref joined at each drift
        condition took 1,296 s at typical, 1,258 s at slow and 1,207 s at
-       fast, with every figure within 0.7 ps of the run before at typical.
+       fast; at typical the sampling and strobe figures moved by at most
+       0.7 ps against the run before, and the drift sensitivities by 1.7 ps.
        A slide of 40 ps either side took 1,294 s at fast but missed the
        instant at slow. A 20 ps maximum time step halved the stepping run
        but moved its delays by up to 29 ps.
