@@ -816,11 +816,15 @@ characterisation runs that feed it, at the typical corner.
      - The search runs from 160 ps before to 480 ps after the clock pin,
        which keeps each aperture step clear of the other slicer's.
    * - drift
-     - At fast, after the sampling run had passed, a drift run (0 or
-       110 C) stopped because the strobe edges timed at code 24 differed by
-       over 2 ps.
-     - Open: the pairing of the drift runs' edges at fast is not yet
-       examined, and the fast parameter set is not yet written.
+     - At fast, after the sampling run had passed, the 110 C drift run
+       stopped because the strobe edges timed at code 24 differed by over
+       2 ps: 565.6, 565.9 and 570.6 ps. The 570.6 ps edge entered the line
+       64 ps before code 232 passed the latches and left 4.9 ps late, and
+       the pairing kept every edge that entered before the pass.
+     - Each drift code is held by DC sources through a transient of its
+       own, so no code passes the latches during a drift run. The first
+       edge, out of a line that stood still, fixes only the whole cycles of
+       the delay; the two after it are timed.
    * - sampling
      - With the slicer deciding about 300 ps after its clock pin, the
        sampling run paired each pin edge with the data crossing nearest the
@@ -830,6 +834,57 @@ characterisation runs that feed it, at the typical corner.
        lay over 22 ps after the prediction.
      - Crossings are paired with the pin edge plus the slicer run's
        instant, and the slide spans 56 ps either side in 8 ps steps.
+   * - strobe
+     - On the present line the slow stepping run stopped: code 64 gave
+       1494.1 and 1496.3 ps, and codes 112, 208 and 216 gave edges up to
+       100 ps apart. Edges that entered within 120 ps before the next code
+       passed left up to a whole tap early (61 ps at code 208). A latch node
+       of dly_line takes up to two low phases of out to cross at slow and
+       falls back between them, so a pass read at the pins, or at one
+       crossing of the latch node, is not where the entry moves.
+     - An edge is timed only where every latch node (store0 to store7, c3
+       to c6 in Gray) holds one code at a full level from 550 ps before the
+       edge to 250 ps after it, in the walk and in the sampling run. A code
+       the walk leaves without such an edge is timed in a transient of its
+       own with the code held by DC sources.
+   * - strobe
+     - The logic's register of eight kit flip-flops that fed the code to the
+       line cost about a quarter of the devices of the stepping run.
+     - The line's own latches retime the code, so the bench drives the code
+       pins from bench levels through kit buffers. At typical the walked
+       delays moved by at most 0.54 ps (code 8) against the run with the
+       register.
+   * - sampling
+     - With the slide narrowed to 40 ps either side, the slow sampling run
+       stopped: the slide at code 128 did not cross the rising-edge
+       slicer's decision cleanly. The schedule started the slide about
+       1.4 ns after code 128 reached the pins, within the two low phases of
+       out that the latch can take at slow; the first slide edges gave no
+       settled point, and the rest lay 26 to 88 ps after the pin edge, all
+       on one side of the instant.
+     - The slide spans 56 ps either side again, and a later anchor's slide
+       starts only once its strobe edges enter two strobe periods and the
+       entry guard (2.55 ns) after the code change.
+   * - strobe
+     - A maximum time step of 20 ps in place of 10 ps halved the stepping
+       run's CPU time at typical (274 s against 556 s with the register),
+       but moved the walked delays by 4.6 ps at code 0 up to 29 ps at code
+       250, and the spread of one code's edges to 1.3 ps.
+     - Rejected: the runs keep the 10 ps maximum step.
+   * - characterisation
+     - The characterisation took 1,901 CPU s at typical against about 480
+       (stepping 556, sampling 555, drift 525). Three attempts were run. The
+       stepping run without the code register, the drift runs as a data run
+       and held-code strobe runs, and levels and Vref joined at each drift
+       condition took 1,296 s at typical, 1,258 s at slow and 1,207 s at
+       fast; at typical the sampling and strobe figures moved by at most
+       0.7 ps against the run before, and the drift sensitivities by 1.7 ps.
+       A slide of 40 ps either side took 1,294 s at fast but missed the
+       instant at slow. A 20 ps maximum time step halved the stepping run
+       but moved its delays by up to 29 ps.
+     - Open at 1,207 to 1,296 CPU s a run. The walk (317 to 343 s) and the
+       sampling run (329 to 382 s) remain the largest parts; at slow the
+       held runs of the codes the walk leaves unsettled add 141 s.
    * - drift
      - The model bench at typical ended with a timing margin of 0.037 UI
        against 0.2 UI, with no errors in 1.06 x 10^6 bits and a voltage

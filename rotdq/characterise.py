@@ -16,15 +16,15 @@ model sees exactly the blocks that the lane bench simulates.  The runs are:
                real Vref ladder, and a first estimate of its decision instant
     insertion  transient: the whole strobe path, bench clock to slicer clock
                pins, at one code
-    stepping   transient: dqs_rx and dly_line on a bench strobe while a
-               register clocked by the strobe walks every tap and every fine
-               step of one tap
+    stepping   transient: dqs_rx and dly_line on a bench strobe while the
+               code walks every tap and every fine step of one tap
     sampling   transient: at three codes, the bench strobe slid across the
                1010 data of the real data path, so each slicer's decision is
                found against the data crossing at its input
-    drift      DC and transients at 0 and 110 C and at both supplies 5 % low
-               and high: levels and Vref at two codes, the data crossing and
-               the strobe delay at two codes
+    drift      at 0 and 110 C and at both supplies 5 % low and high: levels
+               and Vref at two codes (DC), the data crossing (transient of
+               the data path) and the strobe delay at two codes (transients
+               of the strobe receiver, each code held throughout)
 
 The absolute sampling instant of a code is the insertion run's delay from
 the slot to the strobe node (dqs_rx's output) plus the sampling run's delay
@@ -259,27 +259,6 @@ def aggressors(deck, a_levels, b_levels, times):
 STROBE_BUFFER = "sg13g2_buf_2"     # des8's clock buffer on each strobe phase
 
 
-def strobe_codes(deck, codes, times):
-    """Strobe code bits through kit buffers, code k from times[k]."""
-    vdd = deck.conditions.vdd
-    deck.section("strobe code")
-    for bit in range(8):
-        levels = [(code >> bit) & 1 for code in codes]
-        deck.add(f"vsc{bit}_source sc{bit}_source 0 pwl({level_pwl(levels, times, vdd, 50e-12)})",
-                 f"xsc{bit}        sc{bit} sc{bit}_source vdd_bench 0 sg13g2_buf_2")
-
-
-def strobe_receiver(deck, driver_code_nodes=True):
-    """dqs_rx, dly_line and the loads on both strobe phases."""
-    deck.section("strobe receiver and its loads")
-    deck.add("xdqs_rx      dqs_t_far dqs_c_far strobe vdd 0 dqs_rx",
-             "xdelay       strobe sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 dqs_d dqs_d_b vdd 0 dly_line",
-             f"xdes_rise    des_rise dqs_d vdd 0 {STROBE_BUFFER}",
-             f"xdes_fall    des_fall dqs_d_b vdd 0 {STROBE_BUFFER}",
-             "cdes_rise    des_rise 0 6f",
-             "cdes_fall    des_fall 0 8f")
-
-
 def strobe_path(deck, driver, termination):
     """Strobe replicas, drivers, pads and channel to the far-end terminations.
 
@@ -347,25 +326,34 @@ def swept_code(prefix, width, vdd):
     return lines
 
 
-def link_load(deck):
-    """Pads, channel, termination and the slicers in precharge, at node far."""
+def link_load(deck, vref="bench"):
+    """Pads, channel, termination and the slicers in precharge, at node far.
+
+    The slicers take Vref from a bench level, or with vref="ladder" from
+    vref_dac on code bits that follow node code_vc.
+    """
     deck.add("xpad_near    near vddq 0 pad_esd",
              "xchannel     aggressor_a_near near aggressor_b_near",
              "+            aggressor_a_far far aggressor_b_far 0 channel",
              "xpad_far     far vddq 0 pad_esd",
-             "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array",
-             f"vvref        vref_bench 0 {0.76 * deck.conditions.vddq:.4f}",
-             "vhold        hold 0 0",
-             "xslicer_rise far vref_bench hold rise_q rise_qb vdd 0 slicer",
-             "xslicer_fall far vref_bench hold fall_q fall_qb vdd 0 slicer")
+             "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array")
+    if vref == "ladder":
+        deck.add(*swept_code("vc", 6, deck.conditions.vdd),
+                 "xvref        vc0 vc1 vc2 vc3 vc4 vc5 vref vddq 0 vref_dac")
+    else:
+        deck.add(f"vvref        vref 0 {0.76 * deck.conditions.vddq:.4f}")
+    deck.add("vhold        hold 0 0",
+             "xslicer_rise far vref hold rise_q rise_qb vdd 0 slicer",
+             "xslicer_fall far vref hold fall_q fall_qb vdd 0 slicer")
 
 
-def levels_deck(folder, header, netlist, conditions, pairs, sweep):
+def levels_deck(folder, header, netlist, conditions, pairs, sweep, vref_codes=None):
     """DC points of the data link with the driver pulling down.
 
     pairs are (driver, termination) codes where resistances and the high
     level are printed; sweep adds both 64-code sweeps against the reference
-    code of the other array.
+    code of the other array.  With vref_codes the slicers sit on vref_dac,
+    whose level is printed at each of those codes.
     """
     vdd = conditions.vdd
     deck = Deck("rotdq model characterisation, levels", header, netlist, conditions)
@@ -375,7 +363,7 @@ def levels_deck(folder, header, netlist, conditions, pairs, sweep):
     deck.add(*swept_code("zc", 6, vdd), *swept_code("tc", 6, vdd))
     deck.section("driver, pads, channel, termination")
     deck.add("xdriver      din zc0 zc1 zc2 zc3 zc4 zc5 near vddq vdd 0 drv_array")
-    link_load(deck)
+    link_load(deck, "bench" if vref_codes is None else "ladder")
     aggressors(deck, [1], [1], [0.0])
 
     control = []
@@ -402,6 +390,8 @@ def levels_deck(folder, header, netlist, conditions, pairs, sweep):
                         f"  echo \"{name}.current = $&current_value\"",
                         "  let index = index + 1",
                         "end"]
+    for code in vref_codes or ():
+        control += [f"alter vcode_vc dc = {code}", "op", "echo \"vref.level = $&v(vref)\""]
     return deck.write(folder, "levels", control)
 
 
@@ -417,9 +407,10 @@ def resistances(log, tag, vddq):
     return near / current, (far - near) / current, (vddq - far) / current
 
 
-def characterise_levels(folder, header, netlist, conditions, pairs, sweep=True):
-    """Resistances at code pairs, the high level, and optionally both sweeps."""
-    log = run(folder, levels_deck(folder, header, netlist, conditions, pairs, sweep))
+def characterise_levels(folder, header, netlist, conditions, pairs, sweep=True, vref_codes=None):
+    """Resistances at code pairs, the high level, optionally both sweeps, and
+    with vref_codes the Vref levels at those codes."""
+    log = run(folder, levels_deck(folder, header, netlist, conditions, pairs, sweep, vref_codes))
     result = {"high": printed(log, "pair.high")}
     result["pairs"] = list(zip(*resistances(log, "pair", conditions.vddq)))
     if len(result["high"]) != len(pairs) or len(result["pairs"]) != len(pairs):
@@ -430,6 +421,11 @@ def characterise_levels(folder, header, netlist, conditions, pairs, sweep=True):
             if result[name][0].size != 64:
                 raise CharacteriseError(f"levels: the {name} sweep holds "
                                         f"{result[name][0].size} of 64 codes")
+    if vref_codes is not None:
+        result["vref"] = np.array(printed(log, "vref.level"))
+        if result["vref"].size != len(vref_codes):
+            raise CharacteriseError(f"levels: {result['vref'].size} of {len(vref_codes)} "
+                                    f"Vref levels printed")
     return result
 
 
@@ -762,22 +758,21 @@ def bench_strobe(deck, rises, low, high, rise_time, fall_time):
                        rise_time, fall_time)
 
 
-def code_register(deck, codes, times, release):
-    """Strobe code through a register clocked by the strobe, as the logic has it.
+def code_steps(deck, codes, times):
+    """Strobe code from bench levels through kit buffers, code k from times[k].
 
-    Bench levels through kit buffers feed eight kit flip-flops clocked by the
-    deserialiser's buffered dqs_d, so each new code reaches the delay line a
-    flop delay after dqs_d rises.  The flops clear to code 0 until release.
+    dly_line retimes the code itself: its latches are transparent while out
+    is low and take a code that arrives while out is high when out next
+    falls.  The bench therefore drives the code pins directly, without the
+    logic's register of eight flip-flops, which cost about a quarter of the
+    devices of a strobe deck.
     """
     vdd = deck.conditions.vdd
-    deck.section("strobe code register")
-    deck.add(f"vclear       clear_source 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd:.4f})",
-             "xclear       clear_n clear_source vdd_bench 0 sg13g2_buf_2")
+    deck.section("strobe code")
     for bit in range(8):
         levels = [(code >> bit) & 1 for code in codes]
         deck.add(f"vsd{bit}_source sd{bit}_source 0 pwl({level_pwl(levels, times, vdd, 50e-12)})",
-                 f"xsd{bit}        sd{bit} sd{bit}_source vdd_bench 0 sg13g2_buf_2",
-                 f"xregister{bit}  sc{bit} sc{bit}_b des_rise sd{bit} clear_n vdd 0 sg13g2_dfrbp_1")
+                 f"xsd{bit}        sc{bit} sd{bit}_source vdd_bench 0 sg13g2_buf_2")
 
 
 def crossing_list(time, signal, level, sense):
@@ -805,13 +800,14 @@ def receiver(deck, vref_node="vref_bench", data_node="data_idle"):
 # ---------------------------------------------------------------- strobe stepping
 
 STEP_START   = 1.0e-9      # first bench strobe rise
-STEP_RELEASE = 0.5e-9      # code register leaves its clear (code 0)
 STEP_LEAD    = 3           # cycles at code 0 before the walk
 STEP_HOLD    = 2           # cycles each code is held
 STEP_JUMP    = 5           # cycles the first code of the walk is held
-STEP_TRAIL   = 3           # cycles at code 0 after it
+STEP_TAIL    = 3           # cycles after the last hold, for its edges to leave
 STEP_SETTLE  = 1.5e-9      # a pin edge this long after a code change uses the new code
 ENTRY_GUARD  = 0.55e-9     # a strobe edge this long after its code passed the latch takes it
+PASS_GUARD   = 0.25e-9     # and keeps it when it enters this long before the next code passes
+SOLID        = 0.1         # a latch node within this fraction of a rail holds its bit
 PAIR_LIMIT   = 0.4e-9      # farthest a pin edge may lie from its strobe edge's expected exit
 LOST_LIMIT   = 4           # strobe edges allowed to leave no pin edge over one run
 
@@ -819,23 +815,24 @@ LOST_LIMIT   = 4           # strobe edges allowed to leave no pin edge over one 
 def walk_codes():
     """Every fine code on the last tap, then every tap at fine code 0, downwards.
 
-    The delay falls along the walk, so a code change that meets a strobe
-    edge at the register can only lengthen a hold, never drop a code.
+    The walk ends at code 0, so the line's delay at code 0 is read at both
+    ends of the run.
     """
     return list(range(255, 247, -1)) + list(range(240, -1, -8))
 
 
 def step_schedule():
-    """Codes presented to the register and the times they change.
+    """Codes presented to the line and the times they change.
 
-    The jump from code 0 to the first code of the walk leaves the pins
-    without an edge for about the delay added, and the register is clocked
-    from the pins, so that code is held for STEP_JUMP cycles; otherwise the
-    next code could come and go unseen.
+    Each code arrives half a cycle after a bench strobe rise.  The jump from
+    code 0 to the first code of the walk leaves the pins without an edge for
+    about the delay added, and the latches take a code only when out falls,
+    so that code is held for STEP_JUMP cycles; otherwise the next code could
+    arrive and leave while out stood high.
     """
     walk = walk_codes()
     codes = [0] * STEP_LEAD + [walk[0]] * STEP_JUMP + \
-        [code for code in walk[1:] for _ in range(STEP_HOLD)] + [0] * STEP_TRAIL
+        [code for code in walk[1:] for _ in range(STEP_HOLD)]
     times = [0.0] + [STEP_START + (k + 0.5) * 2 * UI for k in range(1, len(codes))]
     return codes, times
 
@@ -844,12 +841,12 @@ def stepping_deck(folder, header, netlist, conditions, strobe_levels, strobe_edg
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
     codes, times = step_schedule()
-    cycles = len(codes) + 4
+    cycles = len(codes) + STEP_TAIL
     deck = Deck("rotdq model characterisation, strobe stepping", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
     bench_strobe(deck, [STEP_START + k * 2 * UI for k in range(cycles)], low, high,
                  rise_time, fall_time)
-    code_register(deck, codes, times, STEP_RELEASE)
+    code_steps(deck, codes, times)
     deck.add(f"vvref        vref_bench 0 {0.76 * conditions.vddq:.4f}",
              f"vdata        data_idle 0 {0.9 * conditions.vddq:.4f}")
     receiver(deck)
@@ -857,31 +854,8 @@ def stepping_deck(folder, header, netlist, conditions, strobe_levels, strobe_edg
     return deck.write(folder, name, transient(stop, STEP_VECTORS, name))
 
 
-STEP_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + [f"v(sc{bit})" for bit in range(8)]
-
-
-def code_on_pins(data, instants, vdd):
-    """Strobe code on sc0..sc7 at each instant."""
-    codes = np.zeros(len(instants), dtype=int)
-    for bit in range(8):
-        level = np.interp(instants, data["time"], data[f"v(sc{bit})"])
-        codes |= (level > vdd / 2).astype(int) << bit
-    return codes
-
-
-def code_runs(data, vdd, step=5e-12):
-    """(code, start, end) of every steady code on the pins."""
-    time = np.arange(data["time"][0], data["time"][-1], step)
-    codes = code_on_pins(data, time, vdd)
-    change = np.flatnonzero(np.diff(codes)) + 1
-    starts = np.concatenate(([0], change))
-    ends = np.concatenate((change, [time.size]))
-    runs = []
-    for first, last in zip(starts, ends):
-        # a few samples between two codes are bits still switching
-        if (last - first) * step > 100e-12:
-            runs.append((int(codes[first]), time[first], time[last - 1]))
-    return runs
+LATCH_VECTORS = [f"v(xdelay.store{bit})" for bit in range(8)]
+STEP_VECTORS  = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + LATCH_VECTORS
 
 
 def wrap(value, period=2 * UI):
@@ -889,62 +863,72 @@ def wrap(value, period=2 * UI):
     return (value + period / 2) % period - period / 2
 
 
-def latch_entries(data, vdd):
-    """(code, time) at which each code on sc0..sc7 passed dly_line's latches.
+def code_in_latches(data, instants, vdd):
+    """Strobe code held in dly_line's latches at each instant.
 
-    The latches are transparent while out (dqs_d) is low, so a code that
-    reaches the pins while out is high passes when out next falls.
+    The latches hold c0 to c2 and c7 as they are and c3 to c6 in Gray,
+    g(k) = c(k) xor c(k+1), which is undone from bit 7 down.
     """
-    time = data["time"]
-    half = vdd / 2
-    out_falls = crossing_list(time, data["v(dqs_d)"], half, "fall")
-    entries = []
-    for code, start, _ in code_runs(data, vdd):
-        if np.interp(start, time, data["v(dqs_d)"]) < half:
-            entries.append((code, start))
-            continue
-        later = out_falls[out_falls >= start]
-        if later.size:
-            entries.append((code, float(later[0])))
-    return entries
+    stored = []
+    for bit in range(8):
+        name = f"v(xdelay.store{bit})"
+        if name not in data:
+            raise CharacteriseError(f"the run saved no {name}")
+        stored.append((np.interp(instants, data["time"], data[name]) > vdd / 2).astype(int))
+    binary = [None] * 8
+    binary[7] = stored[7]
+    for bit in range(6, 2, -1):
+        binary[bit] = stored[bit] ^ binary[bit + 1]
+    for bit in range(3):
+        binary[bit] = stored[bit]
+    return sum(value << bit for bit, value in enumerate(binary))
 
 
-def entry_flights(data, vdd, first, guess=None):
+def solid_codes(data, vdd, instants):
+    """Latched code at each instant, or -1 where a latch node lies between
+    SOLID and 1 - SOLID of the supply."""
+    stored = []
+    for bit in range(8):
+        name = f"v(xdelay.store{bit})"
+        if name not in data:
+            raise CharacteriseError(f"the run saved no {name}")
+        stored.append(np.interp(instants, data["time"], data[name]) / vdd)
+    stored = np.array(stored)
+    solid = np.all((stored < SOLID) | (stored > 1 - SOLID), axis=0)
+    return np.where(solid, code_in_latches(data, instants, vdd), -1)
+
+
+def entry_flights(data, vdd, first, step=5e-12):
     """Flight of every strobe edge through the line, under the code it entered with.
 
-    A strobe edge takes the code in the latches when it reaches the line
-    input, and only once the old entry has let go, which takes up to about
-    350 ps after the code passed the latch at the slow corner; edges within
-    ENTRY_GUARD of that are left out.  Edges are paired with the pin edge
+    A strobe edge is timed only where every latch node held one code at a
+    full level from ENTRY_GUARD before the edge to PASS_GUARD after it.  At
+    the slow corner a latch node takes up to two low phases of out to cross,
+    falls back between them, and moves the entry while it is half way, so
+    the passes read at the pins or at one crossing of the latch nodes do not
+    tell which edges are settled.  Edges are paired with the pin edge
     nearest their expected exit, walking backwards in time from the last
     code, so that each expected flight is a code step from a measured one:
-    guess[code] where given, else the flight of the edge paired last, and
-    first (the first pin edge after the first strobe edge) at the start.
-    Returns ({code: [flights]}, count of edges that left no pin edge).
+    the flight of the edge paired last, and first (the first pin edge after
+    the first strobe edge) at the start.  Returns ({code: [flights]}, count
+    of edges that left no pin edge).
     """
     time = data["time"]
     half = vdd / 2
     nodes = crossing_list(time, data["v(strobe)"], half, "rise")
     pins = crossing_list(time, data["v(dqs_d)"], half, "rise")
-    entries = latch_entries(data, vdd)
-    if nodes.size == 0 or pins.size == 0 or not entries:
+    if nodes.size == 0 or pins.size == 0:
         raise CharacteriseError("the strobe did not run through the line")
-    passes = np.array([when for _, when in entries])
+    offsets = np.arange(-ENTRY_GUARD, PASS_GUARD + step / 2, step)
     flights, lost, last = {}, 0, first
     # the first edge left a line that had stood still; it fixes whole cycles only
     for node in nodes[1:][::-1]:
-        index = int(np.searchsorted(passes, node, side="right")) - 1
-        if index < 0:
+        window = np.clip(node + offsets, time[0], time[-1])
+        codes = solid_codes(data, vdd, window)
+        code = int(codes[0])
+        if code < 0 or np.any(codes != code):
             continue
-        code, passed = entries[index]
-        if node - passed < ENTRY_GUARD:
-            continue
-        if code in flights:
-            expected = float(np.median(flights[code]))
-        elif guess is not None and code in guess:
-            expected = guess[code]
-        else:
-            expected = last
+        expected = float(np.median(flights[code])) if code in flights else last
         if node + expected > time[-1] - 50e-12:
             continue
         pin = pins[np.argmin(np.abs(pins - (node + expected)))]
@@ -967,7 +951,7 @@ class StrobeTable:
     which hold each code longer.
     """
 
-    def __init__(self, data, vdd, codes_walked):
+    def __init__(self, data, vdd, codes_walked, held=None):
         time = data["time"]
         half = vdd / 2
         node_rise = crossing_list(time, data["v(strobe)"], half, "rise")
@@ -985,6 +969,8 @@ class StrobeTable:
         flights, lost = entry_flights(data, vdd, pin_rise[0] - node_rise[0])
         if lost > LOST_LIMIT:
             raise CharacteriseError(f"stepping: {lost} strobe edges left no pin edge")
+        for code, values in (held or {}).items():
+            flights.setdefault(code, []).extend(values)
         missing = sorted((set(codes_walked) | {0}) - set(flights))
         if missing:
             raise CharacteriseError(f"stepping: no settled edge at codes {missing}")
@@ -1004,10 +990,52 @@ class StrobeTable:
         return (taps[:, None] + fine[None, :]).reshape(256)
 
 
+HELD_EDGES  = 2       # strobe edges of a held stepping run; the first is left out
+HELD_MARGIN = 1.1     # the walk's neighbours give the delay of a held code within a few %
+
+
+def unsettled_codes(data, vdd, codes_walked):
+    """Codes of the walk with no settled edge, and an estimate of every
+    walked code's delay from the codes that have one."""
+    time = data["time"]
+    half = vdd / 2
+    first = crossing_list(time, data["v(dqs_d)"], half, "rise")[0] - \
+        crossing_list(time, data["v(strobe)"], half, "rise")[0]
+    flights, _ = entry_flights(data, vdd, first)
+    measured = sorted(flights)
+    if len(measured) < 2:
+        raise CharacteriseError("stepping: fewer than two codes gave a settled edge")
+    missing = sorted((set(codes_walked) | {0}) - set(flights))
+    estimate = np.interp(missing, measured, [float(np.median(flights[code])) for code in measured])
+    return dict(zip(missing, estimate))
+
+
 def characterise_stepping(folder, header, netlist, conditions, strobe_levels, strobe_edges):
+    """The walk, then a held run of each code the walk left without a settled edge.
+
+    At the slow corner a coarse step can take up to two low phases of out
+    to latch, so a two-cycle hold leaves some codes without a settled edge;
+    each of those is timed in a transient of its own with the code held by
+    DC sources, as in the drift runs.
+    """
     run(folder, stepping_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges))
     data = waves(folder, "stepping", STEP_VECTORS)
-    return StrobeTable(data, conditions.vdd, walk_codes())
+    missing = unsettled_codes(data, conditions.vdd, walk_codes())
+    held = {}
+    if missing:
+        stops = {code: held_stop(delay, HELD_EDGES, HELD_MARGIN) for code, delay in missing.items()}
+        run(folder, held_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges,
+                              stops, "stepping_held"))
+        for code in missing:
+            _, flights = held_flights(waves(folder, f"stepping_held_code{code}",
+                                            HELD_VECTORS), conditions.vdd, code, None)
+            if len(flights) < HELD_EDGES - 1:
+                raise CharacteriseError(f"stepping: no settled pin edge at code {code} "
+                                        f"held alone")
+            held[code] = flights
+    table = StrobeTable(data, conditions.vdd, walk_codes(), held)
+    table.held = sorted(held)
+    return table
 
 
 # ---------------------------------------------------------------- strobe insertion on transistors
@@ -1087,7 +1115,7 @@ def characterise_insertion(folder, header, netlist, conditions, driver, terminat
 
 ANCHOR_CODES   = (24, 128, 232)
 ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
-SLIDE_OFFSETS  = np.linspace(-56e-12, 56e-12, 15)   # the slicer run predicts within about 25 ps
+SLIDE_OFFSETS  = np.linspace(-56e-12, 56e-12, 15)   # the slicer run misses by up to about 45 ps
 SLIDE_START    = 1.0e-9
 VREF_SOURCE_OHM = 4000      # bench Vref behind about the ladder's output resistance
 VREF_CAP       = "2p"       # and on the size of its own capacitor
@@ -1100,20 +1128,24 @@ class Prediction:
     rise and fall map a strobe code to the time from the bench strobe's
     rising (falling) crossing to the rising-edge (falling-edge) slicer's
     decision instant.  crossing_rise and crossing_fall are the data
-    crossings of the 1010 pattern after their even and odd slot starts.
+    crossings of the 1010 pattern after their even and odd slot starts, and
+    entry is the time from the bench strobe's rising crossing to the strobe
+    node.
     """
 
     rise:          dict
     fall:          dict
     crossing_rise: float
     crossing_fall: float
+    entry:         float = 0.0
 
 
-CLOCK_GAP = 0.3e-9          # least time between two edges of the data clock
+CLOCK_GAP    = 0.3e-9       # least time between two edges of the data clock
+LATCH_SETTLE = 2 * 2 * UI + ENTRY_GUARD   # a strobe edge this long after a code change takes it
 
 
 def slide_schedule(prediction):
-    """Strobe crossings, data clock edges, register codes and change times.
+    """Strobe crossings, data clock edges, codes and their change times.
 
     The bench strobe runs at 1 GHz with a 50 % duty cycle, as the real one
     does, because the delay line's delays follow the strobe's duty cycle.
@@ -1128,8 +1160,8 @@ def slide_schedule(prediction):
     offsets, codes, changes = [], [0], [0.0]
     previous = None
     for code in ANCHOR_CODES:
-        # the new code goes to the register once the last slide edge of the
-        # previous code has left the line
+        # the new code goes to the line once the last slide edge of the
+        # previous code has left it
         if previous is None:
             change = SLIDE_START - 0.25 * period
         else:
@@ -1137,11 +1169,15 @@ def slide_schedule(prediction):
             change = last + prediction.rise[previous] + 0.3e-9
         codes.append(code)
         changes.append(change)
-        ready = change + period + 0.3e-9 + STEP_SETTLE
+        # the line stands still with its latches open before the first code;
+        # a later code takes up to two low phases of out to latch at slow
+        if previous is None:
+            ready = change + period + 0.3e-9 + STEP_SETTLE - prediction.rise[code]
+        else:
+            ready = change + LATCH_SETTLE - prediction.entry
         while True:
             rise = SLIDE_START + len(offsets) * period
-            if rise + prediction.rise[code] >= ready and \
-                    sum(1 for entry in offsets if entry[0] == code) >= ANCHOR_SETTLE:
+            if rise >= ready and sum(1 for entry in offsets if entry[0] == code) >= ANCHOR_SETTLE:
                 break
             offsets.append((code, 0.0))
         offsets += [(code, offset) for offset in SLIDE_OFFSETS]
@@ -1226,14 +1262,14 @@ def sampling_deck(folder, header, netlist, conditions, driver, termination, vref
     data_clock(deck, clock_edges)
     toggling_data(deck, driver, termination, vref)
     bench_strobe_edges(deck, rises, rises + UI, low, high, rise_time, fall_time)
-    code_register(deck, codes, changes, STEP_RELEASE)
+    code_steps(deck, codes, changes)
     receiver(deck, vref_node="vref", data_node="far")
     stop = rises[-1]
     return deck.write(folder, name, transient(stop, SAMPLING_VECTORS, name))
 
 
 SAMPLING_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)", "v(far)", "v(vref)",
-                    "v(rise_q)", "v(fall_q)"] + [f"v(sc{bit})" for bit in range(8)]
+                    "v(rise_q)", "v(fall_q)"] + LATCH_VECTORS
 
 
 DISTURBED_EDGE = 5e-12      # a pin edge this far from its code's usual delay is left out
@@ -1277,7 +1313,7 @@ def decision_instants(data, vdd, pin_delay, skew, offsets, codes, apertures):
     """
     time = data["time"]
     half = vdd / 2
-    runs = code_runs(data, vdd)
+    window = np.arange(-ENTRY_GUARD, PASS_GUARD + 2.5e-12, 5e-12)
     result = {}
     for slicer, pin, node_sense, q_node, new_level in (
             ("rise", "v(dqs_d)", "rise", "v(rise_q)", 1),
@@ -1292,18 +1328,17 @@ def decision_instants(data, vdd, pin_delay, skew, offsets, codes, apertures):
         for code in codes:
             delay = pin_delay[code] + (skew if slicer == "fall" else 0.0)
             found = []
-            for run_code, start, end in runs:
-                if run_code != code:
+            for edge in pins:
+                node = nodes[np.argmin(np.abs(nodes - (edge - delay)))]
+                if not np.all(solid_codes(data, vdd, node + window) == code):
                     continue
-                for edge in pins[(pins >= start + STEP_SETTLE) & (pins <= end)]:
-                    node = nodes[np.argmin(np.abs(nodes - (edge - delay)))]
-                    expected = edge + apertures[slicer]
-                    crossing = crossings[np.argmin(np.abs(crossings - expected))]
-                    if abs(crossing - expected) > 0.4 * UI:
-                        continue
-                    level = np.interp(edge + 1.8 * UI, time, data[q_node])
-                    seen = (level > half) == bool(new_level)
-                    found.append((edge - node, crossing - edge, seen))
+                expected = edge + apertures[slicer]
+                crossing = crossings[np.argmin(np.abs(crossings - expected))]
+                if abs(crossing - expected) > 0.4 * UI:
+                    continue
+                level = np.interp(edge + 1.8 * UI, time, data[q_node])
+                seen = (level > half) == bool(new_level)
+                found.append((edge - node, crossing - edge, seen))
             if not found:
                 raise CharacteriseError(f"sampling: no settled pin edge at code {code}")
             usual = float(np.median([entry[0] for entry in found]))
@@ -1361,90 +1396,151 @@ def characterise_sampling(folder, header, netlist, conditions, driver, terminati
 
 # ---------------------------------------------------------------- drift
 
-DRIFT_CODES   = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
-DRIFT_RELEASE = 2.4e-9     # after the first pin edge, which leaves at code 0
-DRIFT_CHANGE  = 5.5e-9     # the second code is presented here
-DRIFT_STOP    = 13.0e-9    # the code 232 edge enters up to 8.8 ns and takes up to 4 ns at slow
+DRIFT_CODES  = (ANCHOR_CODES[0], ANCHOR_CODES[-1])
+DRIFT_START  = 0.25e-9     # first bench strobe rise of each drift strobe run
+DRIFT_EDGES  = 3           # strobe edges timed at each code; the first is left out
+DRIFT_SLOTS  = 12          # slots of the drift data run
+DRIFT_MARGIN = 1.2         # drift runs last this much beyond the corner's own delay
 
 
-def drift_deck(folder, header, netlist, conditions, driver, termination, vref,
-               strobe_levels, strobe_edges, name):
-    """1010 data from the bench clock and the bench strobe at two codes.
-
-    The code register stays clear for the first strobe edge, so its delay at
-    code 0 is known without ambiguity.  It then takes the shorter code and,
-    three cycles later, the longer, so that an edge of each enters the line
-    with its code settled and leaves before the run ends.  A move of the
-    entry upstream leaves the edges downstream of it running, while a move
-    downstream would cut them off, so the shorter code comes first.
-    """
-    low, high = strobe_levels
-    rise_time, fall_time = strobe_edges
-    codes = [DRIFT_CODES[0], DRIFT_CODES[1]]
-    changes = [0.0, DRIFT_CHANGE]
-    rises = [SLIDE_START + k * 2 * UI for k in range(int(DRIFT_STOP / (2 * UI)) + 1)]
-    deck = Deck("rotdq model characterisation, drift", header, netlist, conditions)
+def drift_data_deck(folder, header, netlist, conditions, driver, termination, vref, name):
+    """1010 data from the bench clock to the slicers in precharge, on a bench Vref."""
+    deck = Deck("rotdq model characterisation, drift data", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
     deck.clock()
     toggling_data(deck, driver, termination, vref)
-    bench_strobe_edges(deck, rises, [rise + UI for rise in rises], low, high, rise_time, fall_time)
-    code_register(deck, codes, changes, DRIFT_RELEASE)
-    receiver(deck, vref_node="vref", data_node="far")
-    return deck.write(folder, name, transient(DRIFT_STOP, SAMPLING_VECTORS, name))
+    deck.section("slicers as load")
+    deck.add("vhold        hold 0 0",
+             "xslicer_rise far vref hold rise_q rise_qb vdd 0 slicer",
+             "xslicer_fall far vref hold fall_q fall_qb vdd 0 slicer")
+    return deck.write(folder, name, transient(slot_time(DRIFT_SLOTS), DRIFT_DATA_VECTORS, name))
 
 
-def drift_delays(data, vdd, corner_delay):
-    """Data crossings of Vref after their slots, the bench strobe's delay to
-    the strobe node, and the rising pin delay from the node at each code.
+DRIFT_DATA_VECTORS = ["v(far)", "v(vref)"]
 
-    Each strobe edge is timed under the code it entered the line with, and
-    paired with the pin edge nearest the corner's delay at that code scaled
-    by the ratio of the code 0 delays, which the first edge gives without
-    ambiguity, because a supply or temperature step scales the whole line
-    alike.
+
+def held_stop(delay, edges=DRIFT_EDGES, margin=DRIFT_MARGIN):
+    """End of a held-code strobe run of edges strobe edges whose delay is
+    about delay, with margin for a line slower than that."""
+    return DRIFT_START + (edges - 1) * 2 * UI + 0.6e-9 + margin * delay
+
+
+def held_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges, stops, name):
+    """The bench strobe through dqs_rx and dly_line, one transient at each code of stops.
+
+    Each code is held by DC sources from the operating point on, so every
+    strobe edge enters the line under a code that has stood still: no old
+    entry is held and no code passes the latches during the run.  The first
+    edge leaves a line that stood still and is timed only to fix the whole
+    cycles of the delay.  Each run is written to NAME_codeCODE.txt.
     """
+    low, high = strobe_levels
+    rise_time, fall_time = strobe_edges
+    vdd = conditions.vdd
+    rises = [DRIFT_START + k * 2 * UI for k in range(int(max(stops.values()) / (2 * UI)) + 1)]
+    deck = Deck("rotdq model characterisation, held strobe codes", header, netlist, conditions)
+    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
+    bench_strobe(deck, rises, low, high, rise_time, fall_time)
+    deck.section("strobe code")
+    deck.add(*code_sources("sc", 0, 8, vdd),
+             f"vvref        vref_bench 0 {0.76 * conditions.vddq:.4f}",
+             f"vdata        data_idle 0 {0.9 * conditions.vddq:.4f}")
+    receiver(deck)
+    saved = " ".join(HELD_VECTORS)
+    control = ["option klu", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
+    for code, stop in stops.items():
+        control += set_code("sc", code, 8, vdd)
+        control += [f"tran 2p {stop:.4e} 0 10p", f"wrdata {name}_code{code}.txt {saved}"]
+    return deck.write(folder, name, control)
+
+
+HELD_VECTORS = ["v(strobe)", "v(dqs_d)"]
+
+
+def drift_crossings(data):
+    """Rising and falling data crossings of Vref after their slot starts."""
     time = data["time"]
-    half = vdd / 2
-    period = 2 * UI
     result = {}
     for sense, parity in (("rise", 0), ("fall", 1)):
         found = crossing_list(time, data["v(far)"] - data["v(vref)"], 0.0, sense)
         if found.size < 3:
             raise CharacteriseError("drift: the data does not cross Vref")
-        late = found[-3]
+        late = found[-2]
         slot = slot_of(late)
         if slot % 2 != parity:
             slot -= 1
         result[f"data_{sense}"] = late - slot_time(slot)
+    return result
 
+
+def held_flights(data, vdd, code, guess):
+    """Bench strobe to strobe node, and node to pin, under a code held throughout.
+
+    Every strobe edge after the first is paired with the pin edge nearest
+    guess after it; the first pin edge belongs to the first strobe edge, and
+    guess is that flight.  Returns (input delay, [flights]).
+    """
+    time = data["time"]
+    half = vdd / 2
+    period = 2 * UI
     nodes = crossing_list(time, data["v(strobe)"], half, "rise")
     pins = crossing_list(time, data["v(dqs_d)"], half, "rise")
-    if nodes.size < 3 or pins.size < 3:
-        raise CharacteriseError("drift: the strobe did not run")
-    # the first strobe edge fixes whole cycles; later ones, settled, the rest
-    settled = np.median((nodes[2:5] - SLIDE_START) % period)
-    result["input"] = settled + period * round((nodes[0] - SLIDE_START - settled) / period)
+    if nodes.size < 2 or pins.size < 1:
+        raise CharacteriseError(f"drift: the strobe did not run at code {code}")
+    settled = float(np.median((nodes[1:] - DRIFT_START) % period))
+    entry = settled + period * round((nodes[0] - DRIFT_START - settled) / period)
     first = pins[0] - nodes[0]
-    result[0] = first
-    scale = first / corner_delay[0]
-    guess = {0: first, **{code: corner_delay[code] * scale for code in DRIFT_CODES}}
-    flights, lost = entry_flights(data, vdd, first, guess)
-    if lost > LOST_LIMIT:
-        raise CharacteriseError(f"drift: {lost} strobe edges left no pin edge")
+    if guess is not None and abs(first - guess) > PAIR_LIMIT:
+        raise CharacteriseError(f"drift: the first edge at code {code} took "
+                                f"{first * 1e12:.0f} ps against {guess * 1e12:.0f} ps expected")
+    flights = []
+    for node in nodes[1:]:
+        if node + first > time[-1] - 50e-12:
+            continue
+        pin = pins[np.argmin(np.abs(pins - (node + first)))]
+        if abs(pin - node - first) > PAIR_LIMIT:
+            raise CharacteriseError(f"drift: a strobe edge at code {code} left no pin edge")
+        flights.append(float(pin - node))
+    return entry, flights
+
+
+def drift_delays(strobe, vdd, corner_delay):
+    """The bench strobe's delay to the strobe node, and the rising pin delay
+    from the node at each drift code, from the runs {code: waves}.
+
+    A supply or temperature step scales the whole line alike, so the first
+    edge at the shorter code scales the corner's delays for the check of the
+    first edge at the longer one.
+    """
+    result = {}
+    entries, scale = [], None
     for code in DRIFT_CODES:
-        if code not in flights:
+        guess = None if scale is None else scale * corner_delay[code]
+        entry, flights = held_flights(strobe[code], vdd, code, guess)
+        if len(flights) < DRIFT_EDGES - 1:
             raise CharacteriseError(f"drift: no settled pin edge at code {code}")
-        if np.ptp(flights[code]) > 2e-12:
+        if np.ptp(flights) > 2e-12:
             raise CharacteriseError(f"drift: code {code} gave delays that differ by over 2 ps")
-        result[code] = float(np.median(flights[code]))
+        result[code] = float(np.median(flights))
+        entries.append(entry)
+        if scale is None:
+            scale = result[code] / corner_delay[code]
+    result["input"] = float(np.mean(entries))
     return result
 
 
 def characterise_drift(folder, header, netlist, conditions, driver, termination, vref,
-                       strobe_levels, strobe_edges, corner_delay, name="drift"):
-    run(folder, drift_deck(folder, header, netlist, conditions, driver, termination, vref,
-                           strobe_levels, strobe_edges, name))
-    return drift_delays(waves(folder, name, SAMPLING_VECTORS), conditions.vdd, corner_delay)
+                       strobe_levels, strobe_edges, corner_delay):
+    run(folder, drift_data_deck(folder, header, netlist, conditions, driver, termination,
+                                vref, "drift_data"))
+    result = drift_crossings(waves(folder, "drift_data", DRIFT_DATA_VECTORS))
+    run(folder, held_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges,
+                          {code: held_stop(corner_delay[code]) for code in DRIFT_CODES},
+                          "drift_strobe"))
+    strobe = {code: waves(folder, f"drift_strobe_code{code}", HELD_VECTORS)
+              for code in DRIFT_CODES}
+    result.update(drift_delays(strobe, conditions.vdd, corner_delay))
+    return result
 
 
 # ---------------------------------------------------------------- whole characterisation
@@ -1554,7 +1650,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
               for code in ANCHOR_CODES},
         fall={code: stepping.input_fall + pin_delay[code] + stepping.skew + slicer["aperture_fall"]
               for code in ANCHOR_CODES},
-        crossing_rise=crossings["rise"], crossing_fall=crossings["fall"])
+        crossing_rise=crossings["rise"], crossing_fall=crossings["fall"],
+        entry=stepping.input_rise)
     instants = characterise_sampling(folder, header, netlist, base, driver, termination,
                                      vref, prediction, strobe_levels, strobe_edges,
                                      {code: pin_delay[code] for code in ANCHOR_CODES},
@@ -1583,10 +1680,12 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
         sub = folder / f"drift_{name}"
         sub.mkdir(exist_ok=True)
         spiceinit(sub)
+        dc = characterise_levels(sub, header, netlist, conditions, LEVEL_PAIRS, sweep=False,
+                                 vref_codes=VREF_CODES)
         drift[name] = {
             "conditions": conditions,
-            "levels": characterise_levels(sub, header, netlist, conditions, LEVEL_PAIRS, sweep=False),
-            "vref": characterise_vref(sub, header, netlist, conditions, VREF_CODES),
+            "levels": dc,
+            "vref": dc["vref"],
             "timing": characterise_drift(sub, header, netlist, conditions, driver, termination,
                                          vref * conditions.vddq / vddq, strobe_levels,
                                          strobe_edges, pin_delay),

@@ -29,6 +29,15 @@ def code_waves(time, runs):
     return {f"v(sc{bit})": VDD * ((codes >> bit) & 1) for bit in range(8)}
 
 
+def latch_waves(time, runs):
+    """dly_line's latch nodes holding each (code, pass) from its pass, c3 to c6 in Gray."""
+    codes = np.zeros(time.size, dtype=int)
+    for code, start in runs:
+        codes[time >= start] = code
+    stored = codes ^ ((codes >> 1) & 0b01111000)
+    return {f"v(xdelay.store{bit})": VDD * ((stored >> bit) & 1) for bit in range(8)}
+
+
 # ---------------------------------------------------------------- stimulus
 
 def test_hrmux_inputs_put_each_bit_in_its_slot():
@@ -148,26 +157,28 @@ RELEASE = 300e-12      # the old entry lets go this long after a code passes the
 def stepping_waves(delay=true_delay, drop=None, schedule=None, first_node=None, stop=None):
     """Node, pins and pin codes of the walk as the deck would give them.
 
-    The register takes the latest code presented at each pin edge and drives
-    it 200 ps later; the line's latches pass it when out falls.  A strobe
-    edge leaves at the delay of the code it entered with, and of the old
-    code within RELEASE of the pass.  An edge that would leave before one
-    still in the line blocks it, as an entry moved downstream cuts off the
-    edges upstream of it.
+    Each code reaches the pins 50 ps after its time in the schedule; the
+    line's latches pass it at once while out is low and when out falls
+    otherwise.  A strobe edge leaves at the delay of the code it entered
+    with, and of the old code within RELEASE of the pass.  An edge that
+    would leave before one still in the line blocks it, as an entry moved
+    downstream cuts off the edges upstream of it.
     """
     import heapq
 
     codes, times = schedule or ch.step_schedule()
     period = 2 * UI
-    stop = stop or ch.STEP_START + (len(codes) + 4) * period
+    stop = stop or ch.STEP_START + (len(codes) + ch.STEP_TAIL) * period
     time = np.arange(0, stop, STEP)
     first_node = ch.STEP_START + 150e-12 if first_node is None else first_node
     nodes = first_node + period * np.arange(int((stop - first_node) / period) + 1)
 
     events = [(node, 1, "node", None) for node in nodes]
+    events += [(change + 50e-12, 0, "arrive", code) for code, change in zip(codes, times)]
     heapq.heapify(events)
-    runs, pins, blocked = [(0, 0.0)], [], set()
-    register, latched, previous, passed = 0, 0, 0, -1.0
+    runs, pins, blocked = [], [], set()
+    latched, previous, passed = codes[0], codes[0], -1.0
+    passes = [(codes[0], 0.0)]
     flying = []
     while events:
         when, _, kind, code = heapq.heappop(events)
@@ -180,22 +191,21 @@ def stepping_waves(delay=true_delay, drop=None, schedule=None, first_node=None, 
                 flying.append(leaving)
                 heapq.heappush(events, (leaving, 2, "pin", None))
         elif kind == "pin":
-            if when in blocked:
-                continue
-            pins.append(when)
-            taken = [code for code, change in zip(codes, times) if change < when]
-            if taken and taken[-1] != register:
-                register = taken[-1]
-                runs.append((register, when + 200e-12))
-                heapq.heappush(events, (when + UI, 0, "latch", register))
+            if when not in blocked:
+                pins.append(when)
+        elif kind == "arrive":
+            runs.append((code, when if when > 50e-12 else 0.0))
+            high = [pin for pin in pins if pin <= when < pin + UI]
+            heapq.heappush(events, (high[-1] + UI if high else when, 0, "latch", code))
         elif code != latched:
             previous, latched, passed = latched, code, when
+            passes.append((code, when))
     if drop is not None:
-        runs = [(code, start) for code, start in runs if code != drop]
+        passes = [(code, start) for code, start in passes if code != drop]
     data = {"time": time, "v(strobe)": square(time, nodes, UI),
             "v(dqs_d)": square(time, pins, UI),
             "v(dqs_d_b)": square(time, [pin + UI for pin in pins], UI)}
-    data.update(code_waves(time, runs))
+    data.update(latch_waves(time, passes))
     return data
 
 
@@ -242,54 +252,115 @@ def test_stepping_table_without_the_entry_guard_fails(monkeypatch):
         ch.StrobeTable(stepping_waves(), VDD, ch.walk_codes())
 
 
-def drift_waves(scale):
-    """The drift run's strobe at a scaled line, with 1010 data crossing Vref
-    120 ps after each even slot start and 70 ps after each odd one."""
-    schedule = ([0, ch.DRIFT_CODES[0], ch.DRIFT_CODES[1]],
-                [0.0, ch.DRIFT_RELEASE, ch.DRIFT_CHANGE])
-    data = stepping_waves(lambda code: scale * true_delay(code), schedule=schedule,
-                          first_node=ch.SLIDE_START + 150e-12, stop=ch.DRIFT_STOP)
-    time = data["time"]
+def held_waves(delay, code, input_delay=150e-12, first_late=12e-12, stop=None):
+    """A drift strobe run: the code held throughout, the first edge late."""
+    period = 2 * UI
+    stop = stop or ch.held_stop(delay)
+    time = np.arange(0, stop, STEP)
+    nodes = ch.DRIFT_START + input_delay + period * np.arange(int(stop / period) + 1)
+    pins = nodes + delay
+    pins[0] += first_late
+    return {"time": time, "v(strobe)": square(time, nodes, UI),
+            "v(dqs_d)": square(time, pins[pins < stop - 30e-12], UI)}
+
+
+def data_waves(rise=120e-12, fall=70e-12):
+    """1010 data crossing Vref rise after each even slot start and fall after each odd one."""
+    stop = ch.slot_time(ch.DRIFT_SLOTS)
+    time = np.arange(0, stop, STEP)
     level = np.zeros_like(time)
-    for slot in range(int((ch.DRIFT_STOP - ch.T_REF) / UI) + 1):
-        crossing = ch.slot_time(slot) + (120e-12 if slot % 2 == 0 else 70e-12)
+    for slot in range(ch.DRIFT_SLOTS):
+        crossing = ch.slot_time(slot) + (rise if slot % 2 == 0 else fall)
         step = np.clip((time - crossing) / 40e-12 + 0.5, 0.0, 1.0)
         level += step if slot % 2 == 0 else -step
-    data["v(far)"] = 0.6 + 0.6 * level
-    data["v(vref)"] = np.full(time.size, 0.9)
-    return data
+    return {"time": time, "v(far)": 0.6 + 0.6 * level, "v(vref)": np.full(time.size, 0.9)}
+
+
+CORNER_DELAY = {code: true_delay(code) + 1.2e-9 * (code > 100) for code in ch.DRIFT_CODES}
 
 
 @pytest.mark.parametrize("scale", [0.9, 1.1])
 def test_drift_delays_follow_a_scaled_line(scale):
-    corner = {code: true_delay(code) for code in (0,) + ch.DRIFT_CODES}
-    result = ch.drift_delays(drift_waves(scale), VDD, corner)
+    strobe = {code: held_waves(scale * CORNER_DELAY[code], code,
+                               stop=ch.held_stop(CORNER_DELAY[code]))
+              for code in ch.DRIFT_CODES}
+    result = ch.drift_delays(strobe, VDD, CORNER_DELAY)
     for code in ch.DRIFT_CODES:
-        assert result[code] == pytest.approx(scale * true_delay(code), abs=0.5e-12)
-    assert result["data_rise"] == pytest.approx(120e-12, abs=1e-12)
-    assert result["data_fall"] == pytest.approx(70e-12, abs=1e-12)
+        assert result[code] == pytest.approx(scale * CORNER_DELAY[code], abs=0.5e-12)
     assert result["input"] == pytest.approx(150e-12, abs=1e-12)
 
 
+def test_drift_crossings_find_each_parity():
+    result = ch.drift_crossings(data_waves())
+    assert result["data_rise"] == pytest.approx(120e-12, abs=1e-12)
+    assert result["data_fall"] == pytest.approx(70e-12, abs=1e-12)
+    swapped = ch.drift_crossings(data_waves(rise=70e-12, fall=120e-12))
+    assert swapped["data_rise"] == pytest.approx(70e-12, abs=1e-12)
+    assert swapped["data_fall"] == pytest.approx(120e-12, abs=1e-12)
+
+
+def test_drift_crossings_fail_without_data():
+    data = data_waves()
+    data["v(far)"] = np.full(data["time"].size, 0.6)
+    with pytest.raises(ch.CharacteriseError, match="does not cross"):
+        ch.drift_crossings(data)
+
+
 def test_drift_delays_fail_without_a_settled_edge_of_each_code():
-    data = drift_waves(1.0)
-    data = {name: values[data["time"] < ch.DRIFT_CHANGE + 2e-9] for name, values in data.items()}
-    corner = {code: true_delay(code) for code in (0,) + ch.DRIFT_CODES}
-    with pytest.raises(ch.CharacteriseError, match="no settled pin edge at code 232"):
-        ch.drift_delays(data, VDD, corner)
+    long = ch.DRIFT_CODES[1]
+    # a line 40 % slower than the corner's leaves one edge after the first
+    # within the run at the long code
+    strobe = {code: held_waves(1.4 * CORNER_DELAY[code], code,
+                               stop=ch.held_stop(CORNER_DELAY[code]))
+              for code in ch.DRIFT_CODES}
+    with pytest.raises(ch.CharacteriseError, match=f"no settled pin edge at code {long}"):
+        ch.drift_delays(strobe, VDD, CORNER_DELAY)
 
 
-def test_latch_entries_pass_when_out_is_low():
+def test_drift_delays_fail_on_edges_that_differ():
+    strobe = {code: held_waves(CORNER_DELAY[code], code, stop=ch.held_stop(CORNER_DELAY[code]))
+              for code in ch.DRIFT_CODES}
+    short = ch.DRIFT_CODES[0]
+    time = strobe[short]["time"]
+    pins = ch.crossing_list(time, strobe[short]["v(dqs_d)"], VDD / 2, "rise")
+    pins[-1] += 3e-12
+    strobe[short]["v(dqs_d)"] = square(time, pins, UI)
+    with pytest.raises(ch.CharacteriseError, match=f"code {short} gave delays that differ"):
+        ch.drift_delays(strobe, VDD, CORNER_DELAY)
+
+
+def test_drift_delays_fail_on_a_first_edge_far_from_the_scaled_corner():
+    strobe = {code: held_waves(CORNER_DELAY[code], code, stop=ch.held_stop(CORNER_DELAY[code]))
+              for code in ch.DRIFT_CODES}
+    long = ch.DRIFT_CODES[1]
+    # the long code's edges leave a whole cycle early: a pairing with the wrong pin
+    strobe[long] = held_waves(CORNER_DELAY[long] - 2 * UI, long,
+                              stop=ch.held_stop(CORNER_DELAY[long]))
+    with pytest.raises(ch.CharacteriseError, match="first edge at code"):
+        ch.drift_delays(strobe, VDD, CORNER_DELAY)
+
+
+def test_latched_code_undoes_the_gray_bits():
     time = np.arange(0, 6e-9, STEP)
-    # out high from 1.0 to 1.5 ns and from 3.0 to 3.5 ns
-    out = square(time, [1.0e-9, 3.0e-9], UI)
-    # code 5 reaches the pins while out is high, code 9 while it is low
-    data = {"time": time, "v(dqs_d)": out}
-    data.update(code_waves(time, [(0, 0.0), (5, 1.2e-9), (9, 2.0e-9)]))
-    entries = ch.latch_entries(data, VDD)
-    assert [code for code, _ in entries] == [0, 5, 9]
-    assert entries[1][1] == pytest.approx(1.5e-9, abs=2e-12)
-    assert entries[2][1] == pytest.approx(2.0e-9, abs=6e-12)
+    data = {"time": time}
+    data.update(latch_waves(time, [(0, 0.0), (232, 1.5e-9), (240, 3.2e-9), (117, 4.4e-9)]))
+    codes = ch.solid_codes(data, VDD, np.array([1.0e-9, 2.0e-9, 4.0e-9, 5.0e-9]))
+    assert list(codes) == [0, 232, 240, 117]
+    stored = latch_waves(time, [(232, 0.0)])
+    # 232 is c7 c6 c5 c3 high: Gray g7 g4 g3 high, g6 g5 low
+    assert [int(stored[f"v(xdelay.store{bit})"][0] > 0.6) for bit in range(8)] == \
+        [0, 0, 0, 1, 1, 0, 0, 1]
+    # a latch node half way gives no code
+    data["v(xdelay.store5)"] = np.full(time.size, 0.5 * VDD)
+    assert list(ch.solid_codes(data, VDD, np.array([2.0e-9]))) == [-1]
+
+
+def test_latched_code_fails_without_the_latch_nodes():
+    time = np.arange(0, 2e-9, STEP)
+    data = {"time": time}
+    data.update(code_waves(time, [(0, 0.0), (5, 1.2e-9)]))
+    with pytest.raises(ch.CharacteriseError, match="saved no v\\(xdelay.store0\\)"):
+        ch.solid_codes(data, VDD, np.array([1e-9]))
 
 
 def test_stepping_table_fails_on_a_missing_code():
@@ -387,7 +458,7 @@ def sampling_waves(aperture_rise, aperture_fall, offsets, code=24, pin_delay=900
             "v(dqs_d)": square(time, pins, UI), "v(dqs_d_b)": square(time, pins + UI, UI),
             "v(far)": data_wave, "v(vref)": np.full(time.size, 0.9),
             "v(rise_q)": rise_q, "v(fall_q)": fall_q}
-    data.update(code_waves(time, [(code, 0.0)]))
+    data.update(latch_waves(time, [(code, 0.0)]))
     return data
 
 
@@ -480,3 +551,83 @@ def test_slide_schedule_keeps_a_50_percent_strobe_and_a_sane_data_clock(scale):
                               + UI, 2 * UI) - UI, ch.SLIDE_OFFSETS, atol=1e-15)
     # a code reaches the register only after the last slide edge of the one before
     assert changes[2] > rises[ch.ANCHOR_SETTLE + len(ch.SLIDE_OFFSETS) - 1] + prediction.rise[code]
+
+
+# ---------------------------------------------------------------- settled edges and held codes
+
+def halfway(data, code):
+    """The walk with code's latch node c7 half way through the whole hold."""
+    time = data["time"]
+    codes, times = ch.step_schedule()
+    start = times[codes.index(code)]
+    end = times[codes.index(code - 8)]
+    node = "v(xdelay.store7)"
+    data[node] = np.where((time > start) & (time < end + 0.6e-9), 0.5 * VDD, data[node])
+    return data
+
+
+def test_entry_flights_leave_out_edges_under_a_half_way_latch_node():
+    data = halfway(stepping_waves(), 128)
+    flights, _ = ch.entry_flights(data, VDD, true_delay(0))
+    assert 128 not in flights
+    assert 136 in flights and 120 in flights
+    missing = ch.unsettled_codes(data, VDD, ch.walk_codes())
+    assert list(missing) == [128]
+    # the estimate lies between its neighbours' delays
+    assert true_delay(120) < missing[128] < true_delay(136)
+    with pytest.raises(ch.CharacteriseError, match=r"no settled edge at codes \[128\]"):
+        ch.StrobeTable(data, VDD, ch.walk_codes())
+
+
+def test_stepping_table_takes_a_held_code_for_one_the_walk_missed():
+    data = halfway(stepping_waves(), 128)
+    held = {128: [true_delay(128)]}
+    table = ch.StrobeTable(data, VDD, ch.walk_codes(), held)
+    assert table.rise[128] == pytest.approx(true_delay(128), abs=0.5e-12)
+    # two held edges 3 ps apart fail
+    with pytest.raises(ch.CharacteriseError, match="code 128 gave delays that differ"):
+        ch.StrobeTable(data, VDD, ch.walk_codes(), {128: [true_delay(128), true_delay(128) + 3e-12]})
+
+
+def test_held_flights_time_every_edge_after_the_first():
+    code = 232
+    delay = 2.6e-9
+    entry, flights = ch.held_flights(held_waves(delay, code, stop=ch.held_stop(delay)), VDD,
+                                     code, None)
+    assert entry == pytest.approx(150e-12, abs=1e-12)
+    assert len(flights) == ch.DRIFT_EDGES - 1
+    assert np.allclose(flights, delay, atol=0.5e-12)
+    # a line that runs no edge fails
+    quiet = held_waves(delay, code, stop=ch.held_stop(delay))
+    quiet["v(strobe)"] = np.zeros(quiet["time"].size)
+    with pytest.raises(ch.CharacteriseError, match="did not run"):
+        ch.held_flights(quiet, VDD, code, None)
+
+
+def test_held_stop_leaves_room_for_every_edge():
+    delay = 3.0e-9
+    stop = ch.held_stop(delay, edges=2, margin=1.1)
+    assert stop == pytest.approx(ch.DRIFT_START + 2 * UI + 0.6e-9 + 1.1 * delay)
+    assert ch.held_stop(delay) > stop
+
+
+@pytest.mark.parametrize("entry", [0.15e-9, 0.4e-9])
+def test_slide_waits_for_a_later_code_to_latch(entry):
+    base = {24: 1.16e-9, 128: 1.98e-9, 232: 2.8e-9}
+    prediction = ch.Prediction(rise=base, fall=base, crossing_rise=0.75e-9,
+                               crossing_fall=0.61e-9, entry=entry)
+    rises, edges, codes, changes = ch.slide_schedule(prediction)
+    slides = len(ch.SLIDE_OFFSETS)
+    count = ch.ANCHOR_SETTLE + slides
+    for anchor, change in zip(ch.ANCHOR_CODES[1:], changes[2:]):
+        # the first strobe edge at this anchor's code in the schedule
+        first = count
+        nodes = rises[first:] + entry
+        settle = 0
+        while nodes[settle] < change + ch.LATCH_SETTLE:
+            settle += 1
+        assert settle <= ch.ANCHOR_SETTLE or nodes[settle] - (change + ch.LATCH_SETTLE) < 2 * UI
+        # every slide edge of the anchor enters at least LATCH_SETTLE after its change
+        lead = max(ch.ANCHOR_SETTLE, settle)
+        assert np.all(nodes[lead:lead + slides] >= change + ch.LATCH_SETTLE - 1e-15)
+        count = first + lead + slides
