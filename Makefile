@@ -99,13 +99,13 @@ crossed: venv rtl
 
 # ---------------------------------------------------------------- model bench
 
-# The model bench at one corner, outside CI (design/rotdq_model.toml).
+# The model bench at one corner, as CI runs it at each.
 MODEL_OUT := build/model/$(CORNER)
 
 model: venv rtl
 	@rm -rf $(MODEL_OUT) && mkdir -p $(MODEL_OUT)
 	ROTDQ_GENERATED_BY="make model CORNER=$(CORNER)" \
-	    signoff sim design/rotdq_model.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT) 2>&1 \
+	    signoff sim signoff/rotdq.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT) 2>&1 \
 	    | tee $(MODEL_OUT).log
 
 # ---------------------------------------------------------------- model parameter sets
@@ -122,7 +122,7 @@ model-cases: venv
 	    out=build/signoff/model-cases-$$corner; \
 	    rm -f $$out/spec/model/$$corner/parameters.json; \
 	    ROTDQ_MODEL_STOP=characterise ROTDQ_GENERATED_BY="make model-cases" \
-	        signoff sim design/rotdq_model.toml model \
+	        signoff sim signoff/rotdq.toml model \
 	        --corner $$corner -j 1 --out $$out; \
 	    test -f $$out/spec/model/$$corner/parameters.json || exit 1; \
 	    cp $$out/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; \

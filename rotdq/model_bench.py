@@ -56,7 +56,7 @@ def generated_by(corner):
     named = os.environ.get("ROTDQ_GENERATED_BY", "").strip()
     if named:
         return named
-    command = f"signoff sim design/rotdq_model.toml model --corner {corner}"
+    command = f"signoff sim signoff/rotdq.toml model --corner {corner}"
     if os.environ.get("ROTDQ_MODEL_STOP") == "characterise":
         command = "ROTDQ_MODEL_STOP=characterise " + command
     return command

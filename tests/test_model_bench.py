@@ -79,9 +79,9 @@ def test_generated_by_falls_back_to_the_signoff_command(monkeypatch):
     monkeypatch.delenv("ROTDQ_GENERATED_BY", raising=False)
     monkeypatch.delenv("ROTDQ_MODEL_STOP", raising=False)
     assert model_bench.generated_by("slow") == \
-        "signoff sim design/rotdq_model.toml model --corner slow"
+        "signoff sim signoff/rotdq.toml model --corner slow"
     monkeypatch.setenv("ROTDQ_MODEL_STOP", "characterise")
     assert model_bench.generated_by("fast") == \
-        "ROTDQ_MODEL_STOP=characterise signoff sim design/rotdq_model.toml model --corner fast"
+        "ROTDQ_MODEL_STOP=characterise signoff sim signoff/rotdq.toml model --corner fast"
     monkeypatch.setenv("ROTDQ_GENERATED_BY", "  ")
     assert model_bench.generated_by("fast").startswith("ROTDQ_MODEL_STOP=characterise signoff")
