@@ -5,27 +5,6 @@
 # a listed case that fails is not counted in logic.failures, and a listed case
 # that passes is printed so that its entry can be removed.
 
-# ---------------------------------------------------------------- ZQ data
-[[miss]]
-simulator = "icarus"
-case      = "zq_converges/corner=slow"
-reason    = "The slow parameter set holds no ZQ replica characterisation, so the model cannot answer the comparators."
-
-[[miss]]
-simulator = "icarus"
-case      = "zq_converges/corner=fast"
-reason    = "The fast parameter set is synthetic and holds no ZQ replica characterisation, so the model cannot answer the comparators."
-
-[[miss]]
-simulator = "verilator"
-case      = "zq_converges/corner=slow"
-reason    = "The slow parameter set holds no ZQ replica characterisation, so the model cannot answer the comparators."
-
-[[miss]]
-simulator = "verilator"
-case      = "zq_converges/corner=fast"
-reason    = "The fast parameter set is synthetic and holds no ZQ replica characterisation, so the model cannot answer the comparators."
-
 # ---------------------------------------------------------------- re-centring
 [[miss]]
 simulator = "verilator"
