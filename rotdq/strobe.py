@@ -1,21 +1,36 @@
 # ------------------------------------------------------------------------------
-# strobe.py     strobe path bench: code steps across every seam
+# strobe.py     strobe path bench: settled code steps across every seam
 # ------------------------------------------------------------------------------
 """Strobe path bench of rotdq, run by sign-off once for each corner.
 
 dqs_rx takes the strobe pair from 50 ohm sources and drives dly_line, whose
 out and outb clock two slicers and des8, as in the lane.  A clocked state
-machine stands in for the logic: on each rising edge of out it puts the next
-code of the sequence on c0..c7 through kit buffers, so the code moves at most
-one step a strobe period.  The sequence walks up through the fine codes of
-tap 0, across every coarse seam and through the fine codes of tap 31, and
-back down the same way.
+machine stands in for the logic: on each rising edge of out it puts the code
+of its next state on c0..c7 through kit buffers, and the line latches that
+code on the next falling edge of out.
 
-Every strobe edge that passed the line while one code was latched gives that
-code's delay from the pad crossing to out.  The steps between adjacent codes,
-the seam steps and the fine span against the coarse stage come from those
-delays, and des8's word clock and the pulse widths at out and outb give the
-glitch count.
+Two transients are run.  The upward one starts at code 0, steps the fine
+codes of tap 0, crosses every coarse seam (8t + 7 to 8t + 8, then the fine
+jump to 8t + 15) and steps the fine codes of tap 31.  The downward one runs
+the same codes in the reverse order from code 255.  A code that moves the
+entry is held for HOLD_ENTRY strobe periods and a code that only moves the
+fine loads for HOLD_FINE periods.
+
+Timed edges.  The step, monotonic, seam and fine-span figures describe the
+settled delay of each code, so an edge is timed only when it reached the line
+input after the code was latched and, where the code moved the entry, after
+the old entry was released: after the entry node of the old tap (the NAND of
+its group and position lines) last fell below RELEASE_LEVEL of the supply.
+The old entry is released up to about one strobe period after a seam step at
+the slow corner, and edges before that leave partly through the old tap.  An
+edge must also reach the line input GUARD_BEFORE ahead of the next latching
+edge, so that it has passed the fine stage and the entry before they move.
+Each timed edge gives the delay from the pad crossing to out.
+
+The glitch count reads every edge after des8 leaves reset, released or not:
+out or outb pulses shorter than RUNT_FRACTION of a half period, and word
+clock periods of des8 that do not hold exactly four rising edges of out.  A
+code change that sends a double or missing edge is a fault in operation.
 """
 import dataclasses
 import os
@@ -31,20 +46,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1e-9
 
 # ---------------------------------------------------------------- run plan
-SETTLE_STATES = 5          # code 0 while des8 leaves reset and the line settles
-TAIL_STATES   = 4          # last code held until its edges have left the line
+HOLD_ENTRY    = 2          # periods held by a code that moves the entry
+HOLD_FINE     = 2          # periods held by a code that moves the fine loads only
+SETTLE_STATES = 4          # first code held while the line leaves its operating point
 RESET_RELEASE = 3.5e-9     # des8 rst_n, after the strobe has settled
 STROBE_START  = 0.2e-9     # first rising transition of the strobe pair
+SAMPLE_START  = 2e-9       # earliest line input edge that is timed
 MAX_STEP      = 20e-12
 
-# An edge belongs to a code when it reaches the line input at least GUARD_AFTER
-# after the falling edge of out that latched the code, and at least
-# GUARD_BEFORE before the one that latches the next.  The first covers the
-# latch and the release of the old entry, the second the path from the line
-# input to the entry against the new entry's turn-on, at the slow corner.  The
-# window left is over half a period, so every code keeps at least one edge.
-GUARD_AFTER  = 250e-12
-GUARD_BEFORE = 200e-12
+# The last code's edges must leave the line before the run ends: twice the
+# longest pad-to-out delay of the last code, at the slow corner.
+TAIL_UP       = 8e-9
+TAIL_DOWN     = 2e-9
+
+# ---------------------------------------------------------------- timing windows
+SETTLE_AFTER  = 200e-12    # latching edge of out to the first timed line edge
+GUARD_BEFORE  = 200e-12    # last timed line edge to the next latching edge
+RELEASE_LEVEL = 0.9        # old entry node above this share of the supply: released
 
 RUNT_FRACTION = 0.5        # out or outb pulse shorter than this share of a half period
 DELAY_JUMP    = 300e-12    # larger change of delay between two edges: lost edge
@@ -65,10 +83,40 @@ def sweep_up():
     return codes
 
 
-def code_sequence():
-    up = sweep_up()
-    down = up[::-1][1:]
-    return [0] * SETTLE_STATES + up + down + [0] * TAIL_STATES
+def sweep_down():
+    return sweep_up()[::-1]
+
+
+def entry_moves(before, after):
+    return before // 8 != after // 8
+
+
+def expand(codes):
+    """Code of each state: the first code settles, then every code is held."""
+    states = [codes[0]] * SETTLE_STATES
+    for before, after in zip(codes, codes[1:]):
+        hold = HOLD_ENTRY if entry_moves(before, after) else HOLD_FINE
+        states += [after] * hold
+    return states
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    name: str
+    codes: tuple
+    tail: float             # s after the last state
+
+    @property
+    def states(self):
+        return expand(list(self.codes))
+
+    @property
+    def stop(self):
+        return STROBE_START + (len(self.states) + 1) * PERIOD + self.tail
+
+
+RUNS = (Run("up", tuple(sweep_up()), TAIL_UP),
+        Run("down", tuple(sweep_down()), TAIL_DOWN))
 
 
 def state_table(codes):
@@ -81,16 +129,20 @@ def state_table(codes):
     return "\n".join(lines) + "\n"
 
 
+def entry_node(tap):
+    return f"v(xline.entry{tap:02d})"
+
+
 # ---------------------------------------------------------------- deck
 
-def write_deck(folder, corner, header, netlist, vdd, vddq, codes):
-    (folder / "codes.state").write_text(state_table(codes))
-    tstop = STROBE_START + (len(codes) + 3) * PERIOD
+def write_deck(folder, run, corner, header, netlist, vdd, vddq):
+    state_file = f"{run.name}.state"
+    (folder / state_file).write_text(state_table(run.states))
     nodes = ["inp", "inn", "strobe", "out", "outb", "rx_clk250"] + [f"c{bit}" for bit in range(8)]
-    vectors = " ".join(f"v({node})" for node in nodes)
+    vectors = " ".join([f"v({node})" for node in nodes] + [entry_node(tap) for tap in range(32)])
     low, high = 0.62, vddq
     lines = [
-        f"rotdq strobe path, corner {corner}",
+        f"rotdq strobe path, {run.name}ward sweep, corner {corner}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells/parents/des8.spice'}",
@@ -132,7 +184,7 @@ def write_deck(folder, corner, header, netlist, vdd, vddq, codes):
         "aenable   [ground]     [low_digital] clock_bridge",
         "vground   ground       0            0",
         "acodes    [low_digital] out_digital low_digital [" + " ".join(f"code{bit}" for bit in range(8)) + "] sequencer",
-        ".model sequencer d_state(clk_delay=30p reset_delay=30p state_file=\"codes.state\" reset_state=0)",
+        f".model sequencer d_state(clk_delay=30p reset_delay=30p state_file=\"{state_file}\" reset_state=0)",
         "adrive    [" + " ".join(f"code{bit}" for bit in range(8)) + "] [" + " ".join(f"code{bit}_level" for bit in range(8)) + "] code_bridge",
         f".model code_bridge dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=40p t_fall=40p)",
     ]
@@ -150,13 +202,13 @@ def write_deck(folder, corner, header, netlist, vdd, vddq, codes):
         "set wr_vecnames",
         "option klu",
         f"save {vectors}",
-        f"tran 2p {tstop:.4e} 0 {MAX_STEP:.4e}",
-        f"wrdata waves.txt {vectors}",
+        f"tran 2p {run.stop:.4e} 0 {MAX_STEP:.4e}",
+        f"wrdata {run.name}_waves.txt {vectors}",
         "quit",
         ".endc",
         ".end",
     ]
-    deck = folder / "strobe.sp"
+    deck = folder / f"{run.name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -165,20 +217,24 @@ def run_ngspice(folder, deck):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0 or "Error" in log or not (folder / "waves.txt").exists():
-        raise StrobeError(f"ngspice failed, see {folder / 'ngspice.log'}")
+    log_file = folder / f"{deck.stem}.log"
+    log_file.write_text(log)
+    waves = folder / f"{deck.stem}_waves.txt"
+    if result.returncode != 0 or "Error" in log or not waves.exists():
+        raise StrobeError(f"ngspice failed, see {log_file}")
+    return waves
 
 
 # ---------------------------------------------------------------- analysis
 
 @dataclasses.dataclass(frozen=True)
 class Sample:
-    """Delay from the pad crossing to out for one edge under one latched code."""
+    """Delay from the pad crossing to out for one edge under one settled code."""
     code: int
     rising: bool
     delay: float        # s
-    state: int          # index of the latched period in the run
+    segment: int        # index of the code's hold in its run
+    run: str = "up"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -187,6 +243,16 @@ class Step:
     high: int           # low + 1
     rising: bool
     step: float         # delay(high) - delay(low), s
+
+
+@dataclasses.dataclass(frozen=True)
+class Change:
+    """One latched code change and the window of its settled edges."""
+    code: int
+    previous: int
+    latched: float      # falling edge of out that latched the code, s
+    released: float     # old entry released (latched when the entry stays), s
+    next_latched: float
 
 
 def edges(time, signal, level):
@@ -215,6 +281,36 @@ def latched_codes(time, code, out_falls):
     return code[index]
 
 
+def release_time(time, entry, level, start, stop):
+    """Last moment in (start, stop) at which the entry node is below level.
+
+    Returns start when the node stays above level over the whole interval.
+    """
+    inside = np.flatnonzero((time > start) & (time < stop) & (entry < level))
+    if inside.size == 0:
+        return float(start)
+    return float(time[inside[-1]])
+
+
+def changes(time, waves, out_falls, taken, vdd):
+    """Code changes of a run, each with the release of its old entry."""
+    moments = [index for index in range(1, len(taken)) if taken[index] != taken[index - 1]]
+    result = []
+    bounds = [out_falls[index] for index in moments] + [np.inf]
+    for number, index in enumerate(moments):
+        code, previous = int(taken[index]), int(taken[index - 1])
+        latched, next_latched = float(out_falls[index]), float(bounds[number + 1])
+        released = latched
+        if entry_moves(previous, code):
+            name = entry_node(previous // 8)
+            if name not in waves:
+                raise StrobeError(f"waveform {name} missing")
+            stop = next_latched if np.isfinite(next_latched) else time[-1]
+            released = release_time(time, waves[name], RELEASE_LEVEL * vdd, latched, stop)
+        result.append(Change(code, previous, latched, released, next_latched))
+    return result
+
+
 def associate(reference, output, first):
     """Pair the k-th output edge with the k-th reference edge.
 
@@ -236,30 +332,24 @@ def associate(reference, output, first):
     return delays
 
 
-def clean_samples(line_edges, delays, rising, out_falls, codes, start):
-    """Delays of the edges that reached the line under one latched code only.
+def settled_samples(line_edges, delays, rising, code_changes, first_code, run):
+    """Delays of the edges that reached the line under one settled code.
 
     line_edges are the edges at the line input, paired one to one with delays.
-    out_falls and codes give the code taken at each falling edge of out.  An
-    edge counts for code k when no other code was latched from GUARD_AFTER
-    before it to GUARD_BEFORE after it.
+    Before the first change the run's first code is settled from SAMPLE_START.
     """
+    windows = []
+    first_end = code_changes[0].latched if code_changes else np.inf
+    windows.append((first_code, SAMPLE_START, first_end - GUARD_BEFORE, 0))
+    for number, change in enumerate(code_changes, start=1):
+        start = max(change.latched + SETTLE_AFTER, change.released)
+        windows.append((change.code, start, change.next_latched - GUARD_BEFORE, number))
     samples = []
-    changes = [index for index in range(1, len(codes)) if codes[index] != codes[index - 1]]
-    change_times = np.asarray([out_falls[index] for index in changes])
     for edge, delay in zip(line_edges, delays):
-        if edge < start:
-            continue
-        taken = np.searchsorted(out_falls, edge) - 1
-        if taken < 0:
-            continue
-        before = change_times[change_times <= edge]
-        after = change_times[change_times > edge]
-        if before.size and edge - before[-1] < GUARD_AFTER:
-            continue
-        if after.size and after[0] - edge < GUARD_BEFORE:
-            continue
-        samples.append(Sample(int(codes[taken]), rising, float(delay), int(taken)))
+        for code, start, stop, segment in windows:
+            if start <= edge <= stop:
+                samples.append(Sample(int(code), rising, float(delay), segment, run))
+                break
     return samples
 
 
@@ -272,23 +362,25 @@ def code_delays(samples):
 
 
 def adjacent_steps(samples):
-    """Steps between adjacent codes taken in consecutive latched periods.
+    """Steps between codes one apart that follow each other in a run.
 
-    A step is taken only between samples of the same edge direction whose
-    codes differ by one and whose periods are at most two apart, so each
+    The delays of one hold are averaged for each edge direction, and a step
+    is taken between consecutive holds of the same run and direction, so each
     step of the sweep is measured where it happened.
     """
-    steps = []
-    by_direction = {True: [], False: []}
+    holds = {}
     for sample in samples:
-        by_direction[sample.rising].append(sample)
-    for rising, group in by_direction.items():
-        group.sort(key=lambda sample: sample.state)
-        for before, after in zip(group, group[1:]):
-            if after.state - before.state > 2 or abs(after.code - before.code) != 1:
-                continue
-            low, high = sorted((before, after), key=lambda sample: sample.code)
-            steps.append(Step(low.code, high.code, rising, high.delay - low.delay))
+        holds.setdefault((sample.run, sample.rising, sample.segment, sample.code), []).append(sample.delay)
+    steps = []
+    keys = sorted(holds)
+    for before, after in zip(keys, keys[1:]):
+        if before[:2] != after[:2] or after[2] != before[2] + 1:
+            continue
+        if abs(after[3] - before[3]) != 1:
+            continue
+        low, high = sorted((before, after), key=lambda key: key[3])
+        step = float(np.mean(holds[high])) - float(np.mean(holds[low]))
+        steps.append(Step(low[3], high[3], before[1], step))
     return steps
 
 
@@ -308,7 +400,7 @@ class Figures:
 
 
 def figures(samples):
-    """Strobe figures from the clean samples of a run."""
+    """Strobe figures from the settled samples of the runs."""
     steps = adjacent_steps(samples)
     if not steps:
         raise StrobeError("no step between adjacent codes was measured")
@@ -317,7 +409,7 @@ def figures(samples):
     def delay(code):
         values = [delays[(code, rising)] for rising in (True, False) if (code, rising) in delays]
         if not values:
-            raise StrobeError(f"code {code} has no clean edge")
+            raise StrobeError(f"code {code} has no settled edge")
         return float(np.mean(values))
 
     magnitudes = [abs(step.step) for step in steps]
@@ -391,12 +483,20 @@ def word_clock_errors(out_rises, word_rises):
 
 # ---------------------------------------------------------------- bench
 
-def analyse(time, waves, vdd):
-    """All strobe figures and the glitch count from one run's waveforms."""
+@dataclasses.dataclass(frozen=True)
+class RunResult:
+    samples: list
+    glitches: int
+    release_max: float      # s, latest old-entry release after its latching edge
+    changes: int
+
+
+def analyse_run(time, waves, vdd, name="up"):
+    """Settled samples, glitch count and entry releases of one transient."""
     half = vdd / 2
-    for name in ("v(inp)", "v(inn)", "v(strobe)", "v(out)", "v(outb)", "v(rx_clk250)"):
-        if name not in waves:
-            raise StrobeError(f"waveform {name} missing")
+    for signal in ("v(inp)", "v(inn)", "v(strobe)", "v(out)", "v(outb)", "v(rx_clk250)"):
+        if signal not in waves:
+            raise StrobeError(f"waveform {signal} missing")
     pad_rise, pad_fall = edges(time, waves["v(inp)"] - waves["v(inn)"], 0.0)
     line_rise, line_fall = edges(time, waves["v(strobe)"], half)
     out_rise, out_fall = without_runts(time, waves["v(out)"], half)
@@ -407,21 +507,43 @@ def analyse(time, waves, vdd):
         raise StrobeError("a code bit waveform is missing")
     code = port_codes(time, bits, half)
     taken = latched_codes(time, code, out_fall)
+    code_changes = changes(time, waves, out_fall, taken, vdd)
 
-    start = RESET_RELEASE + 2 * PERIOD
-    first = int(np.searchsorted(pad_rise, start))
+    glitch_start = RESET_RELEASE + 2 * PERIOD
+    first = int(np.searchsorted(pad_rise, SAMPLE_START))
     samples = []
     for rising, pad, line, out in ((True, pad_rise, line_rise, out_rise),
                                    (False, pad_fall, line_fall, out_fall)):
         delays = associate(pad, out, first)
-        count = delays.size
-        samples += clean_samples(line[:count], delays, rising, out_fall, taken, start)
+        count = min(delays.size, line.size)
+        samples += settled_samples(line[:count], delays[:count], rising, code_changes,
+                                   int(taken[0]), name)
 
-    result = figures(samples)
-    glitches = (runt_count(time, waves["v(out)"], half, start)
-                + runt_count(time, waves["v(outb)"], half, start)
-                + word_clock_errors(out_rise[out_rise > start], word_rise[word_rise > start]))
-    return result, glitches, code_delays(samples)
+    timed = {sample.segment for sample in samples}
+    for segment in range(len(code_changes) + 1):
+        if segment not in timed:
+            change = code_changes[segment - 1] if segment else None
+            code = change.code if change else int(taken[0])
+            late = (change.released - change.latched) * 1e12 if change else 0.0
+            raise StrobeError(f"{name}ward run: hold {segment} of code {code} has no settled edge "
+                              f"(old entry released {late:.0f} ps after its latching edge)")
+
+    glitches = (runt_count(time, waves["v(out)"], half, glitch_start)
+                + runt_count(time, waves["v(outb)"], half, glitch_start)
+                + word_clock_errors(out_rise[out_rise > glitch_start],
+                                    word_rise[word_rise > glitch_start]))
+    releases = [change.released - change.latched for change in code_changes]
+    return RunResult(samples, glitches, max(releases, default=0.0), len(code_changes))
+
+
+def analyse(runs, vdd):
+    """All strobe figures from the waveforms of the runs, keyed by run name."""
+    expected = {run.name for run in RUNS}
+    if set(runs) != expected:
+        raise StrobeError(f"runs {sorted(runs)} given, {sorted(expected)} expected")
+    results = {name: analyse_run(waves["time"], waves, vdd, name) for name, waves in runs.items()}
+    samples = [sample for result in results.values() for sample in result.samples]
+    return figures(samples), results, code_delays(samples)
 
 
 def environment():
@@ -440,7 +562,7 @@ def environment():
 
 
 def write_table(folder, delays):
-    lines = ["# code  rise_ps  fall_ps   (pad crossing to out, clean edges only)"]
+    lines = ["# code  rise_ps  fall_ps   (pad crossing to out, settled edges only)"]
     for code in range(256):
         rise = delays.get((code, True))
         fall = delays.get((code, False))
@@ -459,14 +581,16 @@ def report(name, value):
 
 def main():
     folder, header, netlist, corner, vdd, vddq = environment()
-    deck = write_deck(folder, corner, header, netlist, vdd, vddq, code_sequence())
-    run_ngspice(folder, deck)
-    waves = measure.read_wrdata(folder / "waves.txt")
-    result, glitches, delays = analyse(waves["time"], waves, vdd)
+    runs = {}
+    for run in RUNS:
+        deck = write_deck(folder, run, corner, header, netlist, vdd, vddq)
+        runs[run.name] = measure.read_wrdata(run_ngspice(folder, deck))
+    result, per_run, delays = analyse(runs, vdd)
     write_table(folder, delays)
     for field in dataclasses.fields(result):
         report(field.name, getattr(result, field.name))
-    report("glitches", glitches)
+    report("glitches", sum(run.glitches for run in per_run.values()))
+    report("release_max_ps", max(run.release_max for run in per_run.values()) * 1e12)
     report("cpu_s", cost.cpu_seconds())
     return 0
 

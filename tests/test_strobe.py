@@ -7,10 +7,12 @@ import pytest
 from rotdq import strobe
 
 VDD = 1.2
-STEP = 1e-12
+STEP = 2e-12
 LINE_LAG = 150e-12         # pad crossing to the line input
 CODE_LAG = 150e-12         # rising edge of out to a new code on c0..c7
+ENTRY_LAG = 100e-12        # line input to the entry node
 RAMP = 20e-12
+STALE = 37e-12             # extra delay of an edge that leaves through the old entry
 
 
 # ---------------------------------------------------------------- synthetic run
@@ -27,39 +29,51 @@ def ramp_wave(time, transitions, start_level):
     return wave
 
 
-def synthetic_run(delay_of_code, codes=None, drop_out_edge=None, runt_at=None,
-                  extra_word_edge=False):
-    """Waves of a line whose delay follows delay_of_code, under the bench's
-    code sequence and timing: the code moves after each rising edge of out and
-    is latched on its falling edge."""
-    codes = strobe.code_sequence() if codes is None else codes
-    stop = strobe.STROBE_START + (len(codes) + 3) * strobe.PERIOD
-    pad_edges = np.arange(strobe.STROBE_START, stop - 4e-9, strobe.PERIOD / 2)
+def synthetic_run(delay_of_code, run=None, release=0.0, drop_out_edge=None,
+                  runt_after=None, extra_word_edge=False, stop=None):
+    """Waves of a line whose settled delay follows delay_of_code, under the
+    bench's state machine: the code moves after each rising edge of out and is
+    latched on its falling edge.  After a change that moves the entry, edges
+    reaching the line within release of the latch leave through the old entry
+    with the old code's delay plus STALE, and dip the old entry node."""
+    run = strobe.RUNS[0] if run is None else run
+    states = run.states
+    stop = run.stop if stop is None else stop
+    pad_edges = np.arange(strobe.STROBE_START, stop - 0.3e-9, strobe.PERIOD / 2)
 
-    out_edges, port_changes = [], [(0.0, codes[0])]
+    out_edges, port_changes = [], [(0.0, states[0])]
+    latches = [(0.0, states[0], states[0])]       # moment, code, previous code
+    dips = {tap: [] for tap in range(32)}
     state = 0
     for index, pad in enumerate(pad_edges):
         line = pad + LINE_LAG
-        falls = [edge for number, edge in enumerate(out_edges) if number % 2 == 1 and edge < line]
-        code = codes[0]
-        if falls:
-            last = falls[-1]
-            code = [value for moment, value in port_changes if moment <= last][-1]
-        edge = pad + delay_of_code(code)
+        moment, code, previous = [entry for entry in latches if entry[0] <= line][-1]
+        stale = strobe.entry_moves(previous, code) and line < moment + release
+        edge = pad + (delay_of_code(previous) + STALE if stale else delay_of_code(code))
+        if index % 2 == 0:
+            dips[code // 8].append(line + ENTRY_LAG)
+            if stale:
+                dips[previous // 8].append(line + ENTRY_LAG)
         if out_edges and edge <= out_edges[-1]:
             raise ValueError("synthetic delays must not reorder edges")
         out_edges.append(edge)
         if index % 2 == 0:
-            state = min(state + 1, len(codes) - 1)
-            port_changes.append((edge + CODE_LAG, codes[state]))
+            state = min(state + 1, len(states) - 1)
+            port_changes.append((edge + CODE_LAG, states[state]))
+        else:
+            taken = [value for change, value in port_changes if change <= edge][-1]
+            if taken != latches[-1][1]:
+                latches.append((edge, taken, latches[-1][1]))
 
     time = np.arange(0.0, stop, STEP)
     pad_wave = ramp_wave(time, pad_edges, False)
     out_list = list(out_edges)
     if drop_out_edge is not None:
         del out_list[drop_out_edge:drop_out_edge + 2]
-    if runt_at is not None:
-        out_list += [runt_at, runt_at + 60e-12]
+    if runt_after is not None:
+        # a double edge: out returns 50 ps after an edge and follows it again
+        runt_at = out_edges[runt_after] + 50e-12
+        out_list += [runt_at, runt_at + 50e-12]
         out_list.sort()
     out_wave = ramp_wave(time, out_list, False)
     rises = np.asarray(out_edges[0::2])
@@ -78,13 +92,22 @@ def synthetic_run(delay_of_code, codes=None, drop_out_edge=None, runt_at=None,
         "v(outb)": VDD - out_wave,
         "v(rx_clk250)": ramp_wave(time, word_edges, False),
     }
+    for tap, moments in dips.items():
+        toggles = sorted(moments + [moment + 0.5e-9 for moment in moments])
+        waves[strobe.entry_node(tap)] = ramp_wave(time, toggles, True)
     for bit in range(8):
         moments = [moment for moment, _ in port_changes[1:]]
         levels = [(value >> bit) & 1 for _, value in port_changes]
         toggles = [moment for moment, before, after in zip(moments, levels, levels[1:])
                    if before != after]
         waves[f"v(c{bit})"] = ramp_wave(time, toggles, bool(levels[0]))
-    return time, waves
+    return waves
+
+
+def both_runs(delay_of_code, extra=0.0, **options):
+    """Both runs; extra lengthens them for delays beyond the bench's tails."""
+    return {run.name: synthetic_run(delay_of_code, run, stop=run.stop + extra, **options)
+            for run in strobe.RUNS}
 
 
 def linear(code):
@@ -93,23 +116,31 @@ def linear(code):
 
 # ---------------------------------------------------------------- sequence
 
-def test_sequence_crosses_every_seam_both_ways():
-    codes = strobe.code_sequence()
-    pairs = set(zip(codes, codes[1:]))
+def test_runs_cross_every_seam_in_each_direction():
+    up, down = (run.codes for run in strobe.RUNS)
+    rising, falling = set(zip(up, up[1:])), set(zip(down, down[1:]))
     for tap in range(31):
-        assert (8 * tap + 7, 8 * tap + 8) in pairs
-        assert (8 * tap + 8, 8 * tap + 7) in pairs
+        assert (8 * tap + 7, 8 * tap + 8) in rising
+        assert (8 * tap + 8, 8 * tap + 7) in falling
     for fine in range(7):
-        assert (fine, fine + 1) in pairs and (fine + 1, fine) in pairs
-        assert (248 + fine, 249 + fine) in pairs and (249 + fine, 248 + fine) in pairs
+        assert (fine, fine + 1) in rising and (fine + 1, fine) in falling
+        assert (248 + fine, 249 + fine) in rising and (249 + fine, 248 + fine) in falling
+    assert up[0] == 0 and up[-1] == 255 and down[0] == 255 and down[-1] == 0
 
 
 def test_sequence_moves_the_tap_by_one_at_most():
-    codes = strobe.code_sequence()
-    for before, after in zip(codes, codes[1:]):
-        assert abs(after // 8 - before // 8) <= 1
-        if after // 8 != before // 8:
-            assert abs(after - before) == 1
+    for run in strobe.RUNS:
+        for before, after in zip(run.codes, run.codes[1:]):
+            assert abs(after // 8 - before // 8) <= 1
+            if after // 8 != before // 8:
+                assert abs(after - before) == 1
+
+
+def test_codes_are_held():
+    states = strobe.expand([7, 8, 15])
+    assert states == ([7] * strobe.SETTLE_STATES + [8] * strobe.HOLD_ENTRY
+                      + [15] * strobe.HOLD_FINE)
+    assert strobe.HOLD_ENTRY >= 2
 
 
 def test_state_table_holds_each_code():
@@ -122,13 +153,12 @@ def test_state_table_holds_each_code():
 # ---------------------------------------------------------------- figures
 
 @pytest.fixture(scope="module")
-def linear_run():
-    return synthetic_run(linear)
+def linear_runs():
+    return both_runs(linear)
 
 
-def test_linear_line(linear_run):
-    time, waves = linear_run
-    result, glitches, delays = strobe.analyse(time, waves, VDD)
+def test_linear_line(linear_runs):
+    result, per_run, delays = strobe.analyse(linear_runs, VDD)
     assert result.step_max_ps == pytest.approx(10.0, abs=0.2)
     assert result.seam_step_min_ps == pytest.approx(10.0, abs=0.2)
     assert result.seam_step_max_ps == pytest.approx(10.0, abs=0.2)
@@ -138,25 +168,51 @@ def test_linear_line(linear_run):
     assert result.fine_ratio_max == pytest.approx(1.0, abs=0.01)
     assert result.monotonic == 1
     assert result.seams == 31
-    assert result.steps >= 2 * (31 + 14) - 4
-    assert glitches == 0
-    measured = [delays[(47, rising)] for rising in (True, False) if (47, rising) in delays]
-    assert measured and all(value == pytest.approx(linear(47), abs=0.5e-12) for value in measured)
+    # 7 fine steps at each end tap and 31 seams, each run and edge direction
+    assert result.steps == 4 * 45
+    assert sum(run.glitches for run in per_run.values()) == 0
+    for code in (0, 47, 255):
+        assert delays[(code, True)] == pytest.approx(linear(code), abs=0.5e-12)
+        assert delays[(code, False)] == pytest.approx(linear(code), abs=0.5e-12)
+
+
+def test_late_release_is_not_timed():
+    # Edges within half a period of a seam step leave through the old entry,
+    # and the old entry node dips until about 1.1 periods after the latch.
+    runs = both_runs(linear, release=0.5e-9)
+    result, per_run, _ = strobe.analyse(runs, VDD)
+    assert result.step_max_ps == pytest.approx(10.0, abs=0.2)
+    assert result.monotonic == 1
+    assert result.seams == 31
+    assert result.fine_ratio_max == pytest.approx(1.0, abs=0.01)
+    for run in per_run.values():
+        assert run.release_max > 0.9e-9
+        assert run.release_max < 1.4e-9
+
+
+def test_release_longer_than_the_hold_fails():
+    runs = both_runs(linear, release=1.6e-9)
+    with pytest.raises(strobe.StrobeError, match="no settled edge"):
+        strobe.analyse(runs, VDD)
 
 
 def test_steps_twice_as_large():
-    time, waves = synthetic_run(lambda code: 500e-12 + 20e-12 * code)
-    result, _, _ = strobe.analyse(time, waves, VDD)
+    runs = both_runs(lambda code: 500e-12 + 20e-12 * code, extra=6e-9)
+    result, _, _ = strobe.analyse(runs, VDD)
     assert result.step_max_ps == pytest.approx(20.0, abs=0.2)
     assert result.range_ps == pytest.approx(5100.0, abs=1.0)
 
 
 def test_falling_delay_is_not_monotonic():
-    time, waves = synthetic_run(lambda code: 3100e-12 - 10e-12 * code)
-    result, _, _ = strobe.analyse(time, waves, VDD)
+    runs = both_runs(lambda code: 3100e-12 - 10e-12 * code, extra=6e-9)
+    result, _, _ = strobe.analyse(runs, VDD)
     assert result.monotonic == 0
     assert result.seam_step_min_ps == pytest.approx(-10.0, abs=0.2)
     assert result.range_ps == pytest.approx(-2550.0, abs=1.0)
+
+
+def samples_of(delay, codes=range(256)):
+    return [strobe.Sample(code, True, delay(code), index) for index, code in enumerate(codes)]
 
 
 @pytest.mark.parametrize("first, second", [(25e-12, -30e-12), (-30e-12, 25e-12)])
@@ -168,42 +224,71 @@ def test_worst_step_in_either_order(first, second):
         if code > 200:
             value += second - 10e-12
         return value
-    samples = [strobe.Sample(code, True, delay(code), index)
-               for index, code in enumerate(range(256))]
-    result = strobe.figures(samples)
+    result = strobe.figures(samples_of(delay))
     assert result.step_max_ps == pytest.approx(30.0, abs=0.01)
     assert result.monotonic == 0
+
+
+@pytest.mark.parametrize("short, long", [(0.7, 1.3), (1.3, 0.7)])
+def test_fine_span_extremes_in_either_order(short, long):
+    # fine steps of short and long shares of an 80 ps stage on taps 3 and 20
+    def delay(code):
+        tap, fine = divmod(code, 8)
+        share = {3: short, 20: long}.get(tap, 1.0)
+        return 500e-12 + 80e-12 * tap + share * 10e-12 * fine
+    result = strobe.figures(samples_of(delay))
+    assert result.fine_ratio_min == pytest.approx(0.7, abs=0.001)
+    assert result.fine_ratio_max == pytest.approx(1.3, abs=0.001)
 
 
 def test_short_fine_span_shows_in_the_seams():
     # fine steps of 7 ps on coarse stages of 80 ps: seam 31 ps, span 0.7 stages
     def delay(code):
         return 500e-12 + 80e-12 * (code // 8) + 7e-12 * (code % 8)
-    samples = [strobe.Sample(code, True, delay(code), index)
-               for index, code in enumerate(range(256))]
-    result = strobe.figures(samples)
+    result = strobe.figures(samples_of(delay))
     assert result.seam_step_max_ps == pytest.approx(31.0, abs=0.01)
     assert result.fine_ratio_max == pytest.approx(0.7, abs=0.001)
+
+
+def test_steps_only_between_consecutive_holds():
+    samples = [strobe.Sample(5, True, 1.00e-9, 0), strobe.Sample(6, True, 1.01e-9, 2),
+               strobe.Sample(7, True, 1.02e-9, 3), strobe.Sample(8, False, 1.03e-9, 4)]
+    steps = strobe.adjacent_steps(samples)
+    assert [(step.low, step.high) for step in steps] == [(6, 7)]
+    assert steps[0].step == pytest.approx(10e-12)
+
+
+def test_release_time():
+    time = np.arange(0, 10e-9, 1e-12)
+    entry = ramp_wave(time, [1e-9, 1.5e-9, 2e-9, 2.5e-9, 7e-9, 7.5e-9], True)
+    assert strobe.release_time(time, entry, 0.9 * VDD, 0.5e-9, 6e-9) == pytest.approx(2.508e-9, abs=2e-12)
+    assert strobe.release_time(time, entry, 0.9 * VDD, 3e-9, 6e-9) == pytest.approx(3e-9)
 
 
 # ---------------------------------------------------------------- glitches
 
 def test_runt_on_out_is_counted():
-    time, waves = synthetic_run(linear, runt_at=60.123e-9)
-    _, glitches, _ = strobe.analyse(time, waves, VDD)
-    assert glitches >= 2
+    runs = both_runs(linear, runt_after=120)
+    _, per_run, _ = strobe.analyse(runs, VDD)
+    assert per_run["up"].glitches >= 2
 
 
-def test_extra_word_clock_edge_is_counted(linear_run):
-    time, waves = synthetic_run(linear, extra_word_edge=True)
-    _, glitches, _ = strobe.analyse(time, waves, VDD)
-    assert glitches >= 1
+def test_edges_before_release_still_count_as_glitches():
+    runs = both_runs(linear, release=0.5e-9, runt_after=120)
+    _, per_run, _ = strobe.analyse(runs, VDD)
+    assert per_run["up"].glitches >= 2
+
+
+def test_extra_word_clock_edge_is_counted():
+    runs = both_runs(linear, extra_word_edge=True)
+    _, per_run, _ = strobe.analyse(runs, VDD)
+    assert per_run["up"].glitches >= 1 and per_run["down"].glitches >= 1
 
 
 def test_lost_out_edge_fails():
-    time, waves = synthetic_run(linear, drop_out_edge=101)
+    runs = both_runs(linear, drop_out_edge=101)
     with pytest.raises(strobe.StrobeError):
-        strobe.analyse(time, waves, VDD)
+        strobe.analyse(runs, VDD)
 
 
 def test_word_clock_count():
@@ -223,20 +308,32 @@ def test_runt_count_direct():
 
 # ---------------------------------------------------------------- bad input
 
-def test_missing_waveform_fails(linear_run):
-    time, waves = linear_run
-    broken = dict(waves)
-    del broken["v(rx_clk250)"]
+def test_missing_waveform_fails(linear_runs):
+    broken = {name: dict(waves) for name, waves in linear_runs.items()}
+    del broken["down"]["v(rx_clk250)"]
     with pytest.raises(strobe.StrobeError):
-        strobe.analyse(time, broken, VDD)
+        strobe.analyse(broken, VDD)
 
 
-def test_missing_code_bit_fails(linear_run):
-    time, waves = linear_run
-    broken = dict(waves)
-    del broken["v(c5)"]
+def test_missing_entry_node_fails(linear_runs):
+    broken = {name: dict(waves) for name, waves in linear_runs.items()}
+    del broken["up"][strobe.entry_node(12)]
     with pytest.raises(strobe.StrobeError):
-        strobe.analyse(time, broken, VDD)
+        strobe.analyse(broken, VDD)
+
+
+def test_missing_code_bit_fails(linear_runs):
+    broken = {name: dict(waves) for name, waves in linear_runs.items()}
+    del broken["up"]["v(c5)"]
+    with pytest.raises(strobe.StrobeError):
+        strobe.analyse(broken, VDD)
+
+
+def test_missing_run_fails(linear_runs):
+    with pytest.raises(strobe.StrobeError):
+        strobe.analyse({"up": linear_runs["up"]}, VDD)
+    with pytest.raises(strobe.StrobeError):
+        strobe.analyse({}, VDD)
 
 
 def test_code_bits_must_be_eight():
