@@ -133,6 +133,81 @@ figures; none comes from the model or from an extracted layout.
        transient operating point then finds it. The previous line needed gmin
        stepping for the same reason.
      - Open.
+   * - dly_line
+     - The static group lines (NAND of fine2 and the group bits) released a
+       group through a 0.3 um PMOS, so a group deselected while the strobe
+       was high ended its pulse on a slow ramp. In a short run of the line
+       alone at slow, a step from code 63 to 64 lost an out edge.
+     - Domino group lines: group_kb precharges while the strobe is low and
+       keeps its state until the strobe falls, and each entry is a pass NMOS
+       from group_kb with a pull-up held by group_k (486 MOS instead of 570).
+       Attempt 1 of a rebuilt line, commit da1eb3e, recorded at dd0ff9a; not
+       merged.
+   * - dly_line
+     - The domino line's operating point fails under the default solver in
+       the dqs_rx deck at typical (gmin and source stepping fail); it
+       converges under KLU.
+     - The dqs_rx and strobe decks use KLU, the lane deck's solver. Open: the
+       node that blocks the default solver is not found. Attempt 1 of a rebuilt
+       line, commit da1eb3e, recorded at dd0ff9a; not merged.
+   * - dly_line
+     - With the code still latched while out was low, the select lines moved
+       at any phase of the strobe. At slow a group bit that moved about 80 ps
+       after the group strobe rose left both group lines half discharged and
+       delayed that edge by about 200 ps (out high for 300 ps), and the
+       256-code sweep lost an out edge at 91.2 ns.
+     - The port latch on out is followed by a master-slave pair clocked by the
+       line input, so the select lines move only while it is low (590 MOS).
+       Attempt 2 of a rebuilt line, commit 8749d50, recorded at dd0ff9a; not
+       merged.
+   * - dly_line
+     - With the master-slave pair clocked two inverters after fine2 for every
+       bit, the fine loads switched about 500 ps after the falling edge at
+       slow, while the next rising edge passed the fine stage, and that edge
+       moved by -62 to +55 ps.
+     - The fine bits have their own clock, two inverters after the line input,
+       so their loads switch between the two edges. Attempt 2 of a rebuilt
+       line, commit 8749d50, recorded at dd0ff9a; not merged.
+   * - dly_line
+     - The latches of the new line hold no set state at the operating point,
+       so the first edges leave through an arbitrary tap and out edges can
+       merge before code 0 is taken. The bench paired pad and out edges from
+       the first one, so two lost edges shifted every code by one hold.
+     - The bench tries pairings with up to three out edges lost or two added
+       before the sweep and keeps the one whose codes hold the steadiest
+       delays. Attempt 2 of a rebuilt line, commit 8749d50, recorded at
+       dd0ff9a; not merged.
+   * - dly_line
+     - The domino line had 1.15 um chain NMOS and a stage PMOS without the
+       entry junction, and its unselected entries in the selected group
+       floated while the group line was low. At slow a falling edge gained
+       6.8 ps a stage on a rising one (221 ps of high time at tap 31, out high
+       for 264 ps), and rising seam steps reached 29 ps.
+     - Chain NMOS of 1 um and the stage PMOS junction of the earlier line
+       again, and a 0.3 um PMOS on each entry that holds it high while its
+       position line is low (622 MOS). In a short run at slow the high time
+       then moves by 13 ps at tap 4 instead of 35 ps. Attempt 3 of a rebuilt
+       line, commit 816295a; not merged.
+   * - dly_line
+     - In the 256-code sweep at slow the first rising edge after an upward
+       step to a new position was 20 to 40 ps late (code 32: 1513 ps going
+       up, 1475 ps coming down; falling edges 1495 ps both ways), so rising
+       seam steps reached 55 ps and the line read as not monotonic. The new
+       position line, a NOR3 rising through three series PMOS after the
+       coarse latch clock, is still low when that edge is evaluated.
+     - Open. Wider series PMOS in the position NOR3, or the coarse bits on a
+       latch clock taken before fine2, so the position line is up before the
+       line input rises. Attempt 3 of a rebuilt line, commit 816295a, recorded
+       at 9b2d7c9; not merged.
+   * - dly_line
+     - The same sweep counted a word-clock period with three rising edges of
+       out followed by one with five (62.4 and 66.5 ns), as a word-clock edge
+       fell 19 ps after an out edge and the next code step moved that edge
+       across it. The two counts cancel, so des8 lost no edge, but the row
+       counts 2.
+     - Open. The glitch count should follow the running total of out edges
+       against word-clock periods, not each period alone. Attempt 3 of a
+       rebuilt line, commit 816295a, recorded at 9b2d7c9; not merged.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
