@@ -243,6 +243,7 @@ class Step:
     high: int           # low + 1
     rising: bool
     step: float         # delay(high) - delay(low), s
+    run: str = "up"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -380,7 +381,7 @@ def adjacent_steps(samples):
             continue
         low, high = sorted((before, after), key=lambda key: key[3])
         step = float(np.mean(holds[high])) - float(np.mean(holds[low]))
-        steps.append(Step(low[3], high[3], before[1], step))
+        steps.append(Step(low[3], high[3], before[1], step, before[0]))
     return steps
 
 
@@ -392,7 +393,7 @@ class Figures:
     steps: int
     seam_step_min_ps: float
     seam_step_max_ps: float
-    seams: int
+    seams: int          # seams measured in the run that measured fewest
     fine_ratio_min: float
     fine_ratio_max: float
     insertion_ps: float
@@ -435,7 +436,8 @@ def figures(samples):
         steps=len(steps),
         seam_step_min_ps=min(seams) * 1e12,
         seam_step_max_ps=max(seams) * 1e12,
-        seams=len({step.low for step in steps if step.low % 8 == 7}),
+        seams=min(len({step.low for step in steps if step.low % 8 == 7 and step.run == run})
+                  for run in {step.run for step in steps}),
         fine_ratio_min=min(ratios),
         fine_ratio_max=max(ratios),
         insertion_ps=delay(0) * 1e12,

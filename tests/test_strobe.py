@@ -250,6 +250,15 @@ def test_short_fine_span_shows_in_the_seams():
     assert result.fine_ratio_max == pytest.approx(0.7, abs=0.001)
 
 
+def test_seams_count_the_run_that_measured_fewest():
+    up = [strobe.Sample(code, True, linear(code), index, "up")
+          for index, code in enumerate(strobe.sweep_up())]
+    down = [strobe.Sample(code, True, linear(code), index, "down")
+            for index, code in enumerate(strobe.sweep_down()) if code != 88]
+    assert strobe.figures(up + down).seams == 30
+    assert strobe.figures(up).seams == 31
+
+
 def test_steps_only_between_consecutive_holds():
     samples = [strobe.Sample(5, True, 1.00e-9, 0), strobe.Sample(6, True, 1.01e-9, 2),
                strobe.Sample(7, True, 1.02e-9, 3), strobe.Sample(8, False, 1.03e-9, 4)]
