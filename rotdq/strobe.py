@@ -19,17 +19,23 @@ fine loads for HOLD_FINE periods.
 Timed edges.  The step, monotonic, seam and fine-span figures describe the
 settled delay of each code, so an edge is timed only when it reached the line
 input after the code was latched and, where the code moved the entry, after
-the old entry was released: after the entry node of the old tap (the NAND of
-its group and position lines) last fell below RELEASE_LEVEL of the supply.
-The old entry is released up to about one strobe period after a seam step at
-the slow corner, and edges before that leave partly through the old tap.  An
-edge must also reach the line input GUARD_BEFORE ahead of the next latching
-edge, so that it has passed the fine stage and the entry before they move.
-Each timed edge gives the delay from the pad crossing to out.
+the old entry was released and the new one had opened.  The old entry is
+released when the entry node of its tap (the NAND of its group and position
+lines) last falls below RELEASE_LEVEL of the supply, up to about one strobe
+period after a seam step at the slow corner; edges before that leave partly
+through the old tap.  The new entry has opened when its entry node first
+falls below half the supply; at a group boundary at the slow corner that can
+come after the old entry has let go.  Every edge is also timed no earlier
+than SETTLE_AFTER from the latching edge, since the first edges after a fine
+code change still run 20 to 80 ps early at the slow corner, and must reach
+the line input GUARD_BEFORE ahead of the next latching edge, so that it has
+passed the fine stage and the entry before they move.  Each timed edge gives
+the delay from the pad crossing to out.
 
 The glitch count reads every edge after des8 leaves reset, released or not:
-out or outb pulses shorter than RUNT_FRACTION of a half period, and word
-clock periods of des8 that do not hold exactly four rising edges of out.  A
+out edges lost or added against the pad, out or outb pulses shorter than
+RUNT_FRACTION of a half period, and word clock periods of des8 that do not
+hold exactly four rising edges of out.  A
 code change that sends a double or missing edge is a fault in operation.
 """
 import dataclasses
@@ -60,12 +66,13 @@ TAIL_UP       = 8e-9
 TAIL_DOWN     = 2e-9
 
 # ---------------------------------------------------------------- timing windows
-SETTLE_AFTER  = 200e-12    # latching edge of out to the first timed line edge
+SETTLE_AFTER  = 500e-12    # latching edge of out to the first timed line edge
 GUARD_BEFORE  = 200e-12    # last timed line edge to the next latching edge
 RELEASE_LEVEL = 0.9        # old entry node above this share of the supply: released
 
 RUNT_FRACTION = 0.5        # out or outb pulse shorter than this share of a half period
 DELAY_JUMP    = 300e-12    # larger change of delay between two edges: lost edge
+MAX_SLIP      = 3          # most edges lost or added at one place
 
 
 class StrobeError(RuntimeError):
@@ -253,6 +260,7 @@ class Change:
     previous: int
     latched: float      # falling edge of out that latched the code, s
     released: float     # old entry released (latched when the entry stays), s
+    entered: float      # new entry first on (latched when the entry stays), s
     next_latched: float
 
 
@@ -293,6 +301,17 @@ def release_time(time, entry, level, start, stop):
     return float(time[inside[-1]])
 
 
+def entry_time(time, entry, level, start, stop):
+    """First moment in (start, stop) at which the entry node is below level.
+
+    Returns inf when the node never falls below level: the entry never opened.
+    """
+    inside = np.flatnonzero((time > start) & (time < stop) & (entry < level))
+    if inside.size == 0:
+        return np.inf
+    return float(time[inside[0]])
+
+
 def changes(time, waves, out_falls, taken, vdd):
     """Code changes of a run, each with the release of its old entry."""
     moments = [index for index in range(1, len(taken)) if taken[index] != taken[index - 1]]
@@ -301,50 +320,78 @@ def changes(time, waves, out_falls, taken, vdd):
     for number, index in enumerate(moments):
         code, previous = int(taken[index]), int(taken[index - 1])
         latched, next_latched = float(out_falls[index]), float(bounds[number + 1])
-        released = latched
+        released = entered = latched
         if entry_moves(previous, code):
-            name = entry_node(previous // 8)
-            if name not in waves:
-                raise StrobeError(f"waveform {name} missing")
+            old, new = entry_node(previous // 8), entry_node(code // 8)
+            for name in (old, new):
+                if name not in waves:
+                    raise StrobeError(f"waveform {name} missing")
             stop = next_latched if np.isfinite(next_latched) else time[-1]
-            released = release_time(time, waves[name], RELEASE_LEVEL * vdd, latched, stop)
-        result.append(Change(code, previous, latched, released, next_latched))
+            released = release_time(time, waves[old], RELEASE_LEVEL * vdd, latched, stop)
+            entered = entry_time(time, waves[new], vdd / 2, latched, stop)
+        result.append(Change(code, previous, latched, released, entered, next_latched))
     return result
 
 
 def associate(reference, output, first):
-    """Pair the k-th output edge with the k-th reference edge.
+    """Pair each output edge with the reference edge that caused it.
 
-    Returns the delays; a delay that jumps by more than DELAY_JUMP from the
-    one before means an edge was lost or added, and raises.
+    Edges are paired in order.  From reference edge first on, a delay that
+    jumps by more than DELAY_JUMP from the one before means that an output
+    edge was lost or added; the pairing then moves by the whole number of
+    edges (at most MAX_SLIP) that brings the delay back, and each move is
+    counted as a slip.  Returns the delay of each reference edge (nan where
+    its output edge was lost) and the output edge time of each slip.
     """
     reference = np.asarray(reference, dtype=float)
     output = np.asarray(output, dtype=float)
-    count = min(reference.size, output.size)
-    if count < 2:
+    if min(reference.size, output.size) < 2:
         raise StrobeError("fewer than two edges to pair")
-    delays = output[:count] - reference[:count]
-    if delays[0] <= 0:
-        raise StrobeError("the first output edge precedes the first reference edge")
-    jumps = np.flatnonzero(np.abs(np.diff(delays[first:])) > DELAY_JUMP)
-    if jumps.size:
-        at = reference[first + jumps[0] + 1] * 1e9
-        raise StrobeError(f"delay jumps at {at:.2f} ns: an edge of out was lost or added")
-    return delays
+    delays = np.full(reference.size, np.nan)
+    offset, previous, slips = 0, None, []
+    for index, moment in enumerate(output):
+        position = index + offset
+        if position < 0 or position >= reference.size:
+            break
+        delay = moment - reference[position]
+        if previous is not None and position > first and abs(delay - previous) > DELAY_JUMP:
+            choices = [shift for shift in range(-MAX_SLIP, MAX_SLIP + 1)
+                       if 0 <= position + shift < reference.size]
+            shift = min(choices, key=lambda value: abs(moment - reference[position + value] - previous))
+            if abs(moment - reference[position + shift] - previous) > DELAY_JUMP:
+                at = reference[position] * 1e9
+                raise StrobeError(f"delay jumps at {at:.2f} ns and no pairing within "
+                                  f"{MAX_SLIP} edges restores it")
+            offset += shift
+            position += shift
+            delay = moment - reference[position]
+            slips.append(float(moment))
+        if index == 0 and delay <= 0:
+            raise StrobeError("the first output edge precedes the first reference edge")
+        delays[position] = delay
+        previous = delay
+    return delays, slips
 
 
-def settled_samples(line_edges, delays, rising, code_changes, first_code, run):
+def settled_samples(line_edges, delays, rising, code_changes, first_code, run, upsets=()):
     """Delays of the edges that reached the line under one settled code.
 
     line_edges are the edges at the line input, paired one to one with delays.
     Before the first change the run's first code is settled from SAMPLE_START.
+    A hold with an upset (a runt or a lost or added edge of out) between its
+    latching edge and the next gives no sample: a runt can latch a code that
+    the waveform of out no longer shows.
     """
+    upsets = np.asarray(upsets, dtype=float)
     windows = []
     first_end = code_changes[0].latched if code_changes else np.inf
-    windows.append((first_code, SAMPLE_START, first_end - GUARD_BEFORE, 0))
+    windows.append((first_code, SAMPLE_START, first_end - GUARD_BEFORE, 0, 0.0, first_end))
     for number, change in enumerate(code_changes, start=1):
-        start = max(change.latched + SETTLE_AFTER, change.released)
-        windows.append((change.code, start, change.next_latched - GUARD_BEFORE, number))
+        start = max(change.latched + SETTLE_AFTER, change.released, change.entered)
+        windows.append((change.code, start, change.next_latched - GUARD_BEFORE, number,
+                        change.latched, change.next_latched))
+    windows = [window[:4] for window in windows
+               if not np.any((upsets >= window[4]) & (upsets <= window[5]))]
     samples = []
     for edge, delay in zip(line_edges, delays):
         for code, start, stop, segment in windows:
@@ -460,6 +507,13 @@ def without_runts(time, signal, level, half_period=PERIOD / 2):
     return times[directions > 0], times[directions < 0]
 
 
+def runt_times(time, signal, level, half_period=PERIOD / 2):
+    """Start of every pulse of signal shorter than RUNT_FRACTION of a half period."""
+    times, _ = measure.crossings(time, signal, level)
+    widths = np.diff(times)
+    return times[:-1][widths < RUNT_FRACTION * half_period]
+
+
 def runt_count(time, signal, level, start, half_period=PERIOD / 2):
     """Pulses of signal after start shorter than RUNT_FRACTION of a half period."""
     times, _ = measure.crossings(time, signal, level)
@@ -491,6 +545,7 @@ class RunResult:
     glitches: int
     release_max: float      # s, latest old-entry release after its latching edge
     changes: int
+    unsettled: list         # holds without a settled edge
 
 
 def analyse_run(time, waves, vdd, name="up"):
@@ -513,29 +568,30 @@ def analyse_run(time, waves, vdd, name="up"):
 
     glitch_start = RESET_RELEASE + 2 * PERIOD
     first = int(np.searchsorted(pad_rise, SAMPLE_START))
-    samples = []
-    for rising, pad, line, out in ((True, pad_rise, line_rise, out_rise),
-                                   (False, pad_fall, line_fall, out_fall)):
-        delays = associate(pad, out, first)
+    samples, slips = [], []
+    runts = np.concatenate([runt_times(time, waves["v(out)"], half),
+                            runt_times(time, waves["v(outb)"], half)])
+    pairings = [associate(pad, out, first) for pad, out in ((pad_rise, out_rise),
+                                                            (pad_fall, out_fall))]
+    upsets = np.concatenate([runts] + [np.asarray(moved) for _, moved in pairings])
+    for rising, line, (delays, moved) in ((True, line_rise, pairings[0]),
+                                          (False, line_fall, pairings[1])):
         count = min(delays.size, line.size)
-        samples += settled_samples(line[:count], delays[:count], rising, code_changes,
-                                   int(taken[0]), name)
+        timed = np.isfinite(delays[:count])
+        samples += settled_samples(line[:count][timed], delays[:count][timed], rising,
+                                   code_changes, int(taken[0]), name, upsets)
+        slips += [moment for moment in moved if moment > glitch_start]
 
     timed = {sample.segment for sample in samples}
-    for segment in range(len(code_changes) + 1):
-        if segment not in timed:
-            change = code_changes[segment - 1] if segment else None
-            code = change.code if change else int(taken[0])
-            late = (change.released - change.latched) * 1e12 if change else 0.0
-            raise StrobeError(f"{name}ward run: hold {segment} of code {code} has no settled edge "
-                              f"(old entry released {late:.0f} ps after its latching edge)")
+    unsettled = [segment for segment in range(len(code_changes) + 1) if segment not in timed]
 
-    glitches = (runt_count(time, waves["v(out)"], half, glitch_start)
+    glitches = (len(slips)
+                + runt_count(time, waves["v(out)"], half, glitch_start)
                 + runt_count(time, waves["v(outb)"], half, glitch_start)
                 + word_clock_errors(out_rise[out_rise > glitch_start],
                                     word_rise[word_rise > glitch_start]))
     releases = [change.released - change.latched for change in code_changes]
-    return RunResult(samples, glitches, max(releases, default=0.0), len(code_changes))
+    return RunResult(samples, glitches, max(releases, default=0.0), len(code_changes), unsettled)
 
 
 def analyse(runs, vdd):
@@ -592,6 +648,7 @@ def main():
     for field in dataclasses.fields(result):
         report(field.name, getattr(result, field.name))
     report("glitches", sum(run.glitches for run in per_run.values()))
+    report("unsettled", sum(len(run.unsettled) for run in per_run.values()))
     report("release_max_ps", max(run.release_max for run in per_run.values()) * 1e12)
     report("cpu_s", cost.cpu_seconds())
     return 0

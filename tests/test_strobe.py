@@ -168,8 +168,12 @@ def test_linear_line(linear_runs):
     assert result.fine_ratio_max == pytest.approx(1.0, abs=0.01)
     assert result.monotonic == 1
     assert result.seams == 31
-    # 7 fine steps at each end tap and 31 seams, each run and edge direction
-    assert result.steps == 4 * 45
+    # 7 fine steps at each end tap in each run, timed on both edges; a seam
+    # is timed on the edges that its entry hold keeps after the entry opens
+    samples = [sample for run in per_run.values() for sample in run.samples]
+    fine = [step for step in strobe.adjacent_steps(samples) if step.low % 8 != 7]
+    assert len(fine) == 4 * 14
+    assert 4 * 14 + 2 * 31 <= result.steps <= 4 * 45
     assert sum(run.glitches for run in per_run.values()) == 0
     for code in (0, 47, 255):
         assert delays[(code, True)] == pytest.approx(linear(code), abs=0.5e-12)
@@ -190,10 +194,22 @@ def test_late_release_is_not_timed():
         assert run.release_max < 1.4e-9
 
 
-def test_release_longer_than_the_hold_fails():
-    runs = both_runs(linear, release=1.6e-9)
-    with pytest.raises(strobe.StrobeError, match="no settled edge"):
-        strobe.analyse(runs, VDD)
+def test_release_longer_than_the_hold_is_unsettled():
+    run = strobe.RUNS[0]
+    waves = synthetic_run(linear, run, release=1.6e-9)
+    result = strobe.analyse_run(waves["time"], waves, VDD, run.name)
+    assert len(result.unsettled) >= 15
+    # no edge that left through the old entry is timed
+    for sample in result.samples:
+        assert sample.delay == pytest.approx(linear(sample.code), abs=0.5e-12)
+    result, per_run, _ = strobe.analyse(both_runs(linear, release=1.6e-9), VDD)
+    assert result.seams < 31
+    assert all(len(run.unsettled) >= 15 for run in per_run.values())
+
+
+def test_linear_line_has_every_hold_settled(linear_runs):
+    _, per_run, _ = strobe.analyse(linear_runs, VDD)
+    assert all(run.unsettled == [] for run in per_run.values())
 
 
 def test_steps_twice_as_large():
@@ -294,9 +310,19 @@ def test_extra_word_clock_edge_is_counted():
     assert per_run["up"].glitches >= 1 and per_run["down"].glitches >= 1
 
 
-def test_lost_out_edge_fails():
+def test_lost_out_edge_is_a_glitch():
     runs = both_runs(linear, drop_out_edge=101)
-    with pytest.raises(strobe.StrobeError):
+    result, per_run, delays = strobe.analyse(runs, VDD)
+    assert per_run["up"].glitches >= 2
+    assert per_run["up"].unsettled
+    assert result.step_max_ps == pytest.approx(10.0, abs=0.2)
+    assert delays[(47, True)] == pytest.approx(linear(47), abs=0.5e-12)
+
+
+def test_delay_jump_without_a_lost_edge_fails():
+    # 400 ps more from code 100 on: no whole number of edges explains it
+    runs = both_runs(lambda code: linear(code) + (400e-12 if code >= 100 else 0.0), extra=1e-9)
+    with pytest.raises(strobe.StrobeError, match="no pairing"):
         strobe.analyse(runs, VDD)
 
 
