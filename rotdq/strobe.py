@@ -14,7 +14,10 @@ codes of tap 0, crosses every coarse seam (8t + 7 to 8t + 8, then the fine
 jump to 8t + 15) and steps the fine codes of tap 31.  The downward one runs
 the same codes in the reverse order from code 255.  A code that moves the
 entry is held for HOLD_ENTRY strobe periods and a code that only moves the
-fine loads for HOLD_FINE periods.
+fine loads for HOLD_FINE periods.  At the slow corner the old entry lets go
+up to 1.1 ns and the new one opens up to 1.3 ns after the latching edge of a
+downward seam step, so three periods leave at least one edge of each
+direction to time.
 
 Timed edges.  The step, monotonic, seam and fine-span figures describe the
 settled delay of each code, so an edge is timed only when it reached the line
@@ -52,7 +55,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1e-9
 
 # ---------------------------------------------------------------- run plan
-HOLD_ENTRY    = 2          # periods held by a code that moves the entry
+HOLD_ENTRY    = 3          # periods held by a code that moves the entry
 HOLD_FINE     = 2          # periods held by a code that moves the fine loads only
 SETTLE_STATES = 4          # first code held while the line leaves its operating point
 RESET_RELEASE = 3.5e-9     # des8 rst_n, after the strobe has settled

@@ -196,13 +196,13 @@ def test_late_release_is_not_timed():
 
 def test_release_longer_than_the_hold_is_unsettled():
     run = strobe.RUNS[0]
-    waves = synthetic_run(linear, run, release=1.6e-9)
+    waves = synthetic_run(linear, run, release=2.6e-9)
     result = strobe.analyse_run(waves["time"], waves, VDD, run.name)
     assert len(result.unsettled) >= 15
     # no edge that left through the old entry is timed
     for sample in result.samples:
         assert sample.delay == pytest.approx(linear(sample.code), abs=0.5e-12)
-    result, per_run, _ = strobe.analyse(both_runs(linear, release=1.6e-9), VDD)
+    result, per_run, _ = strobe.analyse(both_runs(linear, release=2.6e-9), VDD)
     assert result.seams < 31
     assert all(len(run.unsettled) >= 15 for run in per_run.values())
 
