@@ -208,6 +208,15 @@ figures; none comes from the model or from an extracted layout.
      - Open. The glitch count should follow the running total of out edges
        against word-clock periods, not each period alone. Attempt 3 of a
        rebuilt line, commit 816295a, recorded at 9b2d7c9; not merged.
+   * - dly_line
+     - In the upward strobe run at slow (commit ef8f8c9) the step from code
+       63 to 64, where the group changes and the position stays, let the old
+       entry go at the latching edge while the new one first opened 633 ps
+       later. One strobe pulse entered neither: out lost an edge and gave a
+       171 ps pulse at 49.27 ns, des8's word clock counted it, and the runt
+       clocked the next code in early.
+     - Open. The group select must open the new group before the old one
+       lets go at every corner.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
@@ -567,6 +576,45 @@ the bench run at the commit that added the entry, on the schematic.
      - The ladder as built runs at every corner. A recurrence stops the post
        on the missing span, so it fails the run.
 
+   * - strobe
+     - Holding each code for one strobe period, the bench timed edges that
+       still left through the old tap after a code step, and read step_max_ps
+       of 80, 92 and 26 ps, fine spans of 0.63 to 2.15 stages and a
+       non-monotonic line at every corner.
+     - One transient up and one down; each code is held two periods, or
+       three where it moves the entry, and an edge is timed only when it
+       reached the line after the old entry node stayed high and the new one
+       had opened.
+   * - strobe
+     - In the upward run at slow (holds of two periods, commit ef8f8c9) the
+       first rising edge 277 ps after the fine jump from code 40 to 47 ran
+       38 ps early, and the first edges within 500 ps of a fine code change
+       ran up to 80 ps early at slow and 56 ps at typical. Seam steps of 24
+       to 27 ps came from them.
+     - The first timed edge reaches the line at least 500 ps after the
+       latching edge.
+   * - strobe
+     - In the downward run at slow (same commit) the old entry let go up to
+       1.1 ns and the new one opened up to 1.3 ns after the latching edge, so
+       a hold of two periods left one edge or none to time.
+     - Codes that move the entry are held three periods.
+   * - strobe
+     - A lost out edge at the upward step from code 63 to 64 at slow stopped
+       the bench ("delay jumps at 47.22 ns"), so no row got a figure.
+     - The pairing of pad and out edges moves past a lost or added edge and
+       counts it in the glitch row; a hold with a runt or a lost edge gives
+       no timed edge, since a runt can latch a code that out no longer shows.
+   * - strobe
+     - The bench costs far more than 300 CPU s a corner: 15 ns of the full
+       strobe deck (dly_line, dqs_rx, two slicers, des8 and the code
+       buffers) took 80.8 CPU s at slow, 5,809 iterations, and the two runs
+       hold 382 ns.
+     - Open. A 50 ps time step limit in place of 20 ps gave 87.4 CPU s (more
+       rejected steps); option bypass=1 gave 85.2 CPU s at the same
+       iteration count; the slicers replaced by 40 fF gave 71.3 CPU s and
+       des8 and the slicers replaced gave 47.7 CPU s, but the slicers load
+       out as in the lane and des8 counts the edges of the glitch row, so
+       neither is used.
    * - ser8
      - A d1r change while the dividers were still in reset counted as a
        retiming margin of 275 ps.
