@@ -217,6 +217,16 @@ figures; none comes from the model or from an extracted layout.
        clocked the next code in early.
      - Open. The group select must open the new group before the old one
        lets go at every corner.
+   * - dly_line
+     - Read on settled edges (upward strobe run at typical, commit ef8f8c9
+       waveforms), fine load units of 0.6 um gave fine spans of 1.01 to 1.14
+       coarse stages at typical, at the limit of 1.14, and the span is about
+       5 % longer at fast.
+     - Fine load units of 0.56 um. The strobe bench (commit 17e199a) then
+       reads spans of 0.96 to 0.99 stages at slow and 1.08 to 1.11 at fast,
+       seam steps of 10.9 to 17.9 ps at slow and 0.2 to 4.2 ps at fast, and
+       the dqs_rx bench a duty-cycle change of 0.86 ps at slow, 0.28 ps at
+       typical and -1.74 ps at fast.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
