@@ -133,6 +133,100 @@ figures; none comes from the model or from an extracted layout.
        transient operating point then finds it. The previous line needed gmin
        stepping for the same reason.
      - Open.
+   * - dly_line
+     - The static group lines (NAND of fine2 and the group bits) released a
+       group through a 0.3 um PMOS, so a group deselected while the strobe
+       was high ended its pulse on a slow ramp. In a short run of the line
+       alone at slow, a step from code 63 to 64 lost an out edge.
+     - Domino group lines: group_kb precharges while the strobe is low and
+       keeps its state until the strobe falls, and each entry is a pass NMOS
+       from group_kb with a pull-up held by group_k (486 MOS instead of 570).
+       Attempt 1 of a rebuilt line, commit da1eb3e, recorded at dd0ff9a; not
+       merged.
+   * - dly_line
+     - The domino line's operating point fails under the default solver in
+       the dqs_rx deck at typical (gmin and source stepping fail); it
+       converges under KLU.
+     - The dqs_rx and strobe decks use KLU, the lane deck's solver. Open: the
+       node that blocks the default solver is not found. Attempt 1 of a rebuilt
+       line, commit da1eb3e, recorded at dd0ff9a; not merged.
+   * - dly_line
+     - With the code still latched while out was low, the select lines moved
+       at any phase of the strobe. At slow a group bit that moved about 80 ps
+       after the group strobe rose left both group lines half discharged and
+       delayed that edge by about 200 ps (out high for 300 ps), and the
+       256-code sweep lost an out edge at 91.2 ns.
+     - The port latch on out is followed by a master-slave pair clocked by the
+       line input, so the select lines move only while it is low (590 MOS).
+       Attempt 2 of a rebuilt line, commit 8749d50, recorded at dd0ff9a; not
+       merged.
+   * - dly_line
+     - With the master-slave pair clocked two inverters after fine2 for every
+       bit, the fine loads switched about 500 ps after the falling edge at
+       slow, while the next rising edge passed the fine stage, and that edge
+       moved by -62 to +55 ps.
+     - The fine bits have their own clock, two inverters after the line input,
+       so their loads switch between the two edges. Attempt 2 of a rebuilt
+       line, commit 8749d50, recorded at dd0ff9a; not merged.
+   * - dly_line
+     - The latches of the new line hold no set state at the operating point,
+       so the first edges leave through an arbitrary tap and out edges can
+       merge before code 0 is taken. The bench paired pad and out edges from
+       the first one, so two lost edges shifted every code by one hold.
+     - The bench tries pairings with up to three out edges lost or two added
+       before the sweep and keeps the one whose codes hold the steadiest
+       delays. Attempt 2 of a rebuilt line, commit 8749d50, recorded at
+       dd0ff9a; not merged.
+   * - dly_line
+     - The domino line had 1.15 um chain NMOS and a stage PMOS without the
+       entry junction, and its unselected entries in the selected group
+       floated while the group line was low. At slow a falling edge gained
+       6.8 ps a stage on a rising one (221 ps of high time at tap 31, out high
+       for 264 ps), and rising seam steps reached 29 ps.
+     - Chain NMOS of 1 um and the stage PMOS junction of the earlier line
+       again, and a 0.3 um PMOS on each entry that holds it high while its
+       position line is low (622 MOS). In a short run at slow the high time
+       then moves by 13 ps at tap 4 instead of 35 ps. Attempt 3 of a rebuilt
+       line, commit 816295a; not merged.
+   * - dly_line
+     - In the 256-code sweep at slow the first rising edge after an upward
+       step to a new position was 20 to 40 ps late (code 32: 1513 ps going
+       up, 1475 ps coming down; falling edges 1495 ps both ways), so rising
+       seam steps reached 55 ps and the line read as not monotonic. The new
+       position line, a NOR3 rising through three series PMOS after the
+       coarse latch clock, is still low when that edge is evaluated.
+     - Open. Wider series PMOS in the position NOR3, or the coarse bits on a
+       latch clock taken before fine2, so the position line is up before the
+       line input rises. Attempt 3 of a rebuilt line, commit 816295a, recorded
+       at 9b2d7c9; not merged.
+   * - dly_line
+     - The same sweep counted a word-clock period with three rising edges of
+       out followed by one with five (62.4 and 66.5 ns), as a word-clock edge
+       fell 19 ps after an out edge and the next code step moved that edge
+       across it. The two counts cancel, so des8 lost no edge, but the row
+       counts 2.
+     - Open. The glitch count should follow the running total of out edges
+       against word-clock periods, not each period alone. Attempt 3 of a
+       rebuilt line, commit 816295a, recorded at 9b2d7c9; not merged.
+   * - dly_line
+     - In the upward strobe run at slow (commit ef8f8c9) the step from code
+       63 to 64, where the group changes and the position stays, let the old
+       entry go at the latching edge while the new one first opened 633 ps
+       later. One strobe pulse entered neither: out lost an edge and gave a
+       171 ps pulse at 49.27 ns, des8's word clock counted it, and the runt
+       clocked the next code in early.
+     - Open. The group select must open the new group before the old one
+       lets go at every corner.
+   * - dly_line
+     - Read on settled edges (upward strobe run at typical, commit ef8f8c9
+       waveforms), fine load units of 0.6 um gave fine spans of 1.01 to 1.14
+       coarse stages at typical, at the limit of 1.14, and the span is about
+       5 % longer at fast.
+     - Fine load units of 0.56 um. The strobe bench (commit 17e199a) then
+       reads spans of 0.963 to 0.995 stages at slow and 1.08 to 1.11 at fast,
+       seam steps of 10.9 to 17.9 ps at slow and 0.2 to 4.2 ps at fast, and
+       the dqs_rx bench a duty-cycle change of 0.86 ps at slow, 0.28 ps at
+       typical and -1.74 ps at fast.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
@@ -492,6 +586,46 @@ the bench run at the commit that added the entry, on the schematic.
      - The ladder as built runs at every corner. A recurrence stops the post
        on the missing span, so it fails the run.
 
+   * - strobe
+     - Holding each code for one strobe period, the bench timed edges that
+       still left through the old tap after a code step, and read step_max_ps
+       of 80, 92 and 26 ps, fine spans of 0.63 to 2.15 stages and a
+       non-monotonic line at every corner.
+     - One transient up and one down; each code is held two periods, or
+       three where it moves the entry, and an edge is timed only when it
+       reached the line after the old entry node stayed high and the new one
+       had opened.
+   * - strobe
+     - In the upward run at slow (holds of two periods, commit ef8f8c9) the
+       first rising edge 277 ps after the fine jump from code 40 to 47 ran
+       38 ps early, and the first edges within 500 ps of a fine code change
+       ran up to 80 ps early at slow and 56 ps at typical. Seam steps of 24
+       to 27 ps came from them.
+     - The first timed edge reaches the line at least 500 ps after the
+       latching edge.
+   * - strobe
+     - In the downward run at slow (same commit) the old entry let go up to
+       1.1 ns and the new one opened up to 1.3 ns after the latching edge, so
+       a hold of two periods left one edge or none to time.
+     - Codes that move the entry are held three periods.
+   * - strobe
+     - A lost out edge at the upward step from code 63 to 64 at slow stopped
+       the bench ("delay jumps at 47.22 ns"), so no row got a figure.
+     - The pairing of pad and out edges moves past a lost or added edge and
+       counts it in the glitch row; a hold with a runt or a lost edge gives
+       no timed edge, since a runt can latch a code that out no longer shows.
+   * - strobe
+     - The bench costs far more than 300 CPU s a corner: 15 ns of the full
+       strobe deck (dly_line, dqs_rx, two slicers, des8 and the code
+       buffers) took 80.8 CPU s at slow, 5,809 iterations, and the two runs
+       hold 382 ns. The bench took 1,835 CPU s at slow and 2,662 at fast
+       (commit 17e199a).
+     - Open. A 50 ps time step limit in place of 20 ps gave 87.4 CPU s (more
+       rejected steps); option bypass=1 gave 85.2 CPU s at the same
+       iteration count; the slicers replaced by 40 fF gave 71.3 CPU s and
+       des8 and the slicers replaced gave 47.7 CPU s, but the slicers load
+       out as in the lane and des8 counts the edges of the glitch row, so
+       neither is used.
    * - ser8
      - A d1r change while the dividers were still in reset counted as a
        retiming margin of 275 ps.
