@@ -945,7 +945,8 @@ class StrobeTable:
 
     Each strobe edge is timed under the code it entered the line with (see
     entry_flights), so an edge of the old entry is never taken for the new
-    code; the delay of a code is the median over its edges.  The first pin
+    code; held gives the flights of codes timed alone (see held_deck), and
+    the delay of a code is the median over its edges.  The first pin
     edge belongs to the first strobe edge and fixes the whole cycles of the
     code 0 delay.  The falling-edge slicer's instants come from the anchors,
     which hold each code longer.
