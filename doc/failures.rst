@@ -841,7 +841,11 @@ The failures below were in the logic benches and their harness.
        with this cause. The case recentring_under_full_drift runs the whole
        ramps (0 to 110 C, VDDQ 1.2 to 1.14 V) over 10^6 bits under
        Verilator: it trains code 144, moves the centre 25 times to code
-       119, has no bit error in 1,000,544 bits and keeps 0.301 UI.
+       119, has no bit error in 1,000,544 bits and keeps 0.301 UI. On the
+       parameter set characterised at the typical corner with the settled
+       edge timing, the fifth-length case moves the centre and passes (logic
+       bench run of the merged logic and model work), so its entry left the
+       list of misses.
    * - logic
      - The alignment case counted words that the core sent before the
        marker run, which are lost by design when the lane changes.

@@ -67,7 +67,13 @@ def test_list_is_read(tmp_path):
 
 def test_project_list_is_read():
     misses = logic_bench.read_misses(logic_bench.MISSES)
-    assert "verilator: recentring_under_drift" in misses
+    assert all(name.split(": ")[0] in logic_bench.SELECTION for name in misses)
+
+
+def test_empty_list_is_read(tmp_path):
+    path = tmp_path / "misses.toml"
+    path.write_text("miss = []\n")
+    assert logic_bench.read_misses(path) == {}
 
 
 @pytest.mark.parametrize("failed", [
