@@ -223,7 +223,8 @@ figures; none comes from the model or from an extracted layout.
        coarse stages at typical, at the limit of 1.14, and the span is about
        5 % longer at fast.
      - Fine load units of 0.56 um. The strobe bench (commit 17e199a) then
-       reads spans of 0.963 to 0.995 stages at slow and 1.08 to 1.11 at fast,
+       reads spans of 0.963 to 0.995 stages at slow, 1.01 to 1.05 at typical
+       (commit 5e5f7f3) and 1.08 to 1.11 at fast,
        seam steps of 10.9 to 17.9 ps at slow and 0.2 to 4.2 ps at fast, and
        the dqs_rx bench a duty-cycle change of 0.86 ps at slow, 0.28 ps at
        typical and -1.74 ps at fast.
@@ -619,7 +620,8 @@ the bench run at the commit that added the entry, on the schematic.
        strobe deck (dly_line, dqs_rx, two slicers, des8 and the code
        buffers) took 80.8 CPU s at slow, 5,809 iterations, and the two runs
        hold 382 ns. The bench took 1,835 CPU s at slow and 2,662 at fast
-       (commit 17e199a).
+       (commit 17e199a) and 2,431 at typical (commit 5e5f7f3, the same bench
+       and cells).
      - Open. A 50 ps time step limit in place of 20 ps gave 87.4 CPU s (more
        rejected steps); option bypass=1 gave 85.2 CPU s at the same
        iteration count; the slicers replaced by 40 fF gave 71.3 CPU s and
