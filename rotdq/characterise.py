@@ -1554,6 +1554,18 @@ TARGET_DRIVER = 40.0                     # ohm, the codes ZQ would reach
 TARGET_TERMINATION = 60.0
 
 
+def zq_characteriser(netlist):
+    """The ZQ block's characterisation module; zq_cal must be among the cells."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the cells at the corner: {error}") from None
+    if ".subckt zq_cal " not in text.lower():
+        raise CharacteriseError("zq_cal is not among the bench's cells, so ZQ cannot be characterised")
+    from rotdq import zq
+    return zq
+
+
 def nearest(values, target):
     return int(np.argmin(np.abs(np.asarray(values) - target)))
 

@@ -115,18 +115,6 @@ class Training:
     training_cpu_s:      float
 
 
-def zq_part(netlist):
-    """The ZQ block's characterisation; the lane's cells must hold zq_cal."""
-    try:
-        text = pathlib.Path(netlist).read_text()
-    except OSError as error:
-        raise LaneError(f"cannot read the cells at the corner: {error}") from None
-    if ".subckt zq_cal " not in text.lower():
-        raise LaneError("zq_cal is not among the lane bench's cells, so ZQ cannot train")
-    from rotdq import zq
-    return zq
-
-
 def trained_codes(trained):
     """Codes of a training that ended in normal operation with no flag raised.
 
@@ -145,7 +133,7 @@ def trained_codes(trained):
 
 def lane_codes(folder, header, netlist, corner, vdd, vddq, temperature):
     """Characterise the blocks at this corner and train the real logic on the model."""
-    zq = zq_part(netlist)
+    zq = characterise.zq_characteriser(netlist)
     before = cost.cpu_seconds()
     data = characterise.characterise(
         folder / "characterisation", header, netlist, corner, vdd, vddq, temperature,

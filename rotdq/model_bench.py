@@ -62,18 +62,6 @@ def generated_by(corner):
     return command
 
 
-def zq_part(netlist):
-    """The ZQ block's characterisation module, where zq_cal is among the cells."""
-    try:
-        text = pathlib.Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the cells at the corner: {error}") from None
-    if ".subckt zq_cal " not in text.lower():
-        return None
-    from rotdq import zq
-    return zq
-
-
 # ---------------------------------------------------------------- margins over the run
 
 def smallest_margins(parameters, records):
@@ -98,7 +86,7 @@ def smallest_margins(parameters, records):
 
 def main():
     folder, header, netlist, corner, values = environment()
-    zq = zq_part(netlist)
+    zq = characterise.zq_characteriser(netlist)
     data = characterise.characterise(
         folder / "characterisation", header, netlist, corner,
         values["vdd"], values["vddq"], values["temp"],

@@ -631,3 +631,14 @@ def test_slide_waits_for_a_later_code_to_latch(entry):
         lead = max(ch.ANCHOR_SETTLE, settle)
         assert np.all(nodes[lead:lead + slides] >= change + ch.LATCH_SETTLE - 1e-15)
         count = first + lead + slides
+
+
+def test_zq_characteriser_needs_zq_cal_among_the_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt zq_cal pu0 pu1\n.ends\n")
+    assert ch.zq_characteriser(cells).__name__ == "rotdq.zq"
+    cells.write_text(".subckt slicer inp inn clk q qb vdd vss\n.ends\n")
+    with pytest.raises(ch.CharacteriseError, match="zq_cal"):
+        ch.zq_characteriser(cells)
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.zq_characteriser(tmp_path / "absent.spice")

@@ -266,15 +266,6 @@ def test_bench_without_an_open_point_stops_before_the_lane(monkeypatch, tmp_path
         lane.main()
 
 
-def test_cells_without_zq_cal_fail(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt slicer a b\n.ends slicer\n")
-    with pytest.raises(lane.LaneError, match="zq_cal"):
-        lane.zq_part(netlist)
-    with pytest.raises(lane.LaneError, match="cannot read"):
-        lane.zq_part(tmp_path / "missing.spice")
-
-
 # ---------------------------------------------------------------- deck
 
 def deck_text(tmp_path, aggressors=True):

@@ -59,16 +59,6 @@ def test_smallest_margins_need_a_record():
         model_bench.smallest_margins(params, [])
 
 
-def test_zq_part_only_with_zq_cal_among_the_cells(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt slicer inp inn clk q qb vdd vss\n.ends\n")
-    assert model_bench.zq_part(cells) is None
-    cells.write_text(".subckt zq_cal pu0 pu1\n.ends\n")
-    assert model_bench.zq_part(cells) is not None
-    with pytest.raises(model_bench.BenchError):
-        model_bench.zq_part(tmp_path / "absent.spice")
-
-
 def test_generated_by_names_the_make_command_that_ran_the_bench(monkeypatch):
     monkeypatch.setenv("ROTDQ_GENERATED_BY", "make model CORNER=tt")
     monkeypatch.delenv("ROTDQ_MODEL_STOP", raising=False)
