@@ -608,8 +608,8 @@ SLICER_WINDOWS = (2.0e-9, 3.5e-9)   # end of the falling, then the rising offset
 SLICER_EDGES = {"rise": 5, "fall": 4}   # clock pin edges of the aperture tests
 
 
-def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_time, step):
-    """Both slicers on the real Vref ladder, clocked by kit buffers at 1 GHz.
+def slicer_deck(folder, header, netlist, conditions, vref, rise_time, fall_time, step):
+    """Both slicers on a bench Vref, clocked by kit buffers at 1 GHz.
 
     The data input is a bench source through 40 ohm and a pad.  It holds
     Vref + offset_fall for the falling slicer's offset test and Vref +
@@ -622,6 +622,11 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
     overdrive: the comparator's input pair stays on while its clock is high,
     and a large reversal within about 200 ps of the edge still turns the
     decision before des8 takes it.
+
+    Vref is a bench level in the middle of the swing behind the ladder's
+    source impedance, as in the timing runs: on a ladder that cannot reach
+    the swing the slicers would be timed at a common mode the lane never
+    sees, and the slide runs that follow would miss their instants.
     """
     vdd = conditions.vdd
     deck = Deck("rotdq model characterisation, slicers", header, netlist, conditions)
@@ -634,8 +639,9 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
              "cclk         clk 0 5f",
              "cclkb        clkb 0 5f")
     deck.section("Vref")
-    deck.add(*code_sources("vc", vref_code, 6, vdd),
-             "xvref        vc0 vc1 vc2 vc3 vc4 vc5 vref vddq 0 vref_dac")
+    deck.add(f"vvref        vref_source 0 {vref:.5f}",
+             f"rvref        vref_source vref {VREF_SOURCE_OHM}",
+             f"cvref        vref 0 {VREF_CAP}")
     deck.section("data input")
 
     def ramp(start, width):
@@ -721,10 +727,10 @@ def slicer_deck(folder, header, netlist, conditions, vref_code, rise_time, fall_
     return deck.write(folder, "slicer", control)
 
 
-def characterise_slicer(folder, header, netlist, conditions, vref_code, rise_time, fall_time,
+def characterise_slicer(folder, header, netlist, conditions, vref, rise_time, fall_time,
                         step):
     """Offset of each slicer and its decision instant after its clock pin."""
-    log = run(folder, slicer_deck(folder, header, netlist, conditions, vref_code,
+    log = run(folder, slicer_deck(folder, header, netlist, conditions, vref,
                                   rise_time, fall_time, step))
     result = {}
     for name in ("offset_rise", "offset_fall", "aperture_rise", "aperture_fall", "vref"):
@@ -1631,10 +1637,9 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     log("char_rise_10_90_ps", rise_time * 0.8e12)
     log("char_fall_10_90_ps", fall_time * 0.8e12)
 
-    # slicers at the Vref code nearest the middle of the swing
-    vref_code = nearest(vref_table, (high + low) / 2)
-    slicer = characterise_slicer(folder, header, netlist, base, vref_code, rise_time, fall_time,
-                                 (high - low) / 2)
+    # slicers on a bench Vref in the middle of the swing
+    slicer = characterise_slicer(folder, header, netlist, base, (high + low) / 2,
+                                 rise_time, fall_time, (high - low) / 2)
     log("char_offset_rise_mv", slicer["offset_rise"] * 1e3)
     log("char_offset_fall_mv", slicer["offset_fall"] * 1e3)
     vref = (high + low) / 2

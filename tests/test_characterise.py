@@ -390,18 +390,21 @@ def slicer_log(**values):
 
 def test_slicer_deck_steps_the_data_by_the_given_overdrive(tmp_path):
     for step in (0.288, 0.1):
-        path = ch.slicer_deck(tmp_path, "header.spice", "cells.spice", CONDITIONS, 32,
+        path = ch.slicer_deck(tmp_path, "header.spice", "cells.spice", CONDITIONS, 0.9,
                               197e-12, 66e-12, step)
         line = next(line for line in path.read_text().splitlines() if line.startswith("bdata"))
         assert f"* {step:.4f} *" in line
     text = path.read_text()
+    # bench Vref at the given level, not the ladder
+    assert "vvref        vref_source 0 0.90000" in text
+    assert "vref_dac" not in text
     assert f"let low_aperture_rise = {ch.APERTURE_RANGE[0]}" in text
     assert f"let high_aperture_fall = {ch.APERTURE_RANGE[1]}" in text
 
 
 def test_slicer_figures_are_read_as_printed(tmp_path, monkeypatch):
     monkeypatch.setattr(ch, "run", lambda folder, deck: slicer_log())
-    result = ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+    result = ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 0.9, 197e-12, 66e-12, 0.288)
     assert result["offset_rise"] == pytest.approx(-2.5e-3)
     assert result["offset_fall"] == pytest.approx(1.5e-3)
     assert result["aperture_rise"] == pytest.approx(289e-12)
@@ -416,7 +419,7 @@ def test_slicer_search_at_either_end_of_its_span_fails(tmp_path, monkeypatch, na
     value = low + step if end == 0 else high - step
     monkeypatch.setattr(ch, "run", lambda folder, deck: slicer_log(**{name: value}))
     with pytest.raises(ch.CharacteriseError, match="end of its search span"):
-        ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+        ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 0.9, 197e-12, 66e-12, 0.288)
 
 
 @pytest.mark.parametrize("log", [slicer_log(aperture_fall=None),
@@ -425,7 +428,7 @@ def test_slicer_search_at_either_end_of_its_span_fails(tmp_path, monkeypatch, na
 def test_slicer_log_missing_repeated_or_garbled_fails(tmp_path, monkeypatch, log):
     monkeypatch.setattr(ch, "run", lambda folder, deck: log)
     with pytest.raises(ch.CharacteriseError):
-        ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 32, 197e-12, 66e-12, 0.288)
+        ch.characterise_slicer(tmp_path, "h", "n", CONDITIONS, 0.9, 197e-12, 66e-12, 0.288)
 
 
 # ---------------------------------------------------------------- decision instants
