@@ -52,7 +52,9 @@ The table lists the eleven findings of the first review.
      - the model bench's characterisation slides a data step across the
        slicer clock at three codes; the lane bench prints each slicer's
        offset from the eye centre
-     - model built; comparison with the lane open
+     - done: the model eye agrees with the transistor eye within 3.1 % and
+       the slicer clocks lie -4.9 to +50.4 ps from the model's instants
+       (lane bench runs at commit 07b9373, schematic)
    * - R4
      - A self-synchronising checker locks at every word slip, so rotated
        words pass every PRBS row.
@@ -71,7 +73,8 @@ The table lists the eleven findings of the first review.
        probe walks one code per strobe cycle inside a burst.
      - burst timing in the gear bench; the drift case of the logic bench
        with a core that streams without pause
-     - logic done; drift rows open
+     - done: drift rows met at the three corners (model bench runs at
+       commits 094a65b and 2fb30f3, schematic blocks)
    * - R6
      - A fine span 15 ps short of the coarse stage gives a 22.5 ps seam step
        at slow.
@@ -79,7 +82,8 @@ The table lists the eleven findings of the first review.
      - The 8-step fine span lies between 0.84 and 1.14 coarse stages at every
        corner, aimed 5 % long.
      - strobe bench (signed seam steps, fine span rows)
-     - open: fine span rows fail
+     - done: fine span 0.963 to 1.110 coarse stages, read on settled edges
+       (strobe bench at commits 5e5f7f3 and 17e199a, schematic)
    * - R7
      - The pull-down calibration inherits the whole pull-up error, 10.2 to
        11.2 % against 10 %.
@@ -119,7 +123,9 @@ The table lists the eleven findings of the first review.
        and training exits a scan with no open point.
      - each fault run against its row; the logic bench's case with no open
        point
-     - no-open-point case done; faults open
+     - no-open-point case done; the Vref fault fails drift_voltage_margin
+       (-568.6 mV, model bench on the patched copy at commit 094a65b) and
+       the ZQ fault fails logic_failures (4 cases); layout fault open
 
 2 Findings of the second review
 -------------------------------
@@ -147,7 +153,8 @@ against the design as it now stands.
        they switch while the adjacent taps agree. Step across every seam in
        both directions on transistors and count the des8 clock edges.
      - strobe bench row strobe_glitch_free at every corner
-     - open: row fails at slow
+     - open: 6 glitches at slow at the step from code 63 to 64 (strobe
+       bench at commit 17e199a, schematic)
    * - S2
      - The core fills the pin, yet the link needs 32 idle words after every
        1024 with no ready or valid signal, and the burst was timed from a
@@ -168,7 +175,8 @@ against the design as it now stands.
        bursts (about 0.27 UI), with codes per UI taken from the scan at each
        corner.
      - logic bench drift case; model bench under drift
-     - logic done (80/256 UI); drift rows open
+     - done: codes per UI from the scan (56 at typical); drift rows met at
+       the three corners (model bench runs at commits 094a65b and 2fb30f3)
 
 3 Findings of the review of the first lane
 ------------------------------------------
@@ -199,8 +207,8 @@ on the schematic, unless the cell names another run.
        shorter tail; no block taken off transistors and no tolerance eased.
      - lane bench prints lane.mos_count, lane.newton_iterations and
        lane.cpu_s
-     - open: 28 to 31 CPU minutes a corner (CI run of 89dac0b,
-       schematic)
+     - open: the lane deck takes 24 to 27 CPU minutes a corner (lane bench
+       runs at commit 07b9373, schematic)
    * - L2
      - The slicer did not resolve 5 mV within 500 ps at slow, and its offset
        sigma was about 5.1 mV against 4 mV.
@@ -224,7 +232,8 @@ on the schematic, unless the cell names another run.
      - high
      - As S1.
      - strobe bench row strobe_glitch_free at every corner
-     - open: row fails at slow
+     - open: 6 glitches at slow at the step from code 63 to 64 (strobe
+       bench at commit 17e199a, schematic)
    * - L5
      - A lone 1 in a clock-high slot was 19 to 32 ps narrow.
      - medium
@@ -274,7 +283,9 @@ on the schematic, unless the cell names another run.
        fine codes of the shortest and longest taps.
      - strobe bench rows strobe_step, strobe_monotonic, strobe_seams and the
        fine span rows
-     - bench done; rows open
+     - step 17.9 ps at slow, monotonic at every corner; 29 of 31 seams
+       timed at slow, where two holds carry the lost edge of S1 (strobe
+       bench at commits 5e5f7f3 and 17e199a, schematic)
    * - L12
      - Characterisation, the seam transient and training multiplied into more
        than CI's time.
@@ -282,8 +293,8 @@ on the schematic, unless the cell names another run.
      - Slide at three codes, one stepping transient, one scan for each
        strobe phase; every bench prints its CPU time.
      - CPU figures of every bench in the README
-     - open: characterisation 1,888 CPU s at tt (model bench, commit
-       14e7aaa, schematic blocks)
+     - open: characterisation 1,207 to 1,296 CPU s a run (`make
+       model-cases` at commit aabc2e5, schematic blocks)
    * - L13
      - `make lane` stopped with an error after the lane had run, because rows
        without a figure made signoff sim exit non-zero.

@@ -1032,8 +1032,24 @@ characterisation runs that feed it, at the typical corner.
        about 220 ps from the eye centre, with the default of 72 codes a UI
        in use; the characterised line gives 56 codes a UI, with eye centres
        near codes 30, 84, 140 and 196.
-     - Open. The model's own margins at those codes are 0.33 to 0.40 UI;
-       the scan's codes per UI decide the trained point.
+     - The scan measures codes a UI from the crossings of its row pairs
+       (logic section). The model bench then kept 0.270 UI and 199.6 mV at
+       typical (commit 094a65b), 0.223 UI and 170.6 mV at slow and 0.266 UI
+       and 217.6 mV at fast (commit 2fb30f3), with no error in over 10^6
+       bits at each, from `signoff sim` runs of the model bench.
+   * - slicer
+     - With the Vref ladder's supply ends swapped (the Vref fault), the
+       model bench stopped in characterisation: "the slide at code 24 did
+       not cross the fall slicer's decision cleanly" (commit 07b9373). The
+       slicers were timed on the ladder at its code nearest the middle of
+       the swing, which the fault leaves at 0.41 VDDQ, so their decision
+       instants were found at a common mode the lane never sees and the
+       slide runs missed them.
+     - The slicers are timed on a bench Vref in the middle of the swing
+       behind the ladder's source impedance, as the timing runs are. Under
+       the fault the bench then runs to the end: the scan finds no open
+       point and the drift run keeps -568.6 mV of voltage margin with every
+       bit in error (commit 094a65b), so drift_voltage_margin fails.
 
 6 Crossed corners
 -----------------

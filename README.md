@@ -40,44 +40,51 @@ the model.
 ### 2.1 Lane
 
 The table below gives the transistor lane's figures at the three locked
-corners, from the lane bench of the CI run (`.ci/run` on a clean clone) of
-commit 89dac0b, on the schematic. The codes are the hand-set typical codes
-of section 4 at every corner. At the slow corner strobe code 42 puts the
-slicer clock on the data crossing, and since the slicer holds the decision it
-takes at its clock edge, rx_gear never aligns there: the codes must come from
-training at the corner, which the lane bench does not do yet
-(`signoff/pending`). ngspice's devices are silent in transient, so a zero
-error count over the bits compared proves no low error rate.
+corners, from the lane bench run at each corner with `signoff sim` at commit
+07b9373, on the schematic. At each corner the bench characterised the blocks,
+trained rotdq_logic on the model and ran the transistor lane at the codes the
+logic found. ngspice's devices are silent in transient, so a zero error count
+over the bits compared proves no low error rate.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| PRBS7 errors | 0 | 128 | 0 | 0 |
+| trained codes (driver, termination, Vref, strobe) | 34, 34, 29, 122 | 47, 47, 31, 103 | 25, 23, 29, 117 |  |
+| PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 128 | 128 | 128 | at least 127 |
-| slicer-input eye height (mV) | 564.3 | 557.7 | 579.4 | at least 250 at slow |
-| slicer-input eye width (UI) | 0.906 | 0.847 | 0.916 | at least 0.6 at slow (stretch 0.7) |
-| swing (mV) | 568.2 | 551.3 | 576.7 |  |
-| rising minus falling crossing at Vref (ps) | 44.0 | 58.9 | 36.5 |  |
-| rising-edge slicer clock from eye centre (ps) | -196.9 | +212.9 | +38.2 |  |
-| falling-edge slicer clock from eye centre (ps) | -188.9 | +223.9 | +40.0 |  |
-| TX eye width at the driver pad (UI) | 0.902 | 0.826 | 0.907 |  |
-| energy (pJ/bit) | 5.37 | 4.43 | 6.60 | at most 13 at tt |
+| slicer-input eye height (mV) | 563.2 | 543.6 | 598.6 | at least 250 at slow |
+| slicer-input eye width (UI) | 0.916 | 0.866 | 0.915 | at least 0.6 at slow (stretch 0.7) |
+| model eye height against the transistor eye (%) | -0.60 | -0.03 | +0.04 | within 20 |
+| model eye width against the transistor eye (%) | +0.33 | +3.02 | -0.63 | within 20 |
+| swing (mV) | 566.9 | 539.1 | 594.9 |  |
+| rising minus falling crossing at Vref (ps) | 39.0 | 53.1 | 35.7 |  |
+| rising-edge slicer clock from eye centre (ps) | +11.8 | -32.6 | +36.5 |  |
+| falling-edge slicer clock from eye centre (ps) | +23.4 | -18.4 | +41.3 |  |
+| rising-edge slicer clock against the model's instant (ps) | +29.3 | +10.2 | +50.4 |  |
+| falling-edge slicer clock against the model's instant (ps) | +24.3 | -4.9 | +35.3 |  |
+| TX eye width at the driver pad (UI) | 0.902 | 0.841 | 0.901 |  |
+| energy (pJ/bit) | 5.51 | 4.79 | 6.35 | at most 13 at tt |
 | MOS instances (lane.mos_count) | 2225 | 2225 | 2225 |  |
-| Newton iterations (lane.newton_iterations) | 62375 | 58716 | 64334 |  |
-| CPU minutes (lane.cpu_s / 60) | 30.0 | 27.9 | 30.5 | aim 15 at tt |
+| Newton iterations (lane.newton_iterations) | 61689 | 57907 | 64135 |  |
+| CPU minutes of the lane deck (lane.lane_cpu_s / 60) | 25.9 | 23.9 | 27.0 | aim 15 at tt |
+| CPU minutes of characterisation and training | 25.5 | 25.0 | 24.0 | aim 8 |
+
+The difference between the slicer clock and the model's instant holds the
+slicer's own decision lag, because the transistor instant is the clock pin's
+crossing and the model's is the decision itself.
 
 The energy at the typical corner splits into the groups below, in pJ/bit, the
 strobe path already weighted by 1/16.
 
 | Group | pJ/bit |
 |---|---|
-| termination | 2.85 |
-| slicers | 1.22 |
-| strobe path (1/16) | 0.55 |
+| termination | 2.88 |
+| slicers | 1.23 |
+| strobe path (1/16) | 0.56 |
 | driver and pre-drivers | 0.28 |
 | serialiser and dividers | 0.27 |
-| Vref ladder | 0.10 |
+| Vref ladder | 0.19 |
 | deserialiser | 0.10 |
-| total | 5.37 |
+| total | 5.51 |
 
 A lane run at the typical corner with both aggressors held quiet
 (`make lane-quiet` at commit c7df2a1, schematic) moved the energy by
@@ -220,7 +227,7 @@ environment in `.venv` from `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make lane` | main job: the typical-corner lane bench, printing codes, bits, errors, eye, energy by supply group and the model comparison, writing `doc/plots/eye_tt.png` and naming the rows not met |
+| `make lane` | main job: the typical-corner lane bench (characterisation, training on the model, transistor lane), printing codes, bits, errors, eye, energy by supply group and the model comparison, writing `doc/plots/eye_tt.png` and naming the rows not met |
 | `make test` | builds and lints the RTL, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` |
 
 The targets below serve design work and are not part of CI.
@@ -229,7 +236,7 @@ The targets below serve design work and are not part of CI.
 |---|---|
 | `make lane CORNER=slow` | the lane bench at another locked corner |
 | `make lane-quiet` | the same run with both aggressors held quiet, for the energy split |
-| `make model CORNER=tt` | the model bench at one corner (characterisation, training on the model, 10^6 bits under drift), outside CI |
+| `make model CORNER=tt` | the model bench at one corner (characterisation, training on the model, 10^6 bits under drift) |
 | `make crossed` | each block's shortest bench at the four crossed corners, table in doc/crossed.rst |
 | `make model-cases` | the model bench's characterisation at tt, slow and fast, copied to tests/cases/model_*.json for the logic bench |
 | `make results RUN="..."` | the row and CPU tables of section 2 from the last `signoff run` |
@@ -254,17 +261,20 @@ rising edge and passed to the RTL rx_gear, which aligns on the markers. The
 valid words it delivers are compared in order with the core's data words; a
 missing, extra or idle-as-data word counts 16 errors.
 
-The codes of this release were set by hand from block runs at the typical
-corner and are used at every corner. They are listed below. The bench that
-characterises its own corner and trains the codes with the real logic on the
-model is built apart from CI and is listed in `signoff/pending`.
-
-| Code | Value | Source |
-|---|---|---|
-| driver | 33 | drv_dc bench, code nearest 40 ohm at typical |
-| termination | 33 | odt_dc bench, code nearest 60 ohm at typical |
-| Vref | 32 | vref bench, 0.900 V at typical |
-| strobe | 42 | from a lane run at typical on the former delay line |
+The codes come from the logic itself. The bench first characterises every
+block at its corner through the same cells (rotdq/characterise.py: levels and
+ZQ replicas, the Vref table, edge and crosstalk responses, slicer offsets,
+the delay of every strobe code and the absolute sampling instant at three
+codes, and sensitivities to temperature and VDDQ), builds the bit-by-bit
+model from them (rotdq/model.py) and trains rotdq_logic on it under
+Verilator: ZQ, the scan of 64 Vref codes against the strobe codes, the centre
+of the largest open rectangle and word alignment. The transistor lane then
+runs at the codes the logic found, and the model draws its own eye for the
+same bits, codes and aggressor timing; the bench prints the model eye's height
+and width against the transistor eye's (lane.height_error_pct,
+lane.width_error_pct) and each slicer's sampling instant against the
+model's. A training that raises a flag stops the bench, so the lane never
+runs at codes nobody found.
 
 Energy is taken from each supply group's own source over the run after
 start-up, divided by the bits that time carries. The serialiser, driver,
@@ -273,13 +283,10 @@ path (replica muxes, strobe drivers and terminations, dqs_rx and dly_line)
 at 1/16, and the bench supplies not at all.
 
 The model bench (`rotdq/model_bench.py`, `make model`) characterises every
-block at its corner through the same cells, trains rotdq_logic on the
-bit-by-bit model (rotdq/model.py) and runs 10^6 bits under a 5 % VDDQ ramp
-and a 0 to 110 C sweep with the logic's periodic recalibration. It runs
-outside CI from design/rotdq_model.toml while its characterisation costs
-about 31 CPU minutes a corner (1,888 CPU s in the model bench run at the
-typical corner at commit 14e7aaa, on the schematic blocks).
-
+block at its corner in the same way, trains rotdq_logic on the model and runs
+10^6 bits under a 5 % VDDQ ramp and a 0 to 110 C sweep with the logic's
+periodic recalibration; its smallest margins over that run are the drift
+rows. Both benches characterise afresh in every run and share no result.
 
 ## 5 Blocks
 
