@@ -1050,6 +1050,15 @@ characterisation runs that feed it, at the typical corner.
        the fault the bench then runs to the end: the scan finds no open
        point and the drift run keeps -568.6 mV of voltage margin with every
        bit in error (commit 094a65b), so drift_voltage_margin fails.
+   * - model
+     - In the same run the timing margin read -249 UI. With the sampling
+       point outside every eye, the margin took the edge slope at the
+       sampling point itself, where the level is flat, so the noise term
+       had no bound.
+     - Outside the eye both timing margins are the distance to the nearest
+       open phase, or one UI where none is open, less the jitter tail
+       (tests/test_model.py, the margins outside the eye). The row still
+       fails on the voltage margin under the fault.
 
 6 Crossed corners
 -----------------

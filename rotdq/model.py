@@ -994,8 +994,12 @@ def slicer_margins(parameters, codes, slicer, *, temperature=None, vddq=None,
     left = (centre_index - left_index) * step - Q_TARGET * edge_sigma(left_index)
     right = (right_index - centre_index) * step - Q_TARGET * edge_sigma(right_index)
     if not open_mask[centre_index]:
-        left = min(left, 0.0) - Q_TARGET * sigma_j
-        right = min(right, 0.0) - Q_TARGET * sigma_j
+        # Outside the eye both margins are the distance to its nearest open
+        # phase, or a whole UI where none is open, less the jitter tail; the
+        # edge slope there is no crossing and would give an unbounded figure.
+        opening = np.flatnonzero(open_mask)
+        outside = np.min(np.abs(opening - centre_index)) * step if opening.size else UI
+        left = right = -outside - Q_TARGET * sigma_j
     centre = times[(left_index + right_index) // 2] - slot * UI
 
     return SlicerMargins(timing_left_ui=left / UI, timing_right_ui=right / UI,

@@ -225,6 +225,31 @@ def test_margins_follow_an_offset_threshold_in_both_directions(shift):
     assert margins.voltage_low_mv * 1e-3 == pytest.approx(half + shift - Q * SIGMA_N, abs=1e-5)
 
 
+@pytest.mark.parametrize("nearest", ["earlier", "later"])
+def test_margins_outside_the_eye_are_the_distance_to_it(nearest):
+    # Vref at 90 % of the swing: each eye is open from 90 ps after its
+    # bit starts to 10 ps after the next one starts, so 80 ps are closed
+    probe = ramp_parameters()
+    high, low = probe.levels(32, 32)
+    start, ramp, outside = 200e-12, 100e-12, 25e-12
+    gap = (start + UI + 0.1 * ramp, start + UI + 0.9 * ramp)
+    sample = gap[0] + outside if nearest == "earlier" else gap[1] - outside
+    params = ramp_parameters(sample=sample, vref=low + 0.9 * (high - low))
+    margins = model.margins(params, CODES)
+    expected = -outside - Q * SIGMA_J
+    assert margins.timing_left_ui * UI == pytest.approx(expected, abs=1e-12)
+    assert margins.timing_right_ui * UI == pytest.approx(expected, abs=1e-12)
+
+
+def test_margins_with_no_open_phase_are_one_ui_less_the_jitter_tail():
+    probe = ramp_parameters()
+    high, _ = probe.levels(32, 32)
+    params = ramp_parameters(vref=high + 0.05)
+    margins = model.margins(params, CODES)
+    assert margins.timing_ui * UI == pytest.approx(-UI - Q * SIGMA_J, abs=1e-12)
+    assert margins.voltage_mv < 0
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_margins_take_the_worse_slicer_in_either_order(order):
     centre = 200e-12 + 50e-12 + UI / 2
