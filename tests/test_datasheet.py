@@ -15,7 +15,7 @@ CASE = pathlib.Path(__file__).parent / "cases" / "datasheet"
 # ---------------------------------------------------------------- rows
 def test_rows_keep_each_corner():
     rows = datasheet.read_values(CASE / "spec" / "values.csv")
-    assert list(rows) == ["vref_step", "driver_impedance"]
+    assert list(rows) == ["vref_step", "driver_impedance", "prbs"]
     assert rows["vref_step"]["slow"] == ("6.03", "mV", "schematic")
 
 
@@ -34,7 +34,8 @@ def test_cpu_sums_each_bench():
 
 
 def readme(path):
-    path.write_text(f"# Title\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\n## Next\n")
+    path.write_text(f"# Title\n\n{datasheet.LANE_BEGIN}\nold lane\n{datasheet.LANE_END}\n\n"
+                    f"{datasheet.BEGIN}\nold table\n{datasheet.END}\n\n## Next\n")
     return path
 
 
@@ -42,7 +43,7 @@ def test_tables_replace_the_marked_block(tmp_path):
     document = readme(tmp_path / "README.md")
     assert datasheet.main([str(CASE), str(document), "--run", "a test run"]) == 0
     text = document.read_text()
-    assert "old table" not in text and text.endswith("## Next\n")
+    assert "old table" not in text and "old lane" not in text and text.endswith("## Next\n")
     assert "| vref_step | 6.34 | 6.03 | 6.64 | mV | schematic |" in text
     assert "| driver_impedance | 39.1 to 40.5 | 38.9 |  | ohm | schematic |" in text
     assert "| total | 38.4 |" in text
@@ -74,3 +75,36 @@ def test_bench_without_cpu_fails(tmp_path):
     (tmp_path / "run" / "spec" / "vref" / "slow" / "run.log").write_text("\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.bench_cpu(tmp_path / "run")
+
+
+# ---------------------------------------------------------------- lane
+def test_lane_table_gives_each_corner_in_its_column(tmp_path):
+    document = readme(tmp_path / "README.md")
+    assert datasheet.main([str(CASE), str(document), "--run", "a test run"]) == 0
+    text = document.read_text()
+    assert "from the lane bench runs of a test run, on the schematic" in text
+    assert "| trained codes (driver, termination, Vref, strobe) | 34, 34, 29, 122 | " \
+           "47, 47, 29, 103 | 25, 23, 29, 117 |  |" in text
+    assert "| PRBS7 errors | 0 | 0 | 2 | 0 |" in text
+    assert "| slicer-input eye width (UI) | 0.916 | 0.866 | 0.915 |" in text
+    assert "| falling-edge slicer clock from eye centre (ps) | -18.4 | -18.4 | -18.4 |" in text
+    assert "| CPU minutes of the lane deck (lane.lane_cpu_s / 60) | 30.0 | 30.0 | 30.0 |" in text
+    assert "| CPU minutes of characterisation and training | 25.7 | 25.7 | 25.7 |" in text
+    assert "| termination | 2.88 |" in text and "| total | 5.51 |" in text
+
+
+def test_lane_log_missing_a_figure_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "lane" / "slow" / "command.log"
+    log.write_text(log.read_text().replace("eye_width_ui = 0.866", "eye_width_ui = nan?"))
+    rows = datasheet.read_values(tmp_path / "run" / "spec" / "values.csv")
+    with pytest.raises(datasheet.DatasheetError, match="eye_width_ui"):
+        datasheet.lane_tables(tmp_path / "run", rows, "x")
+
+
+def test_lane_corner_without_a_log_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "lane" / "fast" / "command.log").unlink()
+    document = readme(tmp_path / "README.md")
+    assert datasheet.main([str(tmp_path / "run"), str(document), "--run", "x"]) == 1
+    assert "old lane" in document.read_text()
