@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_des_check.py     tests of the des8 word check
 # ------------------------------------------------------------------------------
-import contextlib
 import pathlib
 import re
 import sys
@@ -13,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rotdq import des_check  # noqa: E402
+from tests import wave_files  # noqa: E402
 
 # ---------------------------------------------------------------- synthetic bench output
 PERIOD   = 4e-9
@@ -136,7 +136,7 @@ def write_wave(folder, words, setups=None, supply=SUPPLY, **timing):
     for bit in range(8):
         levels = [0.0] + [supply * word[bit] for word in words]
         columns.append(ramp_wave(time, changes, levels))
-    save(path, np.column_stack(columns + windows))
+    wave_files.save(path, np.column_stack(columns + windows), HEADER)
     return path
 
 
@@ -151,27 +151,12 @@ HEADER = (["time", "v(vdd)", "v(clk)", "v(clkb)", "v(d_rise)", "v(d_fall)", "v(r
 QUERY = HEADER.index("v(q0)")
 
 
-def save(path, data, header=HEADER):
-    """Write data as wrdata does with wr_singlescale and wr_vecnames."""
-    np.savetxt(path, data, header=" ".join(header), comments="")
 
 
-def load(path):
-    return np.loadtxt(path, skiprows=1)
 
 
-@contextlib.contextmanager
-def rewrite(path):
-    """Columns of a bench file by name, saved back on leaving."""
-    data = load(path)
-    yield {name: data[:, k] for k, name in enumerate(HEADER)}
-    save(path, data)
 
 
-def keep(path, names):
-    """Rewrite a bench file with only the named columns."""
-    data = load(path)
-    save(path, data[:, [HEADER.index(name) for name in names]], names)
 
 
 def without(name):
@@ -179,11 +164,6 @@ def without(name):
     return [other for other in HEADER if other != name]
 
 
-def garble(path, line):
-    """Spoil one number of a bench file."""
-    lines = path.read_text().splitlines()
-    lines[line] = lines[line].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
 
 
 def stream_words(offset=5, count=12):
@@ -376,14 +356,14 @@ def test_missing_openings_read_zero(tmp_path):
 
 def test_word_window_that_never_opens(tmp_path):
     path = clean(tmp_path)
-    with rewrite(path) as columns:
+    with wave_files.rewrite(path, HEADER) as columns:
         columns["v(xdut.window_word)"][:] = 0.0
     assert des_check.check(path)["des8.window_open_ps"] == 0
 
 
 def test_missing_complement_column(tmp_path):
     path = clean(tmp_path)
-    keep(path, without("v(xdut.window_word_b)"))
+    wave_files.keep(path, without("v(xdut.window_word_b)"), HEADER)
     assert des_check.main([str(path)]) != 0
 
 
@@ -396,26 +376,26 @@ def test_missing_file(tmp_path):
 
 def test_wrong_column_count(tmp_path):
     path = clean(tmp_path)
-    keep(path, HEADER[:QUERY + 6])
+    wave_files.keep(path, HEADER[:QUERY + 6], HEADER)
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
 
 
 def test_garbled_text(tmp_path):
     path = clean(tmp_path)
-    garble(path, 200)
+    wave_files.garble(path, 200)
     assert des_check.main([str(path)]) != 0
 
 
 def test_file_without_names(tmp_path):
     path = clean(tmp_path)
-    np.savetxt(path, load(path))
+    np.savetxt(path, wave_files.load(path))
     assert des_check.main([str(path)]) != 0
 
 
 def test_word_clock_that_never_rises(tmp_path):
     path = clean(tmp_path)
-    with rewrite(path) as columns:
+    with wave_files.rewrite(path, HEADER) as columns:
         columns["v(rx_clk250)"][:] = 0.0
     with pytest.raises(des_check.CheckError):
         des_check.check(path)
@@ -429,7 +409,7 @@ def test_too_few_words(tmp_path):
 
 def test_outputs_that_never_change(tmp_path):
     path = write_wave(tmp_path, [[1, 0, 1, 0, 1, 0, 1, 0]] * 14)
-    with rewrite(path) as columns:
+    with wave_files.rewrite(path, HEADER) as columns:
         for bit in range(8):
             columns[f"v(q{bit})"][:] = SUPPLY if bit % 2 == 0 else 0.0
     with pytest.raises(des_check.CheckError):
@@ -438,7 +418,7 @@ def test_outputs_that_never_change(tmp_path):
 
 def test_window_that_never_closes(tmp_path):
     path = clean(tmp_path)
-    with rewrite(path) as columns:
+    with wave_files.rewrite(path, HEADER) as columns:
         for k in range(4):
             columns[f"v(xdut.window_s{k})"][:] = 0.0
     with pytest.raises(des_check.CheckError):
@@ -447,13 +427,13 @@ def test_window_that_never_closes(tmp_path):
 
 def test_missing_window_column(tmp_path):
     path = clean(tmp_path)
-    keep(path, without("v(xdut.window_m2)"))
+    wave_files.keep(path, without("v(xdut.window_m2)"), HEADER)
     assert des_check.main([str(path)]) != 0
 
 
 def test_slicer_input_that_never_changes(tmp_path):
     path = clean(tmp_path)
-    with rewrite(path) as columns:
+    with wave_files.rewrite(path, HEADER) as columns:
         columns["v(d_fall)"][:] = SUPPLY
     with pytest.raises(des_check.CheckError):
         des_check.check(path)

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_ser_check.py     tests of the ser8 stream check
 # ------------------------------------------------------------------------------
-import contextlib
 import pathlib
 import re
 
@@ -9,6 +8,7 @@ import numpy as np
 import pytest
 
 from rotdq import ser_check
+from tests import wave_files
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -91,31 +91,16 @@ def write_wave(folder, bits=None, shift=None, clock_high=490e-12, drop=None):
     columns["v(xs.n1357)"] = square(time, ckp_rise + 300e-12, 2e-9, period=4e-9)
 
     names = [name for name in HEADER if name != drop]
-    save(path, np.column_stack([columns[name] for name in names]), names)
+    wave_files.save(path, np.column_stack([columns[name] for name in names]), names)
     return path
 
 
-def save(path, data, names=HEADER):
-    np.savetxt(path, data, header=" ".join(names), comments="")
 
 
-def load(path):
-    return np.loadtxt(path, skiprows=1)
 
 
-@contextlib.contextmanager
-def rewrite(path):
-    """Columns of a bench file by name, saved back on leaving."""
-    data = load(path)
-    yield {name: data[:, k] for k, name in enumerate(HEADER)}
-    save(path, data)
 
 
-def garble(path, line):
-    """Spoil one number of a bench file."""
-    lines = path.read_text().splitlines()
-    lines[line] = lines[line].replace("e", "#", 1)
-    path.write_text("\n".join(lines) + "\n")
 
 
 # ---------------------------------------------------------------- stimulus
@@ -234,13 +219,13 @@ def test_missing_column(tmp_path, column):
 
 def test_garbled_text(tmp_path):
     path = write_wave(tmp_path)
-    garble(path, 300)
+    wave_files.garble(path, 300, "#")
     assert ser_check.main([str(path)]) != 0
 
 
 def test_output_that_never_moves(tmp_path):
     path = write_wave(tmp_path)
-    with rewrite(path) as columns:
+    with wave_files.rewrite(path, HEADER) as columns:
         columns["v(y)"][:] = 0.0
     with pytest.raises(ser_check.CheckError):
         ser_check.check(path)
@@ -248,7 +233,7 @@ def test_output_that_never_moves(tmp_path):
 
 def test_strobe_with_wrong_slots(tmp_path):
     path = write_wave(tmp_path)
-    with rewrite(path) as columns:
+    with wave_files.rewrite(path, HEADER) as columns:
         columns["v(dqs_t)"][:] = square(columns["time"], FIRST, 350e-12, period=700e-12)
     with pytest.raises(ser_check.CheckError):
         ser_check.check(path)
@@ -256,8 +241,8 @@ def test_strobe_with_wrong_slots(tmp_path):
 
 def test_stream_cut_short(tmp_path):
     path = write_wave(tmp_path)
-    data = load(path)
-    save(path, data[data[:, 0] < FIRST + 40 * SLOT])
+    data = wave_files.load(path)
+    wave_files.save(path, data[data[:, 0] < FIRST + 40 * SLOT], HEADER)
     with pytest.raises(ser_check.CheckError):
         ser_check.check(path)
 
@@ -271,7 +256,7 @@ def test_changes_before_the_word_clock_do_not_count(tmp_path):
     # A d1r change just before a ckp rising edge while the divider is still
     # in reset is not a retiming margin.
     path = write_wave(tmp_path)
-    with rewrite(path) as columns:
+    with wave_files.rewrite(path, HEADER) as columns:
         time, d1r = columns["time"], columns["v(xs.xhr.d1r)"]
         d1r[(time > 1.95e-9) & (time < 2.5e-9)] = SUPPLY
     assert ser_check.check(path)["ser8.hr_d1_margin_ps"] == pytest.approx(400, abs=2)
