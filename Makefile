@@ -57,6 +57,9 @@ lane: venv rtl
 	@test -f $(LANE_RUN)/eye.png || { echo "lane: the run gave no figures, see" \
 	    "$(LANE_RUN)/command.log" >&2; exit 1; }
 	cp $(LANE_RUN)/eye.png doc/plots/eye_$(CORNER).png
+	$(PYTHON) -m rotdq.plots $(LANE_RUN)/training/training_result.json \
+	    --scan doc/plots/margin_scan_$(CORNER).png --trace doc/plots/training_$(CORNER).png \
+	    --title "lane bench at $(CORNER), make lane, model"
 	@echo "rows not met at $(CORNER):"
 	@rows=$$(grep '^row ' $(LANE_OUT).log | grep -v ', met'); \
 	    if [ -n "$$rows" ]; then echo "$$rows" | sed 's/^/    /'; else echo "    none"; fi

@@ -97,6 +97,15 @@ The eye at the slicer input at the typical corner is drawn below.
 
 ![slicer-input eye, typical corner](doc/plots/eye_tt.png)
 
+The trainer's margin scan and its code trace at the typical corner, from the
+training on the model in the lane bench run of the CI run of commit bb0b628,
+are drawn below by rotdq/plots.py. The scan counts errors at each Vref and
+strobe code it visits (grey: not visited); the cross marks the trained point.
+
+![margin scan on the model, typical corner](doc/plots/margin_scan_tt.png)
+
+![training trace on the model, typical corner](doc/plots/training_tt.png)
+
 The interposer channel's loss and crosstalk, from the channel model and its
 ngspice ladder, are drawn below.
 
@@ -241,7 +250,7 @@ environment in `.venv` from `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make lane` | main job: the typical-corner lane bench (characterisation, training on the model, transistor lane), printing codes, bits, errors, eye, energy by supply group and the model comparison, writing `doc/plots/eye_tt.png` and naming the rows not met |
+| `make lane` | main job: the typical-corner lane bench (characterisation, training on the model, transistor lane), printing codes, bits, errors, eye, energy by supply group and the model comparison, writing `doc/plots/eye_tt.png`, `margin_scan_tt.png` and `training_tt.png`, and naming the rows not met |
 | `make test` | builds and lints the RTL, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` |
 
 The targets below serve design work and are not part of CI.
