@@ -1098,3 +1098,16 @@ there, on the schematic.
      - Open: the old entry's late release, as at the slow corner
        (signoff/pending). The fine span is 1.51 stages at ff with wcs
        passives against 1.19 at ff with 1.14 V and 110 C.
+   * - dly_line
+     - The strobe bench that times settled edges ran again at the four
+       crossed corners at commit d54a533 (doc/crossed.rst). At ff with
+       1.14 V and 110 C and at ff with wcs passives every strobe row was
+       met (largest step 11.3 ps, fine spans 1.05 to 1.09 stages at ff with
+       1.14 V and 110 C). At ss with bcs passives the step (17.3 ps), range,
+       monotonic flag and fine spans were met, and glitch_free (6), seams
+       (29) and settled (2) missed as at the slow corner. At ss, 1.14 V and
+       0 C the upward sweep lost more out edges at the step from code 63 to
+       64 (57.2 ns) than the bench's pairing follows, so that run gave no
+       figure.
+     - Open: the group seam's select timing, as strobe_glitch_free at the
+       slow corner (signoff/pending).
