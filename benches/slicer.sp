@@ -1,6 +1,6 @@
-slicer resolution time, held decisions, offset, kickback and energy
+slicer resolution time, held decisions, kickback and energy
 * ------------------------------------------------------------------------------
-* slicer.sp     slicer resolution, held decisions, offset, kickback and energy
+* slicer.sp     slicer resolution, held decisions, kickback and energy
 * ------------------------------------------------------------------------------
 * The slicer under test shares inp and inn with a second slicer clocked on
 * the opposite strobe edge, as in the lane. inp is the far end of a 60 ohm
@@ -37,9 +37,12 @@ slicer resolution time, held decisions, offset, kickback and energy
 * Both slicers' input pairs pull Vref by about 1 % of every data step each,
 * and the plate keeps that for several nanoseconds. The transient is
 * therefore run twice. The first pass measures each bit's error at the pins,
-* and the second, which is written out, corrects the line for it. The offset
-* then comes from a bisection on a DC input difference.
-* rotdq.slicer_measure turns the files written here into figures.
+* and the second, which is written out, corrects the line for it.
+* rotdq.slicer_measure turns the file written here into figures.
+*
+* The offset has its own deck, slicer_offset.sp, on this circuit line for
+* line, so that its mismatch samples run the bisection alone. Keep both
+* circuits equal; a test compares them.
 
 * ---------------------------------------------------------------- supplies
 * Only Vvdd feeds the slicer under test; the rest sit on bench supplies.
@@ -112,7 +115,6 @@ let hold_level = 0*hold_full
 let error = 0*overdrive
 let hold_error = 0*hold_full
 let points = vector(86)
-let supply = 0
 let vref_level = 0
 let line_level = 0
 let full_swing = 0
@@ -122,14 +124,8 @@ let j = 0
 let base = 0
 let change = 0
 let previous = 0
-let low = -0.02
-let high = 0.02
-let middle = 0
-let line_value = 0
-let decision = 0
 let index = 0
 op
-let supply = v(vdd)
 let vref_level = v(inn)
 let line_level = 2*v(inn) - v(vddq)
 let full_swing = 0.23*v(vddq)
@@ -190,27 +186,6 @@ while pass < 2
   let pass = pass + 1
 end
 wrdata slicer_wave.txt v(clk) v(q) v(qb) v(inp) v(inn) i(Vvdd) i(Vprobe) v(vdd)
-
-* ---------------------------------------------------------------- offset
-* Bisection over +-20 mV in nine steps. Each step holds a DC difference for
-* two decisions and reads the second at the deserialiser's capture time.
-alter @Vstep[pwl] = [ 0 0 1n 0 ]
-shell rm -f slicer_offset.txt
-let index = 0
-while index < 9
-  let middle = 0.5*(low + high)
-  let line_value = line_level + 2*middle
-  alter Vlevel dc = $&line_value
-  tran 5p 2n 0 10p
-  let decision = v(q)[length(v(q)) - 1] gt 0.5*supply
-  echo "$&middle $&decision" >> slicer_offset.txt
-  if decision
-    let high = middle
-  else
-    let low = middle
-  end
-  let index = index + 1
-end
 
 shell sh $ROOT/benches/cpu_time.sh
 .endc

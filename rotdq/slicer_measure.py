@@ -1,14 +1,15 @@
 # ------------------------------------------------------------------------------
 # slicer_measure.py     slicer bench figures from its deck's files
 # ------------------------------------------------------------------------------
-"""Figures of the slicer bench (benches/slicer.sp).
+"""Figures of the slicer benches (benches/slicer.sp, benches/slicer_offset.sp).
 
-The deck writes two files into its run folder: slicer_wave.txt, the
-transient of the resolution and held-decision schedules (wrdata with
-wr_singlescale and wr_vecnames), and slicer_offset.txt, one line "difference
-decision" for every step of the offset bisection.  Run as a module after the deck, it prints the figures as
-"name = number".  Every function raises MeasureError on an input it cannot
-measure, and the module then exits non-zero.
+The slicer deck writes slicer_wave.txt into its run folder, the transient
+of the resolution and held-decision schedules (wrdata with wr_singlescale
+and wr_vecnames).  The offset deck writes slicer_offset.txt, one line
+"difference decision" for every step of the offset bisection.  Run as a
+module after the slicer deck, or with --offset after the offset deck, it
+prints the figures as "name = number".  Every function raises MeasureError
+on an input it cannot measure, and the module then exits non-zero.
 """
 import dataclasses
 import math
@@ -316,14 +317,22 @@ def figures(folder):
     clock = [charge(time, probe_current, edge - 0.2 * PERIOD, edge + 0.3 * PERIOD)
              for edge in edges]
     values["clock_load_ff"] = float(np.mean(clock)) / vdd * 1e15
-
-    values["offset_mv"] = offset(read_steps(folder / "slicer_offset.txt")) * 1e3
     return values
 
 
+def offset_figures(folder):
+    """The offset bench's figure, from its bisection file."""
+    steps = read_steps(pathlib.Path(folder) / "slicer_offset.txt")
+    return {"offset_mv": offset(steps) * 1e3}
+
+
 def main(argv=None):
-    # Without an argument or SIGNOFF_DIR the run folder is the working folder.
-    return post.run("slicer_measure", "", figures, MeasureError, argv,
+    # Without a folder or SIGNOFF_DIR the run folder is the working folder.
+    argv = sys.argv[1:] if argv is None else list(argv)
+    check = figures
+    if argv and argv[0] == "--offset":
+        argv, check = argv[1:], offset_figures
+    return post.run("slicer_measure", "", check, MeasureError, argv,
                     form=post.six_digits, default=".")
 
 

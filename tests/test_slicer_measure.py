@@ -6,7 +6,8 @@ import pytest
 
 from rotdq.measure import MeasureError
 from rotdq.slicer_measure import (charge, decisions, figures, kickback, main, offset,
-                                  read_steps, reversed_cases, worst_resolution)
+                                  offset_figures, read_steps, reversed_cases,
+                                  worst_resolution)
 
 PS     = 1e-12
 NS     = 1e-9
@@ -319,6 +320,46 @@ def test_read_steps(tmp_path):
         read_steps(tmp_path / "absent.txt")
 
 
+def write_offset(folder, trip):
+    (folder / "slicer_offset.txt").write_text(
+        "\n".join(f"{difference:.6g} {decision}" for difference, decision in bisection(trip)))
+
+
+@pytest.mark.parametrize("trip_mv", [2.0, -2.0, 11.3])
+def test_offset_figures_known_answer(tmp_path, trip_mv):
+    write_offset(tmp_path, trip_mv * 1e-3)
+    assert offset_figures(tmp_path)["offset_mv"] == pytest.approx(trip_mv, abs=0.05)
+
+
+def test_offset_main_prints_the_figure(tmp_path, capsys):
+    write_offset(tmp_path, -3.1e-3)
+    assert main(["--offset", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1
+    name, value = lines[0].split(" = ")
+    assert name == "offset_mv"
+    assert float(value) == pytest.approx(-3.1, abs=0.05)
+
+
+def test_offset_main_fails_on_a_missing_file(tmp_path, capsys):
+    assert main(["--offset", str(tmp_path)]) == 1
+    assert "slicer_offset.txt" in capsys.readouterr().err
+
+
+def test_offset_main_fails_on_a_garbled_step(tmp_path):
+    write_offset(tmp_path, 1e-3)
+    path = tmp_path / "slicer_offset.txt"
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].split()[0] + " maybe"
+    path.write_text("\n".join(lines))
+    assert main(["--offset", str(tmp_path)]) == 1
+
+
+def test_offset_main_fails_on_a_short_bisection(tmp_path):
+    (tmp_path / "slicer_offset.txt").write_text("0 1\n")
+    assert main(["--offset", str(tmp_path)]) == 1
+
+
 # ---------------------------------------------------------------- whole bench
 
 def write_bench(folder, q_delays=BENCH_Q, flips_ps=None):
@@ -331,8 +372,6 @@ def write_bench(folder, q_delays=BENCH_Q, flips_ps=None):
     columns = [time, clock, q, qb, inp, inn, supply, probe, np.full(time.shape, VDD)]
     rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns))
     (folder / "slicer_wave.txt").write_text(" ".join(names) + "\n" + rows + "\n")
-    (folder / "slicer_offset.txt").write_text(
-        "\n".join(f"{difference:.6g} {decision}" for difference, decision in bisection(2e-3)))
 
 
 def test_figures_known_answer(tmp_path):
@@ -347,7 +386,7 @@ def test_figures_known_answer(tmp_path):
     assert values["reversed"] == len(HOLD_A)
     assert values["kickback_inp_mv"] == pytest.approx(0, abs=1e-9)
     assert values["energy_fj"] == pytest.approx(1e-3 * 1e-9 * VDD * 1e15, rel=1e-3)
-    assert values["offset_mv"] == pytest.approx(2.0, abs=0.05)
+    assert "offset_mv" not in values
 
 
 @pytest.mark.parametrize("flips", [{11: 400}, {14: 700}, {11: 700, 15: 400}])
@@ -359,10 +398,8 @@ def test_figures_count_lost_decisions(tmp_path, flips):
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys):
-    write_bench(tmp_path)
-    (tmp_path / "slicer_offset.txt").unlink()
     assert main([str(tmp_path)]) == 1
-    assert "slicer_offset.txt" in capsys.readouterr().err
+    assert "slicer_wave.txt" in capsys.readouterr().err
 
 
 def test_main_fails_on_a_garbled_wave(tmp_path):
@@ -394,4 +431,4 @@ def test_main_prints_figures(tmp_path, capsys):
     assert main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "resolve_pos5_ps = 140" in out
-    assert "offset_mv = " in out
+    assert "offset_mv" not in out
