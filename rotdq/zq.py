@@ -226,13 +226,14 @@ Gtrim_mid 0        xzq.mid trim_mid 0 {TRIM_GAIN}
         control.append(f"let {name} = 0")
 
     for index, (temperature, supply) in enumerate(conditions):
-        control += _condition_script(index, temperature, supply, vdd, search_options)
+        last = index == len(conditions) - 1
+        control += _condition_script(index, temperature, supply, vdd, search_options, last)
 
     control += [".endc", ".end"]
     return netlist_text + "\n".join(control) + "\n"
 
 
-def _condition_script(index, temperature, vddq, vdd, search_options):
+def _condition_script(index, temperature, vddq, vdd, search_options, last):
     low, high = vddq / 2 - FORCE_STEP, vddq / 2 + FORCE_STEP
     step = high - low
     tag = f"c{index}"
@@ -280,15 +281,16 @@ def _condition_script(index, temperature, vddq, vdd, search_options):
         f"echo \"zqdata {tag}_r_pu = $&r_pu\"",
         f"echo \"zqdata {tag}_r_pd = $&r_pd\"",
     ]
-    lines += _search_script(tag, vddq, vdd, search_options)
+    lines += _search_script(tag, vddq, vdd, search_options, last)
     return lines
 
 
-def _search_script(tag, vddq, vdd, search_options):
+def _search_script(tag, vddq, vdd, search_options, last):
     """Successive approximation of both comparators' trips in one transient,
     straight and then swapped, a decision each cmp_clk period. Each trim is
     set while cmp_clk is low, and the node and decision are read at the end
-    of the high half, so the node has settled for 16 ns as under zq_ctrl."""
+    of the high half, so the node has settled for 16 ns as under zq_ctrl.
+    The transient is run to its end only when another condition follows."""
     centre = vddq / 2
     cycles = 1 + STRAIGHT_STEPS + SWAPPED_STEPS
     stop = STEP_PERIOD * (cycles + 1)
@@ -374,8 +376,12 @@ def _search_script(tag, vddq, vdd, search_options):
         f"echo \"zqdata {tag}_trip_pu_swapped = $&trip\"",
         "let trip = (lo_pd_v + hi_pd_v) / 2",
         f"echo \"zqdata {tag}_trip_pd_swapped = $&trip\"",
-        # The halted transient must run to its end; a DC sweep begun while it
-        # is halted took its first points from the transient's state.
+    ]
+    if last:
+        return lines
+    # The halted transient must run to its end; a DC sweep begun while it
+    # is halted took its first points from the transient's state.
+    lines += [
         "delete all",
         "resume",
         "option trtol=7 reltol=1e-3 method=trap",

@@ -418,3 +418,22 @@ def test_search_gives_up(tmp_path, monkeypatch, message, calls):
     with pytest.raises(zq.ZqError):
         zq.characterise(tmp_path, "h", "n", vdd=1.2, vddq=1.2, temperature=27)
     assert len(decks) == calls
+
+
+# ---------------------------------------------------------------- search tail
+@pytest.mark.parametrize("sensitivity", [False, True])
+def test_transient_runs_to_its_end_only_before_another_condition(sensitivity):
+    conditions = zq.conditions_for(27.0, 1.2, sensitivity)
+    deck = zq.characterisation_deck("h", "n", 1.2, 1.2, conditions)
+    lines = deck.splitlines()
+    tails = [number for number, line in enumerate(lines) if line == "resume"]
+    assert len(tails) == len(conditions) - 1
+    # each tail run lies after its condition's last trip and before the next sweep
+    for index, number in enumerate(tails):
+        trip = lines.index(f'echo "zqdata c{index}_trip_pd_swapped = $&trip"')
+        sweep = next(n for n, line in enumerate(lines)
+                     if line.endswith(f" condition {index + 1}"))
+        assert trip < number < sweep
+    last = len(conditions) - 1
+    trip = lines.index(f'echo "zqdata c{last}_trip_pd_swapped = $&trip"')
+    assert lines[trip + 1:] == [".endc", ".end"]
