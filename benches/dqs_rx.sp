@@ -30,7 +30,10 @@ CLoutb    line_outb vss       40f
 
 .control
 set num_threads=1
-tran 2p 5n
+* The last edge timed, out's fourth rise, comes at 3.4 ns at typical and
+* 3.5 ns at slow. The run stops at 4 ns; the step stays 2 ps, the lesser of
+* tstep and a fiftieth of the run, as it was for 5 ns.
+tran 2p 4n
 
 * third and fourth cycle, after the bias has settled
 let half  = v(vdd)[0] / 2
