@@ -73,6 +73,9 @@ CW6      q2   0  2f
 
 .control
 set num_threads=1
+* Each of the ten operating points failed 100 direct Newton iterations
+* before gmin stepping found it. Going to gmin stepping at once saves them.
+option noopiter
 * Vectors made before the first analysis live in the constant plot.
 let supply     = 0
 let line_level = 0

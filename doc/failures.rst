@@ -521,6 +521,19 @@ the bench run at the commit that added the entry, on the schematic.
      - Run from another folder, the RTL run's simulator found no rotdq,
        because cocotb hands the caller's module path to the simulator.
      - The project root goes on the module path first.
+   * - zq
+     - A run took 12 to 18 CPU s at typical: the characterisation deck about
+       9.5 (1.3 reading the netlist, 7.9 in the DC sweeps and the search
+       transient, of which 6.5 loading the transient's devices), the array
+       deck 2.5 (1.9 reading, 1.4 in 253 DC iterations, 196 of them the
+       first point's gmin stepping), the RTL run 2 and Python 0.5. After its
+       last decision the search transient ran on to its end, 91 time points
+       and 339 iterations that no figure reads (commit d54a533).
+     - The transient runs to its end only when another condition follows,
+       as in the model's sensitivity runs: 6,258 iterations in place of
+       6,597, every figure unchanged at typical and slow (commit aa0f026).
+       Going straight to gmin stepping (option noopiter) raised the
+       iterations to 7,945 and 377, so both decks keep the default start.
    * - drv_dc
      - A '>' in a control line redirects output, so the monotonic flag was
        wrong.
@@ -556,6 +569,18 @@ the bench run at the commit that added the entry, on the schematic.
      - The Vref stand-in was still the first ladder's 15 kohm and 2 pF.
      - Six of the ladder's 8 kohm rppd units in parallel (1.3 kohm) and its
        5 pF plate.
+   * - slicer
+     - Each of the 20 mismatch samples of the offset row ran the whole deck,
+       two passes of the 16.7 ns resolution transient at a 1 ps step before
+       the nine 2 ns bisection transients that the row reads: 45 to 53 CPU s
+       a sample and 64 CPU s a corner at typical (commit d54a533).
+     - The bisection runs on its own deck, slicer_offset.sp, whose circuit
+       a test holds equal to the slicer deck's line for line, so each sample
+       draws the same mismatch: 13 to 17 CPU s a sample, with bisection
+       steps identical to the old deck's for samples 1 to 3. The slicer deck
+       keeps the resolution and held-decision rows at 42 CPU s at typical
+       and 44 at slow (57 before), with every figure unchanged (commit
+       7c82c59).
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
@@ -628,6 +653,12 @@ the bench run at the commit that added the entry, on the schematic.
        des8 and the slicers replaced gave 47.7 CPU s, but the slicers load
        out as in the lane and des8 counts the edges of the glitch row, so
        neither is used.
+   * - dqs_rx
+     - The transient ran to 5 ns, 1.5 ns past the last edge timed (out's
+       fourth rise at 3.40 ns at typical and 3.47 ns at slow): 106 CPU s at
+       typical and 86 at slow (commit d54a533).
+     - The run stops at 4 ns at the same 2 ps step: 80 and 73 CPU s, every
+       figure unchanged (commit 77913af).
    * - ser8
      - A d1r change while the dividers were still in reset counted as a
        retiming margin of 275 ps.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# slicer_measure.py     slicer bench figures from its deck's files
+# slicer_measure.py     slicer and offset bench figures from their files
 # ------------------------------------------------------------------------------
 """Figures of the slicer benches (benches/slicer.sp, benches/slicer_offset.sp).
 
