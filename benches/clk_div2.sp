@@ -11,7 +11,8 @@ divider chain: release at eight clk phases
 * (tx_clk250) or 4 ns (core_clk).
 
 * ---------------------------------------------------------------- timing
-.param tclk=1n tedge=50p tph=0
+.param tclk=1n tedge=50p
+.csparam tedge={tedge} supply={vdd}
 
 .include $ROOT/cells/parents/ser8.spice
 
@@ -23,7 +24,8 @@ Vclk     clks   0  PULSE(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 Xclkbuf  clk    clks  vdd 0 sg13g2_buf_4
 
 * ---------------------------------------------------------------- reset
-Vrst     rsts   0  PWL(0 0 {2n+tph} 0 {2n+tph+tedge} {vdd})
+* The control section sets the release of each phase.
+Vrst     rsts   0  PWL(0 0 2n 0 {2n+tedge} {vdd})
 Xrstbuf  rst_n  rsts  vdd 0 sg13g2_buf_2
 
 * ---------------------------------------------------------------- serialiser, words held low
@@ -46,9 +48,14 @@ let errors = 0
 let worst250 = 0
 let worstcore = 0
 let k = 0
+let start = 0
+let finish = 0
+* Set each release on the source itself: alterparam and reset would read
+* the whole deck again for every phase, about a CPU second each.
 foreach tph 62.5p 187.5p 312.5p 437.5p 562.5p 687.5p 812.5p 937.5p
-  alterparam tph = $tph
-  reset
+  let start = 2n + $tph
+  let finish = start + tedge
+  alter @Vrst[pwl] = [ 0 0 $&start 0 $&finish $&supply ]
   tran 2p 6.5n 0 10p
   let vth = v(vdd)[0]/2
   meas tran rel when v(rst_n)=vth rise=1

@@ -576,11 +576,18 @@ the bench run at the commit that added the entry, on the schematic.
        a sample and 64 CPU s a corner at typical (commit d54a533).
      - The bisection runs on its own deck, slicer_offset.sp, whose circuit
        a test holds equal to the slicer deck's line for line, so each sample
-       draws the same mismatch: 13 to 17 CPU s a sample, with bisection
-       steps identical to the old deck's for samples 1 to 3. The slicer deck
-       keeps the resolution and held-decision rows at 42 CPU s at typical
-       and 44 at slow (57 before), with every figure unchanged (commit
-       7c82c59).
+       draws the same mismatch: 13 to 25 CPU s a sample, 361 for the 20,
+       with bisection steps identical to the old deck's for samples 1 to 3
+       and two samples of seed 2. The slicer deck keeps the resolution and
+       held-decision rows at 42 CPU s at typical, 44 at slow (57 before)
+       and 36 at fast (64 before), every figure unchanged (commit 7c82c59).
+   * - slicer
+     - Each of the offset deck's ten operating points failed 100 direct
+       Newton iterations before gmin stepping found it: 10,855 iterations
+       in all for sample 1.
+     - The offset deck goes straight to gmin stepping (option noopiter):
+       9,824 iterations for sample 1, 276 CPU s for the 20 samples, the 20
+       bisections identical (commit f8e96a7).
    * - vref
      - Reading the deck again for each of the 64 codes took 3.5 minutes.
      - Each code bit's DC value is set directly (1.3 minutes).
@@ -668,6 +675,13 @@ the bench run at the commit that added the entry, on the schematic.
        read by the sign-off command from the divider deck, although the same
        lines were read from a small test deck.
      - The deck prints its figures without the bench name.
+   * - divider
+     - alterparam and reset read the whole deck again before each of the
+       eight phases, about one CPU second each: 68 CPU s at typical
+       (commit d54a533), run side by side with the fix below.
+     - The control section sets each release on the reset source's PWL
+       vector: 59 CPU s, every phase line and figure unchanged at typical
+       and slow (commit given with this row).
    * - des8
      - Window closings while the divider was held in reset were counted as
        captures and gave a false setup figure of 154 ps.
