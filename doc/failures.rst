@@ -681,7 +681,7 @@ the bench run at the commit that added the entry, on the schematic.
        (commit d54a533), run side by side with the fix below.
      - The control section sets each release on the reset source's PWL
        vector: 59 CPU s, every phase line and figure unchanged at typical
-       and slow (commit given with this row).
+       and slow (commit 7d05f78).
    * - des8
      - Window closings while the divider was held in reset were counted as
        captures and gave a false setup figure of 154 ps.
