@@ -815,10 +815,14 @@ VREF_MATCH = 20e-6
 
 def main():
     folder, header, netlist, vdd, vddq, temperature, seed = environment()
+    spent = [cost.cpu_seconds()]
     data = characterise(folder, header, netlist, vdd=vdd, vddq=vddq, temperature=temperature)
+    spent.append(cost.cpu_seconds())
     result = run_rtl(data, folder, seed)
+    spent.append(cost.cpu_seconds())
     arrays = measure_arrays(folder, header, netlist, vdd, vddq,
                             result["drv_code"], result["odt_code"])
+    spent.append(cost.cpu_seconds())
 
     condition = data["conditions"][0]
     if abs(arrays["vref"] - condition["vref"]) > VREF_MATCH:
@@ -844,6 +848,10 @@ def main():
         report(f"{comparator}_offset_mv", 1e3 * (vddq / 2 - straight))
         report(f"{comparator}_residue_mv", 1e3 * ((straight + swapped) / 2 - vddq / 2))
     report("vref_error_mv", 1e3 * (condition["vref"] - vddq / 2))
+
+    # cost by step, with the simulators each step waited for
+    for name, before, after in zip(("characterise", "rtl", "arrays"), spent, spent[1:]):
+        report(f"{name}_cpu_s", after - before)
     report("cpu_s", cost.cpu_seconds())
     return 0
 

@@ -437,3 +437,48 @@ def test_transient_runs_to_its_end_only_before_another_condition(sensitivity):
     last = len(conditions) - 1
     trip = lines.index(f'echo "zqdata c{last}_trip_pd_swapped = $&trip"')
     assert lines[trip + 1:] == [".endc", ".end"]
+
+
+# ---------------------------------------------------------------- bench figures
+def bench(monkeypatch, tmp_path, vref=VDDQ / 2, clock=(1.0, 3.0, 4.0, 8.0, 9.5)):
+    """main() on stand-in steps: arrays at 40.4 and 59.4 ohm, and a CPU clock
+    that reads the given values in turn."""
+    readings = iter(clock)
+    monkeypatch.setattr(zq, "environment",
+                        lambda: (tmp_path, "h", "n", 1.2, VDDQ, 27.0, 1))
+    monkeypatch.setattr(zq, "characterise",
+                        lambda *arguments, **keywords: dict(data(condition()),
+                                                            search_attempts=1))
+    monkeypatch.setattr(zq, "run_rtl", lambda *arguments: {
+        "drv_code": 35, "odt_code": 30, "timeout": 0, "steps": 40})
+    monkeypatch.setattr(zq, "measure_arrays", lambda *arguments: {
+        "ron": 40.4, "rtt": 59.4, "ron_untrimmed": 41.0, "rtt_untrimmed": 62.0,
+        "vref": vref})
+    monkeypatch.setattr(zq.cost, "cpu_seconds", lambda: next(readings))
+
+
+def printed(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_main_prints_errors_and_cost_by_step(monkeypatch, tmp_path, capsys):
+    bench(monkeypatch, tmp_path)
+    assert zq.main() == 0
+    figures = printed(capsys)
+    assert figures["ron_error_pct"] == pytest.approx(1.0)
+    assert figures["rtt_error_pct"] == pytest.approx(1.0)
+    assert (figures["drv_code"], figures["odt_code"]) == (35, 30)
+    assert figures["characterise_cpu_s"] == pytest.approx(2.0)
+    assert figures["rtl_cpu_s"] == pytest.approx(1.0)
+    assert figures["arrays_cpu_s"] == pytest.approx(4.0)
+    assert figures["cpu_s"] == pytest.approx(9.5)
+
+
+def test_main_fails_when_the_decks_draw_different_mismatch(monkeypatch, tmp_path):
+    bench(monkeypatch, tmp_path, vref=VDDQ / 2 + 3 * zq.VREF_MATCH)
+    with pytest.raises(zq.ZqError, match="mismatch differs"):
+        zq.main()
