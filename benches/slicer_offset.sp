@@ -4,10 +4,11 @@ slicer input offset by clocked bisection
 * ------------------------------------------------------------------------------
 * The circuit is the slicer bench's, line for line: the slicer under test
 * beside the second slicer on the opposite strobe edge, the terminated line
-* with the pad's ESD load, Vref on the ladder's plate and des8's flops as
-* the load. The mismatch samples draw their devices in netlist order, so
-* the circuit must stay equal to that of slicer.sp for a sample to give the
-* same offset in both decks; a test compares them.
+* with the pad's ESD load, Vref on the ladder's plate and des8's latches as
+* the load. Keep it equal to that of slicer.sp, so that the offset row
+* judges the circuit of the resolution rows; a test compares them. Mismatch
+* is drawn device by device in netlist order, so a sample of this deck
+* draws what the same sample of slicer.sp draws.
 *
 * Only the bisection runs here, so each mismatch sample costs nine 2 ns
 * transients. rotdq.slicer_measure --offset turns the file written here
