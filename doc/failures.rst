@@ -531,9 +531,12 @@ the bench run at the commit that added the entry, on the schematic.
        and 339 iterations that no figure reads (commit d54a533).
      - The transient runs to its end only when another condition follows,
        as in the model's sensitivity runs: 6,258 iterations in place of
-       6,597, every figure unchanged at typical and slow (commit aa0f026).
-       Going straight to gmin stepping (option noopiter) raised the
-       iterations to 7,945 and 377, so both decks keep the default start.
+       6,597 (commit aa0f026). In the whole bench, 66 runs over the three
+       corners, both temperatures and ten samples, every figure is
+       unchanged; the 60 sample runs took 912 CPU s against 928, run side
+       by side (characterisation 623, RTL 101, array deck 176). Going
+       straight to gmin stepping (option noopiter) raised the iterations
+       to 7,945 and 377, so both decks keep the default start.
    * - drv_dc
      - A '>' in a control line redirects output, so the monotonic flag was
        wrong.
