@@ -226,13 +226,14 @@ Gtrim_mid 0        xzq.mid trim_mid 0 {TRIM_GAIN}
         control.append(f"let {name} = 0")
 
     for index, (temperature, supply) in enumerate(conditions):
-        control += _condition_script(index, temperature, supply, vdd, search_options)
+        last = index == len(conditions) - 1
+        control += _condition_script(index, temperature, supply, vdd, search_options, last)
 
     control += [".endc", ".end"]
     return netlist_text + "\n".join(control) + "\n"
 
 
-def _condition_script(index, temperature, vddq, vdd, search_options):
+def _condition_script(index, temperature, vddq, vdd, search_options, last):
     low, high = vddq / 2 - FORCE_STEP, vddq / 2 + FORCE_STEP
     step = high - low
     tag = f"c{index}"
@@ -280,15 +281,16 @@ def _condition_script(index, temperature, vddq, vdd, search_options):
         f"echo \"zqdata {tag}_r_pu = $&r_pu\"",
         f"echo \"zqdata {tag}_r_pd = $&r_pd\"",
     ]
-    lines += _search_script(tag, vddq, vdd, search_options)
+    lines += _search_script(tag, vddq, vdd, search_options, last)
     return lines
 
 
-def _search_script(tag, vddq, vdd, search_options):
+def _search_script(tag, vddq, vdd, search_options, last):
     """Successive approximation of both comparators' trips in one transient,
     straight and then swapped, a decision each cmp_clk period. Each trim is
     set while cmp_clk is low, and the node and decision are read at the end
-    of the high half, so the node has settled for 16 ns as under zq_ctrl."""
+    of the high half, so the node has settled for 16 ns as under zq_ctrl.
+    The transient is run to its end only when another condition follows."""
     centre = vddq / 2
     cycles = 1 + STRAIGHT_STEPS + SWAPPED_STEPS
     stop = STEP_PERIOD * (cycles + 1)
@@ -374,8 +376,12 @@ def _search_script(tag, vddq, vdd, search_options):
         f"echo \"zqdata {tag}_trip_pu_swapped = $&trip\"",
         "let trip = (lo_pd_v + hi_pd_v) / 2",
         f"echo \"zqdata {tag}_trip_pd_swapped = $&trip\"",
-        # The halted transient must run to its end; a DC sweep begun while it
-        # is halted took its first points from the transient's state.
+    ]
+    if last:
+        return lines
+    # The halted transient must run to its end; a DC sweep begun while it
+    # is halted took its first points from the transient's state.
+    lines += [
         "delete all",
         "resume",
         "option trtol=7 reltol=1e-3 method=trap",
@@ -809,10 +815,14 @@ VREF_MATCH = 20e-6
 
 def main():
     folder, header, netlist, vdd, vddq, temperature, seed = environment()
+    spent = [cost.cpu_seconds()]
     data = characterise(folder, header, netlist, vdd=vdd, vddq=vddq, temperature=temperature)
+    spent.append(cost.cpu_seconds())
     result = run_rtl(data, folder, seed)
+    spent.append(cost.cpu_seconds())
     arrays = measure_arrays(folder, header, netlist, vdd, vddq,
                             result["drv_code"], result["odt_code"])
+    spent.append(cost.cpu_seconds())
 
     condition = data["conditions"][0]
     if abs(arrays["vref"] - condition["vref"]) > VREF_MATCH:
@@ -838,6 +848,10 @@ def main():
         report(f"{comparator}_offset_mv", 1e3 * (vddq / 2 - straight))
         report(f"{comparator}_residue_mv", 1e3 * ((straight + swapped) / 2 - vddq / 2))
     report("vref_error_mv", 1e3 * (condition["vref"] - vddq / 2))
+
+    # cost by step, with the simulators each step waited for
+    for name, before, after in zip(("characterise", "rtl", "arrays"), spent, spent[1:]):
+        report(f"{name}_cpu_s", after - before)
     report("cpu_s", cost.cpu_seconds())
     return 0
 
