@@ -214,8 +214,8 @@ on the schematic, unless the cell names another run.
        sigma was about 5.1 mV against 4 mV.
      - high
      - Two static preamplifiers ahead of the clocked comparator.
-     - slicer bench rows slicer_resolve_positive, slicer_resolve_negative and
-       slicer_offset
+     - slicer bench rows slicer_resolve_positive and slicer_resolve_negative;
+       slicer_offset bench row slicer_offset
      - offset met (2.5 mV); resolution open at slow (189 and 197 ps, CI
        run of 89dac0b, schematic)
    * - L3
