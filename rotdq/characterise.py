@@ -11,15 +11,17 @@ model sees exactly the blocks that the lane bench simulates.  The runs are:
     vref       DC: Vref over the 64 codes
     link       transient: rising and falling edges of each slot parity at the
                slicer input, launched by ser_hrmux from the bench clock, then
-               each aggressor's edges with the victim high and with it low
+               each aggressor's edges with the victim high and with it low;
+               with the channel's far-end current, the far end as a source
     slicer     transients: a clocked bisection of each slicer's offset on the
                real Vref ladder, and a first estimate of its decision instant
     insertion  transient: the whole strobe path, bench clock to slicer clock
                pins, at one code
     stepping   transient: dqs_rx and dly_line on a bench strobe while the
                code walks every tap and every fine step of one tap
-    sampling   transient: at three codes, the bench strobe slid across the
-               1010 data of the real data path, so each slicer's decision is
+    sampling   transient: at three codes, the bench strobe slid across
+               1010 data replayed from the link run's far end into the far
+               pad, termination and slicers, so each slicer's decision is
                found against the data crossing at its input
     drift      at 0 and 110 C and at both supplies 5 % low and high: levels
                and Vref at two codes (DC), the data crossing (transient of
@@ -216,7 +218,8 @@ def data_path(deck, bits, driver, termination, load="far"):
 
     The slicers sit in precharge as a static load with their clocks low and
     Vref on a bench level; aggressor lines and their ends are added by the
-    caller through aggressor_a_near and aggressor_b_near.
+    caller through aggressor_a_near and aggressor_b_near.  A zero-volt probe
+    between the channel and node far carries the channel's far-end current.
     """
     vdd, vddq = deck.conditions.vdd, deck.conditions.vddq
     times, d0, d1 = hrmux_inputs(bits)
@@ -232,7 +235,8 @@ def data_path(deck, bits, driver, termination, load="far"):
     deck.add("xdriver      din zc0 zc1 zc2 zc3 zc4 zc5 near vddq vdd 0 drv_array",
              "xpad_near    near vddq 0 pad_esd",
              "xchannel     aggressor_a_near near aggressor_b_near",
-             "+            aggressor_a_far far aggressor_b_far 0 channel",
+             "+            aggressor_a_far far_line aggressor_b_far 0 channel",
+             "vprobe_far   far_line far 0",
              "xpad_far     far vddq 0 pad_esd",
              "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array")
     deck.section("slicers as load")
@@ -513,8 +517,11 @@ def link_deck(folder, header, netlist, conditions, driver, termination, name="li
                 value = 1 if sense == "rise" else 0
             levels[other].append(value)
     aggressors(deck, levels["a"], levels["b"], times)
-    control = transient(slot_time(LINK_SLOTS), ["v(far)", "v(din)"], name)
+    control = transient(slot_time(LINK_SLOTS), LINK_VECTORS, name)
     return deck.write(folder, name, control)
+
+
+LINK_VECTORS = ["v(far)", "v(din)", "i(vprobe_far)"]
 
 
 def _resampled(time, signal, start, length):
@@ -564,12 +571,13 @@ def crossing_time(response, level=0.5):
     return RESPONSE_STEP * (index - 1 + (level - before) / (after - before))
 
 
-def characterise_link(folder, header, netlist, conditions, driver, termination,
+def characterise_link(folder, header, netlist, conditions, driver, termination, source_ohm,
                       crosstalk=True, name="link"):
-    """Edge responses of both parities and, with crosstalk, the coupled edges."""
+    """Edge responses of both parities and, with crosstalk, the coupled edges,
+    and the far end as a source behind source_ohm (see far_end_source)."""
     log_deck = link_deck(folder, header, netlist, conditions, driver, termination, name)
     run(folder, log_deck)
-    data = waves(folder, name, ["v(far)"])
+    data = waves(folder, name, ["v(far)", "i(vprobe_far)"])
     time, far = data["time"], data["v(far)"]
 
     result = {"edges": {}, "levels": []}
@@ -578,11 +586,123 @@ def characterise_link(folder, header, netlist, conditions, driver, termination,
         normal, before, after = edge_response(time, far, slot, sense)
         result["edges"][f"{sense}_{parity}"] = normal
         result["levels"].append((before, after) if sense == "rise" else (after, before))
+    result["source"] = far_end_source(time, far, data["i(vprobe_far)"], source_ohm)
     if crosstalk:
         result["crosstalk"] = {"a": {}, "b": {}}
         for slot, aggressor, sense, victim in AGGRESSOR_EDGES:
             result["crosstalk"][aggressor][f"{sense}_{victim}"] = coupled_response(time, far, slot)
     return result
+
+
+# ---------------------------------------------------------------- far-end data source
+
+SOURCE_TOLERANCE = 0.1e-3     # V, largest error of the replayed source's PWL
+
+
+def far_end_source(time, far, current, ohm):
+    """Open-circuit far-end edges of the link run, for a replayed data source.
+
+    The channel's far end is taken as a source behind ohm: its open-circuit
+    voltage is v(far) plus ohm times the current the channel gives node far,
+    so the source replays the link's v(far) into the same far pad,
+    termination and slicers at any ohm; ohm sets only how the far end
+    answers the slicers' kickback.  Returns the normalised even rise and odd
+    fall with the open-circuit levels and the resistance.
+    """
+    if not 5.0 < ohm < 500.0:
+        raise CharacteriseError(f"link: a far-end source of {ohm:.1f} ohm")
+    opened = far + ohm * current
+    result = {"ohm": float(ohm)}
+    for slot, sense in VICTIM_EDGES[:2]:
+        normal, before, after = edge_response(time, opened, slot, sense)
+        result[sense] = normal
+        result[f"{sense}_levels"] = (before, after)
+    result["low"] = (result["rise_levels"][0] + result["fall_levels"][1]) / 2
+    result["high"] = (result["rise_levels"][1] + result["fall_levels"][0]) / 2
+    return result
+
+
+def replay_wave(source, clock_edges, stop, step=RESPONSE_STEP):
+    """Open-circuit far-end voltage for a data clock with the given edges.
+
+    ser_hrmux on 1010 data sends a rise after each falling clock edge and a
+    fall after each rising one; each is the link's response to the same
+    edge, from its clock crossing.  The data starts low, as it does after
+    the first rising edge.
+    """
+    grid = step * np.arange(int(np.ceil(stop / step)) + 1)
+    length = len(source["rise"])
+    response_time = RESPONSE_STEP * np.arange(length)
+    wave = np.zeros(grid.size)
+    high = False
+    for time, level in clock_edges:
+        sense = "rise" if level == 0 else "fall"
+        if (sense == "rise") == high:
+            continue
+        shape = np.interp(grid - time, response_time, source[sense], left=0.0, right=1.0)
+        wave += shape if sense == "rise" else -shape
+        high = sense == "rise"
+    if np.min(wave) < -0.1 or np.max(wave) > 1.1:
+        raise CharacteriseError("the replayed data left its levels")
+    return grid, source["low"] + (source["high"] - source["low"]) * wave
+
+
+def decimate(time, values, tolerance=SOURCE_TOLERANCE):
+    """PWL corners that follow values within tolerance, greedily longest first."""
+    count = len(values)
+    if count < 2:
+        raise CharacteriseError("a source needs two points at least")
+
+    def fits(start, end):
+        line = values[start] + (values[end] - values[start]) * \
+            (time[start:end + 1] - time[start]) / (time[end] - time[start])
+        return np.max(np.abs(values[start:end + 1] - line)) <= tolerance
+
+    keep, start = [0], 0
+    while start < count - 1:
+        length = 1
+        while start + 2 * length < count and fits(start, start + 2 * length):
+            length *= 2
+        low, high = length, min(2 * length, count - 1 - start)
+        while high - low > 1:
+            middle = (low + high) // 2
+            if fits(start, start + middle):
+                low = middle
+            else:
+                high = middle
+        if high > low and fits(start, start + high):
+            low = high
+        start += low
+        keep.append(start)
+    return time[keep], values[keep]
+
+
+def replayed_data(deck, termination, vref, source, clock_edges, stop):
+    """The far end of the data link as a replayed source, with its real load.
+
+    The source replays the link run's far-end 1010 response to the given
+    data clock edges behind the far end's source resistance; the far pad,
+    the termination and both slicers load it as in the lane.  Vref is a
+    bench level as in toggling_data.
+    """
+    vdd = deck.conditions.vdd
+    time, values = decimate(*replay_wave(source, clock_edges, stop))
+    points = [f"{corner:.6e}, {value:.6f}" for corner, value in zip(time, values)]
+    deck.section("far-end data source")
+    # The replay is a behavioural pwl of time, not a PWL source: every corner
+    # of a PWL source is a breakpoint that cuts the time step, which would
+    # cost more than the transmit side it replaces.
+    deck.add("bdata_open   data_open 0 v = pwl(time,")
+    for first in range(0, len(points), 6):
+        tail = "," if first + 6 < len(points) else ")"
+        deck.add("+ " + ", ".join(points[first:first + 6]) + tail)
+    deck.add(f"rdata_open   data_open far {source['ohm']:.4f}",
+             *code_sources("tc", termination, 6, vdd),
+             "xpad_far     far vddq 0 pad_esd",
+             "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array",
+             f"vvref        vref_source 0 {vref:.5f}",
+             f"rvref        vref_source vref {VREF_SOURCE_OHM}",
+             f"cvref        vref 0 {VREF_CAP}")
 
 
 # ---------------------------------------------------------------- slicer offset and aperture
@@ -806,10 +926,10 @@ def receiver(deck, vref_node="vref_bench", data_node="data_idle"):
 # ---------------------------------------------------------------- strobe stepping
 
 STEP_START   = 1.0e-9      # first bench strobe rise
-STEP_LEAD    = 3           # cycles at code 0 before the walk
+STEP_LEAD    = 2           # cycles at code 0 before the walk
 STEP_HOLD    = 2           # cycles each code is held
 STEP_JUMP    = 5           # cycles the first code of the walk is held
-STEP_TAIL    = 3           # cycles after the last hold, for its edges to leave
+STEP_TAIL    = 2           # cycles after the last hold, for its edges to leave
 STEP_SETTLE  = 1.5e-9      # a pin edge this long after a code change uses the new code
 ENTRY_GUARD  = 0.55e-9     # a strobe edge this long after its code passed the latch takes it
 PASS_GUARD   = 0.25e-9     # and keeps it when it enters this long before the next code passes
@@ -1121,8 +1241,9 @@ def characterise_insertion(folder, header, netlist, conditions, driver, terminat
 # ---------------------------------------------------------------- sampling instants
 
 ANCHOR_CODES   = (24, 128, 232)
-ANCHOR_SETTLE  = 3          # cycles after a code change that are not used
-SLIDE_OFFSETS  = np.linspace(-56e-12, 56e-12, 15)   # the slicer run misses by up to about 45 ps
+SLIDE_TAIL     = 4          # strobe cycles after the last slide edge, for its decisions
+CHANGE_GUARD   = 0.1e-9     # a code changes this long after the pass guard of the last entry
+SLIDE_OFFSETS  = np.linspace(-48e-12, 48e-12, 13)   # 8 ps steps about the predicted instant
 SLIDE_START    = 1.0e-9
 VREF_SOURCE_OHM = 4000      # bench Vref behind about the ladder's output resistance
 VREF_CAP       = "2p"       # and on the size of its own capacitor
@@ -1135,9 +1256,9 @@ class Prediction:
     rise and fall map a strobe code to the time from the bench strobe's
     rising (falling) crossing to the rising-edge (falling-edge) slicer's
     decision instant.  crossing_rise and crossing_fall are the data
-    crossings of the 1010 pattern after their even and odd slot starts, and
-    entry is the time from the bench strobe's rising crossing to the strobe
-    node.
+    crossings of the 1010 pattern after their even and odd slot starts;
+    entry and entry_fall are the times from the bench strobe's rising and
+    falling crossings to the strobe node.
     """
 
     rise:          dict
@@ -1145,35 +1266,52 @@ class Prediction:
     crossing_rise: float
     crossing_fall: float
     entry:         float = 0.0
+    entry_fall:    float = 0.0
 
 
 CLOCK_GAP    = 0.3e-9       # least time between two edges of the data clock
 LATCH_SETTLE = 2 * 2 * UI + ENTRY_GUARD   # a strobe edge this long after a code change takes it
 
 
+@dataclasses.dataclass(frozen=True)
+class Slide:
+    """Schedule of the sampling run: the bench strobe's rising crossings, the
+    data clock's (time, level) edges, the codes and their change times, the
+    (code, offset) of each strobe cycle, and the end of the run."""
+
+    rises:   np.ndarray
+    edges:   list
+    codes:   list
+    changes: list
+    offsets: list
+    stop:    float
+
+
 def slide_schedule(prediction):
-    """Strobe crossings, data clock edges, codes and their change times.
+    """Schedule of the sampling run (see Slide).
 
     The bench strobe runs at 1 GHz with a 50 % duty cycle, as the real one
     does, because the delay line's delays follow the strobe's duty cycle.
-    The data moves instead: ser_hrmux sends 1010, rising after each falling
-    edge of its clock and falling after each rising one, so every clock
-    edge is placed to put the next data crossing on a slicer's predicted
-    instant plus the slide offset.  Each anchor code is held for at least
-    ANCHOR_SETTLE cycles, and until its pin edges have settled, and then
-    for one cycle for each offset.
+    The data moves instead: the replayed far end sends 1010 as ser_hrmux
+    would on a data clock, rising after each falling clock edge and falling
+    after each rising one, so every clock edge is placed to put the next
+    data crossing on a slicer's predicted instant plus the slide offset.  Each anchor code is held at offset 0
+    until its strobe edges enter a settled line, and then for one cycle for
+    each offset.
     """
     period = 2 * UI
     offsets, codes, changes = [], [0], [0.0]
     previous = None
     for code in ANCHOR_CODES:
-        # the new code goes to the line once the last slide edge of the
-        # previous code has left it
+        # A strobe edge takes the code it enters the line with, so the next
+        # code may pass the latches once the last slide edge of the previous
+        # code, its falling edge too, has entered and the pass guard is over.
         if previous is None:
             change = SLIDE_START - 0.25 * period
         else:
             last = SLIDE_START + (len(offsets) - 1) * period
-            change = last + prediction.rise[previous] + 0.3e-9
+            change = last + UI + max(prediction.entry, prediction.entry_fall) + PASS_GUARD + \
+                CHANGE_GUARD
         codes.append(code)
         changes.append(change)
         # the line stands still with its latches open before the first code;
@@ -1182,14 +1320,11 @@ def slide_schedule(prediction):
             ready = change + period + 0.3e-9 + STEP_SETTLE - prediction.rise[code]
         else:
             ready = change + LATCH_SETTLE - prediction.entry
-        while True:
-            rise = SLIDE_START + len(offsets) * period
-            if rise >= ready and sum(1 for entry in offsets if entry[0] == code) >= ANCHOR_SETTLE:
-                break
+        while SLIDE_START + len(offsets) * period < ready:
             offsets.append((code, 0.0))
         offsets += [(code, offset) for offset in SLIDE_OFFSETS]
         previous = code
-    rises = SLIDE_START + period * np.arange(len(offsets) + 4)
+    rises = SLIDE_START + period * np.arange(len(offsets) + SLIDE_TAIL)
 
     # data clock: a falling edge launches the rise, a rising edge the fall
     edges = [(CLOCK_DELAY + 25e-12, 1)]
@@ -1202,18 +1337,7 @@ def slide_schedule(prediction):
             if level == edges[-1][1]:
                 raise CharacteriseError("sampling: the data clock would repeat a level")
             edges.append((float(target), level))
-    return rises, edges, codes, changes
-
-
-def data_clock(deck, edges):
-    """Bench data clock with given crossings, through 50 ohm and a kit buffer."""
-    vdd = deck.conditions.vdd
-    points = [(0.0, 0.0)]
-    for time, level in edges:
-        points += [(time - 25e-12, vdd * (1 - level)), (time + 25e-12, vdd * level)]
-    deck.add(f"vclock       clock_source 0 pwl({pwl(points)})",
-             "rclock       clock_source clock_input 50",
-             "xclock       clk_tx clock_input vdd_bench 0 sg13g2_buf_4")
+    return Slide(rises, edges, codes, changes, offsets, float(rises[-1]))
 
 
 def bench_strobe_edges(deck, rises, falls, low, high, rise_time, fall_time):
@@ -1259,20 +1383,24 @@ def toggling_data(deck, driver, termination, vref):
     aggressors(deck, [1], [1], [0.0])
 
 
-def sampling_deck(folder, header, netlist, conditions, driver, termination, vref,
+def sampling_deck(folder, header, netlist, conditions, termination, vref, source,
                   prediction, strobe_levels, strobe_edges, name="sampling"):
+    """The bench strobe slid across 1010 data from the replayed far-end source.
+
+    The data edges are the link run's, placed by the slide's data clock
+    edges, so the transmit half-rate mux, driver and channel are not
+    simulated again; the far pad, termination and slicers are.
+    """
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
-    rises, clock_edges, codes, changes = slide_schedule(prediction)
+    slide = slide_schedule(prediction)
     deck = Deck("rotdq model characterisation, sampling instants", header, netlist, conditions)
-    deck.supplies("vdd", "vddq", "vdd_bench", "vddq_bench")
-    data_clock(deck, clock_edges)
-    toggling_data(deck, driver, termination, vref)
-    bench_strobe_edges(deck, rises, rises + UI, low, high, rise_time, fall_time)
-    code_steps(deck, codes, changes)
+    deck.supplies("vdd", "vddq", "vdd_bench")
+    replayed_data(deck, termination, vref, source, slide.edges, slide.stop)
+    bench_strobe_edges(deck, slide.rises, slide.rises + UI, low, high, rise_time, fall_time)
+    code_steps(deck, slide.codes, slide.changes)
     receiver(deck, vref_node="vref", data_node="far")
-    stop = rises[-1]
-    return deck.write(folder, name, transient(stop, SAMPLING_VECTORS, name))
+    return deck.write(folder, name, transient(slide.stop, SAMPLING_VECTORS, name))
 
 
 SAMPLING_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)", "v(far)", "v(vref)",
@@ -1391,11 +1519,11 @@ def pattern_crossings(edges, low, high, level, cycles=8):
     return result
 
 
-def characterise_sampling(folder, header, netlist, conditions, driver, termination, vref,
+def characterise_sampling(folder, header, netlist, conditions, termination, vref, source,
                           prediction, strobe_levels, strobe_edges, pin_delay, skew, offsets,
                           apertures):
-    run(folder, sampling_deck(folder, header, netlist, conditions, driver, termination,
-                              vref, prediction, strobe_levels, strobe_edges))
+    run(folder, sampling_deck(folder, header, netlist, conditions, termination, vref, source,
+                              prediction, strobe_levels, strobe_edges))
     data = waves(folder, "sampling", SAMPLING_VECTORS)
     return decision_instants(data, conditions.vdd, pin_delay, skew, offsets, ANCHOR_CODES,
                              apertures)
@@ -1408,6 +1536,7 @@ DRIFT_START  = 0.25e-9     # first bench strobe rise of each drift strobe run
 DRIFT_EDGES  = 3           # strobe edges timed at each code; the first is left out
 DRIFT_SLOTS  = 12          # slots of the drift data run
 DRIFT_MARGIN = 1.2         # drift runs last this much beyond the corner's own delay
+HELD_EXIT    = 0.4e-9      # the last edge's entry and its pin edge's read, beyond the delay
 
 
 def drift_data_deck(folder, header, netlist, conditions, driver, termination, vref, name):
@@ -1429,7 +1558,7 @@ DRIFT_DATA_VECTORS = ["v(far)", "v(vref)"]
 def held_stop(delay, edges=DRIFT_EDGES, margin=DRIFT_MARGIN):
     """End of a held-code strobe run of edges strobe edges whose delay is
     about delay, with margin for a line slower than that."""
-    return DRIFT_START + (edges - 1) * 2 * UI + 0.6e-9 + margin * delay
+    return DRIFT_START + (edges - 1) * 2 * UI + HELD_EXIT + margin * delay
 
 
 def held_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges, stops, name):
@@ -1625,7 +1754,8 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     log("char_vref_high_v", vref_table[-1])
 
     # edges and crosstalk at those codes
-    link = characterise_link(folder, header, netlist, base, driver, termination)
+    link = characterise_link(folder, header, netlist, base, driver, termination,
+                             float(driver_ohm[driver] + np.mean(line_ohm)))
     low = float(np.mean([pair[0] for pair in link["levels"]]))
     high = float(np.mean([pair[1] for pair in link["levels"]]))
     edges = link["edges"]
@@ -1636,6 +1766,7 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
     log("char_swing_mv", (high - low) * 1e3)
     log("char_rise_10_90_ps", rise_time * 0.8e12)
     log("char_fall_10_90_ps", fall_time * 0.8e12)
+    log("char_far_source_ohm", link["source"]["ohm"])
 
     # slicers on a bench Vref in the middle of the swing
     slicer = characterise_slicer(folder, header, netlist, base, (high + low) / 2,
@@ -1669,9 +1800,9 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
         fall={code: stepping.input_fall + pin_delay[code] + stepping.skew + slicer["aperture_fall"]
               for code in ANCHOR_CODES},
         crossing_rise=crossings["rise"], crossing_fall=crossings["fall"],
-        entry=stepping.input_rise)
-    instants = characterise_sampling(folder, header, netlist, base, driver, termination,
-                                     vref, prediction, strobe_levels, strobe_edges,
+        entry=stepping.input_rise, entry_fall=stepping.input_fall)
+    instants = characterise_sampling(folder, header, netlist, base, termination, vref,
+                                     link["source"], prediction, strobe_levels, strobe_edges,
                                      {code: pin_delay[code] for code in ANCHOR_CODES},
                                      stepping.skew, offsets,
                                      {"rise": slicer["aperture_rise"],

@@ -530,7 +530,126 @@ def test_wrap_folds_into_half_a_cycle_either_side():
     assert ch.wrap(0.2e-9) == pytest.approx(0.2e-9)
 
 
+# ---------------------------------------------------------------- far-end data source
+
+def link_far_end(low=0.62, high=1.2, ohm=50.0, supply=1.2, termination=60.0, rise=100e-12,
+                 fall=40e-12):
+    """Far-end voltage and channel current of a link run with linear edges at
+    the first two victim transitions, the current that of a termination."""
+    stop = ch.slot_time(ch.VICTIM_EDGES[2][0])
+    time = np.arange(0, stop, STEP)
+    (rise_slot, _), (fall_slot, _) = ch.VICTIM_EDGES[:2]
+    up = np.clip((time - ch.slot_time(rise_slot) - 300e-12) / rise, 0.0, 1.0)
+    down = np.clip((time - ch.slot_time(fall_slot) - 300e-12) / fall, 0.0, 1.0)
+    far = low + (high - low) * (up - down)
+    current = -(supply - far) / termination
+    return time, far, current
+
+
+def test_far_end_source_opens_the_far_end_behind_its_resistance():
+    time, far, current = link_far_end()
+    source = ch.far_end_source(time, far, current, 50.0)
+    assert source["ohm"] == 50.0
+    # open circuit: v(far) plus 50 ohm times the channel's current into far
+    assert source["low"] == pytest.approx(0.62 - 50.0 * (1.2 - 0.62) / 60.0, abs=1e-4)
+    assert source["high"] == pytest.approx(1.2, abs=1e-4)
+    # each normalised edge keeps its own length, rise and fall not swapped
+    rise = ch.crossing_time(source["rise"], 0.9) - ch.crossing_time(source["rise"], 0.1)
+    fall = ch.crossing_time(source["fall"], 0.9) - ch.crossing_time(source["fall"], 0.1)
+    assert rise == pytest.approx(80e-12, abs=3e-12)
+    assert fall == pytest.approx(32e-12, abs=3e-12)
+    assert ch.crossing_time(source["rise"]) == pytest.approx(350e-12, abs=2e-12)
+
+
+def test_far_end_source_fails_on_a_garbled_link_run():
+    time, far, current = link_far_end()
+    with pytest.raises(ch.CharacteriseError):
+        ch.far_end_source(time, 1.82 - far, current, 50.0)
+    with pytest.raises(ch.CharacteriseError, match="ohm"):
+        ch.far_end_source(time, far, current, 0.0)
+    with pytest.raises(ch.CharacteriseError, match="runs past the end"):
+        ch.far_end_source(time[:1000], far[:1000], current[:1000], 50.0)
+
+
+def ramp_source(rise=100e-12, fall=40e-12, delay=300e-12):
+    length = int(round(ch.EDGE_WINDOW / ch.RESPONSE_STEP)) + 1
+    response_time = ch.RESPONSE_STEP * np.arange(length)
+    return {"rise": np.clip((response_time - delay) / rise, 0.0, 1.0),
+            "fall": np.clip((response_time - delay) / fall, 0.0, 1.0),
+            "low": 0.2, "high": 1.2, "ohm": 50.0}
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_replay_wave_puts_each_edge_behind_its_clock_edge(first):
+    source = ramp_source()
+    # a falling clock edge launches the rise and a rising one the fall
+    edges = [(0.2e-9, 1), (1.0e-9, 0), (1.6e-9, 1), (2.4e-9, 0), (3.3e-9, 1)]
+    if first == 0:
+        edges = edges[1:]
+    grid, wave = ch.replay_wave(source, edges, 6e-9)
+    rises = ch.crossing_list(grid, wave, 0.7, "rise")
+    falls = ch.crossing_list(grid, wave, 0.7, "fall")
+    assert np.allclose(rises, [1.35e-9, 2.75e-9], atol=0.5e-12)
+    assert np.allclose(falls, [1.92e-9, 3.62e-9], atol=0.5e-12)
+    assert wave[0] == pytest.approx(0.2)
+    # a rising clock edge while the data is low changes nothing
+    _, again = ch.replay_wave(source, [(0.2e-9, 1), (0.5e-9, 1)], 2e-9)
+    assert np.allclose(again, 0.2)
+
+
+def test_replay_wave_fails_on_responses_that_leave_the_levels():
+    source = ramp_source()
+    source["rise"] = 2 * source["rise"]
+    with pytest.raises(ch.CharacteriseError, match="left its levels"):
+        ch.replay_wave(source, [(1.0e-9, 0)], 3e-9)
+
+
+def test_decimate_keeps_the_corners_and_the_tolerance():
+    time = np.arange(0, 1e-9, 1e-12)
+    wave = np.interp(time, [0, 300e-12, 400e-12, 1e-9], [0.2, 0.2, 1.2, 1.2])
+    corners, values = ch.decimate(time, wave)
+    assert np.allclose(corners, [0, 300e-12, 400e-12, time[-1]])
+    curve = 0.7 + 0.5 * np.sin(time * 2e10)
+    corners, values = ch.decimate(time, curve, 1e-3)
+    assert len(corners) < time.size / 5
+    assert np.max(np.abs(np.interp(time, corners, values) - curve)) <= 1e-3 + 1e-12
+    with pytest.raises(ch.CharacteriseError):
+        ch.decimate(time[:1], curve[:1])
+
+
+def test_replayed_data_writes_the_source_behind_its_resistance(tmp_path):
+    source = ramp_source()
+    conditions = ch.Conditions(1.2, 1.2, 27.0)
+    deck = ch.Deck("replay", "header.spice", "cells.spice", conditions)
+    edges = [(0.2e-9, 1), (1.0e-9, 0), (1.6e-9, 1)]
+    ch.replayed_data(deck, 33, 0.7, source, edges, 3e-9)
+    text = "\n".join(deck.lines)
+    assert "rdata_open   data_open far 50.0000" in text
+    assert "xtermination vddq tc0 tc1 tc2 tc3 tc4 tc5 far vddq 0 odt_array" in text
+    assert "vtc0" in text and "vzc0" not in text
+    # the pwl of time follows the replayed wave
+    first = next(index for index, line in enumerate(deck.lines) if "pwl(time," in line)
+    body = []
+    for line in deck.lines[first + 1:]:
+        if not line.startswith("+ "):
+            break
+        body.append(line[2:].rstrip(",)"))
+    numbers = [float(value) for value in ", ".join(body).split(",")]
+    corners, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    grid, wave = ch.replay_wave(source, edges, 3e-9)
+    assert np.max(np.abs(np.interp(grid, corners, values) - wave)) <= ch.SOURCE_TOLERANCE + 2e-6
+    assert not any(line.startswith("vdata_open") for line in deck.lines)
+
+
 # ---------------------------------------------------------------- slide schedule
+
+def first_slide(slide, code):
+    """Index of the strobe cycle of code's first slide offset."""
+    for index, (held, offset) in enumerate(slide.offsets):
+        if held == code and offset == ch.SLIDE_OFFSETS[0]:
+            return index
+    raise AssertionError(f"no slide at code {code}")
+
 
 @pytest.mark.parametrize("scale", [1.0, 1.4])
 def test_slide_schedule_keeps_a_50_percent_strobe_and_a_sane_data_clock(scale):
@@ -538,8 +657,10 @@ def test_slide_schedule_keeps_a_50_percent_strobe_and_a_sane_data_clock(scale):
     prediction = ch.Prediction(rise={c: scale * v for c, v in base.items()},
                                fall={c: scale * v + 5e-12 for c, v in base.items()},
                                crossing_rise=0.75e-9, crossing_fall=0.61e-9)
-    rises, edges, codes, changes = ch.slide_schedule(prediction)
+    slide = ch.slide_schedule(prediction)
+    rises, edges, codes, changes = slide.rises, slide.edges, slide.codes, slide.changes
     assert np.allclose(np.diff(rises), 2 * UI)
+    assert slide.stop == pytest.approx(rises[-1])
     times = np.array([time for time, _ in edges])
     levels = [level for _, level in edges]
     assert np.all(np.diff(times) >= ch.CLOCK_GAP - 1e-15)
@@ -549,11 +670,21 @@ def test_slide_schedule_keeps_a_50_percent_strobe_and_a_sane_data_clock(scale):
     # the rising slicer's instant plus the offset, whole cycles apart
     falls = times[1:][np.array(levels[1:]) == 0]
     code = ch.ANCHOR_CODES[0]
+    first = first_slide(slide, code)
     lands = falls + prediction.crossing_rise - rises[:falls.size] - prediction.rise[code]
-    assert np.allclose(np.mod(lands[ch.ANCHOR_SETTLE:ch.ANCHOR_SETTLE + len(ch.SLIDE_OFFSETS)]
-                              + UI, 2 * UI) - UI, ch.SLIDE_OFFSETS, atol=1e-15)
-    # a code reaches the register only after the last slide edge of the one before
-    assert changes[2] > rises[ch.ANCHOR_SETTLE + len(ch.SLIDE_OFFSETS) - 1] + prediction.rise[code]
+    assert np.allclose(np.mod(lands[first:first + len(ch.SLIDE_OFFSETS)] + UI, 2 * UI) - UI,
+                       ch.SLIDE_OFFSETS, atol=1e-15)
+    # every anchor slides over every offset once
+    for anchor in ch.ANCHOR_CODES:
+        slid = [offset for held, offset in slide.offsets if held == anchor and offset != 0.0]
+        assert len(slid) == len(ch.SLIDE_OFFSETS) - 1
+    # a code reaches the line only after the last slide edge of the one before
+    # has entered it, its falling edge too, and the pass guard is over
+    last = rises[first + len(ch.SLIDE_OFFSETS) - 1]
+    assert changes[2] >= last + UI + ch.PASS_GUARD
+    # and the run lasts SLIDE_TAIL cycles beyond the last slide edge
+    final = rises[len(slide.offsets) - 1]
+    assert slide.stop == pytest.approx(final + ch.SLIDE_TAIL * 2 * UI)
 
 
 # ---------------------------------------------------------------- settled edges and held codes
@@ -610,7 +741,7 @@ def test_held_flights_time_every_edge_after_the_first():
 def test_held_stop_leaves_room_for_every_edge():
     delay = 3.0e-9
     stop = ch.held_stop(delay, edges=2, margin=1.1)
-    assert stop == pytest.approx(ch.DRIFT_START + 2 * UI + 0.6e-9 + 1.1 * delay)
+    assert stop == pytest.approx(ch.DRIFT_START + 2 * UI + ch.HELD_EXIT + 1.1 * delay)
     assert ch.held_stop(delay) > stop
 
 
@@ -618,22 +749,23 @@ def test_held_stop_leaves_room_for_every_edge():
 def test_slide_waits_for_a_later_code_to_latch(entry):
     base = {24: 1.16e-9, 128: 1.98e-9, 232: 2.8e-9}
     prediction = ch.Prediction(rise=base, fall=base, crossing_rise=0.75e-9,
-                               crossing_fall=0.61e-9, entry=entry)
-    rises, edges, codes, changes = ch.slide_schedule(prediction)
+                               crossing_fall=0.61e-9, entry=entry, entry_fall=entry + 20e-12)
+    slide = ch.slide_schedule(prediction)
     slides = len(ch.SLIDE_OFFSETS)
-    count = ch.ANCHOR_SETTLE + slides
-    for anchor, change in zip(ch.ANCHOR_CODES[1:], changes[2:]):
-        # the first strobe edge at this anchor's code in the schedule
-        first = count
-        nodes = rises[first:] + entry
-        settle = 0
-        while nodes[settle] < change + ch.LATCH_SETTLE:
-            settle += 1
-        assert settle <= ch.ANCHOR_SETTLE or nodes[settle] - (change + ch.LATCH_SETTLE) < 2 * UI
+    for anchor, change in zip(ch.ANCHOR_CODES[1:], slide.changes[2:]):
+        first = first_slide(slide, anchor)
+        nodes = slide.rises[first:first + slides] + entry
         # every slide edge of the anchor enters at least LATCH_SETTLE after its change
-        lead = max(ch.ANCHOR_SETTLE, settle)
-        assert np.all(nodes[lead:lead + slides] >= change + ch.LATCH_SETTLE - 1e-15)
-        count = first + lead + slides
+        assert np.all(nodes >= change + ch.LATCH_SETTLE - 1e-15)
+        # and the slide starts in the first cycle that allows it
+        assert nodes[0] - 2 * UI < change + ch.LATCH_SETTLE
+        # the cycles between the code change and the slide hold offset 0
+        held = [offset for code, offset in slide.offsets[:first] if code == anchor]
+        assert held and all(offset == 0.0 for offset in held)
+    # the previous code's last falling edge enters before the change and its guard
+    for anchor, change in zip(ch.ANCHOR_CODES[:-1], slide.changes[2:]):
+        last = slide.rises[first_slide(slide, anchor) + slides - 1]
+        assert last + UI + entry + 20e-12 + ch.PASS_GUARD <= change
 
 
 def test_zq_characteriser_needs_zq_cal_among_the_cells(tmp_path):
