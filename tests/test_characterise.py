@@ -745,6 +745,20 @@ def test_held_stop_leaves_room_for_every_edge():
     assert ch.held_stop(delay) > stop
 
 
+@pytest.mark.parametrize("scale", [1.0, 1.15])
+def test_held_stop_times_every_edge_of_a_slower_line_with_a_late_entry(scale):
+    delay = 3.0e-9
+    stop = ch.held_stop(delay)
+    data = held_waves(scale * delay, 232, input_delay=0.3e-9, stop=stop)
+    _, flights = ch.held_flights(data, VDD, 232, None)
+    assert len(flights) == ch.DRIFT_EDGES - 1
+    # a line a quarter slower loses its last edge, and the drift check fails
+    slow = {code: held_waves(1.25 * delay, code, input_delay=0.3e-9, stop=stop)
+            for code in ch.DRIFT_CODES}
+    with pytest.raises(ch.CharacteriseError, match="no settled pin edge"):
+        ch.drift_delays(slow, VDD, {code: delay for code in ch.DRIFT_CODES})
+
+
 @pytest.mark.parametrize("entry", [0.15e-9, 0.4e-9])
 def test_slide_waits_for_a_later_code_to_latch(entry):
     base = {24: 1.16e-9, 128: 1.98e-9, 232: 2.8e-9}
