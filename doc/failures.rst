@@ -1050,6 +1050,90 @@ characterisation runs that feed it, at the typical corner.
        the fault the bench then runs to the end: the scan finds no open
        point and the drift run keeps -568.6 mV of voltage margin with every
        bit in error (commit 094a65b), so drift_voltage_margin fails.
+   * - sampling
+     - The sampling run simulated the transmit side again: ser_hrmux,
+       drv_array and the clock buffer (a fifth of its transistors), the
+       channel's ladder and five pads. It took 332 CPU s at typical
+       (commit d54a533, machine under load).
+     - The run takes its data from the link run's far end. The link run
+       saves the channel's far-end current through a zero-volt probe, and a
+       behavioural pwl of time in the sampling run replays the open-circuit
+       1010 waveform, v(far) plus R times that current, behind R, the
+       driver's and line's DC resistance, into the far pad, termination and
+       both slicers. On the same schedule the run took 229 CPU s, also
+       under load. The
+       fitted instants moved by -1.8 to +5.2 ps, inside the 8 ps gaps of
+       the fit, and the brackets of both runs overlap at every code. Slid
+       in 1 ps steps about the instants, the replay put the rising-edge
+       slicer at -13.98, -13.91 and -13.91 ps after its clock pin at codes
+       24, 128 and 232 and the transistor data path at -14.30, -14.01 and
+       -14.32 ps.
+   * - sampling
+     - In the sampling run the transistor data path's crossings lay about
+       33 ps later (rising) and 17 ps earlier (falling) than the link
+       run's edges superposed on the same data clock, and tens of ps off
+       in the cycles after each code change, where the clock's spacing
+       steps. With the slicer run's error this was most of the miss that
+       the slide of 56 ps either side had to cover.
+     - On the replayed far end each crossing lies where the schedule puts
+       it. The slide spans 48 ps either side in 8 ps steps; at commit
+       20742fe the instants lay within 12 ps of the prediction for the
+       rising-edge slicer and within 21 ps for the falling-edge slicer, at
+       all three corners.
+   * - sampling
+     - Each later anchor code waited for the last slide edge of the code
+       before to leave the line (its whole delay plus 0.3 ns), and every
+       code was held three cycles at offset 0 before its slide.
+     - A strobe edge takes the code it enters the line with, so the next
+       code changes 0.35 ns after the last slide cycle's falling edge
+       enters (pass guard 0.25 ns and 0.1 ns), and the slide starts with
+       the first edge that enters 2.55 ns after the change.
+   * - strobe
+     - The walk spent three cycles at code 0 before the first jump and three
+       after the last hold, and each held run lasted 0.6 ns beyond its last
+       edge's entry and delay.
+     - Two cycles before and two after (the edge of the last hold still
+       leaves at every corner), and 0.4 ns beyond. The delay table moved by
+       at most 0.034 ps at typical, with the same eight codes (16, 104,
+       112, 184, 208, 216, 232 and 240) held.
+   * - strobe
+     - A held-code run at code 232 with the bench strobe as a behavioural
+       pwl of time in place of PWL sources took 1,210 time points against
+       1,571 over 12 ns, but 38.2 CPU s against 39.9 s, and moved the
+       delay by 0.35 ps.
+     - Rejected: larger steps took more Newton iterations, and the strobe
+       sources stay PWL.
+   * - drift
+     - The drift data run was not shortened: at its end the data crossings
+       still move by 1 to 3 ps a cycle (typical at 110 C: rising 815.9,
+       812.5, 809.1 and 807.2 ps after the slot), which follows the bench
+       Vref behind 4 kohm and 2 pF (8 ns).
+     - Open: the run keeps 12 slots. A settled crossing needs a Vref that
+       starts at its own level.
+   * - strobe
+     - The insertion run was not shortened either: its last edges still
+       move by 1 to 3 ps a cycle (typical, rising 941.9, 936.5, 933.3 and
+       932.4 ps; falling 928.2, 931.2, 933.9 and 935.0 ps).
+     - Open: the run keeps six cycles.
+   * - characterisation
+     - After the replayed far end, the shorter slide schedule and the
+       shorter walk and held runs (commit 20742fe), the decks took 996 CPU s
+       at typical against 1,147 s at commit d54a533, both with the machine
+       under load (sampling 170 against 332 s), and 1,119 s at slow and
+       1,057 s at fast, against the 480 s aimed at. Loaded figures are
+       rough: the same insertion deck took 45 s in one run and 60 s in the
+       other. Three attempts were run besides the cuts kept: behavioural
+       strobe sources (4 % off one held run, delay moved 0.35 ps, rejected),
+       a shorter drift data run and a shorter insertion run (both left
+       unsettled figures, not done).
+     - Open at 996 to 1,119 CPU s a run under load. The walk (330 to 385 s)
+       is now the largest part, then the sampling run (170 to 247 s), the
+       drift strobe runs (134 to 180 s) and, at slow, the held runs of the
+       codes the walk leaves unsettled (186 s). At typical the walk leaves
+       eight codes unsettled: their latch nodes hold the new code at a full
+       level only 1.15 to 1.37 ns after the change, against the 1.13 ns
+       that a two-cycle hold allows, while the other codes settle within
+       0.14 to 1.1 ns.
 
 6 Crossed corners
 -----------------
