@@ -1065,9 +1065,13 @@ characterisation runs that feed it, at the typical corner.
        fitted instants moved by -1.8 to +5.2 ps, inside the 8 ps gaps of
        the fit, and the brackets of both runs overlap at every code. Slid
        in 1 ps steps about the instants, the replay put the rising-edge
-       slicer at -13.98, -13.91 and -13.91 ps after its clock pin at codes
-       24, 128 and 232 and the transistor data path at -14.30, -14.01 and
-       -14.32 ps.
+       slicer at -13.98, -13.91 and -13.91 ps from the data crossing at
+       codes 24, 128 and 232, and three runs of the transistor data path
+       at -13.74 to -14.88, -13.11 to -14.01 and -13.35 to -14.32 ps, a
+       spread of up to 1.1 ps between schedules. The falling-edge slicer
+       lay at -2.02, -2.86 and -2.91 ps on the replay and at -3.08, -2.54
+       and -3.14 ps on the transistor data path. The pin delays of the
+       sampling run moved by -0.15 to +0.93 ps.
    * - sampling
      - In the sampling run the transistor data path's crossings lay about
        33 ps later (rising) and 17 ps earlier (falling) than the link
