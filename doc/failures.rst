@@ -1065,7 +1065,7 @@ characterisation runs that feed it, at the typical corner.
        fitted instants moved by -1.8 to +5.2 ps, inside the 8 ps gaps of
        the fit, and the brackets of both runs overlap at every code. Slid
        in 1 ps steps about the instants, the replay put the rising-edge
-       slicer at -13.98, -13.91 and -13.91 ps from the data crossing at
+       slicer at -13.98, -13.91 and -13.91 ps after its clock pin at
        codes 24, 128 and 232, and three runs of the transistor data path
        at -13.74 to -14.88, -13.11 to -14.01 and -13.35 to -14.32 ps, a
        spread of up to 1.1 ps between schedules. The falling-edge slicer
