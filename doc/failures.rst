@@ -763,6 +763,24 @@ the bench run at the commit that added the entry, on the schematic.
        and 10.8 % narrower than the transistor eye.
      - The lane bench characterises the blocks in its own run, on the cells
        it simulates, and never takes a stored parameter set.
+   * - lane
+     - The transistor lane deck took about 45 CPU minutes a corner with
+       2,719 PSP103 instances (L1 of the design review of the first lane),
+       against 15 aimed at. Every device is evaluated at every Newton
+       iteration, and the time step stays near the 10 ps maximum (115.7 ns
+       in 14,386 accepted points at typical in the CI run of commit
+       bb0b628), so the cost follows devices times simulated time.
+     - Open after these attempts. Fewer devices: the Vref ladder as an R-2R
+       of 24 MOS (296 before), des8 of 288 MOS (636 before) and driver and
+       termination legs of fewer cells, 2,225 MOS in all, gave 24 to 27 CPU
+       minutes at commit 07b9373 and 28 to 32 under CI's load (commit
+       bb0b628). The bench sources' corners on the clock edges gave 9 %
+       fewer iterations over the first 20 ns (row above). A 25 ps maximum
+       step saved 14 % of the iterations (L1) and is not used, since a
+       20 ps step moved the characterised line delays by up to 29 ps
+       (characterisation rows). dly_line (570 MOS) and the forwarded
+       strobe's transmit side (two drv_array, two ser_hrmux and two
+       odt_array, 652 MOS) are now the largest parts.
    * - channel
      - A driven port's voltage holds the incident and the reflected wave.
      - One is subtracted to get S11.
