@@ -153,8 +153,10 @@ against the design as it now stands.
        they switch while the adjacent taps agree. Step across every seam in
        both directions on transistors and count the des8 clock edges.
      - strobe bench row strobe_glitch_free at every corner
-     - open: 6 glitches at slow at the step from code 63 to 64 (strobe
-       bench at commit 17e199a, schematic)
+     - open: 6 glitches at slow and at ss with bcs passives at the step
+       from code 63 to 64, and at ss, 1.14 V and 0 C the bench loses the
+       pairing there (strobe bench at commit 17e199a and `make crossed` at
+       commit d54a533, schematic)
    * - S2
      - The core fills the pin, yet the link needs 32 idle words after every
        1024 with no ready or valid signal, and the burst was timed from a
@@ -232,8 +234,10 @@ on the schematic, unless the cell names another run.
      - high
      - As S1.
      - strobe bench row strobe_glitch_free at every corner
-     - open: 6 glitches at slow at the step from code 63 to 64 (strobe
-       bench at commit 17e199a, schematic)
+     - open: 6 glitches at slow and at ss with bcs passives at the step
+       from code 63 to 64, and at ss, 1.14 V and 0 C the bench loses the
+       pairing there (strobe bench at commit 17e199a and `make crossed` at
+       commit d54a533, schematic)
    * - L5
      - A lone 1 in a clock-high slot was 19 to 32 ps narrow.
      - medium
@@ -293,8 +297,8 @@ on the schematic, unless the cell names another run.
      - Slide at three codes, one stepping transient, one scan for each
        strobe phase; every bench prints its CPU time.
      - CPU figures of every bench in the README
-     - open: characterisation 1,207 to 1,296 CPU s a run (`make
-       model-cases` at commit aabc2e5, schematic blocks)
+     - open: characterisation 996 to 1,119 CPU s a run under load (`make
+       model-cases` at commit 20742fe, schematic blocks)
    * - L13
      - `make lane` stopped with an error after the lane had run, because rows
        without a figure made signoff sim exit non-zero.
