@@ -35,6 +35,17 @@ the line input GUARD_BEFORE ahead of the next latching edge, so that it has
 passed the fine stage and the entry before they move.  Each timed edge gives
 the delay from the pad crossing to out.
 
+des8 on the clock path only.  out and outb see only des8's two input clock
+buffers, and rx_clk250 comes from its counter latches and word buffer, so
+the deck holds des8_clock: des8's own netlist with its eight capture and four
+retiming latches taken out.  Every other device stays, the two data buffers
+included, so each slicer output keeps its one gate of load.  Each latch taken
+out leaves the gate charge of its inputs on the lines it hung on, as plain
+capacitors (LATCH_GATE, from the charge a des_latch draws at each pin over a
+full swing at the typical corner).  This keeps 136 of des8's 288 MOS, and the
+out, outb and rx_clk250 edges agree with the whole des8 within the time-step
+noise of the comparison.
+
 The glitch count reads every edge after des8 leaves reset, released or not:
 out edges lost or added against the pad, out or outb pulses shorter than
 RUNT_FRACTION of a half period, and word clock periods of des8 that do not
@@ -44,6 +55,7 @@ code change that sends a double or missing edge is a fault in operation.
 import dataclasses
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -72,6 +84,13 @@ TAIL_DOWN     = 2e-9
 SETTLE_AFTER  = 500e-12    # latching edge of out to the first timed line edge
 GUARD_BEFORE  = 200e-12    # last timed line edge to the next latching edge
 RELEASE_LEVEL = 0.9        # old entry node above this share of the supply: released
+
+# ---------------------------------------------------------------- des8 clock path
+# Gate charge over a full swing of one des_latch input, divided by the supply,
+# at the typical corner.  enb is read with en still, its coupling left out.
+LATCH_GATE    = {"d": 2.0e-15, "en": 1.7e-15, "enb": 0.9e-15, "clear": 3.2e-15}
+LATCH_PORTS   = ("d", "en", "enb", "clear", "q", "qb", "vdd", "vss")
+DATA_LATCH    = re.compile(r"x(rise|fall|word)_\d+", re.IGNORECASE)
 
 RUNT_FRACTION = 0.5        # out or outb pulse shorter than this share of a half period
 DELAY_JUMP    = 300e-12    # larger change of delay between two edges: lost edge
@@ -143,6 +162,65 @@ def entry_node(tap):
     return f"v(xline.entry{tap:02d})"
 
 
+# ---------------------------------------------------------------- des8 clock path
+
+CLOCK_PORTS = ("d_rise", "d_fall", "clk", "clkb", "rst_n", "rx_clk250", "vdd", "vss")
+
+
+def des8_clock(text):
+    """des8_clock subcircuit from the text of des8.spice.
+
+    Every element of des8 stays but the latches named by DATA_LATCH, and each
+    of those leaves LATCH_GATE on the lines at its d, en, enb and clear pins,
+    unless the line itself is the output of a latch taken out.  Outputs of
+    the latches taken out must feed nothing that stays, and the ports left
+    must be CLOCK_PORTS.
+    """
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] == [".subckt", "des8"]]
+    ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".ends", "des8"]]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise StrobeError("des8.spice holds no single .subckt des8 ... .ends des8")
+    ports = lines[starts[0]].split()[2:]
+    kept, removed, loads = [], [], {}
+    for line in lines[starts[0] + 1:ends[0]]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].startswith("+"):
+            raise StrobeError("continuation lines in des8 are not read")
+        if not DATA_LATCH.fullmatch(fields[0]):
+            kept.append(fields)
+            continue
+        if fields[-1] != "des_latch" or len(fields) != len(LATCH_PORTS) + 2:
+            raise StrobeError(f"{fields[0]} is not a des_latch instance")
+        pins = dict(zip(LATCH_PORTS, fields[1:-1]))
+        for pin, charge in LATCH_GATE.items():
+            loads[pins[pin]] = loads.get(pins[pin], 0.0) + charge
+        removed.append(pins)
+    if not removed:
+        raise StrobeError("des8 holds no data or word latch to take out")
+
+    outputs = {pins[pin] for pins in removed for pin in ("q", "qb")}
+    used = {net for fields in kept for net in fields[1:]}
+    fed = sorted(outputs & used)
+    if fed:
+        raise StrobeError("latches taken out of des8 feed " + ", ".join(fed))
+    loads = {net: charge for net, charge in loads.items() if net not in outputs}
+    left = tuple(port for port in ports if port not in outputs)
+    if left != CLOCK_PORTS:
+        raise StrobeError(f"des8 clock path ports {left}, expected {CLOCK_PORTS}")
+
+    body = [f".subckt des8_clock {' '.join(left)}"]
+    body += ["  ".join(fields) for fields in kept]
+    body.append(f"* gate load of the {len(removed)} latches taken out")
+    for number, (net, charge) in enumerate(sorted(loads.items()), start=1):
+        body.append(f"CG{number:<3d} {net:14s} vss  {charge * 1e15:.1f}f")
+    body.append(".ends des8_clock")
+    return "\n".join(body) + "\n"
+
+
 # ---------------------------------------------------------------- deck
 
 def write_deck(folder, run, corner, header, netlist, vdd, vddq):
@@ -155,8 +233,11 @@ def write_deck(folder, run, corner, header, netlist, vdd, vddq):
         f"rotdq strobe path, {run.name}ward sweep, corner {corner}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'cells/parents/des8.spice'}",
         "",
+        "* ---------------------------------------------------------------- des8, clock path only",
+        "* des8 without its capture and retiming latches, whose gate load stays as",
+        "* capacitors; built by rotdq.strobe from cells/parents/des8.spice.",
+        des8_clock((ROOT / "cells/parents/des8.spice").read_text()),
         "* ---------------------------------------------------------------- supplies",
         "vdd       vdd          0            {vdd}",
         "vss       vss          0            0",
@@ -181,7 +262,7 @@ def write_deck(folder, run, corner, header, netlist, vdd, vddq):
         "xfall     data reference outb d_fall fall_b vdd vss slicer",
         f"vreset    reset_source 0            pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {{vdd}})",
         "xreset    rst_n        reset_source vdd vss sg13g2_buf_2",
-        "xdes      d_rise d_fall out outb rst_n q0 q1 q2 q3 q4 q5 q6 q7 rx_clk250 vdd vss des8",
+        "xdes      d_rise d_fall out outb rst_n rx_clk250 vdd vss des8_clock",
         "cwout     out          vss          10f",
         "cwoutb    outb         vss          10f",
         "",
