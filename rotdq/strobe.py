@@ -4,10 +4,10 @@
 """Strobe path bench of rotdq, run by sign-off once for each corner.
 
 dqs_rx takes the strobe pair from 50 ohm sources and drives dly_line, whose
-out and outb clock two slicers and des8, as in the lane.  A clocked state
-machine stands in for the logic: on each rising edge of out it puts the code
-of its next state on c0..c7 through kit buffers, and the line latches that
-code on the next falling edge of out.
+out and outb clock two slicers and des8's clock path, as in the lane.  A
+clocked state machine stands in for the logic: on each rising edge of out it
+puts the code of its next state on c0..c7 through kit buffers, and the line
+latches that code on the next falling edge of out.
 
 Two transients are run.  The upward one starts at code 0, steps the fine
 codes of tap 0, crosses every coarse seam (8t + 7 to 8t + 8, then the fine
@@ -42,7 +42,7 @@ retiming latches taken out.  Every other device stays, the two data buffers
 included, so each slicer output keeps its one gate of load.  Each latch taken
 out leaves the gate charge of its inputs on the lines it hung on, as plain
 capacitors (LATCH_GATE, from the charge a des_latch draws at each pin over a
-full swing at the typical corner).  This keeps 136 of des8's 288 MOS, and the
+full swing at the typical corner).  This keeps 144 of des8's 288 MOS, and the
 out, outb and rx_clk250 edges agree with the whole des8 within the time-step
 noise of the comparison.
 

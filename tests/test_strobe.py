@@ -392,3 +392,100 @@ def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(strobe.StrobeError):
         strobe.environment()
+
+
+# ---------------------------------------------------------------- des8 clock path
+
+DES8 = (strobe.ROOT / "cells/parents/des8.spice").read_text()
+CELL_MOS = {"des_buffer": 4, "des_latch": 12, "des_window": 8}
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def loads(text):
+    result = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("CG"):
+            result[fields[1]] = float(fields[3].rstrip("f"))
+    return result
+
+
+def test_clock_path_keeps_every_clock_device():
+    text = strobe.des8_clock(DES8)
+    kept = instances(text)
+    names = {fields[0] for fields in kept}
+    whole = {fields[0] for fields in instances(DES8)}
+    latches = {f"X{kind}_{index}" for kind in ("rise", "fall", "word") for index in range(4)}
+    assert whole - names == latches
+    assert sum(CELL_MOS[fields[-1]] for fields in kept) == 144
+    assert sum(CELL_MOS[fields[-1]] for fields in instances(DES8)) == 288
+    assert text.splitlines()[0] == ".subckt des8_clock " + " ".join(strobe.CLOCK_PORTS)
+    assert sum(1 for line in text.splitlines() if line.startswith("CW")) == 16
+
+
+def test_clock_path_gate_loads():
+    table = loads(strobe.des8_clock(DES8))
+    assert table["clear"] == pytest.approx(12 * 3.2)
+    assert table["window_word"] == pytest.approx(4 * 1.7)
+    assert table["window_word_b"] == pytest.approx(4 * 0.9)
+    assert table["rise_in"] == pytest.approx(4 * 2.0)
+    assert table["fall_in"] == pytest.approx(4 * 2.0)
+    for name in ("m0", "m3", "s0", "s3"):
+        assert table[f"window_{name}"] == pytest.approx(1.7)
+        assert table[f"window_{name}_b"] == pytest.approx(0.9)
+    for output in ("rise_0", "rise_1", "fall_0", "fall_3", "q5", "q7"):
+        assert output not in table
+
+
+def test_clock_path_loads_in_either_order():
+    lines = DES8.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt des8"))
+    end = next(index for index, line in enumerate(lines) if line.startswith(".ends des8"))
+    body = lines[start + 1:end][::-1]
+    reversed_text = "\n".join(lines[:start + 1] + body + lines[end:])
+    assert loads(strobe.des8_clock(reversed_text)) == loads(strobe.des8_clock(DES8))
+
+
+def test_clock_path_without_subcircuit_fails():
+    with pytest.raises(strobe.StrobeError):
+        strobe.des8_clock(DES8.replace(".ends des8", "* end"))
+    with pytest.raises(strobe.StrobeError):
+        strobe.des8_clock("")
+
+
+def test_clock_path_with_garbled_latch_fails():
+    garbled = DES8.replace("Xrise_2          rise_in       window_m2     window_m2_b   clear q5",
+                           "Xrise_2          rise_in       window_m2     window_m2_b   q5")
+    assert garbled != DES8
+    with pytest.raises(strobe.StrobeError):
+        strobe.des8_clock(garbled)
+
+
+def test_clock_path_latch_feeding_the_clock_fails():
+    fed = DES8.replace("Xbuffer_word     count_b_m ", "Xbuffer_word     rise_0    ")
+    assert fed != DES8
+    with pytest.raises(strobe.StrobeError):
+        strobe.des8_clock(fed)
+
+
+def test_clock_path_without_data_latches_fails():
+    lines = [line for line in DES8.splitlines()
+             if not (line.split() and strobe.DATA_LATCH.fullmatch(line.split()[0]))]
+    with pytest.raises(strobe.StrobeError):
+        strobe.des8_clock("\n".join(lines))
+
+
+def test_clock_path_port_mismatch_fails():
+    with pytest.raises(strobe.StrobeError):
+        strobe.des8_clock(DES8.replace("rst_n q0 q1", "q0 q1"))
+
+
+def test_deck_holds_the_clock_path(tmp_path):
+    deck = strobe.write_deck(tmp_path, strobe.RUNS[0], "tt", "header.spice", "cells.spice", 1.2, 1.2)
+    text = deck.read_text()
+    assert not any(line.startswith(".include") and "des8" in line for line in text.splitlines())
+    assert ".subckt des8_clock" in text and ".ends des8_clock" in text
+    assert "xdes      d_rise d_fall out outb rst_n rx_clk250 vdd vss des8_clock" in text
