@@ -628,6 +628,48 @@ the bench run at the commit that added the entry, on the schematic.
        des8 and the slicers replaced gave 47.7 CPU s, but the slicers load
        out as in the lane and des8 counts the edges of the glitch row, so
        neither is used.
+   * - strobe
+     - Of des8's 288 MOS the strobe bench needs only those that load out and
+       outb and make rx_clk250; the capture and retiming latches add device
+       evaluations at every time point. 20 ns of the upward run at typical
+       took 110.0 CPU s with the whole des8 and 94.9 CPU s with a first
+       version of its clock path, run side by side.
+     - The deck holds des8_clock, des8's own netlist without its eight
+       capture and four retiming latches (144 MOS kept), whose input gate
+       charge stays as capacitors. The bench took 1,834.9 CPU s at typical
+       (commit 675456b) against 2,558.7 in the CI run of commit bb0b628, with
+       every count equal and the delays within 1.5 ps (mean 0.23 ps).
+   * - strobe
+     - Against the whole des8, out and outb edges of that run moved by a
+       median of 0.27 ps but up to 3.6 ps, growing with the code, where the
+       0.5 ps asked of a bench reduction was expected.
+     - The spread is the simulator's: the same deck with the whole des8 and
+       a time step limit of 19.99 ps in place of 20 ps moved out edges by up
+       to 1.5 ps over 20 ns at codes 255 to 248, and a second run with the
+       same limit repeats every edge exactly. Edges are compared by the
+       figures and the delays table they give.
+   * - strobe
+     - des8_clock without its nine window gates as well, their input gate
+       charge left on the counter and clock lines, took 1,699.4 CPU s at
+       typical, but moved every rx_clk250 edge by a median of 3.3 ps and up
+       to 7.2 ps, far outside the time step spread.
+     - Not used: the windows stay, so the counter sees its real load.
+   * - strobe
+     - Entry holds sized from each corner's release (805 ps at most at
+       typical, 578 ps at fast) could be two periods instead of three. The
+       analysis of the CI run of commit bb0b628, with each entry hold's
+       timed edges cut to those a two-period hold leaves, moved the delays
+       by up to 0.82 ps at typical, and at fast the smallest seam step went
+       from 0.20 to -0.49 ps, so the line read non-monotonic.
+     - Entry holds stay three periods at every corner: the later edges of a
+       hold still move by up to 0.8 ps.
+   * - strobe
+     - The upward run's tail of 8 ns is twice the slow corner's delay of
+       code 255. The same analysis with the tail cut to twice the corner's
+       own delay (6 ns at typical, 4.5 ns at fast) moved range_ps by 0.11
+       and 0.13 ps and no count, and saves 2 and 3.5 ns of the 382 ns run.
+     - Not used: under 1 % of the bench, less than the spread of CPU time
+       between runs on the shared machine.
    * - ser8
      - A d1r change while the dividers were still in reset counted as a
        retiming margin of 275 ps.
