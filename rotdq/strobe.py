@@ -42,9 +42,12 @@ retiming latches taken out.  Every other device stays, the two data buffers
 included, so each slicer output keeps its one gate of load.  Each latch taken
 out leaves the gate charge of its inputs on the lines it hung on, as plain
 capacitors (LATCH_GATE, from the charge a des_latch draws at each pin over a
-full swing at the typical corner).  This keeps 144 of des8's 288 MOS, and the
-out, outb and rx_clk250 edges agree with the whole des8 within the time-step
-noise of the comparison.
+full swing at the typical corner).  This keeps 144 of des8's 288 MOS.  Over
+a whole run at typical the out, outb and rx_clk250 edges moved from those
+with the whole des8 by a median of 0.3 ps, within the spread that a 0.05 %
+change of the time step limit gives on its own, and every count and figure
+of the bench held (rotdq design failures, section 1).  The nine window gates
+stay: their input charge as capacitors moved rx_clk250 by up to 7 ps.
 
 The glitch count reads every edge after des8 leaves reset, released or not:
 out edges lost or added against the pad, out or outb pulses shorter than
