@@ -636,9 +636,12 @@ the bench run at the commit that added the entry, on the schematic.
        version of its clock path, run side by side.
      - The deck holds des8_clock, des8's own netlist without its eight
        capture and four retiming latches (144 MOS kept), whose input gate
-       charge stays as capacitors. The bench took 1,834.9 CPU s at typical
-       (commit 675456b) against 2,558.7 in the CI run of commit bb0b628, with
-       every count equal and the delays within 1.5 ps (mean 0.23 ps).
+       charge stays as capacitors. The bench took 1,424.2, 1,834.9 and
+       2,186.2 CPU s at slow, typical and fast (commits 19ad0ef and 675456b,
+       the same deck) against 1,942.4, 2,558.7 and 2,883.8 in the CI run of
+       commit bb0b628, 27, 28 and 24 % less. Every count held, the slow
+       corner's lost edge included, and the delays moved by at most 0.71,
+       1.49 and 0.74 ps (mean 0.16, 0.23 and 0.14 ps).
    * - strobe
      - Against the whole des8, out and outb edges of that run moved by a
        median of 0.27 ps but up to 3.6 ps, growing with the code, where the
@@ -670,6 +673,13 @@ the bench run at the commit that added the entry, on the schematic.
        and 0.13 ps and no count, and saves 2 and 3.5 ns of the 382 ns run.
      - Not used: under 1 % of the bench, less than the spread of CPU time
        between runs on the shared machine.
+   * - strobe
+     - At fast the smallest seam step read 0.20 ps in the CI run of commit
+       bb0b628 and 0.62 ps with des8_clock (commit 19ad0ef), less than the
+       spread of a single edge from the time step alone, so the monotonic
+       row at fast rests on a step that the simulator cannot resolve.
+     - Open: a seam step that small is the line's; the bench reports it as
+       seam_step_min_ps at every corner.
    * - ser8
      - A d1r change while the dividers were still in reset counted as a
        retiming margin of 275 ps.
