@@ -649,8 +649,9 @@ the bench run at the commit that added the entry, on the schematic.
      - The spread is the simulator's: the same deck with the whole des8 and
        a time step limit of 19.99 ps in place of 20 ps moved out edges by up
        to 1.5 ps over 20 ns at codes 255 to 248, and by up to 3.1 ps (median
-       0.26 ps) over the whole upward run at typical, and a second run with
-       the same limit repeats every edge exactly. The bench with des8_clock
+       0.26 ps) over the whole upward run at typical, where its seam steps
+       moved by 0.23 and 0.25 ps; a second run with the same limit repeats
+       every edge exactly. The bench with des8_clock
        and the 19.99 ps limit moved the delays by up to 0.88 ps (mean
        0.20 ps) and the figures by up to 0.44 ps from the same bench at
        20 ps, and took 2,092.6 CPU s against 1,834.9. Edges are compared by
