@@ -209,8 +209,8 @@ on the schematic, unless the cell names another run.
        shorter tail; no block taken off transistors and no tolerance eased.
      - lane bench prints lane.mos_count, lane.newton_iterations and
        lane.cpu_s
-     - open: the lane deck takes 24 to 27 CPU minutes a corner (lane bench
-       runs at commit 07b9373, schematic)
+     - open: the lane deck takes 22 to 25 CPU minutes a corner (CI run of
+       commit ad1d472, schematic)
    * - L2
      - The slicer did not resolve 5 mV within 500 ps at slow, and its offset
        sigma was about 5.1 mV against 4 mV.

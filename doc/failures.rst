@@ -838,6 +838,21 @@ the bench run at the commit that added the entry, on the schematic.
        (characterisation rows). dly_line (570 MOS) and the forwarded
        strobe's transmit side (two drv_array, two ser_hrmux and two
        odt_array, 652 MOS) are now the largest parts.
+   * - CI
+     - The CI run of commit bb0b628 took 541.8 CPU minutes and 7,209 s of
+       wall time on this 8-core machine, against about 200 CPU minutes and
+       30 minutes aimed at, and would need about 270 minutes on two cores.
+       The strobe bench's typical run started 43 minutes in, after the
+       smaller benches, and ended last, 86 minutes in, before the faults.
+     - Open after these attempts, in the CI run of commit ad1d472: the
+       characterisation's sampling run on the link's replayed far end, the
+       strobe bench on des8's clock path, the slicer offset on its own
+       deck, shorter zq, dqs_rx and divider runs (rows of those benches),
+       and the strobe rows first among the own rows, so that the strobe
+       bench's typical run started 25 minutes in. That run took 384.1 CPU
+       minutes and 4,738 s; lane (128.7), strobe (86.9), model (59.2) and
+       the Vref fault (56.8) remain, bound by the line and the lane deck
+       (lane and characterisation rows).
    * - channel
      - A driven port's voltage holds the incident and the reflected wave.
      - One is subtracted to get S11.
