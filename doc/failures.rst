@@ -838,6 +838,12 @@ the bench run at the commit that added the entry, on the schematic.
        (characterisation rows). dly_line (570 MOS) and the forwarded
        strobe's transmit side (two drv_array, two ser_hrmux and two
        odt_array, 652 MOS) are now the largest parts.
+   * - datasheet
+     - The README's row table left slicer_offset blank at every corner:
+       values.csv gives its place as "tt, sigma of 20 samples", which was
+       read as a corner named "tt,".
+     - The corner is the first word of the place without its comma
+       (tests/test_datasheet.py, corner of every place).
    * - CI
      - The CI run of commit bb0b628 took 541.8 CPU minutes and 7,209 s of
        wall time on this 8-core machine, against about 200 CPU minutes and

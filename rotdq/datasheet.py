@@ -59,8 +59,9 @@ def read_values(path):
 
 
 def corner_of(where):
-    """Corner name at the head of a 'where' field (tt, slow temp=0 sample 3)."""
-    return where.split()[0]
+    """Corner name at the head of a 'where' field (tt, slow temp=0 sample 3,
+    tt, sigma of 20 samples)."""
+    return where.split()[0].rstrip(",")
 
 
 def worst_cell(entries):

@@ -19,6 +19,13 @@ def test_rows_keep_each_corner():
     assert rows["vref_step"]["slow"] == ("6.03", "mV", "schematic")
 
 
+@pytest.mark.parametrize("where, corner", [("slow temp=0 sample 3", "slow"),
+                                           ("tt, sigma of 20 samples", "tt"),
+                                           ("fast", "fast")])
+def test_corner_heads_every_where_field(where, corner):
+    assert datasheet.corner_of(where) == corner
+
+
 def test_samples_give_their_range_in_either_order():
     low_first = [("38.9", "ohm", "schematic"), ("40.5", "ohm", "schematic")]
     assert datasheet.worst_cell(low_first) == "38.9 to 40.5"

@@ -179,7 +179,7 @@ that simulates no netlist: the RTL benches, logic and gear.
 | slicer_resolve_positive | 136.2 | 189.5 | 100.8 | ps | schematic |
 | slicer_resolve_negative | 140.3 | 196.5 | 104.2 | ps | schematic |
 | slicer_errors | 0 | 0 | 0 | decisions | schematic |
-| slicer_offset |  |  |  | mV | schematic |
+| slicer_offset | 2.483 |  |  | mV | schematic |
 | des8_errors | 0 | 0 | 0 | bits | schematic |
 | des8_errors_cold |  | 0 |  | bits | schematic |
 | des8_words | 12 | 12 | 12 | words | schematic |
