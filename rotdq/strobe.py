@@ -165,8 +165,6 @@ def entry_node(tap):
     return f"v(xline.entry{tap:02d})"
 
 
-# ---------------------------------------------------------------- des8 clock path
-
 CLOCK_PORTS = ("d_rise", "d_fall", "clk", "clkb", "rst_n", "rx_clk250", "vdd", "vss")
 
 
