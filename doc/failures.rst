@@ -1299,8 +1299,9 @@ characterisation runs that feed it, at the typical corner.
 corners that the specification's ranges allow: ss at 1.14 V and 0 C, ff at
 1.14 V and 110 C, ss with bcs passives at 1.14 V and 110 C, and ff with wcs
 passives at 1.26 V and 0 C. doc/crossed.rst lists every run and its rows:
-the slicer, des8 and strobe benches ran at commit e98b875, the others at
-commit 7f43c57, whose blocks are the same. The failures below were met
+the slicer and des8 benches ran at commit e98b875 and the others at
+commit 7f43c57, whose blocks are the same; the strobe bench ran again at
+commit d54a533 on its settled-edge bench. The failures below were met
 there, on the schematic.
 
 .. list-table::
