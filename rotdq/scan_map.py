@@ -17,8 +17,10 @@ fewer than two crossings in every such pair the default is taken. Runs
 longer than one UI plus a tap are then no eye: a row that missed its
 crossings between the coarse samples shows them as one long run. The
 largest open rectangle counts only runs within that limit, and the eye is
-chosen among its runs at most one tap shorter than the longest, the one
-whose centre is farthest from the ends of the range. fine() finds the
+chosen among its runs at most one tap shorter than the longest: the
+earliest whose centre code leaves the headroom below it, or the latest when
+none does. The headroom is headroom_fraction of 256 UI in codes, rounded,
+plus one code. fine() finds the
 largest rectangle whose left edge lies in the left window and right edge in
 the right window, with every coarse tap between open. Ties keep the first
 rectangle found with rows ascending, as the logic does.
@@ -30,6 +32,9 @@ TAPS = 32
 FINE = 16
 COLUMNS = TAPS + 2 * FINE
 TAP_CODES = 8
+PROBE_FRACTION = 80         # of 256 UI, the logic's reset value
+HEADROOM_FRACTION = 188     # of 256 UI, the logic's reset value
+DEFAULT_CODES_PER_UI = 72
 
 
 class MapError(ValueError):
@@ -46,6 +51,8 @@ class Coarse:
     codes_per_ui:  int
     ui_default:    bool
     run_limit:     int      # longest run that can be one eye, in taps
+    headroom:      int      # codes the chosen centre needs below it
+    headroom_met:  bool     # the chosen centre has them
     left_window:   int      # first code of the left fine window
     right_window:  int      # first code of the right fine window
 
@@ -122,7 +129,12 @@ def pair_crossings(bits):
     return [runs[index][1] + runs[index + 1][0] for index in range(len(runs) - 1)]
 
 
-def spacing(rows, default_codes_per_ui=72):
+def headroom_codes(codes_per_ui, headroom_fraction=HEADROOM_FRACTION):
+    """Codes of headroom below a centre: the fraction of 256 UI, rounded, and one code."""
+    return ((codes_per_ui * headroom_fraction + 128) >> 8) + 1
+
+
+def spacing(rows, default_codes_per_ui=DEFAULT_CODES_PER_UI):
     """(codes per UI, ui_default) from the row pair with the most crossings."""
     best = []
     for row in range(0, ROWS, 2):
@@ -137,11 +149,12 @@ def spacing(rows, default_codes_per_ui=72):
     return ((best[-1] - best[0]) * 4 + intervals // 2) // intervals, False
 
 
-def coarse(rows, default_codes_per_ui=72):
+def coarse(rows, default_codes_per_ui=DEFAULT_CODES_PER_UI, headroom_fraction=HEADROOM_FRACTION):
     """Best coarse rectangle and the eye chosen in its rows."""
     rows = _checked(rows)
     codes_per_ui, ui_default = spacing(rows, default_codes_per_ui)
     limit = TAPS if ui_default else codes_per_ui // TAP_CODES + 1
+    headroom = headroom_codes(codes_per_ui, headroom_fraction)
 
     best = (0, 0, 0, [False] * TAPS, 0)
     for low in range(ROWS):
@@ -158,20 +171,22 @@ def coarse(rows, default_codes_per_ui=72):
     if area == 0:
         return None
 
-    chosen, chosen_distance = None, -1
+    # candidates in code order: the first with the headroom, else the last
+    chosen, met = None, False
     for start, end in _runs(acc):
         if end - start + 1 + 1 < length or end - start + 1 > limit:
             continue
-        centre = start + end
-        distance = centre if centre < 31 else 62 - centre
-        if distance > chosen_distance:
-            chosen, chosen_distance = (start, end), distance
+        chosen = (start, end)
+        met = TAP_CODES // 2 * (start + end) >= headroom
+        if met:
+            break
 
     tap_left, tap_right = chosen
     left_window = max(TAP_CODES * tap_left - 12, 0)
     right_window = min(max(TAP_CODES * tap_right - 3, 0), 240)
     return Coarse(area=area, low=low, high=high, tap_left=tap_left, tap_right=tap_right,
                   codes_per_ui=codes_per_ui, ui_default=ui_default, run_limit=limit,
+                  headroom=headroom, headroom_met=met,
                   left_window=left_window, right_window=right_window)
 
 
@@ -200,9 +215,10 @@ def fine(rows, eye):
     return best
 
 
-def centre(rows, probe_fraction=80, default_codes_per_ui=72):
+def centre(rows, probe_fraction=PROBE_FRACTION, default_codes_per_ui=DEFAULT_CODES_PER_UI,
+           headroom_fraction=HEADROOM_FRACTION):
     """Trained point of a whole map: Vref, strobe and probe distance codes."""
-    eye = coarse(rows, default_codes_per_ui)
+    eye = coarse(rows, default_codes_per_ui, headroom_fraction)
     if eye is None:
         return None
     best = fine(rows, eye)

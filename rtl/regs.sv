@@ -11,9 +11,15 @@
 // 1e-12, one code and the drift between bursts (about 0.27 UI together), and
 // about 0.05 UI more because the idle pattern, counted over 32 bits, shows
 // errors only once the eye's worst patterns have closed further than that.
+//
+// The headroom below the chosen centre is 188/256 UI: the probe distance
+// (80/256 UI) and the drift of the untracked strobe delay over the supply
+// ramp and the temperature sweep, about 210 ps at slow (108/256 UI). The
+// scan adds one code for the line's quantisation.
 module regs #(
   parameter logic [15:0] VREF_SETTLE_CYCLES    = 16'd64,
   parameter logic [7:0]  PROBE_FRACTION        = 8'd80,
+  parameter logic [7:0]  HEADROOM_FRACTION     = 8'd188,
   parameter logic [7:0]  DEFAULT_CODES_PER_UI  = 8'd72,
   parameter logic [5:0]  RESET_VREF            = 6'd32,
   parameter logic [7:0]  RESET_STROBE          = 8'd128,
@@ -46,6 +52,7 @@ module regs #(
   output logic [5:0]            preset_distance,
   output logic [15:0]           settle_cycles,
   output logic [7:0]            probe_fraction,
+  output logic [7:0]            headroom_fraction,
   output logic [7:0]            default_codes_per_ui,
   output logic [23:0]           limit_zq,
   output logic [23:0]           limit_scan,
@@ -81,7 +88,8 @@ module regs #(
   input  logic [5:0]            last_right_errors,
   input  logic [15:0]           passes,
   input  logic [15:0]           moves,
-  input  logic [23:0]           longest_pass
+  input  logic [23:0]           longest_pass,
+  input  logic [15:0]           align_losses
 );
 
   // ---------------------------------------------------------------- addresses
@@ -103,6 +111,8 @@ module regs #(
   localparam logic [7:0] ALIGN_LIMIT    = 8'h3C;
   localparam logic [7:0] RECENTRE_LIMIT = 8'h40;
   localparam logic [7:0] ZQ_DELAY       = 8'h44;
+  localparam logic [7:0] HEADROOM       = 8'h48;
+  localparam logic [7:0] ALIGN_LOSSES   = 8'h4C;
 
   // ---------------------------------------------------------------- read
   logic [31:0] read_value;
@@ -130,6 +140,8 @@ module regs #(
       ALIGN_LIMIT:    read_value = {8'd0, limit_align};
       RECENTRE_LIMIT: read_value = {8'd0, limit_recentre};
       ZQ_DELAY:       read_value = {16'd0, zq_delay};
+      HEADROOM:       read_value = {24'd0, headroom_fraction};
+      ALIGN_LOSSES:   read_value = {16'd0, align_losses};
       default:        read_value = '0;
     endcase
   end
@@ -149,6 +161,7 @@ module regs #(
       preset_distance      <= '0;
       settle_cycles        <= VREF_SETTLE_CYCLES;
       probe_fraction       <= PROBE_FRACTION;
+      headroom_fraction    <= HEADROOM_FRACTION;
       default_codes_per_ui <= DEFAULT_CODES_PER_UI;
       limit_zq             <= ZQ_LIMIT_CYCLES;
       limit_scan           <= SCAN_LIMIT_CYCLES;
@@ -185,11 +198,12 @@ module regs #(
             probe_fraction       <= bus_write_data[23:16];
             default_codes_per_ui <= bus_write_data[31:24];
           end
-          ZQ_LIMIT:       limit_zq       <= bus_write_data[23:0];
-          SCAN_LIMIT:     limit_scan     <= bus_write_data[23:0];
-          ALIGN_LIMIT:    limit_align    <= bus_write_data[23:0];
-          RECENTRE_LIMIT: limit_recentre <= bus_write_data[23:0];
-          ZQ_DELAY:       zq_delay       <= bus_write_data[15:0];
+          ZQ_LIMIT:       limit_zq          <= bus_write_data[23:0];
+          SCAN_LIMIT:     limit_scan        <= bus_write_data[23:0];
+          ALIGN_LIMIT:    limit_align       <= bus_write_data[23:0];
+          RECENTRE_LIMIT: limit_recentre    <= bus_write_data[23:0];
+          ZQ_DELAY:       zq_delay          <= bus_write_data[15:0];
+          HEADROOM:       headroom_fraction <= bus_write_data[7:0];
           default: ;
         endcase
       end

@@ -79,6 +79,7 @@ module rotdq_logic #(
   logic [5:0]  preset_distance;
   logic [15:0] settle_cycles;
   logic [7:0]  probe_fraction;
+  logic [7:0]  headroom_fraction;
   logic [7:0]  default_codes_per_ui;
   logic [23:0] limit_zq;
   logic [23:0] limit_scan;
@@ -167,6 +168,7 @@ module rotdq_logic #(
   logic [15:0] passes;
   logic [15:0] moves;
   logic [23:0] longest_pass;
+  logic [15:0] align_losses;
 
   // ---------------------------------------------------------------- transmit
   // A run that the trainer ends by leaving data mode is still completed
@@ -311,6 +313,7 @@ module rotdq_logic #(
     .cancel               (scan_cancel),
     .settle_cycles        (settle_cycles),
     .probe_fraction       (probe_fraction),
+    .headroom_fraction    (headroom_fraction),
     .default_codes_per_ui (default_codes_per_ui),
     .command_code         (scan_code),
     .command_step         (scan_step),
@@ -406,7 +409,8 @@ module rotdq_logic #(
     .last_right_errors   (last_right_errors),
     .passes              (passes),
     .moves               (moves),
-    .longest_pass        (longest_pass)
+    .longest_pass        (longest_pass),
+    .align_losses        (align_losses)
   );
 
   assign link_up = trained;
@@ -436,6 +440,7 @@ module rotdq_logic #(
     .preset_distance      (preset_distance),
     .settle_cycles        (settle_cycles),
     .probe_fraction       (probe_fraction),
+    .headroom_fraction    (headroom_fraction),
     .default_codes_per_ui (default_codes_per_ui),
     .limit_zq             (limit_zq),
     .limit_scan           (limit_scan),
@@ -469,7 +474,8 @@ module rotdq_logic #(
     .last_right_errors    (last_right_errors),
     .passes               (passes),
     .moves                (moves),
-    .longest_pass         (longest_pass)
+    .longest_pass         (longest_pass),
+    .align_losses         (align_losses)
   );
 
   // unused gearbox status

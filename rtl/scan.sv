@@ -20,6 +20,12 @@
 // are ANDed, and the rectangle is the longest run of open columns within the
 // run limit times the row count. The search stops extending b once no open
 // column is left.
+//
+// Among the eyes of that rectangle, which lie one UI apart, the earliest
+// whose centre leaves the headroom below it is chosen, because every code
+// above the centre adds untracked delay. The headroom is headroom_fraction
+// of 256 UI in codes, from the measured codes per UI, plus one code; with no
+// eye that far up, the latest eye is taken, which has the most.
 module scan #(
   parameter int COUNT_BITS = 4
 ) (
@@ -29,6 +35,7 @@ module scan #(
   input  logic                  cancel,
   input  logic [15:0]           settle_cycles,
   input  logic [7:0]            probe_fraction,
+  input  logic [7:0]            headroom_fraction,
   input  logic [7:0]            default_codes_per_ui,
 
   // rows of point measurements by the probe, one outstanding at a time;
@@ -185,8 +192,8 @@ module scan #(
   // eye choice
   logic [4:0]  position;
   logic [4:0]  run_start;
-  logic [5:0]  chosen_distance;
   logic        chosen;
+  logic        chosen_headroom;
   logic [5:0]  run_limit;
 
   // row pairs, for the spacing of the crossings
@@ -214,17 +221,21 @@ module scan #(
   logic [4:0]  this_start;
   logic [5:0]  run_length;
   logic [5:0]  run_centre;
-  logic [5:0]  run_distance;
+  logic [8:0]  headroom_codes;
+  logic        run_headroom;
   logic [4:0]  intervals;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0] distance_product;
+  logic [15:0] headroom_product;
   /* verilator lint_on UNUSEDSIGNAL */
 
   assign this_start       = (position == 5'd0 || !best_open[position - 1'b1]) ? position : run_start;
   assign run_length       = {1'b0, position} - {1'b0, this_start} + 6'd1;
   assign run_centre       = {1'b0, this_start} + {1'b0, position};
-  assign run_distance     = (run_centre < 6'd31) ? run_centre : 6'd62 - run_centre;
   assign distance_product = {8'd0, codes_per_ui} * {8'd0, probe_fraction} + 16'd128;
+  assign headroom_product = {8'd0, codes_per_ui} * {8'd0, headroom_fraction} + 16'd128;
+  assign headroom_codes   = {1'b0, headroom_product[15:8]} + 9'd1;
+  assign run_headroom     = {1'b0, run_centre, 2'b00} >= headroom_codes;
   assign intervals        = crossings - 5'd1;
 
   assign pair_this_start  = (position == 5'd0 || !pair_open[position - 1'b1]) ? position : pair_start;
@@ -410,8 +421,8 @@ module scan #(
       fine_right      <= '0;
       position        <= '0;
       run_start       <= '0;
-      chosen_distance <= '0;
       chosen          <= 1'b0;
+      chosen_headroom <= 1'b0;
       run_limit       <= 6'd32;
       pair            <= '0;
       pair_second     <= 1'b0;
@@ -651,15 +662,16 @@ module scan #(
                 state           <= RUNS;
                 position        <= '0;
                 chosen          <= 1'b0;
-                chosen_distance <= '0;
+                chosen_headroom <= 1'b0;
               end
             end
           end
 
           // ------------------------------------------------ eye choice
-          // Among the runs of the best rows within the run limit that are at
-          // most one tap shorter than the longest, the one whose centre lies
-          // farthest from the ends of the range is chosen.
+          // Candidates are the runs of the best rows within the run limit
+          // that are at most one tap shorter than the longest. They arrive
+          // in code order, so the choice moves up until one has the
+          // headroom below it and then stays.
           RUNS: begin
             position <= position + 1'b1;
             if (best_open[position] && (position == 5'd0 || !best_open[position - 1'b1])) begin
@@ -667,9 +679,9 @@ module scan #(
             end
             if (best_open[position] && (position == 5'd31 || !best_open[position + 1'b1])) begin
               if (run_length + 6'd1 >= best_length && run_length <= run_limit) begin
-                if (!chosen || run_distance > chosen_distance) begin
+                if (!chosen || !chosen_headroom) begin
                   chosen          <= 1'b1;
-                  chosen_distance <= run_distance;
+                  chosen_headroom <= run_headroom;
                   tap_left        <= this_start;
                   tap_right       <= position;
                 end

@@ -3,11 +3,16 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// code drives dly_line directly from a register clocked by dqs_d, and moves
-// by one code a dqs_d cycle at most, so a coarse tap switches only between
-// neighbouring taps. A new target is announced by a toggle of request and
-// held until arrived toggles back; a request during a walk turns the walk
-// towards the new target from where it stands.
+// code changes just after a rising edge of dqs_d, the line's own out, and
+// dly_line registers it on a later rising edge of out, so every code is
+// held for at least one whole strobe cycle before the line takes it. The
+// line settles a one-code step within one strobe cycle, so at one code a
+// dqs_d cycle each step has settled before the next is taken, and the tap
+// select only ever moves to a neighbouring tap.
+//
+// A new target is announced by a toggle of request and held until arrived
+// toggles back; a request during a walk turns the walk towards the new
+// target from where it stands.
 module strobe_step #(
   parameter logic [7:0] RESET_CODE = 8'd128
 ) (

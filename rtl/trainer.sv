@@ -90,7 +90,8 @@ module trainer #(
   output logic [5:0]  last_right_errors,
   output logic [15:0] passes,
   output logic [15:0] moves,
-  output logic [23:0] longest_pass
+  output logic [23:0] longest_pass,
+  output logic [15:0] align_losses
 );
 
   // ---------------------------------------------------------------- constants
@@ -262,6 +263,7 @@ module trainer #(
       passes              <= '0;
       moves               <= '0;
       longest_pass        <= '0;
+      align_losses        <= '0;
       zq_waiting          <= 1'b0;
       zq_wait             <= '0;
       zq_running          <= 1'b0;
@@ -328,6 +330,7 @@ module trainer #(
         passes          <= '0;
         moves           <= '0;
         longest_pass    <= '0;
+        align_losses    <= '0;
         if (state == SCAN) scan_cancel <= 1'b1;
         if (enable_zq) begin
           state    <= ZQ;
@@ -442,6 +445,7 @@ module trainer #(
             // alignment lost: markers again
             if (aligned_seen && !rx_aligned && enable_align) begin
               flags[FLAG_ALIGN_LOST] <= 1'b1;
+              if (align_losses != '1) align_losses <= align_losses + 1'b1;
               recentre_enable        <= 1'b0;
               rx_align               <= 1'b1;
               state                  <= ALIGN;

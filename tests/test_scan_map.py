@@ -78,7 +78,7 @@ def test_codes_per_ui_from_clean_pairs_when_an_eye_is_cut():
     table = coarse_map([(3, 9), (13, 19), (23, 29)], rows=range(10, 51))
     table[12][15] = CLOSED
     eye = scan_map.coarse(table)
-    assert (eye.low, eye.high, eye.tap_left, eye.tap_right) == (10, 50, 3, 9)
+    assert (eye.low, eye.high, eye.tap_left, eye.tap_right) == (10, 50, 23, 29)
     assert not eye.ui_default
     assert eye.codes_per_ui == ((19 + 23) - (9 + 13)) * 4 == 80
 
@@ -128,7 +128,7 @@ def test_one_crossing_keeps_the_default_and_its_flag():
 
 
 # A crossing missed at one tap in the tall rows merges two eyes there; the
-# merged run lies nearest the middle of the range but is no candidate.
+# merged run would be the earliest with the headroom but is no candidate.
 def test_a_run_longer_than_the_limit_is_no_candidate():
     table = coarse_map([(1, 6), (9, 22), (25, 30)], rows=range(0, 56))
     for row in range(56, 64):
@@ -137,17 +137,60 @@ def test_a_run_longer_than_the_limit_is_no_candidate():
     eye = scan_map.coarse(table)
     assert eye.codes_per_ui == ((21 + 26) - (5 + 10)) * 4 // 2 == 64
     assert (eye.low, eye.high) == (0, 55)
-    assert (eye.tap_left, eye.tap_right) == (1, 6)
+    assert eye.headroom == (64 * 188 + 128) // 256 + 1 == 48
+    assert (eye.tap_left, eye.tap_right) == (25, 30)
 
 
-@pytest.mark.parametrize("eyes, chosen", [
-    ([(0, 6), (10, 15), (20, 25)], (10, 15)),
-    ([(6, 11), (16, 21), (25, 31)], (16, 21)),
+# ---------------------------------------------------------------- headroom
+# Eyes 64 codes apart with centres at codes 24, 88, 152 and 216.
+LADDER = [(1, 5), (9, 13), (17, 21), (25, 29)]
+
+
+def test_headroom_in_codes():
+    assert scan_map.headroom_codes(64, 188) == 48
+    assert scan_map.headroom_codes(72, 188) == 54
+    assert scan_map.headroom_codes(128, 188) == 95
+    assert scan_map.headroom_codes(64, 0) == 1
+
+
+# The centre at code 152 lies farthest from the ends of the range, but the
+# one at 88 is earlier and already leaves 48 codes below it.
+def test_earliest_centre_with_headroom_over_a_more_central_one():
+    eye = scan_map.coarse(coarse_map(LADDER))
+    assert eye.codes_per_ui == 64 and not eye.ui_default
+    assert (eye.tap_left, eye.tap_right) == (9, 13)
+    assert eye.headroom_met
+    assert scan_map.centre(coarse_map(LADDER)).strobe == 4 * (9 + 13) == 88
+
+
+# Headroom of 24 codes takes the centre at code 24 itself, and of 25 codes
+# the next one up; fractions 93 and 94 of 256 UI at 64 codes per UI.
+@pytest.mark.parametrize("fraction, headroom, chosen", [
+    (93, 24, (1, 5)),
+    (94, 25, (9, 13)),
+    (0, 1, (1, 5)),
+    (255, 65, (9, 13)),
 ])
-def test_eye_farthest_from_the_ends_in_both_orders(eyes, chosen):
-    table = coarse_map(eyes)
-    eye = scan_map.coarse(table)
+def test_headroom_threshold_in_both_directions(fraction, headroom, chosen):
+    eye = scan_map.coarse(coarse_map(LADDER), headroom_fraction=fraction)
+    assert eye.headroom == headroom
     assert (eye.tap_left, eye.tap_right) == chosen
+    assert eye.headroom_met
+
+
+# A short range whose eyes all lie below the headroom: the latest eye has
+# the most, whichever of the two is longer.
+@pytest.mark.parametrize("eyes, chosen", [
+    ([(0, 4), (8, 12)], (8, 12)),
+    ([(0, 5), (9, 13)], (9, 13)),
+    ([(0, 3), (8, 12)], (8, 12)),
+])
+def test_no_centre_with_headroom_takes_the_latest(eyes, chosen):
+    eye = scan_map.coarse(coarse_map(eyes), default_codes_per_ui=120)
+    assert eye.ui_default and eye.codes_per_ui == 120
+    assert eye.headroom == (120 * 188 + 128) // 256 + 1 == 89
+    assert (eye.tap_left, eye.tap_right) == chosen
+    assert not eye.headroom_met
 
 
 @pytest.mark.parametrize("eyes, chosen", [
@@ -168,8 +211,10 @@ def test_closed_fine_windows_fall_back_to_the_coarse_centre():
 
 
 def test_windows_clamp_at_the_ends_of_the_range():
+    eye = scan_map.coarse(coarse_map([(0, 1), (30, 31)]), headroom_fraction=0)
+    assert (eye.tap_left, eye.left_window) == (0, 0)
     eye = scan_map.coarse(coarse_map([(0, 1), (30, 31)]))
-    assert eye.left_window == 0
+    assert (eye.tap_left, eye.right_window) == (30, 240)
     eye = scan_map.coarse(coarse_map([(31, 31)]))
     assert eye.right_window == 240
 
