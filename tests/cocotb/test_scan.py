@@ -11,6 +11,7 @@ PERIOD_PS = 8000
 POINT_CYCLES = 3
 SETTLE = 2
 FRACTION = 80
+HEADROOM = scan_map.HEADROOM_FRACTION
 DEFAULT_CODES_PER_UI = 72
 SCAN_LIMIT = 200_000
 CLOSED = 9
@@ -51,13 +52,14 @@ def closed(vref, code):
 
 
 # ---------------------------------------------------------------- bench
-async def setup(dut):
+async def setup(dut, headroom=HEADROOM):
     Clock(dut.clk, PERIOD_PS, unit="ps", impl="gpi").start(start_high=False)
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.cancel.value = 0
     dut.settle_cycles.value = SETTLE
     dut.probe_fraction.value = FRACTION
+    dut.headroom_fraction.value = headroom
     dut.default_codes_per_ui.value = DEFAULT_CODES_PER_UI
     dut.command_done.value = 0
     dut.command_errors.value = 0
@@ -90,8 +92,8 @@ async def probe(dut, errors):
             code = (code + step) & 0xFF
 
 
-async def scan(dut, errors):
-    await setup(dut)
+async def scan(dut, errors, headroom=HEADROOM):
+    await setup(dut, headroom)
     answer = cocotb.start_soon(probe(dut, errors))
     dut.start.value = 1
     await FallingEdge(dut.clk)
@@ -123,9 +125,9 @@ def results(dut):
     return {name: int(getattr(dut, name).value) for name in names}
 
 
-def assert_reference(dut, rows):
-    reference = scan_map.centre(rows, FRACTION, DEFAULT_CODES_PER_UI)
-    eye = scan_map.coarse(rows, DEFAULT_CODES_PER_UI)
+def assert_reference(dut, rows, headroom=HEADROOM):
+    reference = scan_map.centre(rows, FRACTION, DEFAULT_CODES_PER_UI, headroom)
+    eye = scan_map.coarse(rows, DEFAULT_CODES_PER_UI, headroom)
     found = results(dut)
     assert found["no_open"] == 0
     assert (found["vref_centre"], found["strobe_centre"], found["probe_distance"]) == \
@@ -181,6 +183,36 @@ async def range_of_two_ui(dut):
     found = assert_reference(dut, rows)
     assert found["ui_default"] == 0 and found["codes_per_ui"] == 120, found
     assert found["strobe_centre"] == 100, found
+
+
+# Crossings 64 codes apart at codes 30, 94, 158 and 222 leave whole eyes
+# whose coarse centres lie at codes 60, 124 and 188. Headroom of 188/256 UI
+# is 48 codes and takes the eye at 60, although the one at 124 lies farther
+# from the ends. 237/256 UI is 60 codes, which the eye at 60 still meets,
+# and 238/256 UI is 61 codes, which takes the next eye up.
+@cocotb.test()
+@cocotb.parametrize(case=[(HEADROOM, 62), (237, 62), (238, 126), (255, 126)])
+async def earliest_eye_with_headroom(dut, case):
+    """The earliest eye centre with the headroom below it, either side of the threshold."""
+    headroom, centre = case
+    rows = await scan(dut, narrow_crossings(range(0)), headroom)
+    found = assert_reference(dut, rows, headroom)
+    assert found["codes_per_ui"] == 64, found
+    assert abs(found["strobe_centre"] - centre) <= 2, found
+
+
+# Two eyes below code 91, one crossing at code 40: with the default of 72
+# codes per UI, 255/256 UI of headroom is 73 codes, which neither eye has,
+# and the later one is taken because it has the most.
+@cocotb.test()
+async def no_eye_with_headroom(dut):
+    """With no eye that far up, the latest eye is chosen."""
+    def errors(vref, code):
+        return CLOSED if abs(code - 40) <= 6 or code > 90 else 0
+    rows = await scan(dut, errors, 255)
+    found = assert_reference(dut, rows, 255)
+    assert found["ui_default"] == 1
+    assert abs(found["strobe_centre"] - (47 + 90) // 2) <= 2, found
 
 
 @cocotb.test()
