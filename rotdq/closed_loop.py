@@ -11,6 +11,11 @@ drives rx_byte with the byte returned, and on every second edge serves the
 core's transmit and receive words. The register bus and the ZQ comparators
 have their own small coroutines. The cocotb entries at the end serve
 rotdq.training.
+
+EdgeLoss wraps a lane so that its strobe loses an edge on request or where
+the code crosses a chosen step, as the transistor line does where a step
+glitches. stream_runs() checks a received stream that may break and be
+realigned.
 """
 import copy
 import dataclasses
@@ -48,6 +53,8 @@ SCAN_LIMIT     = 0x38
 ALIGN_LIMIT    = 0x3C
 RECENTRE_LIMIT = 0x40
 ZQ_DELAY       = 0x44
+HEADROOM       = 0x48
+ALIGN_LOSSES   = 0x4C
 
 ENABLE_ZQ          = 1 << 1
 ENABLE_SCAN        = 1 << 2
@@ -79,6 +86,70 @@ OUTPUT_PORTS  = ("core_view", "link_up", "bus_read_data", "lane_view",
 
 class LoopError(RuntimeError):
     """The closed loop could not run or did not reach the state asked for."""
+
+
+# ---------------------------------------------------------------- lost strobe edges
+class EdgeLoss:
+    """A lane whose strobe loses one edge on request or at chosen code steps.
+
+    A lost strobe edge costs des8 the two bits of that strobe cycle, and its
+    word clock slips one strobe cycle, so every later byte is framed two
+    bits later. The wrapper returns every byte of the wrapped lane depth
+    cycles late, which holds the bits that follow a lost edge; the latency
+    is constant from reset and alignment absorbs it. A seam s loses one edge
+    each time the code steps between s - 1 and s, either way. Everything
+    else is the wrapped lane's.
+    """
+
+    def __init__(self, lane, seams=(), depth=1):
+        seams = tuple(seams)
+        for seam in seams:
+            if isinstance(seam, bool) or not isinstance(seam, int) or not 1 <= seam <= 255:
+                raise LoopError(f"seam {seam!r} is no step between two strobe codes")
+        if isinstance(depth, bool) or not isinstance(depth, int) or depth < 1:
+            raise LoopError(f"depth {depth!r} is not a whole number of bytes, at least 1")
+        self.lane = lane
+        self.seams = frozenset(seams)
+        self.held = 0                   # bits not yet returned, bit 0 the earliest
+        self.held_count = 8 * depth
+        self.pending = 0
+        self.strobe = None
+        self.byte_cycles = 0
+        self.losses = []                # byte cycles at which an edge was lost
+
+    def __getattr__(self, name):
+        lane = self.__dict__.get("lane")
+        if lane is None:
+            raise AttributeError(name)
+        return getattr(lane, name)
+
+    def lose_edge(self):
+        """Lose one strobe edge in the next cycle."""
+        self.pending += 1
+
+    def cycle(self, tx_byte, codes):
+        byte = self.lane.cycle(tx_byte, codes)
+        lost, self.pending = self.pending, 0
+        if self.strobe is not None and codes.strobe != self.strobe:
+            low, high = sorted((self.strobe, codes.strobe))
+            lost += sum(1 for seam in self.seams if low < seam <= high)
+        self.strobe = codes.strobe
+
+        self.held |= byte << self.held_count
+        self.held_count += 8
+        for _ in range(lost):
+            if self.held_count < 8 + 2:
+                raise LoopError(f"edge lost at cycle {self.byte_cycles} with no held bits left; "
+                                "a deeper EdgeLoss holds more")
+            self.held >>= 2
+            self.held_count -= 2
+            self.losses.append(self.byte_cycles)
+
+        out = self.held & 0xFF
+        self.held >>= 8
+        self.held_count -= 8
+        self.byte_cycles += 1
+        return out
 
 
 # ---------------------------------------------------------------- model lane
@@ -134,6 +205,7 @@ class Stream:
 
     sent:     list = dataclasses.field(default_factory=list)
     received: list = dataclasses.field(default_factory=list)
+    cycles:   list = dataclasses.field(default_factory=list)    # core cycle of each received word
 
 
 def stream_errors(sent, received, anchor=4):
@@ -157,6 +229,55 @@ def stream_errors(sent, received, anchor=4):
         index = start + offset
         errors += 16 if index >= len(sent) else word_bits(word ^ sent[index])
     return errors, 16 * len(received), start
+
+
+def stream_runs(sent, received, anchor=4):
+    """Which received words are good, for a stream that may break and realign.
+
+    The stream is placed where its first anchor words occur in sent and is
+    compared in order. At the first word that differs, the comparison looks
+    for anchor received words in a row, from that word on, that equal anchor
+    sent words in a row no earlier in sent, and goes on from there; every
+    word before such a run is bad. A word is good only where it equals its
+    sent word in a matched run, so a misframed word never counts as good.
+    Returns (good, skipped): a flag for every received word, and the count
+    of sent words passed over at the breaks. A word that is not a 16-bit
+    value raises LoopError.
+    """
+    for word in list(sent) + list(received):
+        if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word <= 0xFFFF:
+            raise LoopError(f"word {word!r} is not a 16-bit value")
+    if isinstance(anchor, bool) or not isinstance(anchor, int) or anchor < 1:
+        raise LoopError(f"anchor {anchor!r} is not a count of words")
+
+    # start of every run of anchor sent words
+    starts = {}
+    for index in range(len(sent) - anchor + 1):
+        starts.setdefault(tuple(sent[index:index + anchor]), []).append(index)
+
+    good = [False] * len(received)
+    skipped = 0
+    index = None            # sent index of the word under comparison
+    resume = None           # first sent index a new run may start at, after a break
+    word = 0
+    while word < len(received):
+        if index is None:
+            head = tuple(received[word:word + anchor])
+            later = [start for start in starts.get(head, ()) if resume is None or start >= resume]
+            if len(head) < anchor or not later:
+                word += 1
+                continue
+            index = later[0]
+            if resume is not None:
+                skipped += index - resume
+        if index < len(sent) and received[word] == sent[index]:
+            good[word] = True
+            index += 1
+            word += 1
+        else:
+            resume = index
+            index = None
+    return good, skipped
 
 
 # ---------------------------------------------------------------- closed loop
@@ -287,6 +408,7 @@ class ClosedLoop:
             self.pending_word = True
         if view >> 16 & 1:
             stream.received.append(view & 0xFFFF)
+            stream.cycles.append(self.core_cycles)
 
     def start_stream(self, source):
         """The core sends source() on every word it is asked for."""

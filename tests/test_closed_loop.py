@@ -8,7 +8,7 @@ import random
 import pytest
 
 from rotdq import closed_loop, model, training
-from rotdq.closed_loop import stream_errors
+from rotdq.closed_loop import stream_errors, stream_runs
 from rotdq.cocotb_run import count_results
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -48,6 +48,131 @@ def test_stream_found_nowhere_counts_every_bit():
     received = [word ^ 0xFFFF for word in SENT[:8]]
     assert stream_errors(SENT, received) == (8 * 16, 8 * 16, None)
     assert stream_errors(SENT, []) == (0, 0, None)
+
+
+# ---------------------------------------------------------------- realigned streams
+def misframed(words, shift=2):
+    """words as a receiver framed shift bits late takes them."""
+    return [((words[index] >> shift) | (words[index + 1] << (16 - shift))) & 0xFFFF
+            for index in range(len(words) - 1)]
+
+
+def test_runs_of_an_unbroken_stream_are_good():
+    assert stream_runs(SENT, SENT[3:30]) == ([True] * 27, 0)
+    assert stream_runs(SENT, []) == ([], 0)
+
+
+def test_misframed_words_are_bad_and_the_realigned_run_good():
+    received = SENT[:10] + misframed(SENT[10:21]) + SENT[24:40]
+    good, skipped = stream_runs(SENT, received)
+    assert good == [True] * 10 + [False] * 10 + [True] * 16
+    assert skipped == 24 - 10
+
+
+def test_a_run_shorter_than_the_anchor_is_not_good():
+    received = SENT[:10] + SENT[30:33] + [0x1234] + SENT[34:40]
+    good, skipped = stream_runs(SENT, received)
+    assert good == [True] * 10 + [False] * 4 + [True] * 6
+    assert skipped == 34 - 10
+
+
+def test_a_run_never_starts_earlier_in_sent():
+    received = SENT[:20] + SENT[4:12]
+    good, _ = stream_runs(SENT, received)
+    assert good == [True] * 20 + [False] * 8
+
+
+def test_a_stream_found_nowhere_has_no_good_word():
+    assert stream_runs(SENT, [word ^ 0x8001 for word in SENT]) == ([False] * 40, 0)
+
+
+@pytest.mark.parametrize("sent, received, anchor", [
+    (SENT, SENT[:5] + [None], 4),
+    (SENT, SENT[:5] + [0x10000], 4),
+    (SENT, SENT[:5] + [-1], 4),
+    (SENT, SENT[:5] + ["0x1"], 4),
+    (SENT[:5] + [True], SENT[:5], 4),
+    (SENT, SENT[:5], 0),
+])
+def test_garbled_streams_raise(sent, received, anchor):
+    with pytest.raises(closed_loop.LoopError):
+        stream_runs(sent, received, anchor)
+
+
+# ---------------------------------------------------------------- lost strobe edges
+class EchoLane:
+    """A lane that returns each byte it is sent in the same cycle."""
+
+    parameters = "echo"
+
+    def cycle(self, tx_byte, codes):
+        return tx_byte
+
+
+def codes_at(strobe):
+    return model.Codes(driver=32, termination=32, vref=32, strobe=strobe)
+
+
+def bits_of(values):
+    return [(value >> bit) & 1 for value in values for bit in range(8)]
+
+
+def run_echo(lane, sent, strobes=None, lose_at=()):
+    out = []
+    for cycle, byte in enumerate(sent):
+        if cycle in lose_at:
+            lane.lose_edge()
+        out.append(lane.cycle(byte, codes_at(strobes[cycle] if strobes else 128)))
+    return out
+
+
+# A lost edge removes the two bits that would come next, so the bits after
+# it arrive two bit times early; one byte of latency holds them.
+@pytest.mark.parametrize("cycle", [5, 9])
+def test_a_lost_edge_drops_two_bits(cycle):
+    sent = [random.Random(cycle).getrandbits(8) for _ in range(16)]
+    lane = closed_loop.EdgeLoss(EchoLane())
+    out = run_echo(lane, sent, lose_at={cycle})
+    stream = [0] * 8 + bits_of(sent)
+    expected = stream[:8 * cycle] + stream[8 * cycle + 2:]
+    assert bits_of(out) == expected[:8 * len(sent)]
+    assert lane.losses == [cycle]
+    assert lane.parameters == "echo"
+
+
+def test_no_lost_edge_returns_every_byte_one_cycle_late():
+    sent = list(range(1, 17))
+    assert run_echo(closed_loop.EdgeLoss(EchoLane()), sent) == [0] + sent[:-1]
+
+
+# Steps across seam 64 lose an edge each way; steps beside it lose none.
+@pytest.mark.parametrize("strobes, losses", [
+    ([60, 61, 62, 63, 63, 63, 63, 63], []),
+    ([60, 62, 64, 66, 66, 66, 66, 66], [2]),
+    ([66, 64, 63, 62, 62, 62, 62, 62], [2]),
+    ([60, 62, 64, 66, 64, 63, 61, 61], [2, 5]),
+    ([60, 68, 60, 60, 60, 60, 60, 60], [1, 2]),
+])
+def test_seams_lose_an_edge_at_every_crossing(strobes, losses):
+    lane = closed_loop.EdgeLoss(EchoLane(), seams=[64])
+    run_echo(lane, list(range(len(strobes))), strobes)
+    assert lane.losses == losses
+
+
+def test_more_losses_than_held_bits_raise():
+    lane = closed_loop.EdgeLoss(EchoLane())
+    with pytest.raises(closed_loop.LoopError):
+        run_echo(lane, list(range(8)), lose_at={1, 2, 3, 4, 5})
+    deeper = closed_loop.EdgeLoss(EchoLane(), depth=2)
+    run_echo(deeper, list(range(8)), lose_at={1, 2, 3, 4, 5})
+    assert deeper.losses == [1, 2, 3, 4, 5]
+
+
+@pytest.mark.parametrize("options", [{"seams": [0]}, {"seams": [256]}, {"seams": ["64"]},
+                                     {"seams": [True]}, {"depth": 0}, {"depth": 1.5}])
+def test_edge_loss_rejects_bad_settings(options):
+    with pytest.raises(closed_loop.LoopError):
+        closed_loop.EdgeLoss(EchoLane(), **options)
 
 
 # ---------------------------------------------------------------- shared decision tables

@@ -11,9 +11,10 @@ import cocotb
 from cocotb.triggers import Timer
 
 from rotdq import closed_loop, cost, model, scan_map, training
-from rotdq.closed_loop import (ALIGN_LIMIT, ENABLE_ALIGN, ENABLE_ALL, ENABLE_PERIODIC_ZQ,
-                               ENABLE_RECENTRE, ENABLE_ZQ, RECENTRE, RECENTRE_LIMIT,
-                               RECENTRE_MOVES, SCAN_LIMIT, ZQ_LIMIT, ClosedLoop, SharedLane)
+from rotdq.closed_loop import (ALIGN_LIMIT, ALIGN_LOSSES, ENABLE_ALIGN, ENABLE_ALL,
+                               ENABLE_PERIODIC_ZQ, ENABLE_RECENTRE, ENABLE_SCAN, ENABLE_ZQ,
+                               RECENTRE, RECENTRE_LIMIT, RECENTRE_MOVES, SCAN_LIMIT, ZQ_LIMIT,
+                               ClosedLoop, EdgeLoss, SharedLane)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -39,6 +40,10 @@ FULL_DRIFT_BITS = 1_000_000
 FULL_DRIFT_TEMPERATURE = (0.0, 110.0)
 FULL_DRIFT_VDDQ = (1.2, 1.2 * (1 - 0.05))
 DRIFT_MARGIN_UI = 0.2       # the specification's drift margin
+# An edge is lost once this many words reached the core, inside the second
+# data run, and realignment must bring words back within the limit.
+LOSS_WORDS = 1600
+REALIGN_LIMIT = 40_000      # core cycles
 IMBALANCE_UI = 0.1          # trained point against the model's margins
 IMBALANCE_MV = 40.0
 
@@ -71,8 +76,10 @@ def record(case, **figures):
             results.write(json.dumps(dict(case=case, **figures)) + "\n")
 
 
-async def started(dut, corner="tt", **options):
+async def started(dut, corner="tt", edge_loss=False, **options):
     lane = SharedLane(parameters(corner), seed=SEED, **options)
+    if edge_loss:
+        lane = EdgeLoss(lane)
     loop = ClosedLoop(dut, lane)
     unknown = await loop.start()
     return loop, unknown
@@ -435,6 +442,94 @@ async def recentring_under_full_drift(dut):
     assert moves >= 1, "the centre never moved under the ramps"
     assert not any(flags.values()), flags
     assert margins.timing_ui >= DRIFT_MARGIN_UI, margins
+
+
+# ---------------------------------------------------------------- lost strobe edge
+# In the data run the misframed words reach the core until the start word
+# after the next burst fails to match; in a burst, while the re-centring
+# probe walks the code, the start word that follows fails at once.
+@cocotb.test()
+@cocotb.parametrize(moment=("data", "burst"))
+async def strobe_edge_lost(dut, moment):
+    """One strobe edge lost in normal operation: flagged, realigned, no misframed word good."""
+    corner = "tt"
+    loop, _ = await started(dut, corner, edge_loss=True)
+    loop.on_phase = streamer(loop, random.Random(SEED))
+    cached = _trained.get((corner, 0.0))
+    if cached is None:
+        result = await loop.train(enables=enables(corner))
+    else:
+        scan = cached["scan"]
+        result = await loop.train(enables=enables(corner) & ~ENABLE_SCAN, limit=SHORT_LIMIT,
+                                  preset=(scan["vref"], cached["codes"]["strobe"],
+                                          scan["distance"]))
+    assert result["status"]["trained"], result["status"]
+    slip = result["status"]["slip"]
+
+    # the edge is lost once, at the moment asked for
+    marks = {"lost": None, "strobe": loop.codes().strobe, "normal": None}
+
+    def lose(closed):
+        strobe = closed.codes().strobe
+        walking = abs(strobe - marks["strobe"]) >= 2
+        marks["strobe"] = strobe
+        if marks["lost"] is not None or len(closed.stream.received) < LOSS_WORDS:
+            return
+        if moment == "data" or walking:
+            closed.lane.lose_edge()
+            marks["lost"] = closed.core_cycles
+
+    def normal(phase):
+        if phase == closed_loop.PHASE_NORMAL and marks["lost"] is not None:
+            marks["normal"] = loop.core_cycles
+
+    loop.on_phase = normal
+    loop.cycle_hook = lose
+    for _ in range(REALIGN_LIMIT // 64):
+        await Timer(64 * closed_loop.CORE_PERIOD_PS, unit="ps")
+        loop.check()
+        if marks["normal"] is not None and \
+                sum(cycle > marks["normal"] for cycle in loop.stream.cycles) >= ALIGN_WORDS:
+            break
+    loop.cycle_hook = None
+    loop.on_phase = None
+    loop.stop_stream()
+    status = await loop.status()
+    losses = await loop.read(ALIGN_LOSSES)
+    loop.stop()
+
+    stream = loop.stream
+    good, skipped = closed_loop.stream_runs(stream.sent, stream.received)
+    bad = [cycle for cycle, flag in zip(stream.cycles, good) if not flag]
+    after = [flag for cycle, flag in zip(stream.cycles, good)
+             if marks["normal"] is not None and cycle > marks["normal"]]
+    flags = status["flags"]
+    record("strobe_edge_lost", moment=moment, lost_cycle=marks["lost"],
+           normal_cycle=marks["normal"], edge_losses=loop.lane.losses, align_losses=losses,
+           slip_before=slip, slip_after=status["slip"], words=len(good),
+           bad_words=len(bad), good_after=sum(after), skipped=skipped, flags=flags)
+
+    assert len(loop.lane.losses) == 1, loop.lane.losses
+    assert marks["normal"] is not None, "normal operation not entered again"
+    assert flags["align_lost"] and losses == 1, (flags, losses)
+    assert status["trained"] and status["phase"] == closed_loop.PHASE_NORMAL, status
+    assert not any(flags[name] for name in ("align_limit", "move_limit", "recentre_limit",
+                                            "pass_overrun", "pass_skipped", "zq_timeout",
+                                            "zq_limit")), flags
+
+    # two bits fewer in the stream: the word starts two bits earlier
+    assert status["slip"] == (slip - 2) % 16, (slip, status["slip"])
+
+    # Every misframed word that reached the core is bad, none after the
+    # realignment is, and the misframed run ends within one burst period.
+    assert all(marks["lost"] <= cycle < marks["normal"] for cycle in bad), bad[:4]
+    assert all(after) and len(after) >= ALIGN_WORDS, (sum(after), len(after))
+    assert len(bad) <= training.DATA_WORDS + training.IDLE_WORDS, len(bad)
+    if moment == "data":
+        assert bad, "no misframed word reached the core"
+        misframed = [flag for cycle, flag in zip(stream.cycles, good)
+                     if bad[0] <= cycle < marks["normal"]]
+        assert not any(misframed), "a word between misframed words counted as good"
 
 
 # ---------------------------------------------------------------- time-outs
