@@ -97,10 +97,10 @@ class EdgeLoss:
     bits later. The wrapper returns every byte of the wrapped lane depth
     cycles late, which holds the bits that follow a lost edge; the latency
     is constant from reset and alignment absorbs it. Each byte of depth
-    also delays the bytes against the codes that made them, and the probe
-    allows for about one, so a scan under a deeper wrapper is not the
-    lane's. A seam s loses one edge each time the code steps between s - 1
-    and s, either way. Everything else is the wrapped lane's.
+    also delays the bytes against the codes that made them by half a word,
+    which the probe's settling after a strobe move must cover. A seam s
+    loses one edge each time the code steps between s - 1 and s, either
+    way. Everything else is the wrapped lane's.
     """
 
     def __init__(self, lane, seams=(), depth=1):
