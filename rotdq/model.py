@@ -24,16 +24,29 @@ slicer at (2m + 1) * UI + Sfall(code), where S is the absolute sampling
 instant of the strobe code, measured from the same transmit clock edge
 against the data crossing at the slicer input.  A decision is
 
-    v(t) + noise > vref(code) + offset(slicer)
+    v(t + j) + noise > vref(code) + offset(slicer)
 
 Temperature and VDDQ move the resistances, the Vref table, the data edge
 delay and the sampling instants linearly about the corner, by the
 sensitivities stored with the parameters.  Those were taken with VDD moving
 by the same ratio as VDDQ, as it does between corners, so the strobe path's
-delay follows a VDDQ ramp too.  The noise (3 mV rms at the slicer input)
-and the jitter (3 ps rms on every sampling instant) are stated, not
-simulated, because ngspice's devices are silent in transient; margins are
-taken at 1e-12 with both.  Units are SI throughout.
+delay follows a VDDQ ramp too.
+
+ngspice's devices are silent in transient, so noise, jitter and offset are
+stated, not simulated.  The model holds four terms:
+
+    random noise        3 mV rms at the slicer input
+    random jitter       3 ps rms on every sampling instant
+    supply jitter       bounded, 20 mV p-p on VDD times the untracked delay's
+                        supply sensitivity at the strobe code in use
+    slicer offsets      +-1.5 sqrt(2) x 4 mV, rising-edge slicer high
+
+The random terms are the plan's eye budget's noise and jitter, and margins
+take them at 1e-12.  The supply term is added linearly: margins move the
+instant by half of it either way, and every decision of the lane takes the
+end of that window which lies worse for the bit sampled.  The offsets put
+the difference of the two slicers at 3 sigma of a difference of two draws.
+Units are SI throughout.
 """
 import dataclasses
 import functools
@@ -48,6 +61,9 @@ import numpy as np
 UI            = 500e-12
 NOISE_MV      = 3.0          # stated input-referred noise, rms
 JITTER_PS     = 3.0          # stated sampling jitter, rms
+SUPPLY_NOISE_MV = 20.0       # stated VDD noise above the recalibration's bandwidth, p-p
+OFFSET_SIGMA_MV = 4.0        # stated slicer offset sigma, the mismatch row's limit
+OFFSET_SIGMAS   = 3.0        # offset difference of the two slicers, in its own sigmas
 Q_TARGET      = 7.034        # one-sided Gaussian tail of 1e-12
 FORMAT        = "rotdq.model/1"
 CODE_LIMITS   = {"driver": 63, "termination": 63, "vref": 63, "strobe": 255}
@@ -218,7 +234,9 @@ class Parameters:
 
         # Vref, slicers
         self.vref_table = _vector(data, "vref.volts", 64)
-        self.offset = (_number(data, "slicer.offset_rise_v"), _number(data, "slicer.offset_fall_v"))
+        self.nominal_offset = (_number(data, "slicer.offset_rise_v"),
+                               _number(data, "slicer.offset_fall_v"))
+        self.offset = stated_offsets()
 
         # strobe
         self.strobe_delay = _vector(data, "strobe.delay", 256)
@@ -244,6 +262,9 @@ class Parameters:
                 "sample":            _vector(data, f"{base}.sample_s", 2, 2),
                 "data":              _number(data, f"{base}.data_s"),
             }
+        codes = self.sensitivity["vddq"]["strobe_codes"]
+        if codes[1] <= codes[0]:
+            raise ParameterError("sensitivity.vddq.strobe_codes must rise")
         self.zq = data.get("zq")
 
     # ------------------------------------------------------------ file
@@ -353,6 +374,35 @@ class Parameters:
         fall = base + float(np.interp(strobe, self.anchor_codes, self.anchor_fall - anchor_delay))
         return rise + shift, fall + shift
 
+    def supply_sensitivity(self, strobe):
+        """Untracked delay's shift per volt of supply at a strobe code, s/V.
+
+        The sampling instant's shift holds the data crossing's shift as the
+        strobe's own transmit side, so the difference is the receive side of
+        the strobe path alone.  Beyond the two characterised codes the line
+        goes on growing with code, so the difference is extrapolated along
+        it rather than held.
+        """
+        table = self.sensitivity["vddq"]
+        codes, sample = table["strobe_codes"], table["sample"]
+        slope = (sample[1] - sample[0]) / (codes[1] - codes[0])
+        return float(sample[0] + slope * (float(strobe) - codes[0]) - table["data"])
+
+    def supply_jitter(self, strobe):
+        """Bounded sampling jitter from the stated supply noise, p-p, s."""
+        return SUPPLY_NOISE_MV * 1e-3 * abs(self.supply_sensitivity(strobe))
+
+
+def stated_offsets(sigma_mv=OFFSET_SIGMA_MV):
+    """Offsets of the rising-edge and falling-edge slicers, V.
+
+    The two slicers share one Vref, so their difference is what costs
+    margin.  It is taken at OFFSET_SIGMAS of the difference of two draws
+    and split evenly about Vref, the rising-edge slicer high.
+    """
+    half = OFFSET_SIGMAS * math.sqrt(2.0) * sigma_mv * 1e-3 / 2
+    return (half, -half)
+
 
 # ---------------------------------------------------------------- operating state
 
@@ -400,6 +450,7 @@ class State:
     coupling:   Table          # per aggressor: rise high, rise low, fall high, fall low
     reach:      float          # longest data response, s
     reach_crosstalk: float     # longest coupled response, s
+    jitter:     float = 0.0    # bounded supply jitter, p-p, s
 
 
 def _stretched(response, factor):
@@ -470,6 +521,7 @@ def operating_state(parameters, codes, temperature=None, vddq=None, edge_cache=N
         coupling=coupling,
         reach=data.length,
         reach_crosstalk=coupling.length,
+        jitter=parameters.supply_jitter(codes.strobe),
     )
 
 
@@ -576,6 +628,16 @@ def waveform(parameters, bits, codes, *, temperature=None, vddq=None, step=1e-12
 
 # ---------------------------------------------------------------- closed-loop lane
 
+@dataclasses.dataclass(frozen=True)
+class View:
+    """Pattern tables of one slicer at one sampling instant."""
+
+    lead:           int      # newest data bit of the pattern, after the slot
+    level:          list     # normalised level of each pattern
+    level_slope:    list     # its time slope, 1/s
+    aggressor_lead: int
+    coupled:        list     # per aggressor: high, high slope, low, low slope
+
 class Decider:
     """Decisions of both slicers at one set of codes, from pattern tables.
 
@@ -583,30 +645,40 @@ class Decider:
     its noise-free input is a function of the last few bits alone: the data
     bits in reach of its instant and, for each aggressor, its own bits.
     Tables over those patterns hold the value and its time slope, so a
-    decision costs a few lookups and jitter enters through the slope.
+    decision costs a few lookups and random jitter enters through the slope.
+    The bounded supply jitter gets its own tables at both ends of its
+    window, and cursor names the pattern bit that the instant samples.
     """
 
     DELTA = 0.25e-12
 
-    def __init__(self, state, span, crosstalk_span, phase, offset):
+    def __init__(self, state, span, crosstalk_span, phase, offset, jitter=None):
         self.state = state
         self.low = state.low
         self.swing = state.high - state.low
         self.threshold = state.threshold
-        self.lead = []           # newest data bit of the pattern, after the slot
-        self.level = []          # per parity: normalised level of each pattern
-        self.level_slope = []
-        self.aggressor_lead = []
-        self.coupled = []        # per parity: (high, high slope, low, low slope) per aggressor
+        self.jitter = state.jitter if jitter is None else float(jitter)
+        self.views = []          # per parity: View at the instant, then at the window's ends
+        self.cursor = []         # per parity: pattern bit with the largest share
+        shifts = (0.0,) if self.jitter <= 0 else (0.0, -self.jitter / 2, self.jitter / 2)
         for parity in (0, 1):
             instant = parity * UI + state.sample[parity] + phase
-            lead, values, slopes = self._data_table(instant - state.delay, parity, span)
-            self.lead.append(lead - parity)
-            self.level.append(values)
-            self.level_slope.append(slopes)
-            lead, tables = self._coupling_tables(instant - offset, crosstalk_span)
-            self.aggressor_lead.append(lead - parity)
-            self.coupled.append(tables)
+            views = []
+            for shift in shifts:
+                lead, values, slopes = self._data_table(instant + shift - state.delay, parity, span)
+                aggressor_lead, tables = self._coupling_tables(instant + shift - offset,
+                                                               crosstalk_span)
+                views.append(View(lead - parity, values, slopes, aggressor_lead - parity, tables))
+            self.views.append(views)
+            lone = [views[0].level[1 << bit] for bit in range(span)]
+            self.cursor.append(int(np.argmax(lone)))
+
+        # the instant's own tables, as the lane reads them
+        self.lead = [views[0].lead for views in self.views]
+        self.level = [views[0].level for views in self.views]
+        self.level_slope = [views[0].level_slope for views in self.views]
+        self.aggressor_lead = [views[0].aggressor_lead for views in self.views]
+        self.coupled = [views[0].coupled for views in self.views]
 
     @staticmethod
     def _patterns(span):
@@ -731,7 +803,7 @@ class Lane:
             state = operating_state(self.parameters, codes, *self.applied,
                                     edge_cache=self.edge_cache)
             decider = Decider(state, self.span, self.crosstalk_span, self.phase,
-                              self.aggressor_offset)
+                              self.aggressor_offset, jitter=state.jitter if self.noise else 0.0)
             self.deciders[codes] = decider
         return decider
 
@@ -793,28 +865,41 @@ class Lane:
                 decider = self.decider(self._codes_at(instant))
 
             jitter = gauss(0.0, JITTER_PS * 1e-12) if self.noise else 0.0
-            wire = slot + decider.lead[parity]
-            if wire >= sent:
-                raise ModelError("a sampling instant lies beyond the bits sent, "
-                                 "later than the model's pipe allows")
-            pattern = self.patterns[max(wire - self.wire_first, 0)]
-            level = decider.level[parity][pattern] + decider.level_slope[parity][pattern] * jitter
-            value = decider.low + decider.swing * level
+            views = decider.views[parity]
+            value, pattern = self._value(decider, views[0], slot, jitter, sent)
 
-            # aggressor coupling, weighed by the victim's level
-            if self.aggressors:
-                aggressor = slot + decider.aggressor_lead[parity]
-                for number, tables in enumerate(decider.coupled[parity]):
-                    code = self.aggressor_patterns[number][aggressor % PRBS15_PERIOD]
-                    high = tables[0][code] + tables[1][code] * jitter
-                    low = tables[2][code] + tables[3][code] * jitter
-                    value += level * high + (1 - level) * low
+            # supply jitter: the window's end that lies worse for the sampled bit
+            if self.noise and len(views) > 1:
+                sampled = (pattern >> decider.cursor[parity]) & 1
+                for view in views[1:]:
+                    end = self._value(decider, view, slot, jitter, sent)[0]
+                    value = min(value, end) if sampled else max(value, end)
 
             if self.noise:
                 value += gauss(0.0, NOISE_MV * 1e-3)
             if value > decider.threshold[parity]:
                 byte |= 1 << position
         return byte
+
+    def _value(self, decider, view, slot, jitter, sent):
+        """Slicer input of one slot through one view, and its data pattern."""
+        wire = slot + view.lead
+        if wire >= sent:
+            raise ModelError("a sampling instant lies beyond the bits sent, "
+                             "later than the model's pipe allows")
+        pattern = self.patterns[max(wire - self.wire_first, 0)]
+        level = view.level[pattern] + view.level_slope[pattern] * jitter
+        value = decider.low + decider.swing * level
+
+        # aggressor coupling, weighed by the victim's level
+        if self.aggressors:
+            aggressor = slot + view.aggressor_lead
+            for number, tables in enumerate(view.coupled):
+                code = self.aggressor_patterns[number][aggressor % PRBS15_PERIOD]
+                high = tables[0][code] + tables[1][code] * jitter
+                low = tables[2][code] + tables[3][code] * jitter
+                value += level * high + (1 - level) * low
+        return value, pattern
 
     def _codes_at(self, instant):
         cycle = min(max(int(instant // (8 * UI)), 0), len(self.codes) - 1)
@@ -856,6 +941,9 @@ class Margins:
     fall:            SlicerMargins
     noise_mv:        float = NOISE_MV
     jitter_ps:       float = JITTER_PS
+    supply_noise_mv: float = SUPPLY_NOISE_MV
+    supply_jitter_ps: float = 0.0         # p-p, at the strobe code of the margins
+    offset_sigma_mv: float = OFFSET_SIGMA_MV
 
     @property
     def timing_ui(self):
@@ -954,6 +1042,7 @@ def slicer_margins(parameters, codes, slicer, *, temperature=None, vddq=None,
     swing = state.high - state.low
     sigma_n = NOISE_MV * 1e-3
     sigma_j = JITTER_PS * 1e-12
+    half = state.jitter / 2
 
     # the sampled bit carries the largest share of a lone 1 at the instant
     candidates = np.arange(int(np.floor((instant - state.delay - state.reach) / UI)) - 1,
@@ -976,11 +1065,16 @@ def slicer_margins(parameters, codes, slicer, *, temperature=None, vddq=None,
     slope_upper = np.gradient(upper, step)
     slope_lower = np.gradient(lower, step)
 
-    # voltage margins, jitter through the local slope
-    high = upper[centre_index] - threshold - Q_TARGET * math.hypot(
-        sigma_n, slope_upper[centre_index] * sigma_j)
-    low = threshold - lower[centre_index] - Q_TARGET * math.hypot(
-        sigma_n, slope_lower[centre_index] * sigma_j)
+    # voltage margins at the worst instant of the supply window,
+    # random jitter through the local slope
+    reach = int(round(half / step))
+    first = centre_index - reach
+    worst_upper = first + int(np.argmin(upper[first:centre_index + reach + 1]))
+    worst_lower = first + int(np.argmax(lower[first:centre_index + reach + 1]))
+    high = upper[worst_upper] - threshold - Q_TARGET * math.hypot(
+        sigma_n, slope_upper[worst_upper] * sigma_j)
+    low = threshold - lower[worst_lower] - Q_TARGET * math.hypot(
+        sigma_n, slope_lower[worst_lower] * sigma_j)
 
     # timing margins at the threshold, noise through the edge slope
     open_mask = (upper > threshold) & (lower < threshold)
@@ -991,15 +1085,15 @@ def slicer_margins(parameters, codes, slicer, *, temperature=None, vddq=None,
                     abs(slope_lower[index]) if lower[index] >= threshold else 0.0, 1e3)
         return math.hypot(sigma_j, sigma_n / slope)
 
-    left = (centre_index - left_index) * step - Q_TARGET * edge_sigma(left_index)
-    right = (right_index - centre_index) * step - Q_TARGET * edge_sigma(right_index)
+    left = (centre_index - left_index) * step - half - Q_TARGET * edge_sigma(left_index)
+    right = (right_index - centre_index) * step - half - Q_TARGET * edge_sigma(right_index)
     if not open_mask[centre_index]:
         # Outside the eye both margins are the distance to its nearest open
         # phase, or a whole UI where none is open, less the jitter tail; the
         # edge slope there is no crossing and would give an unbounded figure.
         opening = np.flatnonzero(open_mask)
         outside = np.min(np.abs(opening - centre_index)) * step if opening.size else UI
-        left = right = -outside - Q_TARGET * sigma_j
+        left = right = -outside - half - Q_TARGET * sigma_j
     centre = times[(left_index + right_index) // 2] - slot * UI
 
     return SlicerMargins(timing_left_ui=left / UI, timing_right_ui=right / UI,
@@ -1009,7 +1103,8 @@ def slicer_margins(parameters, codes, slicer, *, temperature=None, vddq=None,
 
 def margins(parameters, codes, *, temperature=None, vddq=None, strobe_phase_ps=0.0):
     """Timing and voltage margins about the sampling point of codes, at 1e-12
-    with the stated noise and jitter, the worse of the two slicers each."""
+    with the stated random noise and jitter, less half the supply jitter
+    either way, the worse of the two slicers each."""
     rise = slicer_margins(parameters, codes, "rise", temperature=temperature, vddq=vddq,
                           strobe_phase_ps=strobe_phase_ps)
     fall = slicer_margins(parameters, codes, "fall", temperature=temperature, vddq=vddq,
@@ -1019,4 +1114,5 @@ def margins(parameters, codes, *, temperature=None, vddq=None, strobe_phase_ps=0
         timing_right_ui=min(rise.timing_right_ui, fall.timing_right_ui),
         voltage_high_mv=min(rise.voltage_high_mv, fall.voltage_high_mv),
         voltage_low_mv=min(rise.voltage_low_mv, fall.voltage_low_mv),
-        rise=rise, fall=fall)
+        rise=rise, fall=fall,
+        supply_jitter_ps=parameters.supply_jitter(codes.strobe) * 1e12)

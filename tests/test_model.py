@@ -17,6 +17,11 @@ Q = model.Q_TARGET
 SIGMA_N = model.NOISE_MV * 1e-3
 SIGMA_J = model.JITTER_PS * 1e-12
 
+# supply sensitivity of the ramp eyes: 2 ns/V at code 64, 4 ns/V at code 192
+SENSITIVITY = {"strobe_codes": [64, 192], "sample_s": [-3e-9, -5e-9], "data_s": -1e-9}
+HALF_JITTER = 20e-3 * 2e-9 / 2           # half of 40 ps p-p at code 64
+OFFSET = 3 * math.sqrt(2) * 4e-3 / 2      # 8.49 mV either side of Vref
+
 
 def parameters(**options):
     return model.Parameters(synthetic.parameters("tt", **options))
@@ -30,13 +35,15 @@ def quiet(data):
     return data
 
 
-def ramp_parameters(ramp=100e-12, start=200e-12, sample=None, sample_fall=None, vref=None):
-    """Ideal linear edges of equal length, no coupling, no offset.
+def ramp_parameters(ramp=100e-12, start=200e-12, sample=None, sample_fall=None, vref=None,
+                    sensitivity=None):
+    """Ideal linear edges of equal length, no coupling, a known supply sensitivity.
 
     The eye is open from the common crossing at start + ramp / 2 for one UI,
     so its horizontal opening is exactly one UI at mid-swing.
     """
     data = quiet(synthetic.parameters("tt"))
+    data["sensitivity"]["vddq"].update(SENSITIVITY if sensitivity is None else sensitivity)
     time = synthetic.STEP * np.arange(synthetic.LENGTH)
     edge = np.clip((time - start) / ramp, 0.0, 1.0)
     for name in ("rise_even", "rise_odd", "fall_even", "fall_odd"):
@@ -186,6 +193,86 @@ def test_drift_moves_the_sampling_instant_by_its_sensitivity():
     assert slope > 0
 
 
+# ---------------------------------------------------------------- supply jitter and offsets
+
+def test_supply_jitter_is_the_noise_times_the_untracked_sensitivity():
+    params = ramp_parameters()
+    # sample shift less data shift: -3 + 1 ns/V at code 64, -5 + 1 at 192
+    assert params.supply_sensitivity(64) == pytest.approx(-2e-9)
+    assert params.supply_sensitivity(128) == pytest.approx(-3e-9)
+    assert params.supply_sensitivity(192) == pytest.approx(-4e-9)
+    assert params.supply_jitter(64) == pytest.approx(40e-12)
+    assert params.supply_jitter(192) == pytest.approx(80e-12)
+
+
+def test_supply_sensitivity_goes_on_along_the_line_beyond_its_codes():
+    params = ramp_parameters()
+    assert params.supply_jitter(0) == pytest.approx(20e-12)
+    assert params.supply_jitter(255) == pytest.approx(20e-3 * (3e-9 + 191 * 2e-9 / 128 - 1e-9))
+
+
+def test_supply_jitter_vanishes_where_strobe_and_data_shift_alike():
+    params = ramp_parameters(sensitivity={"sample_s": [-1e-9, -1e-9], "data_s": -1e-9})
+    assert params.supply_jitter(64) == 0.0
+    margins = model.margins(params, CODES)
+    jittered = model.margins(ramp_parameters(), CODES)
+    assert margins.supply_jitter_ps == 0.0
+    assert (margins.timing_left_ui - jittered.timing_left_ui) * UI == pytest.approx(
+        HALF_JITTER, abs=0.5e-12)
+    assert (margins.timing_right_ui - jittered.timing_right_ui) * UI == pytest.approx(
+        HALF_JITTER, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_voltage_margin_takes_the_worse_end_of_the_supply_window(side):
+    # 10 ps inside the flat top, so the window's 20 ps reach 10 ps down the edge
+    start, ramp = 200e-12, 100e-12
+    sample = start + ramp + 10e-12 if side == 1 else start + UI - 10e-12
+    params = ramp_parameters(sample=sample)
+    high, low = params.levels(32, 32)
+    swing = high - low
+    margins = model.margins(params, CODES)
+    slope = swing / ramp
+    depth = swing * (HALF_JITTER - 10e-12) / ramp
+    expected = swing / 2 - depth - OFFSET - Q * math.hypot(SIGMA_N, slope * SIGMA_J)
+    assert margins.voltage_high_mv * 1e-3 == pytest.approx(expected, abs=0.2e-3)
+    assert margins.voltage_low_mv * 1e-3 == pytest.approx(expected, abs=0.2e-3)
+
+
+def test_stated_offsets_put_three_sigma_of_the_difference_about_vref():
+    rise, fall = model.stated_offsets()
+    assert rise == pytest.approx(OFFSET)
+    assert fall == pytest.approx(-OFFSET)
+    assert (rise - fall) * 1e3 == pytest.approx(16.97, abs=0.01)
+    assert model.stated_offsets(2.0)[0] == pytest.approx(OFFSET / 2)
+
+
+def test_the_nominal_offset_sample_is_kept_but_not_applied():
+    data = synthetic.parameters("tt")
+    data["slicer"] = {"offset_rise_v": 0.03, "offset_fall_v": -0.02}
+    params = model.Parameters(data)
+    assert params.nominal_offset == (0.03, -0.02)
+    assert params.offset == pytest.approx(model.stated_offsets())
+    state = model.operating_state(params, CODES)
+    vref = params.vref(CODES.vref)
+    assert state.threshold == pytest.approx((vref + OFFSET, vref - OFFSET))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_take_the_worse_slicer_offset_in_either_order(order):
+    params = ramp_parameters()
+    high, low = params.levels(32, 32)
+    small, large = 0.004, 0.010
+    params.offset = (small, -large) if order == 1 else (-large, small)
+    margins = model.margins(params, CODES)
+    raised, lowered = (margins.rise, margins.fall) if order == 1 else (margins.fall, margins.rise)
+    half = (high - low) / 2 - Q * SIGMA_N
+    assert margins.voltage_high_mv == raised.voltage_high_mv
+    assert margins.voltage_low_mv == lowered.voltage_low_mv
+    assert margins.voltage_high_mv * 1e-3 == pytest.approx(half - small, abs=1e-5)
+    assert margins.voltage_low_mv * 1e-3 == pytest.approx(half - large, abs=1e-5)
+
+
 # ---------------------------------------------------------------- margins
 
 def test_margins_of_an_ideal_eye_sampled_at_its_centre():
@@ -193,13 +280,15 @@ def test_margins_of_an_ideal_eye_sampled_at_its_centre():
     margins = model.margins(params, CODES)
     high, low = params.levels(32, 32)
     slope = (high - low) / 100e-12
-    timing = UI / 2 - Q * math.hypot(SIGMA_J, SIGMA_N / slope)
-    voltage = (high - low) / 2 - Q * SIGMA_N
+    timing = UI / 2 - HALF_JITTER - Q * math.hypot(SIGMA_J, SIGMA_N / slope)
+    voltage = (high - low) / 2 - OFFSET - Q * SIGMA_N
     assert margins.timing_left_ui == pytest.approx(timing / UI, abs=2e-3)
     assert margins.timing_right_ui == pytest.approx(timing / UI, abs=2e-3)
     assert margins.voltage_high_mv == pytest.approx(voltage * 1e3, rel=1e-3)
     assert margins.voltage_low_mv == pytest.approx(voltage * 1e3, rel=1e-3)
     assert margins.noise_mv == 3.0 and margins.jitter_ps == 3.0
+    assert margins.supply_noise_mv == 20.0 and margins.offset_sigma_mv == 4.0
+    assert margins.supply_jitter_ps == pytest.approx(40.0)
 
 
 @pytest.mark.parametrize("shift", [60e-12, -60e-12])
@@ -209,7 +298,7 @@ def test_margins_follow_an_offset_sampling_point_in_both_directions(shift):
     margins = model.margins(params, CODES)
     high, low = params.levels(32, 32)
     slope = (high - low) / 100e-12
-    spread = Q * math.hypot(SIGMA_J, SIGMA_N / slope)
+    spread = HALF_JITTER + Q * math.hypot(SIGMA_J, SIGMA_N / slope)
     assert margins.timing_left_ui * UI == pytest.approx(UI / 2 + shift - spread, abs=1e-12)
     assert margins.timing_right_ui * UI == pytest.approx(UI / 2 - shift - spread, abs=1e-12)
 
@@ -221,8 +310,10 @@ def test_margins_follow_an_offset_threshold_in_both_directions(shift):
     params = ramp_parameters(vref=(high + low) / 2 + shift)
     margins = model.margins(params, CODES)
     half = (high - low) / 2
-    assert margins.voltage_high_mv * 1e-3 == pytest.approx(half - shift - Q * SIGMA_N, abs=1e-5)
-    assert margins.voltage_low_mv * 1e-3 == pytest.approx(half + shift - Q * SIGMA_N, abs=1e-5)
+    assert margins.voltage_high_mv * 1e-3 == pytest.approx(
+        half - shift - OFFSET - Q * SIGMA_N, abs=1e-5)
+    assert margins.voltage_low_mv * 1e-3 == pytest.approx(
+        half + shift - OFFSET - Q * SIGMA_N, abs=1e-5)
 
 
 @pytest.mark.parametrize("nearest", ["earlier", "later"])
@@ -236,7 +327,9 @@ def test_margins_outside_the_eye_are_the_distance_to_it(nearest):
     sample = gap[0] + outside if nearest == "earlier" else gap[1] - outside
     params = ramp_parameters(sample=sample, vref=low + 0.9 * (high - low))
     margins = model.margins(params, CODES)
-    expected = -outside - Q * SIGMA_J
+    # the rising-edge slicer's offset widens the closed gap at both ends
+    widened = OFFSET / (high - low) * ramp
+    expected = -outside - widened - HALF_JITTER - Q * SIGMA_J
     assert margins.timing_left_ui * UI == pytest.approx(expected, abs=1e-12)
     assert margins.timing_right_ui * UI == pytest.approx(expected, abs=1e-12)
 
@@ -246,7 +339,7 @@ def test_margins_with_no_open_phase_are_one_ui_less_the_jitter_tail():
     high, _ = probe.levels(32, 32)
     params = ramp_parameters(vref=high + 0.05)
     margins = model.margins(params, CODES)
-    assert margins.timing_ui * UI == pytest.approx(-UI - Q * SIGMA_J, abs=1e-12)
+    assert margins.timing_ui * UI == pytest.approx(-UI - HALF_JITTER - Q * SIGMA_J, abs=1e-12)
     assert margins.voltage_mv < 0
 
 
@@ -353,6 +446,35 @@ def test_lane_is_repeatable_with_a_seed_and_noisy_at_the_threshold():
     assert errors > 100
 
 
+def test_lane_errs_where_the_supply_window_reaches_an_edge():
+    # 20 ps after the crossing, 6 sigma of random jitter: 80 ps p-p reach 20 ps past it
+    crossing = 200e-12 + 50e-12
+    still = {"sample_s": [-1e-9, -1e-9], "data_s": -1e-9}
+    wide = {"sample_s": [-5e-9, -7e-9], "data_s": -1e-9}
+    tx, rx = run_lane(ramp_parameters(sample=crossing + 20e-12, sensitivity=still), CODES)
+    lag, errors = best_lag(tx, rx)
+    assert errors == 0
+
+    # every transition is decided as the bit before it, at the same latency
+    tx, jittered = run_lane(ramp_parameters(sample=crossing + 20e-12, sensitivity=wide), CODES)
+    sent = tx[100:len(tx) - 100]
+    wrong = sent != jittered[100 + lag:len(tx) - 100 + lag]
+    changed = sent != tx[99:len(tx) - 101]
+    assert np.array_equal(wrong, changed)
+    assert changed.sum() > 500
+
+    # at the eye's centre the same window costs nothing
+    tx, rx = run_lane(ramp_parameters(sensitivity=wide), CODES)
+    assert best_lag(tx, rx)[1] == 0
+
+
+def test_noise_free_lane_leaves_out_the_supply_window():
+    wide = {"sample_s": [-5e-9, -7e-9], "data_s": -1e-9}
+    params = ramp_parameters(sample=200e-12 + 50e-12 + 20e-12, sensitivity=wide)
+    tx, rx = run_lane(params, CODES, noise=False)
+    assert best_lag(tx, rx)[1] == 0
+
+
 def test_lane_rejects_bad_arguments():
     params = parameters()
     lane = model.Lane(params)
@@ -412,6 +534,11 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda data: data["strobe"].update(anchor_codes=[128, 24, 232]),
     lambda data: data.update(generated_by=""),
     lambda data: data["sensitivity"]["vddq"].pop("data_s"),
+    lambda data: data["sensitivity"]["vddq"].pop("sample_s"),
+    lambda data: data["sensitivity"]["vddq"].pop("strobe_codes"),
+    lambda data: data["sensitivity"]["vddq"].update(strobe_codes=[128, 128]),
+    lambda data: data["sensitivity"]["vddq"].update(sample_s=[-1e-9, "fast"]),
+    lambda data: data["slicer"].pop("offset_fall_v"),
 ])
 def test_incomplete_parameter_file_fails(tmp_path, damage):
     data = synthetic.parameters("tt")
