@@ -9,7 +9,11 @@ and streams 10^6 bits while the model's temperature sweeps 0 to 110 C and
 its VDDQ ramps by 5 %, with the logic's own periodic recalibration.  The
 margins about the sampling point are taken from model.margins at every
 record of that run, and the smallest are printed with the run's errors and
-bits and the stated noise and jitter.
+bits.  The bench also prints the model's stated terms: the random noise and
+jitter, the supply noise, the untracked delay's supply sensitivity and the
+bounded jitter it gives at the trained strobe code and at the worst code of
+the run, the slicer offset sigma and difference, and the strobe code's
+smallest distance from either end of the line over the run.
 
 With ROTDQ_MODEL_STOP=characterise in the environment the bench stops after
 writing parameters.json; `make model-cases` runs it so.  The parameter file
@@ -82,6 +86,28 @@ def smallest_margins(parameters, records):
     return worst_timing, worst_voltage, offsets
 
 
+def strobe_end_distance(trained, records):
+    """Smallest distance of the strobe code from code 0 or 255, trained
+    point and every record of the drift run."""
+    if not records:
+        raise BenchError("the drift run kept no record")
+    codes = [trained.strobe] + [record["codes"].strobe for record in records]
+    return min(min(code, model.CODE_LIMITS["strobe"] - code) for code in codes)
+
+
+def supply_terms(parameters, trained, records):
+    """Supply sensitivity and bounded jitter at the trained strobe code, and
+    the largest jitter over the records of the drift run."""
+    if not records:
+        raise BenchError("the drift run kept no record")
+    worst = max(parameters.supply_jitter(record["codes"].strobe) for record in records)
+    return {
+        "supply_sensitivity_ps_per_mv": parameters.supply_sensitivity(trained.strobe) * 1e9,
+        "supply_jitter_ps": parameters.supply_jitter(trained.strobe) * 1e12,
+        "supply_jitter_max_ps": max(worst, parameters.supply_jitter(trained.strobe)) * 1e12,
+    }
+
+
 # ---------------------------------------------------------------- bench
 
 def main():
@@ -96,6 +122,10 @@ def main():
     report("char_cpu_s", cost.cpu_seconds())
     report("noise_mv", model.NOISE_MV)
     report("jitter_ps", model.JITTER_PS)
+    report("supply_noise_mv", model.SUPPLY_NOISE_MV)
+    report("offset_sigma_mv", model.OFFSET_SIGMA_MV)
+    rise, fall = parameters.offset
+    report("offset_difference_mv", (rise - fall) * 1e3)
     report("zq_characterised", 1.0 if data["zq"] else 0.0)
     if os.environ.get("ROTDQ_MODEL_STOP") == "characterise":
         print(f"cpu_s = {cost.cpu_seconds():.1f}")
@@ -113,6 +143,10 @@ def main():
         report(f"trained_{name}", getattr(trained, name))
     for name, raised in sorted(dict(run.trained.flags, **run.flags).items()):
         report(f"flag_{name}", 1.0 if raised else 0.0)
+
+    for name, value in supply_terms(parameters, trained, run.records).items():
+        report(name, value)
+    report("strobe_end_distance", strobe_end_distance(trained, run.records))
 
     timing, voltage, offsets = smallest_margins(parameters, run.records)
     report("timing_margin_ui", timing[0])

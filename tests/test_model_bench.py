@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_model_bench.py     model bench: environment and smallest margins
+# test_model_bench.py     model bench: environment, margins, supply terms
 # ------------------------------------------------------------------------------
 import pytest
 
@@ -75,3 +75,46 @@ def test_generated_by_falls_back_to_the_signoff_command(monkeypatch):
         "ROTDQ_MODEL_STOP=characterise signoff sim signoff/rotdq.toml model --corner fast"
     monkeypatch.setenv("ROTDQ_GENERATED_BY", "  ")
     assert model_bench.generated_by("fast").startswith("ROTDQ_MODEL_STOP=characterise signoff")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_strobe_end_distance_takes_the_nearer_end_in_either_order(order):
+    trained = model.Codes(32, 32, 32, 120)
+    strobes = [30, 240][::order]
+    assert model_bench.strobe_end_distance(trained, records(strobes, [27, 27])) == 15
+    assert model_bench.strobe_end_distance(trained, records([100, 130], [27, 27])) == 100
+    assert model_bench.strobe_end_distance(model.Codes(32, 32, 32, 3),
+                                           records([100, 130], [27, 27])) == 3
+
+
+def test_strobe_end_distance_needs_a_record():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.strobe_end_distance(model.Codes(32, 32, 32, 120), [])
+
+
+def known_sensitivity():
+    # 2 ns/V at code 64 and 4 ns/V at code 192 between strobe and data
+    data = synthetic.parameters("tt")
+    data["sensitivity"]["vddq"].update(strobe_codes=[64, 192], sample_s=[-3e-9, -5e-9],
+                                       data_s=-1e-9)
+    return model.Parameters(data)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_terms_at_the_trained_code_and_the_worst_record(order):
+    params = known_sensitivity()
+    terms = model_bench.supply_terms(params, model.Codes(32, 32, 32, 64),
+                                     records([128, 192][::order], [27, 27]))
+    assert terms["supply_sensitivity_ps_per_mv"] == pytest.approx(-2.0)
+    assert terms["supply_jitter_ps"] == pytest.approx(40.0)
+    assert terms["supply_jitter_max_ps"] == pytest.approx(80.0)
+
+
+def test_supply_terms_need_a_record_and_the_sensitivity():
+    params = known_sensitivity()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.supply_terms(params, model.Codes(32, 32, 32, 64), [])
+    data = synthetic.parameters("tt")
+    del data["sensitivity"]["vddq"]["sample_s"]
+    with pytest.raises(model.ParameterError, match="sample_s"):
+        model.Parameters(data)
