@@ -58,20 +58,25 @@ import random
 import numpy as np
 
 # ---------------------------------------------------------------- constants
-UI            = 500e-12
-NOISE_MV      = 3.0          # stated input-referred noise, rms
-JITTER_PS     = 3.0          # stated sampling jitter, rms
+# No filter in the design has been shown by a transistor run to reduce supply
+# noise, so the supply term takes the plan's floor of 20 mV p-p on VDD.
+# Benches share no result, so the offset sigma is the most that the slicer
+# offset row lets pass (4 mV), not one run's figure (2.48 mV at tt in the CI
+# run of ad1d472, schematic).
+UI              = 500e-12
+NOISE_MV        = 3.0        # stated input-referred noise, rms
+JITTER_PS       = 3.0        # stated sampling jitter, rms
 SUPPLY_NOISE_MV = 20.0       # stated VDD noise above the recalibration's bandwidth, p-p
-OFFSET_SIGMA_MV = 4.0        # stated slicer offset sigma, the mismatch row's limit
+OFFSET_SIGMA_MV = 4.0        # stated slicer offset sigma, the offset row's limit
 OFFSET_SIGMAS   = 3.0        # offset difference of the two slicers, in its own sigmas
-Q_TARGET      = 7.034        # one-sided Gaussian tail of 1e-12
-FORMAT        = "rotdq.model/1"
-CODE_LIMITS   = {"driver": 63, "termination": 63, "vref": 63, "strobe": 255}
+Q_TARGET        = 7.034      # one-sided Gaussian tail of 1e-12
+FORMAT          = "rotdq.model/1"
+CODE_LIMITS     = {"driver": 63, "termination": 63, "vref": 63, "strobe": 255}
 AGGRESSOR_SEEDS  = (0x1ACE, 0x2B0B)
 AGGRESSOR_OFFSET = 0.275e-9  # aggressor edge start after a model slot edge, lane bench timing
-TX_PIPE_BITS  = 8            # bits from d[7:0] to the line, one tx_clk250 cycle
-RX_LAG_CYCLES = 2            # cycles from a byte's slots to its return
-PRBS15_PERIOD = 32767
+TX_PIPE_BITS    = 8          # bits from d[7:0] to the line, one tx_clk250 cycle
+RX_LAG_CYCLES   = 2          # cycles from a byte's slots to its return
+PRBS15_PERIOD   = 32767
 
 
 class ParameterError(ValueError):
