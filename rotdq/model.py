@@ -643,6 +643,7 @@ class View:
     aggressor_lead: int
     coupled:        list     # per aggressor: high, high slope, low, low slope
 
+
 class Decider:
     """Decisions of both slicers at one set of codes, from pattern tables.
 
@@ -736,6 +737,7 @@ class Lane:
     tx byte n occupies wire slots 8n + TX_PIPE_BITS + latency_bits onwards.
     The byte returned at cycle n holds the slots 8g - 1 .. 8g + 6 with
     g = n - RX_LAG_CYCLES: falling-edge slicer first, as des8 orders them.
+    noise=False leaves out the random noise and jitter and the supply window.
     """
 
     TEMPERATURE_STEP = 0.05      # K, conditions closer than this reuse the tables
@@ -1072,7 +1074,7 @@ def slicer_margins(parameters, codes, slicer, *, temperature=None, vddq=None,
 
     # voltage margins at the worst instant of the supply window,
     # random jitter through the local slope
-    reach = int(round(half / step))
+    reach = min(int(round(half / step)), centre_index)
     first = centre_index - reach
     worst_upper = first + int(np.argmin(upper[first:centre_index + reach + 1]))
     worst_lower = first + int(np.argmax(lower[first:centre_index + reach + 1]))
