@@ -32,8 +32,8 @@ TAPS = 32
 FINE = 16
 COLUMNS = TAPS + 2 * FINE
 TAP_CODES = 8
-PROBE_FRACTION = 80         # of 256 UI, the logic's reset value
-HEADROOM_FRACTION = 188     # of 256 UI, the logic's reset value
+PROBE_FRACTION = 96         # of 256 UI, the logic's reset value
+HEADROOM_FRACTION = 204     # of 256 UI, the logic's reset value
 DEFAULT_CODES_PER_UI = 72
 
 

@@ -7,19 +7,20 @@
 // SCAN_DATA advances SCAN_INDEX by one. Writes to read-only addresses and
 // accesses to unmapped addresses are ignored and read as zero.
 //
-// The probe distance is 80/256 UI: 0.2 UI of margin, guards for jitter at
-// 1e-12, one code and the drift between bursts (about 0.27 UI together), and
-// about 0.05 UI more because the idle pattern, counted over 32 bits, shows
-// errors only once the eye's worst patterns have closed further than that.
+// The probe distance is 96/256 UI: 0.2 UI of margin, guards for jitter at
+// 1e-12, one code and the drift between bursts (about 0.27 UI together),
+// half the model's supply jitter window at slow (about 0.09 UI), and the
+// idle pattern's delay in showing errors, since it shows them only once the
+// eye's worst patterns have closed further than the margin.
 //
-// The headroom below the chosen centre is 188/256 UI: the probe distance
-// (80/256 UI) and the drift of the untracked strobe delay over the supply
+// The headroom below the chosen centre is 204/256 UI: the probe distance
+// (96/256 UI) and the drift of the untracked strobe delay over the supply
 // ramp and the temperature sweep, about 210 ps at slow (108/256 UI). The
 // scan adds one code for the line's quantisation.
 module regs #(
   parameter logic [15:0] VREF_SETTLE_CYCLES    = 16'd64,
-  parameter logic [7:0]  PROBE_FRACTION        = 8'd80,
-  parameter logic [7:0]  HEADROOM_FRACTION     = 8'd188,
+  parameter logic [7:0]  PROBE_FRACTION        = 8'd96,
+  parameter logic [7:0]  HEADROOM_FRACTION     = 8'd204,
   parameter logic [7:0]  DEFAULT_CODES_PER_UI  = 8'd72,
   parameter logic [5:0]  RESET_VREF            = 6'd32,
   parameter logic [7:0]  RESET_STROBE          = 8'd128,

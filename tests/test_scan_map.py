@@ -43,7 +43,7 @@ def test_single_eye_rectangle_and_fine_edges():
 
     centre = scan_map.centre(table)
     assert (centre.vref, centre.strobe) == (30, 108)
-    assert centre.distance == (72 * 80 + 128) >> 8 == 23
+    assert centre.distance == (72 * 96 + 128) >> 8 == 27
     assert not centre.fine_missing
 
 
@@ -137,7 +137,7 @@ def test_a_run_longer_than_the_limit_is_no_candidate():
     eye = scan_map.coarse(table)
     assert eye.codes_per_ui == ((21 + 26) - (5 + 10)) * 4 // 2 == 64
     assert (eye.low, eye.high) == (0, 55)
-    assert eye.headroom == (64 * 188 + 128) // 256 + 1 == 48
+    assert eye.headroom == (64 * 204 + 128) // 256 + 1 == 52
     assert (eye.tap_left, eye.tap_right) == (25, 30)
 
 
@@ -154,7 +154,7 @@ def test_headroom_in_codes():
 
 
 # The centre at code 152 lies farthest from the ends of the range, but the
-# one at 88 is earlier and already leaves 48 codes below it.
+# one at 88 is earlier and already leaves 52 codes below it.
 def test_earliest_centre_with_headroom_over_a_more_central_one():
     eye = scan_map.coarse(coarse_map(LADDER))
     assert eye.codes_per_ui == 64 and not eye.ui_default
@@ -188,7 +188,7 @@ def test_headroom_threshold_in_both_directions(fraction, headroom, chosen):
 def test_no_centre_with_headroom_takes_the_latest(eyes, chosen):
     eye = scan_map.coarse(coarse_map(eyes), default_codes_per_ui=120)
     assert eye.ui_default and eye.codes_per_ui == 120
-    assert eye.headroom == (120 * 188 + 128) // 256 + 1 == 89
+    assert eye.headroom == (120 * 204 + 128) // 256 + 1 == 97
     assert (eye.tap_left, eye.tap_right) == chosen
     assert not eye.headroom_met
 
