@@ -308,7 +308,122 @@ on the schematic, unless the cell names another run.
      - `make lane` on a fresh clone
      - done
 
-4 Changes to the plan
+4 Findings of the review of the trained lane
+--------------------------------------------
+
+The trained lane was reviewed by reading its netlists, benches, model and
+logic against the specification, by working the characterisation files of
+the slow corner and by synthesising the logic; a change to the plan for the
+strobe path was then reviewed in turn (T9 to T13). The table lists the
+findings on the strobe path, the model's timing and training. The fixes are
+in the plan's sections 2, 4, 5 and 6. Figures in the status column name
+their run; model figures come from drift runs on the parameter sets of
+tests/cases, which were characterised on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The entered line's code latches open on out, but the entry sees the
+       strobe at a phase that turns through a whole period about every ten
+       taps at slow. At the step from code 63 to 64 one strobe pulse enters
+       neither group, out gives a 171 ps runt and des8's word clock slips.
+     - high
+     - A coarse chain with a fixed input, the tap select held in a Gray or
+       one-hot register inside the line, clocked from out at a phase where
+       neighbouring taps agree, with an asynchronous clear.
+     - strobe bench rows strobe_glitch_free, strobe_seams and
+       strobe_settled at every corner, with the code from kit flip-flops
+     - open: a tapped line was built (commits d0ac86c to 8e82bb7, not
+       merged); its register failed to take codes from kit flip-flops
+       (strobe bench at merge 6726694, schematic), and its tap path of
+       about 0.8 ns at slow makes the select window hold only modulo the
+       half period
+   * - T2
+     - The probe walks the code across the glitching step in every idle
+       burst, the code register delivers a new code later than the old
+       line's latches allow, and no bench drives the code from the logic's
+       timing.
+     - high
+     - T1's line; the code moves one code a strobe cycle, which a line that
+       registers the code itself settles; the model drops bits where the
+       line loses an edge.
+     - logic bench case strobe_edge_lost (one edge lost in a data run and
+       in a probe pass), closed_loop EdgeLoss unit cases
+     - logic part done: the trainer flags align_lost, counts it in
+       ALIGN_LOSSES and realigns, and every misframed word counts as bad
+       (logic bench at commit f80e87a, model); the line part open with T1
+   * - T3
+     - The model's sampling instant is 12 to 25 ps earlier than the lane's
+       slicer clocks, less the apertures, because insertion is timed at code
+       0 with a stand-in for des8's clock tree.
+     - medium
+     - Insertion timed at the code in use with des8's own clock tree, and a
+       row holding the two instants within one fine step plus 10 ps.
+     - rows strobe_instant_rise and strobe_instant_fall at every corner
+     - open: built with the tapped line's characterisation (commit
+       5478cc8, not merged) and not yet run on a lane
+   * - T4
+     - 3 ps rms of jitter stood for about half a millivolt of supply noise,
+       and the slicer offsets came from one nominal run.
+     - high
+     - Untracked delay budgeted near 1.5 ns at slow, the earliest centre with
+       headroom, a jitter window of 20 mV peak-to-peak on VDD times the
+       characterised sensitivity of the untracked delay added linearly, and
+       offsets at the slicer_offset row's 4 mV sigma.
+     - model bench prints model.supply_noise_mv,
+       model.supply_sensitivity_ps_per_mv, model.supply_jitter_ps and
+       model.offset_difference_mv; model unit cases
+     - model part done: 86.8, 60.3 and 36.0 ps of jitter at slow, typical
+       and fast at the old centre (model bench at commit 8acf3fd, model);
+       the untracked delay is still the entered line's
+   * - T9
+     - A 1 ns line at slow is 539 ps at fast, too short for one UI and the
+       probe headroom on both sides.
+     - high
+     - About 1 ns of range at fast and 1.8 ns at slow, and training takes
+       the earliest centre with headroom below it.
+     - scan_map unit cases and the scan bench cases
+       earliest_eye_with_headroom and no_eye_with_headroom
+     - centre choice done (logic bench at commit f80e87a, model); the
+       headroom above the centre is not checked
+   * - T10
+     - A binary index registered and then decoded passes other taps on a
+       multi-bit step, and an index past the taps after power-up selects
+       none.
+     - high
+     - A Gray or one-hot select register inside the line with an
+       asynchronous clear.
+     - strobe bench glitch row with the code from kit flip-flops
+     - open with T1
+   * - T11
+     - 1.96 ns from the pad to the slicer clock at code 0 at slow, 0.54 ns of
+       it in buffers and des8's clock tree.
+     - medium
+     - 700 ps from the pad to the slicer clock at the first code, clock
+       tree included, and about 1.5 ns at the trained code.
+     - lane.untracked_delay_ps, printed by every lane run
+     - open: the tapped line took 1.11 ns from the pad to out at code 0 at
+       slow (design decks, schematic); the print comes with its lane bench
+   * - T12
+     - 2 ps per mV and ns at 1.2 ns of untracked delay leave only 1.3 mV rms
+       of supply noise inside the budget's 42 ps.
+     - medium
+     - A bounded peak-to-peak supply term added linearly, 60 ps in the eye
+       budget.
+     - as T4
+     - done in the model; the probe distance rose to 96/256 UI to cover half
+       the window, and the drift runs keep 0.216, 0.324 and 0.334 UI at
+       slow, typical and fast (model)
+
+5 Changes to the plan
 ---------------------
 
 The blocks below depart from the plan; their figures come from the CI run

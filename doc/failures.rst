@@ -228,6 +228,59 @@ figures; none comes from the model or from an extracted layout.
        seam steps of 10.9 to 17.9 ps at slow and 0.2 to 4.2 ps at fast, and
        the dqs_rx bench a duty-cycle change of 0.86 ps at slow, 0.28 ps at
        typical and -1.74 ps at fast.
+   * - dly_line
+     - A tapped line (32 stages of two equal inverters with a fixed input,
+       a Gray tree of transmission-gate muxes, one fine inverter with 1, 2
+       and 4 load units behind it, and an 8-bit master-slave register on out
+       with a clear) was built on its own line of history (commits d0ac86c
+       to 8e82bb7). A fan-out-1 inverter takes 26 ps at typical in this kit,
+       so a stage took 65.5 ps at typical, 92.5 ps at slow and 47.6 ps at
+       fast against the 56 ps planned at slow, and the line reached an
+       estimated 2.94 ns of range at slow and 1.52 ns at fast. The pad to
+       out at code 0 took 1.11 ns at slow against the 700 ps that the plan
+       allows from the pad to the slicer clock, because the tree, the fine
+       stage and the output driver take about 0.8 ns at slow (design decks
+       of the line, schematic). 506 MOS against the 300 aimed at.
+     - Open. Not merged. The tap path from a tap to out must fall under
+       about 300 ps at slow, or the select must be timed at each mux, so
+       that a select change lands between edges at every corner and not
+       only modulo the half period.
+   * - dly_line
+     - In the tapped line the slave's 0.3 um pass gate could not overturn
+       its keeper and the heavily loaded fine select line, so held0 kept its
+       first code at slow (commit cd9ec04, design deck).
+     - Pass gates of 0.5 um, keepers 1 um long and fine bit drivers of
+       1.0/2.0 um (commit 639738c).
+   * - dly_line
+     - In the tapped line a 0.4/0.8 um first inverter driving a 0.6/1.2 um
+       tap inverter cut the high time to 390 ps at tap 31 at slow (commits
+       d0ac86c to e25f86d, design deck).
+     - Equal inverters in each stage: 501.7 ps at tap 31 (commit 639738c).
+   * - dly_line
+     - In the tapped line, with the register clocked from out itself, the
+       step from tap 0 to tap 1 at slow switched the select as the edge
+       crossed tap 1 (commit e25f86d, design deck).
+     - The register is clocked from out through two inverters, which
+       clears the edge by 134 ps after tap 1 and 149 ps before the next
+       edge at tap 0 at slow, and by 166 and 221 ps at fast for the step
+       from tap 30 to 31 (commit bdcbdbd). The clearance holds only modulo
+       the half period, as the first row of the tapped line says.
+   * - dly_line
+     - With the code delivered by kit flip-flops clocked by out, as
+       strobe_step delivers it (334 to 376 ps after out rises at typical,
+       454 to 513 ps at slow), the tapped line's register (commit d0ac86c)
+       stored a wrong Gray tap bit at 207 of about 510 clock edges at
+       typical and wrong fine bits as well at slow. out lost edges (15
+       glitches at typical, 81 at slow) and 209 and 460 of 511 code holds
+       had no settled edge (strobe bench at merge 6726694). The
+       characterisation walk of the same line left codes 152 and 184
+       without a settled edge: master3 reached only 0.47 to 0.58 V in the
+       500 ps low phase against gray3 at 1.0 V from the transmission-gate
+       XOR, and fell back (lane bench at merge a18976d, typical).
+     - Open. The Gray bits must be buffered before the masters, or the
+       master keeper made weaker or clocked. The later register (commit
+       639738c) was not run on the strobe bench or the characterisation
+       within this release.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
@@ -726,6 +779,20 @@ the bench run at the commit that added the entry, on the schematic.
        row at fast rests on a step that the simulator cannot resolve.
      - Open: a seam step that small is the line's; the bench reports it as
        seam_step_min_ps at every corner.
+   * - strobe
+     - The bench for the tapped line steps every code up and down in one
+       transient of about 525 ns (518 states), the code from eight kit
+       flip-flops clocked by out through a kit buffer. On the tapped line of
+       commit d0ac86c it took 872, 807 and 945 CPU s at typical, slow and
+       fast (1,021 MOS, 150,000 to 178,000 Newton iterations, about 38,500
+       time points) against the 360 s allowed. XSPICE sources cut ngspice's
+       trtol to 1; xtrtol=7 gave 1.6 times fewer CPU seconds and moved edges
+       by about 4 ps in a 30 ns trial. bypass=1 gave no gain, reltol=2e-3
+       7 % with 2.4 ps shifts, a 50 ps step limit 10 % with 11 to 22 ps
+       shifts, gear was slower (strobe bench at merge 6726694, schematic).
+     - Open. The eight flip-flops (272 MOS) and des8's clock path (144 MOS)
+       are required; the line's own 498 MOS and its always-running chain are
+       the rest. Not merged with the tapped line.
    * - ser8
      - A d1r change while the dividers were still in reset counted as a
        retiming margin of 275 ps.
@@ -939,6 +1006,20 @@ entry gives the cause and the fix.
        point through four synchronisers.
      - A command asks for a row of points; the probe walks and counts them
        in turn and answers each (about 10 words a point).
+   * - probe
+     - With the supply jitter derived from 20 mV peak-to-peak on VDD (86.8
+       ps at the trained strobe code 108 at slow), the probe at 80/256 UI
+       saw idle-word errors only once the early side had fallen to about
+       0.18 UI, and the slow drift run ended at 0.171 UI (model bench at
+       commit 8acf3fd, model). Taking the earliest centre with headroom
+       alone gave 0.176 UI (strobe code 68, 66.9 ps). The earliest eye from
+       tap 1 gave 0.187 UI, and a probe of 96/256 UI with the old centre
+       0.217 UI (drift runs on the stored parameter sets, model).
+     - The probe distance is 96/256 UI, adding half the supply window at
+       slow to its guards, and the headroom below the centre 204/256 UI.
+       With the earliest centre the drift runs on the stored parameter sets
+       keep 0.216, 0.324 and 0.334 UI at slow, typical and fast, with no
+       error in over 10^6 bits (model).
 
 4 Logic benches
 ---------------
@@ -996,6 +1077,17 @@ The failures below were in the logic benches and their harness.
      - The alignment case counted words that the core sent before the
        marker run, which are lost by design when the lane changes.
      - The core's stream starts on the entry into normal operation.
+   * - logic
+     - Once training takes the earliest eye with headroom (strobe code 67 at
+       0 C on the typical parameter set, 57 codes a UI), the fifth-length
+       drift case (0 to 22 C) moves the eye about 0.08 UI, and the right
+       probe, 0.32 UI past the centre, sees no idle-word error, so none of
+       its 12 passes moves the centre and the case's move check fails, with
+       no bit error (logic bench at commit f80e87a, model).
+     - The case was listed as a miss with this cause until the probe
+       distance rose to 96/256 UI (section 3); with it the case moves the
+       centre and passes, and its entry left the list (logic bench run of
+       the merged logic and model work, 35 cases, no failure).
 
 5 Model and characterisation
 ----------------------------
@@ -1291,6 +1383,18 @@ characterisation runs that feed it, at the typical corner.
        level only 1.15 to 1.37 ns after the change, against the 1.13 ns
        that a two-cycle hold allows, while the other codes settle within
        0.14 to 1.1 ns.
+   * - characterisation
+     - Characterisation was split by block (levels, Vref, link, slicer,
+       strobe, drift) and its strobe part rewritten for the tapped line: one
+       walk of 53 codes (every tap at fine 0 and the eight fine codes of
+       taps 0, 15 and 31) read from the register's held nodes, and the
+       insertion with the whole des8 as the load. On the tapped line of
+       commit d0ac86c the walk left codes 152 and 184 without a settled edge
+       (register fault of section 1), so no lane figure was made; levels
+       5.2, Vref 0.4, link 26.9, slicer 7.3, walk 150.2 and its retry 90.8
+       CPU s at typical (lane bench at merge a18976d, schematic).
+     - Open. Not merged: the characterisation of this release still walks
+       the entered line.
 
 6 Crossed corners
 -----------------

@@ -85,9 +85,15 @@ strobe path already weighted by 1/16.
 
 <!-- lane end -->
 
-The difference between the slicer clock and the model's instant holds the
-slicer's own decision lag, because the transistor instant is the clock pin's
-crossing and the model's is the decision itself.
+The transistor instant is the slicer clock pin's crossing and the model's is
+the decision itself, so a decision lag alone would make the difference
+negative and largest at slow. It is positive and smallest at slow: less the
+apertures that the model already holds, the lane's slicer clocks sit 12 to
+25 ps later than the model predicts, because characterisation times the
+strobe insertion at code 0 and stands in for des8's clock tree with a kit
+buffer and a few fF (worked from the characterisation files of the slow
+corner, not rerun). Timing the insertion at the code in use with des8's own
+clock tree is built for the tapped strobe line and not yet merged.
 
 A lane run at the typical corner with both aggressors held quiet
 (`make lane-quiet` at commit c7df2a1, schematic) moved the energy by
@@ -312,6 +318,34 @@ block at its corner in the same way, trains rotdq_logic on the model and runs
 periodic recalibration; its smallest margins over that run are the drift
 rows. Both benches characterise afresh in every run and share no result.
 
+The drift rows are model estimates, and the model states the noise, jitter
+and offsets it assumes. Random noise of 3 mV rms at the slicer input and
+random jitter of 3 ps rms on each sampling instant, the eye budget's terms,
+are taken at 1e-12. A supply noise of 20 mV peak-to-peak on VDD, bounded and
+above the recalibration's bandwidth, is assumed, because no filter in the
+design has been shown by a transistor run to reduce it. It moves the sampling
+instant by the supply sensitivity of the untracked strobe delay: the
+characterised shift of the sampling instant less that of the data crossing,
+per volt of VDD and VDDQ moved together by 5 %, at the strobe code in use, so
+the transmit side that strobe and data share cancels. The jitter this gives
+is added linearly. The margins lose half of it on each side, and every
+decision of the model takes the end of that window which lies worse for its
+bit. The two slicers' offsets are held at +8.5 and -8.5 mV about Vref, 3
+sigma of the difference of two slicers at the 4 mV sigma that the slicer
+offset row allows. The model bench prints each term (model.supply_noise_mv,
+model.supply_sensitivity_ps_per_mv, model.supply_jitter_ps,
+model.offset_sigma_mv, model.offset_difference_mv) and the smallest distance
+of the strobe code from either end of the line over its run
+(model.strobe_end_distance).
+
+A lost strobe edge slips des8's word clock by one strobe cycle, so every
+later word is framed two bits off. The logic bench holds a case in which the
+model loses one edge, in a data run and in a probe pass: the trainer raises
+align_lost, counts it in ALIGN_LOSSES and realigns on markers, and every word
+delivered while misframed counts as bad in the core's checker. Misframed
+words can reach the core marked valid until the next idle burst, up to 1,056
+words, because only the start word after a burst shows the framing.
+
 ## 5 Blocks
 
 Each block is one hand-written SPICE subcircuit with the reasons for its
@@ -345,7 +379,7 @@ The logic is in rtl/, one module a file, lint-clean under Verilator.
 | tx_gear, rx_gear | 16:8 and 8:16 gearboxes with marker alignment and idle bursts |
 | prbs | PRBS7 and PRBS15, 16 bits wide, generator and self-synchronising checker |
 | zq_ctrl | ZQ sequencer: pull-up slice straight and swapped, then pull-down slice, time-out after 128 steps |
-| scan | 64 Vref codes against the strobe codes, coarse then fine, centre of the largest error-free rectangle |
+| scan | 64 Vref codes against the strobe codes, coarse then fine, centre of the largest error-free rectangle in the earliest eye with the headroom below it |
 | probe, strobe_step | re-centring probes and a strobe code that moves one code a strobe cycle |
 | trainer | ZQ, scan, alignment, normal operation with periodic recalibration, a time-out in every phase |
 | regs | 32-bit register block |
@@ -379,7 +413,7 @@ register.
 | 0x18 | SCAN_WINDOW | read | left window (7:0), right window (15:8) |
 | 0x1C | SCAN_INDEX | read, write | index of the next scan point read (11:0) |
 | 0x20 | SCAN_DATA | read | error count of the point at SCAN_INDEX (3:0) |
-| 0x24 | SCAN_SETTINGS | read, write | Vref settle cycles (15:0, reset 64), probe fraction of 256 UI (23:16, reset 80), default codes per UI (31:24, reset 72) |
+| 0x24 | SCAN_SETTINGS | read, write | Vref settle cycles (15:0, reset 64), probe fraction of 256 UI (23:16, reset 96), default codes per UI (31:24, reset 72) |
 | 0x28 | RECENTRE | read | last left errors (5:0), last right errors (13:8), passes (31:16) |
 | 0x2C | RECENTRE_MOVES | read | strobe moves made by re-centring (15:0) |
 | 0x30 | PASS_TIME | read | longest recalibration pass in core_clk cycles (23:0) |
@@ -388,11 +422,17 @@ register.
 | 0x3C | ALIGN_LIMIT | read, write | alignment phase time-out (23:0, reset 4096) |
 | 0x40 | RECENTRE_LIMIT | read, write | re-centring time-out (23:0, reset 8192) |
 | 0x44 | ZQ_DELAY | read, write | cycles between ZQ recalibrations (15:0, reset 768) |
+| 0x48 | HEADROOM | read, write | headroom below the chosen strobe centre, fraction of 256 UI (7:0, reset 204) |
+| 0x4C | ALIGN_LOSSES | read | alignment losses in normal operation since the last start (15:0) |
 
-The probe distance of 80/256 UI is 0.2 UI of margin plus guards for jitter at
-1e-12, one code and the drift between bursts, and about 0.05 UI more, because
-the idle pattern shows errors only once the eye's worst patterns have closed
-further than that.
+The probe distance of 96/256 UI is 0.2 UI of margin plus guards for jitter at
+1e-12, one code and the drift between bursts, half the model's supply jitter
+window at the slow corner (about 0.09 UI), and the delay of the idle pattern
+in showing errors, since it shows them only once the eye's worst patterns
+have closed further than the margin. Among eyes one UI apart the scan takes
+the earliest whose centre leaves the headroom below it (204/256 UI: the probe
+distance and about 210 ps of drift of the untracked strobe delay at slow,
+plus one code); where none does, it takes the one with the most.
 
 ## 7 Documents
 
