@@ -342,10 +342,11 @@ tests/cases, which were characterised on the schematic.
      - strobe bench rows strobe_glitch_free, strobe_seams and
        strobe_settled at every corner, with the code from kit flip-flops
      - open: a tapped line was built (commits d0ac86c to 8e82bb7, not
-       merged); its register failed to take codes from kit flip-flops
-       (strobe bench at merge 6726694, schematic), and its tap path of
-       about 0.8 ns at slow makes the select window hold only modulo the
-       half period
+       merged); with the code from kit flip-flops it was glitch-free at
+       typical and fast but lost 20 edges at slow and read non-monotonic at
+       every corner (strobe bench at merge 1b5b6c1, schematic), and its tap
+       path of about 0.8 ns at slow makes the select window hold only
+       modulo the half period
    * - T2
      - The probe walks the code across the glitching step in every idle
        burst, the code register delivers a new code later than the old

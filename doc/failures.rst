@@ -277,10 +277,20 @@ figures; none comes from the model or from an extracted layout.
        without a settled edge: master3 reached only 0.47 to 0.58 V in the
        500 ps low phase against gray3 at 1.0 V from the transmission-gate
        XOR, and fell back (lane bench at merge a18976d, typical).
-     - Open. The Gray bits must be buffered before the masters, or the
-       master keeper made weaker or clocked. The later register (commit
-       639738c) was not run on the strobe bench or the characterisation
-       within this release.
+     - The register of commit 639738c (0.5 um passes, 1 um keepers) was run
+       on the strobe bench with the final tapped line (merge 1b5b6c1 of
+       commit 8e82bb7): at typical and fast every one of the 511 holds took
+       its code, with no glitch and no disagreement between the held nodes
+       and the flip-flops. At slow it still lost edges: 20 glitches, 8
+       holds with no settled edge and 98 disagreements. The line then read
+       non-monotonic at every corner: largest steps of 61.6, 128.5 and 19.2
+       ps at typical, slow and fast, seam steps down to -41.9 and -16.4 ps
+       at typical and fast, fine spans up to 1.67 coarse stages, and up to
+       119 ps between the same code's delays walked up and down, because
+       the fine bits change 370 to 500 ps after out rises at slow and so
+       land on the fine node's next edge. 923 to 1,091 CPU s a corner
+       (1,029 MOS). Open: the fine bits must change while out is settled at
+       every corner, and the slow register timing must hold.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
@@ -785,7 +795,8 @@ the bench run at the commit that added the entry, on the schematic.
        flip-flops clocked by out through a kit buffer. On the tapped line of
        commit d0ac86c it took 872, 807 and 945 CPU s at typical, slow and
        fast (1,021 MOS, 150,000 to 178,000 Newton iterations, about 38,500
-       time points) against the 360 s allowed. XSPICE sources cut ngspice's
+       time points) against the 360 s allowed, and 1,006, 923 and 1,091 s
+       on the final tapped line (merge 1b5b6c1). XSPICE sources cut ngspice's
        trtol to 1; xtrtol=7 gave 1.6 times fewer CPU seconds and moved edges
        by about 4 ps in a 30 ns trial. bypass=1 gave no gain, reltol=2e-3
        7 % with 2.4 ps shifts, a 50 ps step limit 10 % with 11 to 22 ps
