@@ -1,39 +1,39 @@
 # ------------------------------------------------------------------------------
-# strobe.py     strobe path bench: settled code steps across every seam
+# strobe.py     strobe path bench: every code step up and down
 # ------------------------------------------------------------------------------
 """Strobe path bench of rotdq, run by sign-off once for each corner.
 
 dqs_rx takes the strobe pair from 50 ohm sources and drives dly_line, whose
-out and outb clock two slicers and des8's clock path, as in the lane.  A
-clocked state machine stands in for the logic: on each rising edge of out it
-puts the code of its next state on c0..c7 through kit buffers, and the line
-latches that code on the next falling edge of out.
+out and outb clock two slicers and des8's clock path, as in the lane.  The
+code reaches c0..c7 as strobe_step delivers it in the lane: from eight kit
+flops (sg13g2_dfrbp_1) clocked by out through a kit buffer and cleared by
+the line's own rst_n.  A clocked state machine stands in for the logic's
+next-code arithmetic: it moves on each falling edge of out and sets the flops'
+D inputs half a strobe period before the rising edge that takes them, so D
+never moves near a clock edge.
 
-Two transients are run.  The upward one starts at code 0, steps the fine
-codes of tap 0, crosses every coarse seam (8t + 7 to 8t + 8, then the fine
-jump to 8t + 15) and steps the fine codes of tap 31.  The downward one runs
-the same codes in the reverse order from code 255.  A code that moves the
-entry is held for HOLD_ENTRY strobe periods and a code that only moves the
-fine loads for HOLD_FINE periods.  At the slow corner the old entry lets go
-up to 1.1 ns and the new one opens up to 1.3 ns after the latching edge of a
-downward seam step, so three periods leave at least one edge of each
-direction to time.
+One transient walks the whole range at the logic's fastest rate, one code a
+strobe cycle: code 0 for LEAD_STATES cycles after reset, every code up to
+255, which is held TURN_STATES cycles as strobe_step holds a code while it
+turns (MOVE, HOLD, LOAD), every code down to 0, and code 0 for TAIL_STATES
+cycles.  Every one-code step, every seam included, is thus taken once in
+each direction, with no hold longer than the logic would make.
+
+Code in effect.  dly_line registers its code on the rising edge of its own
+out, so each out edge is assigned a code in two ways, which must agree: the
+code held in the line's register (held0..2 binary fine bits, held3..7 the
+Gray tap), read READ_LEAD before the edge, and the code on c0..c7 at the
+rising edge of out that last clocked the register.  An edge whose two codes
+differ is counted as a disagreement and not timed.
 
 Timed edges.  The step, monotonic, seam and fine-span figures describe the
-settled delay of each code, so an edge is timed only when it reached the line
-input after the code was latched and, where the code moved the entry, after
-the old entry was released and the new one had opened.  The old entry is
-released when the entry node of its tap (the NAND of its group and position
-lines) last falls below RELEASE_LEVEL of the supply, up to about one strobe
-period after a seam step at the slow corner; edges before that leave partly
-through the old tap.  The new entry has opened when its entry node first
-falls below half the supply; at a group boundary at the slow corner that can
-come after the old entry has let go.  Every edge is also timed no earlier
-than SETTLE_AFTER from the latching edge, since the first edges after a fine
-code change still run 20 to 80 ps early at the slow corner, and must reach
-the line input GUARD_BEFORE ahead of the next latching edge, so that it has
-passed the fine stage and the entry before they move.  Each timed edge gives
-the delay from the pad crossing to out.
+settled delay of each code.  An edge is timed when the held register last
+changed at least SETTLE_BEFORE ahead of it, which leaves the tap select and
+the fine loads time to move before the edge passes them: the rising edge of
+out that clocks the next code is always timed, the falling edge half a
+period after the register moved only where the register is fast enough.
+Edges within one strobe period of a runt or of a lost or added out edge are
+not timed.  Each timed edge gives the delay from the pad crossing to out.
 
 des8 on the clock path only.  out and outb see only des8's two input clock
 buffers, and rx_clk250 comes from its counter latches and word buffer, so
@@ -49,13 +49,14 @@ change of the time step limit gives on its own, and every count and figure
 of the bench held (rotdq design failures, section 1).  The nine window gates
 stay: their input charge as capacitors moved rx_clk250 by up to 7 ps.
 
-The glitch count reads every edge after des8 leaves reset, released or not:
+The glitch count reads every edge after des8 leaves reset, timed or not:
 out edges lost or added against the pad, out or outb pulses shorter than
 RUNT_FRACTION of a half period, and word clock periods of des8 that do not
-hold exactly four rising edges of out.  A
-code change that sends a double or missing edge is a fault in operation.
+hold exactly four rising edges of out.  A code change that sends a double or
+missing edge is a fault in operation.
 """
 import dataclasses
+import difflib
 import os
 import pathlib
 import re
@@ -70,23 +71,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1e-9
 
 # ---------------------------------------------------------------- run plan
-HOLD_ENTRY    = 3          # periods held by a code that moves the entry
-HOLD_FINE     = 2          # periods held by a code that moves the fine loads only
-SETTLE_STATES = 4          # first code held while the line leaves its operating point
-RESET_RELEASE = 3.5e-9     # des8 rst_n, after the strobe has settled
+LEAD_STATES   = 4          # cycles of code 0 after reset, before the walk up
+TURN_STATES   = 3          # cycles of code 255 at the turn
+TAIL_STATES   = 3          # cycles of code 0 at the end
+RESET_RELEASE = 3.5e-9     # rst_n of the line, the code flops and des8
 STROBE_START  = 0.2e-9     # first rising transition of the strobe pair
-SAMPLE_START  = 2e-9       # earliest line input edge that is timed
+SAMPLE_START  = 2e-9       # earliest out edge that is timed
+TAIL_TIME     = 1e-9       # after the last state, for its edges to leave the line
 MAX_STEP      = 20e-12
 
-# The last code's edges must leave the line before the run ends: twice the
-# longest pad-to-out delay of the last code, at the slow corner.
-TAIL_UP       = 8e-9
-TAIL_DOWN     = 2e-9
-
-# ---------------------------------------------------------------- timing windows
-SETTLE_AFTER  = 500e-12    # latching edge of out to the first timed line edge
-GUARD_BEFORE  = 200e-12    # last timed line edge to the next latching edge
-RELEASE_LEVEL = 0.9        # old entry node above this share of the supply: released
+# ---------------------------------------------------------------- code in effect
+READ_LEAD     = 30e-12     # held code read this long before each out edge
+SETTLE_BEFORE = 300e-12    # last change of the held code to the first timed edge
 
 # ---------------------------------------------------------------- des8 clock path
 # Gate charge over a full swing of one des_latch input, divided by the supply,
@@ -98,6 +94,10 @@ DATA_LATCH    = re.compile(r"x(rise|fall|word)_\d+", re.IGNORECASE)
 RUNT_FRACTION = 0.5        # out or outb pulse shorter than this share of a half period
 DELAY_JUMP    = 300e-12    # larger change of delay between two edges: lost edge
 MAX_SLIP      = 3          # most edges lost or added at one place
+UPSET_GUARD   = PERIOD     # edges this near a runt or a slip are not timed
+
+# ---------------------------------------------------------------- netlist
+MOS_MODEL     = re.compile(r"sg13_(lv|hv)_(n|p)mos", re.IGNORECASE)
 
 
 class StrobeError(RuntimeError):
@@ -106,49 +106,20 @@ class StrobeError(RuntimeError):
 
 # ---------------------------------------------------------------- code sequence
 
-def sweep_up():
-    """Codes that cross every seam upwards and step the end taps' fine codes."""
-    codes = list(range(0, 8))
-    for tap in range(1, 31):
-        codes += [8 * tap, 8 * tap + 7]
-    codes += list(range(248, 256))
-    return codes
+def sweep():
+    """Code of each strobe cycle after reset: up through every code and down."""
+    return ([0] * LEAD_STATES + list(range(1, 255)) + [255] * TURN_STATES
+            + list(range(254, 0, -1)) + [0] * TAIL_STATES)
 
 
-def sweep_down():
-    return sweep_up()[::-1]
+def holds(codes):
+    """Codes of a sequence with repeats merged: the holds it makes."""
+    return [code for index, code in enumerate(codes) if index == 0 or code != codes[index - 1]]
 
 
-def entry_moves(before, after):
-    return before // 8 != after // 8
-
-
-def expand(codes):
-    """Code of each state: the first code settles, then every code is held."""
-    states = [codes[0]] * SETTLE_STATES
-    for before, after in zip(codes, codes[1:]):
-        hold = HOLD_ENTRY if entry_moves(before, after) else HOLD_FINE
-        states += [after] * hold
-    return states
-
-
-@dataclasses.dataclass(frozen=True)
-class Run:
-    name: str
-    codes: tuple
-    tail: float             # s after the last state
-
-    @property
-    def states(self):
-        return expand(list(self.codes))
-
-    @property
-    def stop(self):
-        return STROBE_START + (len(self.states) + 1) * PERIOD + self.tail
-
-
-RUNS = (Run("up", tuple(sweep_up()), TAIL_UP),
-        Run("down", tuple(sweep_down()), TAIL_DOWN))
+def run_stop(states):
+    """End of the transient: the last state is in effect two cycles after it is set."""
+    return RESET_RELEASE + (len(states) + 2) * PERIOD + TAIL_TIME
 
 
 def state_table(codes):
@@ -161,9 +132,69 @@ def state_table(codes):
     return "\n".join(lines) + "\n"
 
 
-def entry_node(tap):
-    return f"v(xline.entry{tap:02d})"
+def held_node(bit):
+    return f"v(xline.held{bit})"
 
+
+# ---------------------------------------------------------------- held code
+
+def gray_to_binary(gray):
+    """Binary value of a Gray code word (array or integer)."""
+    value = np.asarray(gray, dtype=int).copy()
+    shift = value >> 1
+    while np.any(shift):
+        value ^= shift
+        shift >>= 1
+    return value
+
+
+def binary_to_gray(value):
+    value = np.asarray(value, dtype=int)
+    return value ^ (value >> 1)
+
+
+def held_levels(code):
+    """Levels of held0..held7 that hold code: fine bits binary, tap in Gray."""
+    tap, fine = divmod(int(code), 8)
+    gray = int(binary_to_gray(tap))
+    return [(fine >> bit) & 1 for bit in range(3)] + [(gray >> bit) & 1 for bit in range(5)]
+
+
+def bit_word(time, bits, level):
+    """Integer word at every sample from the bit waveforms, bit 0 first."""
+    word = np.zeros(np.shape(time), dtype=int)
+    for bit, wave in enumerate(bits):
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != np.shape(time):
+            raise StrobeError(f"bit {bit} has shape {wave.shape}, time has {np.shape(time)}")
+        word |= (wave > level).astype(int) << bit
+    return word
+
+
+def port_codes(time, bits, level):
+    """Code on c0..c7 at every sample, from the eight bit waveforms."""
+    if len(bits) != 8:
+        raise StrobeError(f"eight code bits expected, got {len(bits)}")
+    return bit_word(time, bits, level)
+
+
+def held_codes(time, bits, level):
+    """Code in the line's register at every sample, from held0..held7."""
+    if len(bits) != 8:
+        raise StrobeError(f"eight held bits expected, got {len(bits)}")
+    word = bit_word(time, bits, level)
+    return (gray_to_binary(word >> 3) << 3) | (word & 7)
+
+
+def value_before(time, values, moments):
+    """values at the last sample before each moment."""
+    index = np.searchsorted(time, moments) - 1
+    if np.any(index < 0):
+        raise StrobeError("an edge of out precedes the waveform")
+    return values[index]
+
+
+# ---------------------------------------------------------------- des8_clock subcircuit
 
 CLOCK_PORTS = ("d_rise", "d_fall", "clk", "clkb", "rst_n", "rx_clk250", "vdd", "vss")
 
@@ -222,16 +253,20 @@ def des8_clock(text):
     return "\n".join(body) + "\n"
 
 
+
 # ---------------------------------------------------------------- deck
 
-def write_deck(folder, run, corner, header, netlist, vdd, vddq):
-    state_file = f"{run.name}.state"
-    (folder / state_file).write_text(state_table(run.states))
-    nodes = ["inp", "inn", "strobe", "out", "outb", "rx_clk250"] + [f"c{bit}" for bit in range(8)]
-    vectors = " ".join([f"v({node})" for node in nodes] + [entry_node(tap) for tap in range(32)])
+def write_deck(folder, corner, header, netlist, vdd, vddq, states=None):
+    states = sweep() if states is None else states
+    (folder / "sweep.state").write_text(state_table(states))
+    nodes = ["inp", "inn", "strobe", "out", "outb", "rx_clk250", "rst_n"]
+    nodes += [f"c{bit}" for bit in range(8)]
+    vectors = " ".join([f"v({node})" for node in nodes] + [held_node(bit) for bit in range(8)])
+    digital = " ".join(f"next{bit}" for bit in range(8))
+    levels = " ".join(f"next{bit}_level" for bit in range(8))
     low, high = 0.62, vddq
     lines = [
-        f"rotdq strobe path, {run.name}ward sweep, corner {corner}",
+        f"rotdq strobe path, every code up and down, corner {corner}",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -254,7 +289,7 @@ def write_deck(folder, run, corner, header, netlist, vdd, vddq):
         "* ---------------------------------------------------------------- strobe path",
         "xrx       inp inn strobe vdd vss dqs_rx",
         "cwroute   strobe       vss          5f",
-        "xline     strobe c0 c1 c2 c3 c4 c5 c6 c7 out outb vdd vss dly_line",
+        "xline     strobe c0 c1 c2 c3 c4 c5 c6 c7 rst_n out outb vdd vss dly_line",
         "",
         "* ---------------------------------------------------------------- slicers and des8",
         "vdata     data         0            0.95",
@@ -267,40 +302,53 @@ def write_deck(folder, run, corner, header, netlist, vdd, vddq):
         "cwout     out          vss          10f",
         "cwoutb    outb         vss          10f",
         "",
-        "* ---------------------------------------------------------------- code source",
-        "* A state machine clocked by out stands in for the logic: it moves to the",
-        "* next code on each rising edge of out, and kit buffers give the bits real",
-        "* edges about 150 ps later.",
-        "aclock    [out]        [out_digital] clock_bridge",
-        f".model clock_bridge adc_bridge(in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f} rise_delay=1p fall_delay=1p)",
-        "aenable   [ground]     [low_digital] clock_bridge",
-        "vground   ground       0            0",
-        "acodes    [low_digital] out_digital low_digital [" + " ".join(f"code{bit}" for bit in range(8)) + "] sequencer",
-        f".model sequencer d_state(clk_delay=30p reset_delay=30p state_file=\"{state_file}\" reset_state=0)",
-        "adrive    [" + " ".join(f"code{bit}" for bit in range(8)) + "] [" + " ".join(f"code{bit}_level" for bit in range(8)) + "] code_bridge",
-        f".model code_bridge dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=40p t_fall=40p)",
+        "* ---------------------------------------------------------------- code register",
+        "* Eight kit flops clocked by out through a kit buffer and cleared by rst_n,",
+        "* as strobe_step's code register in the lane.",
+        "xclock    code_clock   out          vdd vss sg13g2_buf_2",
+        "cwclock   code_clock   vss          10f",
     ]
     for bit in range(8):
         lines += [
-            f"rcode{bit}    code{bit}_level code{bit}_pad 50",
-            f"xcode{bit}    c{bit}           code{bit}_pad vdd vss sg13g2_buf_2",
-            f"cwcode{bit}   c{bit}           vss           5f",
+            f"xflop{bit}    c{bit} c{bit}_b code_clock next{bit}_pad rst_n vdd vss sg13g2_dfrbp_1",
+            f"cwcode{bit}   c{bit}           vss          5f",
         ]
+    lines += [
+        "",
+        "* ---------------------------------------------------------------- next code",
+        "* A state machine stands in for the logic's next-code arithmetic.  It moves",
+        "* on each falling edge of out, half a period before the flops take its code,",
+        "* and is held in its first state while rst_n is low.",
+        "aclock    [outb rst_n] [sequence_clock run_digital] level_bridge",
+        f".model level_bridge adc_bridge(in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+        "areset    run_digital  sequence_reset invert",
+        ".model invert d_inverter(rise_delay=1p fall_delay=1p)",
+        "aground   [ground]     [low_digital] level_bridge",
+        "vground   ground       0            0",
+        f"asequence [low_digital] sequence_clock sequence_reset [{digital}] sequencer",
+        ".model sequencer d_state(clk_delay=30p reset_delay=30p state_file=\"sweep.state\" reset_state=0)",
+        f"adrive    [{digital}] [{levels}] code_bridge",
+        f".model code_bridge dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=40p t_fall=40p)",
+    ]
+    for bit in range(8):
+        lines.append(f"rnext{bit}    next{bit}_level next{bit}_pad 200")
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option klu",
+        "option noacct klu",
         f"save {vectors}",
-        f"tran 2p {run.stop:.4e} 0 {MAX_STEP:.4e}",
-        f"wrdata {run.name}_waves.txt {vectors}",
+        f"tran 2p {run_stop(states):.4e} 0 {MAX_STEP:.4e}",
+        "rusage all",
+        "inventory",
+        f"wrdata sweep_waves.txt {vectors}",
         "quit",
         ".endc",
         ".end",
     ]
-    deck = folder / f"{run.name}.sp"
+    deck = folder / "sweep.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -312,9 +360,105 @@ def run_ngspice(folder, deck):
     log_file = folder / f"{deck.stem}.log"
     log_file.write_text(log)
     waves = folder / f"{deck.stem}_waves.txt"
-    if result.returncode != 0 or "Error" in log or not waves.exists():
+    if result.returncode != 0 or not waves.exists():
         raise StrobeError(f"ngspice failed, see {log_file}")
-    return waves
+    for line in log.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered \
+                or "timestep too small" in lowered:
+            raise StrobeError(f"ngspice: {line.strip()}, see {log_file}")
+    return waves, log
+
+
+# ---------------------------------------------------------------- cost
+
+ACCOUNTING = {
+    "newton_iterations": r"^Total iterations = (\d+)\s*$",
+    "timepoints":        r"^Accepted timepoints = (\d+)\s*$",
+    "mos_count":         r"^\s*PSP103VA:\s*(\d+)\s*$",
+}
+
+
+def read_cost(log):
+    """Newton iterations, accepted time points and MOS instances of a run."""
+    values = {}
+    for name, pattern in ACCOUNTING.items():
+        found = re.findall(pattern, log, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise StrobeError(f"ngspice accounting: {len(found)} lines for {name}, one expected")
+        values[name] = int(found[0])
+    return values
+
+
+def netlist_text(path, seen=None):
+    """Text of a netlist with its .include files read in place."""
+    path = pathlib.Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        raise StrobeError(f"{path} includes itself")
+    seen.add(path.resolve())
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StrobeError(f"netlist {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in (".include", ".inc"):
+            name = fields[1].strip("'\"")
+            lines.append(netlist_text(path.parent / os.path.expandvars(name), seen))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def subcircuits(text):
+    """Instance lines of each subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    result, name = {}, None
+    for line in joined:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise StrobeError(f"subcircuit {fields[1]} opens inside {name}")
+            name = fields[1].lower()
+            result[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and keyword[0] in "xm":
+            result[name].append([field for field in fields if "=" not in field])
+    return result
+
+
+def mos_count(text, cell="dly_line"):
+    """MOS instances in one subcircuit, through every subcircuit it instances."""
+    cells = subcircuits(text)
+
+    def count(name, depth):
+        if name not in cells:
+            raise StrobeError(f"subcircuit {name} not in the netlist")
+        if depth > 20:
+            raise StrobeError(f"subcircuit {name} nests too deep")
+        total = 0
+        for fields in cells[name]:
+            model = fields[-1].lower()
+            if MOS_MODEL.fullmatch(model):
+                total += 1
+            elif fields[0][0].lower() == "x":
+                total += count(model, depth + 1)
+            else:
+                raise StrobeError(f"{fields[0]} in {name}: no MOS model {model}")
+        return total
+
+    return count(cell.lower(), 0)
 
 
 # ---------------------------------------------------------------- analysis
@@ -325,8 +469,7 @@ class Sample:
     code: int
     rising: bool
     delay: float        # s
-    segment: int        # index of the code's hold in its run
-    run: str = "up"
+    segment: int        # index of the code's hold in the run
 
 
 @dataclasses.dataclass(frozen=True)
@@ -335,18 +478,16 @@ class Step:
     high: int           # low + 1
     rising: bool
     step: float         # delay(high) - delay(low), s
-    run: str = "up"
+    direction: str      # "up" or "down": the way the code moved
 
 
 @dataclasses.dataclass(frozen=True)
-class Change:
-    """One latched code change and the window of its settled edges."""
-    code: int
-    previous: int
-    latched: float      # falling edge of out that latched the code, s
-    released: float     # old entry released (latched when the entry stays), s
-    entered: float      # new entry first on (latched when the entry stays), s
-    next_latched: float
+class EdgeCode:
+    """Code in effect for one out edge, read both ways."""
+    held: int           # code in the line's register READ_LEAD before the edge
+    port: int           # code on c0..c7 at the rising edge that clocked the register
+    segment: int        # hold of the port code, counted from the first
+    settled: bool       # register unchanged for SETTLE_BEFORE before the edge
 
 
 def edges(time, signal, level):
@@ -354,68 +495,43 @@ def edges(time, signal, level):
     return times[directions > 0], times[directions < 0]
 
 
-def port_codes(time, bits, level):
-    """Code on c0..c7 at every sample, from the eight bit waveforms."""
-    if len(bits) != 8:
-        raise StrobeError(f"eight code bits expected, got {len(bits)}")
-    code = np.zeros(np.shape(time), dtype=int)
-    for bit, wave in enumerate(bits):
-        wave = np.asarray(wave, dtype=float)
-        if wave.shape != np.shape(time):
-            raise StrobeError(f"code bit {bit} has shape {wave.shape}, time has {np.shape(time)}")
-        code |= (wave > level).astype(int) << bit
-    return code
+def change_times(time, bits, level):
+    """Every crossing of level by any of the bit waveforms, in order."""
+    moments = [measure.crossings(time, wave, level)[0] for wave in bits]
+    return np.sort(np.concatenate(moments)) if moments else np.array([])
 
 
-def latched_codes(time, code, out_falls):
-    """Code taken at each falling edge of out, when the line's latches open."""
-    index = np.searchsorted(time, out_falls) - 1
-    if np.any(index < 0):
-        raise StrobeError("an edge of out precedes the waveform")
-    return code[index]
+def edge_codes(time, port, held, held_changes, out_rises, moments):
+    """Code in effect for each out edge at moments, from the register and the port.
 
-
-def release_time(time, entry, level, start, stop):
-    """Last moment in (start, stop) at which the entry node is below level.
-
-    Returns start when the node stays above level over the whole interval.
+    The register takes the port code on each rising edge of out, so the code
+    in effect for an edge is the port code at the last rising edge of out
+    READ_LEAD or more before it, and the held code just before the edge.
+    Returns one EdgeCode per moment, None where no rising edge precedes it.
     """
-    inside = np.flatnonzero((time > start) & (time < stop) & (entry < level))
-    if inside.size == 0:
-        return float(start)
-    return float(time[inside[-1]])
-
-
-def entry_time(time, entry, level, start, stop):
-    """First moment in (start, stop) at which the entry node is below level.
-
-    Returns inf when the node never falls below level: the entry never opened.
-    """
-    inside = np.flatnonzero((time > start) & (time < stop) & (entry < level))
-    if inside.size == 0:
-        return np.inf
-    return float(time[inside[0]])
-
-
-def changes(time, waves, out_falls, taken, vdd):
-    """Code changes of a run, each with the release of its old entry."""
-    moments = [index for index in range(1, len(taken)) if taken[index] != taken[index - 1]]
+    out_rises = np.asarray(out_rises, dtype=float)
+    if out_rises.size == 0:
+        raise StrobeError("out has no rising edge")
+    rise_codes = value_before(time, port, out_rises)
+    segments = np.concatenate([[0], np.cumsum(rise_codes[1:] != rise_codes[:-1])])
+    held_changes = np.asarray(held_changes, dtype=float)
     result = []
-    bounds = [out_falls[index] for index in moments] + [np.inf]
-    for number, index in enumerate(moments):
-        code, previous = int(taken[index]), int(taken[index - 1])
-        latched, next_latched = float(out_falls[index]), float(bounds[number + 1])
-        released = entered = latched
-        if entry_moves(previous, code):
-            old, new = entry_node(previous // 8), entry_node(code // 8)
-            for name in (old, new):
-                if name not in waves:
-                    raise StrobeError(f"waveform {name} missing")
-            stop = next_latched if np.isfinite(next_latched) else time[-1]
-            released = release_time(time, waves[old], RELEASE_LEVEL * vdd, latched, stop)
-            entered = entry_time(time, waves[new], vdd / 2, latched, stop)
-        result.append(Change(code, previous, latched, released, entered, next_latched))
+    for moment in moments:
+        read = moment - READ_LEAD
+        clock = int(np.searchsorted(out_rises, read, side="right")) - 1
+        if clock < 0 or read <= time[0]:
+            result.append(None)
+            continue
+        before = held_changes[held_changes <= read]
+        last = before[-1] if before.size else -np.inf
+        result.append(EdgeCode(int(value_before(time, held, [read])[0]), int(rise_codes[clock]),
+                               int(segments[clock]), bool(moment - last >= SETTLE_BEFORE)))
     return result
+
+
+def hold_codes(time, port, out_rises):
+    """Code of each hold of the port, as the register clocked it, in order."""
+    return holds([int(code) for code in value_before(time, port, np.asarray(out_rises))])
 
 
 def associate(reference, output, first):
@@ -458,33 +574,6 @@ def associate(reference, output, first):
     return delays, slips
 
 
-def settled_samples(line_edges, delays, rising, code_changes, first_code, run, upsets=()):
-    """Delays of the edges that reached the line under one settled code.
-
-    line_edges are the edges at the line input, paired one to one with delays.
-    Before the first change the run's first code is settled from SAMPLE_START.
-    A hold with an upset (a runt or a lost or added edge of out) between its
-    latching edge and the next gives no sample: a runt can latch a code that
-    the waveform of out no longer shows.
-    """
-    upsets = np.asarray(upsets, dtype=float)
-    windows = []
-    first_end = code_changes[0].latched if code_changes else np.inf
-    windows.append((first_code, SAMPLE_START, first_end - GUARD_BEFORE, 0, 0.0, first_end))
-    for number, change in enumerate(code_changes, start=1):
-        start = max(change.latched + SETTLE_AFTER, change.released, change.entered)
-        windows.append((change.code, start, change.next_latched - GUARD_BEFORE, number,
-                        change.latched, change.next_latched))
-    windows = [window[:4] for window in windows
-               if not np.any((upsets >= window[4]) & (upsets <= window[5]))]
-    samples = []
-    for edge, delay in zip(line_edges, delays):
-        for code, start, stop, segment in windows:
-            if start <= edge <= stop:
-                samples.append(Sample(int(code), rising, float(delay), segment, run))
-                break
-    return samples
-
 
 def code_delays(samples):
     """Mean delay of each code and edge direction over its samples."""
@@ -494,27 +583,54 @@ def code_delays(samples):
     return {key: float(np.mean(values)) for key, values in table.items()}
 
 
-def adjacent_steps(samples):
-    """Steps between codes one apart that follow each other in a run.
-
-    The delays of one hold are averaged for each edge direction, and a step
-    is taken between consecutive holds of the same run and direction, so each
-    step of the sweep is measured where it happened.
-    """
-    holds = {}
+def hold_delays(samples):
+    """Mean delay of each hold and edge direction, keyed (rising, segment, code)."""
+    table = {}
     for sample in samples:
-        holds.setdefault((sample.run, sample.rising, sample.segment, sample.code), []).append(sample.delay)
+        table.setdefault((sample.rising, sample.segment, sample.code), []).append(sample.delay)
+    return {key: float(np.mean(values)) for key, values in table.items()}
+
+
+def adjacent_steps(samples):
+    """Steps between codes one apart in consecutive holds, each edge direction.
+
+    Each step is measured where the run took it, from the hold before the
+    code moved to the hold after, and is labelled with the way it moved.
+    """
+    table = hold_delays(samples)
     steps = []
-    keys = sorted(holds)
+    keys = sorted(table)
     for before, after in zip(keys, keys[1:]):
-        if before[:2] != after[:2] or after[2] != before[2] + 1:
+        if before[0] != after[0] or after[1] != before[1] + 1:
             continue
-        if abs(after[3] - before[3]) != 1:
+        if abs(after[2] - before[2]) != 1:
             continue
-        low, high = sorted((before, after), key=lambda key: key[3])
-        step = float(np.mean(holds[high])) - float(np.mean(holds[low]))
-        steps.append(Step(low[3], high[3], before[1], step, before[0]))
+        low, high = sorted((before, after), key=lambda key: key[2])
+        direction = "up" if after[2] > before[2] else "down"
+        steps.append(Step(low[2], high[2], before[0], table[high] - table[low], direction))
     return steps
+
+
+def direction_spread(samples):
+    """Largest difference of one code's delay between the walks up and down, s.
+
+    A hold is up when its code is above the code of the hold before it.  Each
+    code and edge direction timed in both walks gives one difference.
+    """
+    table = hold_delays(samples)
+    codes = {}
+    for rising, segment, code in table:
+        codes.setdefault(segment, code)
+    walks = {}
+    for (rising, segment, code), delay in table.items():
+        if segment - 1 not in codes:
+            continue
+        way = "up" if code > codes[segment - 1] else "down"
+        walks.setdefault((code, rising, way), []).append(delay)
+    spread = [abs(np.mean(walks[(code, rising, "up")]) - np.mean(values))
+              for (code, rising, way), values in walks.items()
+              if way == "down" and (code, rising, "up") in walks]
+    return float(max(spread)) if spread else float("nan")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -525,15 +641,16 @@ class Figures:
     steps: int
     seam_step_min_ps: float
     seam_step_max_ps: float
-    seams: int          # seams measured in the run that measured fewest
+    seams: int          # seams measured in the direction that measured fewest
     fine_ratio_min: float
     fine_ratio_max: float
     insertion_ps: float
     dcd_max_ps: float
+    direction_spread_ps: float
 
 
 def figures(samples):
-    """Strobe figures from the settled samples of the runs."""
+    """Strobe figures from the timed samples of the run."""
     steps = adjacent_steps(samples)
     if not steps:
         raise StrobeError("no step between adjacent codes was measured")
@@ -568,12 +685,13 @@ def figures(samples):
         steps=len(steps),
         seam_step_min_ps=min(seams) * 1e12,
         seam_step_max_ps=max(seams) * 1e12,
-        seams=min(len({step.low for step in steps if step.low % 8 == 7 and step.run == run})
-                  for run in {step.run for step in steps}),
+        seams=min(len({step.low for step in steps if step.low % 8 == 7 and step.direction == way})
+                  for way in ("up", "down")),
         fine_ratio_min=min(ratios),
         fine_ratio_max=max(ratios),
         insertion_ps=delay(0) * 1e12,
         dcd_max_ps=max((abs(value) for value in dcd), default=float("nan")) * 1e12,
+        direction_spread_ps=direction_spread(samples) * 1e12,
     )
 
 
@@ -622,71 +740,98 @@ def word_clock_errors(out_rises, word_rises):
     return int(errors)
 
 
+
 # ---------------------------------------------------------------- bench
 
 @dataclasses.dataclass(frozen=True)
 class RunResult:
     samples: list
     glitches: int
-    release_max: float      # s, latest old-entry release after its latching edge
-    changes: int
-    unsettled: list         # holds without a settled edge
+    disagreements: int      # edges whose held and port codes differ
+    unsettled: list         # holds of the plan with no timed edge, by index
+    holds: int              # holds of the plan
 
 
-def analyse_run(time, waves, vdd, name="up"):
-    """Settled samples, glitch count and entry releases of one transient."""
+def near(moments, upsets, guard):
+    """True for each moment within guard of any upset."""
+    upsets = np.sort(np.asarray(upsets, dtype=float))
+    if upsets.size == 0:
+        return np.zeros(len(moments), dtype=bool)
+    moments = np.asarray(moments, dtype=float)
+    index = np.clip(np.searchsorted(upsets, moments), 1, upsets.size) - 1
+    after = np.clip(index + 1, 0, upsets.size - 1)
+    return (np.abs(moments - upsets[index]) <= guard) | (np.abs(moments - upsets[after]) <= guard)
+
+
+def analyse_run(time, waves, vdd, states=None):
+    """Timed samples, glitch count and settled holds of the sweep."""
+    states = sweep() if states is None else states
     half = vdd / 2
-    for signal in ("v(inp)", "v(inn)", "v(strobe)", "v(out)", "v(outb)", "v(rx_clk250)"):
+    for signal in ("v(inp)", "v(inn)", "v(out)", "v(outb)", "v(rx_clk250)"):
         if signal not in waves:
             raise StrobeError(f"waveform {signal} missing")
-    pad_rise, pad_fall = edges(time, waves["v(inp)"] - waves["v(inn)"], 0.0)
-    line_rise, line_fall = edges(time, waves["v(strobe)"], half)
-    out_rise, out_fall = without_runts(time, waves["v(out)"], half)
-    word_rise, _ = edges(time, waves["v(rx_clk250)"], half)
-
     bits = [waves.get(f"v(c{bit})") for bit in range(8)]
+    held_bits = [waves.get(held_node(bit)) for bit in range(8)]
     if any(bit is None for bit in bits):
         raise StrobeError("a code bit waveform is missing")
-    code = port_codes(time, bits, half)
-    taken = latched_codes(time, code, out_fall)
-    code_changes = changes(time, waves, out_fall, taken, vdd)
+    if any(bit is None for bit in held_bits):
+        raise StrobeError("a held code bit waveform is missing")
+
+    pad_rise, pad_fall = edges(time, waves["v(inp)"] - waves["v(inn)"], 0.0)
+    out_rise, out_fall = without_runts(time, waves["v(out)"], half)
+    word_rise, _ = edges(time, waves["v(rx_clk250)"], half)
+    port = port_codes(time, bits, half)
+    held = held_codes(time, held_bits, half)
+    held_changes = change_times(time, held_bits, half)
 
     glitch_start = RESET_RELEASE + 2 * PERIOD
     first = int(np.searchsorted(pad_rise, SAMPLE_START))
-    samples, slips = [], []
     runts = np.concatenate([runt_times(time, waves["v(out)"], half),
                             runt_times(time, waves["v(outb)"], half)])
     pairings = [associate(pad, out, first) for pad, out in ((pad_rise, out_rise),
                                                             (pad_fall, out_fall))]
     upsets = np.concatenate([runts] + [np.asarray(moved) for _, moved in pairings])
-    for rising, line, (delays, moved) in ((True, line_rise, pairings[0]),
-                                          (False, line_fall, pairings[1])):
-        count = min(delays.size, line.size)
-        timed = np.isfinite(delays[:count])
-        samples += settled_samples(line[:count][timed], delays[:count][timed], rising,
-                                   code_changes, int(taken[0]), name, upsets)
-        slips += [moment for moment in moved if moment > glitch_start]
 
+    samples, slips, disagreements = [], [], 0
+    for rising, pad, (delays, moved) in ((True, pad_rise, pairings[0]),
+                                         (False, pad_fall, pairings[1])):
+        slips += [moment for moment in moved if moment > glitch_start]
+        paired = np.isfinite(delays)
+        moments = pad[paired] + delays[paired]
+        codes = edge_codes(time, port, held, held_changes, out_rise, moments)
+        upset = near(moments, upsets, UPSET_GUARD)
+        for moment, delay, code, hit in zip(moments, delays[paired], codes, upset):
+            if code is None or moment < SAMPLE_START:
+                continue
+            if code.held != code.port:
+                disagreements += 1
+            elif code.settled and not hit:
+                samples.append(Sample(code.port, rising, float(delay), code.segment))
+
+    # holds of the plan against those the port made, matched in order
+    planned = holds(list(states))
+    observed = hold_codes(time, port, out_rise)
     timed = {sample.segment for sample in samples}
-    unsettled = [segment for segment in range(len(code_changes) + 1) if segment not in timed]
+    matcher = difflib.SequenceMatcher(None, planned, observed, autojunk=False)
+    met = set()
+    for block in matcher.get_matching_blocks():
+        met |= {block.a + offset for offset in range(block.size) if block.b + offset in timed}
+    unsettled = [index for index in range(len(planned)) if index not in met]
 
     glitches = (len(slips)
                 + runt_count(time, waves["v(out)"], half, glitch_start)
                 + runt_count(time, waves["v(outb)"], half, glitch_start)
                 + word_clock_errors(out_rise[out_rise > glitch_start],
                                     word_rise[word_rise > glitch_start]))
-    releases = [change.released - change.latched for change in code_changes]
-    return RunResult(samples, glitches, max(releases, default=0.0), len(code_changes), unsettled)
+    return RunResult(samples, glitches, disagreements, unsettled, len(planned))
 
 
-def analyse(runs, vdd):
-    """All strobe figures from the waveforms of the runs, keyed by run name."""
-    expected = {run.name for run in RUNS}
-    if set(runs) != expected:
-        raise StrobeError(f"runs {sorted(runs)} given, {sorted(expected)} expected")
-    results = {name: analyse_run(waves["time"], waves, vdd, name) for name, waves in runs.items()}
-    samples = [sample for result in results.values() for sample in result.samples]
-    return figures(samples), results, code_delays(samples)
+def analyse(waves, vdd, states=None):
+    """All strobe figures from the waveforms of the sweep."""
+    if "time" not in waves:
+        raise StrobeError("waveforms without a time scale")
+    result = analyse_run(waves["time"], waves, vdd, states)
+    return figures(result.samples), result, code_delays(result.samples)
 
 
 def environment():
@@ -704,6 +849,7 @@ def environment():
             os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], vdd, vddq)
 
 
+
 def write_table(folder, delays):
     lines = ["# code  rise_ps  fall_ps   (pad crossing to out, settled edges only)"]
     for code in range(256):
@@ -718,23 +864,29 @@ def write_table(folder, delays):
     (folder / "delays.txt").write_text("\n".join(lines) + "\n")
 
 
+
 def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
 def main():
     folder, header, netlist, corner, vdd, vddq = environment()
-    runs = {}
-    for run in RUNS:
-        deck = write_deck(folder, run, corner, header, netlist, vdd, vddq)
-        runs[run.name] = measure.read_wrdata(run_ngspice(folder, deck))
-    result, per_run, delays = analyse(runs, vdd)
+    states = sweep()
+    line_mos = mos_count(netlist_text(netlist))
+    deck = write_deck(folder, corner, header, netlist, vdd, vddq, states)
+    waves_file, log = run_ngspice(folder, deck)
+    accounting = read_cost(log)
+    result, run, delays = analyse(measure.read_wrdata(waves_file), vdd, states)
     write_table(folder, delays)
     for field in dataclasses.fields(result):
         report(field.name, getattr(result, field.name))
-    report("glitches", sum(run.glitches for run in per_run.values()))
-    report("unsettled", sum(len(run.unsettled) for run in per_run.values()))
-    report("release_max_ps", max(run.release_max for run in per_run.values()) * 1e12)
+    report("glitches", run.glitches)
+    report("unsettled", len(run.unsettled))
+    report("disagreements", run.disagreements)
+    report("holds", run.holds)
+    report("line_mos", line_mos)
+    for name, value in accounting.items():
+        report(name, value)
     report("cpu_s", cost.cpu_seconds())
     return 0
 

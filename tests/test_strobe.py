@@ -8,62 +8,74 @@ from rotdq import strobe
 
 VDD = 1.2
 STEP = 2e-12
-LINE_LAG = 150e-12         # pad crossing to the line input
 CODE_LAG = 150e-12         # rising edge of out to a new code on c0..c7
-ENTRY_LAG = 100e-12        # line input to the entry node
+HELD_LAG = 120e-12         # rising edge of out to a new code in the line's register
+MUX_LAG = 150e-12          # an edge takes the code in effect this long before out
 RAMP = 20e-12
-STALE = 37e-12             # extra delay of an edge that leaves through the old entry
 
 
 # ---------------------------------------------------------------- synthetic run
 
 def ramp_wave(time, transitions, start_level):
     """Rail-to-rail wave toggling at each transition time with RAMP edges."""
-    wave = np.full(time.shape, VDD if start_level else 0.0)
-    level = start_level
-    for moment in transitions:
-        target = 0.0 if level else VDD
-        share = np.clip((time - moment) / RAMP + 0.5, 0.0, 1.0)
-        wave = np.where(time >= moment - RAMP / 2, wave * (1 - share) + target * share, wave)
-        level = not level
-    return wave
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    if np.any(np.diff(transitions) <= RAMP):
+        raise ValueError("synthetic transitions closer than one ramp")
+    levels = (np.arange(transitions.size + 1) + int(start_level)) % 2 * VDD
+    corners = np.ravel(np.column_stack([transitions - RAMP / 2, transitions + RAMP / 2]))
+    values = np.ravel(np.column_stack([levels[:-1], levels[1:]]))
+    if corners.size == 0:
+        return np.full(time.shape, levels[0])
+    return np.interp(time, corners, values)
 
 
-def synthetic_run(delay_of_code, run=None, release=0.0, drop_out_edge=None,
-                  runt_after=None, extra_word_edge=False, stop=None):
+def bit_waves(time, changes, levels_of):
+    """Waveforms of eight bits following a list of (moment, code) changes."""
+    waves = []
+    for bit in range(8):
+        levels = [levels_of(code)[bit] for _, code in changes]
+        toggles = [moment for (moment, _), before, after
+                   in zip(changes[1:], levels, levels[1:]) if before != after]
+        waves.append(ramp_wave(time, toggles, bool(levels[0])))
+    return waves
+
+
+def port_levels(code):
+    return [(code >> bit) & 1 for bit in range(8)]
+
+
+def synthetic_run(delay_of_code, states=None, held_lag=HELD_LAG, held_order=range(8),
+                  drop_out_edge=None, runt_after=None, extra_word_edge=False, stop=None):
     """Waves of a line whose settled delay follows delay_of_code, under the
-    bench's state machine: the code moves after each rising edge of out and is
-    latched on its falling edge.  After a change that moves the entry, edges
-    reaching the line within release of the latch leave through the old entry
-    with the old code's delay plus STALE, and dip the old entry node."""
-    run = strobe.RUNS[0] if run is None else run
-    states = run.states
-    stop = run.stop if stop is None else stop
+    bench's code source: the sequencer moves on each falling edge of out after
+    reset, the flops take its code on each rising edge of out and drive it
+    CODE_LAG later, and the line's register takes the port code on each rising
+    edge of out and holds it held_lag later.  An edge leaves with the delay of
+    the code held MUX_LAG before it leaves.  held_order gives the held node
+    that carries each register bit."""
+    states = strobe.sweep() if states is None else states
+    stop = strobe.run_stop(states) if stop is None else stop
     pad_edges = np.arange(strobe.STROBE_START, stop - 0.3e-9, strobe.PERIOD / 2)
 
-    out_edges, port_changes = [], [(0.0, states[0])]
-    latches = [(0.0, states[0], states[0])]       # moment, code, previous code
-    dips = {tap: [] for tap in range(32)}
+    out_edges, port_changes, held_changes = [], [(0.0, 0)], [(0.0, 0)]
     state = 0
     for index, pad in enumerate(pad_edges):
-        line = pad + LINE_LAG
-        moment, code, previous = [entry for entry in latches if entry[0] <= line][-1]
-        stale = strobe.entry_moves(previous, code) and line < moment + release
-        edge = pad + (delay_of_code(previous) + STALE if stale else delay_of_code(code))
-        if index % 2 == 0:
-            dips[code // 8].append(line + ENTRY_LAG)
-            if stale:
-                dips[previous // 8].append(line + ENTRY_LAG)
+        guess = pad + delay_of_code(held_changes[-1][1]) - MUX_LAG
+        code = [value for moment, value in held_changes if moment <= guess][-1]
+        edge = pad + delay_of_code(code)
         if out_edges and edge <= out_edges[-1]:
             raise ValueError("synthetic delays must not reorder edges")
         out_edges.append(edge)
+        if edge < strobe.RESET_RELEASE + 50e-12:
+            continue
         if index % 2 == 0:
-            state = min(state + 1, len(states) - 1)
-            port_changes.append((edge + CODE_LAG, states[state]))
+            taken = [value for moment, value in port_changes if moment <= edge][-1]
+            if taken != held_changes[-1][1]:
+                held_changes.append((edge + held_lag, taken))
+            if states[state] != port_changes[-1][1]:
+                port_changes.append((edge + CODE_LAG, states[state]))
         else:
-            taken = [value for change, value in port_changes if change <= edge][-1]
-            if taken != latches[-1][1]:
-                latches.append((edge, taken, latches[-1][1]))
+            state = min(state + 1, len(states) - 1)
 
     time = np.arange(0.0, stop, STEP)
     pad_wave = ramp_wave(time, pad_edges, False)
@@ -80,34 +92,23 @@ def synthetic_run(delay_of_code, run=None, release=0.0, drop_out_edge=None,
     word = list(rises[1::4])
     word_edges = sorted(word + [moment + 2e-9 for moment in word])
     if extra_word_edge:
-        middle = word_edges[20]
+        middle = word_edges[200]
         word_edges += [middle + 0.4e-9, middle + 0.45e-9]
         word_edges.sort()
     waves = {
         "time": time,
         "v(inp)": pad_wave,
         "v(inn)": VDD - pad_wave,
-        "v(strobe)": ramp_wave(time, pad_edges + LINE_LAG, False),
         "v(out)": out_wave,
         "v(outb)": VDD - out_wave,
         "v(rx_clk250)": ramp_wave(time, word_edges, False),
     }
-    for tap, moments in dips.items():
-        toggles = sorted(moments + [moment + 0.5e-9 for moment in moments])
-        waves[strobe.entry_node(tap)] = ramp_wave(time, toggles, True)
-    for bit in range(8):
-        moments = [moment for moment, _ in port_changes[1:]]
-        levels = [(value >> bit) & 1 for _, value in port_changes]
-        toggles = [moment for moment, before, after in zip(moments, levels, levels[1:])
-                   if before != after]
-        waves[f"v(c{bit})"] = ramp_wave(time, toggles, bool(levels[0]))
+    for bit, wave in enumerate(bit_waves(time, port_changes, port_levels)):
+        waves[f"v(c{bit})"] = wave
+    held = bit_waves(time, held_changes, strobe.held_levels)
+    for bit, node in enumerate(held_order):
+        waves[strobe.held_node(node)] = held[bit]
     return waves
-
-
-def both_runs(delay_of_code, extra=0.0, **options):
-    """Both runs; extra lengthens them for delays beyond the bench's tails."""
-    return {run.name: synthetic_run(delay_of_code, run, stop=run.stop + extra, **options)
-            for run in strobe.RUNS}
 
 
 def linear(code):
@@ -116,31 +117,21 @@ def linear(code):
 
 # ---------------------------------------------------------------- sequence
 
-def test_runs_cross_every_seam_in_each_direction():
-    up, down = (run.codes for run in strobe.RUNS)
-    rising, falling = set(zip(up, up[1:])), set(zip(down, down[1:]))
-    for tap in range(31):
-        assert (8 * tap + 7, 8 * tap + 8) in rising
-        assert (8 * tap + 8, 8 * tap + 7) in falling
-    for fine in range(7):
-        assert (fine, fine + 1) in rising and (fine + 1, fine) in falling
-        assert (248 + fine, 249 + fine) in rising and (249 + fine, 248 + fine) in falling
-    assert up[0] == 0 and up[-1] == 255 and down[0] == 255 and down[-1] == 0
+def test_sweep_steps_every_code_up_and_down():
+    codes = strobe.sweep()
+    moves = set(zip(codes, codes[1:]))
+    for code in range(255):
+        assert (code, code + 1) in moves and (code + 1, code) in moves
+    assert all(abs(after - before) <= 1 for before, after in zip(codes, codes[1:]))
+    assert codes[0] == 0 and codes[-1] == 0 and max(codes) == 255
 
 
-def test_sequence_moves_the_tap_by_one_at_most():
-    for run in strobe.RUNS:
-        for before, after in zip(run.codes, run.codes[1:]):
-            assert abs(after // 8 - before // 8) <= 1
-            if after // 8 != before // 8:
-                assert abs(after - before) == 1
-
-
-def test_codes_are_held():
-    states = strobe.expand([7, 8, 15])
-    assert states == ([7] * strobe.SETTLE_STATES + [8] * strobe.HOLD_ENTRY
-                      + [15] * strobe.HOLD_FINE)
-    assert strobe.HOLD_ENTRY >= 2
+def test_sweep_holds_one_cycle_between_the_ends():
+    codes = strobe.sweep()
+    assert codes.count(0) == strobe.LEAD_STATES + strobe.TAIL_STATES
+    assert codes.count(255) == strobe.TURN_STATES
+    assert all(codes.count(code) == 2 for code in range(1, 255))
+    assert len(strobe.holds(codes)) == 511
 
 
 def test_state_table_holds_each_code():
@@ -150,15 +141,63 @@ def test_state_table_holds_each_code():
     assert table[3] == "2 0s 0s 0s 0s 0s 0s 0s 1s 0 -> 2"
 
 
+# ---------------------------------------------------------------- held code
+
+def test_gray_decode_of_known_codes():
+    # tap 22 is Gray 11101, fine 5 is binary 101
+    assert strobe.held_levels(8 * 22 + 5) == [1, 0, 1, 1, 0, 1, 1, 1]
+    assert strobe.held_levels(8) == [0, 0, 0, 1, 0, 0, 0, 0]
+    assert strobe.held_levels(16) == [0, 0, 0, 1, 1, 0, 0, 0]
+    assert list(strobe.gray_to_binary([0, 1, 3, 2, 6, 29, 16])) == [0, 1, 2, 3, 4, 22, 31]
+
+
+def held_waves(codes, order=range(8)):
+    time = np.arange(len(codes), dtype=float)
+    levels = [strobe.held_levels(code) for code in codes]
+    bits = [None] * 8
+    for bit, node in enumerate(order):
+        bits[node] = np.array([VDD * level[bit] for level in levels])
+    return time, bits
+
+
+def test_held_codes_read_every_code():
+    time, bits = held_waves(range(256))
+    assert list(strobe.held_codes(time, bits, VDD / 2)) == list(range(256))
+
+
+def test_held_codes_with_a_swapped_bit_order_differ():
+    order = [0, 1, 2, 4, 3, 5, 6, 7]
+    time, bits = held_waves(range(256), order)
+    assert list(strobe.held_codes(time, bits, VDD / 2)) != list(range(256))
+    order = [1, 0, 2, 3, 4, 5, 6, 7]
+    time, bits = held_waves(range(256), order)
+    assert list(strobe.held_codes(time, bits, VDD / 2)) != list(range(256))
+
+
+def test_one_gray_bit_moves_at_each_seam():
+    for tap in range(31):
+        before = strobe.held_levels(8 * tap + 7)[3:]
+        after = strobe.held_levels(8 * tap + 8)[3:]
+        assert sum(a != b for a, b in zip(before, after)) == 1
+
+
+def test_held_bits_must_be_eight():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(strobe.StrobeError):
+        strobe.held_codes(time, [time] * 7, 0.6)
+    with pytest.raises(strobe.StrobeError):
+        strobe.port_codes(time, [time] * 9, 0.6)
+
+
 # ---------------------------------------------------------------- figures
 
 @pytest.fixture(scope="module")
-def linear_runs():
-    return both_runs(linear)
+def linear_run():
+    return synthetic_run(linear)
 
 
-def test_linear_line(linear_runs):
-    result, per_run, delays = strobe.analyse(linear_runs, VDD)
+def test_linear_line(linear_run):
+    result, run, delays = strobe.analyse(linear_run, VDD)
     assert result.step_max_ps == pytest.approx(10.0, abs=0.2)
     assert result.seam_step_min_ps == pytest.approx(10.0, abs=0.2)
     assert result.seam_step_max_ps == pytest.approx(10.0, abs=0.2)
@@ -166,62 +205,59 @@ def test_linear_line(linear_runs):
     assert result.insertion_ps == pytest.approx(500.0, abs=1.0)
     assert result.fine_ratio_min == pytest.approx(1.0, abs=0.01)
     assert result.fine_ratio_max == pytest.approx(1.0, abs=0.01)
+    assert result.direction_spread_ps == pytest.approx(0.0, abs=0.5)
     assert result.monotonic == 1
     assert result.seams == 31
-    # 7 fine steps at each end tap in each run, timed on both edges; a seam
-    # is timed on the edges that its entry hold keeps after the entry opens
-    samples = [sample for run in per_run.values() for sample in run.samples]
-    fine = [step for step in strobe.adjacent_steps(samples) if step.low % 8 != 7]
-    assert len(fine) == 4 * 14
-    assert 4 * 14 + 2 * 31 <= result.steps <= 4 * 45
-    assert sum(run.glitches for run in per_run.values()) == 0
+    # 255 steps up and 255 down, each timed on both edges
+    assert result.steps == 4 * 255
+    assert run.glitches == 0
+    assert run.disagreements == 0
+    assert run.unsettled == []
+    assert run.holds == 511
     for code in (0, 47, 255):
         assert delays[(code, True)] == pytest.approx(linear(code), abs=0.5e-12)
         assert delays[(code, False)] == pytest.approx(linear(code), abs=0.5e-12)
 
 
-def test_late_release_is_not_timed():
-    # Edges within half a period of a seam step leave through the old entry,
-    # and the old entry node dips until about 1.1 periods after the latch.
-    runs = both_runs(linear, release=0.5e-9)
-    result, per_run, _ = strobe.analyse(runs, VDD)
+def test_late_register_times_the_rising_edges_only():
+    # the register moves 400 ps after out rises: the falling edge 100 ps later
+    # is not timed, the rising edge that clocks the next code is
+    waves = synthetic_run(linear, held_lag=400e-12)
+    result, run, delays = strobe.analyse(waves, VDD)
+    assert run.unsettled == [] and run.disagreements == 0
     assert result.step_max_ps == pytest.approx(10.0, abs=0.2)
-    assert result.monotonic == 1
     assert result.seams == 31
-    assert result.fine_ratio_max == pytest.approx(1.0, abs=0.01)
-    for run in per_run.values():
-        assert run.release_max > 0.9e-9
-        assert run.release_max < 1.4e-9
+    assert result.steps == 2 * 255
+    assert (47, False) not in delays and (47, True) in delays
 
 
-def test_release_longer_than_the_hold_is_unsettled():
-    run = strobe.RUNS[0]
-    waves = synthetic_run(linear, run, release=2.6e-9)
-    result = strobe.analyse_run(waves["time"], waves, VDD, run.name)
-    assert len(result.unsettled) >= 15
-    # no edge that left through the old entry is timed
-    for sample in result.samples:
+def test_swapped_held_bits_are_not_timed():
+    waves = synthetic_run(linear, held_order=[0, 1, 2, 4, 3, 5, 6, 7])
+    run = strobe.analyse_run(waves["time"], waves, VDD)
+    assert run.disagreements > 100
+    assert len(run.unsettled) > 100
+    for sample in run.samples:
         assert sample.delay == pytest.approx(linear(sample.code), abs=0.5e-12)
-    result, per_run, _ = strobe.analyse(both_runs(linear, release=2.6e-9), VDD)
-    assert result.seams < 31
-    assert all(len(run.unsettled) >= 15 for run in per_run.values())
 
 
-def test_linear_line_has_every_hold_settled(linear_runs):
-    _, per_run, _ = strobe.analyse(linear_runs, VDD)
-    assert all(run.unsettled == [] for run in per_run.values())
+def test_short_run_leaves_holds_unsettled():
+    states = strobe.sweep()
+    waves = synthetic_run(linear, stop=strobe.run_stop(states) - 100e-9)
+    run = strobe.analyse_run(waves["time"], waves, VDD, states)
+    assert 95 <= len(run.unsettled) <= 105
+    assert run.unsettled[-1] == run.holds - 1
 
 
 def test_steps_twice_as_large():
-    runs = both_runs(lambda code: 500e-12 + 20e-12 * code, extra=6e-9)
-    result, _, _ = strobe.analyse(runs, VDD)
+    waves = synthetic_run(lambda code: 500e-12 + 20e-12 * code)
+    result, _, _ = strobe.analyse(waves, VDD)
     assert result.step_max_ps == pytest.approx(20.0, abs=0.2)
     assert result.range_ps == pytest.approx(5100.0, abs=1.0)
 
 
 def test_falling_delay_is_not_monotonic():
-    runs = both_runs(lambda code: 3100e-12 - 10e-12 * code, extra=6e-9)
-    result, _, _ = strobe.analyse(runs, VDD)
+    waves = synthetic_run(lambda code: 3100e-12 - 10e-12 * code)
+    result, _, _ = strobe.analyse(waves, VDD)
     assert result.monotonic == 0
     assert result.seam_step_min_ps == pytest.approx(-10.0, abs=0.2)
     assert result.range_ps == pytest.approx(-2550.0, abs=1.0)
@@ -266,64 +302,67 @@ def test_short_fine_span_shows_in_the_seams():
     assert result.fine_ratio_max == pytest.approx(0.7, abs=0.001)
 
 
-def test_seams_count_the_run_that_measured_fewest():
-    up = [strobe.Sample(code, True, linear(code), index, "up")
-          for index, code in enumerate(strobe.sweep_up())]
-    down = [strobe.Sample(code, True, linear(code), index, "down")
-            for index, code in enumerate(strobe.sweep_down()) if code != 88]
-    assert strobe.figures(up + down).seams == 30
-    assert strobe.figures(up).seams == 31
+def test_seams_count_the_direction_that_measured_fewest():
+    codes = strobe.holds(strobe.sweep())
+    walk = samples_of(linear, codes)
+    assert strobe.figures(walk).seams == 31
+    down_88 = codes.index(88, codes.index(255))
+    assert strobe.figures(walk[:down_88] + walk[down_88 + 1:]).seams == 30
+    up_88 = codes.index(88)
+    assert strobe.figures(walk[:up_88] + walk[up_88 + 1:]).seams == 30
+    assert strobe.figures(walk[:codes.index(255) + 1]).seams == 0
+
+
+@pytest.mark.parametrize("up, down", [(4e-12, 0.0), (0.0, 4e-12)])
+def test_direction_spread_in_either_order(up, down):
+    codes = strobe.holds(strobe.sweep())
+    turn = codes.index(255)
+
+    def delay(index, code):
+        extra = (up if index <= turn else down) if code == 100 else 0.0
+        return linear(code) + extra
+    samples = [strobe.Sample(code, True, delay(index, code), index)
+               for index, code in enumerate(codes)]
+    assert strobe.figures(samples).direction_spread_ps == pytest.approx(4.0, abs=0.01)
 
 
 def test_steps_only_between_consecutive_holds():
     samples = [strobe.Sample(5, True, 1.00e-9, 0), strobe.Sample(6, True, 1.01e-9, 2),
                strobe.Sample(7, True, 1.02e-9, 3), strobe.Sample(8, False, 1.03e-9, 4)]
     steps = strobe.adjacent_steps(samples)
-    assert [(step.low, step.high) for step in steps] == [(6, 7)]
+    assert [(step.low, step.high, step.direction) for step in steps] == [(6, 7, "up")]
     assert steps[0].step == pytest.approx(10e-12)
-
-
-def test_release_time():
-    time = np.arange(0, 10e-9, 1e-12)
-    entry = ramp_wave(time, [1e-9, 1.5e-9, 2e-9, 2.5e-9, 7e-9, 7.5e-9], True)
-    assert strobe.release_time(time, entry, 0.9 * VDD, 0.5e-9, 6e-9) == pytest.approx(2.508e-9, abs=2e-12)
-    assert strobe.release_time(time, entry, 0.9 * VDD, 3e-9, 6e-9) == pytest.approx(3e-9)
+    down = [strobe.Sample(7, True, 1.02e-9, 0), strobe.Sample(6, True, 1.01e-9, 1)]
+    assert [(step.low, step.direction) for step in strobe.adjacent_steps(down)] == [(6, "down")]
 
 
 # ---------------------------------------------------------------- glitches
 
 def test_runt_on_out_is_counted():
-    runs = both_runs(linear, runt_after=120)
-    _, per_run, _ = strobe.analyse(runs, VDD)
-    assert per_run["up"].glitches >= 2
-
-
-def test_edges_before_release_still_count_as_glitches():
-    runs = both_runs(linear, release=0.5e-9, runt_after=120)
-    _, per_run, _ = strobe.analyse(runs, VDD)
-    assert per_run["up"].glitches >= 2
+    waves = synthetic_run(linear, runt_after=300)
+    _, run, _ = strobe.analyse(waves, VDD)
+    assert run.glitches >= 2
 
 
 def test_extra_word_clock_edge_is_counted():
-    runs = both_runs(linear, extra_word_edge=True)
-    _, per_run, _ = strobe.analyse(runs, VDD)
-    assert per_run["up"].glitches >= 1 and per_run["down"].glitches >= 1
+    waves = synthetic_run(linear, extra_word_edge=True)
+    _, run, _ = strobe.analyse(waves, VDD)
+    assert run.glitches >= 1
 
 
 def test_lost_out_edge_is_a_glitch():
-    runs = both_runs(linear, drop_out_edge=101)
-    result, per_run, delays = strobe.analyse(runs, VDD)
-    assert per_run["up"].glitches >= 2
-    assert per_run["up"].unsettled
+    waves = synthetic_run(linear, drop_out_edge=301)
+    result, run, delays = strobe.analyse(waves, VDD)
+    assert run.glitches >= 2
     assert result.step_max_ps == pytest.approx(10.0, abs=0.2)
     assert delays[(47, True)] == pytest.approx(linear(47), abs=0.5e-12)
 
 
 def test_delay_jump_without_a_lost_edge_fails():
     # 400 ps more from code 100 on: no whole number of edges explains it
-    runs = both_runs(lambda code: linear(code) + (400e-12 if code >= 100 else 0.0), extra=1e-9)
+    waves = synthetic_run(lambda code: linear(code) + (400e-12 if code >= 100 else 0.0))
     with pytest.raises(strobe.StrobeError, match="no pairing"):
-        strobe.analyse(runs, VDD)
+        strobe.analyse(waves, VDD)
 
 
 def test_word_clock_count():
@@ -332,6 +371,9 @@ def test_word_clock_count():
     assert strobe.word_clock_errors(out, word) == 0
     assert strobe.word_clock_errors(out, np.delete(word, 4)) == 4
     assert strobe.word_clock_errors(out, np.sort(np.append(word, 18.6e-9))) == 4
+    assert strobe.word_clock_errors(np.delete(out, 17), word) == 1
+    with pytest.raises(strobe.StrobeError):
+        strobe.word_clock_errors(out, word[:1])
 
 
 def test_runt_count_direct():
@@ -341,40 +383,38 @@ def test_runt_count_direct():
     assert strobe.runt_count(time, wave, VDD / 2, 0.5e-9) == 1
 
 
+# ---------------------------------------------------------------- code in effect
+
+def test_edge_codes_read_both_ways():
+    time = np.arange(0, 4e-9, 1e-12)
+    port = np.where(time > 1.15e-9, 9, 8)
+    held = np.where(time > 2.12e-9, 9, 8)
+    rises = np.array([1e-9, 2e-9, 3e-9])
+    moments = [0.5e-9, 1.5e-9, 2.5e-9, 3e-9, 3.5e-9]
+    codes = strobe.edge_codes(time, port, held, [2.12e-9], rises, moments)
+    assert codes[0] is None
+    assert [(code.held, code.port) for code in codes[1:]] == [(8, 8), (9, 9), (9, 9), (9, 9)]
+    assert [code.settled for code in codes[1:]] == [True, True, True, True]
+    assert [code.segment for code in codes[1:]] == [0, 1, 1, 1]
+    late = strobe.edge_codes(time, port, held, [2.12e-9], rises, [2.3e-9])[0]
+    assert late.settled is False
+
+
 # ---------------------------------------------------------------- bad input
 
-def test_missing_waveform_fails(linear_runs):
-    broken = {name: dict(waves) for name, waves in linear_runs.items()}
-    del broken["down"]["v(rx_clk250)"]
+def test_missing_waveform_fails(linear_run):
+    for name in ("v(rx_clk250)", "v(inp)", "v(out)", "v(c5)", strobe.held_node(6), "time"):
+        broken = dict(linear_run)
+        del broken[name]
+        with pytest.raises(strobe.StrobeError):
+            strobe.analyse(broken, VDD)
+
+
+def test_garbled_waveform_fails(linear_run):
+    broken = dict(linear_run)
+    broken[strobe.held_node(2)] = broken[strobe.held_node(2)][:-5]
     with pytest.raises(strobe.StrobeError):
         strobe.analyse(broken, VDD)
-
-
-def test_missing_entry_node_fails(linear_runs):
-    broken = {name: dict(waves) for name, waves in linear_runs.items()}
-    del broken["up"][strobe.entry_node(12)]
-    with pytest.raises(strobe.StrobeError):
-        strobe.analyse(broken, VDD)
-
-
-def test_missing_code_bit_fails(linear_runs):
-    broken = {name: dict(waves) for name, waves in linear_runs.items()}
-    del broken["up"]["v(c5)"]
-    with pytest.raises(strobe.StrobeError):
-        strobe.analyse(broken, VDD)
-
-
-def test_missing_run_fails(linear_runs):
-    with pytest.raises(strobe.StrobeError):
-        strobe.analyse({"up": linear_runs["up"]}, VDD)
-    with pytest.raises(strobe.StrobeError):
-        strobe.analyse({}, VDD)
-
-
-def test_code_bits_must_be_eight():
-    time = np.arange(0, 1e-9, 1e-12)
-    with pytest.raises(strobe.StrobeError):
-        strobe.port_codes(time, [time] * 7, 0.6)
 
 
 def test_no_samples_fails():
@@ -392,6 +432,90 @@ def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(strobe.StrobeError):
         strobe.environment()
+
+
+# ---------------------------------------------------------------- cost and netlist
+
+LOG = """
+Total iterations = 123456
+Transient iterations = 120000
+Accepted timepoints = 45678
+Rejected timepoints = 12
+   PSP103VA: 812
+"""
+
+
+def test_read_cost():
+    assert strobe.read_cost(LOG) == {"newton_iterations": 123456, "timepoints": 45678,
+                                     "mos_count": 812}
+
+
+def test_read_cost_missing_or_repeated_fails():
+    with pytest.raises(strobe.StrobeError):
+        strobe.read_cost(LOG.replace("Total iterations", "Total"))
+    with pytest.raises(strobe.StrobeError):
+        strobe.read_cost(LOG + "Accepted timepoints = 3\n")
+    with pytest.raises(strobe.StrobeError):
+        strobe.read_cost("")
+
+
+NETLIST = """* cells
+.subckt stage in out vdd vss
+XMP out in vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMN out in vss vss sg13_lv_nmos w=0.5u
++ l=0.13u
+.ends
+.subckt dly_line in c0 c1 c2 c3 c4 c5 c6 c7 rst_n out outb vdd vss
+Xone in mid vdd vss stage
+Xtwo mid out vdd vss stage
+XMN_load out c0 vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt other a b
+XMN a b b b sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_mos_count_through_subcircuits():
+    assert strobe.mos_count(NETLIST) == 5
+    assert strobe.mos_count(NETLIST, "stage") == 2
+
+
+def test_mos_count_from_included_files(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "top.spice").write_text(".include cells.spice\n")
+    assert strobe.mos_count(strobe.netlist_text(tmp_path / "top.spice")) == 5
+
+
+def test_mos_count_bad_netlist_fails(tmp_path):
+    with pytest.raises(strobe.StrobeError):
+        strobe.mos_count(NETLIST.replace(".subckt stage", ".subckt stages"))
+    with pytest.raises(strobe.StrobeError):
+        strobe.mos_count(NETLIST.replace("sg13_lv_nmos w=1u l=0.13u\n.ends\n.subckt other",
+                                         "resistor w=1u\n.ends\n.subckt other"))
+    with pytest.raises(strobe.StrobeError):
+        strobe.mos_count("")
+    with pytest.raises(strobe.StrobeError):
+        strobe.netlist_text(tmp_path / "missing.spice")
+
+
+# ---------------------------------------------------------------- deck
+
+def test_deck_clocks_the_code_flops_from_out(tmp_path):
+    deck = strobe.write_deck(tmp_path, "tt", "header.spice", "cells.spice", 1.2, 1.2)
+    lines = deck.read_text().splitlines()
+    flops = [line.split() for line in lines if line.startswith("xflop")]
+    assert len(flops) == 8
+    for bit, fields in enumerate(flops):
+        assert fields[1:] == [f"c{bit}", f"c{bit}_b", "code_clock", f"next{bit}_pad",
+                              "rst_n", "vdd", "vss", "sg13g2_dfrbp_1"]
+    assert "xclock    code_clock   out          vdd vss sg13g2_buf_2" in lines
+    assert "xline     strobe c0 c1 c2 c3 c4 c5 c6 c7 rst_n out outb vdd vss dly_line" in lines
+    saved = next(line for line in lines if line.startswith("save "))
+    assert all(strobe.held_node(bit) in saved for bit in range(8))
+    assert "rusage all" in lines
+    table = (tmp_path / "sweep.state").read_text().splitlines()
+    assert len(table) == len(strobe.sweep()) + 1
 
 
 # ---------------------------------------------------------------- des8 clock path
@@ -484,7 +608,7 @@ def test_clock_path_port_mismatch_fails():
 
 
 def test_deck_holds_the_clock_path(tmp_path):
-    deck = strobe.write_deck(tmp_path, strobe.RUNS[0], "tt", "header.spice", "cells.spice", 1.2, 1.2)
+    deck = strobe.write_deck(tmp_path, "tt", "header.spice", "cells.spice", 1.2, 1.2)
     text = deck.read_text()
     assert not any(line.startswith(".include") and "des8" in line for line in text.splitlines())
     assert ".subckt des8_clock" in text and ".ends des8_clock" in text
