@@ -79,6 +79,7 @@ STROBE_START  = 0.2e-9     # first rising transition of the strobe pair
 SAMPLE_START  = 2e-9       # earliest out edge that is timed
 TAIL_TIME     = 1e-9       # after the last state, for its edges to leave the line
 MAX_STEP      = 20e-12
+TRUNCATION    = 7          # trtol of the transient, XSPICE devices present
 
 # ---------------------------------------------------------------- code in effect
 READ_LEAD     = 30e-12     # held code read this long before each out edge
@@ -98,6 +99,7 @@ UPSET_GUARD   = PERIOD     # edges this near a runt or a slip are not timed
 
 # ---------------------------------------------------------------- netlist
 MOS_MODEL     = re.compile(r"sg13_(lv|hv)_(n|p)mos", re.IGNORECASE)
+PASSIVE_MODEL = re.compile(r"rppd|rsil|rhigh|cap_cmim|cap_rfcmim|dantenna|dpantenna", re.IGNORECASE)
 
 
 class StrobeError(RuntimeError):
@@ -338,6 +340,9 @@ def write_deck(folder, corner, header, netlist, vdd, vddq, states=None):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "* XSPICE devices cut trtol to 1 unless xtrtol is set; 7 is ngspice's own",
+        "* default, as in the lane deck, and takes about 1.6 times fewer CPU seconds.",
+        f"set xtrtol={TRUNCATION}",
         "option noacct klu",
         f"save {vectors}",
         f"tran 2p {run_stop(states):.4e} 0 {MAX_STEP:.4e}",
@@ -452,6 +457,8 @@ def mos_count(text, cell="dly_line"):
             model = fields[-1].lower()
             if MOS_MODEL.fullmatch(model):
                 total += 1
+            elif PASSIVE_MODEL.fullmatch(model):
+                continue
             elif fields[0][0].lower() == "x":
                 total += count(model, depth + 1)
             else:

@@ -469,6 +469,7 @@ XMN out in vss vss sg13_lv_nmos w=0.5u
 Xone in mid vdd vss stage
 Xtwo mid out vdd vss stage
 XMN_load out c0 vss vss sg13_lv_nmos w=1u l=0.13u
+XR_load out vss vss rppd w=1u l=2u
 .ends
 .subckt other a b
 XMN a b b b sg13_lv_nmos w=1u l=0.13u
@@ -491,8 +492,8 @@ def test_mos_count_bad_netlist_fails(tmp_path):
     with pytest.raises(strobe.StrobeError):
         strobe.mos_count(NETLIST.replace(".subckt stage", ".subckt stages"))
     with pytest.raises(strobe.StrobeError):
-        strobe.mos_count(NETLIST.replace("sg13_lv_nmos w=1u l=0.13u\n.ends\n.subckt other",
-                                         "resistor w=1u\n.ends\n.subckt other"))
+        strobe.mos_count(NETLIST.replace("XMN_load out c0 vss vss sg13_lv_nmos",
+                                         "XMN_load out c0 vss vss resistor"))
     with pytest.raises(strobe.StrobeError):
         strobe.mos_count("")
     with pytest.raises(strobe.StrobeError):
