@@ -548,8 +548,10 @@ def associate(reference, output, first):
     jumps by more than DELAY_JUMP from the one before means that an output
     edge was lost or added; the pairing then moves by the whole number of
     edges (at most MAX_SLIP) that brings the delay back, and each move is
-    counted as a slip.  Returns the delay of each reference edge (nan where
-    its output edge was lost) and the output edge time of each slip.
+    counted as a slip.  A jump that no such move explains keeps the pairing
+    and is counted as a slip too: the delay itself jumped.  Returns the delay
+    of each reference edge (nan where its output edge was lost) and the
+    output edge time of each slip.
     """
     reference = np.asarray(reference, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -567,15 +569,13 @@ def associate(reference, output, first):
                        if 0 <= position + shift < reference.size]
             shift = min(choices, key=lambda value: abs(moment - reference[position + value] - previous))
             if abs(moment - reference[position + shift] - previous) > DELAY_JUMP:
-                at = reference[position] * 1e9
-                raise StrobeError(f"delay jumps at {at:.2f} ns and no pairing within "
-                                  f"{MAX_SLIP} edges restores it")
+                shift = 0
             offset += shift
             position += shift
             delay = moment - reference[position]
             slips.append(float(moment))
-        if index == 0 and delay <= 0:
-            raise StrobeError("the first output edge precedes the first reference edge")
+        if delay <= 0:
+            raise StrobeError(f"an output edge at {moment * 1e9:.3f} ns precedes its reference edge")
         delays[position] = delay
         previous = delay
     return delays, slips

@@ -358,11 +358,25 @@ def test_lost_out_edge_is_a_glitch():
     assert delays[(47, True)] == pytest.approx(linear(47), abs=0.5e-12)
 
 
-def test_delay_jump_without_a_lost_edge_fails():
+def test_delay_jump_without_a_lost_edge_is_a_glitch():
     # 400 ps more from code 100 on: no whole number of edges explains it
     waves = synthetic_run(lambda code: linear(code) + (400e-12 if code >= 100 else 0.0))
-    with pytest.raises(strobe.StrobeError, match="no pairing"):
-        strobe.analyse(waves, VDD)
+    run = strobe.analyse_run(waves["time"], waves, VDD)
+    assert run.glitches >= 2
+    # the walk up is timed on both sides of the jump
+    up = [sample for sample in run.samples if 10 < sample.segment < 250]
+    assert {sample.code for sample in up} >= {47, 147}
+    for sample in up:
+        expected = linear(sample.code) + (400e-12 if sample.code >= 100 else 0.0)
+        assert sample.delay == pytest.approx(expected, abs=0.5e-12)
+
+
+def test_output_before_its_reference_fails():
+    reference = np.arange(10) * 1e-9
+    with pytest.raises(strobe.StrobeError, match="precedes"):
+        strobe.associate(reference, reference - 0.1e-9, 0)
+    with pytest.raises(strobe.StrobeError):
+        strobe.associate(reference[:1], reference[:1] + 0.1e-9, 0)
 
 
 def test_word_clock_count():
