@@ -883,10 +883,10 @@ def main():
     deck = write_deck(folder, corner, header, netlist, vdd, vddq, states)
     waves_file, log = run_ngspice(folder, deck)
     accounting = read_cost(log)
-    result, run, delays = analyse(measure.read_wrdata(waves_file), vdd, states)
-    write_table(folder, delays)
-    for field in dataclasses.fields(result):
-        report(field.name, getattr(result, field.name))
+    waves = measure.read_wrdata(waves_file)
+
+    # counts first, so that a run whose figures fail still shows them
+    run = analyse_run(waves["time"], waves, vdd, states)
     report("glitches", run.glitches)
     report("unsettled", len(run.unsettled))
     report("disagreements", run.disagreements)
@@ -895,6 +895,12 @@ def main():
     for name, value in accounting.items():
         report(name, value)
     report("cpu_s", cost.cpu_seconds())
+
+    delays = code_delays(run.samples)
+    write_table(folder, delays)
+    result = figures(run.samples)
+    for field in dataclasses.fields(result):
+        report(field.name, getattr(result, field.name))
     return 0
 
 
