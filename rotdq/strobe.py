@@ -332,6 +332,7 @@ def write_deck(folder, corner, header, netlist, vdd, vddq, states=None):
         f"adrive    [{digital}] [{levels}] code_bridge",
         f".model code_bridge dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=40p t_fall=40p)",
     ]
+    lines.append("* 200 ohm keeps the bridges' ideal sources off the flops' D gates.")
     for bit in range(8):
         lines.append(f"rnext{bit}    next{bit}_level next{bit}_pad 200")
     lines += [
