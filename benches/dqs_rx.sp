@@ -23,7 +23,7 @@ Xrx       inp inn out vdd vss dqs_rx
 Vcode     code      0         0
 Rcode     code      code_pin  50
 Xline     out code_pin code_pin code_pin code_pin code_pin code_pin code_pin code_pin
-+         line_out line_outb vdd vss dly_line
++         code_pin line_out line_outb vdd vss dly_line
 CWroute   out       vss       5f
 CLout     line_out  vss       40f
 CLoutb    line_outb vss       40f

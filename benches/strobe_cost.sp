@@ -23,7 +23,7 @@ Rlow      vss       code_zero 50
 * ---------------------------------------------------------------- device
 Xrx       inp inn strobe vdd vss dqs_rx
 Xline     strobe code_zero code_one code_zero code_one code_zero code_one code_zero code_zero
-+         line_out line_outb vdd vss dly_line
++         code_one line_out line_outb vdd vss dly_line
 CWroute   strobe    vss       5f
 CLout     line_out  vss       40f
 CLoutb    line_outb vss       40f

@@ -26,5 +26,5 @@ xpad_c   dqs_c vddq_dqs vss pad_esd
 xodt_t   vddq_dqs tc0 tc1 tc2 tc3 tc4 tc5 dqs_t vddq_dqs vss odt_array
 xodt_c   vddq_dqs tc0 tc1 tc2 tc3 tc4 tc5 dqs_c vddq_dqs vss odt_array
 xdqs_rx  dqs_t dqs_c strobe vdd_dqs vss dqs_rx
-xdelay   strobe sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 dqs_d dqs_d_b vdd_dqs vss dly_line
+xdelay   strobe sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 rst_n dqs_d dqs_d_b vdd_dqs vss dly_line
 .ends lane_rx
