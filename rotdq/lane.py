@@ -94,6 +94,10 @@ WEIGHTS = {
 }
 
 
+STROBE_PADS = ("xlane.dqs_t_far", "xlane.dqs_c_far")    # the strobe pair at the receive pads
+UNTRACKED_LIMIT = 0.3e-9     # farthest a slicer clock edge may lie from its expected delay
+
+
 class LaneError(RuntimeError):
     """The lane bench could not produce a trustworthy figure."""
 
@@ -146,7 +150,13 @@ def lane_codes(folder, header, netlist, corner, vdd, vddq, temperature):
     report("training_cpu_s", after - middle)
     for name, raised in sorted(trained.flags.items()):
         report(f"flag_{name}", int(bool(raised)))
-    return Training(codes=trained_codes(trained), parameters=parameters, trained=trained,
+    codes = trained_codes(trained)
+    # counts that do not vary between machines, beside the CPU seconds
+    for name in ("mos", "newton"):
+        if f"char_{name}" not in data.get("figures", {}):
+            raise LaneError(f"the characterisation printed no char_{name}")
+        report(f"characterisation_{name}", data["figures"][f"char_{name}"])
+    return Training(codes=codes, parameters=parameters, trained=trained,
                     characterise_cpu_s=middle - before, training_cpu_s=after - middle)
 
 
@@ -290,7 +300,8 @@ def write_deck(folder, corner, header, netlist, codes, byte_words, byte_times, t
 
     nodes = ["dq_far", "dq_near", "vref", "dqs_d", "dqs_d_b", "rx_clk250",
              "tx_clk250", "clk_tx"] + [f"q{bit}" for bit in range(8)] + \
-            [f"d{bit}" for bit in range(8)] + [node for _, node, _, _ in SUPPLIES]
+            [f"d{bit}" for bit in range(8)] + [node for _, node, _, _ in SUPPLIES] + \
+            list(STROBE_PADS)
     currents = [source for source, *_ in SUPPLIES]
     vectors = " ".join([f"v({node})" for node in nodes] + [f"i({source})" for source in currents])
     # KLU: the sparse solver took five times as long on the operating point.
@@ -590,13 +601,34 @@ def model_eye(parameters, codes, tx, start, stop, aggressors=True):
                     rise_offset=offsets[0], fall_offset=offsets[1])
 
 
+def strobe_parameter(parameters, path):
+    """A figure of the characterisation's strobe or slicer section."""
+    value = parameters.data
+    for key in path.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise LaneError(f"the characterisation gave no {path}")
+        value = value[key]
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise LaneError(f"the characterisation's {path} is not a number") from None
+
+
+def fine_step(parameters, code):
+    """Mean fine step of the trained code's tap, from the characterised table."""
+    tap = 8 * (code >> 3)
+    return float(parameters.strobe_delay[tap + 7] - parameters.strobe_delay[tap]) / 7
+
+
 def compare_model(parameters, run, transistor):
     """Print the model's eye and sampling instants beside the transistor figures.
 
     transistor is what analyse() returns.  The transistor instant is the
     slicer clock pin's rising crossing; the model's is the decision itself,
-    which the characterisation found against the data crossing, so their
-    difference holds the slicer's own decision lag.
+    so the model's clock pin is its instant less the slicer's decision
+    instant after its pin (the aperture), and instant_NAME_ps compares the
+    two pins.  instant_excess_NAME_ps is that difference's size less the
+    fine step at the trained code.
     """
     found = model_eye(parameters, run.codes, run.tx, transistor["start"], run.waves["time"][-1],
                       run.aggressors)
@@ -609,18 +641,76 @@ def compare_model(parameters, run, transistor):
     report("width_error_signed_pct", width)
 
     # Sampling instants after their slot start, over the strobe cycle
+    step = fine_step(parameters, run.codes.strobe)
+    report("fine_step_ps", step * 1e12)
     for name, parity, instant, about in (("rise", 0, found.sample_rise, found.rise_offset),
                                          ("fall", 1, found.sample_fall, found.fall_offset)):
         edges = transistor["strobe"][name]
         slot = SLOT_ZERO + parity * UI
+        aperture = strobe_parameter(parameters, f"slicer.aperture_{name}_s")
         lane_instant = measure.sampling_offset(edges, slot, 2 * UI).offset % (2 * UI)
         difference = measure.sampling_offset(edges, slot + instant, 2 * UI).offset
+        pin = measure.sampling_offset(edges, slot + instant - aperture, 2 * UI).offset
         report(f"sample_{name}_instant_ps", lane_instant * 1e12)
         report(f"model_sample_{name}_instant_ps", (instant % (2 * UI)) * 1e12)
         report(f"sample_{name}_against_model_ps", difference * 1e12)
+        report(f"instant_{name}_ps", pin * 1e12)
+        report(f"instant_excess_{name}_ps", (abs(pin) - step) * 1e12)
         if about is not None:
             report(f"model_sample_{name}_offset_ps", about.offset * 1e12)
     return found
+
+
+def untracked_delays(time, waves, vdd, start, expected):
+    """Strobe pad crossing to slicer clock pin, each slicer, at the trained code.
+
+    Each differential crossing of the strobe pair at the receive pads after
+    start is paired with the slicer clock edge (dqs_d rising after a rising
+    crossing, dqs_d_b rising after a falling one) nearest expected[name]
+    after it; the delay is the median over the pairs.  The delay can exceed
+    a strobe period, so expected comes from the characterisation.
+    """
+    names = [f"v({node})" for node in STROBE_PADS]
+    for name in names + ["v(dqs_d)", "v(dqs_d_b)"]:
+        if name not in waves:
+            raise LaneError(f"the lane run saved no {name}")
+    difference = waves[names[0]] - waves[names[1]]
+    result = {}
+    for name, pin in (("rise", "v(dqs_d)"), ("fall", "v(dqs_d_b)")):
+        pads, directions = measure.crossings(time, difference, 0.0)
+        pads = pads[(directions == (1 if name == "rise" else -1)) & (pads >= start)]
+        edges, senses = measure.crossings(time, waves[pin], vdd / 2)
+        edges = edges[senses > 0]
+        delays = []
+        for pad in pads:
+            if edges.size == 0:
+                break
+            edge = edges[np.argmin(np.abs(edges - pad - expected[name]))]
+            if abs(edge - pad - expected[name]) <= UNTRACKED_LIMIT:
+                delays.append(edge - pad)
+        if not delays:
+            raise LaneError(f"no {name} strobe pad crossing reached its slicer clock")
+        result[name] = float(np.median(delays))
+    return result
+
+
+def report_untracked(parameters, run, vdd, start):
+    """Print the untracked strobe delay at the trained code.
+
+    The expected delay is the model's clock pin instant less the
+    characterised pad crossing, both after the same slot start.
+    """
+    code = run.codes.strobe
+    expected = {}
+    for name, parity in (("rise", 0), ("fall", 1)):
+        instant = parameters.sampling_instants(code)[parity]
+        aperture = strobe_parameter(parameters, f"slicer.aperture_{name}_s")
+        pad = strobe_parameter(parameters, f"strobe.pad_{name}")
+        expected[name] = instant - aperture - pad
+    delays = untracked_delays(run.waves["time"], run.waves, vdd, start, expected)
+    report("untracked_delay_ps", delays["rise"] * 1e12)
+    report("untracked_delay_fall_ps", delays["fall"] * 1e12)
+    report("untracked_expected_ps", expected["rise"] * 1e12)
 
 
 # ---------------------------------------------------------------- eye picture
@@ -833,6 +923,7 @@ def main():
     transistor = analyse(folder, corner, vdd, run)
     report("lane_cpu_s", cost.cpu_seconds() - before)
     compare_model(found.parameters, run, transistor)
+    report_untracked(found.parameters, run, vdd, transistor["start"])
     report("cpu_s", cost.cpu_seconds())
     return 0
 

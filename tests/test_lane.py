@@ -676,6 +676,7 @@ def test_model_comparison_prints_both_errors_and_instants(model_run, capsys):
                     centre=0.0, t0=0.0, bits=[])
     run = lane.Run(tx=tx, codes=model.Codes(33, 33, 32, 42), byte_times=byte_times,
                    waves={"time": time}, cost=None, aggressors=True)
+    with_apertures(parameters, rise=-10e-12, fall=15e-12)
     lane.compare_model(parameters, run, {"eye": half, "start": start, "strobe": strobe})
     found = figures(capsys.readouterr().out)
     assert found["height_error_pct"] == pytest.approx(100, abs=1e-3)
@@ -687,6 +688,69 @@ def test_model_comparison_prints_both_errors_and_instants(model_run, capsys):
         20 + (busy.sample_rise - busy.sample_fall) * 1e12, abs=0.01)
     assert found["model_sample_rise_instant_ps"] == pytest.approx(
         (busy.sample_rise % (2 * lane.UI)) * 1e12, abs=0.01)
+    # Clock pins: the model's pin is its instant less the aperture
+    step = (parameters.strobe_delay[47] - parameters.strobe_delay[40]) / 7 * 1e12
+    assert found["fine_step_ps"] == pytest.approx(step, abs=0.01)
+    assert found["instant_rise_ps"] == pytest.approx(10, abs=0.01)
+    assert found["instant_excess_rise_ps"] == pytest.approx(10 - step, abs=0.01)
+    fall = 20 + (busy.sample_rise - busy.sample_fall) * 1e12 + 15
+    assert found["instant_fall_ps"] == pytest.approx(fall, abs=0.01)
+    assert found["instant_excess_fall_ps"] == pytest.approx(abs(fall) - step, abs=0.01)
+
+
+def with_apertures(parameters, rise, fall):
+    parameters.data["slicer"]["aperture_rise_s"] = rise
+    parameters.data["slicer"]["aperture_fall_s"] = fall
+
+
+def test_model_comparison_without_apertures_fails(capsys):
+    parameters = model.Parameters.load(MODEL_CASE)
+    parameters.data["slicer"].pop("aperture_rise_s", None)
+    tx, byte_times, tstop = lane.run_plan()
+    start = byte_times[0] + 4 * BYTE
+    eye = lane.Eye(height=0.3, width=0.8, centre=0.0, t0=0.0, bits=[])
+    strobe = {"rise": np.array([60e-9]), "fall": np.array([60.5e-9])}
+    run = lane.Run(tx=tx, codes=model.Codes(33, 33, 32, 42), byte_times=byte_times,
+                   waves={"time": np.arange(0, tstop, 2e-12)}, cost=None, aggressors=True)
+    with pytest.raises(lane.LaneError, match="aperture_rise_s"):
+        lane.compare_model(parameters, run, {"eye": eye, "start": start, "strobe": strobe})
+
+
+def pad_waves(delay_rise, delay_fall, count=20):
+    """Strobe pair at the pads from 5 ns, slicer clocks delay_rise and delay_fall later."""
+    time = np.arange(0, 5e-9 + count * 2 * lane.UI + 4e-9, 1e-12)
+    rises = 5e-9 + 2 * lane.UI * np.arange(count)
+
+    def pulses(edges):
+        level = np.zeros(time.size)
+        for edge in edges:
+            level += np.clip((time - edge) / 20e-12 + 0.5, 0, 1) - \
+                np.clip((time - edge - lane.UI) / 20e-12 + 0.5, 0, 1)
+        return VDD * level
+    pad = pulses(rises)
+    return {"time": time, "v(xlane.dqs_t_far)": 0.6 + 0.5 * pad / VDD,
+            "v(xlane.dqs_c_far)": 1.1 - 0.5 * pad / VDD,
+            "v(dqs_d)": pulses(rises + delay_rise),
+            "v(dqs_d_b)": pulses(rises + lane.UI + delay_fall)}
+
+
+def test_untracked_delays_pair_each_pad_crossing_beyond_a_period():
+    waves = pad_waves(1480e-12, 1510e-12)
+    found = lane.untracked_delays(waves["time"], waves, VDD, 6e-9,
+                                  {"rise": 1400e-12, "fall": 1600e-12})
+    assert found["rise"] == pytest.approx(1480e-12, abs=0.5e-12)
+    assert found["fall"] == pytest.approx(1510e-12, abs=0.5e-12)
+
+
+def test_untracked_delays_fail_without_the_pads_or_far_from_the_expected_delay():
+    waves = pad_waves(1480e-12, 1510e-12)
+    with pytest.raises(lane.LaneError, match="far"):
+        lane.untracked_delays(waves["time"], {k: v for k, v in waves.items()
+                                              if k != "v(xlane.dqs_c_far)"}, VDD, 6e-9,
+                              {"rise": 1400e-12, "fall": 1600e-12})
+    with pytest.raises(lane.LaneError, match="no rise"):
+        lane.untracked_delays(waves["time"], waves, VDD, 6e-9,
+                              {"rise": 1000e-12, "fall": 1510e-12})
 
 
 def test_model_comparison_of_a_larger_transistor_eye_is_negative(model_run, capsys):
