@@ -46,19 +46,22 @@ def held_levels(codes):
 def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START):
     """A walk run: node edge k leaves at the code of state k - 1 (code 0
     first), and the register takes each code 100 ps after the pin edge
-    before the edge it makes."""
+    before the edge it makes, so a falling edge leaves at the code taken
+    at the rising pin edge before it."""
     count = len(states) + strobe.WALK_TAIL
     rises = start + PERIOD * np.arange(count)
     nodes = rises + INPUT
     codes = [0] + [states[min(k - 1, len(states) - 1)] for k in range(1, count)]
     pins = np.array([node + delay(code) for node, code in zip(nodes, codes)])
+    falls = np.array([node + UI + delay(code) + skew
+                      for node, code in zip(nodes, codes[1:] + codes[-1:])])
     time = np.arange(0, rises[-1] + PERIOD + 3e-9, STEP)
     held = np.zeros(time.size, dtype=int)
     for k in range(1, count):
         held[time >= pins[k - 1] + 100e-12] = codes[k]
     data = {"time": time, "v(strobe)": square(time, nodes, UI),
             "v(dqs_d)": square(time, pins, UI),
-            "v(dqs_d_b)": square(time, pins + UI + skew, UI)}
+            "v(dqs_d_b)": square(time, falls, UI)}
     data.update(held_levels(held))
     return data, rises
 

@@ -47,11 +47,15 @@ WALK_TAIL     = 4          # periods after the last state, for its edges to leav
 CODE_DELAY    = 250e-12    # sequencer state change after the rising edge of out
 
 # ---------------------------------------------------------------- reading edges
-HELD_GUARD    = 50e-12     # the held nodes are read this long before a pin edge
-HELD_WINDOW   = 0.3e-9     # and must hold one code over this long before that
+# The register clocks on the line's internal out, ahead of the pin by the
+# clock drivers, and its held nodes can take 300 ps to settle, so a rising
+# pin edge is read from 450 to 120 ps before it.  A falling pin edge leaves
+# half a period after a register clock and is read just before it.
+# Windows: (start, end) before the pin edge.
+HELD_WINDOWS  = {"rise": (0.45e-9, 0.12e-9), "fall": (0.15e-9, 0.03e-9)}
 SOLID         = 0.25       # a held node within this share of a rail holds its bit
 PAIR_LIMIT    = 0.3e-9     # farthest a pin edge may lie from its expected delay
-SPREAD_LIMIT  = 2e-12      # largest spread of one code's delays
+SPREAD_LIMIT  = 10e-12     # largest spread of one code's delays
 FINE_LIMIT    = 1e-12      # a fine code may lie this much below the one before
 
 
@@ -232,9 +236,11 @@ def held_codes(data, vdd, instants):
     return np.where(solid, code, -1)
 
 
-def steady_code(data, vdd, edge):
-    """Code that made a pin edge: one solid code over the window before it, or -1."""
-    instants = edge - HELD_GUARD - np.linspace(0.0, HELD_WINDOW, 9)
+def steady_code(data, vdd, edge, sense="rise"):
+    """Code that made a pin edge of the rising (dqs_d) or falling (dqs_d_b)
+    slicer: one solid code over its window before the edge, or -1."""
+    start, end = HELD_WINDOWS[sense]
+    instants = edge - np.linspace(end, start, 9)
     instants = instants[instants >= data["time"][0]]
     codes = held_codes(data, vdd, instants)
     return int(codes[0]) if codes.size and np.all(codes == codes[0]) else -1
@@ -263,7 +269,7 @@ def flights(data, vdd, node_sense, pin, guess=None):
     last = float(later[0] - nodes[0])
     result = {}
     for edge in later[1:]:
-        code = steady_code(data, vdd, edge)
+        code = steady_code(data, vdd, edge, node_sense)
         if code < 0:
             continue
         expected = guess(code) if guess is not None else last
@@ -277,7 +283,9 @@ def flights(data, vdd, node_sense, pin, guess=None):
 
 
 def median_delays(found, codes, what):
-    """Median delay of each code, which must be timed and steady."""
+    """Delay of each code, which must be timed: its last edge, the one that
+    left the longest after the code took effect, within SPREAD_LIMIT of
+    every other edge of the code."""
     missing = sorted(set(codes) - set(found))
     if missing:
         raise CharacteriseError(f"{what}: no settled edge at codes {missing}")
@@ -287,7 +295,7 @@ def median_delays(found, codes, what):
         if np.ptp(values) > SPREAD_LIMIT:
             raise CharacteriseError(f"{what}: code {code} gave delays that differ by "
                                     f"{np.ptp(values) * 1e12:.1f} ps")
-        result[code] = float(np.median(values))
+        result[code] = float(values[-1])
     return result
 
 
@@ -431,7 +439,7 @@ def insertion(data, vdd, code, pin_rise, pin_fall):
         if near.size < 3 or nodes.size < 3:
             raise CharacteriseError("insertion: the strobe did not reach the line")
         for edge in pins[::-1]:
-            if steady_code(data, vdd, edge) != code:
+            if steady_code(data, vdd, edge, sense) != code:
                 continue
             node = nodes[np.argmin(np.abs(nodes - (edge - expected)))]
             launches = near[near < node]
