@@ -18,16 +18,18 @@ import numpy as np
 
 from rotdq import measure, model
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
-UI = model.UI
-T_REF = 0.725e-9          # falling 50 % crossing of the bench clock source
-CLOCK_DELAY = 0.2e-9      # the source's first rising ramp starts here
+ROOT          = pathlib.Path(__file__).resolve().parent.parent.parent
+UI            = model.UI
+T_REF         = 0.725e-9   # falling 50 % crossing of the bench clock source
+CLOCK_DELAY   = 0.2e-9     # the source's first rising ramp starts here
 RESPONSE_STEP = 2e-12
 
 
 class CharacteriseError(RuntimeError):
     """A characterisation run failed or gave a figure that cannot be trusted."""
 
+
+# ---------------------------------------------------------------- conditions
 
 @dataclasses.dataclass(frozen=True)
 class Conditions:
@@ -48,6 +50,8 @@ class Conditions:
         return Conditions(self.vdd * supply, self.vddq * supply,
                           self.temperature if temperature is None else temperature)
 
+
+# ---------------------------------------------------------------- decks
 
 def code_sources(prefix, value, width, vdd):
     """DC sources for one binary code, bit 0 first."""
@@ -107,6 +111,8 @@ class Deck:
         path.write_text(text)
         return path
 
+
+# ---------------------------------------------------------------- runs
 
 def spiceinit(folder):
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -185,10 +191,7 @@ def printed(log, name):
     return values
 
 
-def set_code(prefix, value, width, vdd):
-    """Control lines that set one code's bit sources for the next op."""
-    return [f"alter v{prefix}{bit} dc = {vdd * ((value >> bit) & 1):.4f}" for bit in range(width)]
-
+# ---------------------------------------------------------------- control and readers
 
 def transient(stop, vectors, name):
     """Control lines of a transient written to name.txt on its own time base."""
@@ -214,6 +217,8 @@ def wrap(value, period=2 * UI):
     """Value folded into [-period/2, period/2)."""
     return (value + period / 2) % period - period / 2
 
+
+# ---------------------------------------------------------------- data path
 
 def slot_time(slot):
     return T_REF + slot * UI
@@ -286,6 +291,8 @@ def aggressors(deck, a_levels, b_levels, times):
                  f"rend_{name}        aggressor_{name}_far vddq_bench 60")
 
 
+# ---------------------------------------------------------------- link loads
+
 LEVEL_REFERENCE = 32      # the other array's code while one is swept
 
 
@@ -353,8 +360,7 @@ def toggling_data(deck, driver, termination, vref):
     aggressors(deck, [1], [1], [0.0])
 
 
-STROBE_BUFFER = "sg13g2_buf_2"     # des8's clock buffer on each strobe phase
-
+# ---------------------------------------------------------------- strobe path
 
 def strobe_path(deck, driver, termination):
     """Strobe replicas, drivers, pads and channel to the far-end terminations.
