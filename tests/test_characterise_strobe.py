@@ -68,6 +68,13 @@ def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START):
 
 # ---------------------------------------------------------------- walk and table
 
+def test_walk_schedule_holds_a_tap_step_longer_than_a_fine_step():
+    schedule = strobe.walk_schedule([1, 2, 8, 16, 17])
+    lead = [0] * strobe.WALK_LEAD
+    assert schedule.states == lead + [1, 2] + [8] * strobe.TAP_HOLD + [16] * strobe.TAP_HOLD + [17]
+    assert len(schedule.rises) == len(schedule.states) + strobe.WALK_TAIL
+
+
 def test_walk_codes_step_one_tap_at_a_time_with_every_fine_code_at_three_taps():
     codes = strobe.walk_codes()
     assert codes == sorted(codes) and len(codes) == 32 + 7 * len(strobe.FINE_TAPS)
@@ -215,6 +222,7 @@ def test_drift_delays_pair_the_jump_with_a_scaled_table(tmp_path, monkeypatch, s
     corner = staircase(tap_step=60e-12)
     code = 240
     schedule = strobe.walk_schedule([code], hold=strobe.DRIFT_HOLD)
+    assert len(schedule.states) == strobe.WALK_LEAD + strobe.DRIFT_HOLD
     data, _ = walk_waves(lambda held: scale * corner(held), schedule.states)
     monkeypatch.setattr(strobe, "run", lambda folder, deck: "")
     monkeypatch.setattr(strobe, "waves", lambda folder, name, vectors: data)
@@ -234,6 +242,17 @@ def test_walk_deck_runs_the_sequencer_on_out_and_holds_the_reset(tmp_path):
     assert "rst_n dqs_d dqs_d_b vdd 0 dly_line" in text
     assert "set num_threads=1" in text and "rusage all" in text
     states = (tmp_path / "walk.state").read_text().splitlines()[1:]
-    assert len(states) == strobe.WALK_LEAD + 2 == len(schedule.states)
+    assert len(states) == strobe.WALK_LEAD + 2 * strobe.TAP_HOLD == len(schedule.states)
     assert states[strobe.WALK_LEAD].split()[:9] == ["3", "0s", "0s", "0s", "1s", "0s", "0s",
                                                     "0s", "0s"]
+
+
+def test_a_code_the_walk_missed_is_taken_from_the_retry_run():
+    delay = staircase()
+    walked = strobe.walk_schedule(strobe.walk_codes()).states
+    data, rises = walk_waves(delay, [code if code != 128 else 127 for code in walked])
+    retry, _ = walk_waves(delay, strobe.retry_schedule([128]).states)
+    table = strobe.strobe_table(data, VDD, rises, retry)
+    assert table.rise[128] == pytest.approx(delay(128), abs=0.5e-12)
+    assert strobe.retry_schedule([128]).states[strobe.WALK_LEAD:] == \
+        [127] * strobe.TAP_HOLD + [128] * strobe.RETRY_HOLD

@@ -149,6 +149,7 @@ def characterise(folder, header, netlist, corner, vdd, vddq, temperature, *, log
         log(f"char_fine_span_tap{tap}_ps", steps[-1] * 1e12)
     log("char_fine_spread_ps", table.fine_spread() * 1e12)
     log("char_fall_skew_code0_ps", table.skew * 1e12)
+    log("char_walk_retried", len(table.retried))
     insertion = strobe_runs.characterise_insertion(folder, header, netlist, base, driver,
                                                    termination, table)
     log("char_insertion_rise_ps", insertion["rise"] * 1e12)

@@ -44,6 +44,7 @@ WALK_START    = 1.0e-9     # first bench strobe rise
 RESET_RELEASE = 0.5e-9     # line and des8 leave reset before the first strobe edge
 WALK_LEAD     = 3          # states at code 0 before the walk
 WALK_TAIL     = 4          # periods after the last state, for its edges to leave
+TAP_HOLD      = 2          # states a code that moves the tap is held
 CODE_DELAY    = 250e-12    # sequencer state change after the rising edge of out
 
 # ---------------------------------------------------------------- reading edges
@@ -81,14 +82,20 @@ class Schedule:
     stop:    float
 
 
-def walk_schedule(codes, lead=WALK_LEAD, hold=1, tail=WALK_TAIL):
-    """Code 0 for lead states, then each code of codes for hold states.
+def walk_schedule(codes, lead=WALK_LEAD, hold=1, tap_hold=TAP_HOLD, tail=WALK_TAIL):
+    """Code 0 for lead states, then each code of codes for hold states, or
+    for tap_hold states where it moves the tap.
 
     The sequencer moves one state on each rising edge of out, so a state
     lasts one strobe period; the line takes it at the next rising edge and
-    times the falling and rising edges after that.
+    times the falling and rising edges after that.  A tap bit of the
+    register can take most of a period to settle, so the first edge after
+    a tap step may leave under a select still moving.
     """
-    states = [0] * lead + [code for code in codes for _ in range(hold)]
+    states = [0] * lead
+    for code in codes:
+        moves_tap = (code >> 3) != (states[-1] >> 3)
+        states += [code] * (tap_hold if moves_tap else hold)
     periods = len(states) + tail
     rises = WALK_START + PERIOD * np.arange(periods)
     return Schedule(rises=rises, states=states, stop=float(rises[-1] + PERIOD))
@@ -195,10 +202,11 @@ WALK_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + HELD_VECTORS
 
 
 def walk_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges, codes,
-              name="walk", hold=1):
+              name="walk", hold=1, schedule=None):
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
-    schedule = walk_schedule(codes, hold=hold)
+    if schedule is None:
+        schedule = walk_schedule(codes, hold=hold, tap_hold=max(hold, TAP_HOLD))
     (folder / f"{name}.state").write_text(state_table(schedule.states))
     deck = Deck("rotdq model characterisation, strobe walk", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench")
@@ -327,6 +335,7 @@ class StrobeTable:
     skew:        float
     input_rise:  float
     input_fall:  float
+    retried:     tuple = ()
 
     def taps(self):
         return np.array([self.rise[8 * tap] for tap in range(32)])
@@ -351,10 +360,19 @@ class StrobeTable:
         return float(np.max(np.ptp(self.fine(), axis=0)))
 
 
-def strobe_table(data, vdd, rises):
-    """The code table of one walk run (see StrobeTable), checked."""
+def strobe_table(data, vdd, rises, retry=None):
+    """The code table of one walk run (see StrobeTable), checked.
+
+    retry is the run of the codes the walk left without a settled edge, if
+    any (see retry_schedule); its edges are paired by the walk's delays.
+    """
     codes = walk_codes()
-    rise = median_delays(flights(data, vdd, "rise", "v(dqs_d)"), codes, "walk")
+    found = flights(data, vdd, "rise", "v(dqs_d)")
+    if retry is not None:
+        for code, values in flights(retry, vdd, "rise", "v(dqs_d)",
+                                    guess=interpolated(found)).items():
+            found.setdefault(code, []).extend(values)
+    rise = median_delays(found, codes, "walk")
     fall = median_delays(flights(data, vdd, "fall", "v(dqs_d_b)"), [0], "walk")
     table = StrobeTable(rise=rise, skew=fall[0] - rise[0],
                         input_rise=input_delay(data, vdd, rises, "rise"),
@@ -367,11 +385,46 @@ def strobe_table(data, vdd, rises):
     return table
 
 
+RETRY_HOLD = 4              # states a code the walk missed is held in the retry run
+
+
+def interpolated(found):
+    """Expected delay of any code, from the last edge of each code found."""
+    known = sorted(found)
+    delays = [found[code][-1] for code in known]
+    return lambda code: float(np.interp(code, known, delays))
+
+
+def retry_schedule(missing):
+    """Each code the walk missed, after its predecessor in the walk.
+
+    A tap bit of the register that fails to settle at one clock leaves its
+    code without a settled edge; the retry holds the code for RETRY_HOLD
+    states so that a later clock sets it.
+    """
+    walk = walk_codes()
+    states = [0] * WALK_LEAD
+    for code in missing:
+        states += [walk[walk.index(code) - 1]] * TAP_HOLD + [code] * RETRY_HOLD
+    rises = WALK_START + PERIOD * np.arange(len(states) + WALK_TAIL)
+    return Schedule(rises=rises, states=states, stop=float(rises[-1] + PERIOD))
+
+
 def characterise_walk(folder, header, netlist, conditions, strobe_levels, strobe_edges):
+    """The walk, then a retry run of the codes it left without a settled edge."""
     deck, schedule = walk_deck(folder, header, netlist, conditions, strobe_levels,
                                strobe_edges, walk_codes())
     run(folder, deck)
-    return strobe_table(waves(folder, "walk", WALK_VECTORS), conditions.vdd, schedule.rises)
+    data = waves(folder, "walk", WALK_VECTORS)
+    missing = sorted(set(walk_codes()) - set(flights(data, conditions.vdd, "rise", "v(dqs_d)")))
+    retry = None
+    if missing:
+        deck, _ = walk_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges,
+                            missing, name="walk_retry", schedule=retry_schedule(missing))
+        run(folder, deck)
+        retry = waves(folder, "walk_retry", WALK_VECTORS)
+    table = strobe_table(data, conditions.vdd, schedule.rises, retry)
+    return dataclasses.replace(table, retried=tuple(missing))
 
 
 # ---------------------------------------------------------------- insertion on the whole path
@@ -475,7 +528,7 @@ def characterise_insertion(folder, header, netlist, conditions, driver, terminat
 
 # ---------------------------------------------------------------- drift of the strobe path
 
-DRIFT_HOLD = 3              # states the drift code is held after the lead at code 0
+DRIFT_HOLD = 2              # states the drift code is held after the lead at code 0
 
 
 def drift_delays(folder, header, netlist, conditions, strobe_levels, strobe_edges, code,
