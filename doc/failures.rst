@@ -796,7 +796,11 @@ the bench run at the commit that added the entry, on the schematic.
        commit d0ac86c it took 872, 807 and 945 CPU s at typical, slow and
        fast (1,021 MOS, 150,000 to 178,000 Newton iterations, about 38,500
        time points) against the 360 s allowed, and 1,006, 923 and 1,091 s
-       on the final tapped line (merge 1b5b6c1). XSPICE sources cut ngspice's
+       on the final tapped line (merge 1b5b6c1). Its one run at ss, 0 C and
+       1.14 V on the line of commit d0ac86c (crossed configuration, corner
+       slow_cold) lost no edge but timed no seam: 506 of 511 holds had no
+       settled edge and 1,020 edges disagreed with the flip-flops' code,
+       909 CPU s. XSPICE sources cut ngspice's
        trtol to 1; xtrtol=7 gave 1.6 times fewer CPU seconds and moved edges
        by about 4 ps in a 30 ns trial. bypass=1 gave no gain, reltol=2e-3
        7 % with 2.4 ps shifts, a 50 ps step limit 10 % with 11 to 22 ps
