@@ -344,9 +344,10 @@ tests/cases, which were characterised on the schematic.
      - open: a tapped line was built (commits d0ac86c to 8e82bb7, not
        merged); with the code from kit flip-flops it was glitch-free at
        typical and fast but lost 20 edges at slow and read non-monotonic at
-       every corner (strobe bench at merge 1b5b6c1, schematic), and its tap
-       path of about 0.8 ns at slow makes the select window hold only
-       modulo the half period
+       every corner (strobe bench at merge 1b5b6c1, schematic); two more
+       revisions (commits eb5656c, 286f77b) showed that its tap path of 796
+       ps at slow leaves no select time safe for every tree level at every
+       corner
    * - T2
      - The probe walks the code across the glitching step in every idle
        burst, the code register delivers a new code later than the old

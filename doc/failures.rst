@@ -291,6 +291,41 @@ figures; none comes from the model or from an extracted layout.
        land on the fine node's next edge. 923 to 1,091 CPU s a corner
        (1,029 MOS). Open: the fine bits must change while out is settled at
        every corner, and the slow register timing must hold.
+   * - dly_line
+     - On the same bench at slow the tapped line's held bits fell up to 482
+       ps after out rose, through a 0.6 um pull-up and 0.5 um pass gates into
+       the slave, and 98 falling edges saw the previous code; the fine bits,
+       clocked from out through two inverters, changed 315 to 482 ps after
+       out rose and so landed on the fine node's next edge (merge 1b5b6c1).
+     - Pull-ups of 1.2 um, larger slave pass gates, and the fine bits'
+       slaves opened from nodes of the output stage that run ahead of out
+       (commit eb5656c): at slow no edge disagreed and the fine bits changed
+       41 to 147 ps after out rose. The line still lost one out cycle at
+       each of the four down steps that move the second tree level (16
+       glitches), and each tap step reached out one cycle late.
+   * - dly_line
+     - A selected first-level pass gate loaded its tap with the mux node and
+       the next inverter, so the coarse stage alternated between about 52
+       and 80 ps at typical with the tap's parity (merge 1b5b6c1), giving
+       fine spans of 0.86 to 1.67 stages and most of the seam step spread.
+     - Tri-state inverters at the first tree level (commit 286f77b, 538
+       MOS): settled stages of 62 to 68 ps at typical (design deck). The
+       strobe bench at typical still read a largest step of 136 ps and was
+       not monotonic, for the cause below.
+   * - dly_line
+     - The tapped line's path from a tap through the five tree levels, the
+       fine stage and the output to out takes 796, 559 and 402 ps at slow,
+       typical and fast, and the levels spread it by 430 ps at slow. No
+       single time for the select change, taken from out, avoids every
+       level's unsafe window at every corner: at slow the first level would
+       have to switch both at least 200 ps after out rises and before the
+       next timed edge passes the taps. Seen as in-between delays of 35 to
+       45 ps at typical, edges timed on the old tap at fast and slow, and
+       lost cycles at the second level's down steps at slow (strobe bench
+       at merge 1b5b6c1 and commits eb5656c and 286f77b, schematic).
+     - Open. The tap-to-out path must fall to about 400 ps at slow, or the
+       select must be timed locally at each mux so that its timing no
+       longer matters. Sizing the register cannot close it.
    * - slicer
      - A NAND latch loaded the comparator outputs unequally by its stored
        state, so 5 mV inputs repeated the last decision.
@@ -1410,6 +1445,32 @@ characterisation runs that feed it, at the typical corner.
        CPU s at typical (lane bench at merge a18976d, schematic).
      - Open. Not merged: the characterisation of this release still walks
        the entered line.
+   * - characterisation
+     - On the revised tapped line (merge 951bd1a of commit 8e82bb7) the walk
+       stopped with code 40 giving delays 10.3 ps apart: an edge in the
+       chain while the held tap bits change comes up to 11 ps early or late
+       at odd taps, while changes of the port code or the fine bits move it
+       by under 1 ps (lane bench, typical, schematic).
+     - Each code is timed only by edges whose flight saw the held tap bits
+       stand still (commit b4f75c9). The edges of one code then agree within
+       0.96 ps and the fine steps agree across taps 0, 15 and 31 within
+       1.06 ps. The lane bench at typical then met prbs (0 errors in 128
+       bits), the eye, energy (5.49 pJ/bit) and model eye rows (0.60 and
+       0.35 %), with the untracked delay at 1,776 ps at strobe code 119
+       (logic without the earliest centre). Characterisation took 652 CPU s,
+       the walk 407 s of it; a walk holding fine steps one state (commit
+       37080f2) took 249 s alone and was not run through a lane. Not
+       merged.
+   * - characterisation
+     - In the same lane run the slicer clocks came 16.6 ps (rising) and 21.9
+       ps (falling) after the model's instants, against one fine step (8.3
+       ps) plus 10 ps, so strobe_instant_fall read 13.6 ps. The strobe
+       reaches the far pads 16 to 18 ps later in the lane than in the
+       insertion deck, and the falling path from pad to pin is 4.2 ps
+       longer than the skew at code 0 predicts.
+     - Open. The insertion deck's strobe launch must reproduce the lane's
+       (its bench clock has 50 ps edges against the lane's 60 ps), and the
+       falling skew must be taken at the code in use.
 
 6 Crossed corners
 -----------------
