@@ -43,16 +43,19 @@ def held_levels(codes):
     return {f"v(xdelay.held{bit})": VDD * ((stored >> bit) & 1) for bit in range(8)}
 
 
-def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START):
+def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START, first=0.0):
     """A walk run: node edge k leaves at the code of state k - 1 (code 0
     first), and the register takes each code 100 ps after the pin edge
     before the edge it makes, so a falling edge leaves at the code taken
-    at the rising pin edge before it."""
+    at the rising pin edge before it.  The first rising pin edge under a
+    new code comes first later than the code's delay."""
     count = len(states) + strobe.WALK_TAIL
     rises = start + PERIOD * np.arange(count)
     nodes = rises + INPUT
     codes = [0] + [states[min(k - 1, len(states) - 1)] for k in range(1, count)]
-    pins = np.array([node + delay(code) for node, code in zip(nodes, codes)])
+    changed = [False] + [b != a for a, b in zip(codes, codes[1:])]
+    pins = np.array([node + delay(code) + (first if new else 0.0)
+                     for node, code, new in zip(nodes, codes, changed)])
     falls = np.array([node + UI + delay(code) + skew
                       for node, code in zip(nodes, codes[1:] + codes[-1:])])
     time = np.arange(0, rises[-1] + PERIOD + 3e-9, STEP)
@@ -71,7 +74,8 @@ def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START):
 def test_walk_schedule_holds_a_tap_step_longer_than_a_fine_step():
     schedule = strobe.walk_schedule([1, 2, 8, 16, 17])
     lead = [0] * strobe.WALK_LEAD
-    assert schedule.states == lead + [1, 2] + [8] * strobe.TAP_HOLD + [16] * strobe.TAP_HOLD + [17]
+    assert schedule.states == lead + [1] * strobe.FINE_HOLD + [2] * strobe.FINE_HOLD + \
+        [8] * strobe.TAP_HOLD + [16] * strobe.TAP_HOLD + [17] * strobe.FINE_HOLD
     assert len(schedule.rises) == len(schedule.states) + strobe.WALK_TAIL
 
 
@@ -107,6 +111,16 @@ def test_a_known_staircase_gives_the_256_code_table():
     assert table.skew == pytest.approx(SKEW, abs=0.5e-12)
     assert table.input_rise == pytest.approx(INPUT, abs=0.5e-12)
     assert table.fine_spread() == pytest.approx(0.0, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("first", [-12e-12, 12e-12])
+def test_the_first_edge_under_a_new_code_is_not_timed(first):
+    delay = staircase()
+    schedule = strobe.walk_schedule(strobe.walk_codes())
+    data, rises = walk_waves(delay, schedule.states, first=first)
+    table = strobe.strobe_table(data, VDD, rises)
+    expected = np.array([delay(code) for code in range(256)])
+    assert table.table() == pytest.approx(expected, abs=0.5e-12)
 
 
 def test_fine_steps_are_interpolated_between_the_fine_taps():

@@ -44,7 +44,8 @@ WALK_START    = 1.0e-9     # first bench strobe rise
 RESET_RELEASE = 0.5e-9     # line and des8 leave reset before the first strobe edge
 WALK_LEAD     = 3          # states at code 0 before the walk
 WALK_TAIL     = 4          # periods after the last state, for its edges to leave
-TAP_HOLD      = 2          # states a code that moves the tap is held
+FINE_HOLD     = 2          # states a code that keeps the tap is held
+TAP_HOLD      = 3          # states a code that moves the tap is held
 CODE_DELAY    = 250e-12    # sequencer state change after the rising edge of out
 
 # ---------------------------------------------------------------- reading edges
@@ -82,15 +83,17 @@ class Schedule:
     stop:    float
 
 
-def walk_schedule(codes, lead=WALK_LEAD, hold=1, tap_hold=TAP_HOLD, tail=WALK_TAIL):
+def walk_schedule(codes, lead=WALK_LEAD, hold=FINE_HOLD, tap_hold=TAP_HOLD, tail=WALK_TAIL):
     """Code 0 for lead states, then each code of codes for hold states, or
     for tap_hold states where it moves the tap.
 
     The sequencer moves one state on each rising edge of out, so a state
     lasts one strobe period; the line takes it at the next rising edge and
     times the falling and rising edges after that.  A tap bit of the
-    register can take most of a period to settle, so the first edge after
-    a tap step may leave under a select still moving.
+    register can take most of a period to settle, and the first edge under
+    a new code finds the select tree and the fine loads charged by the old
+    one, so each code is held for at least two edges and its first one is
+    not timed (see flights).
     """
     states = [0] * lead
     for code in codes:
@@ -202,7 +205,7 @@ WALK_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + HELD_VECTORS
 
 
 def walk_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges, codes,
-              name="walk", hold=1, schedule=None):
+              name="walk", hold=FINE_HOLD, schedule=None):
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
     if schedule is None:
@@ -263,7 +266,11 @@ def flights(data, vdd, node_sense, pin, guess=None):
     fixes the whole periods of the delay and is not timed.  Each later pin edge is paired with the node edge one
     expected delay before it: guess(code) where given, else the delay of the
     edge paired last, since the walk moves the delay by about a step at a
-    time.  Returns {code: [delays]}.
+    time.  The first edge under a new code is paired but not returned: the
+    tap select tree and the fine loads still hold charge from the old code,
+    which moved it by up to 10 ps at tt (schematic, merge of the line at
+    8e82bb7), while the lane holds a code for thousands of edges.
+    Returns {code: [delays]}.
     """
     time = data["time"]
     half = vdd / 2
@@ -275,6 +282,7 @@ def flights(data, vdd, node_sense, pin, guess=None):
     if later.size == 0:
         raise CharacteriseError("walk: no pin edge followed the first strobe edge")
     last = float(later[0] - nodes[0])
+    previous = 0
     result = {}
     for edge in later[1:]:
         code = steady_code(data, vdd, edge, node_sense)
@@ -285,7 +293,11 @@ def flights(data, vdd, node_sense, pin, guess=None):
         delay = float(edge - node)
         if abs(delay - expected) > PAIR_LIMIT:
             continue
-        result.setdefault(code, []).append(delay)
+        # first edge under a new code
+        if code != previous:
+            previous = code
+        else:
+            result.setdefault(code, []).append(delay)
         last = delay
     return result
 
@@ -528,7 +540,7 @@ def characterise_insertion(folder, header, netlist, conditions, driver, terminat
 
 # ---------------------------------------------------------------- drift of the strobe path
 
-DRIFT_HOLD = 2              # states the drift code is held after the lead at code 0
+DRIFT_HOLD = TAP_HOLD       # states the drift code is held after the lead at code 0
 
 
 def drift_delays(folder, header, netlist, conditions, strobe_levels, strobe_edges, code,
