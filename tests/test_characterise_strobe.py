@@ -43,19 +43,20 @@ def held_levels(codes):
     return {f"v(xdelay.held{bit})": VDD * ((stored >> bit) & 1) for bit in range(8)}
 
 
-def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START, first=0.0):
+def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START, disturbed=0.0):
     """A walk run: node edge k leaves at the code of state k - 1 (code 0
     first), and the register takes each code 100 ps after the pin edge
     before the edge it makes, so a falling edge leaves at the code taken
-    at the rising pin edge before it.  The first rising pin edge under a
-    new code comes first later than the code's delay."""
+    at the rising pin edge before it.  A rising pin edge whose flight
+    holds a change of the held code comes disturbed later than its delay."""
     count = len(states) + strobe.WALK_TAIL
     rises = start + PERIOD * np.arange(count)
     nodes = rises + INPUT
     codes = [0] + [states[min(k - 1, len(states) - 1)] for k in range(1, count)]
-    changed = [False] + [b != a for a, b in zip(codes, codes[1:])]
-    pins = np.array([node + delay(code) + (first if new else 0.0)
-                     for node, code, new in zip(nodes, codes, changed)])
+    pins = np.array([node + delay(code) for node, code in zip(nodes, codes)])
+    changes = [pins[k - 1] + 100e-12 for k in range(1, count) if codes[k] != codes[k - 1]]
+    pins = np.array([pin + (disturbed if any(node < change < pin for change in changes) else 0.0)
+                     for node, pin in zip(nodes, pins)])
     falls = np.array([node + UI + delay(code) + skew
                       for node, code in zip(nodes, codes[1:] + codes[-1:])])
     time = np.arange(0, rises[-1] + PERIOD + 3e-9, STEP)
@@ -71,11 +72,11 @@ def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START, first=0.0):
 
 # ---------------------------------------------------------------- walk and table
 
-def test_walk_schedule_holds_a_tap_step_longer_than_a_fine_step():
+def test_walk_schedule_holds_a_code_longer_the_longer_its_delay():
     schedule = strobe.walk_schedule([1, 2, 8, 16, 17])
     lead = [0] * strobe.WALK_LEAD
-    assert schedule.states == lead + [1] * strobe.FINE_HOLD + [2] * strobe.FINE_HOLD + \
-        [8] * strobe.TAP_HOLD + [16] * strobe.TAP_HOLD + [17] * strobe.FINE_HOLD
+    assert schedule.states == lead + [1] * 3 + [2] * 3 + [8] * 3 + [16] * 3 + [17] * 3
+    assert [strobe.quiet_hold(code) for code in (0, 120, 248)] == [3, 4, 5]
     assert len(schedule.rises) == len(schedule.states) + strobe.WALK_TAIL
 
 
@@ -113,11 +114,11 @@ def test_a_known_staircase_gives_the_256_code_table():
     assert table.fine_spread() == pytest.approx(0.0, abs=0.5e-12)
 
 
-@pytest.mark.parametrize("first", [-12e-12, 12e-12])
-def test_the_first_edge_under_a_new_code_is_not_timed(first):
-    delay = staircase()
+@pytest.mark.parametrize("disturbed", [-12e-12, 12e-12])
+def test_an_edge_in_flight_while_the_register_changes_is_not_timed(disturbed):
+    delay = staircase(tap_step=60e-12)
     schedule = strobe.walk_schedule(strobe.walk_codes())
-    data, rises = walk_waves(delay, schedule.states, first=first)
+    data, rises = walk_waves(delay, schedule.states, disturbed=disturbed)
     table = strobe.strobe_table(data, VDD, rises)
     expected = np.array([delay(code) for code in range(256)])
     assert table.table() == pytest.approx(expected, abs=0.5e-12)
@@ -256,7 +257,7 @@ def test_walk_deck_runs_the_sequencer_on_out_and_holds_the_reset(tmp_path):
     assert "rst_n dqs_d dqs_d_b vdd 0 dly_line" in text
     assert "set num_threads=1" in text and "rusage all" in text
     states = (tmp_path / "walk.state").read_text().splitlines()[1:]
-    assert len(states) == strobe.WALK_LEAD + 2 * strobe.TAP_HOLD == len(schedule.states)
+    assert len(states) == strobe.WALK_LEAD + 6 == len(schedule.states)
     assert states[strobe.WALK_LEAD].split()[:9] == ["3", "0s", "0s", "0s", "1s", "0s", "0s",
                                                     "0s", "0s"]
 

@@ -44,8 +44,7 @@ WALK_START    = 1.0e-9     # first bench strobe rise
 RESET_RELEASE = 0.5e-9     # line and des8 leave reset before the first strobe edge
 WALK_LEAD     = 3          # states at code 0 before the walk
 WALK_TAIL     = 4          # periods after the last state, for its edges to leave
-FINE_HOLD     = 2          # states a code that keeps the tap is held
-TAP_HOLD      = 3          # states a code that moves the tap is held
+TAP_HOLD      = 3          # states the code before a retried one is held
 CODE_DELAY    = 250e-12    # sequencer state change after the rising edge of out
 
 # ---------------------------------------------------------------- reading edges
@@ -83,22 +82,42 @@ class Schedule:
     stop:    float
 
 
-def walk_schedule(codes, lead=WALK_LEAD, hold=FINE_HOLD, tap_hold=TAP_HOLD, tail=WALK_TAIL):
+# ---------------------------------------------------------------- quiet edges
+# The register's activity moves an edge in flight: at odd taps an edge that
+# left while the held nodes changed came 10 ps early, and at odd taps from 19
+# up one in flight while the port code changed and the master flipped came
+# 10 ps late (schematic, tt, line at 8e82bb7).  The lane holds its code for
+# thousands of edges, so a code is timed only by quiet edges, whose flight saw
+# the register hold the code from before the node edge to the next register
+# clock (see quiet).  A code is held long enough for its expected delay to
+# give one: EXPECTED_* follow the tt walk, and a code left without a quiet
+# edge at another corner is taken again in the retry run.
+EXPECTED_FIRST = 0.62e-9    # rising pin delay at code 0
+EXPECTED_SLOPE = 8.2e-12    # rising pin delay per code
+SETTLE         = 0.45e-9    # register clock to held nodes settled, with margin
+QUIET_LEAD     = 0.1e-9     # held code before the node edge
+QUIET_END      = 0.12e-9    # held code read until this before the next pin edge
+
+
+def quiet_hold(code):
+    """States to hold code for one quiet edge at the expected delay."""
+    expected = EXPECTED_FIRST + EXPECTED_SLOPE * code
+    return 1 + int(np.ceil((expected + SETTLE) / PERIOD))
+
+
+def walk_schedule(codes, lead=WALK_LEAD, hold=None, tail=WALK_TAIL):
     """Code 0 for lead states, then each code of codes for hold states, or
-    for tap_hold states where it moves the tap.
+    for quiet_hold(code) states where hold is None.
 
     The sequencer moves one state on each rising edge of out, so a state
     lasts one strobe period; the line takes it at the next rising edge and
     times the falling and rising edges after that.  A tap bit of the
-    register can take most of a period to settle, and the first edge under
-    a new code finds the select tree and the fine loads charged by the old
-    one, so each code is held for at least two edges and its first one is
-    not timed (see flights).
+    register can take most of a period to settle, and only quiet edges are
+    timed (see quiet).
     """
     states = [0] * lead
     for code in codes:
-        moves_tap = (code >> 3) != (states[-1] >> 3)
-        states += [code] * (tap_hold if moves_tap else hold)
+        states += [code] * (quiet_hold(code) if hold is None else hold)
     periods = len(states) + tail
     rises = WALK_START + PERIOD * np.arange(periods)
     return Schedule(rises=rises, states=states, stop=float(rises[-1] + PERIOD))
@@ -205,11 +224,11 @@ WALK_VECTORS = ["v(strobe)", "v(dqs_d)", "v(dqs_d_b)"] + HELD_VECTORS
 
 
 def walk_deck(folder, header, netlist, conditions, strobe_levels, strobe_edges, codes,
-              name="walk", hold=FINE_HOLD, schedule=None):
+              name="walk", hold=None, schedule=None):
     low, high = strobe_levels
     rise_time, fall_time = strobe_edges
     if schedule is None:
-        schedule = walk_schedule(codes, hold=hold, tap_hold=max(hold, TAP_HOLD))
+        schedule = walk_schedule(codes, hold=hold)
     (folder / f"{name}.state").write_text(state_table(schedule.states))
     deck = Deck("rotdq model characterisation, strobe walk", header, netlist, conditions)
     deck.supplies("vdd", "vddq", "vdd_bench")
@@ -257,6 +276,17 @@ def steady_code(data, vdd, edge, sense="rise"):
     return int(codes[0]) if codes.size and np.all(codes == codes[0]) else -1
 
 
+def quiet(data, vdd, code, node, edge):
+    """Whether the register held code from QUIET_LEAD before the node edge
+    to QUIET_END before the next pin edge, so that neither its held nodes
+    nor its master moved during the edge's flight."""
+    end = edge + PERIOD - QUIET_END
+    if node - QUIET_LEAD < data["time"][0] or end > data["time"][-1]:
+        return False
+    instants = np.linspace(node - QUIET_LEAD, end, 4 + int((end - node) / 50e-12))
+    return bool(np.all(held_codes(data, vdd, instants) == code))
+
+
 def flights(data, vdd, node_sense, pin, guess=None):
     """Delay of every pin edge from its strobe node edge, under its held code.
 
@@ -266,11 +296,8 @@ def flights(data, vdd, node_sense, pin, guess=None):
     fixes the whole periods of the delay and is not timed.  Each later pin edge is paired with the node edge one
     expected delay before it: guess(code) where given, else the delay of the
     edge paired last, since the walk moves the delay by about a step at a
-    time.  The first edge under a new code is paired but not returned: the
-    tap select tree and the fine loads still hold charge from the old code,
-    which moved it by up to 10 ps at tt (schematic, merge of the line at
-    8e82bb7), while the lane holds a code for thousands of edges.
-    Returns {code: [delays]}.
+    time.  Only quiet edges are returned (see quiet); the others are paired
+    to carry the expected delay along.  Returns {code: [delays]}.
     """
     time = data["time"]
     half = vdd / 2
@@ -282,7 +309,6 @@ def flights(data, vdd, node_sense, pin, guess=None):
     if later.size == 0:
         raise CharacteriseError("walk: no pin edge followed the first strobe edge")
     last = float(later[0] - nodes[0])
-    previous = 0
     result = {}
     for edge in later[1:]:
         code = steady_code(data, vdd, edge, node_sense)
@@ -293,10 +319,7 @@ def flights(data, vdd, node_sense, pin, guess=None):
         delay = float(edge - node)
         if abs(delay - expected) > PAIR_LIMIT:
             continue
-        # first edge under a new code
-        if code != previous:
-            previous = code
-        else:
+        if quiet(data, vdd, code, node, edge):
             result.setdefault(code, []).append(delay)
         last = delay
     return result
@@ -397,7 +420,7 @@ def strobe_table(data, vdd, rises, retry=None):
     return table
 
 
-RETRY_HOLD = 4              # states a code the walk missed is held in the retry run
+RETRY_HOLD = 7              # states a code the walk missed is held in the retry run
 
 
 def interpolated(found):
@@ -410,9 +433,10 @@ def interpolated(found):
 def retry_schedule(missing):
     """Each code the walk missed, after its predecessor in the walk.
 
-    A tap bit of the register that fails to settle at one clock leaves its
-    code without a settled edge; the retry holds the code for RETRY_HOLD
-    states so that a later clock sets it.
+    A tap bit of the register that fails to settle at one clock, or a delay
+    longer than the walk's hold expected, leaves its code without a quiet
+    edge; the retry holds the code for RETRY_HOLD states, enough for a
+    quiet edge at a delay of four periods.
     """
     walk = walk_codes()
     states = [0] * WALK_LEAD
