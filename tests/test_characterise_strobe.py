@@ -48,13 +48,15 @@ def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START, disturbed=0.0)
     first), and the register takes each code 100 ps after the pin edge
     before the edge it makes, so a falling edge leaves at the code taken
     at the rising pin edge before it.  A rising pin edge whose flight
-    holds a change of the held code comes disturbed later than its delay."""
+    holds a change of the held tap bits comes disturbed later than its
+    delay."""
     count = len(states) + strobe.WALK_TAIL
     rises = start + PERIOD * np.arange(count)
     nodes = rises + INPUT
     codes = [0] + [states[min(k - 1, len(states) - 1)] for k in range(1, count)]
     pins = np.array([node + delay(code) for node, code in zip(nodes, codes)])
-    changes = [pins[k - 1] + 100e-12 for k in range(1, count) if codes[k] != codes[k - 1]]
+    changes = [pins[k - 1] + 100e-12 for k in range(1, count)
+               if codes[k] >> 3 != codes[k - 1] >> 3]
     pins = np.array([pin + (disturbed if any(node < change < pin for change in changes) else 0.0)
                      for node, pin in zip(nodes, pins)])
     falls = np.array([node + UI + delay(code) + skew
@@ -72,11 +74,12 @@ def walk_waves(delay, states, skew=SKEW, start=strobe.WALK_START, disturbed=0.0)
 
 # ---------------------------------------------------------------- walk and table
 
-def test_walk_schedule_holds_a_code_longer_the_longer_its_delay():
+def test_walk_schedule_holds_a_tap_step_longer_the_longer_its_delay():
     schedule = strobe.walk_schedule([1, 2, 8, 16, 17])
     lead = [0] * strobe.WALK_LEAD
-    assert schedule.states == lead + [1] * 3 + [2] * 3 + [8] * 3 + [16] * 3 + [17] * 3
-    assert [strobe.quiet_hold(code) for code in (0, 120, 248)] == [3, 4, 5]
+    assert schedule.states == lead + [1, 2] + [8] * 2 + [16] * 2 + [17]
+    assert [strobe.quiet_hold(code, code - 8) for code in (8, 120, 248)] == [2, 3, 4]
+    assert strobe.quiet_hold(249, 248) == 1
     assert len(schedule.rises) == len(schedule.states) + strobe.WALK_TAIL
 
 
@@ -257,7 +260,7 @@ def test_walk_deck_runs_the_sequencer_on_out_and_holds_the_reset(tmp_path):
     assert "rst_n dqs_d dqs_d_b vdd 0 dly_line" in text
     assert "set num_threads=1" in text and "rusage all" in text
     states = (tmp_path / "walk.state").read_text().splitlines()[1:]
-    assert len(states) == strobe.WALK_LEAD + 6 == len(schedule.states)
+    assert len(states) == strobe.WALK_LEAD + 4 == len(schedule.states)
     assert states[strobe.WALK_LEAD].split()[:9] == ["3", "0s", "0s", "0s", "1s", "0s", "0s",
                                                     "0s", "0s"]
 

@@ -83,31 +83,32 @@ class Schedule:
 
 
 # ---------------------------------------------------------------- quiet edges
-# The register's activity moves an edge in flight: at odd taps an edge that
-# left while the held nodes changed came 10 ps early, and at odd taps from 19
-# up one in flight while the port code changed and the master flipped came
-# 10 ps late (schematic, tt, line at 8e82bb7).  The lane holds its code for
-# thousands of edges, so a code is timed only by quiet edges, whose flight saw
-# the register hold the code from before the node edge to the next register
-# clock (see quiet).  A code is held long enough for its expected delay to
-# give one: EXPECTED_* follow the tt walk, and a code left without a quiet
-# edge at another corner is taken again in the retry run.
+# An edge in flight while the held tap bits change comes up to 11 ps early
+# or late at odd taps, while a change of the port code or of the held fine
+# bits moves it by under 1 ps (schematic, tt, line at 8e82bb7).  The lane
+# holds its code for thousands of edges, so a code is timed only by quiet
+# edges, whose flight saw the held tap bits stand still (see quiet).  A code
+# that moves the tap is held long enough for one at its expected delay, and
+# a fine step for one state: EXPECTED_* follow the tt walk, and a code left
+# without a quiet edge at another corner is taken again in the retry run.
 EXPECTED_FIRST = 0.62e-9    # rising pin delay at code 0
 EXPECTED_SLOPE = 8.2e-12    # rising pin delay per code
 SETTLE         = 0.45e-9    # register clock to held nodes settled, with margin
-QUIET_LEAD     = 0.1e-9     # held code before the node edge
-QUIET_END      = 0.12e-9    # held code read until this before the next pin edge
+QUIET_LEAD     = 0.1e-9     # held tap bits read from this before the node edge
 
 
-def quiet_hold(code):
-    """States to hold code for one quiet edge at the expected delay."""
+def quiet_hold(code, previous):
+    """States to hold code after previous for one quiet edge at the
+    expected delay: one where the tap stays."""
+    if code >> 3 == previous >> 3:
+        return 1
     expected = EXPECTED_FIRST + EXPECTED_SLOPE * code
-    return 1 + int(np.ceil((expected + SETTLE) / PERIOD))
+    return int(np.ceil((expected + SETTLE) / PERIOD))
 
 
 def walk_schedule(codes, lead=WALK_LEAD, hold=None, tail=WALK_TAIL):
     """Code 0 for lead states, then each code of codes for hold states, or
-    for quiet_hold(code) states where hold is None.
+    for quiet_hold states where hold is None.
 
     The sequencer moves one state on each rising edge of out, so a state
     lasts one strobe period; the line takes it at the next rising edge and
@@ -117,7 +118,7 @@ def walk_schedule(codes, lead=WALK_LEAD, hold=None, tail=WALK_TAIL):
     """
     states = [0] * lead
     for code in codes:
-        states += [code] * (quiet_hold(code) if hold is None else hold)
+        states += [code] * (quiet_hold(code, states[-1]) if hold is None else hold)
     periods = len(states) + tail
     rises = WALK_START + PERIOD * np.arange(periods)
     return Schedule(rises=rises, states=states, stop=float(rises[-1] + PERIOD))
@@ -277,14 +278,22 @@ def steady_code(data, vdd, edge, sense="rise"):
 
 
 def quiet(data, vdd, code, node, edge):
-    """Whether the register held code from QUIET_LEAD before the node edge
-    to QUIET_END before the next pin edge, so that neither its held nodes
-    nor its master moved during the edge's flight."""
-    end = edge + PERIOD - QUIET_END
-    if node - QUIET_LEAD < data["time"][0] or end > data["time"][-1]:
+    """Whether the register held the tap bits of code, solid, from
+    QUIET_LEAD before the node edge to the pin edge."""
+    if node - QUIET_LEAD < data["time"][0]:
         return False
-    instants = np.linspace(node - QUIET_LEAD, end, 4 + int((end - node) / 50e-12))
-    return bool(np.all(held_codes(data, vdd, instants) == code))
+    instants = np.linspace(node - QUIET_LEAD, edge, 4 + int((edge - node) / 50e-12))
+    # held3..7 against the Gray tap bits of code
+    tap = code >> 3
+    gray = tap ^ (tap >> 1)
+    for bit in range(3, 8):
+        if HELD_VECTORS[bit] not in data:
+            raise CharacteriseError(f"the run saved no {HELD_VECTORS[bit]}")
+        level = np.interp(instants, data["time"], data[HELD_VECTORS[bit]]) / vdd
+        wanted = (gray >> (bit - 3)) & 1
+        if np.any(level < 1 - SOLID) if wanted else np.any(level > SOLID):
+            return False
+    return True
 
 
 def flights(data, vdd, node_sense, pin, guess=None):
