@@ -679,13 +679,6 @@ class Decider:
             lone = [views[0].level[1 << bit] for bit in range(span)]
             self.cursor.append(int(np.argmax(lone)))
 
-        # the instant's own tables, as the lane reads them
-        self.lead = [views[0].lead for views in self.views]
-        self.level = [views[0].level for views in self.views]
-        self.level_slope = [views[0].level_slope for views in self.views]
-        self.aggressor_lead = [views[0].aggressor_lead for views in self.views]
-        self.coupled = [views[0].coupled for views in self.views]
-
     @staticmethod
     def _patterns(span):
         """Bits of every pattern, column i the bit i places before the newest."""
