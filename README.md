@@ -319,8 +319,11 @@ at 1/16, and the bench supplies not at all.
 The model bench (`rotdq/model_bench.py`, `make model`) characterises every
 block at its corner in the same way, trains rotdq_logic on the model and runs
 10^6 bits under a 5 % VDDQ ramp and a 0 to 110 C sweep with the logic's
-periodic recalibration; its smallest margins over that run are the drift
-rows. Both benches characterise afresh in every run and share no result.
+periodic recalibration; its smallest margins over that run are the drift rows.
+The drift run's strobe line loses no edge. At slow the re-centring walk
+crosses the step from strobe code 63 to 64, which loses an edge on transistors
+(strobe_glitch_free), so the drift rows at slow do not cover the line as
+built. Both benches characterise afresh in every run and share no result.
 
 The drift rows are model estimates, and the model states the noise, jitter
 and offsets it assumes. Random noise of 3 mV rms at the slicer input and
