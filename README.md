@@ -252,7 +252,11 @@ run of commit ad1d472 on another machine of the same kind, with the lane deck
 at 22 to 25 CPU minutes a corner against 13.7 to 15.2 here at about the same
 Newton iterations (57,900 to 64,100), so CPU time on these machines varies
 about twofold. On 2 cores this run would take at least 103 minutes, and the
-slower machine's run at least 192; `signoff/pending` lists it (ci-cpu).
+slower machine's run at least 192. The CI run of commit 4eccb04, which differs
+from 425ca31 in records and in the removal of unused model attributes, took
+4,943 s of wall time and 405.9 CPU minutes, summed by bench in the same way,
+on the machine that ran it, and would take at least 203 minutes on 2 cores;
+`signoff/pending` lists it (ci-cpu).
 
 ## 3 Use
 
@@ -322,8 +326,9 @@ block at its corner in the same way, trains rotdq_logic on the model and runs
 periodic recalibration; its smallest margins over that run are the drift rows.
 The drift run's strobe line loses no edge. At slow the re-centring walk
 crosses the step from strobe code 63 to 64, which loses an edge on transistors
-(strobe_glitch_free), so the drift rows at slow do not cover the line as
-built. Both benches characterise afresh in every run and share no result.
+(strobe_glitch_free in the strobe bench of the CI run of commit 425ca31,
+schematic), so the drift rows at slow do not cover the line as built. Both
+benches characterise afresh in every run and share no result.
 
 The drift rows are model estimates, and the model states the noise, jitter
 and offsets it assumes. Random noise of 3 mV rms at the slicer input and
